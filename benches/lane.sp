@@ -1,0 +1,54 @@
+tolzq write lane: ser8to4, mux, predriver, driver and pad into the channel and the DRAM input
+.include header.spice
+.include standins.spice
+.include cells.spice
+.include root/circuits/tx_driver.sp
+.include root/benches/channel.sp
+.include root/benches/dram.sp
+.include stimulus.spice
+
+* SUPPLIES
+* vdq feeds the DQ path alone, so its charge is the lane's energy
+Vdq vdd_dq 0 PWL(0 0 100p {vdd})
+
+* BENCH CLOCKS AND DATA, THROUGH THEIR SOURCE RESISTANCE
+Rclk_word clk_word_src clk_word 100
+Rph0 ph0_src ph0 100
+Rph1 ph1_src ph1 100
+Rph2 ph2_src ph2 100
+Rph3 ph3_src ph3 100
+Rrst_n rst_n_src rst_n 200
+Rword0 word0_src word0 200
+Rword1 word1_src word1 200
+Rword2 word2_src word2 200
+Rword3 word3_src word3 200
+Rword4 word4_src word4 200
+Rword5 word5_src word5 200
+Rword6 word6_src word6 200
+Rword7 word7_src word7 200
+
+* WRITE PATH
+Xser clk_word ph0 rst_n word0 word1 word2 word3 word4 word5 word6 word7 d0 d1 d2 d3 vdd_dq 0 ser8to4
+Xmux d0 d1 d2 d3 ph0 ph1 ph2 ph3 mux_out vdd_dq 0 tx_mux4
+Xpredriver mux_out en_pu en_pd gpu gpd vdd_dq 0 tx_predriver
+Xdriver gpu gpd lpu0 lpu1 lpu2 lpu3 lpu4 lpu5 lpu6 lpu7 lpu8 lpdb0 lpdb1 lpdb2 lpdb3 lpdb4 lpdb5 lpdb6 lpdb7 lpdb8
++ tpb0 tpb1 tpb2 tpb3 tn0 tn1 tn2 tn3 dq vdd_dq 0 tx_driver
+Xpad dq vdd_dq 0 pad_esd
+
+* CHANNEL, AGGRESSORS AND DRAM
+Xchannel agg_a_near dq agg_b_near agg_a_far dram_dq agg_b_far channel3
+Xdram dram_dq dram_write_load
+Xagg_a agg_a_src agg_a_near aggressor_port
+Xagg_b agg_b_src agg_b_near aggressor_port
+Xload_a agg_a_far dram_write_load
+Xload_b agg_b_far dram_write_load
+
+.options klu minbreak=1e-15
+.tran {tstep} {tstop} uic
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata lane.txt v(dq) v(dram_dq) i(vdq) v(mux_out)
+.endc
+.end

@@ -1,0 +1,20 @@
+.subckt rx_dqs_buffer pad gate out vdd vss
+
+* PAD RECEIVER AND GATE
+* out = pad AND gate, so a shut gate forces out low whatever the undriven pad does
+Npad_up pad_b pad vdd vdd pmos_lvt l=20n nfin=6 $ equal to the 6-fin stack, which puts the trip point at vdd/2
+Ngate_up pad_b gate vdd vdd pmos_lvt l=20n nfin=6 $ holds pad_b high while the gate is shut
+Npad_down pad_b pad stack vss nmos_lvt l=20n nfin=6 $ pad next to the output so the stack node is already low when the pad rises
+Ngate_down stack gate vss vss nmos_lvt l=20n nfin=6 $ matched to Npad_down for a centred trip point
+
+* OUTPUT
+* The delay line's input carries half its fine load, up to 11.5 fF
+Nout_up out pad_b vdd vdd pmos_lvt l=20n nfin=8 $ drives the fine load with the same rise and fall as the delay line's mux inverter
+Nout_down out pad_b vss vss nmos_lvt l=20n nfin=6 $ 6 to 8 balances rise and fall into the fine load at ss and ff
+
+* WIRE LOAD
+Cw_pad_b pad_b vss {cwire}
+Cw_stack stack vss {cwire}
+Cw_out out vss {cwire}
+
+.ends rx_dqs_buffer

@@ -1,0 +1,151 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it and were given only the
+requirements and the plan. They worked concrete cases through it by hand and reported the faults
+that they could show. A second reading of the plan added DR13 to DR17. Each fix below is in the
+design or, where the part is not built yet, in the part's description and on the pending list
+(signoff/pending). "Planned" marks a test or run that does not exist yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 28 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR1
+     - The ZQ offset measurement stored the midpoint of the two chop phases' flip taps, which is
+       VDDQ/2 whatever the offset. With +45 mV at tt the ZQ node can settle anywhere from 305 to
+       395 mV (37 to 62 ohm), and duty is off by 6.4%.
+     - high
+     - Each chop phase compares against its own stored flip tap. The fast update checks the
+       current and the next code and steps only when both agree, so it cannot dither.
+     - Planned: blocks bench with the comparator at +45, -45 and 0 mV; logic case with a 45 mV
+       model offset and a threshold midway between codes.
+   * - DR2
+     - A FinFET-only trim of 0.6 to 1.7 misses at both ends: at ss the search ends at code 15
+       with no flip, at ff it lands in code 0 with a false zq_error and 6% steps.
+     - high
+     - tx_leg has a base segment and four binary trim segments, each a FinFET with its own
+       resistor, for 0.72 to 1.42 of nominal at tt in 4.6% steps. The search will end one tap
+       off centre and check an end code once more before raising zq_error.
+     - leg_dc at every corner inside the lane bench (trim codes 6, 11 and 2 at tt, ss and ff).
+       Planned: impedance rows at ss and ff, logic cases at code 0 and 15.
+   * - DR3
+     - With trim on the FinFET only, the resistor share falls to 47% at ff and pull-up
+       linearity reaches about 25%.
+     - medium
+     - Resistor share at least 60% at tt in every segment, so the share holds at every code.
+     - leg_dc prints share and linearity for every code. Planned: linearity rows (blocks bench).
+   * - DR4
+     - ser8to4 launched all of d[3:0] on phi0, so one retime latch closed on its launch edge and
+       the pin sent bits 1, 2, 3, 0.
+     - high
+     - d[1:0] leave on the rising and d[3:2] on the falling edge of clk_ser. The latch of window
+       w is transparent on phi(w+2), and nibble bit k leaves in window k+2.
+     - The lane opens with a single-one word and compares every bit after it with no search for
+       alignment. The planted fault tests/faults/mux_window_swap.patch fails it.
+   * - DR5
+     - The last nibble of a burst needed a divided-strobe edge after the postamble, which the
+       gate removes. An odd edge count flipped the divide-by-two, and rd_en could not place the
+       gate inside a 500 ps preamble.
+     - medium
+     - rx_deser2 is held in reset while the gate is shut and registers each nibble from the
+       burst's own edges. The gate position will be trained in quarter-rate phases.
+     - The read bench sends a PRBS7 burst and a two-word burst with static preambles,
+       postambles and the gate shut between them. Planned: gate training in the logic.
+   * - DR6
+     - The read strobe relied on a DQ-path replica of the delay line that VDDQ/2 slicers cannot
+       have. At half rate and ff the line reached 160 ps against about 190 ps needed.
+     - medium
+     - Replica dropped. rx_delay_line has a 7-bit code. The half-rate load bank is not built.
+     - The read bench sweeps the delay line at its corner and picks the code. Planned: half-rate
+       bank and training.
+   * - DR7
+     - The fast ZQ update had no error path: with zq open it walked pu_code to 0 within 20 word
+       clocks, and every wake moved it again.
+     - high
+     - A node beyond the end taps sets zq_error and freezes the codes at their last good values
+       until rst_n or control.start.
+     - Planned: logic cases with zq open and shorted, over two idle and wake cycles.
+   * - DR8
+     - The half-rate read code and its word alignment were never trained, because READ_TRAIN was
+       reachable only from reset.
+     - medium
+     - Power-up training runs at both rates, and later rate changes only select stored codes.
+     - Planned: model run with power-up, idle, rate change, wake and a 4 Gb/s read.
+   * - DR9
+     - Read training and the duty loop had no error rule: a silent DRAM gave an arbitrary
+       centre, and a stuck detector ran to an end code.
+     - medium
+     - read_error keeps the previous code. duty_error restores the starting code.
+     - Planned: logic cases with a silent DRAM, a clipped window and a stuck detector.
+   * - DR10
+     - Crosstalk was budgeted for one neighbour with no timing. Bit-aligned far-end crosstalk
+       lands on the crossings, and the returning wave sees a pull-up 5 to 9% off its midpoint.
+     - medium
+     - Two PRBS7 aggressors, bit-aligned with the victim's driver edge rate, and runs at UI/4 and
+       UI/2 offsets. Crosstalk 0.065 and 20 ps in the budget.
+     - The lane bench carries both aggressors. ``make crosstalk`` runs the three offsets at ss
+       (results in doc/lane.md).
+   * - DR11
+     - The DCC step shrinks about 2.5 times from ss to ff, so 15 codes reached only 14 to 17 ps
+       at ff. The detector reads pull-up and pull-down mismatch as duty.
+     - medium
+     - 6-bit duty code, range set at ff and step at ss. Pull-up and pull-down matched within 2%.
+     - Planned: blocks bench DCC by code at ff, dqs bench at ff with +15 ps.
+   * - DR12
+     - The energy budget used CV^2 per rising edge. On a line longer than half a UI, random data
+       costs V^2 UI/(8 Z0), about 0.15 pJ/bit.
+     - low
+     - Budget restated to about 0.45 pJ/bit.
+     - Lane energy figure at tt.
+   * - DR13
+     - With phi1 alone 15 ps late and DQS sent as 1010, the pad's high and low times are 140,
+       110, 125 and 125 ps. The RC average reads 53%, and a correction that moves every cycle
+       alike leaves successive cycles at 53% and 47%, with no margin left for a code step.
+     - high
+     - The DQS phases are trimmed separately, with errors found from training patterns 1100,
+       0110 and 1010. The dqs row reports the worst single-cycle duty with each phase skewed
+       alone.
+     - Planned: dqs bench (tx_dcc and duty_detector are not built).
+   * - DR14
+     - A delay sweep that starts above 15 ps and reaches 150 ps (full rate) or 260 ps (half rate)
+       at ff cannot see both edges of any data window, so training raises read_error on a
+       healthy link.
+     - medium
+     - The ff reach at each rate is at least 2 UI minus the smallest code-0 path delay plus edge
+       margin. Bit 0 after a static preamble can only be sampled in the first window, so
+       training places the code one UI below the centre of the first whole window it sees.
+     - The read bench's delay sweep prints the code-0 delay and reach at each corner. Planned:
+       half-rate bank and training.
+   * - DR15
+     - The read FIFO was written on the strobe edge that starts the last bit's decision, so the
+       slicer and latch had not resolved and the word's last bit was stale at the end of a burst.
+     - high
+     - rx_deser2 registers r[3:0] from a self-timed copy of the last falling edge, delayed past
+       the odd slicer's clock-to-q, and gives clk_rd after the register has settled.
+     - The read bench samples r[3:0] at clk_rd, not the slicers, including the last nibble of
+       each burst. Planned: rd_word for single-word bursts once the FIFO exists.
+   * - DR16
+     - The gate acts before the delay line but reset the divider after it, so the divider was
+       in reset before the last strobe edge left the line and the last nibble was lost.
+     - medium
+     - The divider reset asserts from a delayed copy of the gate, later than the strobe path's
+       largest delay, and releases at once when the gate opens.
+     - The read bench's two bursts with the gate shut between them.
+   * - DR17
+     - A PRBS stream shifted by any number of bits is still PRBS, so a self-synchronising checker
+       passes a gate placed one strobe cycle late, and an 8-bit burst then loses bits 0 and 1.
+     - medium
+     - Alignment and gate position are trained on short bursts of a fixed, non-repeating word,
+       compared bit for bit. PRBS stays for the delay window.
+     - Both lane benches compare from bit 0 with no alignment search, and the read bench's
+       second burst is two fixed words. Planned: training in the logic.
+
+The CPU budget (15 to 20 minutes of CI on 8 cores), the write latency estimate (about 2.35 ns)
+and the wake estimate (about 12 word clocks) were recomputed by the reviewers and not taken as
+faults. The wire-load study costs about an hour of CPU, so it runs outside CI.
