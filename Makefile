@@ -44,13 +44,20 @@ pending:
 test: unit signoff
 
 # RECORDED SWEEPS (outside CI)
-crosstalk: synth
-	for offset in 0 0.25 0.5; do \
-	  TOLZQ_AGGRESSOR_OFFSET_UI=$$offset $(SIGNOFF) sim $(CONFIG) lane --corner ss || true; \
-	done
+OFFSETS := 0 0.25 0.5
+crosstalk: $(addprefix crosstalk-,$(OFFSETS))
+	@grep -h "^lane ss" $(foreach offset,$(OFFSETS),build/crosstalk/$(offset).out)
 
-plots: $(VENV)/ready
+crosstalk-%: synth
+	mkdir -p build/crosstalk
+	-TOLZQ_AGGRESSOR_OFFSET_UI=$* $(SIGNOFF) sim $(CONFIG) lane --corner ss --out build/crosstalk/$* > build/crosstalk/$*.out 2>&1
+
+# The lane run exits non-zero while a row of the lane is unmet, and the plot is wanted all the same
+plots: synth
 	$(PY) scripts/plot_channel.py
+	-$(SIGNOFF) sim $(CONFIG) lane --corner tt
+	$(PY) scripts/plot_eye.py build/signoff/tolzq.sim.lane/spec/lane/tt doc/plots/eye_tt.png \
+	  --title "Write eye at the DRAM input, lane bench at tt (schematic), 160 bits"
 
 clean:
 	rm -rf build

@@ -32,8 +32,9 @@ design or, where the part is not built yet, in the part's description and on the
      - tx_leg has a base segment and four binary trim segments, each a FinFET with its own
        resistor, for 0.72 to 1.42 of nominal at tt in 4.6% steps. The search will end one tap
        off centre and check an end code once more before raising zq_error.
-     - leg_dc at every corner inside the lane bench (trim codes 6, 11 and 2 at tt, ss and ff).
-       Planned: impedance rows at ss and ff, logic cases at code 0 and 15.
+     - leg_dc at every corner inside the lane bench (pull-up and pull-down codes 6 and 6 at tt,
+       12 and 11 at ss, 2 and 2 at ff). Planned: impedance rows at ss and ff, logic cases at code 0
+       and 15.
    * - DR3
      - With trim on the FinFET only, the resistor share falls to 47% at ff and pull-up
        linearity reaches about 25%.
@@ -61,7 +62,8 @@ design or, where the part is not built yet, in the part's description and on the
      - The read strobe relied on a DQ-path replica of the delay line that VDDQ/2 slicers cannot
        have. At half rate and ff the line reached 160 ps against about 190 ps needed.
      - medium
-     - Replica dropped. rx_delay_line has a 7-bit code. The half-rate load bank is not built.
+     - Replica dropped. rx_delay_line has a 7-bit code: eight taps of a loaded chain and four
+       fine load bits. The half-rate load bank is not built.
      - The read bench sweeps the delay line at its corner and picks the code. Planned: half-rate
        bank and training.
    * - DR7
@@ -120,8 +122,9 @@ design or, where the part is not built yet, in the part's description and on the
      - The ff reach at each rate is at least 2 UI minus the smallest code-0 path delay plus edge
        margin. Bit 0 after a static preamble can only be sampled in the first window, so
        training places the code one UI below the centre of the first whole window it sees.
-     - The read bench's delay sweep prints the code-0 delay and reach at each corner. Planned:
-       half-rate bank and training.
+     - The full-rate reach at ff is 221 ps (benches/delay_sweep.sp), short of the 245 ps that
+       the rule asks for with a 32 ps code-0 delay, so the row stays open. Planned: half-rate bank
+       and training.
    * - DR15
      - The read FIFO was written on the strobe edge that starts the last bit's decision, so the
        slicer and latch had not resolved and the word's last bit was stale at the end of a burst.

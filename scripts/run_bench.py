@@ -1,6 +1,8 @@
 import argparse
+import json
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -15,6 +17,7 @@ WORD_PERIOD = 8 * UI
 START = 0.5e-9  # first clk_word rising edge, after the operating point settles
 SOURCE_EDGE = 15e-12  # bench clock and data sources, behind 100 or 200 ohm
 TIME_STEP = 3e-12  # also the largest step ngspice takes
+READ_STEP = {"ff": 1.5e-12}  # ngspice stops the read at ff with 2 and 3 ps (doc/notes/read-ff-timestep.md)
 SUPPLY_RAMP = 100e-12  # every run starts from 0 V with the supplies ramping up
 DRAM_EDGE = 30e-12
 CHANNEL_DELAY = 170e-12  # bench channel, 25 mm
@@ -275,6 +278,8 @@ def lane(folder, vdd):
     energy = measure.energy_per_bit_pj(time, -wave["i(vdq)"], vdd, pad_rise + 8 * UI,
                                        pad_rise + len(sent) * UI, len(sent) - 8)
 
+    (folder / "lane_eye.json").write_text(json.dumps({"origin": origin, "ui": UI, "vdd": vdd, "bits": len(sent),
+                                                       "centre": eye.centre}) + "\n")
     print(f"write_errors = {eye.errors}")
     print(f"write_bits = {eye.bits}")
     print(f"eye_height_mv = {eye.height * 1e3:.2f}")
@@ -353,7 +358,8 @@ def read(folder, vdd):
     def stream(name, node, edges):
         return ramp_pwl(name, node, [0.0] + [time for time, _ in edges], [0] + [bit for _, bit in edges], vdd, DRAM_EDGE)
 
-    lines = [f".param tstop={stop:.6g} tstep={TIME_STEP:.6g}"]
+    step = READ_STEP.get(os.environ["SIGNOFF_CORNER"], TIME_STEP)
+    lines = [f".param tstop={stop:.6g} tstep={step:.6g}"]
     lines += [stream("Vdq_src", "dq_src", dq), stream("Vdqs_src", "dqs_src", dqs),
               stream("Vagg_a", "agg_a_src", aggressor_a), stream("Vagg_b", "agg_b_src", aggressor_b),
               stream("Vdram_en", "dram_en", enable)]
@@ -390,6 +396,8 @@ def main():
         folder = run_folder()
         vdd = float(os.environ["SIGNOFF_VDD"])
         (lane if args.bench == "lane" else read)(folder, vdd)
+        used = resource.getrusage(resource.RUSAGE_CHILDREN)
+        print(f"bench_cpu_s = {used.ru_utime + used.ru_stime:.1f}")
     except (BenchError, measure.MeasureError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -29,7 +29,24 @@ tx_predriver and the DQ pad (circuits/tx_leg.sp, circuits/tx_driver.sp).
 
 ## Results
 
-RESULTS_TABLE
+Every figure comes from the schematic (ngspice, the kit's device models, cwire on every local net)
+in `signoff run signoff/tolzq.toml`, lane and read benches; doc/lane.md has the benches and the
+other corners. No figure here comes from a model: the real-number model is not built yet.
+
+| Row | Limit | tt | ss | ff | Status |
+|---|---|---|---|---|---|
+| Write PRBS7 errors, 8 Gb/s (lane) | 0 | 0 of 160 bits | 0 of 160 | 0 of 160 | met |
+| Read PRBS7 errors, 8 Gb/s (read) | 0 | 0 of 168 bits | 0 of 168 | 0 of 168 | met |
+| Far-end eye height (lane) | 250 mV at ss | 179.7 mV | 158.6 mV | 241.9 mV | missed, pending |
+| Far-end eye width (lane) | 0.55 UI at ss | 0.438 UI | 0.406 UI | 0.516 UI | missed, pending |
+| Energy, DQ path (lane, stretch) | 1.2 pJ/bit at tt | 0.158 pJ/bit | 0.138 | 0.180 | met |
+| Write latency, word to pad (lane, stretch) | 3 ns | 0.863 ns | 0.892 ns | 0.846 ns | met |
+
+The bit counts prove no error rate: the simulation has no noise, and 160 bits are 160 bits. The
+other rows of the specification (impedance after trim, linearity, DQS duty, ZQ update, wake, codes
+kept, the logic and its flow, model agreement) wait for blocks that are not built yet; each is in
+signoff/pending with its reason, and the unit leg's impedance, linearity and resistor share are
+printed at every code by benches/leg_dc.sp.
 
 ## Running it
 
@@ -42,7 +59,7 @@ On a fresh machine these two commands do all the set-up:
 
 | Command | What it does |
 |---|---|
-| `make lane` | builds the Python environment and the ser8to4 netlist, then runs the main job: the write lane at the typical corner |
+| `make lane` | builds the Python environment and the ser8to4 netlist, then runs the main job: the write lane at the typical corner (it exits non-zero while a row of the lane, the eye, is unmet) |
 | `make test` | the same set-up, the unit tests, then `signoff run signoff/tolzq.toml` over every corner and the planted fault |
 
 `make read` runs the read lane at tt. `make crosstalk` runs the write lane at ss with the aggressors

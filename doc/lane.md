@@ -1,0 +1,112 @@
+# Write and read lanes
+
+The two lane benches carry PRBS7 through every block of the data path as transistors, through the
+pads and the bench channel, and compare each bit with the one sent. Both run as command benches of
+signoff/tolzq.toml (`lane` and `read`), through scripts/run_bench.py, which takes the corner's
+models, temperature and parameters from $SIGNOFF_HEADER and the blocks from $SIGNOFF_NETLIST. The
+script refuses a run in which an IP block is missing from the netlist or holds a behavioural
+element, and a deck that defines an IP block itself.
+
+## Write lane (benches/lane.sp)
+
+| Part | What the bench uses |
+|---|---|
+| Clocks | clk_word (1 GHz) and ph0..ph3 (2 GHz) as 15 ps PWL edges behind 100 ohm |
+| Words | wr_word[7:0] behind 200 ohm, launched 60 ps after each clk_word edge |
+| Sequence | two idle words, the single-one marker word 0x01, then 19 words of PRBS7 (seed VICTIM_SEED): 160 bits compared |
+| Data path | ser8to4 (kit cells), tx_mux4, tx_predriver, tx_driver (5 unit legs on), pad_esd, all on the supply vdd_dq |
+| Channel | channel3 (three coupled 25 mm lines), the DRAM input open with 0.5 pF on every line |
+| Aggressors | PRBS7 from AGGRESSOR_A_SEED and AGGRESSOR_B_SEED through 48 ohm, bit-aligned with the victim at the pad, with the victim's incident edge |
+| Codes | trim codes from benches/leg_dc.sp at the corner, nearest 240 ohm per unit leg |
+| Simulation | `.tran 3p stop uic` with the supplies ramped from 0 V in 100 ps, KLU, `minbreak=1e-15` |
+
+Before the lane, benches/lane_edge.sp (mux, predriver, driver and channel, no serialiser) gives the
+delay from the phase grid to the pad and the 20-80% time of the incident step. The aggressors take
+both, so that their edges leave the near end with the victim's.
+
+The marker's rising edge at the pad (a quarter of vdd, the middle of the incident step) gives the
+write latency from the marker word's clk_word edge and, plus the channel delay, the coarse bit grid
+at the DRAM input. The grid is refined to the circular mean of the crossings of VDDQ/2 over the 160
+bits. The eye is data-aided: for 64 phases across the UI it takes the lowest sample of the ones
+and the highest of the zeros. Height is the best opening, width the longest run of phases open
+at VDDQ/2, and the errors are the bits that VDDQ/2 slices wrong at the centre of that run. Bits are
+compared position by position from the marker, so a wrong bit order is a stream of errors. Energy
+is the charge from vdd_dq over the 152 PRBS bits at the pad, times vdd, per bit.
+
+## Read lane (benches/read.sp)
+
+| Part | What the bench uses |
+|---|---|
+| DRAM | dram_port on DQ, DQS and both neighbours: 40 ohm, 30 ps edges, 0.5 pF, edge-aligned DQ and DQS |
+| Bursts | 152 bits of PRBS7 (DRAM_READ_SEED), then after 1.2 ns two fixed words 0x2D and 0xB1; each with a static preamble of two DQS cycles, then released one UI after its last bit |
+| Channels | channel3 for DQ and its neighbours, channel1 for DQS |
+| Pads | pad_esd and a parked tx_predriver and tx_driver on DQ and DQS; pad_esd on the neighbours |
+| Receiver | rx_vref, two rx_slicer with +45 mV and -45 mV input offsets, rx_dqs_buffer, rx_delay_line, rx_deser2 |
+| Gate | a bench source through 200 ohm, opening 250 ps before the first strobe edge reaches the pad and shutting 70 ps after the last |
+| Codes | the delay code whose strobe-path delay (pad to dqs_d, with the real slicers and deserialiser as load) is nearest UI/2, found by doubling and halving the code on benches/delay_sweep.sp |
+
+The slicer offsets are 3 sigma of the specification's 15 mV, applied as delvtrand on the in-side
+input device (-0.0449 for +45 mV, +0.0451 for -45 mV, measured on benches/slicer_offset.sp at tt).
+r[3:0] are sampled at every rising edge of clk_rd inside each burst and compared bit for bit from
+bit 0 of the burst, with no search for alignment. A nibble more than the burst holds counts four
+errors.
+
+## Results
+
+Schematic, signoff run of both benches at the three corners (`signoff run signoff/tolzq.toml`).
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Write errors / bits | 0 / 160 | 0 / 160 | 0 / 160 |
+| Eye height at the DRAM input | 179.7 mV | 158.6 mV | 241.9 mV |
+| Eye width at the DRAM input | 0.438 UI | 0.406 UI | 0.516 UI |
+| Pad incident edge, 20-80% | 39.0 ps | 34.0 ps | 29.3 ps |
+| Trim code pull-up / pull-down (unit leg) | 6 / 6 (240.0 / 240.0 ohm) | 12 / 11 (236.2 / 238.4 ohm) | 2 / 2 (241.7 / 245.1 ohm) |
+| Energy, DQ path | 0.158 pJ/bit | 0.138 pJ/bit | 0.180 pJ/bit |
+| Write latency, word edge to pad | 0.863 ns | 0.892 ns | 0.846 ns |
+| Read errors / bits | 0 / 168 | 0 / 168 | READ_FF |
+| Read delay code, strobe delay | 10, 63.5 ps | 3, 61.7 ps | 17, 61.9 ps |
+| Strobe delay at code 0 | 38.5 ps | 50.0 ps | 31.5 ps |
+
+A run of 160 or 168 bits shows that these bits were right in a simulation with no noise; it says
+nothing of a bit error rate.
+
+The eye misses the specification's 250 mV and 0.55 UI at ss (and at tt). The bring-up runs below
+show where it goes: with behavioural mux, predriver and legs the eye at tt was 318 mV and 0.73 UI;
+the transistor legs took it to 245 mV and 0.53 UI, the predriver to 192 mV and 0.44 UI, the mux to
+180 mV. The legs' incident edge of 39 ps (19 ps for the behavioural leg) costs most of it on this
+4 dB channel, so the first change will be a faster, better matched edge at the pad.
+
+## Crosstalk offsets (DR10)
+
+`make crosstalk` runs the write lane at ss with the aggressors bit-aligned and moved by UI/4 and
+UI/2. All three runs compared 160 bits with no error (schematic).
+
+| Aggressor offset | Eye height | Eye width |
+|---|---|---|
+| 0 | 158.6 mV | 0.406 UI |
+| UI/4 | 161.6 mV | 0.391 UI |
+| UI/2 | 148.3 mV | 0.438 UI |
+
+## Bring-up
+
+Each lane was first closed with behavioural stand-ins of its blocks (benches/standin/, XSPICE gates
+and smooth B sources, named in TOLZQ_STANDIN, which the bench script never accepts silently), and
+then the blocks were made transistors one at a time. ser8to4 ran as kit cells from the first run.
+All runs at tt, schematic.
+
+| Step | Write lane | Read lane |
+|---|---|---|
+| All behavioural | 0 / 160, 318 mV, 0.73 UI | 0 / 168 (after the stand-in deserialiser's reset was delayed, see doc/notes/lane-standin-deser-reset.md) |
+| pad_esd | 0 / 160, 318 mV, 0.73 UI | 0 / 168 |
+| tx_leg | 0 / 160, 245 mV, 0.53 UI | 0 / 168 (tx_leg and tx_predriver together) |
+| tx_predriver | 0 / 160, 192 mV, 0.44 UI | |
+| rx_vref | | 0 / 168 (after the supply ramp, see doc/notes/lane-operating-point.md) |
+| rx_deser2 | | 0 / 168 |
+| rx_slicer | | 0 / 168 |
+| rx_dqs_buffer | | ngspice stopped (doc/notes/lane-standin-timestep.md) |
+| All transistors | 0 / 160, 180 mV, 0.44 UI | 0 / 168 |
+
+## Simulation cost
+
+CPU_TABLE
