@@ -1,4 +1,4 @@
-tolzq write lane: ser8to4, mux, predriver, driver and pad into the channel and the DRAM input
+tolzq write lane: ser8to4, phase buffers, bit and tap muxes, predrivers, driver and pad into the channel and the DRAM input
 .include header.spice
 .include standins.spice
 .include cells.spice
@@ -8,15 +8,17 @@ tolzq write lane: ser8to4, mux, predriver, driver and pad into the channel and t
 .include stimulus.spice
 
 * SUPPLIES
-* vdq feeds the DQ path alone, so its charge is the lane's energy
+* vdq feeds the DQ path and the shared phase buffers, so its charge is the lane's energy
 Vdq vdd_dq 0 PWL(0 0 100p {vdd})
+Vdqs vdd_dqs 0 PWL(0 0 100p {vdd})
 
 * BENCH CLOCKS AND DATA, THROUGH THEIR SOURCE RESISTANCE
 Rclk_word clk_word_src clk_word 100
-Rph0 ph0_src ph0 100
-Rph1 ph1_src ph1 100
-Rph2 ph2_src ph2 100
-Rph3 ph3_src ph3 100
+Rclk_ser ph0_src clk_ser 100
+Rph0 ph0_src ph_in0 100
+Rph1 ph1_src ph_in1 100
+Rph2 ph2_src ph_in2 100
+Rph3 ph3_src ph_in3 100
 Rrst_n rst_n_src rst_n 200
 Rword0 word0_src word0 200
 Rword1 word1_src word1 200
@@ -27,13 +29,27 @@ Rword5 word5_src word5 200
 Rword6 word6_src word6 200
 Rword7 word7_src word7 200
 
+* PHASE LINES
+Xphases ph_in0 ph_in1 ph_in2 ph_in3 ph0 ph1 ph2 ph3 vdd_dq 0 tx_phase_buffer
+
 * WRITE PATH
-Xser clk_word ph0 rst_n word0 word1 word2 word3 word4 word5 word6 word7 d0 d1 d2 d3 vdd_dq 0 ser8to4
+Xser clk_word clk_ser rst_n deemph word0 word1 word2 word3 word4 word5 word6 word7 d0 d1 d2 d3
++ d_tap0 d_tap1 d_tap2 d_tap3 vdd_dq 0 ser8to4
 Xmux d0 d1 d2 d3 ph0 ph1 ph2 ph3 mux_out vdd_dq 0 tx_mux4
+Xmux_tap d_tap0 d_tap1 d_tap2 d_tap3 ph0 ph1 ph2 ph3 mux_tap_out vdd_dq 0 tx_mux4
 Xpredriver mux_out en_pu en_pd gpu gpd vdd_dq 0 tx_predriver
-Xdriver gpu gpd lpu0 lpu1 lpu2 lpu3 lpu4 lpu5 lpu6 lpu7 lpu8 lpdb0 lpdb1 lpdb2 lpdb3 lpdb4 lpdb5 lpdb6 lpdb7 lpdb8
+Xpredriver_tap mux_tap_out en_pu en_pd gpu_tap gpd_tap vdd_dq 0 tx_predriver
+Xdriver gpu gpd gpu_tap gpd_tap lpu0 lpu1 lpu2 lpu3 lpu4 lpu5 lpu6 lpu7 lpu8 lpdb0 lpdb1 lpdb2 lpdb3 lpdb4 lpdb5 lpdb6 lpdb7 lpdb8
 + tpb0 tpb1 tpb2 tpb3 tn0 tn1 tn2 tn3 dq vdd_dq 0 tx_driver
 Xpad dq vdd_dq 0 pad_esd
+
+* DQS MUXES ON THE SAME PHASE LINES
+* They send 1010 into their predrivers from their own supply, so the phase lines carry their real load
+Xmux_dqs dqs_one 0 dqs_one 0 ph0 ph1 ph2 ph3 mux_dqs_out vdd_dqs 0 tx_mux4
+Xmux_dqs_tap dqs_one 0 dqs_one 0 ph0 ph1 ph2 ph3 mux_dqs_tap_out vdd_dqs 0 tx_mux4
+Xpredriver_dqs mux_dqs_out en_pu en_pd gpu_dqs gpd_dqs vdd_dqs 0 tx_predriver
+Xpredriver_dqs_tap mux_dqs_tap_out en_pu en_pd gpu_dqs_tap gpd_dqs_tap vdd_dqs 0 tx_predriver
+Rdqs_one vdd_dqs dqs_one 1k
 
 * CHANNEL, AGGRESSORS AND DRAM
 Xchannel agg_a_near dq agg_b_near agg_a_far dram_dq agg_b_far channel3
@@ -49,6 +65,6 @@ Xload_b agg_b_far dram_write_load
 set wr_singlescale
 set wr_vecnames
 run
-wrdata lane.txt v(dq) v(dram_dq) i(vdq) v(mux_out)
+wrdata lane.txt v(dq) v(dram_dq) i(vdq) v(mux_out) v(mux_tap_out) v(ph0) v(ph1)
 .endc
 .end

@@ -9,20 +9,27 @@ tolzq write edge: phase edge to pad delay and the incident edge at the pad
 
 Vdq vdd_dq 0 PWL(0 0 100p {vdd})
 
-* BENCH CLOCKS AND NIBBLE, THROUGH THEIR SOURCE RESISTANCE
-Rph0 ph0_src ph0 100
-Rph1 ph1_src ph1 100
-Rph2 ph2_src ph2 100
-Rph3 ph3_src ph3 100
+* BENCH CLOCKS AND NIBBLES, THROUGH THEIR SOURCE RESISTANCE
+Rph0 ph0_src ph_in0 100
+Rph1 ph1_src ph_in1 100
+Rph2 ph2_src ph_in2 100
+Rph3 ph3_src ph_in3 100
 Rd0 d0_src d0 200
 Rd1 d1_src d1 200
 Rd2 d2_src d2 200
 Rd3 d3_src d3 200
+Rd_tap0 d_tap0_src d_tap0 200
+Rd_tap1 d_tap1_src d_tap1 200
+Rd_tap2 d_tap2_src d_tap2 200
+Rd_tap3 d_tap3_src d_tap3 200
 
 * WRITE PATH WITHOUT THE SERIALISER
+Xphases ph_in0 ph_in1 ph_in2 ph_in3 ph0 ph1 ph2 ph3 vdd_dq 0 tx_phase_buffer
 Xmux d0 d1 d2 d3 ph0 ph1 ph2 ph3 mux_out vdd_dq 0 tx_mux4
+Xmux_tap d_tap0 d_tap1 d_tap2 d_tap3 ph0 ph1 ph2 ph3 mux_tap_out vdd_dq 0 tx_mux4
 Xpredriver mux_out en_pu en_pd gpu gpd vdd_dq 0 tx_predriver
-Xdriver gpu gpd lpu0 lpu1 lpu2 lpu3 lpu4 lpu5 lpu6 lpu7 lpu8 lpdb0 lpdb1 lpdb2 lpdb3 lpdb4 lpdb5 lpdb6 lpdb7 lpdb8
+Xpredriver_tap mux_tap_out en_pu en_pd gpu_tap gpd_tap vdd_dq 0 tx_predriver
+Xdriver gpu gpd gpu_tap gpd_tap lpu0 lpu1 lpu2 lpu3 lpu4 lpu5 lpu6 lpu7 lpu8 lpdb0 lpdb1 lpdb2 lpdb3 lpdb4 lpdb5 lpdb6 lpdb7 lpdb8
 + tpb0 tpb1 tpb2 tpb3 tn0 tn1 tn2 tn3 dq vdd_dq 0 tx_driver
 Xpad dq vdd_dq 0 pad_esd
 

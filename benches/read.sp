@@ -23,13 +23,13 @@ Xpad_b pad_b vdd_rx 0 pad_esd
 * DQ PIN, WRITE DRIVER PARKED
 Xpad_dq dq vdd_rx 0 pad_esd
 Xpredriver_dq 0 en_pu en_pd gpu_dq gpd_dq vdd_rx 0 tx_predriver
-Xdriver_dq gpu_dq gpd_dq lpu0 lpu1 lpu2 lpu3 lpu4 lpu5 lpu6 lpu7 lpu8 lpdb0 lpdb1 lpdb2 lpdb3 lpdb4 lpdb5 lpdb6 lpdb7 lpdb8
+Xdriver_dq gpu_dq gpd_dq gpu_dq gpd_dq lpu0 lpu1 lpu2 lpu3 lpu4 lpu5 lpu6 lpu7 lpu8 lpdb0 lpdb1 lpdb2 lpdb3 lpdb4 lpdb5 lpdb6 lpdb7 lpdb8
 + tpb0 tpb1 tpb2 tpb3 tn0 tn1 tn2 tn3 dq vdd_rx 0 tx_driver
 
 * DQS PIN, WRITE DRIVER PARKED
 Xpad_dqs dqs vdd_rx 0 pad_esd
 Xpredriver_dqs 0 en_pu en_pd gpu_dqs gpd_dqs vdd_rx 0 tx_predriver
-Xdriver_dqs gpu_dqs gpd_dqs lpu0 lpu1 lpu2 lpu3 lpu4 lpu5 lpu6 lpu7 lpu8 lpdb0 lpdb1 lpdb2 lpdb3 lpdb4 lpdb5 lpdb6 lpdb7 lpdb8
+Xdriver_dqs gpu_dqs gpd_dqs gpu_dqs gpd_dqs lpu0 lpu1 lpu2 lpu3 lpu4 lpu5 lpu6 lpu7 lpu8 lpdb0 lpdb1 lpdb2 lpdb3 lpdb4 lpdb5 lpdb6 lpdb7 lpdb8
 + tpb0 tpb1 tpb2 tpb3 tn0 tn1 tn2 tn3 dqs vdd_rx 0 tx_driver
 
 * RECEIVER
@@ -47,6 +47,6 @@ Xdeser dqs_d dqs_db gate q_even q_odd r0 r1 r2 r3 clk_rd vdd_rx 0 rx_deser2
 set wr_singlescale
 set wr_vecnames
 run
-wrdata read.txt v(clk_rd) v(r0) v(r1) v(r2) v(r3) v(dq) v(dqs) v(dqs_d) v(gate) v(vref)
+wrdata read.txt v(clk_rd) v(r0) v(r1) v(r2) v(r3) v(dq) v(dqs) v(dqs_d) v(dqs_db) v(gate) v(vref)
 .endc
 .end

@@ -1,3 +1,8 @@
+* rx_slicer: StrongARM comparator with an SR latch, one read bit a strobe edge
+* Pins: in (in, DQ pad), vref (in, from rx_vref), clk (in, delayed strobe), q, qb (out, held until
+* the next decision)
+* Function: q = in > vref on the rising edge of clk; dvt sets the input offset as delvtrand
+* At tt: aperture 5.3 ps (benches/slicer_timing.sp), 0.6 to 0.9 fF on in while it evaluates
 .subckt rx_slicer in vref clk q qb vdd vss params: dvt=0
 
 * INPUT PAIR AND TAIL

@@ -11,7 +11,7 @@ class MeasureError(Exception):
 @dataclass(frozen=True)
 class Eye:
     height: float    # V, best lowest-one minus highest-zero
-    width_ui: float  # open phases as a fraction of the UI
+    width_ui: float  # opening at vref as a fraction of the UI, its ends interpolated
     centre: float    # s after the bit start
     errors: int      # bits sliced wrong at the centre
     bits: int
@@ -141,7 +141,8 @@ def eye(time, values, first_bit_start, ui, bits, vref, points=64):
     lowest_one = samples[ones].min(axis=0)
     highest_zero = samples[~ones].max(axis=0)
     opening = lowest_one - highest_zero
-    run_start, run_length = _longest_run((lowest_one > vref) & (highest_zero < vref))
+    margin = np.minimum(lowest_one - vref, vref - highest_zero)
+    run_start, run_length = _longest_run(margin > 0)
 
     # Each window is judged against its own bit, so a misplaced first_bit_start cuts the eye at
     # the window edge instead of wrapping it. Refuse a run that ends at exactly one edge.
@@ -150,18 +151,30 @@ def eye(time, values, first_bit_start, ui, bits, vref, points=64):
         raise MeasureError(f"eye is cut at the edge of the bit window; first_bit_start "
                            f"{first_bit_start:.4g} s is off by part of a UI")
 
-    # A closed eye, or one open at every phase, is centred on its flat top. Phases within a
-    # nanovolt of the top count as tied, so a tie does not pull the centre onto an edge.
+    # The run's ends are refined to where the margin crosses zero between phases, so the width
+    # and centre do not move in whole phase steps.
     if 0 < run_length < points:
-        centre_start, centre_length = run_start, run_length
+        left = run_start - 1 + _zero_between(margin[run_start - 1], margin[run_start])
+        right = run_end + _zero_between(margin[run_end], margin[(run_end + 1) % points])
+        width = (right - left) / points
+        centre_phase = (left + right) / 2
     else:
+        # A closed eye, or one open at every phase, is centred on its flat top. Phases within a
+        # nanovolt of the top count as tied, so a tie does not pull the centre onto an edge.
+        width = run_length / points
         top = opening >= opening.max() - 1e-9 * max(np.ptp(samples), 1.0)
         centre_start, centre_length = _longest_run(top)
-    centre = ((centre_start + (centre_length - 1) / 2) % points + 0.5) * ui / points
+        centre_phase = centre_start + (centre_length - 1) / 2
+    centre = (centre_phase % points + 0.5) * ui / points
 
     sliced = at(time, values, starts + centre) > vref
-    return Eye(height=float(opening.max()), width_ui=run_length / points, centre=centre,
+    return Eye(height=float(opening.max()), width_ui=float(width), centre=float(centre),
                errors=int(np.count_nonzero(sliced != ones)), bits=int(bits.size))
+
+
+def _zero_between(before, after):
+    """Where a line from before (at 0) to after (at 1) crosses zero; the two must differ in sign."""
+    return float(before / (before - after))
 
 
 def _longest_run(flags):
@@ -205,6 +218,75 @@ def bit_boundary(time, values, vref, coarse, ui, bits):
         raise MeasureError(f"fewer than two crossings of {vref} V in {bits} bits from {coarse:.4g} s")
     offset = np.angle(np.mean(np.exp(2j * np.pi * (edges - coarse) / ui))) / (2 * np.pi) * ui
     return float(coarse + offset)
+
+
+def crossing_offsets(time, values, vref, origin, ui, bits):
+    """Mean offsets (s) of the rising and of the falling vref crossings from the bit grid at origin.
+
+    Each offset is a circular mean over the bits from origin on, in -ui/2 to ui/2; a positive
+    value is late. Ones that arrive narrow give a late rise and an early fall.
+    """
+    if not ui > 0 or not bits >= 2:
+        raise MeasureError(f"a bit grid needs a positive UI and two bits or more, got {ui} and {bits}")
+    offsets = []
+    for edge in ("rise", "fall"):
+        found = crossings(time, values, vref, edge)
+        found = found[(found > origin - ui / 2) & (found < origin + (bits - 0.5) * ui)]
+        if not found.size:
+            raise MeasureError(f"no {edge} crossing of {vref} V in {bits} bits from {origin:.4g} s")
+        angle = np.angle(np.mean(np.exp(2j * np.pi * (found - origin) / ui)))
+        offsets.append(float(angle / (2 * np.pi) * ui))
+    return tuple(offsets)
+
+
+@dataclass(frozen=True)
+class Window:
+    width_ui: float   # passing range of sampling shifts around the strobe instants
+    early: float      # s that the sampling instants can move earlier before a bit fails
+    late: float       # s that they can move later
+    margin: float     # V, the smallest distance beyond its threshold of any bit at the instants
+
+
+def sampled_window(time, values, instants, bits, thresholds, ui, points=256):
+    """Timing window and voltage margin of bits sampled at known instants against their thresholds.
+
+    Every bit k is sampled at instants[k] + shift for shifts from -ui to +ui; the window is the
+    passing range of shifts that holds zero, its ends interpolated. thresholds holds one level for
+    every bit (the reference plus the offset of the slicer that takes it).
+    """
+    bits = np.asarray(bits)
+    instants = np.asarray(instants, dtype=float)
+    thresholds = np.broadcast_to(np.asarray(thresholds, dtype=float), bits.shape)
+    if bits.size < 2 or set(bits.tolist()) - {0, 1}:
+        raise MeasureError("a window needs two bits or more, each 0 or 1")
+    if instants.shape != bits.shape:
+        raise MeasureError(f"{instants.size} sampling instants for {bits.size} bits")
+    if not ui > 0 or int(points) != points or points < 4:
+        raise MeasureError(f"bad UI {ui} or shift count {points}")
+    if not np.all(np.isfinite(thresholds)):
+        raise MeasureError("thresholds hold NaN or infinite values")
+
+    shifts = np.linspace(-ui, ui, 2 * points + 1)
+    samples = at(time, values, instants[:, None] + shifts)
+    sign = np.where(bits == 1, 1.0, -1.0)[:, None]
+    margin = (sign * (samples - thresholds[:, None])).min(axis=0)
+    middle = points
+    if margin[middle] <= 0:
+        return Window(width_ui=0.0, early=0.0, late=0.0, margin=float(margin[middle]))
+
+    step = shifts[1] - shifts[0]
+    ends = []
+    for direction in (-1, 1):
+        index = middle
+        while 0 <= index + direction <= 2 * points and margin[index + direction] > 0:
+            index += direction
+        if not 0 <= index + direction <= 2 * points:
+            raise MeasureError(f"the window reaches {direction * ui:.4g} s, a whole UI from the instants")
+        fraction = _zero_between(margin[index], margin[index + direction])
+        ends.append(shifts[index] + direction * fraction * step)
+    early, late = -ends[0], ends[1]
+    return Window(width_ui=float((early + late) / ui), early=float(early), late=float(late),
+                  margin=float(margin[middle]))
 
 
 def clocked_words(time, clock, data, vth, after=None):

@@ -343,3 +343,120 @@ def test_bit_boundary_needs_crossings():
         measure.bit_boundary(time, np.full(time.shape, 0.1), 0.35, 0.5e-9, 125e-12, 8)
     with pytest.raises(measure.MeasureError):
         measure.bit_boundary(time, np.full(time.shape, 0.1), 0.35, 0.5e-9, 0, 8)
+
+
+# FINE EYE WIDTH
+
+def test_eye_width_resolved_between_phase_steps():
+    # 3.3 ps of alternating jitter is 1.7 phase steps; the interpolated width must not round it
+    bits = prbs.prbs7(64, prbs.VICTIM_SEED)
+    for jitter in (3.3e-12, 4.1e-12):
+        time, values = nrz(bits, jitter=jitter)
+        result = measure.eye(time, values, START, UI, bits, VREF)
+        assert result.width_ui == pytest.approx((UI - 2 * jitter) / UI, abs=0.002)
+        assert result.centre == pytest.approx(UI / 2, abs=0.3e-12)
+
+
+# CROSSING OFFSETS
+
+def skewed_nrz(bits, rise_shift, fall_shift):
+    """NRZ whose rising edges move by rise_shift and falling edges by fall_shift."""
+    level = {0: LOW, 1: HIGH}
+    corners_time, corners_value = [0.0], [level[bits[0]]]
+    for k in range(1, len(bits)):
+        if bits[k] != bits[k - 1]:
+            centre = START + k * UI + (rise_shift if bits[k] else fall_shift)
+            corners_time += [centre - EDGE / 2, centre + EDGE / 2]
+            corners_value += [level[bits[k - 1]], level[bits[k]]]
+    end = START + (len(bits) + 2) * UI
+    corners_time.append(end)
+    corners_value.append(level[bits[-1]])
+    grid = np.unique(np.concatenate([np.arange(0.0, end, 0.7e-12), corners_time]))
+    return grid, np.interp(grid, corners_time, corners_value)
+
+
+def test_crossing_offsets_known_skew_in_both_orders():
+    bits = prbs.prbs7(64, prbs.VICTIM_SEED)
+    for rise, fall in ((6e-12, -4e-12), (-4e-12, 6e-12)):
+        time, values = skewed_nrz(bits, rise, fall)
+        found = measure.crossing_offsets(time, values, VREF, START, UI, len(bits))
+        assert found == pytest.approx((rise, fall), abs=0.05e-12)
+
+
+def test_crossing_offsets_wrap_round_the_ui():
+    bits = prbs.prbs7(64, prbs.VICTIM_SEED)
+    time, values = skewed_nrz(bits, 0.0, 0.0)
+    late, _ = measure.crossing_offsets(time, values, VREF, START - 0.45 * UI, UI, len(bits))
+    assert late == pytest.approx(0.45 * UI, abs=0.05e-12)
+
+
+def test_crossing_offsets_need_both_edges():
+    time, values = nrz([0] * 8 + [1] * 8)
+    with pytest.raises(MeasureError, match="fall"):
+        measure.crossing_offsets(time, values, VREF, START, UI, 16)
+    with pytest.raises(MeasureError):
+        measure.crossing_offsets(time, values, VREF, START, 0.0, 16)
+
+
+# SAMPLED WINDOW
+
+def centres(bits, shift=0.0):
+    return START + (np.arange(len(bits)) + 0.5) * UI + shift
+
+
+def test_sampled_window_known_answer():
+    # a threshold 0.15 V above the middle crosses each 30 ps edge 7.5 ps off its boundary
+    bits = prbs.prbs7(64, prbs.VICTIM_SEED)
+    time, values = nrz(bits)
+    result = measure.sampled_window(time, values, centres(bits), bits, VREF + 0.15, UI)
+    assert result.early == pytest.approx(UI / 2 - 7.5e-12, abs=0.05e-12)
+    assert result.late == pytest.approx(UI / 2 - 7.5e-12, abs=0.05e-12)
+    assert result.width_ui == pytest.approx((UI - 15e-12) / UI, abs=0.001)
+    assert result.margin == pytest.approx(HIGH - VREF - 0.15, abs=1e-6)
+
+
+def test_sampled_window_late_and_early_instants():
+    bits = prbs.prbs7(64, prbs.VICTIM_SEED)
+    time, values = nrz(bits)
+    for shift in (10e-12, -10e-12):
+        result = measure.sampled_window(time, values, centres(bits, shift), bits, VREF, UI)
+        assert result.early == pytest.approx(UI / 2 + shift, abs=0.05e-12)
+        assert result.late == pytest.approx(UI / 2 - shift, abs=0.05e-12)
+
+
+def test_sampled_window_offsets_per_slicer():
+    # even bits against +0.1 V, odd bits against -0.1 V, and the swap: the margin is the same, the
+    # worse pair of a lopsided eye differs
+    bits = prbs.prbs7(64, prbs.VICTIM_SEED)
+    time, values = nrz(bits)
+    values = np.where(values > VREF, values, LOW + 0.5 * (values - LOW))  # zeros squashed towards LOW
+    plus = np.where(np.arange(64) % 2 == 0, VREF + 0.1, VREF - 0.1)
+    results = [measure.sampled_window(time, values, centres(bits), bits, thresholds, UI)
+               for thresholds in (plus, 2 * VREF - plus)]
+    assert results[0].margin == pytest.approx(results[1].margin, abs=1e-6)
+    assert results[0].margin == pytest.approx(HIGH - VREF - 0.1, abs=1e-6)
+    widths = [result.width_ui for result in results]
+    assert measure.worst(widths, "min") == measure.worst(widths[::-1], "min") == min(widths)
+
+
+def test_sampled_window_closed_at_the_instants():
+    bits = prbs.prbs7(64, prbs.VICTIM_SEED)
+    time, values = nrz(bits)
+    result = measure.sampled_window(time, values, centres(bits, UI / 2), bits, VREF, UI)
+    assert result.width_ui == 0.0
+    assert result.margin <= 0.0
+
+
+def test_sampled_window_bad_input_fails():
+    bits = prbs.prbs7(64, prbs.VICTIM_SEED)
+    time, values = nrz(bits)
+    with pytest.raises(MeasureError):
+        measure.sampled_window(time, values, centres(bits)[:-1], bits, VREF, UI)
+    with pytest.raises(MeasureError):
+        measure.sampled_window(time, values, centres(bits), bits[:-1] + [2], VREF, UI)
+    with pytest.raises(MeasureError):
+        measure.sampled_window(time, values, centres(bits), bits, np.nan, UI)
+    with pytest.raises(MeasureError):
+        measure.sampled_window(time, values, centres(bits) + 1e-6, bits, VREF, UI)
+    with pytest.raises(MeasureError):
+        measure.sampled_window(time, values, centres(bits), bits, VREF, -UI)

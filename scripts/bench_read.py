@@ -1,0 +1,125 @@
+"""The read lane: PRBS7 and fixed words from the DRAM model through the channel to rx_deser2.
+
+Prints the bit errors counted at r[3:0] on clk_rd, the strobe code and delay (ps), and the timing
+window (UI, ps) and voltage margin (mV) of the DQ pad at the slicers' clock edges.
+"""
+import math
+import os
+
+import numpy as np
+
+import calibration
+import measure
+import prbs
+from netlist_check import check_transistors
+from ngspice_run import ngspice
+from run_folder import standin_names
+from stimulus import START, TIME_STEP, UI, driver_controls, pwl, ramp_pwl, static
+
+BLOCKS = ["tx_predriver", "tx_leg", "pad_esd", "rx_dqs_buffer", "rx_delay_line", "rx_slicer", "rx_vref", "rx_deser2"]
+READ_STEP = {"ff": 1.5e-12}  # ngspice stops the read at ff with 2 and 3 ps (doc/notes/read-ff-timestep.md)
+DRAM_EDGE = 30e-12
+CHANNEL_DELAY = 170e-12  # bench channel, 25 mm
+READ_BITS = 152
+FIXED_READ_WORDS = [0x2D, 0xB1]  # non-repeating, so a slipped gate or word shows
+BURST_GAP = 1.2e-9  # longer than the deserialiser's reset delay at ss
+PREAMBLE = 4 * UI  # static, two DQS cycles
+GATE_LEAD = 2 * UI  # gate opens on the last phase edge this long before the first strobe edge reaches the pad
+GATE_LAG = 40e-12  # and shuts on the first phase edge this long after the last falling edge reaches it
+SLICER_OFFSET = 0.045  # V, 3 sigma of the specification's 15 mV
+
+# Input-referred slicer offsets of +45 mV (even) and -45 mV (odd), 3 sigma of the specification's
+# 15 mV, as delvtrand on the in-side input device; its sign is inverted (slicer_offset.sp at tt).
+SLICER_DVT_PLUS = -0.04490
+SLICER_DVT_MINUS = 0.04510
+
+
+def on_phase_grid(time, rounding):
+    """The quarter-rate phase edge (a whole number of UI from START) that rounding (floor, ceil) picks."""
+    return START + rounding(round((time - START) / UI, 6)) * UI
+
+
+def run(folder, vdd):
+    check_transistors(folder, BLOCKS, ["benches/read.sp", "benches/delay_sweep.sp"])
+    code = 0 if "rx_delay_line" in standin_names() else calibration.pick_delay(folder)
+
+    # Two bursts: PRBS7, then two fixed words after the gate has shut and the line has rung out.
+    bursts = [prbs.prbs7(READ_BITS, prbs.DRAM_READ_SEED), prbs.bits_of(FIXED_READ_WORDS)]
+    dq, dqs, aggressor_a, aggressor_b, enable, gate = [], [], [], [], [], []
+    first_edge = START + 0.5e-9 + PREAMBLE
+    windows = []
+    for data in bursts:
+        count = len(data)
+        times = [first_edge + k * UI for k in range(count)]
+        dq += list(zip(times, data)) + [(times[-1] + UI, 0)]
+        dqs += [(time, (k + 1) % 2) for k, time in enumerate(times)]
+        for stream, seed in ((aggressor_a, prbs.AGGRESSOR_A_SEED), (aggressor_b, prbs.AGGRESSOR_B_SEED)):
+            stream += list(zip(times, prbs.prbs7(count, seed))) + [(times[-1] + UI, 0)]
+        enable += [(first_edge - PREAMBLE, 1), (first_edge + (count + 1) * UI, 0)]
+        gate += [(on_phase_grid(first_edge + CHANNEL_DELAY - GATE_LEAD, math.floor), 1),
+                 (on_phase_grid(first_edge + (count - 1) * UI + CHANNEL_DELAY + GATE_LAG, math.ceil), 0)]
+        windows.append((first_edge + CHANNEL_DELAY, gate[-1][0] + 1e-9, data))
+        first_edge += (count + 1) * UI + BURST_GAP + PREAMBLE
+    stop = windows[-1][1] + 0.2e-9
+
+    def stream(name, node, edges):
+        return ramp_pwl(name, node, [0.0] + [time for time, _ in edges], [0] + [bit for _, bit in edges], vdd, DRAM_EDGE)
+
+    step = READ_STEP.get(os.environ["SIGNOFF_CORNER"], TIME_STEP)
+    lines = [f".param tstop={stop:.6g} tstep={step:.6g}"]
+    lines += [stream("Vdq_src", "dq_src", dq), stream("Vdqs_src", "dqs_src", dqs),
+              stream("Vagg_a", "agg_a_src", aggressor_a), stream("Vagg_b", "agg_b_src", aggressor_b),
+              stream("Vdram_en", "dram_en", enable)]
+    lines.append(pwl("Vgate_src", "gate_src", gate, vdd))
+    lines += driver_controls(vdd, 0, 0, enable=0)
+    for bit in range(7):
+        lines += static(f"c{bit}", (code >> bit) & 1, vdd)
+    lines += static("rate_half", 0, vdd)
+    lines.append(f".param dvt_plus={SLICER_DVT_PLUS:.6g} dvt_minus={SLICER_DVT_MINUS:.6g} standin_delay=40p")
+    (folder / "stimulus.spice").write_text("\n".join(lines) + "\n")
+
+    ngspice(folder, "root/benches/read.sp", "read.log")
+    wave = measure.read_wrdata(folder / "read.txt", ["v(clk_rd)", "v(r0)", "v(r1)", "v(r2)", "v(r3)",
+                                                     "v(dq)", "v(dqs_d)", "v(dqs_db)", "v(vref)"])
+    time, clock = wave["time"], wave["v(clk_rd)"]
+    edges = measure.crossings(time, clock, vdd / 2, "rise")
+    errors = bits = extra = last = fixed = 0
+    for index, (begin, end, sent) in enumerate(windows):
+        chosen = [edge for edge in edges if begin < edge < end]
+        levels = [measure.at(time, wave[f"v(r{bit})"], chosen) for bit in range(4)] if chosen else []
+        received = [int(levels[bit][n] > vdd / 2) for n in range(len(chosen)) for bit in range(4)]
+        found, compared = measure.compare(sent, received)
+        extra += max(0, len(chosen) - len(sent) // 4)
+        errors, bits = errors + found, bits + compared
+        last += measure.compare(sent[-4:], received[len(sent) - 4:len(sent)])[0]
+        if index == len(windows) - 1:
+            fixed = found
+    print(f"read_errors = {errors + 4 * extra}")
+    print(f"read_bits = {bits}")
+    print(f"read_extra_nibbles = {extra}")
+    print(f"read_last_nibble_errors = {last}")
+    print(f"read_fixed_word_errors = {fixed}")
+    margins(wave, windows, vdd)
+
+
+def margins(wave, windows, vdd):
+    """Window and voltage margin at the slicers' clock edges, the worse of the two offset sign pairs."""
+    time = wave["time"]
+    instants, sent = [], []
+    for begin, end, data in windows:
+        even, odd = ([edge for edge in measure.crossings(time, wave[name], vdd / 2, "rise") if begin < edge < end]
+                     for name in ("v(dqs_d)", "v(dqs_db)"))
+        if len(even) != len(data) // 2 or len(odd) != len(data) // 2:
+            raise measure.MeasureError(f"{len(even)} even and {len(odd)} odd slicer clocks for a burst of "
+                                       f"{len(data)} bits")
+        instants += [edge for pair in zip(even, odd) for edge in pair]
+        sent += data
+    reference = measure.at(time, wave["v(vref)"], instants)
+    parity = np.where(np.arange(len(sent)) % 2 == 0, 1.0, -1.0)
+    results = [measure.sampled_window(time, wave["v(dq)"], instants, sent, reference + sign * SLICER_OFFSET * parity, UI)
+               for sign in (1, -1)]
+    worse = min(results, key=lambda result: result.width_ui)
+    print(f"read_window_ui = {worse.width_ui:.4f}")
+    print(f"read_window_early_ps = {worse.early * 1e12:.2f}")
+    print(f"read_window_late_ps = {worse.late * 1e12:.2f}")
+    print(f"read_margin_mv = {measure.worst([result.margin for result in results], 'min') * 1e3:.2f}")
