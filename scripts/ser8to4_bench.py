@@ -1,3 +1,4 @@
+"""Stimulus and check of the ser8to4 transistor bench. Times in ps, levels in V."""
 import argparse
 import json
 import os
@@ -29,8 +30,9 @@ TRAIL_WORDS = [0x00]
 STIMULUS_FILE = "ser8to4_stimulus.spice"
 WORDS_FILE = "ser8to4_words.json"
 WAVE_FILE = "ser8to4_wave.txt"
-WAVE_COLUMNS = ["v(clk_word)", "v(clk_ser)", "v(word0)", "v(word2)",
-                "v(d0)", "v(d1)", "v(d2)", "v(d3)", "v(vdd)"]
+OUTPUTS = ["d", "d_tap"]
+WAVE_COLUMNS = (["v(clk_word)", "v(clk_ser)", "v(word0)", "v(word2)"]
+                + [f"v({name}{bit})" for name in OUTPUTS for bit in range(4)] + ["v(vdd)"])
 
 # Mux latch closing times after the clk_ser edge that launches the bit: bit k leaves in
 # window k+2, whose latch is transparent on phi_k and closes at phi_k's fall.
@@ -57,7 +59,7 @@ def pwl_points(levels, times):
     return " ".join(f"{t:.1f}p {{vdd*{v}}}" for t, v in points)
 
 
-def write_stimulus(folder, words=None, step_cap=STEP_CAP):
+def write_stimulus(folder, words=None, step_cap=STEP_CAP, deemph=1):
     words = bench_words() if words is None else words
     first_launch = RESET_WORDS
     stop = CLOCK_START + (first_launch + len(words) + TAIL_WORDS) * WORD_PERIOD
@@ -69,6 +71,7 @@ def write_stimulus(folder, words=None, step_cap=STEP_CAP):
         f".param clock_start={CLOCK_START:.0f}p source_edge={EDGE:.0f}p stop_time={stop:.0f}p",
         f".param step_cap={step_cap:g}p",
         f"vreset reset_source 0 pwl(0 {{vdd}} {release:.1f}p {{vdd}} {release + EDGE:.1f}p 0)",
+        f"vdeemph deemph_source 0 {{vdd*{1 - deemph}}}",
     ]
     for bit in range(8):
         levels = [0] + [(word >> bit) & 1 for word in words]
@@ -80,7 +83,7 @@ def write_stimulus(folder, words=None, step_cap=STEP_CAP):
     with open(os.path.join(folder, STIMULUS_FILE), "w") as handle:
         handle.write("\n".join(lines) + "\n")
 
-    record = {"words": words, "first_launch": first_launch, "stop_ps": stop}
+    record = {"words": words, "first_launch": first_launch, "stop_ps": stop, "deemph": deemph}
     with open(os.path.join(folder, WORDS_FILE), "w") as handle:
         json.dump(record, handle)
     return record
@@ -120,6 +123,14 @@ def crossings(time, value, threshold, direction):
 
 
 # CHECK
+def expected_bits(record):
+    """Expected d and d_tap bits in pin order; None marks the tap bit ahead of the first word."""
+    bits = [(word >> bit) & 1 for word in record["words"] for bit in range(8)]
+    if not record.get("deemph", 0):
+        return {"d": bits, "d_tap": list(bits)}
+    return {"d": bits, "d_tap": [None] + [1 - bit for bit in bits[:-1]]}
+
+
 def check(wave, record):
     time = wave["time"]
     if time[-1] < record["stop_ps"] - 1.0:
@@ -140,11 +151,13 @@ def check(wave, record):
     if len(word_edges) < first + len(words) + 1:
         raise BenchError(f"only {len(word_edges)} clk_word edges in the waveform")
 
-    toggles = {bit: crossings(time, wave[f"v(d{bit})"], half, 0) for bit in range(4)}
+    expected = expected_bits(record)
+    toggles = {(name, bit): crossings(time, wave[f"v({name}{bit})"], half, 0)
+               for name in OUTPUTS for bit in range(4)}
     arrivals = crossings(time, wave["v(word0)"], half, 0)
     departures = crossings(time, wave["v(word2)"], half, 0)
-    results = {"errors": 0, "checked": 0, "setup": [], "hold": [], "clk_to_d": [], "latency": [],
-               "word_setup": [], "word_hold": []}
+    results = {name: {"errors": 0, "checked": 0, "setup": [], "hold": [], "clk_to_d": []} for name in OUTPUTS}
+    results.update({"latency": [], "word_setup": [], "word_hold": [], "skew": []})
     for number, word in enumerate(words):
         launch_edge = word_edges[first + number]
         rises = ser_rise[ser_rise > launch_edge + 0.25 * SER_PERIOD]
@@ -167,35 +180,50 @@ def check(wave, record):
             for bit in range(4):
                 launch = rise if bit < 2 else fall
                 close = launch + CLOSE_AFTER_LAUNCH[bit]
-                expected = (word >> (4 * nibble + bit)) & 1
-                got = int(np.interp(close, time, wave[f"v(d{bit})"]) > np.interp(close, time, half))
-                results["checked"] += 1
-                if got != expected:
-                    results["errors"] += 1
-                edges = toggles[bit]
-                before = edges[(edges > launch - 0.25 * SER_PERIOD) & (edges <= close)]
-                after = edges[(edges > close) & (edges < launch + SER_PERIOD + 0.25 * SER_PERIOD)]
-                if len(before):
-                    results["setup"].append(close - before[-1])
-                    results["clk_to_d"].append(before[-1] - launch)
-                    if nibble == 0 and bit < 2:
-                        results["latency"].append(before[-1] - launch_edge)
-                if len(after):
-                    results["hold"].append(after[0] - close)
+                launched = {}
+                for name in OUTPUTS:
+                    want = expected[name][8 * number + 4 * nibble + bit]
+                    if want is None:
+                        continue
+                    result = results[name]
+                    got = int(np.interp(close, time, wave[f"v({name}{bit})"]) > np.interp(close, time, half))
+                    result["checked"] += 1
+                    if got != want:
+                        result["errors"] += 1
+                    edges = toggles[name, bit]
+                    before = edges[(edges > launch - 0.25 * SER_PERIOD) & (edges <= close)]
+                    after = edges[(edges > close) & (edges < launch + SER_PERIOD + 0.25 * SER_PERIOD)]
+                    if len(before):
+                        result["setup"].append(close - before[-1])
+                        result["clk_to_d"].append(before[-1] - launch)
+                        launched[name] = (before[-1], got)
+                        if name == "d" and nibble == 0 and bit < 2:
+                            results["latency"].append(before[-1] - launch_edge)
+                    if len(after):
+                        result["hold"].append(after[0] - close)
+
+                # d and d_tap are compared only where both switch the same way on the same edge.
+                if len(launched) == 2 and launched["d"][1] == launched["d_tap"][1]:
+                    results["skew"].append(abs(launched["d_tap"][0] - launched["d"][0]))
     return results
 
 
 def figures(results):
-    if results["checked"] == 0 or not results["setup"] or not results["hold"]:
-        raise BenchError("no bit or no transition of d was checked")
-    out = {
-        "bits_checked": results["checked"],
-        "bit_errors": results["errors"],
-        "setup_min_ps": min(results["setup"]),
-        "hold_min_ps": min(results["hold"]),
-        "clk_to_d_max_ps": max(results["clk_to_d"]),
-        "clk_to_d_min_ps": min(results["clk_to_d"]),
-    }
+    out = {}
+    for name, prefix, delay in (("d", "", "clk_to_d"), ("d_tap", "tap_", "clk_to_tap")):
+        result = results[name]
+        if result["checked"] == 0 or not result["setup"] or not result["hold"]:
+            raise BenchError(f"no bit or no transition of {name} was checked")
+        out.update({
+            f"{prefix}bits_checked": result["checked"],
+            f"{prefix}bit_errors": result["errors"],
+            f"{prefix}setup_min_ps": min(result["setup"]),
+            f"{prefix}hold_min_ps": min(result["hold"]),
+            f"{delay}_max_ps": max(result["clk_to_d"]),
+            f"{delay}_min_ps": min(result["clk_to_d"]),
+        })
+    if results["skew"]:
+        out["tap_skew_max_ps"] = max(results["skew"])
     if results["latency"]:
         out["latency_max_ps"] = max(results["latency"])
     if results["word_setup"]:
@@ -210,12 +238,13 @@ def main(argv=None):
     parser.add_argument("action", choices=["stimulus", "check"])
     parser.add_argument("folder", help="run folder")
     parser.add_argument("--step-cap", type=float, default=STEP_CAP, help="largest time step in ps")
+    parser.add_argument("--deemph", type=int, choices=[0, 1], default=1, help="level of deemph")
     args = parser.parse_args(argv)
     try:
         if args.action == "stimulus":
             if not 0 < args.step_cap <= 10:
                 raise BenchError(f"step cap {args.step_cap} ps is outside 0 to 10 ps")
-            write_stimulus(args.folder, step_cap=args.step_cap)
+            write_stimulus(args.folder, step_cap=args.step_cap, deemph=args.deemph)
             return 0
         words_path = os.path.join(args.folder, WORDS_FILE)
         if not os.path.isfile(words_path):
@@ -228,7 +257,7 @@ def main(argv=None):
         return 1
     for name, value in result.items():
         print(f"{name} = {value:.1f}" if isinstance(value, float) else f"{name} = {value}")
-    return 1 if result["bit_errors"] else 0
+    return 1 if result["bit_errors"] or result["tap_bit_errors"] else 0
 
 
 if __name__ == "__main__":

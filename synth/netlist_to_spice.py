@@ -5,10 +5,10 @@ import re
 import sys
 
 TOP = "ser8to4"
-PORTS = (["clk_word", "clk_ser", "rst_n"]
-         + [f"word{index}" for index in range(8)]
-         + [f"d{index}" for index in range(4)])
-INPUTS = set(PORTS[:11])
+INPUTS = ["clk_word", "clk_ser", "rst_n", "deemph"] + [f"word{index}" for index in range(8)]
+PORTS = (INPUTS
+         + [f"d{index}" for index in range(4)]
+         + [f"d_tap{index}" for index in range(4)])
 SUPPLIES = {"VDD": "vdd", "VSS": "vss"}
 CONSTANTS = {"0": "vss", "1": "vdd"}
 PLAIN_NAME = re.compile(r"[a-z][a-z0-9_]*$")

@@ -10,12 +10,12 @@ RTL = ROOT / "rtl" / "ser8to4.sv"
 BENCH = ROOT / "tests" / "rtl" / "ser8to4_tb.sv"
 
 
-def run_bench(sources, folder, release=50):
+def run_bench(sources, folder, release=50, deemph_first=0):
     """Compile and run the Icarus testbench; returns (passed, figures, output)."""
     binary = Path(folder) / "bench.vvp"
     compiled = subprocess.run(
-        ["iverilog", "-g2012", f"-Pser8to4_tb.ReleaseDelay={release}", "-o", str(binary),
-         str(BENCH), *map(str, sources)],
+        ["iverilog", "-g2012", f"-Pser8to4_tb.ReleaseDelay={release}",
+         f"-Pser8to4_tb.DeemphFirst={deemph_first}", "-o", str(binary), str(BENCH), *map(str, sources)],
         capture_output=True, text=True)
     if compiled.returncode != 0:
         return False, {}, compiled.stdout + compiled.stderr
@@ -38,11 +38,14 @@ def mutant(folder, old, new):
 # The phase is taken from the clocks, so any release of rst_n works, inside the word (50 to 450 ps
 # after a clk_word edge) and after the mid-word clk_ser rise (650 and 850 ps).
 @pytest.mark.parametrize("release", [50, 200, 450, 650, 850])
-def test_rtl_passes(tmp_path, release):
-    passed, figures, output = run_bench([RTL], tmp_path, release)
+@pytest.mark.parametrize("deemph_first", [0, 1])
+def test_rtl_passes(tmp_path, release, deemph_first):
+    passed, figures, output = run_bench([RTL], tmp_path, release, deemph_first)
     assert passed, output
     assert figures["unknowns"] == 0
-    assert figures["checks"] >= 4 * 230
+    assert figures["checks"] >= 8 * 230
+    assert figures["tap_checks"] >= 8 * 230
+    assert figures["crossings"] >= 229
 
 
 # BENCH AGAINST KNOWN FAULTS
@@ -57,6 +60,39 @@ def test_bench_catches_wrong_data(tmp_path, old, new):
     passed, figures, output = run_bench([mutant(tmp_path, old, new)], tmp_path)
     assert not passed, output
     assert figures.get("errors", 1) > 0
+
+
+TAP_RISE = "tap_rise <= deemph ? ~{next_rise[0], d_fall[1]} : next_rise;"
+TAP_FALL = "tap_fall <= deemph ? ~{next_fall[0], d_rise[1]} : next_fall;"
+
+
+@pytest.mark.parametrize("old, new", [
+    (TAP_RISE, "tap_rise <= deemph ? ~{next_rise[0], d_fall[0]} : next_rise;"),         # wrong bit across nibbles
+    (TAP_FALL, "tap_fall <= deemph ? ~{next_fall[0], d_rise[0]} : next_fall;"),         # wrong bit inside the word
+    (TAP_RISE, "tap_rise <= deemph ? ~{d_rise[0], d_fall[1]} : next_rise;"),            # tap from the launched nibble
+    (TAP_FALL, "tap_fall <= deemph ? {next_fall[0], d_rise[1]} : next_fall;"),          # not inverted
+    (TAP_RISE, "tap_rise <= deemph ? next_rise : ~{next_rise[0], d_fall[1]};"),         # mode inverted
+    (TAP_FALL, "tap_fall <= deemph ? ~{next_fall[0], d_rise[1]} : {next_fall[0], next_fall[1]};"),  # bits swapped, mode off
+    ("assign d_tap = {tap_fall, tap_rise};", "assign d_tap = {tap_rise, tap_fall};"),   # tap edges swapped
+])
+def test_bench_catches_wrong_tap(tmp_path, old, new):
+    for deemph_first in (0, 1):
+        passed, figures, output = run_bench([mutant(tmp_path, old, new)], tmp_path, deemph_first=deemph_first)
+        assert not passed, output
+        assert figures.get("errors", 1) > 0
+
+
+def test_bench_catches_late_tap(tmp_path):
+    text = RTL.read_text()
+    old = "  assign d_tap = {tap_fall, tap_rise};"
+    new = ("  logic [3:0] tap_late;\n"
+           "  always_ff @(negedge clk_ser) tap_late <= {tap_fall, tap_rise};\n"
+           "  assign d_tap = tap_late;")
+    assert old in text
+    path = tmp_path / "ser8to4_late_tap.sv"
+    path.write_text(text.replace(old, new))
+    passed, figures, output = run_bench([path], tmp_path)
+    assert not passed, output
 
 
 def test_bench_catches_latency(tmp_path):
@@ -84,6 +120,14 @@ def test_bench_catches_unknown_output_after_reset(tmp_path):
     passed, figures, output = run_bench([path], tmp_path)
     assert not passed, output
     assert figures.get("unknowns", 0) > 0
+
+
+def test_bench_catches_unknown_tap_after_reset(tmp_path):
+    path = mutant(tmp_path, TAP_FALL, "tap_fall <= deemph ? ~{next_fall[0], d_rise[1]} : tap_fall;")
+    passed, figures, output = run_bench([path], tmp_path)
+    assert not passed, output
+    assert figures.get("unknowns", 0) > 0
+    assert "at the end of reset" in output
 
 
 # A phase from a clk_ser toggle flop with reset holds only if rst_n rises before the first clk_ser

@@ -14,8 +14,8 @@ sys.path.insert(0, str(ROOT / "tests"))
 import netlist_to_spice  # noqa: E402
 from test_ser8to4 import run_bench  # noqa: E402
 
-PORT_LINE = (".subckt ser8to4 clk_word clk_ser rst_n word0 word1 word2 word3 word4 word5 word6 word7 "
-             "d0 d1 d2 d3 vdd vss")
+PORT_LINE = (".subckt ser8to4 clk_word clk_ser rst_n deemph word0 word1 word2 word3 word4 word5 word6 word7 "
+             "d0 d1 d2 d3 d_tap0 d_tap1 d_tap2 d_tap3 vdd vss")
 
 KIT = """\
 .subckt INVx1_ASAP7_75t_L VSS VDD A Y
@@ -40,9 +40,11 @@ M0 QN D VSS VSS nmos_lvt L=2e-08 W=2.7e-08 nfin=1
 
 
 def design(cells, extra_nets=None):
-    ports = {"clk_word": [2], "clk_ser": [3], "rst_n": [4], "word": list(range(5, 13)), "d": [13, 14, 15, 16]}
+    ports = {"clk_word": [2], "clk_ser": [3], "rst_n": [4], "deemph": [30], "word": list(range(5, 13)),
+             "d": [13, 14, 15, 16], "d_tap": [31, 32, 33, 34]}
     module = {
-        "ports": {name: {"direction": "output" if name == "d" else "input", "bits": bits} for name, bits in ports.items()},
+        "ports": {name: {"direction": "output" if name in ("d", "d_tap") else "input",
+                         "bits": bits} for name, bits in ports.items()},
         "cells": cells,
         "netnames": {name: {"hide_name": 0, "bits": bits} for name, bits in ports.items()},
     }
@@ -153,9 +155,26 @@ def test_synthesised_subcircuit(synthesised):
     kinds = [line.split()[-1] for line in lines if line.startswith("X")]
     flops = [kind for kind in kinds if kind.startswith("DFF")]
     assert sorted(set(flops)) == ["DFFHQNx1_ASAP7_75t_L", "DFFLQNx1_ASAP7_75t_L"]
-    assert len(flops) == 9
+    assert len(flops) == 13
     assert not any(re.match(r"(SDF|ICG|DHL|DLL)", kind) for kind in kinds)
-    assert len(kinds) <= 25
+    assert len(kinds) <= 40
+
+
+# d and d_tap must have the same clock-to-out, so every bit leaves through an INVx1 behind the QN of
+# the flop type of its edge.
+def test_outputs_leave_through_matched_cells(synthesised):
+    _, spice = synthesised
+    drivers = {}
+    for line in spice.read_text().splitlines():
+        if line.startswith("X"):
+            words = line.split()
+            drivers[words[-2]] = (words[-1], words[-3])
+    for bit in range(4):
+        flop = "DFFHQNx1_ASAP7_75t_L" if bit < 2 else "DFFLQNx1_ASAP7_75t_L"
+        for port in (f"d{bit}", f"d_tap{bit}"):
+            kind, source = drivers[port]
+            assert kind == "INVx1_ASAP7_75t_L", port
+            assert drivers[source][0] == flop, port
 
 
 def test_gate_level_netlist_passes_the_bench(synthesised):
