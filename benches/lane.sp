@@ -44,11 +44,13 @@ Xdriver gpu gpd gpu_tap gpd_tap lpu0 lpu1 lpu2 lpu3 lpu4 lpu5 lpu6 lpu7 lpu8 lpd
 Xpad dq vdd_dq 0 pad_esd
 
 * DQS MUXES ON THE SAME PHASE LINES
-* They send 1010 into their predrivers from their own supply, so the phase lines carry their real load
+* They send 1010 from their own supply, so the phase lines carry their real load. A predriver here
+* with no driver behind it would switch its bare outputs in well under a picosecond, so each mux
+* drives the predriver's input capacitance instead.
 Xmux_dqs dqs_one 0 dqs_one 0 ph0 ph1 ph2 ph3 mux_dqs_out vdd_dqs 0 tx_mux4
 Xmux_dqs_tap dqs_one 0 dqs_one 0 ph0 ph1 ph2 ph3 mux_dqs_tap_out vdd_dqs 0 tx_mux4
-Xpredriver_dqs mux_dqs_out en_pu en_pd gpu_dqs gpd_dqs vdd_dqs 0 tx_predriver
-Xpredriver_dqs_tap mux_dqs_tap_out en_pu en_pd gpu_dqs_tap gpd_dqs_tap vdd_dqs 0 tx_predriver
+Cmux_dqs_out mux_dqs_out 0 1f
+Cmux_dqs_tap_out mux_dqs_tap_out 0 1f
 Rdqs_one vdd_dqs dqs_one 1k
 
 * CHANNEL, AGGRESSORS AND DRAM

@@ -30,11 +30,6 @@ def deemphasis():
     return int(value)
 
 
-def tap_bits(bits, on):
-    """What the tap leg sends for each bit: the bit itself, or with de-emphasis the inverted previous bit."""
-    return list(bits) if not on else [1 - previous for previous in [0] + list(bits[:-1])]
-
-
 def lane_words():
     """Idle words under reset, the single-one marker word, then PRBS7; bit 0 of each word first."""
     marker = [1] + [0] * 7
@@ -43,19 +38,17 @@ def lane_words():
     return idle + prbs.words(sent) + [0] * 2, len(idle), sent
 
 
-def write_edges(folder, vdd, trims, on):
+def write_edges(folder, vdd, trims):
     """Phase-edge-to-pad delay and the pad edge of the incident wave, for the aggressors."""
     rise_at = START + WORD_PERIOD + 20e-12
     stop = rise_at + 0.8e-9
     lines = [f".param tstop={stop:.6g} tstep={TIME_STEP:.6g}"] + clocks(vdd, stop) + driver_controls(vdd, *trims, enable=1)
 
-    # A step of every nibble bit from 0 to 1, and the tap nibbles that go with it
-    nibbles = [[0] * 4, [1] * 4, [1] * 4]
-    taps = tap_bits([bit for nibble in nibbles for bit in nibble], on)
-    for bit in range(4):
-        lines += [pwl(f"Vd{bit}_src", f"d{bit}_src", [(rise_at, 1)], vdd)]
-        edges = [(rise_at + (n - 1) * 4 * UI, taps[4 * n + bit]) for n in range(3)]
-        lines += [pwl(f"Vd_tap{bit}_src", f"d_tap{bit}_src", edges[1:], vdd, vdd * edges[0][1])]
+    # A step of every nibble bit from 0 to 1. The tap leg takes the bit too, so the step is that of
+    # all five legs whatever the mode: the nibble sources here are not timed like ser8to4's launch,
+    # and a tap nibble would land in the wrong windows.
+    for name in ("d", "d_tap"):
+        lines += [pwl(f"V{name}{bit}_src", f"{name}{bit}_src", [(rise_at, 1)], vdd) for bit in range(4)]
     (folder / "edge_stimulus.spice").write_text("\n".join(lines) + "\n")
     ngspice(folder, "root/benches/lane_edge.sp", "lane_edge.log")
     wave = measure.read_wrdata(folder / "lane_edge.txt", ["v(dq)"])
@@ -81,7 +74,7 @@ def run(folder, vdd):
     check_transistors(folder, BLOCKS, ["benches/lane.sp", "benches/lane_edge.sp"])
     trims = (6, 6) if "tx_leg" in standin_names() else calibration.pick_trims(folder)
     on = deemphasis()
-    delay, edge = write_edges(folder, vdd, trims, on)
+    delay, edge = write_edges(folder, vdd, trims)
 
     words, first, sent = lane_words()
     stop = START + (first + len(sent) // 8 - 1) * WORD_PERIOD + LATENCY_ALLOWANCE

@@ -51,9 +51,10 @@ def clocks(vdd, stop, ui=UI):
 
 
 def static(name, level, vdd):
-    """A register level through 1 kohm, coming up with the supplies."""
+    """A register level through 1 kohm and its 1 fF of wire, coming up with the supplies."""
     return [f"V{name}_level {name}_level 0 PWL(0 0 {SUPPLY_RAMP:.6g} {level * vdd:.6g})",
-            f"R{name}_source {name}_level {name} 1k"]
+            f"R{name}_source {name}_level {name} 1k",
+            f"C{name}_wire {name} 0 1f"]
 
 
 def driver_controls(vdd, trim_pu, trim_pd, enable, legs_on=LEGS_ON):
