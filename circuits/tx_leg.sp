@@ -1,38 +1,30 @@
+* tx_leg: one driver leg, 240 ohm each side at VDDQ/2 (480 ohm with half=1)
+* gpu      in   pull-up on while high, from tx_predriver
+* gpd      in   pull-down on while low, from tx_predriver
+* en_pu    in   pull-up of this leg enabled while high (static)
+* en_pd_b  in   pull-down of this leg enabled while low (static)
+* tpb0-3   in   pull-up trim code, active low, shared by all legs (static)
+* tn0-3    in   pull-down trim code, active high, shared by all legs (static)
+* pad      out  DQ or DQS pad
+* At tt: 240.0 ohm each side at code 6, 0.72 to 1.42 of that conductance over codes 0 to 15,
+* resistor share at least 67%. Segment gate edges 6 to 8 ps (10-90%), 4 to 6 ps after gpu and gpd.
 .subckt tx_leg gpu gpd en_pu en_pd_b tpb0 tpb1 tpb2 tpb3 tn0 tn1 tn2 tn3 pad vdd vss params: half=0
 
 * PULL-UP GATE
-* One NAND2 of gpu and en_pu drives the gates of all five pull-up segments. The stack pulls the
-* gate down through a ramp resistor, and the resistor with the segments' gate capacitance sets the
-* pad edge. The gpu PMOS turns the segments off fast, straight on the gate.
-Npg_p pg gpu vdd vdd pmos_lvt l=20n nfin={ceil(23/(1+half))} $ fast turn-off, an eighth of the segment fins
+* Both segment gates swing rail to rail with no series resistor or load. On a rising edge pg and ng
+* fall together, on a falling edge they rise together. The LVT thresholds lie well below VDDQ/2, so
+* the side that turns on conducts before the other lets go and the output never floats. The overlap
+* is bounded by the segment resistors to about 1.5 mA a leg for a few ps.
+Npg_p pg gpu vdd vdd pmos_lvt l=20n nfin={ceil(32/(1+half))} $ turn-off, 8 ps into the 94 to 184 segment fins
 Npg_q pg en_pu vdd vdd pmos_lvt l=20n nfin=1 $ holds the gate off when disabled
-Npg_n pg_ramp gpu pg_stack vss nmos_lvt l=20n nfin={ceil(12/(1+half))} $ sized with the ramp resistor for the pad edge
-Npg_m pg_stack en_pu vss vss nmos_lvt l=20n nfin={ceil(12/(1+half))} $ matches the switching device
-Rpg_ramp pg_ramp pg {2000*(1+half)*rspread}
+Npg_n pg gpu pg_stack vss nmos_lvt l=20n nfin={ceil(48/(1+half))} $ turn-on, leads the pull-down's turn-off by about 4 ps
+Npg_m pg_stack en_pu vss vss nmos_lvt l=20n nfin={ceil(96/(1+half))} $ static, twice the switching device so the stack costs little
 
 * PULL-DOWN GATE
-* A NOR2 of gpd and en_pd_b, with the enable at the top of the PMOS stack and the same ramp
-* scheme. The PMOS stack is wider than the pull-up's NMOS stack so that both gates start their
-* ramps together, and the larger resistor matches the smaller NMOS gate load.
-Nng_p ng_stack en_pd_b vdd vdd pmos_lvt l=20n nfin={ceil(32/(1+half))} $ matches the switching device
-Nng_q ng_ramp gpd ng_stack vdd pmos_lvt l=20n nfin={ceil(32/(1+half))} $ ramp start matched to the pull-up
-Nng_n ng gpd vss vss nmos_lvt l=20n nfin={ceil(20/(1+half))} $ fast turn-off, a sixth of the segment fins
+Nng_p ng_stack en_pd_b vdd vdd pmos_lvt l=20n nfin={ceil(96/(1+half))} $ static, twice the switching device
+Nng_q ng gpd ng_stack vdd pmos_lvt l=20n nfin={ceil(48/(1+half))} $ turn-on, leads the pull-up's turn-off by about 4 ps
+Nng_n ng gpd vss vss nmos_lvt l=20n nfin={ceil(24/(1+half))} $ turn-off, half the turn-on so the pull-down lets go last
 Nng_m ng en_pd_b vss vss nmos_lvt l=20n nfin=1 $ holds the gate off when disabled
-Rng_ramp ng_ramp ng {4200*(1+half)*rspread}
-
-* EDGE LOAD
-* Each gate carries a capacitor that is switched in while trim bit 3 of its side is clear. A low
-* code means fast FinFETs, so the load slows the edge where the plain RC ramp is fastest and
-* narrows the spread of the pad edge over the corners. The switches pass only the lower (pull-up)
-* or upper (pull-down) part of the gate swing, which is where the segments turn on. A 1 Mohm
-* resistor keeps a switched-off load from floating, which would stall the operating point, and is
-* far too slow to load the gate within an edge.
-Nsp pg_extra tpb3 pg vss nmos_lvt l=20n nfin={ceil(8/(1+half))} $ strong enough that the load follows the gate
-Cpu_edge pg_extra vss {5e-15/(1+half)*cspread}
-Rpg_extra pg_extra pg {1e6*(1+half)*rspread}
-Nsn ng_extra tn3 ng vdd pmos_lvt l=20n nfin={ceil(8/(1+half))} $ strong enough that the load follows the gate
-Cpd_edge ng_extra vss {1.8e-15/(1+half)*cspread}
-Rng_extra ng_extra ng {1e6*(1+half)*rspread}
 
 * PULL-UP SEGMENTS
 * Every segment switches with the leg, and a static switch from the rail to its FinFET selects it
@@ -73,13 +65,9 @@ Rpd3 pd3_drain pad {434.125*(1+half)*rspread}
 
 * WIRE LOAD
 Cpg pg vss {cwire}
-Cpg_ramp pg_ramp vss {cwire}
 Cpg_stack pg_stack vss {cwire}
-Cpg_extra pg_extra vss {cwire}
 Cng ng vss {cwire}
-Cng_ramp ng_ramp vss {cwire}
 Cng_stack ng_stack vss {cwire}
-Cng_extra ng_extra vss {cwire}
 Cpu0_source pu0_source vss {cwire}
 Cpu1_source pu1_source vss {cwire}
 Cpu2_source pu2_source vss {cwire}

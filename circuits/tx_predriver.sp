@@ -1,53 +1,55 @@
-.subckt tx_predriver in en_pu en_pd gpu gpd vdd vss
+* tx_predriver: gate drive for the driver legs, non-inverting on both outputs
+* in     in   bit from tx_mux4, 8 fins of load
+* en_pu  in   pull-up enabled while high (static); low holds gpu low
+* en_pd  in   pull-down enabled while high (static); low holds gpd high
+* gpu    out  pull-up on while high, to the gpu input of every leg
+* gpd    out  pull-down on while low, to the gpd input of every leg
+* legs   param unit legs on gpu and gpd, 8.5 for the eight unit legs and the half leg; scales the
+*              last two stages so that a second predriver can drive a single tap leg
+* At tt, into eight unit legs and the half leg: in to gpu 24 to 25 ps and in to gpd 25 to 26 ps,
+* 11 to 13 ps edges (10-90%).
+.subckt tx_predriver in en_pu en_pd gpu gpd vdd vss params: legs=8.5
 
 * INPUT
-Nin_p in_b in vdd vdd pmos_lvt l=20n nfin=4 $ input load of one small inverter for the mux
-Nin_n in_b in vss vss nmos_lvt l=20n nfin=4 $ input load of one small inverter for the mux
+Nin_p in_b in vdd vdd pmos_lvt l=20n nfin=4 $ input load kept as the mux output buffer was sized for
+Nin_n in_b in vss vss nmos_lvt l=20n nfin=4 $ input load kept as the mux output buffer was sized for
 
 * ENABLE
 Nen_p en_pu_b en_pu vdd vdd pmos_lvt l=20n nfin=1 $ static, minimum
 Nen_n en_pu_b en_pu vss vss nmos_lvt l=20n nfin=1 $ static, minimum
 
-* PULL-UP INTERLOCK
-* pu_set = in and en_pu and gpd high. The last-arriving input, pd_b, is next to the output.
-* The duty corrector's switched loads go on pu_set and pd_set. Each node is slow only on its
-* turn-on edge, so a load there moves one pad edge and leaves the interlock timing alone.
-Npu_set_p1 pu_set_s1 en_pu_b vdd vdd pmos_lvt l=20n nfin=6 $ three-high stack, slow rise is the turn-on
-Npu_set_p2 pu_set_s2 in_b pu_set_s1 vdd pmos_lvt l=20n nfin=6 $ three-high stack, slow rise is the turn-on
-Npu_set_p3 pu_set pd_b pu_set_s2 vdd pmos_lvt l=20n nfin=6 $ three-high stack, slow rise is the turn-on
-Npu_set_n1 pu_set en_pu_b vss vss nmos_lvt l=20n nfin=2 $ fast fall is the turn-off
-Npu_set_n2 pu_set in_b vss vss nmos_lvt l=20n nfin=2 $ fast fall is the turn-off
-Npu_set_n3 pu_set pd_b vss vss nmos_lvt l=20n nfin=2 $ fast fall is the turn-off
+* PULL-UP PATH
+* Four stages at a fan-out near four, with no interlock against the pull-down path. Each leg's
+* gates overlap by design, so both paths only need to arrive together. The two paths are matched
+* at ss, where the PMOS is weakest, and stay within 2 ps of each other at tt and ff. With legs=1
+* and one unit leg the gates arrive about 3 ps early at ss, and with legs=0.6 within 2 ps.
+Npu_s1 pu_stack en_pu_b vdd vdd pmos_lvt l=20n nfin=24 $ static, twice the switching device
+Npu_s2 pu_a in_b pu_stack vdd pmos_lvt l=20n nfin=12 $ NOR2 rise, matched to the pull-down path's NAND2
+Npu_s3 pu_a in_b vss vss nmos_lvt l=20n nfin=8 $ NOR2 fall, sets gpu's falling edge at ss on the pull-down path's
+Npu_s4 pu_a en_pu_b vss vss nmos_lvt l=20n nfin=1 $ static, holds gpu low when disabled
+Npu_b_p pu_b pu_a vdd vdd pmos_lvt l=20n nfin={ceil(20*legs/8.5)} $ fan-out of four into the output stage
+Npu_b_n pu_b pu_a vss vss nmos_lvt l=20n nfin={ceil(16*legs/8.5)} $ fan-out of four into the output stage
+Ngpu_p gpu pu_b vdd vdd pmos_lvt l=20n nfin={ceil(80*legs/8.5)} $ about 680 fins of leg inputs, 12 ps edge at tt
+Ngpu_n gpu pu_b vss vss nmos_lvt l=20n nfin={ceil(64*legs/8.5)} $ about 680 fins of leg inputs, 11 ps edge at tt
 
-* PULL-DOWN INTERLOCK
-* pd_set is low only for in low, en_pd high and gpu low. pu_b arrives last and is next to the output.
-Npd_set_n1 pd_set_s1 en_pd vss vss nmos_lvt l=20n nfin=8 $ three-high stack, slow fall is the turn-on, matched to the pull-up path delay
-Npd_set_n2 pd_set_s2 in_b pd_set_s1 vss nmos_lvt l=20n nfin=8 $ three-high stack, slow fall is the turn-on, matched to the pull-up path delay
-Npd_set_n3 pd_set pu_b pd_set_s2 vss nmos_lvt l=20n nfin=8 $ three-high stack, slow fall is the turn-on, matched to the pull-up path delay
-Npd_set_p1 pd_set en_pd vdd vdd pmos_lvt l=20n nfin=3 $ fast rise is the turn-off
-Npd_set_p2 pd_set in_b vdd vdd pmos_lvt l=20n nfin=3 $ fast rise is the turn-off
-Npd_set_p3 pd_set pu_b vdd vdd pmos_lvt l=20n nfin=3 $ fast rise is the turn-off
-
-* BUFFERS
-Npu_b_p pu_b pu_set vdd vdd pmos_lvt l=20n nfin=4 $ fan-out of four into the output stage
-Npu_b_n pu_b pu_set vss vss nmos_lvt l=20n nfin=4 $ fan-out of four into the output stage
-Ngpu_p gpu pu_b vdd vdd pmos_lvt l=20n nfin=16 $ 14 ps edge into the nine legs, about 18 fF
-Ngpu_n gpu pu_b vss vss nmos_lvt l=20n nfin=16 $ 13 ps edge into the nine legs, about 18 fF
-Npd_b_p pd_b pd_set vdd vdd pmos_lvt l=20n nfin=5 $ fan-out of four into the output stage
-Npd_b_n pd_b pd_set vss vss nmos_lvt l=20n nfin=5 $ fan-out of four into the output stage
-Ngpd_p gpd pd_b vdd vdd pmos_lvt l=20n nfin=16 $ 24 ps turn-off edge into the nine legs, about 27 fF
-Ngpd_n gpd pd_b vss vss nmos_lvt l=20n nfin=20 $ 14 ps edge into the nine legs, about 27 fF
+* PULL-DOWN PATH
+Npd_s1 pd_a in_b vdd vdd pmos_lvt l=20n nfin=6 $ NAND2 rise
+Npd_s2 pd_a en_pd vdd vdd pmos_lvt l=20n nfin=1 $ static, holds gpd high when disabled
+Npd_s3 pd_a in_b pd_stack vss nmos_lvt l=20n nfin=10 $ NAND2 fall
+Npd_s4 pd_stack en_pd vss vss nmos_lvt l=20n nfin=20 $ static, twice the switching device
+Npd_b_p pd_b pd_a vdd vdd pmos_lvt l=20n nfin={ceil(20*legs/8.5)} $ as the pull-up path
+Npd_b_n pd_b pd_a vss vss nmos_lvt l=20n nfin={ceil(16*legs/8.5)} $ as the pull-up path
+Ngpd_p gpd pd_b vdd vdd pmos_lvt l=20n nfin={ceil(80*legs/8.5)} $ about 610 fins of leg inputs, 12 ps edge at tt
+Ngpd_n gpd pd_b vss vss nmos_lvt l=20n nfin={ceil(64*legs/8.5)} $ about 610 fins of leg inputs, 11 ps edge at tt
 
 * WIRE LOAD
 Cin_b in_b vss {cwire}
 Cen_pu_b en_pu_b vss {cwire}
-Cpu_set_s1 pu_set_s1 vss {cwire}
-Cpu_set_s2 pu_set_s2 vss {cwire}
-Cpu_set pu_set vss {cwire}
-Cpd_set_s1 pd_set_s1 vss {cwire}
-Cpd_set_s2 pd_set_s2 vss {cwire}
-Cpd_set pd_set vss {cwire}
+Cpu_stack pu_stack vss {cwire}
+Cpu_a pu_a vss {cwire}
 Cpu_b pu_b vss {cwire}
+Cpd_stack pd_stack vss {cwire}
+Cpd_a pd_a vss {cwire}
 Cpd_b pd_b vss {cwire}
 Cgpu gpu vss {cwire}
 Cgpd gpd vss {cwire}

@@ -68,6 +68,29 @@ supply over the PRBS bits, times vdd.
 
 ## Caveat
 
-The edge rate steps where trim bit 3 changes. At tt, code 8 instead of 6 gives 21.1 ps and
-21.0 ps edges and moves the pad 3.5 ps (rise) and 4.6 ps (fall) earlier, in the same deck. A fast
-ZQ update that crosses code 7 and 8 moves DQ and DQS together, because both use the shared codes.
+The edge rate stepped where trim bit 3 changed. At tt, code 8 instead of 6 gave 21.1 ps and
+21.0 ps edges and moved the pad 3.5 ps (rise) and 4.6 ps (fall) earlier, in the same deck. A fast
+ZQ update that crossed code 7 and 8 would have moved DQ and DQS together, because both use the
+shared codes.
+
+## Superseded
+
+The ramp resistors and the edge loads are gone (tx_driver-transition-1.md). They set a 25 to
+35 ps pad edge, but the driver's output impedance against time on the forced-pad bench showed
+what the 20-80% edge hid: with the predriver's interlock, the output was above 100 ohm for 43 to
+47 ps of every transition at tt and took 132 to 138 ps to settle within 48 ohm ±10%, and the
+reflection from the open far end lands in that window. The eye at ss was 159 mV and 0.41 UI.
+
+The segment gates are now driven rail to rail and both sides overlap for a few ps. The pad edge is
+set by the pad capacitance and the line, and no longer depends on the trim code, so the step at
+bit 3 is gone too. The faster edge costs no eye on this channel.
+
+| Corner | Codes (pu, pd) | Pad incident edge, 20-80% (ps) | Eye at the DRAM input | Ones against zeros at the DRAM input |
+|---|---|---|---|---|
+| tt | 6, 6 | 14.0 | 323.6 mV, 0.719 UI | 2.1 ps narrow |
+| ss | 12, 11 | 16.2 | 309.1 mV, 0.719 UI | 2.3 ps narrow |
+| ff | 2, 2 | 12.4 | 336.3 mV, 0.719 UI | 1.4 ps narrow |
+
+These are the write lane at each corner (`signoff sim signoff/tolzq.toml lane`, schematic, 0
+errors in 160 bits), with the design of tx_driver-transition-2.md. The edge is the lane's
+pad_edge_2080_ps, taken on the incident step of benches/lane_edge.sp.
