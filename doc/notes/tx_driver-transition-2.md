@@ -16,6 +16,12 @@ output, and the lead of the turning-on gate over the turning-off one is 4.5 ps o
 turn-off (40 fins) were tried at ss and tt. Neither cut the time outside the band further, because the extra load on gpu
 delayed the pull-up gate's rise and the falling-edge overlap grew again.
 
+The rising edge is the sensitive one. Its overlap comes from the pull-up gate falling ahead of the
+pull-down gate (4.5 ps at ss, 3.6 ps at tt, 3.0 ps at ff). In a trial at ss with a wider pull-down
+turn-off and an earlier gpd the lead fell to 1.6 ps, and the output peaked at 132 ohm with 2.2 ps
+above 100 ohm. Any change to the gate drivers must keep that lead above about 2.5 ps at every
+corner.
+
 The predriver also takes a parameter legs (8.5 by default) that scales its last two stages, so a
 second predriver can drive one leg for the de-emphasis tap. With legs=1 and one unit leg the
 segment gates arrive about 3 ps ahead of the main legs' at ss, with legs=0.6 within 2 ps (dev
