@@ -17,8 +17,8 @@ turn-off (40 fins) were tried at ss and tt. Neither cut the time outside the ban
 delayed the pull-up gate's rise and the falling-edge overlap grew again.
 
 The rising edge is the sensitive one. Its overlap comes from the pull-up gate falling ahead of the
-pull-down gate (4.5 ps at ss, 3.6 ps at tt, 3.0 ps at ff). In a trial at ss with a wider pull-down
-turn-off and an earlier gpd the lead fell to 1.6 ps, and the output peaked at 132 ohm with 2.2 ps
+pull-down gate (4.5 ps at ss, 3.6 ps at tt, 3.0 ps at ff). In a trial at ss with a narrower pull-down
+turn-off (18 fins) and an earlier gpd the lead fell to 1.6 ps, and the output peaked at 132 ohm with 2.2 ps
 above 100 ohm. Any change to the gate drivers must keep that lead above about 2.5 ps at every
 corner.
 
