@@ -21,10 +21,11 @@ Vph0_src ph0_src 0 PULSE(0 {vdd} 0 15p 15p 235p 500p)
 Vph1_src ph1_src 0 PULSE(0 {vdd} 125p 15p 15p 235p 500p)
 Vph2_src ph2_src 0 PULSE(0 {vdd} 250p 15p 15p 235p 500p)
 Vph3_src ph3_src 0 PULSE({vdd} 0 125p 15p 15p 235p 500p)
-Rph0 ph0_src ph0 100
-Rph1 ph1_src ph1 100
-Rph2 ph2_src ph2 100
-Rph3 ph3_src ph3 100
+Rph0 ph0_src ph_in0 100
+Rph1 ph1_src ph_in1 100
+Rph2 ph2_src ph_in2 100
+Rph3 ph3_src ph_in3 100
+Xphases ph_in0 ph_in1 ph_in2 ph_in3 ph0 ph1 ph2 ph3 vdd_dq 0 tx_phase_buffer
 
 * NIBBLE BEHIND 200 OHM, ONE RISE AND ONE FALL
 * Every bit moves together, so the mux output rises once and falls 500 ps later.
@@ -57,9 +58,12 @@ Rtn2 tn2_level tn2 1k
 Rtn3 tn3_level tn3 1k
 
 * WRITE PATH WITHOUT THE SERIALISER
+* De-emphasis off, so the tap mux takes the same nibble and the tap leg follows the bit
 Xmux d0 d1 d2 d3 ph0 ph1 ph2 ph3 mux_out vdd_dq 0 tx_mux4
-Xpredriver mux_out on on gpu gpd vdd_dq 0 tx_predriver
-Xdriver gpu gpd on on on on on off off off off off off off off off on on on on
+Xmux_tap d0 d1 d2 d3 ph0 ph1 ph2 ph3 mux_tap_out vdd_dq 0 tx_mux4
+Xpredriver mux_out on on gpu gpd vdd_dq 0 tx_predriver legs=7.5
+Xpredriver_tap mux_tap_out on on gpu_tap gpd_tap vdd_dq 0 tx_predriver legs=1
+Xdriver gpu gpd gpu_tap gpd_tap on on on on on off off off off off off off off off on on on on
 + tpb0 tpb1 tpb2 tpb3 tn0 tn1 tn2 tn3 dq vdd_dq 0 tx_driver
 Xpad dq vdd_dq 0 pad_esd
 

@@ -37,20 +37,18 @@ Xser clk_word clk_ser rst_n deemph word0 word1 word2 word3 word4 word5 word6 wor
 + d_tap0 d_tap1 d_tap2 d_tap3 vdd_dq 0 ser8to4
 Xmux d0 d1 d2 d3 ph0 ph1 ph2 ph3 mux_out vdd_dq 0 tx_mux4
 Xmux_tap d_tap0 d_tap1 d_tap2 d_tap3 ph0 ph1 ph2 ph3 mux_tap_out vdd_dq 0 tx_mux4
-Xpredriver mux_out en_pu en_pd gpu gpd vdd_dq 0 tx_predriver
-Xpredriver_tap mux_tap_out en_pu en_pd gpu_tap gpd_tap vdd_dq 0 tx_predriver
+Xpredriver mux_out en_pu en_pd gpu gpd vdd_dq 0 tx_predriver legs=7.5
+Xpredriver_tap mux_tap_out en_pu en_pd gpu_tap gpd_tap vdd_dq 0 tx_predriver legs=1
 Xdriver gpu gpd gpu_tap gpd_tap lpu0 lpu1 lpu2 lpu3 lpu4 lpu5 lpu6 lpu7 lpu8 lpdb0 lpdb1 lpdb2 lpdb3 lpdb4 lpdb5 lpdb6 lpdb7 lpdb8
 + tpb0 tpb1 tpb2 tpb3 tn0 tn1 tn2 tn3 dq vdd_dq 0 tx_driver
 Xpad dq vdd_dq 0 pad_esd
 
-* DQS MUXES ON THE SAME PHASE LINES
-* They send 1010 from their own supply, so the phase lines carry their real load. A predriver here
-* with no driver behind it would switch its bare outputs in well under a picosecond, so each mux
-* drives the predriver's input capacitance instead.
+* DQS MUX ON THE SAME PHASE LINES
+* It sends 1010 from its own supply, so the phase lines carry their real load. DQS has no tap mux,
+* as its tap leg takes the bit gates. A predriver here with no driver behind it would switch its
+* bare outputs in well under a picosecond, so the mux drives the predriver's input capacitance.
 Xmux_dqs dqs_one 0 dqs_one 0 ph0 ph1 ph2 ph3 mux_dqs_out vdd_dqs 0 tx_mux4
-Xmux_dqs_tap dqs_one 0 dqs_one 0 ph0 ph1 ph2 ph3 mux_dqs_tap_out vdd_dqs 0 tx_mux4
 Cmux_dqs_out mux_dqs_out 0 1f
-Cmux_dqs_tap_out mux_dqs_tap_out 0 1f
 Rdqs_one vdd_dqs dqs_one 1k
 
 * CHANNEL, AGGRESSORS AND DRAM

@@ -27,8 +27,8 @@ Rd_tap3 d_tap3_src d_tap3 200
 Xphases ph_in0 ph_in1 ph_in2 ph_in3 ph0 ph1 ph2 ph3 vdd_dq 0 tx_phase_buffer
 Xmux d0 d1 d2 d3 ph0 ph1 ph2 ph3 mux_out vdd_dq 0 tx_mux4
 Xmux_tap d_tap0 d_tap1 d_tap2 d_tap3 ph0 ph1 ph2 ph3 mux_tap_out vdd_dq 0 tx_mux4
-Xpredriver mux_out en_pu en_pd gpu gpd vdd_dq 0 tx_predriver
-Xpredriver_tap mux_tap_out en_pu en_pd gpu_tap gpd_tap vdd_dq 0 tx_predriver
+Xpredriver mux_out en_pu en_pd gpu gpd vdd_dq 0 tx_predriver legs=7.5
+Xpredriver_tap mux_tap_out en_pu en_pd gpu_tap gpd_tap vdd_dq 0 tx_predriver legs=1
 Xdriver gpu gpd gpu_tap gpd_tap lpu0 lpu1 lpu2 lpu3 lpu4 lpu5 lpu6 lpu7 lpu8 lpdb0 lpdb1 lpdb2 lpdb3 lpdb4 lpdb5 lpdb6 lpdb7 lpdb8
 + tpb0 tpb1 tpb2 tpb3 tn0 tn1 tn2 tn3 dq vdd_dq 0 tx_driver
 Xpad dq vdd_dq 0 pad_esd

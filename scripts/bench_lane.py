@@ -19,7 +19,7 @@ CHANNEL_DELAY = 170e-12  # bench channel, 25 mm
 PRBS_WORDS = 19
 LATENCY_ALLOWANCE = 3.3e-9  # from the last word's clk_word edge to its last bit at the DRAM input
 WORD_LAUNCH = 60e-12  # the controller launches each word this long after its clk_word edge
-DEEMPHASIS = 0  # the de-emphasis register bit that the datasheet gives for the lane
+DEEMPHASIS = 1  # the de-emphasis register bit that the datasheet gives for the lane
 
 
 def deemphasis():

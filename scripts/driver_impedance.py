@@ -150,6 +150,21 @@ def report(items):
     return figures
 
 
+def characterise(low_path, high_path, vdd):
+    """The two runs, the conductance against time and the figures of report()."""
+    runs = load(low_path, high_path)
+    middle = np.mean(runs["v_low"] + runs["v_high"]) / 2
+    if not math.isclose(middle, vdd / 2, rel_tol=0.02):
+        raise MeasureError(f"the pad is forced around {middle:.4f} V, not vdd/2 = {vdd / 2:.4f} V")
+    siemens = conductance(runs["v_low"], runs["v_high"], runs["i_low"], runs["i_high"])
+    for edge in ("rise", "fall"):
+        low = measure.crossings(runs["time"], runs["mux"], vdd / 2, edge)
+        high = measure.crossings(runs["time"], runs["mux_high"], vdd / 2, edge)
+        if low.shape != high.shape or np.any(np.abs(low - high) > 1e-12):
+            raise MeasureError(f"the two runs' mux outputs {edge} at different times")
+    return runs, siemens, report(transitions(runs["time"], runs["mux"], siemens, vdd))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("low", type=Path, help="wrdata of the run with the pad at vdd/2 - 10 mV")
@@ -158,18 +173,7 @@ def main(argv=None):
     parser.add_argument("--table", type=Path, help="write time (ps) and impedance (ohm) here")
     args = parser.parse_args(argv)
     try:
-        runs = load(args.low, args.high)
-        middle = np.mean(runs["v_low"] + runs["v_high"]) / 2
-        if not math.isclose(middle, args.vdd / 2, rel_tol=0.02):
-            raise MeasureError(f"the pad is forced around {middle:.4f} V, not vdd/2 = {args.vdd / 2:.4f} V")
-        siemens = conductance(runs["v_low"], runs["v_high"], runs["i_low"], runs["i_high"])
-        for edge in ("rise", "fall"):
-            low = measure.crossings(runs["time"], runs["mux"], args.vdd / 2, edge)
-            high = measure.crossings(runs["time"], runs["mux_high"], args.vdd / 2, edge)
-            if low.shape != high.shape or np.any(np.abs(low - high) > 1e-12):
-                raise MeasureError(f"the two runs' mux outputs {edge} at different times")
-        items = transitions(runs["time"], runs["mux"], siemens, args.vdd)
-        figures = report(items)
+        runs, siemens, figures = characterise(args.low, args.high, args.vdd)
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -8,10 +8,11 @@ FAILURE = re.compile(r"^\s*(error|fatal)\b|error:|simulation\(s\) aborted|timest
                      r"unable to open|no such command|is not a valid|undefined parameter|could not find", re.I)
 
 
-def ngspice(folder, deck, log):
+def ngspice(folder, deck, log, arguments=()):
     """Run a deck, named from the run folder, in the run folder; any error fails the bench."""
     with open(folder / log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+        done = subprocess.run(["ngspice", "-b", *arguments, deck], cwd=folder, stdout=stream,
+                              stderr=subprocess.STDOUT)
     text = (folder / log).read_text(errors="replace")
     errors = [line for line in text.split("\n") if FAILURE.search(line)]
     if done.returncode or errors:

@@ -7,12 +7,13 @@ import argparse
 import resource
 import sys
 
+import bench_blocks
 import bench_lane
 import bench_read
 import measure
 from run_folder import BenchError, run_folder, supply
 
-BENCHES = {"lane": bench_lane.run, "read": bench_read.run}
+BENCHES = {"blocks": bench_blocks.run, "lane": bench_lane.run, "read": bench_read.run}
 
 
 def main():
