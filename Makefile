@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/tolzq.toml
 SER_NETLIST := build/ser8to4/ser8to4.sp
 
-.PHONY: all venv synth lane read unit test signoff pending crosstalk plots clean
+.PHONY: all venv synth lane read blocks unit test signoff pending crosstalk deemphasis-off plots clean
 
 all: synth
 
@@ -32,6 +32,9 @@ lane: synth
 read: synth
 	$(SIGNOFF) sim $(CONFIG) read --corner tt
 
+blocks: synth
+	$(SIGNOFF) sim $(CONFIG) blocks --corner tt
+
 unit: $(VENV)/ready synth
 	$(PY) -m pytest -q tests
 
@@ -52,12 +55,20 @@ crosstalk-%: synth
 	mkdir -p build/crosstalk
 	-TOLZQ_AGGRESSOR_OFFSET_UI=$* $(SIGNOFF) sim $(CONFIG) lane --corner ss --out build/crosstalk/$* > build/crosstalk/$*.out 2>&1
 
+deemphasis-off: synth
+	mkdir -p build/deemphasis
+	-TOLZQ_DEEMPHASIS=0 $(SIGNOFF) sim $(CONFIG) lane --corner ss --out build/deemphasis/off > build/deemphasis/off.out 2>&1
+	@grep -h "^lane ss" build/deemphasis/off.out
+
 # The lane run exits non-zero while a row of the lane is unmet, and the plot is wanted all the same
 plots: synth
 	$(PY) scripts/plot_channel.py
 	-$(SIGNOFF) sim $(CONFIG) lane --corner tt
 	$(PY) scripts/plot_eye.py build/signoff/tolzq.sim.lane/spec/lane/tt doc/plots/eye_tt.png \
-	  --title "Write eye at the DRAM input, lane bench at tt (schematic), 160 bits"
+	  --title "Write eye at the DRAM input: lane, tt, schematic, tap on, 160 bits"
+	-$(SIGNOFF) sim $(CONFIG) blocks --corner tt
+	$(PY) scripts/plot_driver_impedance.py build/signoff/tolzq.sim.blocks/spec/blocks/tt doc/plots/driver_impedance_tt.png \
+	  --vdd 0.7 --title "Driver output impedance, blocks bench at tt (schematic), pad forced at VDDQ/2"
 
 clean:
 	rm -rf build

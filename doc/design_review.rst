@@ -3,9 +3,11 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it and were given only the
 requirements and the plan. They worked concrete cases through it by hand and reported the faults
-that they could show. A second reading of the plan added DR13 to DR17. Each fix below is in the
-design or, where the part is not built yet, in the part's description and on the pending list
-(signoff/pending). "Planned" marks a test or run that does not exist yet.
+that they could show. A second reading of the plan added DR13 to DR17. The first transistor lanes
+were then reviewed (DR18 to DR25), and the plan's changes that followed were read once more
+(DR26 to DR30). Each fix below is in the design or, where the part is not built yet, in the part's
+description and on the pending list (signoff/pending). "Planned" marks a test or run that does not
+exist yet.
 
 .. list-table::
    :header-rows: 1
@@ -148,7 +150,97 @@ design or, where the part is not built yet, in the part's description and on the
        compared bit for bit. PRBS stays for the delay window.
      - Both lane benches compare from bit 0 with no alignment search, and the read bench's
        second burst is two fixed words. Planned: training in the logic.
-
+   * - DR18
+     - For about 0.6 UI of every transition the driver was far from 48 ohm: above 1 kohm for
+       15 ps after a break-before-make dead time, above 100 ohm until 87 ps and 54 ohm at
+       125 ps at tt, while the far end's reflection came back. The far-end eye was 180 mV and
+       0.44 UI at tt, 159 mV and 0.41 UI at ss. A 20-80% edge time hid the fault.
+     - high
+     - The predriver's interlock, the legs' ramp resistors and the switched edge loads are gone.
+       Both sides of a leg are driven rail to rail and overlap briefly, which the segment
+       resistors bound to about 1.3 mA a leg.
+     - blocks bench (forced pad, impedance against time) at tt, ss and ff: no time above 100 ohm
+       on either edge, rows driver_dead_time_rise and driver_dead_time_fall. Eye rows at ss.
+   * - DR19
+     - An ideal 48 ohm source with 30 ps edges reaches only 270 mV and 0.77 UI at ss on this
+       channel, so the plan's eye budget was the ideal case.
+     - high
+     - Source-series de-emphasis as a driver mode: one unit leg takes the inverted previous bit
+       through its own mux and predriver, so the driver stays at 48 ohm with a 0.2 tap. The lane
+       runs with it on.
+     - lane at tt, ss and ff with the tap on; ``make deemphasis-off`` runs ss with it off.
+   * - DR20
+     - The pull-up's slower tail made ones 8 ps narrow at the DRAM input at tt.
+     - medium
+     - The pull-up and pull-down gate paths are matched at ss, with the pull-up gate a few ps
+       ahead so that the rising edge never passes through a dead time.
+     - lane prints rise_offset_ps and fall_offset_ps at the DRAM input (rows lane_rise_offset and
+       lane_fall_offset).
+   * - DR21
+     - The phases reached the mux as near-ideal ramps, so its phase and duty budget was never
+       exercised.
+     - medium
+     - tx_phase_buffer drives the four phase lines with kit buffers, loaded by the DQ, DQ tap and
+       DQS muxes.
+     - lane and blocks benches. Planned: phase-skew cases in the dqs bench (tx_dcc).
+   * - DR22
+     - rx_delay_line reached 221 ps at ff against about 245 ps needed, rate_half reached no
+       device, and the divider's fixed RC reset delay ignored the rate.
+     - high
+     - READ_DR22_FIX
+     - READ_DR22_TEST
+   * - DR23
+     - The read printed no margin, and its strobe code came from a sweep that drove the DQS pad
+       from an ideal pulse with no channel, 3 to 6 ps off the lane.
+     - medium
+     - The read bench prints read_window_ui and read_margin_mv from its own waveforms, at the
+       slicers' clock edges, for the worse of the two offset sign pairs. The delay sweep drives
+       DQS through channel1 from the DRAM port.
+     - read bench at tt, ss and ff; measurement tests in tests/test_measure.py.
+   * - DR24
+     - The DQS gate was a bench source placed to the picosecond from the known channel delay.
+     - medium
+     - The read bench places both gate edges on the quarter-rate phase grid.
+     - read bench. Planned: gate position from read training, a planted late gate.
+   * - DR25
+     - The energy budget counted the pad and DRAM capacitance twice.
+     - low
+     - Floor restated at about 0.17 pJ/bit before the core and the de-emphasis static current.
+     - lane energy_pj_per_bit at every corner.
+   * - DR26
+     - A load on the predriver's gate nodes moves both rising or both falling DQS edges and
+       cannot trim one late phase.
+     - high
+     - tx_dcc will load the buffered phase lines, one signed code each for phi1, phi2 and phi3
+       against phi0, shared by the DQ and DQS muxes.
+     - Planned: dqs bench with each phase skewed alone by +15 and -15 ps.
+   * - DR27
+     - Stepping one code per training pattern does not converge, because no pattern isolates
+       phi1 or phi3.
+     - high
+     - duty_loop sets phase_code2 on 1100 first, then phase_code1 and phase_code3 together on
+       1010 and apart on 0110.
+     - Planned: logic cases on the model with each phase skewed alone; dqs bench.
+   * - DR28
+     - A tap mux fed from the main nibble holds each bit one window longer, so two of its latches
+       would race ser8to4's relaunch.
+     - high
+     - ser8to4 launches its own tap nibble {d2, d1, d0, previous d3}, inverted, on the same
+       edges and through the same flop and inverter cells as d.
+     - Icarus bench of ser8to4 in both modes; lane with the tap on (single-one word, 160 bits) at
+       tt, ss and ff.
+   * - DR29
+     - The duty budget did not close once the pull-up and pull-down mismatch that ZQ allows and
+       two code residuals a cycle were counted.
+     - high
+     - Each duty reading will compare a pattern with its inverse and null the difference; range
+       at least 25 ps at ff and residual at most 0.8 ps a phase at ss.
+     - Planned: dqs bench at ff and ss; detector with pull-up and pull-down one code apart.
+   * - DR30
+     - Seven bits cannot give both the half-rate reach at ff and a 6 ps step at ss.
+     - medium
+     - READ_DR30_FIX
+     - READ_DR30_TEST
 The CPU budget (15 to 20 minutes of CI on 8 cores), the write latency estimate (about 2.35 ns)
 and the wake estimate (about 12 word clocks) were recomputed by the reviewers and not taken as
 faults. The wire-load study costs about an hour of CPU, so it runs outside CI.

@@ -1,4 +1,6 @@
 #!/usr/bin/env python3
+"""Write benches/channel.sp, the coupled RLGC ladders of the 25 mm link (ohm, H, F, m).
+"""
 import argparse
 import pathlib
 

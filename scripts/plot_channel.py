@@ -1,4 +1,6 @@
 #!/usr/bin/env python3
+"""Run the channel's .ac deck and plot its loss and crosstalk, 50 ohm ports (dB against Hz).
+"""
 import argparse
 import pathlib
 import shutil

@@ -1,3 +1,4 @@
+"""Plot the write eye at the DRAM input (mV against UI) from one lane run folder."""
 import argparse
 import json
 import sys

@@ -1,3 +1,4 @@
+"""PRBS7 patterns and their packing into words, bit 0 first on the pin."""
 PERIOD = 127
 
 # NAMED SEEDS
