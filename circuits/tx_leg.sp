@@ -7,7 +7,8 @@
 * tn0-3    in   pull-down trim code, active high, shared by all legs (static)
 * pad      out  DQ or DQS pad
 * At tt: 240.0 ohm each side at code 6, 0.72 to 1.42 of that conductance over codes 0 to 15,
-* resistor share at least 67%. Segment gate edges 6 to 8 ps (10-90%), 4 to 6 ps after gpu and gpd.
+* resistor share at least 67%. Segment gate edges 8 to 10 ps (10-90%), 5 to 9 ps after gpu and gpd
+* (blocks bench, leg 0 of five).
 .subckt tx_leg gpu gpd en_pu en_pd_b tpb0 tpb1 tpb2 tpb3 tn0 tn1 tn2 tn3 pad vdd vss params: half=0
 * Junction areas of one fin's source or drain: 6.5 nm fin by 34 nm between gates
 .param fin_area=2.2e-16 fin_edge=81e-9

@@ -133,15 +133,19 @@ exist yet.
      - high
      - rx_deser2 registers r[3:0] from a self-timed copy of the last falling edge, delayed past
        the odd slicer's clock-to-q, and gives clk_rd after the register has settled.
-     - The read bench samples r[3:0] at clk_rd, not the slicers, including the last nibble of
-       each burst. Planned: rd_word for single-word bursts once the FIFO exists.
+     - The read bench samples r[3:0] at clk_rd, not the slicers, and prints the errors of each
+       burst's last nibble (row read_last_nibble) at tt, ss and ff. Planned: rd_word for
+       single-word bursts once the FIFO exists.
    * - DR16
      - The gate acts before the delay line but reset the divider after it, so the divider was
        in reset before the last strobe edge left the line and the last nibble was lost.
      - medium
-     - The divider reset asserts from a delayed copy of the gate, later than the strobe path's
-       largest delay, and releases at once when the gate opens.
-     - The read bench's two bursts with the gate shut between them.
+     - The divider reset waits for the delayed strobe itself: it asserts once dqs_d has stayed
+       low for longer than a half-rate half period, which follows the code, the rate and the
+       corner, and it releases at once when the gate opens.
+     - The read bench's two bursts with the gate shut between them (row read_last_nibble);
+       benches/deser_burst.sp at half rate with the gate shut 1.2 ns before the last delayed edge
+       (doc/notes/rx_deser2-reset-timer.md).
    * - DR17
      - A PRBS stream shifted by any number of bits is still PRBS, so a self-synchronising checker
        passes a gate placed one strobe cycle late, and an 8-bit burst then loses bits 0 and 1.
@@ -149,7 +153,7 @@ exist yet.
      - Alignment and gate position are trained on short bursts of a fixed, non-repeating word,
        compared bit for bit. PRBS stays for the delay window.
      - Both lane benches compare from bit 0 with no alignment search, and the read bench's
-       second burst is two fixed words. Planned: training in the logic.
+       second burst is two fixed words (row read_fixed_words). Planned: training in the logic.
    * - DR18
      - For about 0.6 UI of every transition the driver was far from 48 ohm: above 1 kohm for
        15 ps after a break-before-make dead time, above 100 ohm until 87 ps and 54 ohm at

@@ -7,7 +7,8 @@ from run_folder import ROOT, BenchError
 from stimulus import UI
 
 UNIT_LEG_OHM = 240.0
-SWEEP_STOP = 700e-12  # long enough for the falling edge at any code
+SWEEP_START = 1e-9  # delay_sweep.sp runs its first code from here
+SWEEP_SLOT = 1.2e-9  # a code's share of a sweep at full rate, long enough for code 127 at ss
 
 
 def pick_trims(folder):
@@ -22,17 +23,25 @@ def pick_trims(folder):
     return codes["pu"], codes["pd"]
 
 
+def strobe_delays(folder, first, last, rate_half=0, name=None):
+    """Rising and falling strobe-path delays (ps) of codes first to last, swept in one run of
+    benches/delay_sweep.sp through the channel: {code: (rise, fall)}."""
+    slot = SWEEP_SLOT * (1 + rate_half)
+    deck = (ROOT / "benches" / "delay_sweep.sp").read_text().rstrip()
+    if not deck.endswith(".end"):
+        raise BenchError("delay_sweep.sp does not end with .end")
+    name = name or f"delay_{first}_{last}_{'half' if rate_half else 'full'}"
+    values = (f".param first_code={first} last_code={last} rate_half={rate_half} "
+              f"tstop={SWEEP_START + (last - first + 1) * slot:.6g}")
+    (folder / f"{name}.sp").write_text(deck[:-len(".end")] + values + "\n.end\n")
+    log = ngspice(folder, f"{name}.sp", f"{name}.log")
+    return {code: (printed(log, f"rise_delay_ps_{code}"), printed(log, f"fall_delay_ps_{code}"))
+            for code in range(first, last + 1)}
+
+
 def strobe_delay(folder, code):
-    """The strobe path's delay at one code, from the sweep deck cut down to that code."""
-    text = (ROOT / "benches" / "delay_sweep.sp").read_text()
-    for old, new in (("let code = 0", f"let code = {code}"), ("while code < 128", f"while code < {code + 1}"),
-                     ("let stop = 260p", f"let stop = {SWEEP_STOP * 1e12:.0f}p")):
-        if text.count(old) != 1:
-            raise BenchError(f"delay_sweep.sp no longer holds '{old}' once")
-        text = text.replace(old, new)
-    (folder / f"delay_code{code}.sp").write_text(text)
-    log = ngspice(folder, f"delay_code{code}.sp", f"delay_code{code}.log")
-    return printed(log, f"delay_ps_{code}")
+    """The strobe path's delay (ps) at one code at full rate, pad rising to the even slicer's clock."""
+    return strobe_delays(folder, code, code, name=f"delay_code{code}")[code][0]
 
 
 def pick_delay(folder):

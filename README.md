@@ -7,8 +7,9 @@ design on predictive models. Circuits are hand-written SPICE, the logic is synth
 SystemVerilog, and every figure below comes from ngspice runs of the schematic.
 
 ```
- write  wr_word[7:0] @1 GHz -> ser8to4 (RTL, kit cells) -> tx_mux4 (ph0..ph3, 2 GHz) -> tx_predriver
-          -> tx_driver (8 x 240 ohm + 480 ohm tx_leg) -> DQ pad (pad_esd) => 25 mm => DRAM (open, 0.5 pF)
+ write  wr_word[7:0] @1 GHz -> ser8to4 (RTL, kit cells) -> d[3:0]     -> tx_mux4 -> tx_predriver ----> legs 0-3, 5-8 -+
+                                                        -> d_tap[3:0] -> tx_mux4 -> tx_predriver ----> leg 4 (tap) ----+-> DQ pad => 25 mm => DRAM
+        ph_in[3:0] @2 GHz -> tx_phase_buffer (kit buffers) -> ph[3:0] to the DQ, DQ tap and DQS muxes     (tx_driver, pad_esd)   (open, 0.5 pF)
  read   DRAM 40 ohm => 25 mm => DQ pad -> rx_slicer x2 (against rx_vref) -> rx_deser2 -> r[3:0], clk_rd
                      DQS pad -> rx_dqs_buffer (gate) -> rx_delay_line -> dqs_d / dqs_db --^
 ```
@@ -16,37 +17,59 @@ SystemVerilog, and every figure below comes from ngspice runs of the schematic.
 ## The driver that terminates the link
 
 The write driver is what sets this lane apart. The link has no termination at either end, so the
-driver's own source impedance must absorb the wave that the open far end reflects. tx_driver is built
-from eight 240 ohm unit legs and one 480 ohm leg (the versatile impedance set of "Robust I/O circuit
-scheme for world's first over 1.6Gbps LPDDR3", DesignCon 2013, section "Optimization of AP Driver's IO Capacitance"), with five
+driver's own source impedance must absorb the wave that the open far end sends back two flight
+times (about 340 ps) after every edge. tx_driver is built from eight 240 ohm unit legs and one
+480 ohm leg (the versatile impedance set of "Robust I/O circuit scheme for world's first over
+1.6Gbps LPDDR3", DesignCon 2013, section "Optimization of AP Driver's IO Capacitance"), with five
 unit legs giving 48 ohm against the 50 ohm trace. Each leg is a base segment and four binary trim
-segments per direction, and every segment is a FinFET in series with its own linearising resistor
-that carries at least 60% of the leg's voltage at VDDQ/2. The impedance therefore stays within a few
-percent of its VDDQ/2 value from 0.2 to 0.8 VDDQ, and one shared 4-bit code per direction covers
-0.72 to 1.42 of nominal conductance. The trim switches sit on the rail side of the segments and are
-static, so only one gate driver per leg and side switches with the data. It sits between
-tx_predriver and the DQ pad (circuits/tx_leg.sp, circuits/tx_driver.sp).
+segments per direction, every one a FinFET in series with its own linearising resistor, so one
+shared 4-bit code per direction covers 0.72 to 1.42 of nominal conductance.
+
+Two things keep the source at 48 ohm when it matters:
+
+- The output never leaves 48 ohm through a transition. There is no break-before-make interlock.
+  Both sides of every leg are driven rail to rail and overlap for a few picoseconds, which the
+  segment resistors bound to about 1.3 mA a leg. With the pad forced at VDDQ/2, the blocks bench
+  finds no time above 100 ohm on either edge at tt, ss and ff, and 3.0 to 7.5 ps outside
+  48 ohm ±10% per edge (schematic, doc/plots/driver_impedance_tt.png).
+- Source-series de-emphasis. One unit leg (the tap leg) is driven by the inverted previous bit
+  through its own mux and predriver, so a repeated bit leaves at 0.6 of the swing while the driver
+  stays at 48 ohm. ser8to4 launches the tap nibble on the same edges and through the same cells as
+  the data nibble. The mode is ser8to4's deemph input, a register bit that the register block (not
+  built yet) will hold off at reset; with it off the tap leg carries the bit. The lane runs it on.
+
+On the 4 dB channel this gives a far-end eye of 329 mV and 0.80 UI at ss with the tap on, and
+261 mV and 0.66 UI with it off, against the specification's 250 mV and 0.55 UI (lane bench,
+schematic, 160 bits each).
 
 ## Results
 
-Every figure comes from the schematic (ngspice, the kit's device models, cwire on every local net)
-in `signoff run signoff/tolzq.toml`, lane and read benches; doc/lane.md has the benches and the
-other corners. No figure here comes from a model: the real-number model is not built yet.
+Every figure comes from the schematic (ngspice, the kit's device models, junction areas on the
+FinFETs of the write path, cwire on every local net) in the benches of `signoff run
+signoff/tolzq.toml`; doc/lane.md has the benches and more figures. No figure here comes from a
+model: the real-number model is not built yet.
 
-| Row | Limit | tt | ss | ff | Status |
-|---|---|---|---|---|---|
-| Write PRBS7 errors, 8 Gb/s (lane) | 0 | 0 of 160 bits | 0 of 160 | 0 of 160 | met |
-| Read PRBS7 errors, 8 Gb/s (read) | 0 | 0 of 168 bits | 0 of 168 | 0 of 168 | met |
-| Far-end eye height (lane) | 250 mV at ss | 179.7 mV | 158.6 mV | 241.9 mV | missed, pending |
-| Far-end eye width (lane) | 0.55 UI at ss | 0.438 UI | 0.406 UI | 0.516 UI | missed, pending |
-| Energy, DQ path (lane, stretch) | 1.2 pJ/bit at tt | 0.158 pJ/bit | 0.138 | 0.180 | met |
-| Write latency, word to pad (lane, stretch) | 3 ns | 0.863 ns | 0.892 ns | 0.846 ns | met |
+| Row | Bench | Limit | tt | ss | ff | Status |
+|---|---|---|---|---|---|---|
+| Write PRBS7 errors, 8 Gb/s | lane | 0 | 0 of 160 bits | 0 of 160 | 0 of 160 | met |
+| Read PRBS7 errors, 8 Gb/s | read | 0 | READ_TT_ERRORS | READ_SS_ERRORS | READ_FF_ERRORS | met |
+| Far-end eye height | lane | 250 mV at ss | 337.5 mV | 328.9 mV | 349.1 mV | met |
+| Far-end eye width | lane | 0.55 UI at ss | 0.788 UI | 0.804 UI | 0.787 UI | met |
+| Energy, DQ path (stretch) | lane | 1.2 pJ/bit at tt | 0.268 pJ/bit | 0.243 | 0.297 | met |
+| Write latency, word to pad (stretch) | lane | 3 ns | 0.856 ns | 0.893 ns | 0.836 ns | met |
+
+| Figure (printed, no limit of the specification) | Bench | tt | ss | ff |
+|---|---|---|---|---|
+| Rising / falling crossing offset at the DRAM input | lane | -0.74 / +0.76 ps | +1.00 / -1.04 ps | -1.51 / +1.55 ps |
+| Driver time above 100 ohm, rise / fall | blocks | 0 / 0 ps | 0 / 0 ps | 0 / 0 ps |
+| Driver time outside 48 ohm ±10%, rise / fall | blocks | 3.0 / 3.3 ps | 7.5 / 4.6 ps | 3.3 / 4.8 ps |
+| Read window at the slicer clocks | read | READ_TT_WINDOW | READ_SS_WINDOW | READ_FF_WINDOW |
+| Read voltage margin beyond ±45 mV offsets | read | READ_TT_MARGIN | READ_SS_MARGIN | READ_FF_MARGIN |
 
 The bit counts prove no error rate: the simulation has no noise, and 160 bits are 160 bits. The
 other rows of the specification (impedance after trim, linearity, DQS duty, ZQ update, wake, codes
 kept, the logic and its flow, model agreement) wait for blocks that are not built yet; each is in
-signoff/pending with its reason, and the unit leg's impedance, linearity and resistor share are
-printed at every code by benches/leg_dc.sp.
+signoff/pending with its reason.
 
 ## Running it
 
@@ -59,11 +82,13 @@ On a fresh machine these two commands do all the set-up:
 
 | Command | What it does |
 |---|---|
-| `make lane` | builds the Python environment and the ser8to4 netlist, then runs the main job: the write lane at the typical corner (it exits non-zero while a row of the lane, the eye, is unmet) |
+| `make lane` | builds the Python environment and the ser8to4 netlist, then runs the main job: the write lane at the typical corner |
 | `make test` | the same set-up, the unit tests, then `signoff run signoff/tolzq.toml` over every corner and the planted fault |
 
-`make read` runs the read lane at tt. `make crosstalk` runs the write lane at ss with the aggressors
-bit-aligned and offset by UI/4 and UI/2 (results in doc/lane.md). `bash .ci/run` is what CI runs.
+`make read` and `make blocks` run the read lane and the block characterisation at tt. `make
+crosstalk` runs the write lane at ss with the aggressors bit-aligned and offset by UI/4 and UI/2,
+and `make deemphasis-off` runs it at ss with the tap off (results in doc/lane.md). `bash .ci/run`
+is what CI runs.
 
 Tools used where they lie: ngspice 45, Yosys with read_slang, Icarus Verilog, the ASAP7 kit under
 $PDK_ROOT and Python 3 with numpy, matplotlib and pytest (installed by the Makefile into build/venv).
@@ -75,7 +100,7 @@ $PDK_ROOT and Python 3 with numpy, matplotlib and pytest (installed by the Makef
 | circuits/ | one leaf block a file, and the tx_driver level |
 | rtl/, synth/ | ser8to4 and its synthesis to the kit's LVT cells |
 | benches/ | bench decks and bench models (channel, DRAM, aggressors) |
-| scripts/ | the bench script, the measurement code, generators |
+| scripts/ | the bench script (one file a concern and a bench), the measurements, generators, plots |
 | tests/ | unit tests, test cases, planted faults |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | the design review, engineering notes and plots |
+| doc/ | the design review, the lane results, engineering notes and plots |

@@ -5,33 +5,42 @@ pads and the bench channel, and compare each bit with the one sent. Both run as 
 signoff/tolzq.toml (`lane` and `read`), through scripts/run_bench.py, which takes the corner's
 models, temperature and parameters from $SIGNOFF_HEADER and the blocks from $SIGNOFF_NETLIST. The
 script refuses a run in which an IP block is missing from the netlist or holds a behavioural
-element, and a deck that defines an IP block itself.
+element, and a deck that defines an IP block itself. A third command bench, `blocks`, characterises
+the blocks at the corner (trim codes, the driver's output impedance against time, the strobe delay
+by code at both rates).
 
 ## Write lane (benches/lane.sp)
 
 | Part | What the bench uses |
 |---|---|
-| Clocks | clk_word (1 GHz) and ph0..ph3 (2 GHz) as 15 ps PWL edges behind 100 ohm |
+| Clocks | clk_word (1 GHz) and ph_in0..ph_in3 (2 GHz) as 15 ps PWL edges behind 100 ohm; clk_ser is phi0 on its own 100 ohm branch |
+| Phase lines | tx_phase_buffer (four kit BUFx4f) loaded by the DQ mux, the DQ tap mux and the DQS mux, which sends 1010 from its own supply |
 | Words | wr_word[7:0] behind 200 ohm, launched 60 ps after each clk_word edge |
 | Sequence | two idle words, the single-one marker word 0x01, then 19 words of PRBS7 (seed VICTIM_SEED): 160 bits compared |
-| Data path | ser8to4 (kit cells), tx_mux4, tx_predriver, tx_driver (5 unit legs on), pad_esd, all on the supply vdd_dq |
+| Data path | ser8to4 (kit cells), two tx_mux4 (d and d_tap), tx_predriver with legs=7.5 for the bit legs and legs=1 for the tap leg, tx_driver (5 unit legs on, leg 4 the tap), pad_esd, all on the supply vdd_dq |
+| De-emphasis | on (deemph high), the datasheet setting; `make deemphasis-off` runs ss with it off |
 | Channel | channel3 (three coupled 25 mm lines), the DRAM input open with 0.5 pF on every line |
 | Aggressors | PRBS7 from AGGRESSOR_A_SEED and AGGRESSOR_B_SEED through 48 ohm, bit-aligned with the victim at the pad, with the victim's incident edge |
 | Codes | trim codes from benches/leg_dc.sp at the corner, nearest 240 ohm per unit leg |
 | Simulation | `.tran 3p stop uic` with the supplies ramped from 0 V in 100 ps, KLU, `minbreak=1e-15` |
 
-Before the lane, benches/lane_edge.sp (mux, predriver, driver and channel, no serialiser) gives the
-delay from the phase grid to the pad and the 20-80% time of the incident step. The aggressors take
-both, so that their edges leave the near end with the victim's.
+Before the lane, benches/lane_edge.sp (phase buffers, muxes, predrivers, driver and channel, no
+serialiser) gives the delay from the phase grid to the pad and the 20-80% time of the incident
+step of all five legs. The aggressors take both, so that their edges leave the near end with the
+victim's.
 
 The marker's rising edge at the pad (a quarter of vdd, the middle of the incident step) gives the
 write latency from the marker word's clk_word edge and, plus the channel delay, the coarse bit grid
 at the DRAM input. The grid is refined to the circular mean of the crossings of VDDQ/2 over the 160
 bits. The eye is data-aided: for 64 phases across the UI it takes the lowest sample of the ones
-and the highest of the zeros. Height is the best opening, width the longest run of phases open
-at VDDQ/2, and the errors are the bits that VDDQ/2 slices wrong at the centre of that run. Bits are
-compared position by position from the marker, so a wrong bit order is a stream of errors. Energy
-is the charge from vdd_dq over the 152 PRBS bits at the pad, times vdd, per bit.
+and the highest of the zeros. Height is the best opening. Width is the longest run of phases open
+at VDDQ/2, with each end moved to where the opening crosses zero between its two phases, so the
+width does not step in 1/64 UI. The errors are the bits that VDDQ/2 slices wrong at the centre of
+that run. Bits are compared position by position from the marker, so a wrong bit order is a
+stream of errors. The rising and falling crossing offsets are the circular means of each kind of
+crossing against the grid; ones that arrive narrow give a late rise and an early fall. Energy is
+the charge from vdd_dq (the DQ path and the shared phase buffers) over the 152 PRBS bits at the
+pad, times vdd, per bit.
 
 ## Read lane (benches/read.sp)
 

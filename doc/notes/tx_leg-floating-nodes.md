@@ -20,3 +20,8 @@ sources, and one operating point at ff failed both gmin methods before source st
 
 The deck now runs at tt, ss and ff with no failed stepping method, in 0.4 to 0.8 s of CPU. The lane
 starts with `uic` and skips the operating point, so neither fault shows there.
+
+## Since
+
+The edge loads and their 1 Mohm resistors were removed with the driver's transition rework
+(tx_driver-transition-1.md). The decode check of the second item still applies.

@@ -64,3 +64,8 @@ kit-size inverters drive the predriver from a 15 ps source, the pattern is 24 bi
 and 32 bits of PRBS7 (7 ns), and the run is `.tran 3p 7n uic` in one thread. CPU is the user time
 of ngspice on a shared machine, and each range covers three runs. The iteration count hardly moves,
 so the cost follows the instance count. The write lane itself was not run.
+
+## Since
+
+The ramp resistors and the two edge-load switches went with the driver's transition rework
+(tx_driver-transition-1.md), so a leg now holds 26 FinFETs and the nine legs 234.
