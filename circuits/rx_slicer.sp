@@ -4,42 +4,44 @@
 * Function: q = in > vref on the rising edge of clk; dvt sets the input offset as delvtrand
 * At tt: aperture 5.3 ps (benches/slicer_timing.sp), 0.6 to 0.9 fF on in while it evaluates
 .subckt rx_slicer in vref clk q qb vdd vss params: dvt=0
+* Junction areas of one fin's source or drain: 6.5 nm fin by 34 nm between gates
+.param fin_area=2.2e-16 fin_edge=81e-9
 
 * INPUT PAIR AND TAIL
 * Mismatch is 15 mV sigma across the pair and is applied as delvtrand on Nin alone. Its sign is
 * inverted: dvt = -0.04490 puts the threshold 45 mV above vref (3 sigma), dvt = +0.04510 45 mV below.
-Nin xn in tail vss nmos_lvt l=20n nfin=12 delvtrand={dvt} $ 12 fins keep the aperture under 10 ps at ss with doubled wire load, for under 0.9 fF on the pad
-Nref xp vref tail vss nmos_lvt l=20n nfin=12 $ matched to Nin
-Ntail tail clk vss vss nmos_lvt l=20n nfin=20 $ wide so the tail is fully on within the 15 ps clock edge
+Nin xn in tail vss nmos_lvt l=20n nfin=12 delvtrand={dvt} adej={12*fin_area} asej={12*fin_area} pdej={12*fin_edge} psej={12*fin_edge} $ 12 fins keep the aperture under 10 ps at ss with doubled wire load, for under 0.9 fF on the pad
+Nref xp vref tail vss nmos_lvt l=20n nfin=12 adej={12*fin_area} asej={12*fin_area} pdej={12*fin_edge} psej={12*fin_edge} $ matched to Nin
+Ntail tail clk vss vss nmos_lvt l=20n nfin=20 adej={20*fin_area} asej={20*fin_area} pdej={20*fin_edge} psej={20*fin_edge} $ wide so the tail is fully on within the 15 ps clock edge
 
 * REGENERATION
-Ncrossn on op xn vss nmos_lvt l=20n nfin=4 $ regenerates fast against the input pair's drain capacitance
-Ncrossp op on xp vss nmos_lvt l=20n nfin=4 $ matched to Ncrossn
-Nupn on op vdd vdd pmos_lvt l=20n nfin=3 $ holds the winning side high
-Nupp op on vdd vdd pmos_lvt l=20n nfin=3 $ matched to Nupn
+Ncrossn on op xn vss nmos_lvt l=20n nfin=4 adej={4*fin_area} asej={4*fin_area} pdej={4*fin_edge} psej={4*fin_edge} $ regenerates fast against the input pair's drain capacitance
+Ncrossp op on xp vss nmos_lvt l=20n nfin=4 adej={4*fin_area} asej={4*fin_area} pdej={4*fin_edge} psej={4*fin_edge} $ matched to Ncrossn
+Nupn on op vdd vdd pmos_lvt l=20n nfin=3 adej={3*fin_area} asej={3*fin_area} pdej={3*fin_edge} psej={3*fin_edge} $ holds the winning side high
+Nupp op on vdd vdd pmos_lvt l=20n nfin=3 adej={3*fin_area} asej={3*fin_area} pdej={3*fin_edge} psej={3*fin_edge} $ matched to Nupn
 
 * PRECHARGE
-Nprechn on clk vdd vdd pmos_lvt l=20n nfin=1 $ one fin restores the output well within 125 ps
-Nprechp op clk vdd vdd pmos_lvt l=20n nfin=1 $ matched to Nprechn
-Nprechxn xn clk vdd vdd pmos_lvt l=20n nfin=1 $ clears the input pair's drains so no decision is carried over
-Nprechxp xp clk vdd vdd pmos_lvt l=20n nfin=1 $ matched to Nprechxn
+Nprechn on clk vdd vdd pmos_lvt l=20n nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_edge} psej={1*fin_edge} $ one fin restores the output well within 125 ps
+Nprechp op clk vdd vdd pmos_lvt l=20n nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_edge} psej={1*fin_edge} $ matched to Nprechn
+Nprechxn xn clk vdd vdd pmos_lvt l=20n nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_edge} psej={1*fin_edge} $ clears the input pair's drains so no decision is carried over
+Nprechxp xp clk vdd vdd pmos_lvt l=20n nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_edge} psej={1*fin_edge} $ matched to Nprechxn
 
 * OUTPUT INVERTERS
-Ninvupn rn on vdd vdd pmos_lvt l=20n nfin=1 $ minimum, the same load on on and op
-Ninvdnn rn on vss vss nmos_lvt l=20n nfin=1 $ minimum
-Ninvupp rp op vdd vdd pmos_lvt l=20n nfin=1 $ matched to Ninvupn
-Ninvdnp rp op vss vss nmos_lvt l=20n nfin=1 $ matched to Ninvdnn
+Ninvupn rn on vdd vdd pmos_lvt l=20n nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_edge} psej={1*fin_edge} $ minimum, the same load on on and op
+Ninvdnn rn on vss vss nmos_lvt l=20n nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_edge} psej={1*fin_edge} $ minimum
+Ninvupp rp op vdd vdd pmos_lvt l=20n nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_edge} psej={1*fin_edge} $ matched to Ninvupn
+Ninvdnp rp op vss vss nmos_lvt l=20n nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_edge} psej={1*fin_edge} $ matched to Ninvdnn
 
 * SR LATCH
 * on falls when in > vref, so its PMOS sets q while rn clears qb
-Nsetq q on vdd vdd pmos_lvt l=20n nfin=2 $ overpowers the 1-fin keeper
-Nclrq q rp vss vss nmos_lvt l=20n nfin=2 $ overpowers the 1-fin keeper
-Nsetqb qb op vdd vdd pmos_lvt l=20n nfin=2 $ matched to Nsetq
-Nclrqb qb rn vss vss nmos_lvt l=20n nfin=2 $ matched to Nclrq
-Nkeepupq q qb vdd vdd pmos_lvt l=20n nfin=1 $ minimum keeper, holds q through precharge
-Nkeepdnq q qb vss vss nmos_lvt l=20n nfin=1 $ minimum keeper
-Nkeepupqb qb q vdd vdd pmos_lvt l=20n nfin=1 $ minimum keeper
-Nkeepdnqb qb q vss vss nmos_lvt l=20n nfin=1 $ minimum keeper
+Nsetq q on vdd vdd pmos_lvt l=20n nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_edge} psej={2*fin_edge} $ overpowers the 1-fin keeper
+Nclrq q rp vss vss nmos_lvt l=20n nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_edge} psej={2*fin_edge} $ overpowers the 1-fin keeper
+Nsetqb qb op vdd vdd pmos_lvt l=20n nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_edge} psej={2*fin_edge} $ matched to Nsetq
+Nclrqb qb rn vss vss nmos_lvt l=20n nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_edge} psej={2*fin_edge} $ matched to Nclrq
+Nkeepupq q qb vdd vdd pmos_lvt l=20n nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_edge} psej={1*fin_edge} $ minimum keeper, holds q through precharge
+Nkeepdnq q qb vss vss nmos_lvt l=20n nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_edge} psej={1*fin_edge} $ minimum keeper
+Nkeepupqb qb q vdd vdd pmos_lvt l=20n nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_edge} psej={1*fin_edge} $ minimum keeper
+Nkeepdnqb qb q vss vss nmos_lvt l=20n nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_edge} psej={1*fin_edge} $ minimum keeper
 
 * WIRE LOAD
 Cw_tail tail vss {cwire}

@@ -4,7 +4,6 @@ Prints the bit errors counted at r[3:0] on clk_rd, the strobe code and delay (ps
 window (UI, ps) and voltage margin (mV) of the DQ pad at the slicers' clock edges.
 """
 import math
-import os
 
 import numpy as np
 
@@ -17,7 +16,6 @@ from run_folder import standin_names
 from stimulus import START, TIME_STEP, UI, driver_controls, pwl, ramp_pwl, static
 
 BLOCKS = ["tx_predriver", "tx_leg", "pad_esd", "rx_dqs_buffer", "rx_delay_line", "rx_slicer", "rx_vref", "rx_deser2"]
-READ_STEP = {"ff": 1.5e-12}  # ngspice stops the read at ff with 2 and 3 ps (doc/notes/read-ff-timestep.md)
 DRAM_EDGE = 30e-12
 CHANNEL_DELAY = 170e-12  # bench channel, 25 mm
 READ_BITS = 152
@@ -65,8 +63,7 @@ def run(folder, vdd):
     def stream(name, node, edges):
         return ramp_pwl(name, node, [0.0] + [time for time, _ in edges], [0] + [bit for _, bit in edges], vdd, DRAM_EDGE)
 
-    step = READ_STEP.get(os.environ["SIGNOFF_CORNER"], TIME_STEP)
-    lines = [f".param tstop={stop:.6g} tstep={step:.6g}"]
+    lines = [f".param tstop={stop:.6g} tstep={TIME_STEP:.6g}"]
     lines += [stream("Vdq_src", "dq_src", dq), stream("Vdqs_src", "dqs_src", dqs),
               stream("Vagg_a", "agg_a_src", aggressor_a), stream("Vagg_b", "agg_b_src", aggressor_b),
               stream("Vdram_en", "dram_en", enable)]

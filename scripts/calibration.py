@@ -7,8 +7,6 @@ from run_folder import ROOT, BenchError
 from stimulus import UI
 
 UNIT_LEG_OHM = 240.0
-SWEEP_START = 1e-9  # delay_sweep.sp runs its first code from here
-SWEEP_SLOT = 1.2e-9  # a code's share of a sweep at full rate, long enough for code 127 at ss
 
 
 def pick_trims(folder):
@@ -26,13 +24,11 @@ def pick_trims(folder):
 def strobe_delays(folder, first, last, rate_half=0, name=None):
     """Rising and falling strobe-path delays (ps) of codes first to last, swept in one run of
     benches/delay_sweep.sp through the channel: {code: (rise, fall)}."""
-    slot = SWEEP_SLOT * (1 + rate_half)
     deck = (ROOT / "benches" / "delay_sweep.sp").read_text().rstrip()
     if not deck.endswith(".end"):
         raise BenchError("delay_sweep.sp does not end with .end")
     name = name or f"delay_{first}_{last}_{'half' if rate_half else 'full'}"
-    values = (f".param first_code={first} last_code={last} rate_half={rate_half} "
-              f"tstop={SWEEP_START + (last - first + 1) * slot:.6g}")
+    values = f".param first_code={first} last_code={last} rate_half={rate_half}"
     (folder / f"{name}.sp").write_text(deck[:-len(".end")] + values + "\n.end\n")
     log = ngspice(folder, f"{name}.sp", f"{name}.log")
     return {code: (printed(log, f"rise_delay_ps_{code}"), printed(log, f"fall_delay_ps_{code}"))

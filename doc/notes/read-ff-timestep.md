@@ -10,8 +10,31 @@ only the first node of a solution that failed as a whole. The same stop came wit
 `gmin=1e-10`, `rshunt=1e9`, looser `reltol` and `abstol`, and the register levels behind 1 ohm in
 place of 1 kohm. tt and ss ran to the end at 3 ps, and so did the write lane at ff.
 
+## First fix
+
+The read bench capped the step at 1.5 ps at ff, chosen by the corner's name. The run then read 168
+of 168 bits at about twice the CPU time of the other corners. A run at another supply, temperature
+or wire load could still stop, because the cause was not found.
+
+## Cause
+
+rx_slicer's FinFETs carried no junction areas, so the input pair's drains (xn, xp) and the
+regeneration nodes had only the device's own small capacitance and 0.15 fF of wire. These nodes
+are driven hard by the tail while the clock rises at ff, and their time constants fall below the
+step that ngspice tries.
+
 ## Fix
 
-The read bench caps the step at 1.5 ps at ff (`READ_STEP` in scripts/run_bench.py). The run then
-reads 168 of 168 bits. The cause inside the device evaluation was not found, and the finer step
-costs about twice the CPU time of the other corners.
+Every FinFET of rx_slicer now carries the junction areas of its fins, as the write path does
+(doc/notes/junction-areas-write-path.md). The read bench runs at the same 3 ps step cap at every
+corner and the corner-named cap is gone.
+
+| Read bench, schematic, 168 bits | tt | ss | ff |
+|---|---|---|---|
+| Errors | 0 | 0 | 0 |
+| Window at the slicer clocks, worse sign pair | 0.674 UI | 0.658 UI | 0.701 UI |
+| Margin beyond ±45 mV | 112.6 mV | 97.9 mV | 130.6 mV |
+| Bench CPU time | 324 s | 273 s | 377 s |
+
+The other read cells (rx_dqs_buffer, rx_delay_line, rx_vref, rx_deser2) still carry no junction
+areas (signoff/pending).
