@@ -31,8 +31,8 @@ cpad dq 0 250f
 
 * SLICERS
 * Even at +45 mV and odd at -45 mV, as in the read lane
-Xeven dq vref clk_even q_even qb_even vdd 0 rx_slicer dvt=-0.04490
-Xodd dq vref clk_odd q_odd qb_odd vdd 0 rx_slicer dvt=0.04510
+Xeven dq vref clk_even q_even qb_even vdd 0 rx_slicer dvt=-0.04497
+Xodd dq vref clk_odd q_odd qb_odd vdd 0 rx_slicer dvt=0.04503
 cq_even q_even 0 1f
 cqb_even qb_even 0 1f
 cq_odd q_odd 0 1f

@@ -3,8 +3,8 @@ rx_slicer input-referred offset against delvtrand
 .include cells.spice
 
 * dvt giving +45 mV and -45 mV (3 sigma of 15 mV) at tt, found by this deck
-.csparam dvt_pos=-0.04490
-.csparam dvt_neg=0.04510
+.csparam dvt_pos=-0.04497
+.csparam dvt_neg=0.04503
 .param vos=0 dv=0 prev=0
 
 * The latch starts from the previous decision, so that its outputs do not resolve from the

@@ -2,15 +2,16 @@
 * Pins: in (in, DQ pad), vref (in, from rx_vref), clk (in, delayed strobe), q, qb (out, held until
 * the next decision)
 * Function: q = in > vref on the rising edge of clk; dvt sets the input offset as delvtrand
-* At tt: aperture 5.3 ps (benches/slicer_timing.sp), 0.6 to 0.9 fF on in while it evaluates
+* At tt: aperture 10.8 ps, clock to q 25 to 38 ps, 0.26 fF on in in precharge and 0.72 fF while it
+* evaluates (benches/slicer_timing.sp, schematic)
 .subckt rx_slicer in vref clk q qb vdd vss params: dvt=0
 * Junction areas of one fin's source or drain: 6.5 nm fin by 34 nm between gates
 .param fin_area=2.2e-16 fin_edge=81e-9
 
 * INPUT PAIR AND TAIL
 * Mismatch is 15 mV sigma across the pair and is applied as delvtrand on Nin alone. Its sign is
-* inverted: dvt = -0.04490 puts the threshold 45 mV above vref (3 sigma), dvt = +0.04510 45 mV below.
-Nin xn in tail vss nmos_lvt l=20n nfin=12 delvtrand={dvt} adej={12*fin_area} asej={12*fin_area} pdej={12*fin_edge} psej={12*fin_edge} $ 12 fins keep the aperture under 10 ps at ss with doubled wire load, for under 0.9 fF on the pad
+* inverted: dvt = -0.04497 puts the threshold 45 mV above vref (3 sigma), dvt = +0.04503 45 mV below.
+Nin xn in tail vss nmos_lvt l=20n nfin=12 delvtrand={dvt} adej={12*fin_area} asej={12*fin_area} pdej={12*fin_edge} psej={12*fin_edge} $ 12 fins hold the pad load under 0.9 fF; the aperture is 10.8 ps at tt with junction areas
 Nref xp vref tail vss nmos_lvt l=20n nfin=12 adej={12*fin_area} asej={12*fin_area} pdej={12*fin_edge} psej={12*fin_edge} $ matched to Nin
 Ntail tail clk vss vss nmos_lvt l=20n nfin=20 adej={20*fin_area} asej={20*fin_area} pdej={20*fin_edge} psej={20*fin_edge} $ wide so the tail is fully on within the 15 ps clock edge
 

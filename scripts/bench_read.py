@@ -28,8 +28,8 @@ SLICER_OFFSET = 0.045  # V, 3 sigma of the specification's 15 mV
 
 # Input-referred slicer offsets of +45 mV (even) and -45 mV (odd), 3 sigma of the specification's
 # 15 mV, as delvtrand on the in-side input device; its sign is inverted (slicer_offset.sp at tt).
-SLICER_DVT_PLUS = -0.04490
-SLICER_DVT_MINUS = 0.04510
+SLICER_DVT_PLUS = -0.04497
+SLICER_DVT_MINUS = 0.04503
 
 
 def on_phase_grid(time, rounding):

@@ -55,7 +55,7 @@ pad, times vdd, per bit.
 | Codes | the delay code whose strobe-path delay (pad to dqs_d, with the real slicers and deserialiser as load) is nearest UI/2, found by doubling and halving the code on benches/delay_sweep.sp |
 
 The slicer offsets are 3 sigma of the specification's 15 mV, applied as delvtrand on the in-side
-input device (-0.0449 for +45 mV, +0.0451 for -45 mV, measured on benches/slicer_offset.sp at tt).
+input device (-0.04497 for +45 mV, +0.04503 for -45 mV, measured on benches/slicer_offset.sp at tt).
 r[3:0] are sampled at every rising edge of clk_rd inside each burst and compared bit for bit from
 bit 0 of the burst, with no search for alignment. A nibble more than the burst holds counts four
 errors.

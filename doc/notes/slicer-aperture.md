@@ -21,3 +21,11 @@ We widened the pair to 12 fins, the tail to 20, the NMOS cross pair to 4 and the
 to 3. benches/slicer_timing.sp at ss with doubled wire load now gives 8.9 ps, and 6.7 ps at ss
 and 5.3 ps at tt with the normal wire load. The input capacitance while evaluating rises to
 0.6 fF at ss and 0.9 fF at ff, which the 250 fF pad hides.
+
+## Since
+
+With junction areas on every FinFET of the slicer (doc/notes/read-ff-timestep.md), benches/
+slicer_timing.sp at tt gives an aperture of 10.8 ps, clock to q of 24.9 ps (rise) and 36.7 ps
+(fall) at 250 mV of input, and 0.72 fF on the input while it evaluates (schematic). The aperture
+is now just over the 10 ps of the read slicer budget, and stays open in signoff/pending. The
++45 mV and -45 mV offsets take delvtrand of -0.04497 and +0.04503 (benches/slicer_offset.sp, tt).
