@@ -51,8 +51,8 @@ pad, times vdd, per bit.
 | Channels | channel3 for DQ and its neighbours, channel1 for DQS |
 | Pads | pad_esd and a parked tx_predriver and tx_driver on DQ and DQS; pad_esd on the neighbours |
 | Receiver | rx_vref, two rx_slicer with +45 mV and -45 mV input offsets, rx_dqs_buffer, rx_delay_line, rx_deser2 |
-| Gate | a bench source through 200 ohm, opening 250 ps before the first strobe edge reaches the pad and shutting 70 ps after the last |
-| Codes | the delay code whose strobe-path delay (pad to dqs_d, with the real slicers and deserialiser as load) is nearest UI/2, found by doubling and halving the code on benches/delay_sweep.sp |
+| Gate | a bench source through 200 ohm whose edges lie on the quarter-rate phase grid: it opens on the last phase edge at least 2 UI before the first strobe edge reaches the pad and shuts on the first phase edge at least 40 ps after the last one |
+| Codes | the delay code whose strobe-path delay (DQS pad to dqs_d) is nearest UI/2, found by doubling and halving the code on benches/delay_sweep.sp, which drives DQS from the DRAM port through channel1 into the same pad, parked driver, slicers and deserialiser, one code a 1.2 ns slot |
 
 The slicer offsets are 3 sigma of the specification's 15 mV, applied as delvtrand on the in-side
 input device (-0.04497 for +45 mV, +0.04503 for -45 mV, measured on benches/slicer_offset.sp at tt).
@@ -60,49 +60,37 @@ r[3:0] are sampled at every rising edge of clk_rd inside each burst and compared
 bit 0 of the burst, with no search for alignment. A nibble more than the burst holds counts four
 errors.
 
-## Results
+The window and the voltage margin are taken from the DQ pad at the slicers' own clock edges (dqs_d
+for even bits, dqs_db for odd ones). Each bit's threshold is vref plus its slicer's offset, and the
+two sign pairs (+45 mV on the even slicer and -45 mV on the odd one, then the reverse) are measured
+apart; the worse of the two is printed. The window is the span around the clock edges over which
+every bit stays on its side of its threshold (read_window_ui, with read_window_early_ps and
+read_window_late_ps on each side), and the margin is the smallest distance from the threshold at
+the clock edges (read_margin_mv).
 
-Schematic, signoff run of both benches at the three corners (`signoff run signoff/tolzq.toml`).
-
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| Write errors / bits | 0 / 160 | 0 / 160 | 0 / 160 |
-| Eye height at the DRAM input | 179.7 mV | 158.6 mV | 241.9 mV |
-| Eye width at the DRAM input | 0.438 UI | 0.406 UI | 0.516 UI |
-| Pad incident edge, 20-80% | 39.0 ps | 34.0 ps | 29.3 ps |
-| Trim code pull-up / pull-down (unit leg) | 6 / 6 (240.0 / 240.0 ohm) | 12 / 11 (236.2 / 238.4 ohm) | 2 / 2 (241.7 / 245.1 ohm) |
-| Energy, DQ path | 0.158 pJ/bit | 0.138 pJ/bit | 0.180 pJ/bit |
-| Write latency, word edge to pad | 0.863 ns | 0.892 ns | 0.846 ns |
-| Read errors / bits | 0 / 168 | 0 / 168 | READ_FF |
-| Read delay code, strobe delay | 10, 63.5 ps | 3, 61.7 ps | 17, 61.9 ps |
-| Strobe delay at code 0 | 38.5 ps | 50.0 ps | 31.5 ps |
-
-A run of 160 or 168 bits shows that these bits were right in a simulation with no noise; it says
-nothing of a bit error rate.
-
-The eye misses the specification's 250 mV and 0.55 UI at ss (and at tt). The bring-up runs below
-show where it goes: with behavioural mux, predriver and legs the eye at tt was 318 mV and 0.73 UI;
-the transistor legs took it to 245 mV and 0.53 UI, the predriver to 192 mV and 0.44 UI, the mux to
-180 mV. The legs' incident edge of 39 ps (19 ps for the behavioural leg) costs most of it on this
-4 dB channel, so the first change will be a faster, better matched edge at the pad.
-
+RESULTS_SECTION
 ## Crosstalk offsets (DR10)
 
 `make crosstalk` runs the write lane at ss with the aggressors bit-aligned and moved by UI/4 and
-UI/2. All three runs compared 160 bits with no error (schematic).
+UI/2, with the tap on. All three runs compared 160 bits with no error (schematic, junction areas
+on the write path).
 
 | Aggressor offset | Eye height | Eye width |
 |---|---|---|
-| 0 | 158.6 mV | 0.406 UI |
-| UI/4 | 161.6 mV | 0.391 UI |
-| UI/2 | 148.3 mV | 0.438 UI |
+| 0 | 328.9 mV | 0.804 UI |
+| UI/4 | 330.2 mV | 0.773 UI |
+| UI/2 | 291.4 mV | 0.847 UI |
+
+`make deemphasis-off` gives 261.3 mV and 0.657 UI at ss with the tap leg carrying the bit
+(160 bits, no error, 0.189 pJ/bit).
 
 ## Bring-up
 
 Each lane was first closed with behavioural stand-ins of its blocks (benches/standin/, XSPICE gates
 and smooth B sources, named in TOLZQ_STANDIN, which the bench script never accepts silently), and
 then the blocks were made transistors one at a time. ser8to4 ran as kit cells from the first run.
-All runs at tt, schematic.
+All runs at tt, schematic, with the first driver (break-before-make, ramped gates, no tap) and
+without junction areas, so the eyes are those of that driver, not of the lane above.
 
 | Step | Write lane | Read lane |
 |---|---|---|

@@ -29,12 +29,16 @@ Every FinFET of rx_slicer now carries the junction areas of its fins, as the wri
 (doc/notes/junction-areas-write-path.md). The read bench runs at the same 3 ps step cap at every
 corner and the corner-named cap is gone.
 
-| Read bench, schematic, 168 bits | tt | ss | ff |
+| Read bench, schematic, 168 bits, delay line before the half-rate bank | tt | ss | ff |
 |---|---|---|---|
 | Errors | 0 | 0 | 0 |
 | Window at the slicer clocks, worse sign pair | 0.674 UI | 0.658 UI | 0.701 UI |
 | Margin beyond ±45 mV | 112.6 mV | 97.9 mV | 130.6 mV |
 | Bench CPU time | 324 s | 273 s | 377 s |
+
+A read at ff with cwire doubled (`signoff sim signoff/tolzq.toml read --corner ff --at
+cwire=0.3e-15`) runs at the same step and reads 168 of 168 bits, with a window of 0.693 UI and
+124.9 mV of margin (schematic).
 
 The other read cells (rx_dqs_buffer, rx_delay_line, rx_vref, rx_deser2) still carry no junction
 areas (signoff/pending).
