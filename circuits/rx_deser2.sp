@@ -63,49 +63,8 @@ Ndiv_s_down s s_b vss vss nmos_lvt l=20n nfin=2 $ as Ndiv_s_up
 * FIRST HALF OF THE NIBBLE
 * take0 keeps the even bit of the first falling edge (m falls), take1 the odd bit of the second
 * rising edge (s falls), until the register takes them
-* The flops take their data through clocked inverters, because charge sharing through a pass gate
-* could flip the slicer's weak output keeper
-Ntake0_master_up take0_master_p q_even vdd vdd pmos_lvt l=20n nfin=1 $ minimum, gate load only on q_even
-Ntake0_master_upclk take0_mn m_b take0_master_p vdd pmos_lvt l=20n nfin=1 $ minimum
-Ntake0_master_downclk take0_mn m take0_master_n vss nmos_lvt l=20n nfin=1 $ minimum
-Ntake0_master_down take0_master_n q_even vss vss nmos_lvt l=20n nfin=1 $ minimum
-Ntake0_mhold_up take0_mp take0_mn vdd vdd pmos_lvt l=20n nfin=1 $ minimum
-Ntake0_mhold_down take0_mp take0_mn vss vss nmos_lvt l=20n nfin=1 $ minimum
-Ntake0_mkeep_up take0_mkeep_p take0_mp vdd vdd pmos_lvt l=20n nfin=1 $ minimum keeper
-Ntake0_mkeep_upclk take0_mn m take0_mkeep_p vdd pmos_lvt l=20n nfin=1 $ minimum keeper
-Ntake0_mkeep_downclk take0_mn m_b take0_mkeep_n vss nmos_lvt l=20n nfin=1 $ minimum keeper
-Ntake0_mkeep_down take0_mkeep_n take0_mp vss vss nmos_lvt l=20n nfin=1 $ minimum keeper
-Ntake0_slave_up take0_slave_p take0_mp vdd vdd pmos_lvt l=20n nfin=1 $ minimum
-Ntake0_slave_upclk take0_sn m take0_slave_p vdd pmos_lvt l=20n nfin=1 $ minimum
-Ntake0_slave_downclk take0_sn m_b take0_slave_n vss nmos_lvt l=20n nfin=1 $ minimum
-Ntake0_slave_down take0_slave_n take0_mp vss vss nmos_lvt l=20n nfin=1 $ minimum
-Ntake0_out_up taken0 take0_sn vdd vdd pmos_lvt l=20n nfin=1 $ minimum
-Ntake0_out_down taken0 take0_sn vss vss nmos_lvt l=20n nfin=1 $ minimum
-Ntake0_skeep_up take0_skeep_p taken0 vdd vdd pmos_lvt l=20n nfin=1 $ minimum keeper
-Ntake0_skeep_upclk take0_sn m_b take0_skeep_p vdd pmos_lvt l=20n nfin=1 $ minimum keeper
-Ntake0_skeep_downclk take0_sn m take0_skeep_n vss nmos_lvt l=20n nfin=1 $ minimum keeper
-Ntake0_skeep_down take0_skeep_n taken0 vss vss nmos_lvt l=20n nfin=1 $ minimum keeper
-
-Ntake1_master_up take1_master_p q_odd vdd vdd pmos_lvt l=20n nfin=1 $ as Ntake0_master_up
-Ntake1_master_upclk take1_mn s_b take1_master_p vdd pmos_lvt l=20n nfin=1 $ as Ntake0_master_up
-Ntake1_master_downclk take1_mn s take1_master_n vss nmos_lvt l=20n nfin=1 $ as Ntake0_master_up
-Ntake1_master_down take1_master_n q_odd vss vss nmos_lvt l=20n nfin=1 $ as Ntake0_master_up
-Ntake1_mhold_up take1_mp take1_mn vdd vdd pmos_lvt l=20n nfin=1 $ as Ntake0_mhold_up
-Ntake1_mhold_down take1_mp take1_mn vss vss nmos_lvt l=20n nfin=1 $ as Ntake0_mhold_down
-Ntake1_mkeep_up take1_mkeep_p take1_mp vdd vdd pmos_lvt l=20n nfin=1 $ as Ntake0_mkeep_up
-Ntake1_mkeep_upclk take1_mn s take1_mkeep_p vdd pmos_lvt l=20n nfin=1 $ as Ntake0_mkeep_up
-Ntake1_mkeep_downclk take1_mn s_b take1_mkeep_n vss nmos_lvt l=20n nfin=1 $ as Ntake0_mkeep_up
-Ntake1_mkeep_down take1_mkeep_n take1_mp vss vss nmos_lvt l=20n nfin=1 $ as Ntake0_mkeep_up
-Ntake1_slave_up take1_slave_p take1_mp vdd vdd pmos_lvt l=20n nfin=1 $ as Ntake0_slave_up
-Ntake1_slave_upclk take1_sn s take1_slave_p vdd pmos_lvt l=20n nfin=1 $ as Ntake0_slave_up
-Ntake1_slave_downclk take1_sn s_b take1_slave_n vss nmos_lvt l=20n nfin=1 $ as Ntake0_slave_up
-Ntake1_slave_down take1_slave_n take1_mp vss vss nmos_lvt l=20n nfin=1 $ as Ntake0_slave_up
-Ntake1_out_up taken1 take1_sn vdd vdd pmos_lvt l=20n nfin=1 $ as Ntake0_out_up
-Ntake1_out_down taken1 take1_sn vss vss nmos_lvt l=20n nfin=1 $ as Ntake0_out_down
-Ntake1_skeep_up take1_skeep_p taken1 vdd vdd pmos_lvt l=20n nfin=1 $ as Ntake0_skeep_up
-Ntake1_skeep_upclk take1_sn s_b take1_skeep_p vdd pmos_lvt l=20n nfin=1 $ as Ntake0_skeep_up
-Ntake1_skeep_downclk take1_sn s take1_skeep_n vss nmos_lvt l=20n nfin=1 $ as Ntake0_skeep_up
-Ntake1_skeep_down take1_skeep_n taken1 vss vss nmos_lvt l=20n nfin=1 $ as Ntake0_skeep_up
+Xtake0 q_even m m_b taken0 vdd vss rx_deser2_flop
+Xtake1 q_odd s s_b taken1 vdd vss rx_deser2_flop
 
 * REGISTER CLOCK
 * A copy of m's rising edge, delayed past the odd slicer's clock-to-q at ss, so that r3 is the new
@@ -126,89 +85,10 @@ Nclkregb_down clk_reg_b clk_reg vss vss nmos_lvt l=20n nfin=2 $ as Nclkreg_down
 
 * NIBBLE REGISTER
 * r0 and r1 come from take0 and take1, r2 and r3 straight from the slicers
-Nreg0_master_up reg0_master_p taken0 vdd vdd pmos_lvt l=20n nfin=1 $ minimum
-Nreg0_master_upclk reg0_mn clk_reg reg0_master_p vdd pmos_lvt l=20n nfin=1 $ minimum
-Nreg0_master_downclk reg0_mn clk_reg_b reg0_master_n vss nmos_lvt l=20n nfin=1 $ minimum
-Nreg0_master_down reg0_master_n taken0 vss vss nmos_lvt l=20n nfin=1 $ minimum
-Nreg0_mhold_up reg0_mp reg0_mn vdd vdd pmos_lvt l=20n nfin=1 $ minimum
-Nreg0_mhold_down reg0_mp reg0_mn vss vss nmos_lvt l=20n nfin=1 $ minimum
-Nreg0_mkeep_up reg0_mkeep_p reg0_mp vdd vdd pmos_lvt l=20n nfin=1 $ minimum keeper
-Nreg0_mkeep_upclk reg0_mn clk_reg_b reg0_mkeep_p vdd pmos_lvt l=20n nfin=1 $ minimum keeper
-Nreg0_mkeep_downclk reg0_mn clk_reg reg0_mkeep_n vss nmos_lvt l=20n nfin=1 $ minimum keeper
-Nreg0_mkeep_down reg0_mkeep_n reg0_mp vss vss nmos_lvt l=20n nfin=1 $ minimum keeper
-Nreg0_slave_up reg0_slave_p reg0_mp vdd vdd pmos_lvt l=20n nfin=1 $ minimum
-Nreg0_slave_upclk reg0_sn clk_reg_b reg0_slave_p vdd pmos_lvt l=20n nfin=1 $ minimum
-Nreg0_slave_downclk reg0_sn clk_reg reg0_slave_n vss nmos_lvt l=20n nfin=1 $ minimum
-Nreg0_slave_down reg0_slave_n reg0_mp vss vss nmos_lvt l=20n nfin=1 $ minimum
-Nreg0_out_up r0 reg0_sn vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins drive the read FIFO and wiring
-Nreg0_out_down r0 reg0_sn vss vss nmos_lvt l=20n nfin=2 $ 2 fins drive the read FIFO and wiring
-Nreg0_skeep_up reg0_skeep_p r0 vdd vdd pmos_lvt l=20n nfin=1 $ minimum keeper
-Nreg0_skeep_upclk reg0_sn clk_reg reg0_skeep_p vdd pmos_lvt l=20n nfin=1 $ minimum keeper
-Nreg0_skeep_downclk reg0_sn clk_reg_b reg0_skeep_n vss nmos_lvt l=20n nfin=1 $ minimum keeper
-Nreg0_skeep_down reg0_skeep_n r0 vss vss nmos_lvt l=20n nfin=1 $ minimum keeper
-
-Nreg1_master_up reg1_master_p taken1 vdd vdd pmos_lvt l=20n nfin=1 $ as Nreg0_master_up
-Nreg1_master_upclk reg1_mn clk_reg reg1_master_p vdd pmos_lvt l=20n nfin=1 $ as Nreg0_master_up
-Nreg1_master_downclk reg1_mn clk_reg_b reg1_master_n vss nmos_lvt l=20n nfin=1 $ as Nreg0_master_up
-Nreg1_master_down reg1_master_n taken1 vss vss nmos_lvt l=20n nfin=1 $ as Nreg0_master_up
-Nreg1_mhold_up reg1_mp reg1_mn vdd vdd pmos_lvt l=20n nfin=1 $ as Nreg0_mhold_up
-Nreg1_mhold_down reg1_mp reg1_mn vss vss nmos_lvt l=20n nfin=1 $ as Nreg0_mhold_down
-Nreg1_mkeep_up reg1_mkeep_p reg1_mp vdd vdd pmos_lvt l=20n nfin=1 $ as Nreg0_mkeep_up
-Nreg1_mkeep_upclk reg1_mn clk_reg_b reg1_mkeep_p vdd pmos_lvt l=20n nfin=1 $ as Nreg0_mkeep_up
-Nreg1_mkeep_downclk reg1_mn clk_reg reg1_mkeep_n vss nmos_lvt l=20n nfin=1 $ as Nreg0_mkeep_up
-Nreg1_mkeep_down reg1_mkeep_n reg1_mp vss vss nmos_lvt l=20n nfin=1 $ as Nreg0_mkeep_up
-Nreg1_slave_up reg1_slave_p reg1_mp vdd vdd pmos_lvt l=20n nfin=1 $ as Nreg0_slave_up
-Nreg1_slave_upclk reg1_sn clk_reg_b reg1_slave_p vdd pmos_lvt l=20n nfin=1 $ as Nreg0_slave_up
-Nreg1_slave_downclk reg1_sn clk_reg reg1_slave_n vss nmos_lvt l=20n nfin=1 $ as Nreg0_slave_up
-Nreg1_slave_down reg1_slave_n reg1_mp vss vss nmos_lvt l=20n nfin=1 $ as Nreg0_slave_up
-Nreg1_out_up r1 reg1_sn vdd vdd pmos_lvt l=20n nfin=2 $ as Nreg0_out_up
-Nreg1_out_down r1 reg1_sn vss vss nmos_lvt l=20n nfin=2 $ as Nreg0_out_down
-Nreg1_skeep_up reg1_skeep_p r1 vdd vdd pmos_lvt l=20n nfin=1 $ as Nreg0_skeep_up
-Nreg1_skeep_upclk reg1_sn clk_reg reg1_skeep_p vdd pmos_lvt l=20n nfin=1 $ as Nreg0_skeep_up
-Nreg1_skeep_downclk reg1_sn clk_reg_b reg1_skeep_n vss nmos_lvt l=20n nfin=1 $ as Nreg0_skeep_up
-Nreg1_skeep_down reg1_skeep_n r1 vss vss nmos_lvt l=20n nfin=1 $ as Nreg0_skeep_up
-
-Nreg2_master_up reg2_master_p q_even vdd vdd pmos_lvt l=20n nfin=1 $ as Nreg0_master_up
-Nreg2_master_upclk reg2_mn clk_reg reg2_master_p vdd pmos_lvt l=20n nfin=1 $ as Nreg0_master_up
-Nreg2_master_downclk reg2_mn clk_reg_b reg2_master_n vss nmos_lvt l=20n nfin=1 $ as Nreg0_master_up
-Nreg2_master_down reg2_master_n q_even vss vss nmos_lvt l=20n nfin=1 $ as Nreg0_master_up
-Nreg2_mhold_up reg2_mp reg2_mn vdd vdd pmos_lvt l=20n nfin=1 $ as Nreg0_mhold_up
-Nreg2_mhold_down reg2_mp reg2_mn vss vss nmos_lvt l=20n nfin=1 $ as Nreg0_mhold_down
-Nreg2_mkeep_up reg2_mkeep_p reg2_mp vdd vdd pmos_lvt l=20n nfin=1 $ as Nreg0_mkeep_up
-Nreg2_mkeep_upclk reg2_mn clk_reg_b reg2_mkeep_p vdd pmos_lvt l=20n nfin=1 $ as Nreg0_mkeep_up
-Nreg2_mkeep_downclk reg2_mn clk_reg reg2_mkeep_n vss nmos_lvt l=20n nfin=1 $ as Nreg0_mkeep_up
-Nreg2_mkeep_down reg2_mkeep_n reg2_mp vss vss nmos_lvt l=20n nfin=1 $ as Nreg0_mkeep_up
-Nreg2_slave_up reg2_slave_p reg2_mp vdd vdd pmos_lvt l=20n nfin=1 $ as Nreg0_slave_up
-Nreg2_slave_upclk reg2_sn clk_reg_b reg2_slave_p vdd pmos_lvt l=20n nfin=1 $ as Nreg0_slave_up
-Nreg2_slave_downclk reg2_sn clk_reg reg2_slave_n vss nmos_lvt l=20n nfin=1 $ as Nreg0_slave_up
-Nreg2_slave_down reg2_slave_n reg2_mp vss vss nmos_lvt l=20n nfin=1 $ as Nreg0_slave_up
-Nreg2_out_up r2 reg2_sn vdd vdd pmos_lvt l=20n nfin=2 $ as Nreg0_out_up
-Nreg2_out_down r2 reg2_sn vss vss nmos_lvt l=20n nfin=2 $ as Nreg0_out_down
-Nreg2_skeep_up reg2_skeep_p r2 vdd vdd pmos_lvt l=20n nfin=1 $ as Nreg0_skeep_up
-Nreg2_skeep_upclk reg2_sn clk_reg reg2_skeep_p vdd pmos_lvt l=20n nfin=1 $ as Nreg0_skeep_up
-Nreg2_skeep_downclk reg2_sn clk_reg_b reg2_skeep_n vss nmos_lvt l=20n nfin=1 $ as Nreg0_skeep_up
-Nreg2_skeep_down reg2_skeep_n r2 vss vss nmos_lvt l=20n nfin=1 $ as Nreg0_skeep_up
-
-Nreg3_master_up reg3_master_p q_odd vdd vdd pmos_lvt l=20n nfin=1 $ as Nreg0_master_up
-Nreg3_master_upclk reg3_mn clk_reg reg3_master_p vdd pmos_lvt l=20n nfin=1 $ as Nreg0_master_up
-Nreg3_master_downclk reg3_mn clk_reg_b reg3_master_n vss nmos_lvt l=20n nfin=1 $ as Nreg0_master_up
-Nreg3_master_down reg3_master_n q_odd vss vss nmos_lvt l=20n nfin=1 $ as Nreg0_master_up
-Nreg3_mhold_up reg3_mp reg3_mn vdd vdd pmos_lvt l=20n nfin=1 $ as Nreg0_mhold_up
-Nreg3_mhold_down reg3_mp reg3_mn vss vss nmos_lvt l=20n nfin=1 $ as Nreg0_mhold_down
-Nreg3_mkeep_up reg3_mkeep_p reg3_mp vdd vdd pmos_lvt l=20n nfin=1 $ as Nreg0_mkeep_up
-Nreg3_mkeep_upclk reg3_mn clk_reg_b reg3_mkeep_p vdd pmos_lvt l=20n nfin=1 $ as Nreg0_mkeep_up
-Nreg3_mkeep_downclk reg3_mn clk_reg reg3_mkeep_n vss nmos_lvt l=20n nfin=1 $ as Nreg0_mkeep_up
-Nreg3_mkeep_down reg3_mkeep_n reg3_mp vss vss nmos_lvt l=20n nfin=1 $ as Nreg0_mkeep_up
-Nreg3_slave_up reg3_slave_p reg3_mp vdd vdd pmos_lvt l=20n nfin=1 $ as Nreg0_slave_up
-Nreg3_slave_upclk reg3_sn clk_reg_b reg3_slave_p vdd pmos_lvt l=20n nfin=1 $ as Nreg0_slave_up
-Nreg3_slave_downclk reg3_sn clk_reg reg3_slave_n vss nmos_lvt l=20n nfin=1 $ as Nreg0_slave_up
-Nreg3_slave_down reg3_slave_n reg3_mp vss vss nmos_lvt l=20n nfin=1 $ as Nreg0_slave_up
-Nreg3_out_up r3 reg3_sn vdd vdd pmos_lvt l=20n nfin=2 $ as Nreg0_out_up
-Nreg3_out_down r3 reg3_sn vss vss nmos_lvt l=20n nfin=2 $ as Nreg0_out_down
-Nreg3_skeep_up reg3_skeep_p r3 vdd vdd pmos_lvt l=20n nfin=1 $ as Nreg0_skeep_up
-Nreg3_skeep_upclk reg3_sn clk_reg reg3_skeep_p vdd pmos_lvt l=20n nfin=1 $ as Nreg0_skeep_up
-Nreg3_skeep_downclk reg3_sn clk_reg_b reg3_skeep_n vss nmos_lvt l=20n nfin=1 $ as Nreg0_skeep_up
-Nreg3_skeep_down reg3_skeep_n r3 vss vss nmos_lvt l=20n nfin=1 $ as Nreg0_skeep_up
+Xreg0 taken0 clk_reg_b clk_reg r0 vdd vss rx_deser2_flop out_fins=2
+Xreg1 taken1 clk_reg_b clk_reg r1 vdd vss rx_deser2_flop out_fins=2
+Xreg2 q_even clk_reg_b clk_reg r2 vdd vss rx_deser2_flop out_fins=2
+Xreg3 q_odd clk_reg_b clk_reg r3 vdd vss rx_deser2_flop out_fins=2
 
 * READ CLOCK
 * clk_rd rises after r0 to r3 have settled and well before they next change
@@ -245,28 +125,6 @@ Cw_div_snand_mid div_snand_mid vss {cwire}
 Cw_div_skeep_p div_skeep_p vss {cwire}
 Cw_div_skeep_n div_skeep_n vss {cwire}
 Cw_s s vss {cwire}
-Cw_take0_master_p take0_master_p vss {cwire}
-Cw_take0_master_n take0_master_n vss {cwire}
-Cw_take0_mkeep_p take0_mkeep_p vss {cwire}
-Cw_take0_mkeep_n take0_mkeep_n vss {cwire}
-Cw_take0_slave_p take0_slave_p vss {cwire}
-Cw_take0_slave_n take0_slave_n vss {cwire}
-Cw_take0_skeep_p take0_skeep_p vss {cwire}
-Cw_take0_skeep_n take0_skeep_n vss {cwire}
-Cw_take0_mn take0_mn vss {cwire}
-Cw_take0_mp take0_mp vss {cwire}
-Cw_take0_sn take0_sn vss {cwire}
-Cw_take1_master_p take1_master_p vss {cwire}
-Cw_take1_master_n take1_master_n vss {cwire}
-Cw_take1_mkeep_p take1_mkeep_p vss {cwire}
-Cw_take1_mkeep_n take1_mkeep_n vss {cwire}
-Cw_take1_slave_p take1_slave_p vss {cwire}
-Cw_take1_slave_n take1_slave_n vss {cwire}
-Cw_take1_skeep_p take1_skeep_p vss {cwire}
-Cw_take1_skeep_n take1_skeep_n vss {cwire}
-Cw_take1_mn take1_mn vss {cwire}
-Cw_take1_mp take1_mp vss {cwire}
-Cw_take1_sn take1_sn vss {cwire}
 Cw_taken0 taken0 vss {cwire}
 Cw_taken1 taken1 vss {cwire}
 Cw_clkdel1 clkdel1 vss {cwire}
@@ -274,50 +132,6 @@ Cw_clkdel2 clkdel2 vss {cwire}
 Cw_clkdel3 clkdel3 vss {cwire}
 Cw_clk_reg clk_reg vss {cwire}
 Cw_clk_reg_b clk_reg_b vss {cwire}
-Cw_reg0_master_p reg0_master_p vss {cwire}
-Cw_reg0_master_n reg0_master_n vss {cwire}
-Cw_reg0_mkeep_p reg0_mkeep_p vss {cwire}
-Cw_reg0_mkeep_n reg0_mkeep_n vss {cwire}
-Cw_reg0_slave_p reg0_slave_p vss {cwire}
-Cw_reg0_slave_n reg0_slave_n vss {cwire}
-Cw_reg0_skeep_p reg0_skeep_p vss {cwire}
-Cw_reg0_skeep_n reg0_skeep_n vss {cwire}
-Cw_reg0_mn reg0_mn vss {cwire}
-Cw_reg0_mp reg0_mp vss {cwire}
-Cw_reg0_sn reg0_sn vss {cwire}
-Cw_reg1_master_p reg1_master_p vss {cwire}
-Cw_reg1_master_n reg1_master_n vss {cwire}
-Cw_reg1_mkeep_p reg1_mkeep_p vss {cwire}
-Cw_reg1_mkeep_n reg1_mkeep_n vss {cwire}
-Cw_reg1_slave_p reg1_slave_p vss {cwire}
-Cw_reg1_slave_n reg1_slave_n vss {cwire}
-Cw_reg1_skeep_p reg1_skeep_p vss {cwire}
-Cw_reg1_skeep_n reg1_skeep_n vss {cwire}
-Cw_reg1_mn reg1_mn vss {cwire}
-Cw_reg1_mp reg1_mp vss {cwire}
-Cw_reg1_sn reg1_sn vss {cwire}
-Cw_reg2_master_p reg2_master_p vss {cwire}
-Cw_reg2_master_n reg2_master_n vss {cwire}
-Cw_reg2_mkeep_p reg2_mkeep_p vss {cwire}
-Cw_reg2_mkeep_n reg2_mkeep_n vss {cwire}
-Cw_reg2_slave_p reg2_slave_p vss {cwire}
-Cw_reg2_slave_n reg2_slave_n vss {cwire}
-Cw_reg2_skeep_p reg2_skeep_p vss {cwire}
-Cw_reg2_skeep_n reg2_skeep_n vss {cwire}
-Cw_reg2_mn reg2_mn vss {cwire}
-Cw_reg2_mp reg2_mp vss {cwire}
-Cw_reg2_sn reg2_sn vss {cwire}
-Cw_reg3_master_p reg3_master_p vss {cwire}
-Cw_reg3_master_n reg3_master_n vss {cwire}
-Cw_reg3_mkeep_p reg3_mkeep_p vss {cwire}
-Cw_reg3_mkeep_n reg3_mkeep_n vss {cwire}
-Cw_reg3_slave_p reg3_slave_p vss {cwire}
-Cw_reg3_slave_n reg3_slave_n vss {cwire}
-Cw_reg3_skeep_p reg3_skeep_p vss {cwire}
-Cw_reg3_skeep_n reg3_skeep_n vss {cwire}
-Cw_reg3_mn reg3_mn vss {cwire}
-Cw_reg3_mp reg3_mp vss {cwire}
-Cw_reg3_sn reg3_sn vss {cwire}
 Cw_rddel1 rddel1 vss {cwire}
 Cw_rddel2 rddel2 vss {cwire}
 Cw_clk_rd clk_rd vss {cwire}
@@ -327,3 +141,46 @@ Cw_r2 r2 vss {cwire}
 Cw_r3 r3 vss {cwire}
 
 .ends rx_deser2
+
+.subckt rx_deser2_flop d ck ckb q vdd vss params: out_fins=1
+
+* MASTER
+* Transparent while ck is high, so q takes d on the falling edge of ck. Data enters through a
+* clocked inverter, because charge sharing through a pass gate could flip the slicer's weak keeper.
+Nmaster_up master_p d vdd vdd pmos_lvt l=20n nfin=1 $ minimum, gate load only on d
+Nmaster_upclk mn ckb master_p vdd pmos_lvt l=20n nfin=1 $ minimum
+Nmaster_downclk mn ck master_n vss nmos_lvt l=20n nfin=1 $ minimum
+Nmaster_down master_n d vss vss nmos_lvt l=20n nfin=1 $ minimum
+Nmhold_up mp mn vdd vdd pmos_lvt l=20n nfin=1 $ minimum
+Nmhold_down mp mn vss vss nmos_lvt l=20n nfin=1 $ minimum
+Nmkeep_up mkeep_p mp vdd vdd pmos_lvt l=20n nfin=1 $ minimum keeper
+Nmkeep_upclk mn ck mkeep_p vdd pmos_lvt l=20n nfin=1 $ minimum keeper
+Nmkeep_downclk mn ckb mkeep_n vss nmos_lvt l=20n nfin=1 $ minimum keeper
+Nmkeep_down mkeep_n mp vss vss nmos_lvt l=20n nfin=1 $ minimum keeper
+
+* SLAVE
+Nslave_up slave_p mp vdd vdd pmos_lvt l=20n nfin=1 $ minimum
+Nslave_upclk sn ck slave_p vdd pmos_lvt l=20n nfin=1 $ minimum
+Nslave_downclk sn ckb slave_n vss nmos_lvt l=20n nfin=1 $ minimum
+Nslave_down slave_n mp vss vss nmos_lvt l=20n nfin=1 $ minimum
+Nout_up q sn vdd vdd pmos_lvt l=20n nfin={out_fins} $ 1 fin in take0 and take1, 2 in the register, whose outputs drive the read FIFO and wiring
+Nout_down q sn vss vss nmos_lvt l=20n nfin={out_fins} $ as Nout_up
+Nskeep_up skeep_p q vdd vdd pmos_lvt l=20n nfin=1 $ minimum keeper
+Nskeep_upclk sn ckb skeep_p vdd pmos_lvt l=20n nfin=1 $ minimum keeper
+Nskeep_downclk sn ck skeep_n vss nmos_lvt l=20n nfin=1 $ minimum keeper
+Nskeep_down skeep_n q vss vss nmos_lvt l=20n nfin=1 $ minimum keeper
+
+* WIRE LOAD
+Cw_master_p master_p vss {cwire}
+Cw_master_n master_n vss {cwire}
+Cw_mkeep_p mkeep_p vss {cwire}
+Cw_mkeep_n mkeep_n vss {cwire}
+Cw_slave_p slave_p vss {cwire}
+Cw_slave_n slave_n vss {cwire}
+Cw_skeep_p skeep_p vss {cwire}
+Cw_skeep_n skeep_n vss {cwire}
+Cw_mn mn vss {cwire}
+Cw_mp mp vss {cwire}
+Cw_sn sn vss {cwire}
+
+.ends rx_deser2_flop
