@@ -4,10 +4,16 @@ rx_deser2 with two rx_slicer and rx_vref: two bursts of 32 bits with a gap
 
 * TIMING
 * ui is 125 ps at full rate and 250 ps at half rate. The delayed strobe toggles at every bit
-* centre. The gate opens gate_open before the first bit and shuts gate_lead before the burst's last
-* delayed falling edge, as it does when that edge is still inside the delay line.
-.param ui=125p tb1=1.5n gate_open=300p gate_lead=300p
-.param tb2={tb1+32*ui+2n} tstop={tb2+32*ui+1.5n}
+* centre and reaches dqs_d delay after the pad. The gate opens 2 UI before the first strobe edge at
+* the pad and shuts with the last one, the earliest a trained gate can shut, so every edge of the
+* burst's last delay reaches the deserialiser with the gate already shut. The second burst follows
+* after 1.2 ns and a 4 UI static preamble.
+* Cases: ui=125p with delay=100p and 550p, ui=250p with delay=100p and 1.2n (code 127 at ss is
+* about 1.1 ns at half rate).
+.param ui=125p delay=100p tb1=2n
+.param tb2={tb1+36*ui+1.2n} tstop={tb2+32*ui+1.5n}
+.param open1={tb1-1.5*ui-delay} shut1={tb1+31.5*ui-delay}
+.param open2={tb2-1.5*ui-delay} shut2={tb2+31.5*ui-delay}
 .param lo={vdd/2-0.25} hi={vdd/2+0.25}
 .csparam tstop_control={tstop}
 .csparam vdd_control={vdd}
@@ -124,9 +130,8 @@ vstrobe_b strobe_b_source 0 pwl(
 rstrobe strobe_source dqs_d 200
 rstrobe_b strobe_b_source dqs_db 200
 vgate gate_source 0 pwl(
-+ 0 0 {tb1-gate_open-15p} 0 {tb1-gate_open+15p} {vdd} {tb1+31*ui+ui/2-gate_lead-15p} {vdd}
-+ {tb1+31*ui+ui/2-gate_lead+15p} 0 {tb2-gate_open-15p} 0 {tb2-gate_open+15p} {vdd}
-+ {tb2+31*ui+ui/2-gate_lead-15p} {vdd} {tb2+31*ui+ui/2-gate_lead+15p} 0)
++ 0 0 {open1-15p} 0 {open1+15p} {vdd} {shut1-15p} {vdd} {shut1+15p} 0
++ {open2-15p} 0 {open2+15p} {vdd} {shut2-15p} {vdd} {shut2+15p} 0)
 rgate gate_source gate 200
 
 * SLICERS AND DESERIALISER
@@ -164,6 +169,10 @@ let latest = 0
 let earliest = 0
 let t_gate = 0
 let t_reset = 0
+let t_last = 0
+let t_first = 0
+let t_open = 0
+let reset_gap = 0
 let t_extra = 0
 let strobe_to_clk_rd = vector(nibbles)
 let strobe_to_r_max = 0
@@ -176,8 +185,11 @@ let t_slice = 0
 let odd_margin = 1
 let even_hold = 1
 let update = vector(nibbles)
-let reset_assert = vector(2)
+let reset_timer = vector(2)
+let burst_bits = vector(2) * 0
+let burst = 0
 let reset_release = vector(2)
+let release_margin = vector(2)
 
 tran 0.5p $&tstop_control
 
@@ -214,9 +226,12 @@ while k < nibbles
       let failed = 1
     end
     let bit = value gt half_vdd
+    let burst = k ge nibbles / 2
     if bit ne expected[index]
       let errors = errors + 1
       echo error: nibble $&k bit $&i read $&bit
+    else
+      let burst_bits[burst] = burst_bits[burst] + 1
     end
     let checked = checked + 1
     let i = i + 1
@@ -342,26 +357,45 @@ while k < nibbles
 end
 
 * RESET
-* Assertion from the gate's falling edge, release from its rising edge, for both bursts
+* After each burst the reset must rise later than the last falling edge of dqs_d and, between the
+* bursts, before the gate opens again. It must fall before the burst's first rising edge of dqs_d.
 let k = 0
 while k < 2
-  let count = k + 1
+  let count = 16 * (k + 1)
+  let t_last = -1
   let t_gate = -1
   let t_reset = -1
+  meas tran t_last when v(dqs_d)=$&half_vdd fall=$&count > /dev/null
+  let count = k + 1
   meas tran t_gate when v(gate)=$&half_vdd fall=$&count > /dev/null
   meas tran t_reset when v(xdeser.rst)=$&half_vdd rise=1 td=$&t_gate > /dev/null
-  let reset_assert[k] = t_reset - t_gate
-  if t_gate < 0 | t_reset < t_gate
+  let t_open = tstop_control
+  if k eq 0
+    meas tran t_open when v(gate)=$&half_vdd rise=2 > /dev/null
+    let reset_gap = t_open - t_reset
+  end
+  let reset_timer[k] = t_reset - t_last
+  if t_last < 0 | t_gate < 0 | t_reset < t_gate | t_reset > t_open
     echo error: the divider was not reset after burst $&count
     let failed = 1
   end
+  if t_reset > 0 & t_reset < t_last
+    echo error: the divider was reset before the last strobe edge of burst $&count
+    let failed = 1
+  end
+
+  let count = 16 * k + 1
+  let t_first = -1
   let t_gate = -1
   let t_reset = -1
+  meas tran t_first when v(dqs_d)=$&half_vdd rise=$&count > /dev/null
+  let count = k + 1
   meas tran t_gate when v(gate)=$&half_vdd rise=$&count > /dev/null
   meas tran t_reset when v(xdeser.rst)=$&half_vdd fall=1 td=$&t_gate > /dev/null
   let reset_release[k] = t_reset - t_gate
-  if t_gate < 0 | t_reset < t_gate
-    echo error: the divider reset did not release for burst $&count
+  let release_margin[k] = t_first - t_reset
+  if t_gate < 0 | t_reset < t_gate | t_reset > t_first
+    echo error: the divider reset did not release before burst $&count
     let failed = 1
   end
   let k = k + 1
@@ -376,10 +410,17 @@ let setup_min_ps = setup_min * 1e12
 let hold_min_ps = hold_min * 1e12
 let odd_margin_ps = odd_margin * 1e12
 let even_hold_ps = even_hold * 1e12
-let reset_assert_ps = vecmin(reset_assert) * 1e12
+let burst1_bits = burst_bits[0]
+let burst2_bits = burst_bits[1]
+let reset_timer_min_ps = vecmin(reset_timer) * 1e12
+let reset_timer_max_ps = vecmax(reset_timer) * 1e12
+let reset_gap_ps = reset_gap * 1e12
 let reset_release_ps = vecmax(reset_release) * 1e12
+let release_margin_ps = vecmin(release_margin) * 1e12
 echo read_bits = $&checked
 echo read_errors = $&errors
+echo burst1_bits = $&burst1_bits
+echo burst2_bits = $&burst2_bits
 echo strobe_to_clk_rd_max_ps = $&strobe_to_clk_rd_max_ps
 echo strobe_to_clk_rd_min_ps = $&strobe_to_clk_rd_min_ps
 echo strobe_to_r_max_ps = $&strobe_to_r_max_ps
@@ -388,8 +429,11 @@ echo setup_min_ps = $&setup_min_ps
 echo hold_min_ps = $&hold_min_ps
 echo odd_margin_ps = $&odd_margin_ps
 echo even_hold_ps = $&even_hold_ps
-echo reset_assert_ps = $&reset_assert_ps
+echo reset_timer_min_ps = $&reset_timer_min_ps
+echo reset_timer_max_ps = $&reset_timer_max_ps
+echo reset_gap_ps = $&reset_gap_ps
 echo reset_release_ps = $&reset_release_ps
+echo release_margin_ps = $&release_margin_ps
 if checked < length(expected) | odd_margin le 0 | even_hold le 0 | setup_min le 0 | hold_min le 0
   let failed = 1
 end

@@ -1,31 +1,31 @@
+* rx_deser2: divide-by-two on the delayed strobe and 1:2 demux of the two slicer streams into nibbles
+* Pins: dqs_d, dqs_db (in, delayed strobe from rx_delay_line and its inverse), gate (in, DQS gate,
+* high while a burst is read), q_even, q_odd (in, rx_slicer outputs of the rising and falling
+* strobe edges), r0 to r3 (out, nibble, r0 first on the pin), clk_rd (out, one rising edge a nibble,
+* 2 GHz at full rate, r0 to r3 valid at it)
+* Function: r0 to r3 are registered from a self-timed copy of each nibble's last falling edge of
+* dqs_d. The divider is held in reset once the gate is shut and dqs_d has been low for the timer
+* delay, and released as soon as the gate opens.
+* At tt (schematic, benches/deser_burst.sp, ui=250p delay=1.2n): clk_rd 153 ps after the strobe
+* edge, r0 to r3 set up 56 ps before it, reset 467 ps after the last falling edge of dqs_d and
+* released 12 ps after the gate opens
 .subckt rx_deser2 dqs_d dqs_db gate q_even q_odd r0 r1 r2 r3 clk_rd vdd vss
 
-* RESET DELAY
-* The gate shuts while the burst's last strobe edge can still be inside the delay line, so the
-* divider is reset only when gate_late, the gate passed through four RC-loaded inverters, is low too
-Nreset1_up reset1 gate vdd vdd pmos_lvt l=20n nfin=1 $ minimum, the RC sets the delay
-Nreset1_down reset1 gate vss vss nmos_lvt l=20n nfin=1 $ minimum
-Rreset1 reset1 reset1_rc {25e3*rspread} $ with Creset1 about 160 ps a stage at tt, 650 ps in all
-Creset1 reset1_rc vss {5e-15*cspread} $ large against the next gate, so the RC sets the stage delay
-Nreset2_up reset2 reset1_rc vdd vdd pmos_lvt l=20n nfin=1 $ as Nreset1_up
-Nreset2_down reset2 reset1_rc vss vss nmos_lvt l=20n nfin=1 $ as Nreset1_down
-Rreset2 reset2 reset2_rc {25e3*rspread} $ as Rreset1
-Creset2 reset2_rc vss {5e-15*cspread} $ as Creset1
-Nreset3_up reset3 reset2_rc vdd vdd pmos_lvt l=20n nfin=1 $ as Nreset1_up
-Nreset3_down reset3 reset2_rc vss vss nmos_lvt l=20n nfin=1 $ as Nreset1_down
-Rreset3 reset3 reset3_rc {25e3*rspread} $ as Rreset1
-Creset3 reset3_rc vss {5e-15*cspread} $ as Creset1
-Nreset4_up reset4 reset3_rc vdd vdd pmos_lvt l=20n nfin=1 $ as Nreset1_up
-Nreset4_down reset4 reset3_rc vss vss nmos_lvt l=20n nfin=1 $ as Nreset1_down
-Rreset4 reset4 gate_late {25e3*rspread} $ as Rreset1
-Creset4 gate_late vss {5e-15*cspread} $ as Creset1
+* ACTIVITY TIMER
+* timer is held at vdd while dqs_d is high and drained by Rtimer while it is low. It falls below the
+* reset NOR's threshold only when dqs_d has been low for longer than a half-rate half period at ff,
+* so the reset waits for the last delayed strobe edge at either rate and any code. A shut gate
+* forces rx_dqs_buffer's output low, so dqs_d always comes to rest low.
+Ntimer_charge timer dqs_db vdd vdd pmos_lvt l=20n nfin=2 $ refills Ctimer within a full-rate high phase at ss
+Rtimer timer vss {120e3*rspread} $ with Ctimer 467 ps of low strobe before the reset at tt, 352 ps at ff, about 580 ps at ss
+Ctimer timer vss {5e-15*cspread} $ large against the NOR's gates, so the RC sets the time
 
 * RESET
-* rst = NOR(gate, gate_late), so it drops as soon as the gate opens
+* rst = NOR(gate, timer), so it drops as soon as the gate opens
 Nrst_up1 rst_mid gate vdd vdd pmos_lvt l=20n nfin=2 $ two in series, so twice the fins
-Nrst_up2 rst gate_late rst_mid vdd pmos_lvt l=20n nfin=2 $ as Nrst_up1
+Nrst_up2 rst timer rst_mid vdd pmos_lvt l=20n nfin=2 $ as Nrst_up1
 Nrst_down1 rst gate vss vss nmos_lvt l=20n nfin=1 $ minimum
-Nrst_down2 rst gate_late vss vss nmos_lvt l=20n nfin=1 $ minimum
+Nrst_down2 rst timer vss vss nmos_lvt l=20n nfin=1 $ minimum
 Nrstb_up rst_b rst vdd vdd pmos_lvt l=20n nfin=1 $ minimum
 Nrstb_down rst_b rst vss vss nmos_lvt l=20n nfin=1 $ minimum
 
@@ -102,14 +102,7 @@ Nclkrd_up clk_rd rddel2 vdd vdd pmos_lvt l=20n nfin=4 $ drives the read FIFO's c
 Nclkrd_down clk_rd rddel2 vss vss nmos_lvt l=20n nfin=3 $ 4 to 3 for equal edges
 
 * WIRE LOAD
-Cw_reset1 reset1 vss {cwire}
-Cw_reset1_rc reset1_rc vss {cwire}
-Cw_reset2 reset2 vss {cwire}
-Cw_reset2_rc reset2_rc vss {cwire}
-Cw_reset3 reset3 vss {cwire}
-Cw_reset3_rc reset3_rc vss {cwire}
-Cw_reset4 reset4 vss {cwire}
-Cw_gate_late gate_late vss {cwire}
+Cw_timer timer vss {cwire}
 Cw_rst_mid rst_mid vss {cwire}
 Cw_rst rst vss {cwire}
 Cw_rst_b rst_b vss {cwire}
