@@ -1,31 +1,31 @@
+* rx_deser2: divide-by-two on the delayed strobe and 1:2 demux of the two slicer streams into nibbles
+* Pins: dqs_d, dqs_db (in, delayed strobe from rx_delay_line and its inverse), gate (in, DQS gate,
+* high while a burst is read), q_even, q_odd (in, rx_slicer outputs of the rising and falling
+* strobe edges), r0 to r3 (out, nibble, r0 first on the pin), clk_rd (out, one rising edge a nibble,
+* 2 GHz at full rate, r0 to r3 valid at it)
+* Function: r0 to r3 are registered from a self-timed copy of each nibble's last falling edge of
+* dqs_d. The divider is held in reset once the gate is shut and dqs_d has been low for the timer
+* delay, and released as soon as the gate opens.
+* At tt (schematic, benches/deser_burst.sp, ui=250p delay=1.2n): clk_rd 153 ps after the strobe
+* edge, r0 to r3 set up 56 ps before it, reset 467 ps after the last falling edge of dqs_d and
+* released 12 ps after the gate opens
 .subckt rx_deser2 dqs_d dqs_db gate q_even q_odd r0 r1 r2 r3 clk_rd vdd vss
 
-* RESET DELAY
-* The gate shuts while the burst's last strobe edge can still be inside the delay line, so the
-* divider is reset only when gate_late, the gate passed through four RC-loaded inverters, is low too
-Nreset1_up reset1 gate vdd vdd pmos_lvt l=20n nfin=1 $ minimum, the RC sets the delay
-Nreset1_down reset1 gate vss vss nmos_lvt l=20n nfin=1 $ minimum
-Rreset1 reset1 reset1_rc {25e3*rspread} $ with Creset1 about 160 ps a stage at tt, 650 ps in all
-Creset1 reset1_rc vss {5e-15*cspread} $ large against the next gate, so the RC sets the stage delay
-Nreset2_up reset2 reset1_rc vdd vdd pmos_lvt l=20n nfin=1 $ as Nreset1_up
-Nreset2_down reset2 reset1_rc vss vss nmos_lvt l=20n nfin=1 $ as Nreset1_down
-Rreset2 reset2 reset2_rc {25e3*rspread} $ as Rreset1
-Creset2 reset2_rc vss {5e-15*cspread} $ as Creset1
-Nreset3_up reset3 reset2_rc vdd vdd pmos_lvt l=20n nfin=1 $ as Nreset1_up
-Nreset3_down reset3 reset2_rc vss vss nmos_lvt l=20n nfin=1 $ as Nreset1_down
-Rreset3 reset3 reset3_rc {25e3*rspread} $ as Rreset1
-Creset3 reset3_rc vss {5e-15*cspread} $ as Creset1
-Nreset4_up reset4 reset3_rc vdd vdd pmos_lvt l=20n nfin=1 $ as Nreset1_up
-Nreset4_down reset4 reset3_rc vss vss nmos_lvt l=20n nfin=1 $ as Nreset1_down
-Rreset4 reset4 gate_late {25e3*rspread} $ as Rreset1
-Creset4 gate_late vss {5e-15*cspread} $ as Creset1
+* ACTIVITY TIMER
+* timer is held at vdd while dqs_d is high and drained by Rtimer while it is low. It falls below the
+* reset NOR's threshold only when dqs_d has been low for longer than a half-rate half period at ff,
+* so the reset waits for the last delayed strobe edge at either rate and any code. A shut gate
+* forces rx_dqs_buffer's output low, so dqs_d always comes to rest low.
+Ntimer_charge timer dqs_db vdd vdd pmos_lvt l=20n nfin=2 $ refills Ctimer within a full-rate high phase at ss
+Rtimer timer vss {120e3*rspread} $ with Ctimer 467 ps of low strobe before the reset at tt, 352 ps at ff, about 580 ps at ss
+Ctimer timer vss {5e-15*cspread} $ large against the NOR's gates, so the RC sets the time
 
 * RESET
-* rst = NOR(gate, gate_late), so it drops as soon as the gate opens
+* rst = NOR(gate, timer), so it drops as soon as the gate opens
 Nrst_up1 rst_mid gate vdd vdd pmos_lvt l=20n nfin=2 $ two in series, so twice the fins
-Nrst_up2 rst gate_late rst_mid vdd pmos_lvt l=20n nfin=2 $ as Nrst_up1
+Nrst_up2 rst timer rst_mid vdd pmos_lvt l=20n nfin=2 $ as Nrst_up1
 Nrst_down1 rst gate vss vss nmos_lvt l=20n nfin=1 $ minimum
-Nrst_down2 rst gate_late vss vss nmos_lvt l=20n nfin=1 $ minimum
+Nrst_down2 rst timer vss vss nmos_lvt l=20n nfin=1 $ minimum
 Nrstb_up rst_b rst vdd vdd pmos_lvt l=20n nfin=1 $ minimum
 Nrstb_down rst_b rst vss vss nmos_lvt l=20n nfin=1 $ minimum
 
@@ -63,49 +63,8 @@ Ndiv_s_down s s_b vss vss nmos_lvt l=20n nfin=2 $ as Ndiv_s_up
 * FIRST HALF OF THE NIBBLE
 * take0 keeps the even bit of the first falling edge (m falls), take1 the odd bit of the second
 * rising edge (s falls), until the register takes them
-* The flops take their data through clocked inverters, because charge sharing through a pass gate
-* could flip the slicer's weak output keeper
-Ntake0_master_up take0_master_p q_even vdd vdd pmos_lvt l=20n nfin=1 $ minimum, gate load only on q_even
-Ntake0_master_upclk take0_mn m_b take0_master_p vdd pmos_lvt l=20n nfin=1 $ minimum
-Ntake0_master_downclk take0_mn m take0_master_n vss nmos_lvt l=20n nfin=1 $ minimum
-Ntake0_master_down take0_master_n q_even vss vss nmos_lvt l=20n nfin=1 $ minimum
-Ntake0_mhold_up take0_mp take0_mn vdd vdd pmos_lvt l=20n nfin=1 $ minimum
-Ntake0_mhold_down take0_mp take0_mn vss vss nmos_lvt l=20n nfin=1 $ minimum
-Ntake0_mkeep_up take0_mkeep_p take0_mp vdd vdd pmos_lvt l=20n nfin=1 $ minimum keeper
-Ntake0_mkeep_upclk take0_mn m take0_mkeep_p vdd pmos_lvt l=20n nfin=1 $ minimum keeper
-Ntake0_mkeep_downclk take0_mn m_b take0_mkeep_n vss nmos_lvt l=20n nfin=1 $ minimum keeper
-Ntake0_mkeep_down take0_mkeep_n take0_mp vss vss nmos_lvt l=20n nfin=1 $ minimum keeper
-Ntake0_slave_up take0_slave_p take0_mp vdd vdd pmos_lvt l=20n nfin=1 $ minimum
-Ntake0_slave_upclk take0_sn m take0_slave_p vdd pmos_lvt l=20n nfin=1 $ minimum
-Ntake0_slave_downclk take0_sn m_b take0_slave_n vss nmos_lvt l=20n nfin=1 $ minimum
-Ntake0_slave_down take0_slave_n take0_mp vss vss nmos_lvt l=20n nfin=1 $ minimum
-Ntake0_out_up taken0 take0_sn vdd vdd pmos_lvt l=20n nfin=1 $ minimum
-Ntake0_out_down taken0 take0_sn vss vss nmos_lvt l=20n nfin=1 $ minimum
-Ntake0_skeep_up take0_skeep_p taken0 vdd vdd pmos_lvt l=20n nfin=1 $ minimum keeper
-Ntake0_skeep_upclk take0_sn m_b take0_skeep_p vdd pmos_lvt l=20n nfin=1 $ minimum keeper
-Ntake0_skeep_downclk take0_sn m take0_skeep_n vss nmos_lvt l=20n nfin=1 $ minimum keeper
-Ntake0_skeep_down take0_skeep_n taken0 vss vss nmos_lvt l=20n nfin=1 $ minimum keeper
-
-Ntake1_master_up take1_master_p q_odd vdd vdd pmos_lvt l=20n nfin=1 $ as Ntake0_master_up
-Ntake1_master_upclk take1_mn s_b take1_master_p vdd pmos_lvt l=20n nfin=1 $ as Ntake0_master_up
-Ntake1_master_downclk take1_mn s take1_master_n vss nmos_lvt l=20n nfin=1 $ as Ntake0_master_up
-Ntake1_master_down take1_master_n q_odd vss vss nmos_lvt l=20n nfin=1 $ as Ntake0_master_up
-Ntake1_mhold_up take1_mp take1_mn vdd vdd pmos_lvt l=20n nfin=1 $ as Ntake0_mhold_up
-Ntake1_mhold_down take1_mp take1_mn vss vss nmos_lvt l=20n nfin=1 $ as Ntake0_mhold_down
-Ntake1_mkeep_up take1_mkeep_p take1_mp vdd vdd pmos_lvt l=20n nfin=1 $ as Ntake0_mkeep_up
-Ntake1_mkeep_upclk take1_mn s take1_mkeep_p vdd pmos_lvt l=20n nfin=1 $ as Ntake0_mkeep_up
-Ntake1_mkeep_downclk take1_mn s_b take1_mkeep_n vss nmos_lvt l=20n nfin=1 $ as Ntake0_mkeep_up
-Ntake1_mkeep_down take1_mkeep_n take1_mp vss vss nmos_lvt l=20n nfin=1 $ as Ntake0_mkeep_up
-Ntake1_slave_up take1_slave_p take1_mp vdd vdd pmos_lvt l=20n nfin=1 $ as Ntake0_slave_up
-Ntake1_slave_upclk take1_sn s take1_slave_p vdd pmos_lvt l=20n nfin=1 $ as Ntake0_slave_up
-Ntake1_slave_downclk take1_sn s_b take1_slave_n vss nmos_lvt l=20n nfin=1 $ as Ntake0_slave_up
-Ntake1_slave_down take1_slave_n take1_mp vss vss nmos_lvt l=20n nfin=1 $ as Ntake0_slave_up
-Ntake1_out_up taken1 take1_sn vdd vdd pmos_lvt l=20n nfin=1 $ as Ntake0_out_up
-Ntake1_out_down taken1 take1_sn vss vss nmos_lvt l=20n nfin=1 $ as Ntake0_out_down
-Ntake1_skeep_up take1_skeep_p taken1 vdd vdd pmos_lvt l=20n nfin=1 $ as Ntake0_skeep_up
-Ntake1_skeep_upclk take1_sn s_b take1_skeep_p vdd pmos_lvt l=20n nfin=1 $ as Ntake0_skeep_up
-Ntake1_skeep_downclk take1_sn s take1_skeep_n vss nmos_lvt l=20n nfin=1 $ as Ntake0_skeep_up
-Ntake1_skeep_down take1_skeep_n taken1 vss vss nmos_lvt l=20n nfin=1 $ as Ntake0_skeep_up
+Xtake0 q_even m m_b taken0 vdd vss rx_deser2_flop
+Xtake1 q_odd s s_b taken1 vdd vss rx_deser2_flop
 
 * REGISTER CLOCK
 * A copy of m's rising edge, delayed past the odd slicer's clock-to-q at ss, so that r3 is the new
@@ -126,89 +85,10 @@ Nclkregb_down clk_reg_b clk_reg vss vss nmos_lvt l=20n nfin=2 $ as Nclkreg_down
 
 * NIBBLE REGISTER
 * r0 and r1 come from take0 and take1, r2 and r3 straight from the slicers
-Nreg0_master_up reg0_master_p taken0 vdd vdd pmos_lvt l=20n nfin=1 $ minimum
-Nreg0_master_upclk reg0_mn clk_reg reg0_master_p vdd pmos_lvt l=20n nfin=1 $ minimum
-Nreg0_master_downclk reg0_mn clk_reg_b reg0_master_n vss nmos_lvt l=20n nfin=1 $ minimum
-Nreg0_master_down reg0_master_n taken0 vss vss nmos_lvt l=20n nfin=1 $ minimum
-Nreg0_mhold_up reg0_mp reg0_mn vdd vdd pmos_lvt l=20n nfin=1 $ minimum
-Nreg0_mhold_down reg0_mp reg0_mn vss vss nmos_lvt l=20n nfin=1 $ minimum
-Nreg0_mkeep_up reg0_mkeep_p reg0_mp vdd vdd pmos_lvt l=20n nfin=1 $ minimum keeper
-Nreg0_mkeep_upclk reg0_mn clk_reg_b reg0_mkeep_p vdd pmos_lvt l=20n nfin=1 $ minimum keeper
-Nreg0_mkeep_downclk reg0_mn clk_reg reg0_mkeep_n vss nmos_lvt l=20n nfin=1 $ minimum keeper
-Nreg0_mkeep_down reg0_mkeep_n reg0_mp vss vss nmos_lvt l=20n nfin=1 $ minimum keeper
-Nreg0_slave_up reg0_slave_p reg0_mp vdd vdd pmos_lvt l=20n nfin=1 $ minimum
-Nreg0_slave_upclk reg0_sn clk_reg_b reg0_slave_p vdd pmos_lvt l=20n nfin=1 $ minimum
-Nreg0_slave_downclk reg0_sn clk_reg reg0_slave_n vss nmos_lvt l=20n nfin=1 $ minimum
-Nreg0_slave_down reg0_slave_n reg0_mp vss vss nmos_lvt l=20n nfin=1 $ minimum
-Nreg0_out_up r0 reg0_sn vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins drive the read FIFO and wiring
-Nreg0_out_down r0 reg0_sn vss vss nmos_lvt l=20n nfin=2 $ 2 fins drive the read FIFO and wiring
-Nreg0_skeep_up reg0_skeep_p r0 vdd vdd pmos_lvt l=20n nfin=1 $ minimum keeper
-Nreg0_skeep_upclk reg0_sn clk_reg reg0_skeep_p vdd pmos_lvt l=20n nfin=1 $ minimum keeper
-Nreg0_skeep_downclk reg0_sn clk_reg_b reg0_skeep_n vss nmos_lvt l=20n nfin=1 $ minimum keeper
-Nreg0_skeep_down reg0_skeep_n r0 vss vss nmos_lvt l=20n nfin=1 $ minimum keeper
-
-Nreg1_master_up reg1_master_p taken1 vdd vdd pmos_lvt l=20n nfin=1 $ as Nreg0_master_up
-Nreg1_master_upclk reg1_mn clk_reg reg1_master_p vdd pmos_lvt l=20n nfin=1 $ as Nreg0_master_up
-Nreg1_master_downclk reg1_mn clk_reg_b reg1_master_n vss nmos_lvt l=20n nfin=1 $ as Nreg0_master_up
-Nreg1_master_down reg1_master_n taken1 vss vss nmos_lvt l=20n nfin=1 $ as Nreg0_master_up
-Nreg1_mhold_up reg1_mp reg1_mn vdd vdd pmos_lvt l=20n nfin=1 $ as Nreg0_mhold_up
-Nreg1_mhold_down reg1_mp reg1_mn vss vss nmos_lvt l=20n nfin=1 $ as Nreg0_mhold_down
-Nreg1_mkeep_up reg1_mkeep_p reg1_mp vdd vdd pmos_lvt l=20n nfin=1 $ as Nreg0_mkeep_up
-Nreg1_mkeep_upclk reg1_mn clk_reg_b reg1_mkeep_p vdd pmos_lvt l=20n nfin=1 $ as Nreg0_mkeep_up
-Nreg1_mkeep_downclk reg1_mn clk_reg reg1_mkeep_n vss nmos_lvt l=20n nfin=1 $ as Nreg0_mkeep_up
-Nreg1_mkeep_down reg1_mkeep_n reg1_mp vss vss nmos_lvt l=20n nfin=1 $ as Nreg0_mkeep_up
-Nreg1_slave_up reg1_slave_p reg1_mp vdd vdd pmos_lvt l=20n nfin=1 $ as Nreg0_slave_up
-Nreg1_slave_upclk reg1_sn clk_reg_b reg1_slave_p vdd pmos_lvt l=20n nfin=1 $ as Nreg0_slave_up
-Nreg1_slave_downclk reg1_sn clk_reg reg1_slave_n vss nmos_lvt l=20n nfin=1 $ as Nreg0_slave_up
-Nreg1_slave_down reg1_slave_n reg1_mp vss vss nmos_lvt l=20n nfin=1 $ as Nreg0_slave_up
-Nreg1_out_up r1 reg1_sn vdd vdd pmos_lvt l=20n nfin=2 $ as Nreg0_out_up
-Nreg1_out_down r1 reg1_sn vss vss nmos_lvt l=20n nfin=2 $ as Nreg0_out_down
-Nreg1_skeep_up reg1_skeep_p r1 vdd vdd pmos_lvt l=20n nfin=1 $ as Nreg0_skeep_up
-Nreg1_skeep_upclk reg1_sn clk_reg reg1_skeep_p vdd pmos_lvt l=20n nfin=1 $ as Nreg0_skeep_up
-Nreg1_skeep_downclk reg1_sn clk_reg_b reg1_skeep_n vss nmos_lvt l=20n nfin=1 $ as Nreg0_skeep_up
-Nreg1_skeep_down reg1_skeep_n r1 vss vss nmos_lvt l=20n nfin=1 $ as Nreg0_skeep_up
-
-Nreg2_master_up reg2_master_p q_even vdd vdd pmos_lvt l=20n nfin=1 $ as Nreg0_master_up
-Nreg2_master_upclk reg2_mn clk_reg reg2_master_p vdd pmos_lvt l=20n nfin=1 $ as Nreg0_master_up
-Nreg2_master_downclk reg2_mn clk_reg_b reg2_master_n vss nmos_lvt l=20n nfin=1 $ as Nreg0_master_up
-Nreg2_master_down reg2_master_n q_even vss vss nmos_lvt l=20n nfin=1 $ as Nreg0_master_up
-Nreg2_mhold_up reg2_mp reg2_mn vdd vdd pmos_lvt l=20n nfin=1 $ as Nreg0_mhold_up
-Nreg2_mhold_down reg2_mp reg2_mn vss vss nmos_lvt l=20n nfin=1 $ as Nreg0_mhold_down
-Nreg2_mkeep_up reg2_mkeep_p reg2_mp vdd vdd pmos_lvt l=20n nfin=1 $ as Nreg0_mkeep_up
-Nreg2_mkeep_upclk reg2_mn clk_reg_b reg2_mkeep_p vdd pmos_lvt l=20n nfin=1 $ as Nreg0_mkeep_up
-Nreg2_mkeep_downclk reg2_mn clk_reg reg2_mkeep_n vss nmos_lvt l=20n nfin=1 $ as Nreg0_mkeep_up
-Nreg2_mkeep_down reg2_mkeep_n reg2_mp vss vss nmos_lvt l=20n nfin=1 $ as Nreg0_mkeep_up
-Nreg2_slave_up reg2_slave_p reg2_mp vdd vdd pmos_lvt l=20n nfin=1 $ as Nreg0_slave_up
-Nreg2_slave_upclk reg2_sn clk_reg_b reg2_slave_p vdd pmos_lvt l=20n nfin=1 $ as Nreg0_slave_up
-Nreg2_slave_downclk reg2_sn clk_reg reg2_slave_n vss nmos_lvt l=20n nfin=1 $ as Nreg0_slave_up
-Nreg2_slave_down reg2_slave_n reg2_mp vss vss nmos_lvt l=20n nfin=1 $ as Nreg0_slave_up
-Nreg2_out_up r2 reg2_sn vdd vdd pmos_lvt l=20n nfin=2 $ as Nreg0_out_up
-Nreg2_out_down r2 reg2_sn vss vss nmos_lvt l=20n nfin=2 $ as Nreg0_out_down
-Nreg2_skeep_up reg2_skeep_p r2 vdd vdd pmos_lvt l=20n nfin=1 $ as Nreg0_skeep_up
-Nreg2_skeep_upclk reg2_sn clk_reg reg2_skeep_p vdd pmos_lvt l=20n nfin=1 $ as Nreg0_skeep_up
-Nreg2_skeep_downclk reg2_sn clk_reg_b reg2_skeep_n vss nmos_lvt l=20n nfin=1 $ as Nreg0_skeep_up
-Nreg2_skeep_down reg2_skeep_n r2 vss vss nmos_lvt l=20n nfin=1 $ as Nreg0_skeep_up
-
-Nreg3_master_up reg3_master_p q_odd vdd vdd pmos_lvt l=20n nfin=1 $ as Nreg0_master_up
-Nreg3_master_upclk reg3_mn clk_reg reg3_master_p vdd pmos_lvt l=20n nfin=1 $ as Nreg0_master_up
-Nreg3_master_downclk reg3_mn clk_reg_b reg3_master_n vss nmos_lvt l=20n nfin=1 $ as Nreg0_master_up
-Nreg3_master_down reg3_master_n q_odd vss vss nmos_lvt l=20n nfin=1 $ as Nreg0_master_up
-Nreg3_mhold_up reg3_mp reg3_mn vdd vdd pmos_lvt l=20n nfin=1 $ as Nreg0_mhold_up
-Nreg3_mhold_down reg3_mp reg3_mn vss vss nmos_lvt l=20n nfin=1 $ as Nreg0_mhold_down
-Nreg3_mkeep_up reg3_mkeep_p reg3_mp vdd vdd pmos_lvt l=20n nfin=1 $ as Nreg0_mkeep_up
-Nreg3_mkeep_upclk reg3_mn clk_reg_b reg3_mkeep_p vdd pmos_lvt l=20n nfin=1 $ as Nreg0_mkeep_up
-Nreg3_mkeep_downclk reg3_mn clk_reg reg3_mkeep_n vss nmos_lvt l=20n nfin=1 $ as Nreg0_mkeep_up
-Nreg3_mkeep_down reg3_mkeep_n reg3_mp vss vss nmos_lvt l=20n nfin=1 $ as Nreg0_mkeep_up
-Nreg3_slave_up reg3_slave_p reg3_mp vdd vdd pmos_lvt l=20n nfin=1 $ as Nreg0_slave_up
-Nreg3_slave_upclk reg3_sn clk_reg_b reg3_slave_p vdd pmos_lvt l=20n nfin=1 $ as Nreg0_slave_up
-Nreg3_slave_downclk reg3_sn clk_reg reg3_slave_n vss nmos_lvt l=20n nfin=1 $ as Nreg0_slave_up
-Nreg3_slave_down reg3_slave_n reg3_mp vss vss nmos_lvt l=20n nfin=1 $ as Nreg0_slave_up
-Nreg3_out_up r3 reg3_sn vdd vdd pmos_lvt l=20n nfin=2 $ as Nreg0_out_up
-Nreg3_out_down r3 reg3_sn vss vss nmos_lvt l=20n nfin=2 $ as Nreg0_out_down
-Nreg3_skeep_up reg3_skeep_p r3 vdd vdd pmos_lvt l=20n nfin=1 $ as Nreg0_skeep_up
-Nreg3_skeep_upclk reg3_sn clk_reg reg3_skeep_p vdd pmos_lvt l=20n nfin=1 $ as Nreg0_skeep_up
-Nreg3_skeep_downclk reg3_sn clk_reg_b reg3_skeep_n vss nmos_lvt l=20n nfin=1 $ as Nreg0_skeep_up
-Nreg3_skeep_down reg3_skeep_n r3 vss vss nmos_lvt l=20n nfin=1 $ as Nreg0_skeep_up
+Xreg0 taken0 clk_reg_b clk_reg r0 vdd vss rx_deser2_flop out_fins=2
+Xreg1 taken1 clk_reg_b clk_reg r1 vdd vss rx_deser2_flop out_fins=2
+Xreg2 q_even clk_reg_b clk_reg r2 vdd vss rx_deser2_flop out_fins=2
+Xreg3 q_odd clk_reg_b clk_reg r3 vdd vss rx_deser2_flop out_fins=2
 
 * READ CLOCK
 * clk_rd rises after r0 to r3 have settled and well before they next change
@@ -222,14 +102,7 @@ Nclkrd_up clk_rd rddel2 vdd vdd pmos_lvt l=20n nfin=4 $ drives the read FIFO's c
 Nclkrd_down clk_rd rddel2 vss vss nmos_lvt l=20n nfin=3 $ 4 to 3 for equal edges
 
 * WIRE LOAD
-Cw_reset1 reset1 vss {cwire}
-Cw_reset1_rc reset1_rc vss {cwire}
-Cw_reset2 reset2 vss {cwire}
-Cw_reset2_rc reset2_rc vss {cwire}
-Cw_reset3 reset3 vss {cwire}
-Cw_reset3_rc reset3_rc vss {cwire}
-Cw_reset4 reset4 vss {cwire}
-Cw_gate_late gate_late vss {cwire}
+Cw_timer timer vss {cwire}
 Cw_rst_mid rst_mid vss {cwire}
 Cw_rst rst vss {cwire}
 Cw_rst_b rst_b vss {cwire}
@@ -245,28 +118,6 @@ Cw_div_snand_mid div_snand_mid vss {cwire}
 Cw_div_skeep_p div_skeep_p vss {cwire}
 Cw_div_skeep_n div_skeep_n vss {cwire}
 Cw_s s vss {cwire}
-Cw_take0_master_p take0_master_p vss {cwire}
-Cw_take0_master_n take0_master_n vss {cwire}
-Cw_take0_mkeep_p take0_mkeep_p vss {cwire}
-Cw_take0_mkeep_n take0_mkeep_n vss {cwire}
-Cw_take0_slave_p take0_slave_p vss {cwire}
-Cw_take0_slave_n take0_slave_n vss {cwire}
-Cw_take0_skeep_p take0_skeep_p vss {cwire}
-Cw_take0_skeep_n take0_skeep_n vss {cwire}
-Cw_take0_mn take0_mn vss {cwire}
-Cw_take0_mp take0_mp vss {cwire}
-Cw_take0_sn take0_sn vss {cwire}
-Cw_take1_master_p take1_master_p vss {cwire}
-Cw_take1_master_n take1_master_n vss {cwire}
-Cw_take1_mkeep_p take1_mkeep_p vss {cwire}
-Cw_take1_mkeep_n take1_mkeep_n vss {cwire}
-Cw_take1_slave_p take1_slave_p vss {cwire}
-Cw_take1_slave_n take1_slave_n vss {cwire}
-Cw_take1_skeep_p take1_skeep_p vss {cwire}
-Cw_take1_skeep_n take1_skeep_n vss {cwire}
-Cw_take1_mn take1_mn vss {cwire}
-Cw_take1_mp take1_mp vss {cwire}
-Cw_take1_sn take1_sn vss {cwire}
 Cw_taken0 taken0 vss {cwire}
 Cw_taken1 taken1 vss {cwire}
 Cw_clkdel1 clkdel1 vss {cwire}
@@ -274,50 +125,6 @@ Cw_clkdel2 clkdel2 vss {cwire}
 Cw_clkdel3 clkdel3 vss {cwire}
 Cw_clk_reg clk_reg vss {cwire}
 Cw_clk_reg_b clk_reg_b vss {cwire}
-Cw_reg0_master_p reg0_master_p vss {cwire}
-Cw_reg0_master_n reg0_master_n vss {cwire}
-Cw_reg0_mkeep_p reg0_mkeep_p vss {cwire}
-Cw_reg0_mkeep_n reg0_mkeep_n vss {cwire}
-Cw_reg0_slave_p reg0_slave_p vss {cwire}
-Cw_reg0_slave_n reg0_slave_n vss {cwire}
-Cw_reg0_skeep_p reg0_skeep_p vss {cwire}
-Cw_reg0_skeep_n reg0_skeep_n vss {cwire}
-Cw_reg0_mn reg0_mn vss {cwire}
-Cw_reg0_mp reg0_mp vss {cwire}
-Cw_reg0_sn reg0_sn vss {cwire}
-Cw_reg1_master_p reg1_master_p vss {cwire}
-Cw_reg1_master_n reg1_master_n vss {cwire}
-Cw_reg1_mkeep_p reg1_mkeep_p vss {cwire}
-Cw_reg1_mkeep_n reg1_mkeep_n vss {cwire}
-Cw_reg1_slave_p reg1_slave_p vss {cwire}
-Cw_reg1_slave_n reg1_slave_n vss {cwire}
-Cw_reg1_skeep_p reg1_skeep_p vss {cwire}
-Cw_reg1_skeep_n reg1_skeep_n vss {cwire}
-Cw_reg1_mn reg1_mn vss {cwire}
-Cw_reg1_mp reg1_mp vss {cwire}
-Cw_reg1_sn reg1_sn vss {cwire}
-Cw_reg2_master_p reg2_master_p vss {cwire}
-Cw_reg2_master_n reg2_master_n vss {cwire}
-Cw_reg2_mkeep_p reg2_mkeep_p vss {cwire}
-Cw_reg2_mkeep_n reg2_mkeep_n vss {cwire}
-Cw_reg2_slave_p reg2_slave_p vss {cwire}
-Cw_reg2_slave_n reg2_slave_n vss {cwire}
-Cw_reg2_skeep_p reg2_skeep_p vss {cwire}
-Cw_reg2_skeep_n reg2_skeep_n vss {cwire}
-Cw_reg2_mn reg2_mn vss {cwire}
-Cw_reg2_mp reg2_mp vss {cwire}
-Cw_reg2_sn reg2_sn vss {cwire}
-Cw_reg3_master_p reg3_master_p vss {cwire}
-Cw_reg3_master_n reg3_master_n vss {cwire}
-Cw_reg3_mkeep_p reg3_mkeep_p vss {cwire}
-Cw_reg3_mkeep_n reg3_mkeep_n vss {cwire}
-Cw_reg3_slave_p reg3_slave_p vss {cwire}
-Cw_reg3_slave_n reg3_slave_n vss {cwire}
-Cw_reg3_skeep_p reg3_skeep_p vss {cwire}
-Cw_reg3_skeep_n reg3_skeep_n vss {cwire}
-Cw_reg3_mn reg3_mn vss {cwire}
-Cw_reg3_mp reg3_mp vss {cwire}
-Cw_reg3_sn reg3_sn vss {cwire}
 Cw_rddel1 rddel1 vss {cwire}
 Cw_rddel2 rddel2 vss {cwire}
 Cw_clk_rd clk_rd vss {cwire}
@@ -327,3 +134,46 @@ Cw_r2 r2 vss {cwire}
 Cw_r3 r3 vss {cwire}
 
 .ends rx_deser2
+
+.subckt rx_deser2_flop d ck ckb q vdd vss params: out_fins=1
+
+* MASTER
+* Transparent while ck is high, so q takes d on the falling edge of ck. Data enters through a
+* clocked inverter, because charge sharing through a pass gate could flip the slicer's weak keeper.
+Nmaster_up master_p d vdd vdd pmos_lvt l=20n nfin=1 $ minimum, gate load only on d
+Nmaster_upclk mn ckb master_p vdd pmos_lvt l=20n nfin=1 $ minimum
+Nmaster_downclk mn ck master_n vss nmos_lvt l=20n nfin=1 $ minimum
+Nmaster_down master_n d vss vss nmos_lvt l=20n nfin=1 $ minimum
+Nmhold_up mp mn vdd vdd pmos_lvt l=20n nfin=1 $ minimum
+Nmhold_down mp mn vss vss nmos_lvt l=20n nfin=1 $ minimum
+Nmkeep_up mkeep_p mp vdd vdd pmos_lvt l=20n nfin=1 $ minimum keeper
+Nmkeep_upclk mn ck mkeep_p vdd pmos_lvt l=20n nfin=1 $ minimum keeper
+Nmkeep_downclk mn ckb mkeep_n vss nmos_lvt l=20n nfin=1 $ minimum keeper
+Nmkeep_down mkeep_n mp vss vss nmos_lvt l=20n nfin=1 $ minimum keeper
+
+* SLAVE
+Nslave_up slave_p mp vdd vdd pmos_lvt l=20n nfin=1 $ minimum
+Nslave_upclk sn ck slave_p vdd pmos_lvt l=20n nfin=1 $ minimum
+Nslave_downclk sn ckb slave_n vss nmos_lvt l=20n nfin=1 $ minimum
+Nslave_down slave_n mp vss vss nmos_lvt l=20n nfin=1 $ minimum
+Nout_up q sn vdd vdd pmos_lvt l=20n nfin={out_fins} $ 1 fin in take0 and take1, 2 in the register, whose outputs drive the read FIFO and wiring
+Nout_down q sn vss vss nmos_lvt l=20n nfin={out_fins} $ as Nout_up
+Nskeep_up skeep_p q vdd vdd pmos_lvt l=20n nfin=1 $ minimum keeper
+Nskeep_upclk sn ckb skeep_p vdd pmos_lvt l=20n nfin=1 $ minimum keeper
+Nskeep_downclk sn ck skeep_n vss nmos_lvt l=20n nfin=1 $ minimum keeper
+Nskeep_down skeep_n q vss vss nmos_lvt l=20n nfin=1 $ minimum keeper
+
+* WIRE LOAD
+Cw_master_p master_p vss {cwire}
+Cw_master_n master_n vss {cwire}
+Cw_mkeep_p mkeep_p vss {cwire}
+Cw_mkeep_n mkeep_n vss {cwire}
+Cw_slave_p slave_p vss {cwire}
+Cw_slave_n slave_n vss {cwire}
+Cw_skeep_p skeep_p vss {cwire}
+Cw_skeep_n skeep_n vss {cwire}
+Cw_mn mn vss {cwire}
+Cw_mp mp vss {cwire}
+Cw_sn sn vss {cwire}
+
+.ends rx_deser2_flop
