@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/tolzq.toml
 SER_NETLIST := build/ser8to4/ser8to4.sp
 
-.PHONY: all venv synth lane read blocks unit test signoff pending crosstalk deemphasis-off plots clean
+.PHONY: all venv synth lane read blocks unit test signoff pending crosstalk deemphasis-off delay-sweep plots clean
 
 all: synth
 
@@ -59,6 +59,14 @@ deemphasis-off: synth
 	mkdir -p build/deemphasis
 	-TOLZQ_DEEMPHASIS=0 $(SIGNOFF) sim $(CONFIG) lane --corner ss --out build/deemphasis/off > build/deemphasis/off.out 2>&1
 	@grep -h "^lane ss" build/deemphasis/off.out
+
+# Every code of the strobe delay line at both rates; CI's blocks bench sweeps the changes of tap
+delay-sweep: $(addprefix delay-sweep-,tt ss ff)
+	@grep -h "delay_" $(foreach corner,tt ss ff,build/delay_sweep/$(corner).out)
+
+delay-sweep-%: synth
+	mkdir -p build/delay_sweep
+	-TOLZQ_DELAY_SWEEP=full $(SIGNOFF) sim $(CONFIG) blocks --corner $* --out build/delay_sweep/$* > build/delay_sweep/$*.out 2>&1
 
 # The lane run exits non-zero while a row of the lane is unmet, and the plot is wanted all the same
 plots: synth

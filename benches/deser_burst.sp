@@ -136,8 +136,8 @@ rgate gate_source gate 200
 
 * SLICERS AND DESERIALISER
 * Even slicer at +45 mV and odd slicer at -45 mV of offset
-Xeven dq vref dqs_d q_even q_even_b vdd 0 rx_slicer dvt=-0.04490
-Xodd dq vref dqs_db q_odd q_odd_b vdd 0 rx_slicer dvt=0.04510
+Xeven dq vref dqs_d q_even q_even_b vdd 0 rx_slicer dvt=-0.04497
+Xodd dq vref dqs_db q_odd q_odd_b vdd 0 rx_slicer dvt=0.04503
 Xdeser dqs_d dqs_db gate q_even q_odd r0 r1 r2 r3 clk_rd vdd 0 rx_deser2
 
 * LOAD

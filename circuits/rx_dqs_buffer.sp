@@ -1,3 +1,9 @@
+* rx_dqs_buffer: DQS pad receiver and strobe gate
+* Pins: pad (in, DQS pad), gate (in, high while a read burst's strobe is expected), out (out, to
+* rx_delay_line)
+* Function: out = pad AND gate, sliced at about vdd/2
+* At tt: pad to the delay line's out at code 0, through this buffer, 36.4 ps rising and 37.4 ps
+* falling at full rate (benches/delay_line.sp, schematic)
 .subckt rx_dqs_buffer pad gate out vdd vss
 
 * PAD RECEIVER AND GATE
@@ -8,7 +14,7 @@ Npad_down pad_b pad stack vss nmos_lvt l=20n nfin=6 $ pad next to the output so 
 Ngate_down stack gate vss vss nmos_lvt l=20n nfin=6 $ matched to Npad_down for a centred trip point
 
 * OUTPUT
-* The delay line's input carries half its fine load, up to 11.5 fF
+* The delay line's input carries up to about 6.5 fF of fine load at full rate and 16 fF at half rate
 Nout_up out pad_b vdd vdd pmos_lvt l=20n nfin=8 $ drives the fine load with the same rise and fall as the delay line's mux inverter
 Nout_down out pad_b vss vss nmos_lvt l=20n nfin=6 $ 6 to 8 balances rise and fall into the fine load at ss and ff
 

@@ -4,11 +4,12 @@ the read strobe delay by code at both rates.
 Prints codes, ohm and ps.
 """
 import calibration
+import delay_line
 import driver_impedance
 from netlist_check import IP_BLOCKS, check_transistors
 from ngspice_run import ngspice
 
-DECKS = ["benches/leg_dc.sp", "benches/driver_impedance.sp"]
+DECKS = ["benches/leg_dc.sp", "benches/driver_impedance.sp", "benches/delay_line.sp"]
 
 
 def driver_transition(folder, vdd, trim_pu, trim_pd):
@@ -24,7 +25,23 @@ def driver_transition(folder, vdd, trim_pu, trim_pd):
         print(f"zout_{edge}_settled_ohm = {figures[f'{edge}_settled_ohm']:.2f}")
 
 
+def strobe_delay_line(folder):
+    """Both rates over the codes of delay_line.code_ranges(); the table by code is left in the run
+    folder as delay_line.csv."""
+    ranges = delay_line.code_ranges()
+    rows = ["rate_half,code,rise_ps,fall_ps"]
+    for rate_half, rate in ((0, "full"), (1, "half")):
+        delays = delay_line.sweep(folder, rate_half, ranges)
+        rows += [f"{rate_half},{code},{rise:.3f},{fall:.3f}" for code, (rise, fall) in sorted(delays.items())]
+        figures = delay_line.figures(delays)
+        for name in ("code0", "reach", "step", "back"):
+            print(f"delay_{name}_{rate}_ps = {figures[name]:.2f}")
+        print(f"delay_codes_{rate} = {figures['codes']}")
+    (folder / "delay_line.csv").write_text("\n".join(rows) + "\n")
+
+
 def run(folder, vdd):
     check_transistors(folder, IP_BLOCKS, DECKS)
     trim_pu, trim_pd = calibration.pick_trims(folder)
     driver_transition(folder, vdd, trim_pu, trim_pd)
+    strobe_delay_line(folder)

@@ -12,3 +12,10 @@ cleared before it was registered. This is DR16 of the design review, met in the 
 The stand-in now asserts its reset only when the gate has been shut for 650 ps, as the transistor
 rx_deser2 does with its RC-delayed copy of the gate, and releases it at once. The run then read
 168 of 168 bits.
+
+## Since
+
+The transistor rx_deser2 no longer delays the gate. Its reset follows an activity timer on dqs_d
+(doc/notes/rx_deser2-reset-timer.md), so it waits for the last delayed strobe edge at both rates.
+The stand-in still resets 650 ps after the gate shuts, which serves full-rate bring-up only; a
+stand-in read at half rate with a long code would lose the last nibble (signoff/pending).
