@@ -124,9 +124,9 @@ exist yet.
      - The ff reach at each rate is at least 2 UI minus the smallest code-0 path delay plus edge
        margin. Bit 0 after a static preamble can only be sampled in the first window, so
        training places the code one UI below the centre of the first whole window it sees.
-     - The full-rate reach at ff is 221 ps (benches/delay_sweep.sp), short of the 245 ps that
-       the rule asks for with a 32 ps code-0 delay, so the row stays open. Planned: half-rate bank
-       and training.
+     - blocks bench, rows strobe_reach_full_rate (at least 245 ps) and strobe_reach_half_rate
+       (at least 495 ps): 255.2 ps and 509.9 ps at ff, with 30.7 ps at code 0 (schematic).
+       Planned: read training on the model at both rates.
    * - DR15
      - The read FIFO was written on the strobe edge that starts the last bit's decision, so the
        slicer and latch had not resolved and the word's last bit was stale at the end of a burst.
@@ -191,8 +191,16 @@ exist yet.
      - rx_delay_line reached 221 ps at ff against about 245 ps needed, rate_half reached no
        device, and the divider's fixed RC reset delay ignored the rate.
      - high
-     - READ_DR22_FIX
-     - READ_DR22_TEST
+     - rx_delay_line has sixteen taps on a one-hot two-level tree and a half-rate bank that
+       rate_half switches: a capacitor on one node of every cell and a second set of fine loads,
+       so the code keeps its meaning and every step doubles. rx_deser2 resets its divider from
+       an activity timer on dqs_d, so the reset waits for the last delayed strobe edge at either
+       rate and releases as soon as the gate opens.
+     - blocks bench at tt, ss and ff: reach at ff 255.2 ps at full rate and 509.9 ps at half rate
+       (rows strobe_reach_full_rate and strobe_reach_half_rate).
+       benches/deser_burst.sp at both rates with the strobe path up to 1.2 ns, 32 of 32 bits in
+       both bursts at every corner (doc/notes/rx_deser2-reset-timer.md). Planned: a half-rate
+       read of PRBS.
    * - DR23
      - The read printed no margin, and its strobe code came from a sweep that drove the DQS pad
        from an ideal pulse with no channel, 3 to 6 ps off the lane.
@@ -243,8 +251,12 @@ exist yet.
    * - DR30
      - Seven bits cannot give both the half-rate reach at ff and a 6 ps step at ss.
      - medium
-     - READ_DR30_FIX
-     - READ_DR30_TEST
+     - Step at ss at most 6 ps at full rate and 12 ps at half rate, the same share of the UI.
+       The full-rate step is met; the half-rate step is not, because the half-rate load on each
+       odd cell's tap slows the edge into the tree, so every change of tap gives a short or
+       backward step (three attempts in doc/notes/rx_delay_line-half-rate.md).
+     - blocks bench (rows strobe_step_full_rate and strobe_step_half_rate): 5.12 ps and 14.48 ps
+       at ss, the half-rate row open in signoff/pending; make delay-sweep for every code.
 The CPU budget (15 to 20 minutes of CI on 8 cores), the write latency estimate (about 2.35 ns)
 and the wake estimate (about 12 word clocks) were recomputed by the reviewers and not taken as
 faults. The wire-load study costs about an hour of CPU, so it runs outside CI.

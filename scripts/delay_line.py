@@ -17,8 +17,8 @@ WORKERS = 2
 def boundary_ranges():
     """The first and last cells whole, and both codes of every change of tap between them.
 
-    The fine loads are the same for every tap, so a cell's fine steps repeat along the line, while
-    each change of tap has a step of its own.
+    The fine loads are the same for every tap, so a cell's fine steps nearly repeat along the line
+    (within 0.1 ps at ss), while each change of tap has a step of its own.
     """
     return ([(0, CELL)] + [(tap * CELL - 1, tap * CELL) for tap in range(2, CODES // CELL - 1)]
             + [(CODES - CELL - 1, CODES - 1)])

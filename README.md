@@ -45,28 +45,32 @@ schematic, 160 bits each).
 ## Results
 
 Every figure comes from the schematic (ngspice, the kit's device models, junction areas on the
-FinFETs of the write path, cwire on every local net) in the benches of `signoff run
+FinFETs of the write path and the read slicers, cwire on every local net) in the benches of `signoff run
 signoff/tolzq.toml`; doc/lane.md has the benches and more figures. No figure here comes from a
 model: the real-number model is not built yet.
 
 | Row | Bench | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|
 | Write PRBS7 errors, 8 Gb/s | lane | 0 | 0 of 160 bits | 0 of 160 | 0 of 160 | met |
-| Read PRBS7 errors, 8 Gb/s | read | 0 | READ_TT_ERRORS | READ_SS_ERRORS | READ_FF_ERRORS | met |
+| Read PRBS7 errors, 8 Gb/s | read | 0 | 0 of 168 bits | 0 of 168 | 0 of 168 | met |
 | Far-end eye height | lane | 250 mV at ss | 337.5 mV | 328.9 mV | 349.1 mV | met |
 | Far-end eye width | lane | 0.55 UI at ss | 0.788 UI | 0.804 UI | 0.787 UI | met |
 | Energy, DQ path (stretch) | lane | 1.2 pJ/bit at tt | 0.268 pJ/bit | 0.243 | 0.297 | met |
 | Write latency, word to pad (stretch) | lane | 3 ns | 0.856 ns | 0.893 ns | 0.836 ns | met |
+| Strobe delay reach, full / half rate (project rows) | blocks | ≥ 245 / ≥ 495 ps | 376.9 / 796.3 ps | 580.7 / 1267.4 ps | 255.2 / 509.9 ps | met |
+| Largest strobe delay step, full / half rate (project rows) | blocks | ≤ 6 / ≤ 12 ps | 4.80 / 8.86 ps | 5.12 / 14.48 ps | 4.68 / 8.56 ps | half rate missed at ss (pending) |
 
 | Figure (printed, no limit of the specification) | Bench | tt | ss | ff |
 |---|---|---|---|---|
 | Rising / falling crossing offset at the DRAM input | lane | -0.74 / +0.76 ps | +1.00 / -1.04 ps | -1.51 / +1.55 ps |
 | Driver time above 100 ohm, rise / fall | blocks | 0 / 0 ps | 0 / 0 ps | 0 / 0 ps |
 | Driver time outside 48 ohm ±10%, rise / fall | blocks | 3.0 / 3.3 ps | 7.5 / 4.6 ps | 3.3 / 4.8 ps |
-| Read window at the slicer clocks | read | READ_TT_WINDOW | READ_SS_WINDOW | READ_FF_WINDOW |
-| Read voltage margin beyond ±45 mV offsets | read | READ_TT_MARGIN | READ_SS_MARGIN | READ_FF_MARGIN |
+| Read window at the slicer clocks, beyond ±45 mV offsets | read | 0.679 UI | 0.661 UI | 0.696 UI |
+| Read voltage margin beyond ±45 mV offsets | read | 113.9 mV | 102.8 mV | 125.5 mV |
 
-The bit counts prove no error rate: the simulation has no noise, and 160 bits are 160 bits. The
+The half-rate strobe step misses at ss because the half-rate load that sits on every other tap
+slows the edge into the tap tree, so each change of tap steps short or back (three attempts in
+doc/notes/rx_delay_line-half-rate.md). The bit counts prove no error rate: the simulation has no noise, and 160 bits are 160 bits. The
 other rows of the specification (impedance after trim, linearity, DQS duty, ZQ update, wake, codes
 kept, the logic and its flow, model agreement) wait for blocks that are not built yet; each is in
 signoff/pending with its reason.
@@ -87,8 +91,9 @@ On a fresh machine these two commands do all the set-up:
 
 `make read` and `make blocks` run the read lane and the block characterisation at tt. `make
 crosstalk` runs the write lane at ss with the aggressors bit-aligned and offset by UI/4 and UI/2,
-and `make deemphasis-off` runs it at ss with the tap off (results in doc/lane.md). `bash .ci/run`
-is what CI runs.
+and `make deemphasis-off` runs it at ss with the tap off (results in doc/lane.md). `make
+delay-sweep` runs the blocks bench with every code of the strobe delay line at both rates.
+`bash .ci/run` is what CI runs.
 
 Tools used where they lie: ngspice 45, Yosys with read_slang, Icarus Verilog, the ASAP7 kit under
 $PDK_ROOT and Python 3 with numpy, matplotlib and pytest (installed by the Makefile into build/venv).

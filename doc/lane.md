@@ -68,7 +68,44 @@ every bit stays on its side of its threshold (read_window_ui, with read_window_e
 read_window_late_ps on each side), and the margin is the smallest distance from the threshold at
 the clock edges (read_margin_mv).
 
-RESULTS_SECTION
+## Results
+
+Schematic, one `signoff sim signoff/tolzq.toml BENCH --corner CORNER` run of each bench at each
+corner, junction areas on the write path and rx_slicer, de-emphasis on.
+
+| Figure | Bench | tt | ss | ff |
+|---|---|---|---|---|
+| Write errors / bits | lane | 0 / 160 | 0 / 160 | 0 / 160 |
+| Eye height at the DRAM input | lane | 337.5 mV | 328.9 mV | 349.1 mV |
+| Eye width at the DRAM input | lane | 0.788 UI | 0.804 UI | 0.787 UI |
+| Rising / falling crossing offset | lane | -0.74 / +0.76 ps | +1.00 / -1.04 ps | -1.51 / +1.55 ps |
+| Pad incident edge, 20-80% (lane_edge) | lane | 15.2 ps | 18.0 ps | 13.3 ps |
+| Trim code pull-up / pull-down (unit leg) | lane, blocks | 6 / 6 (240.0 / 240.0 ohm) | 12 / 11 (236.2 / 238.4 ohm) | 2 / 2 (241.7 / 245.1 ohm) |
+| Energy, DQ path | lane | 0.268 pJ/bit | 0.243 pJ/bit | 0.297 pJ/bit |
+| Write latency, word edge to pad | lane | 0.856 ns | 0.893 ns | 0.836 ns |
+| Driver time above 100 ohm, rise / fall | blocks | 0 / 0 ps | 0 / 0 ps | 0 / 0 ps |
+| Driver time outside 48 ohm ±10%, rise / fall | blocks | 3.0 / 3.3 ps | 7.5 / 4.6 ps | 3.3 / 4.8 ps |
+| Strobe delay at code 0, full / half rate | blocks | 37.4 / 40.9 ps | 47.4 / 52.4 ps | 30.7 / 33.4 ps |
+| Strobe reach, full / half rate | blocks | 376.9 / 796.3 ps | 580.7 / 1267.4 ps | 255.2 / 509.9 ps |
+| Largest strobe step, full / half rate | blocks | 4.80 / 8.86 ps | 5.12 / 14.48 ps | 4.68 / 8.56 ps |
+| Read errors / bits | read | 0 / 168 | 0 / 168 | 0 / 168 |
+| Read delay code, strobe delay through the channel | read | 7, 61.8 ps | 2, 63.7 ps | 14, 62.1 ps |
+| Strobe delay at code 0 through the channel | read | 42.0 ps | 54.9 ps | 34.1 ps |
+| Read window, worse sign pair (early / late of the clock) | read | 0.679 UI (35.8 / 49.0 ps) | 0.661 UI (35.8 / 46.8 ps) | 0.696 UI (37.6 / 49.3 ps) |
+| Read margin beyond ±45 mV | read | 113.9 mV | 102.8 mV | 125.5 mV |
+
+The strobe figures of the blocks bench come from 44 codes a rate, the first and last cells and
+both codes of every change of tap (`make delay-sweep` runs every code). The step is the largest
+change either way, so at half rate it is also the line's largest step back. A run of 160 or 168
+bits shows that these bits were right in a simulation with no noise; it says nothing of a bit
+error rate.
+
+The eye is set by the driver's transition, not its 20-80% edge. The first driver left 48 ohm for
+about 0.6 UI of every transition while the far end's reflection came back, and gave 180 mV and
+0.44 UI at tt with a 39 ps edge; the reworked driver and the tap are described in
+doc/notes/tx_driver-transition-1.md, doc/notes/tx_driver-transition-2.md and
+doc/notes/lane-deemphasis.md.
+
 ## Crosstalk offsets (DR10)
 
 `make crosstalk` runs the write lane at ss with the aggressors bit-aligned and moved by UI/4 and
@@ -106,4 +143,14 @@ without junction areas, so the eyes are those of that driver, not of the lane ab
 
 ## Simulation cost
 
-CPU_TABLE
+CPU time of one ngspice thread as the bench prints it (bench_cpu_s), from the runs of the Results
+table, made with up to eight simulations sharing the eight cores.
+
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| lane (leg_dc, lane_edge, lane) | 541 s | 497 s | 582 s |
+| read (delay code search, read) | 362 s | 309 s | 418 s |
+| blocks (leg_dc, driver impedance, delay line at both rates over 44 codes) | 284 s | 342 s | 245 s |
+
+`signoff run` runs the three benches at the three corners and then the planted mux fault, which is
+the lane at tt once more. CI_TIME

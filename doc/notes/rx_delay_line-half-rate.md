@@ -79,6 +79,15 @@ With 2 GHz at code 127 and ss, the first cycle leaves 4.0 ps later than the stea
 its high time 4.6 ps shorter than the pad's; from the second cycle out is within 0.1 ps and outb
 within 2.0 ps of the pad's high time (ten-cycle run, ss, half rate, code 127).
 
+## In the blocks bench
+
+CI's blocks bench sweeps 44 codes a rate: the first and last cells whole and both codes of every
+change of tap. `make delay-sweep-ss` runs every code, now with junction areas on rx_slicer. At ss
+it gives code 0 at 47.4 ps and 52.4 ps, reach 580.7 ps and 1267.4 ps and largest step 5.19 ps and
+14.48 ps at full and half rate (schematic, 1113 s of CPU for both rates). The 44 codes give the
+same figures except a full-rate step of 5.12 ps, because the largest full-rate step lies inside a
+middle cell.
+
 ## Open points
 
 - Half-rate step at ss: 13.45 ps against 12 ps, and not monotonic. The next change is to keep every

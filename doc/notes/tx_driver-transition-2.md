@@ -11,15 +11,15 @@ falling edge the pull-down gate then rose 9 ps ahead of the pull-up gate, and th
 ## Change
 
 The NOR2's NMOS went from 5 to 8 fins. At ss gpu now rises 31.0 ps and falls 32.9 ps after the mux
-output, and the lead of the turning-on gate over the turning-off one is 4.5 ps on a rising edge and
+output, and the turning-on gate leads the turning-off one by 4.5 ps on a rising edge and
 5.4 ps on a falling one. Wider turn-on devices in the leg (64 fins over 128) and a wider pull-up
 turn-off (40 fins) were tried at ss and tt. Neither cut the time outside the band further, because the extra load on gpu
 delayed the pull-up gate's rise and the falling-edge overlap grew again.
 
 The rising edge is the sensitive one. Its overlap comes from the pull-up gate falling ahead of the
 pull-down gate (4.5 ps at ss, 3.6 ps at tt, 3.0 ps at ff). In a trial at ss with a narrower pull-down
-turn-off (18 fins) and an earlier gpd the lead fell to 1.6 ps, and the output peaked at 132 ohm with 2.2 ps
-above 100 ohm. Any change to the gate drivers must keep that lead above about 2.5 ps at every
+turn-off (18 fins) and an earlier gpd this head start fell to 1.6 ps, and the output peaked at 132 ohm with 2.2 ps
+above 100 ohm. Any change to the gate drivers must keep that head start above about 2.5 ps at every
 corner.
 
 The predriver also takes a parameter legs (8.5 by default) that scales its last two stages, so a
