@@ -153,4 +153,5 @@ table, made with up to eight simulations sharing the eight cores.
 | blocks (leg_dc, driver impedance, delay line at both rates over 44 codes) | 284 s | 342 s | 245 s |
 
 `signoff run` runs the three benches at the three corners and then the planted mux fault, which is
-the lane at tt once more. CI_TIME
+the lane at tt once more. A whole CI run (`bash .ci/run` in a clean clone with an empty HOME) took
+1239 s on eight cores, of which the benches took 632 s and the fault 563 s.
