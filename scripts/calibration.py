@@ -2,8 +2,8 @@
 
 Delays are in ps as the decks print them, impedances in ohm.
 """
+import delay_line
 from ngspice_run import ngspice, printed
-from run_folder import ROOT, BenchError
 from stimulus import UI
 
 UNIT_LEG_OHM = 240.0
@@ -24,15 +24,8 @@ def pick_trims(folder):
 def strobe_delays(folder, first, last, rate_half=0, name=None):
     """Rising and falling strobe-path delays (ps) of codes first to last, swept in one run of
     benches/delay_sweep.sp through the channel: {code: (rise, fall)}."""
-    deck = (ROOT / "benches" / "delay_sweep.sp").read_text().rstrip()
-    if not deck.endswith(".end"):
-        raise BenchError("delay_sweep.sp does not end with .end")
     name = name or f"delay_{first}_{last}_{'half' if rate_half else 'full'}"
-    values = f".param first_code={first} last_code={last} rate_half={rate_half}"
-    (folder / f"{name}.sp").write_text(deck[:-len(".end")] + values + "\n.end\n")
-    log = ngspice(folder, f"{name}.sp", f"{name}.log")
-    return {code: (printed(log, f"rise_delay_ps_{code}"), printed(log, f"fall_delay_ps_{code}"))
-            for code in range(first, last + 1)}
+    return delay_line.run_codes(folder, "delay_sweep.sp", name, first, last, rate_half)
 
 
 def strobe_delay(folder, code):

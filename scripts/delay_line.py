@@ -34,17 +34,24 @@ def code_ranges():
     return boundary_ranges()
 
 
-def sweep_range(folder, rate_half, first, last):
-    """{code: (rise, fall)} for codes first to last at one rate, from one run of the deck."""
-    deck = (ROOT / "benches" / "delay_line.sp").read_text().rstrip()
-    if not deck.endswith(".end"):
-        raise BenchError("delay_line.sp does not end with .end")
-    name = f"delay_line_{'half' if rate_half else 'full'}_{first}_{last}"
+def run_codes(folder, deck, name, first, last, rate_half):
+    """{code: (rise, fall)} for codes first to last from one run of a strobe deck of benches/
+    (delay_line.sp or delay_sweep.sp), which takes first_code, last_code and rate_half as .param
+    and prints rise_delay_ps_N and fall_delay_ps_N."""
+    text = (ROOT / "benches" / deck).read_text().rstrip()
+    if not text.endswith(".end"):
+        raise BenchError(f"{deck} does not end with .end")
     values = f".param first_code={first} last_code={last} rate_half={rate_half}"
-    (folder / f"{name}.sp").write_text(deck[:-len(".end")] + values + "\n.end\n")
+    (folder / f"{name}.sp").write_text(text[:-len(".end")] + values + "\n.end\n")
     log = ngspice(folder, f"{name}.sp", f"{name}.log")
     return {code: (printed(log, f"rise_delay_ps_{code}"), printed(log, f"fall_delay_ps_{code}"))
             for code in range(first, last + 1)}
+
+
+def sweep_range(folder, rate_half, first, last):
+    """{code: (rise, fall)} for codes first to last at one rate, from one run of delay_line.sp."""
+    name = f"delay_line_{'half' if rate_half else 'full'}_{first}_{last}"
+    return run_codes(folder, "delay_line.sp", name, first, last, rate_half)
 
 
 def sweep(folder, rate_half, ranges):
