@@ -1,0 +1,76 @@
+import numpy as np
+import pytest
+
+import model_parameters
+from model_parameters import Parameters
+from run_folder import BenchError
+
+
+def record(rise_at=100e-12, fall_at=400e-12, settle=20e-12):
+    """A mux output that rises and falls, and a conductance that drops to zero at each crossing
+    and climbs back to 1/48 S over `settle`."""
+    time = np.arange(0, 700e-12, 1e-12)
+    mux = np.where((time >= rise_at) & (time < fall_at), 0.7, 0.0)
+    since = np.minimum(np.abs(time - rise_at), np.abs(time - fall_at))
+    siemens = np.clip(since / settle, 0, 1) / 48
+    return {"time": time, "mux": mux}, siemens
+
+
+def test_output_conductance_follows_each_edge():
+    runs, siemens = record(settle=20e-12)
+    parameters = Parameters()
+    model_parameters.output_conductance(runs, siemens, parameters, grid_ps=(0, 5, 10, 25))
+    values = parameters.values
+    assert values["zout_rise_t10ps_siemens"] == pytest.approx(0.5 / 48, rel=0.1)
+    assert values["zout_rise_t25ps_siemens"] == pytest.approx(1 / 48)
+    assert values["zout_fall_t5ps_siemens"] == pytest.approx(0.25 / 48, rel=0.15)
+
+
+def test_rise_and_fall_are_not_swapped():
+    runs, siemens = record()
+    siemens = np.where(runs["time"] > 400e-12, 2 * siemens, siemens)
+    parameters = Parameters()
+    model_parameters.output_conductance(runs, siemens, parameters, grid_ps=(50,))
+    assert parameters.values["zout_rise_t50ps_siemens"] == pytest.approx(1 / 48)
+    assert parameters.values["zout_fall_t50ps_siemens"] == pytest.approx(2 / 48)
+
+
+def test_record_too_short_fails():
+    runs, siemens = record(fall_at=650e-12)
+    with pytest.raises(BenchError):
+        model_parameters.output_conductance(runs, siemens, Parameters(), grid_ps=(0, 100))
+
+
+def test_repeated_or_bad_values_fail():
+    parameters = Parameters()
+    parameters.add("leg_pu_700mv_code6_siemens", 1 / 240)
+    with pytest.raises(BenchError):
+        parameters.add("leg_pu_700mv_code6_siemens", 1 / 240)
+    with pytest.raises(BenchError):
+        parameters.add("detector_gain", float("nan"))
+    with pytest.raises(BenchError):
+        parameters.add("Bad Name", 1.0)
+    with pytest.raises(BenchError):
+        parameters.add("detector_gain", "high")
+
+
+def test_written_file_reads_back(tmp_path):
+    parameters = Parameters()
+    parameters.add("strobe_full_code0_rise_ps", 36.36)
+    parameters.add("comparator_flip_tap_chop0_code", 27)
+    path = tmp_path / "model_parameters.txt"
+    parameters.write(path, "tt")
+    assert model_parameters.read(path) == {"strobe_full_code0_rise_ps": 36.36, "comparator_flip_tap_chop0_code": 27}
+
+
+@pytest.mark.parametrize("text", ["", "# only a comment\n", "gain 0.5\n", "gain = fast\n", "gain = 1\ngain = 2\n"])
+def test_garbled_file_fails(tmp_path, text):
+    path = tmp_path / "model_parameters.txt"
+    path.write_text(text)
+    with pytest.raises(BenchError):
+        model_parameters.read(path)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        model_parameters.read(tmp_path / "model_parameters.txt")
