@@ -1,15 +1,22 @@
-"""Block characterisation at the corner: trim codes, the driver's output impedance against time and
-the read strobe delay by code at both rates.
+"""Block characterisation at the corner: trim codes, the driver's output impedance against time,
+the ZQ calibration with the driver's impedance at its codes, and the read strobe delay by code at
+both rates.
 
-Prints codes, ohm and ps.
+Prints codes, bridge taps, ohm, %, ps and CPU seconds.
 """
+import resource
+
 import calibration
 import delay_line
 import driver_impedance
+import zq
 from netlist_check import IP_BLOCKS, check_transistors
 from ngspice_run import ngspice
 
-DECKS = ["benches/leg_dc.sp", "benches/driver_impedance.sp", "benches/delay_line.sp"]
+DECKS = ["benches/leg_dc.sp", "benches/driver_impedance.sp", "benches/delay_line.sp", "benches/driver_dc.sp",
+         "benches/zq_check.sp"]
+# The comparator's characterisation does not give its dvt yet: a plain +-45 mV of delvtrand stands in.
+PLACEHOLDER_DVT = (0.045, -0.045)
 
 
 def driver_transition(folder, vdd, trim_pu, trim_pd):
@@ -23,6 +30,32 @@ def driver_transition(folder, vdd, trim_pu, trim_pd):
         print(f"zout_{edge}_settle_ps = {figures[f'{edge}_settle_ps']:.2f}")
         print(f"zout_{edge}_outside_ps = {figures[f'{edge}_outside_ps']:.2f}")
         print(f"zout_{edge}_settled_ohm = {figures[f'{edge}_settled_ohm']:.2f}")
+
+
+def zq_calibration(folder, vdd, dvt_pos, dvt_neg):
+    """ZQ search with the comparator at +45 mV and at -45 mV of offset, and the driver with five legs
+    on the bit at each sign's codes. The rows take the sign farther from 48 ohm and the worse
+    linearity; the figures of each sign are printed beside them."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    signs = zq.calibration(folder, vdd, {"pos": dvt_pos, "neg": dvt_neg})
+    for name, value in zq.rows(signs).items():
+        print(f"{name} = {value:.3f}")
+    for sign, figures in signs.items():
+        print(f"zq_dvt_{sign} = {figures['dvt']:.6g}")
+        print(f"zq_error_{sign} = {figures['error']}")
+        print(f"zq_pu_code_{sign} = {figures['pu_code']}")
+        print(f"zq_pd_code_{sign} = {figures['pd_code']}")
+        for phase, tap in enumerate(figures["flip_taps"]):
+            print(f"zq_flip_tap_chop{phase}_{sign} = {tap}")
+        print(f"zq_runs_{sign} = {figures['runs']}")
+        for side, row in (("pu", "pullup"), ("pd", "pulldown")):
+            print(f"{row}_ohm_{sign} = {figures[f'{side}_ohm']:.3f}")
+            print(f"{row}_linearity_pct_{sign} = {figures[f'{side}_lin_pct']:.3f}")
+            print(f"{row}_ohm_tap_on_{sign} = {figures[f'{side}_ohm_tap_on']:.3f}")
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    used = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    print(f"zq_cpu_s = {used:.1f}")
+    return signs
 
 
 def strobe_delay_line(folder):
@@ -44,4 +77,5 @@ def run(folder, vdd):
     check_transistors(folder, IP_BLOCKS, DECKS)
     trim_pu, trim_pd = calibration.pick_trims(folder)
     driver_transition(folder, vdd, trim_pu, trim_pd)
+    zq_calibration(folder, vdd, *PLACEHOLDER_DVT)
     strobe_delay_line(folder)

@@ -8,7 +8,7 @@ IP_BLOCKS = ["ser8to4", "tx_phase_buffer", "tx_mux4", "tx_predriver", "tx_leg", 
              "rx_dqs_buffer", "rx_delay_line", "rx_slicer", "rx_vref", "rx_deser2"]
 PASSIVE_BLOCKS = ["pad_esd", "rx_vref"]  # capacitors and resistors only
 BEHAVIOURAL = re.compile(r"^\s*[abefghostw]\w*\s", re.I)
-LEVEL_DECKS = ["circuits/tx_driver.sp"]
+LEVEL_DECKS = ["circuits/tx_driver.sp", "circuits/zq_replica.sp"]
 
 
 def subcircuits(text):
