@@ -73,6 +73,8 @@ cavg avg 0 50f
 xcomparator vmid zq zqd avg vref sel0 sel1 chop clk dec vdd 0 comparator dvt={dvt}
 cdec dec 0 1f
 
+* The operating point goes straight to source stepping. Plain Newton fails here and gmin stepping
+* takes about four times the iterations.
 .options klu noopiter gminsteps=0
 .control
 let stop = clock_delay + (slots - 1) * slot_time + read_delay + 10e-12

@@ -137,20 +137,23 @@ class Deck:
 
 def flip_taps(decide):
     """Power-up offset measurement: with vmid on inp and the replica off, the lowest tap at which
-    each chop phase reads vmid below vref, by binary search over taps 0 to 32 for both phases at
-    once. TAPS (33) means no tap reads below, 0 that every tap does."""
-    low, high = [0, 0], [TAPS, TAPS]
-    while low[0] < high[0] or low[1] < high[1]:
-        phases = [phase for phase in (0, 1) if low[phase] < high[phase]]
-        middles = [(low[phase] + high[phase]) // 2 for phase in phases]
-        decisions = decide([Comparison("vmid", middle, phase, enable=0)
-                            for phase, middle in zip(phases, middles)])
-        for phase, middle, above in zip(phases, middles, decisions):
-            if above:
-                low[phase] = middle + 1
+    each chop phase reads vmid below vref, by binary search over taps 0 to 32. TAPS (33) means no
+    tap reads below, 0 that every tap does.
+
+    Each comparison is a run of its own. A second slot costs a whole word clock of simulation,
+    more than a run's operating point, and nothing here depends on the comparison before.
+    """
+    taps = []
+    for phase in (0, 1):
+        low, high = 0, TAPS
+        while low < high:
+            middle = (low + high) // 2
+            if decide([Comparison("vmid", middle, phase, enable=0)])[0]:
+                low = middle + 1
             else:
-                high[phase] = middle
-    return low[0], low[1]
+                high = middle
+        taps.append(low)
+    return taps[0], taps[1]
 
 
 def reads_above(decide, sel, taps, shift, pu_code, pd_code):

@@ -56,7 +56,8 @@ class Synthetic:
 def test_flip_taps_per_phase(offset, taps):
     comparator = Synthetic(offset)
     assert zq.flip_taps(comparator) == taps
-    assert len(comparator.runs) <= 6
+    assert len(comparator.runs) <= 12
+    assert all(len(run) == 1 for run in comparator.runs)
 
 
 def test_flip_taps_outside_the_bridge():
@@ -81,7 +82,7 @@ def test_codes_are_near_enough_with_any_offset(offset, pu_base, pd_base):
     pu, pd = result["pu_code"], result["pd_code"]
     assert near_enough([comparator.zq(code) for code in range(16)], pu)
     assert near_enough([comparator.zqd(pu, code) for code in range(16)], pd)
-    assert len(comparator.runs) <= 6 + 2 * 6
+    assert len(comparator.runs) <= 12 + 2 * 6
 
 
 def test_known_codes():
