@@ -5,7 +5,8 @@
 * Function: leg A pulls zq up at the pull-up code, so zq sits at VDDQ/2 when the leg is 240 ohm.
 * Leg B pulls zqd up at the same code and leg C pulls it down at the pull-down code, so zqd sits at
 * VDDQ/2 when the pull-down matches the trimmed pull-up. en low turns every leg off.
-* At tt: see doc/notes/zq-search.md
+* At tt: zq at 349.98 mV with leg A at code 6 against 240 ohm, 8 mV a code near VDDQ/2; zqd at
+* 349.98 mV with legs B and C at codes 6 (blocks bench through zq_check.sp, schematic)
 .subckt zq_replica en tpb0 tpb1 tpb2 tpb3 tn0 tn1 tn2 tn3 zq zqd vdd vss
 * Junction areas of one fin's source or drain: 6.5 nm fin by 34 nm between gates
 .param fin_area=2.2e-16 fin_edge=81e-9

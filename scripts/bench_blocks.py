@@ -48,6 +48,7 @@ def zq_calibration(folder, vdd, dvt_pos, dvt_neg):
         for phase, tap in enumerate(figures["flip_taps"]):
             print(f"zq_flip_tap_chop{phase}_{sign} = {tap}")
         print(f"zq_runs_{sign} = {figures['runs']}")
+        print(f"zq_op_retries_{sign} = {figures['retries']}")
         for side, row in (("pu", "pullup"), ("pd", "pulldown")):
             print(f"{row}_ohm_{sign} = {figures[f'{side}_ohm']:.3f}")
             print(f"{row}_linearity_pct_{sign} = {figures[f'{side}_lin_pct']:.3f}")

@@ -20,6 +20,7 @@ SELECT = {"vmid": (0, 0), "zq": (0, 1), "zqd": (1, 0)}  # sel1, sel0
 EDGE = 15e-12
 LOGIC_HIGH = 0.8  # of vdd, a decision read between the two is refused
 LOGIC_LOW = 0.2
+FAST_OPERATING_POINT = ".options klu noopiter gminsteps=0"
 DRIVER_FIGURES = ("pu_ohm", "pu_lin_pct", "pu_ohm_tap_on", "pd_ohm", "pd_lin_pct", "pd_ohm_tap_on")
 
 
@@ -105,23 +106,35 @@ class Deck:
     def __init__(self, folder, name, dvt, vdd):
         self.folder, self.name, self.dvt, self.vdd = folder, name, dvt, vdd
         text = (ROOT / "benches" / "zq_check.sp").read_text().rstrip()
-        if not text.endswith(".end"):
-            raise BenchError("zq_check.sp does not end with .end")
+        if not text.endswith(".end") or FAST_OPERATING_POINT not in text:
+            raise BenchError(f"zq_check.sp does not end with .end or lacks '{FAST_OPERATING_POINT}'")
         self.text = text[:-len(".end")]
         self.timing = deck_timing(self.text)
         self.steps = []
+        self.retries = 0
 
     def __call__(self, comparisons):
         run = f"{self.name}_{len(self.steps)}"
-        lines = [self.text.rstrip(), f".param dvt={self.dvt:.6g} slots={len(comparisons)}",
-                 *level_sources(comparisons, self.vdd, self.timing), ".end"]
-        (self.folder / f"{run}.sp").write_text("\n".join(lines) + "\n")
-        log = ngspice(self.folder, f"{run}.sp", f"{run}.log")
+        tail = [f".param dvt={self.dvt:.6g} slots={len(comparisons)}",
+                *level_sources(comparisons, self.vdd, self.timing), ".end"]
+        try:
+            log = self.simulate(run, self.text, tail)
+        except BenchError:
+            if "source stepping failed" not in (self.folder / f"{run}.log").read_text(errors="replace"):
+                raise
+            # Source stepping alone can fail on a symmetric state (seen with dvt = 0); ngspice's
+            # whole chain, Newton and gmin stepping first, then finds the operating point.
+            log = self.simulate(f"{run}_gmin", self.text.replace(FAST_OPERATING_POINT, ".options klu"), tail)
+            self.retries += 1
         decisions = read_decisions(log, len(comparisons), self.vdd)
         nodes = [{node: printed(log, f"{node}_{slot}") for node in ("zq", "zqd", "vref", "vmid")}
                  for slot in range(len(comparisons))]
         self.steps.append(list(zip(comparisons, decisions, nodes)))
         return decisions
+
+    def simulate(self, run, text, tail):
+        (self.folder / f"{run}.sp").write_text("\n".join([text.rstrip(), *tail]) + "\n")
+        return ngspice(self.folder, f"{run}.sp", f"{run}.log")
 
     def table(self):
         """Every comparison of the search as CSV rows, volts at the read time."""
@@ -246,7 +259,7 @@ def calibration(folder, vdd, dvts, workers=2):
         deck = Deck(folder, f"zq_{sign}", dvts[sign], vdd)
         result = calibrate(deck)
         (folder / f"zq_steps_{sign}.csv").write_text(deck.table())
-        return result | {"runs": len(deck.steps), "dvt": dvts[sign]}
+        return result | {"runs": len(deck.steps), "retries": deck.retries, "dvt": dvts[sign]}
 
     with ThreadPoolExecutor(workers) as pool:
         results = dict(zip(dvts, pool.map(one, dvts)))

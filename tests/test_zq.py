@@ -314,3 +314,40 @@ def test_driver_dc_without_a_leg_fails(tmp_path):
     code, text, figures = run_driver_dc(tmp_path, "* no leg here\n")
     assert code != 0
     assert not any(name.startswith(("pu_", "pd_")) for name in figures)
+
+
+# DECK RUNS
+
+def fake_ngspice(logs, calls):
+    """Stands in for ngspice_run.ngspice: each run writes the next log and fails if it holds an error."""
+    def run(folder, deck, log, arguments=()):
+        text = logs.pop(0)
+        calls.append((deck, (folder / deck).read_text()))
+        (folder / log).write_text(text)
+        if "rror" in text:
+            raise BenchError(f"{deck}: ngspice failed")
+        return text
+    return run
+
+
+GOOD_LOG = "dec_0 = 0.7\nzq_0 = 0.35\nzqd_0 = 0.35\nvref_0 = 0.35\nvmid_0 = 0.35\n"
+
+
+def test_failed_source_stepping_is_run_again_with_the_whole_chain(tmp_path, monkeypatch):
+    calls = []
+    failed = "Warning: source stepping failed\nError: The operating point could not be simulated successfully.\n"
+    monkeypatch.setattr(zq, "ngspice", fake_ngspice([failed, GOOD_LOG], calls))
+    deck = zq.Deck(tmp_path, "zq_pos", 0.045, VDD)
+    assert deck([zq.Comparison("vmid", 16, 0, enable=0)]) == [True]
+    assert deck.retries == 1
+    assert zq.FAST_OPERATING_POINT in calls[0][1]
+    assert zq.FAST_OPERATING_POINT not in calls[1][1] and ".options klu\n" in calls[1][1]
+    assert ".param dvt=0.045 slots=1" in calls[1][1]
+
+
+def test_other_failures_are_not_run_again(tmp_path, monkeypatch):
+    calls = []
+    monkeypatch.setattr(zq, "ngspice", fake_ngspice(["Error: measure dec_now find(AT) : out of interval\n", GOOD_LOG], calls))
+    with pytest.raises(BenchError):
+        zq.Deck(tmp_path, "zq_pos", 0.045, VDD)([zq.Comparison("vmid", 16, 0, enable=0)])
+    assert len(calls) == 1
