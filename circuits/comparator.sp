@@ -25,10 +25,10 @@ Nclki_up clk_i clk_b vdd vdd pmos_lvt l=20n nfin=3 adej={3*fin_area} asej={3*fin
 Nclki_down clk_i clk_b vss vss nmos_lvt l=20n nfin=3 adej={3*fin_area} asej={3*fin_area} pdej={3*fin_edge} psej={3*fin_edge} $ drives the tail within a few ps
 
 * INPUT SELECT
-* A two-level tree of transmission gates puts the selected node on inp. vref reaches inn through two
-* always-on gates of the same size, each with an off gate beside it, so both inputs see the same
-* series resistance and capacitance from their pins.
-Nsel_vmid_n inp_low sel0_b vmid vss nmos_lvt l=20n nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_edge} psej={2*fin_edge} $ 2 fins, about 2 kohm at mid-rail with its PMOS
+* A two-level tree of transmission gates puts the selected node on inp. vref goes straight to the
+* chop gates, because every gate in series with the bridge's tap tree slows the settling after a
+* tap change.
+Nsel_vmid_n inp_low sel0_b vmid vss nmos_lvt l=20n nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_edge} psej={2*fin_edge} $ 4 fins, about 1.5 kohm at mid-rail at ss with its PMOS
 Nsel_vmid_p inp_low sel0 vmid vdd pmos_lvt l=20n nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_edge} psej={2*fin_edge} $ matched to the NMOS for mid-rail
 Nsel_zq_n inp_low sel0 zq vss nmos_lvt l=20n nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_edge} psej={2*fin_edge} $ as Nsel_vmid_n
 Nsel_zq_p inp_low sel0_b zq vdd pmos_lvt l=20n nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_edge} psej={2*fin_edge} $ as Nsel_vmid_p
@@ -40,25 +40,17 @@ Nsel_low_n inp sel1_b inp_low vss nmos_lvt l=20n nfin=2 adej={2*fin_area} asej={
 Nsel_low_p inp sel1 inp_low vdd pmos_lvt l=20n nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_edge} psej={2*fin_edge} $ as Nsel_vmid_p
 Nsel_high_n inp sel1 inp_high vss nmos_lvt l=20n nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_edge} psej={2*fin_edge} $ as Nsel_vmid_n
 Nsel_high_p inp sel1_b inp_high vdd pmos_lvt l=20n nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_edge} psej={2*fin_edge} $ as Nsel_vmid_p
-Nref_first_n inn_mid vdd vref vss nmos_lvt l=20n nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_edge} psej={2*fin_edge} $ always on, as Nsel_vmid_n
-Nref_first_p inn_mid vss vref vdd pmos_lvt l=20n nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_edge} psej={2*fin_edge} $ always on, as Nsel_vmid_p
-Nref_first_off_n inn_mid vss vref vss nmos_lvt l=20n nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_edge} psej={2*fin_edge} $ always off, the unselected gate's load
-Nref_first_off_p inn_mid vdd vref vdd pmos_lvt l=20n nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_edge} psej={2*fin_edge} $ always off
-Nref_second_n inn vdd inn_mid vss nmos_lvt l=20n nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_edge} psej={2*fin_edge} $ always on, as Nsel_low_n
-Nref_second_p inn vss inn_mid vdd pmos_lvt l=20n nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_edge} psej={2*fin_edge} $ always on, as Nsel_low_p
-Nref_second_off_n inn vss inn_mid vss nmos_lvt l=20n nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_edge} psej={2*fin_edge} $ always off, the unselected gate's load
-Nref_second_off_p inn vdd inn_mid vdd pmos_lvt l=20n nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_edge} psej={2*fin_edge} $ always off
 
 * CHOP
-* Static during a check: chop low puts inp on ga and inn on gb, chop high swaps them
+* Static during a check: chop low puts inp on ga and vref on gb, chop high swaps them
 Nchop_pa_n ga chop_b inp vss nmos_lvt l=20n nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_edge} psej={2*fin_edge} $ as Nsel_vmid_n
 Nchop_pa_p ga chop inp vdd pmos_lvt l=20n nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_edge} psej={2*fin_edge} $ as Nsel_vmid_p
-Nchop_nb_n gb chop_b inn vss nmos_lvt l=20n nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_edge} psej={2*fin_edge} $ as Nsel_vmid_n
-Nchop_nb_p gb chop inn vdd pmos_lvt l=20n nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_edge} psej={2*fin_edge} $ as Nsel_vmid_p
+Nchop_nb_n gb chop_b vref vss nmos_lvt l=20n nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_edge} psej={2*fin_edge} $ as Nsel_vmid_n
+Nchop_nb_p gb chop vref vdd pmos_lvt l=20n nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_edge} psej={2*fin_edge} $ as Nsel_vmid_p
 Nchop_pb_n gb chop inp vss nmos_lvt l=20n nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_edge} psej={2*fin_edge} $ as Nsel_vmid_n
 Nchop_pb_p gb chop_b inp vdd pmos_lvt l=20n nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_edge} psej={2*fin_edge} $ as Nsel_vmid_p
-Nchop_na_n ga chop inn vss nmos_lvt l=20n nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_edge} psej={2*fin_edge} $ as Nsel_vmid_n
-Nchop_na_p ga chop_b inn vdd pmos_lvt l=20n nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_edge} psej={2*fin_edge} $ as Nsel_vmid_p
+Nchop_na_n ga chop vref vss nmos_lvt l=20n nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_edge} psej={2*fin_edge} $ as Nsel_vmid_n
+Nchop_na_p ga chop_b vref vdd pmos_lvt l=20n nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_edge} psej={2*fin_edge} $ as Nsel_vmid_p
 
 * INPUT PAIR AND TAIL
 * The mismatch of the pair is applied as delvtrand on Npair_a alone
@@ -116,8 +108,6 @@ Cw_clk_i clk_i vss {cwire}
 Cw_inp_low inp_low vss {cwire}
 Cw_inp_high inp_high vss {cwire}
 Cw_inp inp vss {cwire}
-Cw_inn_mid inn_mid vss {cwire}
-Cw_inn inn vss {cwire}
 Cw_ga ga vss {cwire}
 Cw_gb gb vss {cwire}
 Cw_tail tail vss {cwire}

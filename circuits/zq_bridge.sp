@@ -2,63 +2,66 @@
 * Pins: s0 to s5 (in, tap code, s0 the LSB, static during a check), vmid (out, tap 16), vref (out,
 * the tap of the code), both to the comparator
 * Function: 33 taps from vdd to vss, tap k at VDDQ*(1/2 + (k-16)/175), 4 mV steps at 0.70 V;
-* vref is tap s[5:0] through a six-level transmission-gate tree, codes 32 to 63 all give tap 32
-* At tt: 100 uA in the ladder (schematic, design value)
+* vref is tap s[5:0] through a six-level pass-gate tree, and codes 32 to 63 all give tap 32; vmid
+* is tap 16 through a chain matched to the tree's path
+* At tt: 300 uA in the ladder; settled within 0.25 mV at the comparator 403 ps after the worst
+* tap change, 583 ps at ss (benches/comparator_kickback.sp, schematic)
 .subckt zq_bridge s0 s1 s2 s3 s4 s5 vmid vref vdd vss
 * Junction areas of one fin's source or drain: 6.5 nm fin by 34 nm between gates
 .param fin_area=2.2e-16 fin_edge=81e-9
 
 * LADDER
-* Every resistor is built from the same 40 ohm unit, so the taps hold their ratio to vdd at every
-* corner. The end sections are 71.5 units each.
-Rbottom tap0 vss {2860*rspread} $ 71.5 units, puts tap 0 at VDDQ*(1/2 - 16/175)
-Rstep0 tap0 tap1 {40*rspread} $ one unit, 4 mV at 0.70 V and 100 uA
-Rstep1 tap1 tap2 {40*rspread} $ as Rstep0
-Rstep2 tap2 tap3 {40*rspread} $ as Rstep0
-Rstep3 tap3 tap4 {40*rspread} $ as Rstep0
-Rstep4 tap4 tap5 {40*rspread} $ as Rstep0
-Rstep5 tap5 tap6 {40*rspread} $ as Rstep0
-Rstep6 tap6 tap7 {40*rspread} $ as Rstep0
-Rstep7 tap7 tap8 {40*rspread} $ as Rstep0
-Rstep8 tap8 tap9 {40*rspread} $ as Rstep0
-Rstep9 tap9 tap10 {40*rspread} $ as Rstep0
-Rstep10 tap10 tap11 {40*rspread} $ as Rstep0
-Rstep11 tap11 tap12 {40*rspread} $ as Rstep0
-Rstep12 tap12 tap13 {40*rspread} $ as Rstep0
-Rstep13 tap13 tap14 {40*rspread} $ as Rstep0
-Rstep14 tap14 tap15 {40*rspread} $ as Rstep0
-Rstep15 tap15 tap16 {40*rspread} $ as Rstep0
-Rstep16 tap16 tap17 {40*rspread} $ as Rstep0
-Rstep17 tap17 tap18 {40*rspread} $ as Rstep0
-Rstep18 tap18 tap19 {40*rspread} $ as Rstep0
-Rstep19 tap19 tap20 {40*rspread} $ as Rstep0
-Rstep20 tap20 tap21 {40*rspread} $ as Rstep0
-Rstep21 tap21 tap22 {40*rspread} $ as Rstep0
-Rstep22 tap22 tap23 {40*rspread} $ as Rstep0
-Rstep23 tap23 tap24 {40*rspread} $ as Rstep0
-Rstep24 tap24 tap25 {40*rspread} $ as Rstep0
-Rstep25 tap25 tap26 {40*rspread} $ as Rstep0
-Rstep26 tap26 tap27 {40*rspread} $ as Rstep0
-Rstep27 tap27 tap28 {40*rspread} $ as Rstep0
-Rstep28 tap28 tap29 {40*rspread} $ as Rstep0
-Rstep29 tap29 tap30 {40*rspread} $ as Rstep0
-Rstep30 tap30 tap31 {40*rspread} $ as Rstep0
-Rstep31 tap31 tap32 {40*rspread} $ as Rstep0
-Rtop vdd tap32 {2860*rspread} $ equal to Rbottom, so tap 16 is VDDQ/2
+* Every resistor is built from the same unit, so the taps hold their ratio to vdd at every corner.
+* The end sections are 71.5 units each. 300 uA at tt keeps the taps stiff enough that the charge a
+* tap change draws from them has settled at the comparator within 0.6 ns at ss.
+Rbottom tap0 vss {71.5*40/3*rspread} $ 71.5 units, puts tap 0 at VDDQ*(1/2 - 16/175)
+Rstep0 tap0 tap1 {40/3*rspread} $ one unit, 4 mV at 0.70 V and 300 uA
+Rstep1 tap1 tap2 {40/3*rspread} $ as Rstep0
+Rstep2 tap2 tap3 {40/3*rspread} $ as Rstep0
+Rstep3 tap3 tap4 {40/3*rspread} $ as Rstep0
+Rstep4 tap4 tap5 {40/3*rspread} $ as Rstep0
+Rstep5 tap5 tap6 {40/3*rspread} $ as Rstep0
+Rstep6 tap6 tap7 {40/3*rspread} $ as Rstep0
+Rstep7 tap7 tap8 {40/3*rspread} $ as Rstep0
+Rstep8 tap8 tap9 {40/3*rspread} $ as Rstep0
+Rstep9 tap9 tap10 {40/3*rspread} $ as Rstep0
+Rstep10 tap10 tap11 {40/3*rspread} $ as Rstep0
+Rstep11 tap11 tap12 {40/3*rspread} $ as Rstep0
+Rstep12 tap12 tap13 {40/3*rspread} $ as Rstep0
+Rstep13 tap13 tap14 {40/3*rspread} $ as Rstep0
+Rstep14 tap14 tap15 {40/3*rspread} $ as Rstep0
+Rstep15 tap15 tap16 {40/3*rspread} $ as Rstep0
+Rstep16 tap16 tap17 {40/3*rspread} $ as Rstep0
+Rstep17 tap17 tap18 {40/3*rspread} $ as Rstep0
+Rstep18 tap18 tap19 {40/3*rspread} $ as Rstep0
+Rstep19 tap19 tap20 {40/3*rspread} $ as Rstep0
+Rstep20 tap20 tap21 {40/3*rspread} $ as Rstep0
+Rstep21 tap21 tap22 {40/3*rspread} $ as Rstep0
+Rstep22 tap22 tap23 {40/3*rspread} $ as Rstep0
+Rstep23 tap23 tap24 {40/3*rspread} $ as Rstep0
+Rstep24 tap24 tap25 {40/3*rspread} $ as Rstep0
+Rstep25 tap25 tap26 {40/3*rspread} $ as Rstep0
+Rstep26 tap26 tap27 {40/3*rspread} $ as Rstep0
+Rstep27 tap27 tap28 {40/3*rspread} $ as Rstep0
+Rstep28 tap28 tap29 {40/3*rspread} $ as Rstep0
+Rstep29 tap29 tap30 {40/3*rspread} $ as Rstep0
+Rstep30 tap30 tap31 {40/3*rspread} $ as Rstep0
+Rstep31 tap31 tap32 {40/3*rspread} $ as Rstep0
+Rtop vdd tap32 {71.5*40/3*rspread} $ equal to Rbottom, so tap 16 is VDDQ/2
 
 * CODE INVERSES
-Nsel0_up s0_b s0 vdd vdd pmos_lvt l=20n nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_edge} psej={1*fin_edge} $ minimum, static
-Nsel0_down s0_b s0 vss vss nmos_lvt l=20n nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_edge} psej={1*fin_edge} $ minimum, static
-Nsel1_up s1_b s1 vdd vdd pmos_lvt l=20n nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_edge} psej={1*fin_edge} $ as Nsel0_up
-Nsel1_down s1_b s1 vss vss nmos_lvt l=20n nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_edge} psej={1*fin_edge} $ as Nsel0_down
-Nsel2_up s2_b s2 vdd vdd pmos_lvt l=20n nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_edge} psej={1*fin_edge} $ as Nsel0_up
-Nsel2_down s2_b s2 vss vss nmos_lvt l=20n nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_edge} psej={1*fin_edge} $ as Nsel0_down
-Nsel3_up s3_b s3 vdd vdd pmos_lvt l=20n nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_edge} psej={1*fin_edge} $ as Nsel0_up
-Nsel3_down s3_b s3 vss vss nmos_lvt l=20n nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_edge} psej={1*fin_edge} $ as Nsel0_down
-Nsel4_up s4_b s4 vdd vdd pmos_lvt l=20n nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_edge} psej={1*fin_edge} $ as Nsel0_up
-Nsel4_down s4_b s4 vss vss nmos_lvt l=20n nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_edge} psej={1*fin_edge} $ as Nsel0_down
-Nsel5_up s5_b s5 vdd vdd pmos_lvt l=20n nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_edge} psej={1*fin_edge} $ as Nsel0_up
-Nsel5_down s5_b s5 vss vss nmos_lvt l=20n nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_edge} psej={1*fin_edge} $ as Nsel0_down
+Nsel0_up s0_b s0 vdd vdd pmos_lvt l=20n nfin=3 adej={3*fin_area} asej={3*fin_area} pdej={3*fin_edge} psej={3*fin_edge} $ switches the tree gates within about 30 ps
+Nsel0_down s0_b s0 vss vss nmos_lvt l=20n nfin=3 adej={3*fin_area} asej={3*fin_area} pdej={3*fin_edge} psej={3*fin_edge} $ as Nsel0_up
+Nsel1_up s1_b s1 vdd vdd pmos_lvt l=20n nfin=3 adej={3*fin_area} asej={3*fin_area} pdej={3*fin_edge} psej={3*fin_edge} $ as Nsel0_up
+Nsel1_down s1_b s1 vss vss nmos_lvt l=20n nfin=3 adej={3*fin_area} asej={3*fin_area} pdej={3*fin_edge} psej={3*fin_edge} $ as Nsel0_down
+Nsel2_up s2_b s2 vdd vdd pmos_lvt l=20n nfin=3 adej={3*fin_area} asej={3*fin_area} pdej={3*fin_edge} psej={3*fin_edge} $ as Nsel0_up
+Nsel2_down s2_b s2 vss vss nmos_lvt l=20n nfin=3 adej={3*fin_area} asej={3*fin_area} pdej={3*fin_edge} psej={3*fin_edge} $ as Nsel0_down
+Nsel3_up s3_b s3 vdd vdd pmos_lvt l=20n nfin=3 adej={3*fin_area} asej={3*fin_area} pdej={3*fin_edge} psej={3*fin_edge} $ as Nsel0_up
+Nsel3_down s3_b s3 vss vss nmos_lvt l=20n nfin=3 adej={3*fin_area} asej={3*fin_area} pdej={3*fin_edge} psej={3*fin_edge} $ as Nsel0_down
+Nsel4_up s4_b s4 vdd vdd pmos_lvt l=20n nfin=3 adej={3*fin_area} asej={3*fin_area} pdej={3*fin_edge} psej={3*fin_edge} $ as Nsel0_up
+Nsel4_down s4_b s4 vss vss nmos_lvt l=20n nfin=3 adej={3*fin_area} asej={3*fin_area} pdej={3*fin_edge} psej={3*fin_edge} $ as Nsel0_down
+Nsel5_up s5_b s5 vdd vdd pmos_lvt l=20n nfin=3 adej={3*fin_area} asej={3*fin_area} pdej={3*fin_edge} psej={3*fin_edge} $ as Nsel0_up
+Nsel5_down s5_b s5 vss vss nmos_lvt l=20n nfin=3 adej={3*fin_area} asej={3*fin_area} pdej={3*fin_edge} psej={3*fin_edge} $ as Nsel0_down
 
 * TAP TREE
 * Levels 0 to 3 pass taps 0 to 15 on NMOS and taps 16 to 31 on PMOS, each device with at least

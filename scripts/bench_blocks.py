@@ -1,15 +1,17 @@
-"""Block characterisation at the corner: trim codes, the driver's output impedance against time and
-the read strobe delay by code at both rates.
+"""Block characterisation at the corner: trim codes, the driver's output impedance against time,
+the read strobe delay by code at both rates and the comparator's offset against delvtrand.
 
-Prints codes, ohm and ps.
+Prints codes, ohm, ps, mV, mV per mV and delvtrand in volts.
 """
 import calibration
+import comparator
 import delay_line
 import driver_impedance
 from netlist_check import IP_BLOCKS, check_transistors
 from ngspice_run import ngspice
 
-DECKS = ["benches/leg_dc.sp", "benches/driver_impedance.sp", "benches/delay_line.sp"]
+DECKS = ["benches/leg_dc.sp", "benches/driver_impedance.sp", "benches/delay_line.sp",
+         "benches/comparator_offset.sp"]
 
 
 def driver_transition(folder, vdd, trim_pu, trim_pd):
@@ -40,8 +42,21 @@ def strobe_delay_line(folder):
     (folder / "delay_line.csv").write_text("\n".join(rows) + "\n")
 
 
+def comparator_offsets(folder):
+    """Ratio of offset to delvtrand at chop 0, and the delvtrand (V) for +45 mV and -45 mV of offset,
+    each checked by a run; returns (dvt_pos, dvt_neg) for the ZQ search."""
+    ratio, dvt_pos, dvt_neg, offset_pos, offset_neg, _ = comparator.targets(folder)
+    print(f"comparator_offset_per_dvt = {ratio:.4f}")
+    print(f"comparator_dvt_pos = {dvt_pos:.6f}")
+    print(f"comparator_dvt_neg = {dvt_neg:.6f}")
+    print(f"comparator_offset_pos_mv = {offset_pos:.3f}")
+    print(f"comparator_offset_neg_mv = {offset_neg:.3f}")
+    return dvt_pos, dvt_neg
+
+
 def run(folder, vdd):
     check_transistors(folder, IP_BLOCKS, DECKS)
     trim_pu, trim_pd = calibration.pick_trims(folder)
     driver_transition(folder, vdd, trim_pu, trim_pd)
     strobe_delay_line(folder)
+    comparator_offsets(folder)
