@@ -61,7 +61,7 @@ Vsettle settle_value 0 {settle}
 Vperiod period_value 0 {period}
 
 * SOLVER
-* Gear and a 10 ps cap on the step. With larger steps Newton diverges in the regeneration and the
+* Gear and a 5 ps cap on the step. With longer steps Newton diverges in the regeneration and the
 * run stops with a step of 1e-23 s (doc/notes/comparator-offset-bench.md).
 .option method=gear
 
@@ -99,12 +99,15 @@ while edge < 7
   end
   delete all
   let now = time[length(time) - 1]
+  if now < read_at
+    echo "error: the run stopped before decision $&edge was read"
+    quit 1
+  end
   if v(dec)[length(time) - 1] > half
     let high = level
   else
     let low = level
   end
-
   let level = (low + high) / 2
   if edge eq 6
     let level = low - 0.0012
@@ -116,7 +119,7 @@ while edge < 7
   let edge = edge + 1
 end
 if low < -0.127 | high > 0.127
-  echo "error: no flip within 128 mV of vdd/2"
+  echo "error: no flip within 128 mV of vref"
   quit 1
 end
 

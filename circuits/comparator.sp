@@ -4,7 +4,10 @@
 * Function: sel1 sel0 = 00, 01, 10, 11 put vmid, zq, zqd, avg on inp; dec = inp > vref, taken on the
 * rising edge of clk and held until the next one. chop high swaps the inputs ahead of the StrongARM
 * and inverts the decision, so the offset changes sign with chop. dvt is delvtrand on Npair_a.
-* At tt: decides with zq from 120 ohm against tap 16 of zq_bridge (benches/comparator_offset.sp)
+* At tt (schematic): offset -1.009 mV per mV of dvt at chop 0 and +1.026 at chop 1, +2.04 mV at
+* dvt = 0 in both phases with zq from 120 ohm, resolved to 0.4 mV (scripts/comparator.py on
+* benches/comparator_offset.sp); kickback peaks of 6.9 mV on vref, 5.0 mV on vmid, 0.09 mV on zq
+* and 0.05 mV on avg, 0.15 mV left on vref at the next edge (benches/comparator_kickback.sp)
 .subckt comparator vmid zq zqd avg vref sel0 sel1 chop clk dec vdd vss params: dvt=0
 * Junction areas of one fin's source or drain: 6.5 nm fin by 34 nm between gates
 .param fin_area=2.2e-16 fin_edge=81e-9
@@ -28,7 +31,7 @@ Nclki_down clk_i clk_b vss vss nmos_lvt l=20n nfin=3 adej={3*fin_area} asej={3*f
 * A two-level tree of transmission gates puts the selected node on inp. vref goes straight to the
 * chop gates, because every gate in series with the bridge's tap tree slows the settling after a
 * tap change.
-Nsel_vmid_n inp_low sel0_b vmid vss nmos_lvt l=20n nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_edge} psej={2*fin_edge} $ 4 fins, about 1.5 kohm at mid-rail at ss with its PMOS
+Nsel_vmid_n inp_low sel0_b vmid vss nmos_lvt l=20n nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_edge} psej={2*fin_edge} $ 2 fins, small on the bridge's tap tree, about 4 kohm at mid-rail with its PMOS
 Nsel_vmid_p inp_low sel0 vmid vdd pmos_lvt l=20n nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_edge} psej={2*fin_edge} $ matched to the NMOS for mid-rail
 Nsel_zq_n inp_low sel0 zq vss nmos_lvt l=20n nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_edge} psej={2*fin_edge} $ as Nsel_vmid_n
 Nsel_zq_p inp_low sel0_b zq vdd pmos_lvt l=20n nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_edge} psej={2*fin_edge} $ as Nsel_vmid_p

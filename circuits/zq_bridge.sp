@@ -4,8 +4,8 @@
 * Function: 33 taps from vdd to vss, tap k at VDDQ*(1/2 + (k-16)/175), 4 mV steps at 0.70 V;
 * vref is tap s[5:0] through a six-level pass-gate tree, and codes 32 to 63 all give tap 32; vmid
 * is tap 16 through a chain matched to the tree's path
-* At tt: 300 uA in the ladder; settled within 0.25 mV at the comparator 403 ps after the worst
-* tap change, 583 ps at ss (benches/comparator_kickback.sp, schematic)
+* At tt: 300 uA in the ladder; the comparator's input settles within 0.25 mV 403 ps after the
+* worst tap change, 518 ps at ss (benches/comparator_kickback.sp, schematic)
 .subckt zq_bridge s0 s1 s2 s3 s4 s5 vmid vref vdd vss
 * Junction areas of one fin's source or drain: 6.5 nm fin by 34 nm between gates
 .param fin_area=2.2e-16 fin_edge=81e-9
@@ -13,7 +13,7 @@
 * LADDER
 * Every resistor is built from the same unit, so the taps hold their ratio to vdd at every corner.
 * The end sections are 71.5 units each. 300 uA at tt keeps the taps stiff enough that the charge a
-* tap change draws from them has settled at the comparator within 0.6 ns at ss.
+* tap change draws from them is back within about half a clock at ss.
 Rbottom tap0 vss {71.5*40/3*rspread} $ 71.5 units, puts tap 0 at VDDQ*(1/2 - 16/175)
 Rstep0 tap0 tap1 {40/3*rspread} $ one unit, 4 mV at 0.70 V and 300 uA
 Rstep1 tap1 tap2 {40/3*rspread} $ as Rstep0
