@@ -1,22 +1,21 @@
 """Block characterisation at the corner: trim codes, the driver's output impedance against time,
-the ZQ calibration with the driver's impedance at its codes, and the read strobe delay by code at
-both rates.
+the comparator's offset against delvtrand, the ZQ calibration with the driver's impedance at its
+codes, and the read strobe delay by code at both rates.
 
-Prints codes, bridge taps, ohm, %, ps and CPU seconds.
+Prints codes, bridge taps, ohm, %, ps, mV, mV per mV, delvtrand in volts and CPU seconds.
 """
 import resource
 
 import calibration
+import comparator
 import delay_line
 import driver_impedance
 import zq
 from netlist_check import IP_BLOCKS, check_transistors
 from ngspice_run import ngspice
 
-DECKS = ["benches/leg_dc.sp", "benches/driver_impedance.sp", "benches/delay_line.sp", "benches/driver_dc.sp",
-         "benches/zq_check.sp"]
-# The comparator's characterisation does not give its dvt yet: a plain +-45 mV of delvtrand stands in.
-PLACEHOLDER_DVT = (0.045, -0.045)
+DECKS = ["benches/leg_dc.sp", "benches/driver_impedance.sp", "benches/delay_line.sp",
+         "benches/comparator_offset.sp", "benches/driver_dc.sp", "benches/zq_check.sp"]
 
 
 def driver_transition(folder, vdd, trim_pu, trim_pd):
@@ -74,9 +73,21 @@ def strobe_delay_line(folder):
     (folder / "delay_line.csv").write_text("\n".join(rows) + "\n")
 
 
+def comparator_offsets(folder):
+    """Ratio of offset to delvtrand at chop 0, and the delvtrand (V) for +45 mV and -45 mV of offset,
+    each checked by a run; returns (dvt_pos, dvt_neg) for the ZQ search."""
+    ratio, dvt_pos, dvt_neg, offset_pos, offset_neg, _ = comparator.targets(folder)
+    print(f"comparator_offset_per_dvt = {ratio:.4f}")
+    print(f"comparator_dvt_pos = {dvt_pos:.6f}")
+    print(f"comparator_dvt_neg = {dvt_neg:.6f}")
+    print(f"comparator_offset_pos_mv = {offset_pos:.3f}")
+    print(f"comparator_offset_neg_mv = {offset_neg:.3f}")
+    return dvt_pos, dvt_neg
+
+
 def run(folder, vdd):
     check_transistors(folder, IP_BLOCKS, DECKS)
     trim_pu, trim_pd = calibration.pick_trims(folder)
     driver_transition(folder, vdd, trim_pu, trim_pd)
-    zq_calibration(folder, vdd, *PLACEHOLDER_DVT)
+    zq_calibration(folder, vdd, *comparator_offsets(folder))
     strobe_delay_line(folder)
