@@ -173,9 +173,9 @@ def reads_above(decide, sel, taps, shift, pu_code, pd_code):
     """One check: chop phase 0 against its flip tap, then phase 1 against its own, both moved by
     shift taps. The node reads above unless both phases read it below.
 
-    Each phase's threshold lies 0 to 1 tap above VDDQ/2, and the two phases' thresholds straddle
-    VDDQ/2 + half a tap (their offsets have opposite signs), so the lower one, which this reading
-    takes, lies 0 to half a tap above VDDQ/2.
+    Each phase's threshold lies 0 to 1 tap above VDDQ/2. Where chop reverses the offset exactly,
+    the two thresholds straddle VDDQ/2 plus half a tap, so the lower one, which this reading takes,
+    lies 0 to half a tap above VDDQ/2. An offset part that chop does not reverse moves that bound.
     """
     return any(decide([Comparison(sel, taps[phase] + shift, phase, pu_code, pd_code) for phase in (0, 1)]))
 

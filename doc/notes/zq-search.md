@@ -26,8 +26,10 @@ The search has three parts:
 A check is two comparisons in consecutive word clocks, chop 0 against its own flip tap and then
 chop 1 against its own. When the two phases disagree, the node is read as above. Because each
 phase's flip tap is the first one that reads below, each phase's threshold lies between 0 and 1 tap
-above VDDQ/2. The two offsets have opposite signs, so the two thresholds straddle VDDQ/2 plus half
-a tap, and the lower one, which this reading takes, lies 0 to half a tap (2 mV, 1.1%) above VDDQ/2.
+above VDDQ/2. Where chop reverses the offset exactly, the two thresholds straddle VDDQ/2 plus half
+a tap, and the lower one, which this reading takes, lies 0 to half a tap (2 mV, 1.1%) above
+VDDQ/2. The comparator also has about 2 mV of offset that chop does not reverse
+(doc/notes/comparator-offset.md), which moves this bound by up to that much.
 
 A search that ends at code 0 or 15 checks once more there with the reference moved one tap, up
 at code 0 and down at code 15 for the pull-up, the other way round for the pull-down. zq_error is reported only if the node still calls for a code beyond the end,
@@ -49,44 +51,44 @@ error both codes stay at the reset code 6 and the driver is measured there.
 Chop inverts the comparator's output, so dec must be read before the next levels arrive. The read
 at 450 ps leaves about 200 ps beyond the slowest resolution we saw at ss, about 250 ps after the
 edge for an input within a few nV of the threshold (zq_check.sp with dvt bisected, ss, schematic).
-With a 10 ps maximum step, 5 of the 30 runs of a search at tt stopped with "timestep too small".
+In a trial with a 10 ps maximum step and the comparator's first cells, 5 of the 30 runs of one
+search at tt stopped with "timestep too small".
 
 ## Results
 
 Schematic, blocks bench (`signoff sim signoff/tolzq.toml blocks`), each corner in its own run. The
-comparator's dvt is ±0.045 V of delvtrand, which stands in for the values that the comparator's
-characterisation will give for ±45 mV of input-referred offset. The flip taps show 44 to 48 mV at
-tt, 46 to 49 mV at ss and 42 to 46 mV at ff, of either sign.
+comparator's dvt for +45 mV and -45 mV at chop 0 comes from comparator_offsets() in the same run
+(-0.04238 and +0.04683 V at tt). Against vmid in zq_check.sp the flip taps put the offsets at 38 to
+46 mV of either sign, a few mV less than the comparator's own bench with zq behind 120 ohm.
 
 | Corner | Sign | Flip taps chop 0 / 1 | pu / pd code | Pull-up ohm | Pull-down ohm | Linearity pu / pd | Tap-on dV/dI pu / pd | zq_error |
 |---|---|---|---|---|---|---|---|---|
-| tt | + | 28 / 5 | 6 / 6 | 48.00 | 47.99 | 2.40 / 3.90% | 49.70 / 50.19 ohm | 0 |
-| tt | − | 5 / 28 | 6 / 6 | 48.00 | 47.99 | 2.40 / 3.90% | 49.70 / 50.19 ohm | 0 |
-| ss | + | 29 / 4 | 12 / 11 | 47.23 | 47.70 | 4.24 / 5.95% | 50.20 / 50.98 ohm | 0 |
-| ss | − | 4 / 28 | 11 / 11 | 48.98 | 47.70 | 4.20 / 5.95% | 51.66 / 51.35 ohm | 0 |
-| ff | + | 27 / 6 | 2 / 2 | 48.34 | 49.01 | 1.46 / 2.69% | 49.56 / 50.41 ohm | 0 |
-| ff | − | 6 / 27 | 2 / 2 | 48.34 | 49.01 | 1.46 / 2.69% | 49.56 / 50.41 ohm | 0 |
+| tt | + | 5 / 26 | 6 / 6 | 48.00 | 47.99 | 2.40 / 3.90% | 49.70 / 50.19 ohm | 0 |
+| tt | − | 27 / 4 | 6 / 6 | 48.00 | 47.99 | 2.40 / 3.90% | 49.70 / 50.19 ohm | 0 |
+| ss | + | 5 / 27 | 12 / 11 | 47.23 | 47.70 | 4.24 / 5.95% | 50.20 / 50.98 ohm | 0 |
+| ss | − | 28 / 3 | 12 / 11 | 47.23 | 47.70 | 4.24 / 5.95% | 50.20 / 50.98 ohm | 0 |
+| ff | + | 6 / 26 | 2 / 2 | 48.34 | 49.01 | 1.46 / 2.69% | 49.56 / 50.41 ohm | 0 |
+| ff | − | 27 / 4 | 2 / 2 | 48.34 | 49.01 | 1.46 / 2.69% | 49.56 / 50.41 ohm | 0 |
 
-Every row is met at the three corners: pull-up 48.00, 48.98 and 48.34 ohm, pull-down 47.99, 47.70
-and 49.01 ohm, linearity at most 5.95%. No attempt to change a circuit was needed.
+Every row is met at the three corners: pull-up 48.00, 47.23 and 48.34 ohm, pull-down 47.99, 47.70
+and 49.01 ohm, linearity at most 5.95%. No circuit change was needed, so no attempt is recorded.
 
-At ss the two signs end one pull-up code apart. The zq node is 330.71 mV at code 11 and 336.92 mV
-at code 12, against VDDQ/2 at 332.5 mV, and the final check compares code 12 with VDDQ/2 plus one
-tap (3.8 mV) plus the threshold residual. That sum lies within a millivolt of 336.92 mV, so the
-residual's sign decides. The pull-down search then runs against a different leg B, which is why
-the tap-on figures differ between the signs.
+At ss both signs keep pull-up code 12, although code 11 lies nearer the target. The zq node is
+330.71 mV at code 11 and 336.92 mV at code 12, against VDDQ/2 at 332.5 mV. The final check compares
+code 12 with VDDQ/2 plus one tap (3.8 mV) plus the threshold residual, and with a residual above
+0.6 mV code 12 reads below. The pull-down search at ss shows the disagreement rule at work: at code
+11 (zqd at 334.20 mV) chop 0 read below and chop 1 above, and the check read above.
 
-At ss the bridge has not fully settled 500 ps after the 24-tap jump between the two phases of a
-check. vref reads 0.4 to 0.5 mV from the value of the same tap when it is settled at the start of
-a run (zq_steps_pos.csv and zq_steps_neg.csv in the ss run folder). That is about 0.25% of
-impedance, within the budget's offset residual. At tt the difference is below 0.1 mV.
+The bridge settles within 0.05 mV in the 500 ps after the 22-tap jump between the two phases of a
+check at ss (vref after the jump against the same tap settled at the start of a run,
+zq_steps_pos.csv and zq_steps_neg.csv of the ss run folder).
 
 ## Cost
 
 Each sign takes 20 runs: 10 or 11 single comparisons for the offset measurement and 5 checks per
-direction. The ZQ part, both signs and driver_dc, took 50, 61 and 36 CPU seconds at tt, ss and ff
-(zq_cpu_s) with the machine busy with other runs. The same functions took 42 s at ss on a quieter
-machine, in a run folder of their own. A run of
-two comparisons costs about 1.9 s, of which the operating point is 0.25 s. A second comparison in
-the same run costs a word clock of simulation, so the offset measurement, which needs no history,
-runs one comparison a run.
+direction. The ZQ part, both signs and driver_dc, took 36.5, 61.5 and 49.7 CPU seconds at tt, ss
+and ff (zq_cpu_s) while other runs kept the machine busy. The same functions took 42 s at ss on a
+quieter machine, in a run folder of their own. At ss three runs fell back from source stepping to
+ngspice's whole chain, about 1.5 s each. A run of two comparisons costs about 1.9 s, of which the
+operating point is 0.25 s. A second comparison in the same run costs a word clock of simulation,
+so the offset measurement, which needs no history, runs one comparison a run.
