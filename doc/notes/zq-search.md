@@ -32,10 +32,11 @@ VDDQ/2. The comparator also has about 2 mV of offset that chop does not reverse
 (doc/notes/comparator-offset.md), which moves this bound by up to that much.
 
 A search that ends at code 0 or 15 checks once more there with the reference moved one tap, up
-at code 0 and down at code 15 for the pull-up, the other way round for the pull-down. zq_error is reported only if the node still calls for a code beyond the end,
-so an end code within about half a step of the target is no error. A
-flip tap of 0, 32 or 33 leaves no room for the moved reference and is an error as well. On an
-error both codes stay at the reset code 6 and the driver is measured there.
+at code 0 and down at code 15 for the pull-up, the other way round for the pull-down. zq_error is
+reported only if the node still calls for a code beyond the end, so an end code within about half
+a step of the target is no error. A flip tap of 0, 32 or 33 leaves no room for the moved
+reference and is an error as well. On an error both codes stay at the reset code 6 and the driver
+is measured there.
 
 ## Bench timing
 
@@ -75,8 +76,8 @@ and 49.01 ohm, linearity at most 5.95%. No circuit change was needed, so no atte
 
 At ss both signs keep pull-up code 12, although code 11 lies nearer the target. The zq node is
 330.71 mV at code 11 and 336.92 mV at code 12, against VDDQ/2 at 332.5 mV. The final check compares
-code 12 with VDDQ/2 plus one tap (3.8 mV) plus the threshold residual, and with a residual above
-0.6 mV code 12 reads below. The pull-down search at ss shows the disagreement rule at work: at code
+code 12 with VDDQ/2 plus one tap (3.8 mV) plus the threshold residual. With a residual above 0.6 mV
+code 12 reads below and is kept. The pull-down search at ss shows the disagreement rule at work: at code
 11 (zqd at 334.20 mV) chop 0 read below and chop 1 above, and the check read above.
 
 The bridge settles within 0.05 mV in the 500 ps after the 22-tap jump between the two phases of a
@@ -88,7 +89,7 @@ zq_steps_pos.csv and zq_steps_neg.csv of the ss run folder).
 Each sign takes 20 runs: 10 or 11 single comparisons for the offset measurement and 5 checks per
 direction. The ZQ part, both signs and driver_dc, took 36.5, 61.5 and 49.7 CPU seconds at tt, ss
 and ff (zq_cpu_s) while other runs kept the machine busy. The same functions took 42 s at ss on a
-quieter machine, in a run folder of their own. At ss three runs fell back from source stepping to
+quieter machine with the comparator's first cells, in a run folder of their own. At ss three runs fell back from source stepping to
 ngspice's whole chain, about 1.5 s each. A run of two comparisons costs about 1.9 s, of which the
 operating point is 0.25 s. A second comparison in the same run costs a word clock of simulation,
 so the offset measurement, which needs no history, runs one comparison a run.
