@@ -187,8 +187,8 @@ def search(check, rises):
     The binary search finds the highest code that leaves the node on the side calling for a higher
     code. The next code is then checked against the reference moved one tap towards it, about half
     a code step, so the code kept is the nearer of the two. At code 0 or 15 one more check is made
-    with the reference half a step outward, and an error is reported if the node still calls for a
-    code beyond the end. Returns (code, error).
+    there with the reference moved one tap towards the neighbouring code's node, and an error is
+    reported if the node still calls for a code beyond the end. Returns (code, error).
     """
     def higher(above):
         return above != rises

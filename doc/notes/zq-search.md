@@ -31,8 +31,8 @@ a tap, and the lower one, which this reading takes, lies 0 to half a tap (2 mV, 
 VDDQ/2. The comparator also has about 2 mV of offset that chop does not reverse
 (doc/notes/comparator-offset.md), which moves this bound by up to that much.
 
-A search that ends at code 0 or 15 checks once more there with the reference moved one tap, up
-at code 0 and down at code 15 for the pull-up, the other way round for the pull-down. zq_error is
+A search that ends at code 0 or 15 checks once more there with the reference moved one tap
+towards the neighbouring code's node (for the pull-up, up at code 0 and down at code 15). zq_error is
 reported only if the node still calls for a code beyond the end, so an end code within about half
 a step of the target is no error. A flip tap of 0, 32 or 33 leaves no room for the moved
 reference and is an error as well. On an error both codes stay at the reset code 6 and the driver
