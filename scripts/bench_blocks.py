@@ -1,19 +1,24 @@
-"""Block characterisation at the corner: trim codes, the driver's output impedance against time and
-the read strobe delay by code at both rates, with the figures that the model reads written to
-model_parameters.txt in the run folder.
+"""Block characterisation at the corner: trim codes, the driver's output impedance against time,
+the comparator's offset against delvtrand, the ZQ calibration with the driver's impedance at its
+codes, and the read strobe delay by code at both rates. The figures that the model reads are
+written to model_parameters.txt in the run folder.
 
-Prints codes, ohm and ps.
+Prints codes, bridge taps, ohm, %, ps, mV, mV per mV, delvtrand in volts and CPU seconds.
 """
 import os
+import resource
 
 import calibration
+import comparator
 import delay_line
 import driver_impedance
 import model_parameters
+import zq
 from netlist_check import IP_BLOCKS, check_transistors
 from ngspice_run import ngspice
 
-DECKS = ["benches/leg_dc.sp", "benches/driver_impedance.sp", "benches/delay_line.sp"]
+DECKS = ["benches/leg_dc.sp", "benches/driver_impedance.sp", "benches/delay_line.sp",
+         "benches/comparator_offset.sp", "benches/driver_dc.sp", "benches/zq_check.sp"]
 
 
 def driver_transition(folder, vdd, trim_pu, trim_pd):
@@ -28,6 +33,33 @@ def driver_transition(folder, vdd, trim_pu, trim_pd):
         print(f"zout_{edge}_outside_ps = {figures[f'{edge}_outside_ps']:.2f}")
         print(f"zout_{edge}_settled_ohm = {figures[f'{edge}_settled_ohm']:.2f}")
     return runs, siemens
+
+
+def zq_calibration(folder, vdd, dvt_pos, dvt_neg):
+    """ZQ search with the comparator at +45 mV and at -45 mV of offset, and the driver with five legs
+    on the bit at each sign's codes. The rows take the sign farther from 48 ohm and the worse
+    linearity; the figures of each sign are printed beside them."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    signs = zq.calibration(folder, vdd, {"pos": dvt_pos, "neg": dvt_neg})
+    for name, value in zq.rows(signs).items():
+        print(f"{name} = {value:.3f}")
+    for sign, figures in signs.items():
+        print(f"zq_dvt_{sign} = {figures['dvt']:.6g}")
+        print(f"zq_error_{sign} = {figures['error']}")
+        print(f"zq_pu_code_{sign} = {figures['pu_code']}")
+        print(f"zq_pd_code_{sign} = {figures['pd_code']}")
+        for phase, tap in enumerate(figures["flip_taps"]):
+            print(f"zq_flip_tap_chop{phase}_{sign} = {tap}")
+        print(f"zq_runs_{sign} = {figures['runs']}")
+        print(f"zq_op_retries_{sign} = {figures['retries']}")
+        for side, row in (("pu", "pullup"), ("pd", "pulldown")):
+            print(f"{row}_ohm_{sign} = {figures[f'{side}_ohm']:.3f}")
+            print(f"{row}_linearity_pct_{sign} = {figures[f'{side}_lin_pct']:.3f}")
+            print(f"{row}_ohm_tap_on_{sign} = {figures[f'{side}_ohm_tap_on']:.3f}")
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    used = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    print(f"zq_cpu_s = {used:.1f}")
+    return signs
 
 
 def strobe_delay_line(folder):
@@ -48,6 +80,18 @@ def strobe_delay_line(folder):
     return by_rate
 
 
+def comparator_offsets(folder):
+    """Ratio of offset to delvtrand at chop 0, and the delvtrand (V) for +45 mV and -45 mV of offset,
+    each checked by a run; returns (dvt_pos, dvt_neg) for the ZQ search."""
+    ratio, dvt_pos, dvt_neg, offset_pos, offset_neg, _ = comparator.targets(folder)
+    print(f"comparator_offset_per_dvt = {ratio:.4f}")
+    print(f"comparator_dvt_pos = {dvt_pos:.6f}")
+    print(f"comparator_dvt_neg = {dvt_neg:.6f}")
+    print(f"comparator_offset_pos_mv = {offset_pos:.3f}")
+    print(f"comparator_offset_neg_mv = {offset_neg:.3f}")
+    return dvt_pos, dvt_neg
+
+
 def run(folder, vdd):
     check_transistors(folder, IP_BLOCKS, DECKS)
     parameters = model_parameters.Parameters()
@@ -55,6 +99,8 @@ def run(folder, vdd):
     model_parameters.leg_conductance(folder, parameters)
     runs, siemens = driver_transition(folder, vdd, trim_pu, trim_pd)
     model_parameters.output_conductance(runs, siemens, parameters)
+    signs = zq_calibration(folder, vdd, *comparator_offsets(folder))
+    model_parameters.comparator(signs, parameters)
     for rate, delays in strobe_delay_line(folder).items():
         model_parameters.strobe_delay(delays, rate, parameters)
     parameters.write(folder / "model_parameters.txt", os.environ.get("SIGNOFF_CORNER", "unknown"))

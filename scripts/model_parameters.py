@@ -119,3 +119,19 @@ def strobe_delay(delays, rate, parameters):
     for code, (rise, fall) in sorted(delays.items()):
         parameters.add(f"strobe_{rate}_code{code}_rise_ps", rise)
         parameters.add(f"strobe_{rate}_code{code}_fall_ps", fall)
+
+
+def comparator(signs, parameters):
+    """The comparator's flip taps (bridge code, per chop phase) and the codes that the ZQ search
+    found with it, for each offset sign of scripts/zq.py's calibration()."""
+    if set(signs) != {"pos", "neg"}:
+        raise BenchError(f"the comparator needs both offset signs, got {sorted(signs)}")
+    for sign, figures in sorted(signs.items()):
+        taps = figures["flip_taps"]
+        if len(taps) != 2:
+            raise BenchError(f"{sign}: {len(taps)} flip taps, not one a chop phase")
+        for phase, tap in enumerate(taps):
+            parameters.add(f"comparator_{sign}_chop{phase}_flip_tap_code", tap)
+        parameters.add(f"comparator_{sign}_dvt_mv", figures["dvt"] * 1e3)
+        parameters.add(f"zq_{sign}_pu_code", figures["pu_code"])
+        parameters.add(f"zq_{sign}_pd_code", figures["pd_code"])

@@ -74,3 +74,19 @@ def test_garbled_file_fails(tmp_path, text):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         model_parameters.read(tmp_path / "model_parameters.txt")
+
+
+def test_comparator_taps_by_sign_and_phase():
+    signs = {"pos": {"flip_taps": [5, 26], "dvt": -0.0424, "pu_code": 6, "pd_code": 6},
+             "neg": {"flip_taps": [27, 4], "dvt": 0.0468, "pu_code": 6, "pd_code": 7}}
+    parameters = Parameters()
+    model_parameters.comparator(signs, parameters)
+    assert parameters.values["comparator_pos_chop0_flip_tap_code"] == 5
+    assert parameters.values["comparator_neg_chop1_flip_tap_code"] == 4
+    assert parameters.values["comparator_pos_dvt_mv"] == pytest.approx(-42.4)
+    assert parameters.values["zq_neg_pd_code"] == 7
+
+
+def test_comparator_needs_both_signs():
+    with pytest.raises(BenchError):
+        model_parameters.comparator({"pos": {"flip_taps": [5, 26], "dvt": 0.0, "pu_code": 6, "pd_code": 6}}, Parameters())
