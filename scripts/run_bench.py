@@ -8,12 +8,13 @@ import resource
 import sys
 
 import bench_blocks
+import bench_dqs
 import bench_lane
 import bench_read
 import measure
 from run_folder import BenchError, run_folder, supply
 
-BENCHES = {"blocks": bench_blocks.run, "lane": bench_lane.run, "read": bench_read.run}
+BENCHES = {"blocks": bench_blocks.run, "lane": bench_lane.run, "read": bench_read.run, "dqs": bench_dqs.run}
 
 
 def main():
