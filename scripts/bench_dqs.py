@@ -27,18 +27,29 @@ PHASE_PERIOD = 4 * UI
 SKEW = 15e-12
 CODE_BITS = 7
 CASES = [(phase, sign) for phase in range(4) for sign in (1, -1)]
-SEGMENT_OFFSET = 50e-12  # segments start midway between two pad edges, just before a rising one
-FIRST_SETTLE = 2.0       # phase periods for the line to charge after the supplies come up
-SETTLE = 1.0             # phase periods after a change, the 340 ps round trip after the last edge it moves
-PATTERN_SETTLE = 2.0     # phase periods after a change of pattern, whose odd cycle reflects for longer
-MEASURE = 1.0            # phase periods measured, two DQS cycles
-
-# A measured window runs on into the next segment until the rising edge that closes its last cycle.
-# That edge comes from phi2's fall before the boundary and leaves the pad well before any change of
-# the next segment reaches it.
-TAIL = UI
+TRIM_CODES = (-40, 39)   # tx_dcc codes run on their own, about +-17 ps at tt
 SETTLE_TOLERANCE = 0.5e-3  # V, detector settling
-DELAY_GUESS_RANGE = 8    # codes each side of a needed code that one tx_dcc sweep takes
+
+# SEGMENT TIMING
+# Every segment is measured over its last phase period and the rise that closes its last cycle.
+# That rise comes from a phase fall `lead` before the segment's end, so no change of the next
+# segment reaches the pad before it; where codes change, tx_dcc must have passed that fall first.
+# Segments are whole half periods, so every boundary sits `lead` after a phase fall.
+SEARCH_LEAD = 50e-12
+FINAL_LEAD = 200e-12     # above tx_dcc's own delay at every corner
+RISE_MARGIN = 60e-12     # window start ahead of its first rise
+TAIL = 1.5 * UI          # window runs on past its period to the closing rise
+RUN_TAIL = 400e-12       # simulated after the last boundary, for a phase-to-pad delay up to 450 ps
+FIRST = 2.0              # phase periods: the line charges from the supply ramp, 0.5 ns before
+PATTERN = 2.5            # after a change of pattern, whose odd cycle reflects for longer
+CASE = 2.5               # after one phase moves by the skew
+CORRECTED = 2.5          # after a change of codes that moves no phase by more than SMALL_CHANGE
+MOVED = 2.5              # after every phase moves together, as between corrected cases with phi0 early and late
+SMALL_CHANGE = 3e-12
+
+# Largest drift of the pad over a measured period. A rise that is still 1 ps from its settled time
+# moves a cycle's duty by 0.4% at most.
+DRIFT = 1.0e-12
 
 
 def case_name(phase, sign):
@@ -57,18 +68,36 @@ def patterns():
 
 @dataclass(frozen=True)
 class Segment:
-    """A stretch of one writer run: the pattern by window (window 0 first), a skew on one phase and
-    the three phase codes; the last `measure` phase periods of it are measured."""
+    """A stretch of one writer run, whole half periods long: the pattern by window (window 0
+    first), a skew on one phase and the three phase codes."""
     pattern: str
-    settle: float
-    measure: float = MEASURE
+    periods: float
     skew_phase: int = 0
     skew: float = 0.0
     codes: tuple = (0, 0, 0)
 
-    @property
-    def length(self):
-        return (self.settle + self.measure) * PHASE_PERIOD
+
+@dataclass(frozen=True)
+class Run:
+    name: str
+    segments: list
+    lead: float
+
+    def bounds(self):
+        """Start of every segment and the end of the last (s)."""
+        times = [START + self.lead]
+        for segment in self.segments:
+            times.append(times[-1] + segment.periods * PHASE_PERIOD)
+        return times
+
+    def stop(self):
+        return self.bounds()[-1] + RUN_TAIL
+
+    def windows(self, delay):
+        """The measured period of every segment (s) for a phase-to-pad delay, starting RISE_MARGIN
+        ahead of a rise."""
+        return [(end - self.lead + delay - PHASE_PERIOD - RISE_MARGIN, end - self.lead + delay - RISE_MARGIN)
+                for end in self.bounds()[1:]]
 
 
 def nibble(pattern):
@@ -84,22 +113,14 @@ def code_bits(code):
     return [(code >> bit) & 1 for bit in range(CODE_BITS)]
 
 
-def bounds(segments):
-    """Start of every segment and the end of the last (s)."""
-    times = [START + SEGMENT_OFFSET]
-    for segment in segments:
-        times.append(times[-1] + segment.length)
-    return times
-
-
-def phase_sources(vdd, segments, stop):
+def phase_sources(vdd, run):
     """The four 2 GHz phases, phi<k> rising at START + k UI; an edge takes the skew of the segment
     it falls in, and edges before the first segment that of the first."""
-    limits = bounds(segments)
+    limits, stop = run.bounds(), run.stop()
 
     def skew(moment, phase):
         index = max(0, int(np.searchsorted(limits, moment, side="right")) - 1)
-        segment = segments[min(index, len(segments) - 1)]
+        segment = run.segments[min(index, len(run.segments) - 1)]
         return segment.skew if segment.skew_phase == phase else 0.0
 
     lines = []
@@ -125,38 +146,34 @@ def stepped_level(name, values, times, vdd):
             f"C{name}_wire {name} 0 1f"]
 
 
-def writer_stimulus(vdd, segments, trims):
-    """Stimulus of benches/dqs.sp for the segments, back to back in one transient."""
-    limits = bounds(segments)
-    stop = limits[-1] + TAIL
-    lines = [f".param tstop={stop:.6g} tstep={TIME_STEP:.6g}"]
-    lines += phase_sources(vdd, segments, stop)
+def writer_stimulus(vdd, run, trims):
+    """Stimulus of benches/dqs.sp for the run's segments, back to back in one transient."""
+    limits = run.bounds()
+    lines = [f".param tstop={run.stop():.6g} tstep={TIME_STEP:.6g}"]
+    lines += phase_sources(vdd, run)
     lines += driver_controls(vdd, *trims, enable=1)
     lines += static("detector_en", 1, vdd)
 
     # PATTERN AND CODES BY SEGMENT
-    levels = [nibble(segment.pattern) for segment in segments]
+    levels = [nibble(segment.pattern) for segment in run.segments]
     for bit in range(4):
         lines += stepped_level(f"d{bit}", [level[bit] for level in levels], limits, vdd)
     for phase in (1, 2, 3):
-        bits = [code_bits(segment.codes[phase - 1]) for segment in segments]
+        bits = [code_bits(segment.codes[phase - 1]) for segment in run.segments]
         for bit in range(CODE_BITS):
             lines += stepped_level(f"p{phase}c{bit}", [code[bit] for code in bits], limits, vdd)
     return "\n".join(lines) + "\n"
 
 
-def run_writer(folder, vdd, segments, trims, name):
-    """One transient of the writer over the segments: (waveforms, measured windows, CPU seconds)."""
-    (folder / "dqs_stimulus.spice").write_text(writer_stimulus(vdd, segments, trims))
+def run_writer(folder, vdd, run, trims):
+    """One transient of the writer over the run's segments: (waveforms, CPU seconds)."""
+    (folder / "dqs_stimulus.spice").write_text(writer_stimulus(vdd, run, trims))
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    ngspice(folder, "root/benches/dqs.sp", f"{name}.log")
+    ngspice(folder, "root/benches/dqs.sp", f"{run.name}.log")
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    (folder / "dqs.txt").replace(folder / f"{name}.txt")
-    wave = measure.read_wrdata(folder / f"{name}.txt", ["v(dqs)"])
-    limits = bounds(segments)
-    windows = [(end - segment.measure * PHASE_PERIOD, end + TAIL) for segment, end in zip(segments, limits[1:])]
-    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
-    return wave, windows, cpu
+    (folder / "dqs.txt").replace(folder / f"{run.name}.txt")
+    wave = measure.read_wrdata(folder / f"{run.name}.txt", ["v(dqs)"])
+    return wave, (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
 
 
 def crossings_ps(wave, vdd, window):
@@ -166,6 +183,18 @@ def crossings_ps(wave, vdd, window):
         moments = measure.crossings(wave["time"], wave["v(dqs)"], vdd / 2, edge)
         found.append([moment * 1e12 for moment in moments if start <= moment < stop])
     return found
+
+
+def worst_cycle(wave, vdd, window):
+    """The worse of the two cycles that start in the window, and how far the pad drifts over it."""
+    found = duty.cycles(wave["time"], wave["v(dqs)"], vdd / 2, window[0], window[1] + TAIL)
+    found = [cycle for cycle in found if cycle.rise < window[1]]
+    if len(found) != 2:
+        raise BenchError(f"{len(found)} DQS cycles start between {window[0] * 1e9:.3f} and {window[1] * 1e9:.3f} ns, not 2")
+    drift = found[0].period + found[1].period - PHASE_PERIOD
+    if abs(drift) > DRIFT:
+        raise BenchError(f"the pad moves {drift * 1e12:.2f} ps over the period from {window[0] * 1e9:.3f} ns: not settled")
+    return duty.worst(found), abs(drift)
 
 
 # DETECTOR
@@ -191,80 +220,132 @@ def detector(folder, vdd):
 # PHASE TRIM DELAY BY CODE
 
 class TrimDelays:
-    """tx_dcc's delay change from code 0 (ps, rising and falling) by phase and code, each code
-    swept once in benches/dcc.sp on its own and kept."""
+    """tx_dcc's delay change from code 0 (ps, rising and falling) by code, drawn straight through
+    code 0 and the codes of TRIM_CODES, each from its own run of benches/dcc.sp on phi2.
+
+    The three trimmed lines are one design, so phi2's table serves phi1 and phi3 too. Code 0 is
+    taken at phi0's timing, which tx_dcc matches by design (0.004 ps on phi2 at tt). A sweep of
+    every code costs about 3.5 CPU-s a code, which the bench cannot afford.
+    """
 
     def __init__(self, folder):
-        self.folder = folder
-        self.table = {phase: {} for phase in (1, 2, 3)}
+        self.codes, self.rise, self.fall = [0], [0.0], [0.0]
         self.cpu = 0.0
-
-    def sweep(self, phase, first, last):
-        first, last = max(first, duty_search.CODE_LOW), min(last, duty_search.CODE_HIGH)
         text = (ROOT / "benches" / "dcc.sp").read_text().rstrip()
         if not text.endswith(".end"):
             raise BenchError("dcc.sp does not end with .end")
-        name = f"dcc_{phase}_{first}_{last}".replace("-", "m")
-        values = f".param first_code={first} last_code={last} phase={phase}"
-        (self.folder / f"{name}.sp").write_text(text[:-len(".end")] + values + "\n.end\n")
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        log = ngspice(self.folder, f"{name}.sp", f"{name}.log")
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        self.cpu += (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
-        for code in range(first, last + 1):
-            self.table[phase][code] = (printed(log, f"rise_delay_ps_{code}"), printed(log, f"fall_delay_ps_{code}"))
+        for code in TRIM_CODES:
+            name = f"dcc_{code}".replace("-", "m")
+            values = f".param first_code={code} last_code={code} phase=2"
+            (folder / f"{name}.sp").write_text(text[:-len(".end")] + values + "\n.end\n")
+            before = resource.getrusage(resource.RUSAGE_CHILDREN)
+            log = ngspice(folder, f"{name}.sp", f"{name}.log")
+            after = resource.getrusage(resource.RUSAGE_CHILDREN)
+            self.cpu += (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+            self.codes.append(code)
+            self.rise.append(printed(log, f"rise_delay_ps_{code}"))
+            self.fall.append(printed(log, f"fall_delay_ps_{code}"))
+        order = np.argsort(self.codes)
+        self.codes, self.rise, self.fall = ([values[index] for index in order] for values in (self.codes, self.rise, self.fall))
+        if np.any(np.diff(self.rise) <= 0) or np.any(np.diff(self.fall) <= 0):
+            raise BenchError(f"tx_dcc's delay does not rise with the code: {self.rise} and {self.fall} ps")
+        for code, rise, fall in zip(self.codes, self.rise, self.fall):
+            if code:
+                label = f"m{-code}" if code < 0 else f"{code}"
+                print(f"dcc_rise_ps_{label} = {rise:.3f}")
+                print(f"dcc_fall_ps_{label} = {fall:.3f}")
 
     def __call__(self, phase, code):
-        if not self.table[phase]:
-            self.sweep(phase, -DELAY_GUESS_RANGE, DELAY_GUESS_RANGE)
-        if code not in self.table[phase]:
-            self.sweep(phase, code - DELAY_GUESS_RANGE, code + DELAY_GUESS_RANGE)
-        rise, fall = self.table[phase][code]
-        zero_rise, zero_fall = self.table[phase][0]
-        return rise - zero_rise, fall - zero_fall
+        return self.line(code, self.rise), self.line(code, self.fall)
+
+    def line(self, code, values):
+        index = int(np.clip(np.searchsorted(self.codes, code) - 1, 0, len(self.codes) - 2))
+        low, high = self.codes[index], self.codes[index + 1]
+        return values[index] + (code - low) * (values[index + 1] - values[index]) / (high - low)
 
 
 # RUNS
 
-def search_segments():
-    """Every case on 1010 at code 0, between 1010 and 0101 with no skew."""
-    segments = [Segment("1010", FIRST_SETTLE)]
-    segments += [Segment("1010", SETTLE, MEASURE, phase, sign * SKEW) for phase, sign in CASES]
-    segments.append(Segment("0101", PATTERN_SETTLE, 1.0))
-    return segments
+def search_run():
+    """0101 and 1010 with no skew, then every case on 1010, all at code 0.
+
+    tx_dcc delays the latch clocks by about 100 ps, so a new pattern would reach the window that
+    closes the last cycle before it; 0101 comes first, where no cycle is measured.
+    """
+    segments = [Segment("0101", FIRST), Segment("1010", PATTERN)]
+    segments += [Segment("1010", CASE, phase, sign * SKEW) for phase, sign in CASES]
+    return Run("dqs_search", segments, SEARCH_LEAD)
 
 
-def final_segments(found):
-    return [Segment("1010", FIRST_SETTLE if index == 0 else SETTLE, MEASURE, phase, sign * SKEW, found[(phase, sign)])
-            for index, (phase, sign) in enumerate(CASES)]
+def final_run(found, delays):
+    """Every case at its codes on 1010, the cases that move every phase at the ends, so that only
+    the first and last change of case moves the whole strobe."""
+    timings = {case: np.array(duty_search.timing(case, codes, delays, SKEW * 1e12))
+               for case, codes in found.items()}
+    order = sorted(CASES, key=lambda case: float(np.mean(timings[case])))
+    segments, previous = [], None
+    for case in order:
+        if previous is None:
+            periods = FIRST
+        elif np.max(np.abs(timings[case] - timings[previous])) > SMALL_CHANGE * 1e12:
+            periods = MOVED
+        else:
+            periods = CORRECTED
+        phase, sign = case
+        segments.append(Segment("1010", periods, phase, sign * SKEW, found[case]))
+        previous = case
+    return Run("dqs_final", segments, FINAL_LEAD), order
 
 
-def worst_cycle(wave, vdd, window):
-    found = duty.cycles(wave["time"], wave["v(dqs)"], vdd / 2, *window)
-    if len(found) < 2:
-        raise BenchError(f"only {len(found)} whole DQS cycle in {window[0] * 1e9:.3f} to {window[1] * 1e9:.3f} ns")
-    return duty.worst(found), len(found)
+def phase_to_pad(wave, vdd, run):
+    """The delay (s) from a phase edge at the source to the pad edge it times.
+
+    1010 rises on phi2's and phi0's falls alike, so the plain run fixes the delay modulo 2 UI; the
+    case with phi0 late tells which rise is phi0's.
+    """
+    limits = run.bounds()
+    span = 2 * UI
+    rises = measure.crossings(wave["time"], wave["v(dqs)"], vdd / 2, "rise")
+    plain = rises[(rises >= limits[2] - PHASE_PERIOD) & (rises < limits[2])]
+    if plain.size != 2:
+        raise BenchError(f"{plain.size} rises in the last period of the plain run, not 2")
+    guess = float(np.angle(np.mean(np.exp(2j * np.pi * (plain - START) / span))) / (2 * np.pi) * span) % span
+    late = rises[(rises >= limits[3] - PHASE_PERIOD) & (rises < limits[3])]
+    shifts = {}
+    for moment in late:
+        position = (moment - START - guess) % PHASE_PERIOD
+        nearest = int(round(position / span))
+        shifts[nearest % 2] = position - nearest * span
+    if sorted(shifts) != [0, 1]:
+        raise BenchError("the case with phi0 late does not show both rises")
+    moved = max(shifts, key=lambda slot: shifts[slot])
+    if not shifts[moved] > SKEW / 2 > abs(shifts[1 - moved]):
+        raise BenchError(f"phi0 late by {SKEW * 1e12:.0f} ps moves the rises by {shifts[0] * 1e12:.1f} and "
+                         f"{shifts[1] * 1e12:.1f} ps, not one of them")
+    # phi0 falls 2 UI after its rise at START, so the rise it times sits 2 UI past the delay
+    return guess if moved == 1 else guess + span
 
 
 def pad_response(folder, vdd, trims):
     """The pad's response to each phase's timing from one writer run at code 0 (duty_search.Response),
-    and the worst cycle of every case."""
-    segments = search_segments()
-    wave, windows, cpu = run_writer(folder, vdd, segments, trims, "dqs_search")
-    origin = START * 1e12
-    rises, falls = crossings_ps(wave, vdd, windows[0])
-    positions = np.array(rises + falls) - origin
-    guess = float(np.angle(np.mean(np.exp(2j * np.pi * positions / (UI * 1e12)))) / (2 * np.pi) * UI * 1e12) % (UI * 1e12)
-    plain = duty_search.pad_edges(rises, falls, "1010", origin, guess)
-    inverse = duty_search.pad_edges(*crossings_ps(wave, vdd, windows[-1]), "0101", origin, guess)
+    the worst cycle of every case, the phase-to-pad delay (s), CPU (s) and time simulated (ns)."""
+    run = search_run()
+    wave, cpu = run_writer(folder, vdd, run, trims)
+    delay = phase_to_pad(wave, vdd, run)
+    periods = run.windows(delay)
+    origin, guess = START * 1e12, delay * 1e12
+    inverse = duty_search.pad_edges(*crossings_ps(wave, vdd, periods[0]), "0101", origin, guess)
+    plain = duty_search.pad_edges(*crossings_ps(wave, vdd, periods[1]), "1010", origin, guess)
 
-    cases, uncorrected, cycles = {}, {}, 0
-    for case, window in zip(CASES, windows[1:-1]):
-        cases[case] = duty_search.pad_edges(*crossings_ps(wave, vdd, window), "1010", origin, guess)
-        uncorrected[case], count = worst_cycle(wave, vdd, window)
-        cycles += count
+    cases, uncorrected, drifts = {}, {}, []
+    for case, period in zip(CASES, periods[2:]):
+        cases[case] = duty_search.pad_edges(*crossings_ps(wave, vdd, period), "1010", origin, guess)
+        uncorrected[case], drift = worst_cycle(wave, vdd, period)
+        drifts.append(drift)
+    print(f"phase_to_pad_ps = {delay * 1e12:.2f}")
+    print(f"search_drift_ps = {max(drifts) * 1e12:.3f}")
     response = duty_search.Response(plain, inverse, cases, SKEW * 1e12)
-    return response, uncorrected, cycles, cpu, (bounds(segments)[-1] + TAIL) * 1e9
+    return response, delay, uncorrected, cpu, run.stop() * 1e9
 
 
 def run(folder, vdd):
@@ -276,7 +357,7 @@ def run(folder, vdd):
     plan = duty_search.PLANS[patterns()]
 
     # CODE 0, EVERY CASE
-    response, uncorrected, cycles, cpu, simulated = pad_response(folder, vdd, trims)
+    response, delay, uncorrected, cpu, simulated = pad_response(folder, vdd, trims)
     print(f"duty_uncorrected_pct = {duty.worst(list(uncorrected.values())).duty:.3f}")
 
     # SEARCH
@@ -284,6 +365,7 @@ def run(folder, vdd):
     found, errors = {}, 0
     for case in CASES:
         name = case_name(*case)
+
         def edges(codes, case=case):
             return response.edges(duty_search.timing(case, codes, delays, SKEW * 1e12))
         try:
@@ -292,24 +374,26 @@ def run(folder, vdd):
             print(f"duty search {name}: {error}; codes restored")
             found[case], errors = (0, 0, 0), errors + 1
             continue
-        for step, codes, value in trail:
+        for step, _, value in trail:
             print(f"search_{name}_{step}_mv = {value:.3f}")
     print(f"duty_errors = {errors}")
-    print(f"dcc_sweep_cpu_s = {delays.cpu:.1f}")
+    print(f"dcc_cpu_s = {delays.cpu:.1f}")
 
     # FOUND CODES, EVERY CASE
-    segments = final_segments(found)
-    wave, windows, final_cpu = run_writer(folder, vdd, segments, trims, "dqs_final")
-    worst = []
-    for case, window in zip(CASES, windows):
-        cycle, count = worst_cycle(wave, vdd, window)
+    final, order = final_run(found, delays)
+    wave, final_cpu = run_writer(folder, vdd, final, trims)
+    worst, drifts = [], []
+    for case, window in zip(order, final.windows(delay)):
+        cycle, drift = worst_cycle(wave, vdd, window)
         worst.append(cycle)
-        cycles += count
+        drifts.append(drift)
         name = case_name(*case)
         print(f"duty_pct_{name} = {cycle.duty:.3f}")
         for phase, code in zip((1, 2, 3), found[case]):
             print(f"phase_code{phase}_{name} = {code}")
+    print(f"final_drift_ps = {max(drifts) * 1e12:.3f}")
     print(f"duty_pct = {duty.worst(worst).duty:.3f}")
-    print(f"dqs_cycles = {cycles}")
-    simulated += (bounds(segments)[-1] + TAIL) * 1e9
+    print(f"dqs_cycles = {4 * len(CASES)}")
+    simulated += final.stop() * 1e9
+    print(f"writer_cpu_s = {cpu + final_cpu:.1f}")
     print(f"writer_cpu_s_per_ns = {(cpu + final_cpu) / simulated:.2f}")
