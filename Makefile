@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/tolzq.toml
 SER_NETLIST := build/ser8to4/ser8to4.sp
 
-.PHONY: all venv synth lane read blocks unit test signoff pending crosstalk deemphasis-off delay-sweep plots clean
+.PHONY: all venv synth lane read blocks unit test signoff pending crosstalk deemphasis-off delay-sweep dcc-sweep plots clean
 
 all: synth
 
@@ -67,6 +67,15 @@ delay-sweep: $(addprefix delay-sweep-,tt ss ff)
 delay-sweep-%: synth
 	mkdir -p build/delay_sweep
 	-TOLZQ_DELAY_SWEEP=full $(SIGNOFF) sim $(CONFIG) blocks --corner $* --out build/delay_sweep/$* > build/delay_sweep/$*.out 2>&1
+
+# Every code of the phase trim on phi2, and phi1 and phi3 at both end codes; CI's blocks bench
+# takes the end codes and the changes of the two top bits on phi2
+dcc-sweep: $(addprefix dcc-sweep-,tt ss ff)
+	@grep -h "dcc_" $(foreach corner,tt ss ff,build/dcc_sweep/$(corner).out)
+
+dcc-sweep-%: synth
+	mkdir -p build/dcc_sweep
+	-TOLZQ_DCC_SWEEP=full $(SIGNOFF) sim $(CONFIG) blocks --corner $* --out build/dcc_sweep/$* > build/dcc_sweep/$*.out 2>&1
 
 # The lane run exits non-zero while a row of the lane is unmet, and the plot is wanted all the same
 plots: synth

@@ -5,7 +5,7 @@ tolzq phase trim: skew of one phase against phi0 at the mux phase inputs, one co
 * SWEEP
 * The caller appends first_code, last_code and phase. One run holds every code, a 2 GHz period
 * each, with the other two phase codes at 0.
-.param lead=100p
+.param lead=50p
 .param quarter=125p
 .param slot=1n
 .param code_edge=10p
@@ -131,8 +131,11 @@ if first < -64 or last > 63 or first > last or first ne floor(first) or last ne 
   quit 1
 end
 set line = "$&phase"
-save v(mph0) v(mph1) v(mph2) v(mph3) v(ph$line)
-tran 5p $&tstop uic
+save v(mph0) v(mph1) v(mph2) v(mph3) v(ph$line) v(ph_in0) v(ph0)
+
+* The mux phase inputs switch in about 4 ps at ff, and a 5 ps step misplaces their crossings by up
+* to 1 ps; a 2 ps step holds them within 0.06 ps of a 1 ps step at every corner
+tran 2p $&tstop uic
 
 * SKEW A CODE
 * Slot n holds the swept phase's fall from lead + (phase+2)*quarter + n*slot and its rise one half
@@ -164,37 +167,33 @@ while code <= last
   end
   let rise_ps = (phik_rise - phi0_rise - phase * quarter) * 1e12
   let fall_ps = (phik_fall - phi0_fall - phase * quarter) * 1e12
-  if code = first
-    let phi0_first_rise = phi0_rise
-    let phi0_first_fall = phi0_fall
-  end
   echo "rise_delay_ps_$&code = $&rise_ps"
   echo "fall_delay_ps_$&code = $&fall_ps"
+
+  * The two phases held at code 0, in the same slot
+  foreach other 1 2 3
+    if $other ne $line
+      let other_fall = -1
+      let other_rise = -1
+      let other_fall_from = phi0_fall_from + $other * quarter
+      let other_rise_from = phi0_rise_from + $other * quarter
+      meas tran other_fall when v(mph$other)=$&half fall=1 td=$&other_fall_from
+      meas tran other_rise when v(mph$other)=$&half rise=1 td=$&other_rise_from
+      if other_fall < 0 or other_rise < 0
+        echo "error: no edge on phase $other at code $&code"
+        quit 1
+      end
+      let rise_ps = (other_rise - phi0_rise - $other * quarter) * 1e12
+      let fall_ps = (other_fall - phi0_fall - $other * quarter) * 1e12
+      echo "held_rise_ps_phase{$other}_$&code = $&rise_ps"
+      echo "held_fall_ps_phase{$other}_$&code = $&fall_ps"
+    end
+  end
   let code = code + 1
 end
 
-* THE OTHER PHASES AT CODE 0, FIRST SLOT
-let start = lead_control - 50p
-foreach other 1 2 3
-  if $other ne $line
-    let other_fall = -1
-    let other_rise = -1
-    let other_fall_from = start + (2 + $other) * quarter
-    let other_rise_from = start + (4 + $other) * quarter
-    meas tran other_fall when v(mph$other)=$&half fall=1 td=$&other_fall_from
-    meas tran other_rise when v(mph$other)=$&half rise=1 td=$&other_rise_from
-    if other_fall < 0 or other_rise < 0
-      echo "error: no edge on phase $other"
-      quit 1
-    end
-    let rise_ps = (other_rise - phi0_first_rise - $other * quarter) * 1e12
-    let fall_ps = (other_fall - phi0_first_fall - $other * quarter) * 1e12
-    echo "code0_rise_ps_phase$other = $&rise_ps"
-    echo "code0_fall_ps_phase$other = $&fall_ps"
-  end
-end
-
 * OUTPUT EDGE INTO TX_PHASE_BUFFER, FIRST SLOT
+let start = lead_control - 50p
 let low = 0.2 * @vsupply[dc]
 let high = 0.8 * @vsupply[dc]
 let edge_from = start + (2 + phase) * quarter
@@ -211,6 +210,22 @@ let rise_ps = edge_rise * 1e12
 let fall_ps = edge_fall * 1e12
 echo "edge_rise_2080_ps = $&rise_ps"
 echo "edge_fall_2080_ps = $&fall_ps"
+
+* PHI0 LINE, PH_IN0 TO PH0, FIRST SLOT
+let line_rise = -1
+let line_fall = -1
+let line_from = start + 2 * quarter
+meas tran line_fall trig v(ph_in0) val=$&half fall=1 td=$&line_from targ v(ph0) val=$&half fall=1 td=$&line_from
+let line_from = start + 4 * quarter
+meas tran line_rise trig v(ph_in0) val=$&half rise=1 td=$&line_from targ v(ph0) val=$&half rise=1 td=$&line_from
+if line_rise < 0 or line_fall < 0
+  echo "error: no edge through the phi0 line"
+  quit 1
+end
+let rise_ps = line_rise * 1e12
+let fall_ps = line_fall * 1e12
+echo "line_rise_ps = $&rise_ps"
+echo "line_fall_ps = $&fall_ps"
 quit 0
 .endc
 .end

@@ -25,7 +25,33 @@ Rph0 ph0_src ph_in0 100
 Rph1 ph1_src ph_in1 100
 Rph2 ph2_src ph_in2 100
 Rph3 ph3_src ph_in3 100
-Xphases ph_in0 ph_in1 ph_in2 ph_in3 ph0 ph1 ph2 ph3 vdd_dq 0 tx_phase_buffer
+
+* PHASE TRIM AT CODE 0, CODES THROUGH 1 KOHM
+Vcode code_level 0 0
+Rp1c0 code_level p1c0 1k
+Rp1c1 code_level p1c1 1k
+Rp1c2 code_level p1c2 1k
+Rp1c3 code_level p1c3 1k
+Rp1c4 code_level p1c4 1k
+Rp1c5 code_level p1c5 1k
+Rp1c6 code_level p1c6 1k
+Rp2c0 code_level p2c0 1k
+Rp2c1 code_level p2c1 1k
+Rp2c2 code_level p2c2 1k
+Rp2c3 code_level p2c3 1k
+Rp2c4 code_level p2c4 1k
+Rp2c5 code_level p2c5 1k
+Rp2c6 code_level p2c6 1k
+Rp3c0 code_level p3c0 1k
+Rp3c1 code_level p3c1 1k
+Rp3c2 code_level p3c2 1k
+Rp3c3 code_level p3c3 1k
+Rp3c4 code_level p3c4 1k
+Rp3c5 code_level p3c5 1k
+Rp3c6 code_level p3c6 1k
+Xdcc ph_in0 ph_in1 ph_in2 ph_in3 p1c0 p1c1 p1c2 p1c3 p1c4 p1c5 p1c6 p2c0 p2c1 p2c2 p2c3 p2c4 p2c5 p2c6
++ p3c0 p3c1 p3c2 p3c3 p3c4 p3c5 p3c6 ph_trim0 ph_trim1 ph_trim2 ph_trim3 vdd_dq 0 tx_dcc
+Xphases ph_trim0 ph_trim1 ph_trim2 ph_trim3 ph0 ph1 ph2 ph3 vdd_dq 0 tx_phase_buffer
 
 * NIBBLE BEHIND 200 OHM, ONE RISE AND ONE FALL
 * Every bit moves together, so the mux output rises once and falls 500 ps later.

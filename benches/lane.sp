@@ -8,7 +8,7 @@ tolzq write lane: ser8to4, phase buffers, bit and tap muxes, predrivers, driver 
 .include stimulus.spice
 
 * SUPPLIES
-* vdq feeds the DQ path and the shared phase buffers, so its charge is the lane's energy
+* vdq feeds the DQ path and the shared phase trim and buffers, so its charge is the lane's energy
 Vdq vdd_dq 0 PWL(0 0 100p {vdd})
 Vdqs vdd_dqs 0 PWL(0 0 100p {vdd})
 
@@ -29,8 +29,11 @@ Rword5 word5_src word5 200
 Rword6 word6_src word6 200
 Rword7 word7_src word7 200
 
-* PHASE LINES
-Xphases ph_in0 ph_in1 ph_in2 ph_in3 ph0 ph1 ph2 ph3 vdd_dq 0 tx_phase_buffer
+* PHASE TRIM AND PHASE LINES
+* The phase codes are static levels from the stimulus, all at code 0
+Xdcc ph_in0 ph_in1 ph_in2 ph_in3 p1c0 p1c1 p1c2 p1c3 p1c4 p1c5 p1c6 p2c0 p2c1 p2c2 p2c3 p2c4 p2c5 p2c6
++ p3c0 p3c1 p3c2 p3c3 p3c4 p3c5 p3c6 ph_trim0 ph_trim1 ph_trim2 ph_trim3 vdd_dq 0 tx_dcc
+Xphases ph_trim0 ph_trim1 ph_trim2 ph_trim3 ph0 ph1 ph2 ph3 vdd_dq 0 tx_phase_buffer
 
 * WRITE PATH
 Xser clk_word clk_ser rst_n deemph word0 word1 word2 word3 word4 word5 word6 word7 d0 d1 d2 d3

@@ -24,7 +24,9 @@ Rd_tap2 d_tap2_src d_tap2 200
 Rd_tap3 d_tap3_src d_tap3 200
 
 * WRITE PATH WITHOUT THE SERIALISER
-Xphases ph_in0 ph_in1 ph_in2 ph_in3 ph0 ph1 ph2 ph3 vdd_dq 0 tx_phase_buffer
+Xdcc ph_in0 ph_in1 ph_in2 ph_in3 p1c0 p1c1 p1c2 p1c3 p1c4 p1c5 p1c6 p2c0 p2c1 p2c2 p2c3 p2c4 p2c5 p2c6
++ p3c0 p3c1 p3c2 p3c3 p3c4 p3c5 p3c6 ph_trim0 ph_trim1 ph_trim2 ph_trim3 vdd_dq 0 tx_dcc
+Xphases ph_trim0 ph_trim1 ph_trim2 ph_trim3 ph0 ph1 ph2 ph3 vdd_dq 0 tx_phase_buffer
 Xmux d0 d1 d2 d3 ph0 ph1 ph2 ph3 mux_out vdd_dq 0 tx_mux4
 Xmux_tap d_tap0 d_tap1 d_tap2 d_tap3 ph0 ph1 ph2 ph3 mux_tap_out vdd_dq 0 tx_mux4
 Xpredriver mux_out en_pu en_pd gpu gpd vdd_dq 0 tx_predriver legs=7.5

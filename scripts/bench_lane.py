@@ -12,9 +12,9 @@ import prbs
 from netlist_check import check_transistors
 from ngspice_run import ngspice
 from run_folder import BenchError, standin_names
-from stimulus import START, TIME_STEP, UI, WORD_PERIOD, clocks, driver_controls, pwl, ramp_pwl, static
+from stimulus import START, TIME_STEP, UI, WORD_PERIOD, clocks, driver_controls, phase_codes, pwl, ramp_pwl, static
 
-BLOCKS = ["ser8to4", "tx_phase_buffer", "tx_mux4", "tx_predriver", "tx_leg", "pad_esd"]
+BLOCKS = ["ser8to4", "tx_dcc", "tx_phase_buffer", "tx_mux4", "tx_predriver", "tx_leg", "pad_esd"]
 CHANNEL_DELAY = 170e-12  # bench channel, 25 mm
 PRBS_WORDS = 19
 LATENCY_ALLOWANCE = 3.3e-9  # from the last word's clk_word edge to its last bit at the DRAM input
@@ -43,6 +43,7 @@ def write_edges(folder, vdd, trims):
     rise_at = START + WORD_PERIOD + 20e-12
     stop = rise_at + 0.8e-9
     lines = [f".param tstop={stop:.6g} tstep={TIME_STEP:.6g}"] + clocks(vdd, stop) + driver_controls(vdd, *trims, enable=1)
+    lines += phase_codes(vdd)
 
     # A step of every nibble bit from 0 to 1. The tap leg takes the bit too, so the step is that of
     # all five legs whatever the mode: the nibble sources here are not timed like ser8to4's launch,
@@ -79,6 +80,7 @@ def run(folder, vdd):
     words, first, sent = lane_words()
     stop = START + (first + len(sent) // 8 - 1) * WORD_PERIOD + LATENCY_ALLOWANCE
     lines = [f".param tstop={stop:.6g} tstep={TIME_STEP:.6g}"] + clocks(vdd, stop) + driver_controls(vdd, *trims, enable=1)
+    lines += phase_codes(vdd)
 
     # WORDS AND RESET
     release = START + WORD_PERIOD + 0.15e-9

@@ -4,7 +4,7 @@ import sys
 
 from run_folder import ROOT, BenchError, standin_names
 
-IP_BLOCKS = ["ser8to4", "tx_phase_buffer", "tx_mux4", "tx_predriver", "tx_leg", "pad_esd",
+IP_BLOCKS = ["ser8to4", "tx_dcc", "tx_phase_buffer", "tx_mux4", "tx_predriver", "tx_leg", "pad_esd",
              "rx_dqs_buffer", "rx_delay_line", "rx_slicer", "rx_vref", "rx_deser2"]
 PASSIVE_BLOCKS = ["pad_esd", "rx_vref"]  # capacitors and resistors only
 BEHAVIOURAL = re.compile(r"^\s*[abefghostw]\w*\s", re.I)

@@ -66,3 +66,16 @@ def driver_controls(vdd, trim_pu, trim_pd, enable, legs_on=LEGS_ON):
     for bit in range(4):
         lines += static(f"tpb{bit}", 1 - ((trim_pu >> bit) & 1), vdd) + static(f"tn{bit}", (trim_pd >> bit) & 1, vdd)
     return lines
+
+
+def phase_codes(vdd, codes=(0, 0, 0)):
+    """Register levels of phase_code1 to phase_code3 (signed, -64 to 63) on p<k>c0..p<k>c6, two's
+    complement with c6 the sign."""
+    if len(codes) != 3 or any(not isinstance(code, int) or not -64 <= code <= 63 for code in codes):
+        raise ValueError(f"phase codes must be three whole numbers from -64 to 63, not {codes}")
+    lines = []
+    for phase, code in zip((1, 2, 3), codes):
+        bits = code % 128
+        for bit in range(7):
+            lines += static(f"p{phase}c{bit}", (bits >> bit) & 1, vdd)
+    return lines

@@ -288,7 +288,8 @@ Rcode_pd code_pd vss 1meg
 
 def run_deck(tmp_path, *defines):
     standin = ROOT / "benches" / "standin"
-    cells = [(standin / "tx_phase_buffer.sp").read_text(), (standin / "tx_mux4.sp").read_text(),
+    cells = [(standin / "tx_dcc.sp").read_text(), (standin / "tx_phase_buffer.sp").read_text(),
+             (standin / "tx_mux4.sp").read_text(),
              (standin / "tx_predriver.sp").read_text(), STAND_IN_LEG,
              (ROOT / "circuits" / "pad_esd.sp").read_text()]
     (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
