@@ -1,7 +1,12 @@
 """DQS duty at the pad after the duty search, with each phase skewed alone by +15 ps and -15 ps.
 
-The search stands in for the duty_loop logic (scripts/duty_search.py says what it reads); the duty
-itself comes from the transistor writer at the codes found, cycle by cycle at VDDQ/2 on the pad.
+The search stands in for the duty_loop logic. Its readings come from pad crossing times in a
+transistor run of the writer at code 0 (every case on 1010, and 1010 and 0101 with no skew) and
+from tx_dcc's delay at one code (benches/dcc.sp); the detector's settling and the comparator's
+decisions are not simulated (scripts/duty_search.py). The duty itself comes from a second
+transistor run at the codes found, cycle by cycle at VDDQ/2 on the pad. TOLZQ_DUTY_PATTERNS=plan
+runs the plan's training patterns instead of those that tx_mux4 can read.
+
 Prints duty in %, times in ps, gain in mV per %, ripple in mV, settling in ns, CPU in s, codes as
 signed integers.
 """
@@ -12,13 +17,14 @@ from dataclasses import dataclass
 import numpy as np
 
 import calibration
+import dcc
 import duty
 import duty_detector
 import duty_search
 import measure
 from netlist_check import check_transistors
-from ngspice_run import ngspice, printed
-from run_folder import ROOT, BenchError, standin_names
+from ngspice_run import ngspice
+from run_folder import BenchError, standin_names
 from stimulus import START, SUPPLY_RAMP, TIME_STEP, UI, driver_controls, pwl, static
 
 BLOCKS = ["tx_dcc", "tx_phase_buffer", "tx_mux4", "tx_predriver", "tx_leg", "pad_esd", "duty_detector"]
@@ -27,7 +33,7 @@ PHASE_PERIOD = 4 * UI
 SKEW = 15e-12
 CODE_BITS = 7
 CASES = [(phase, sign) for phase in range(4) for sign in (1, -1)]
-TRIM_CODES = (-40, 39)   # tx_dcc codes run on their own, about +-17 ps at tt
+TRIM_CODE = 39           # tx_dcc code run on its own, about 18 ps at tt
 SETTLE_TOLERANCE = 0.5e-3  # V, detector settling
 
 # SEGMENT TIMING
@@ -36,7 +42,7 @@ SETTLE_TOLERANCE = 0.5e-3  # V, detector settling
 # segment reaches the pad before it; where codes change, tx_dcc must have passed that fall first.
 # Segments are whole half periods, so every boundary sits `lead` after a phase fall.
 SEARCH_LEAD = 50e-12
-FINAL_LEAD = 200e-12     # above tx_dcc's own delay at every corner
+FINAL_LEAD = 300e-12     # above tx_dcc's own delay (145 ps at tt) and its codes' settling
 RISE_MARGIN = 60e-12     # window start ahead of its first rise
 TAIL = 1.5 * UI          # window runs on past its period to the closing rise
 RUN_TAIL = 400e-12       # simulated after the last boundary, for a phase-to-pad delay up to 450 ps
@@ -220,48 +226,27 @@ def detector(folder, vdd):
 # PHASE TRIM DELAY BY CODE
 
 class TrimDelays:
-    """tx_dcc's delay change from code 0 (ps, rising and falling) by code, drawn straight through
-    code 0 and the codes of TRIM_CODES, each from its own run of benches/dcc.sp on phi2.
+    """tx_dcc's delay change from code 0 (ps, rising and falling) by code: straight through code 0
+    and TRIM_CODE, from one run of benches/dcc.sp on phi2.
 
-    The three trimmed lines are one design, so phi2's table serves phi1 and phi3 too. Code 0 is
-    taken at phi0's timing, which tx_dcc matches by design (0.004 ps on phi2 at tt). A sweep of
-    every code costs about 3.5 CPU-s a code, which the bench cannot afford.
+    The three trimmed lines are one design, so phi2 serves phi1 and phi3 too. Code 0 is taken at
+    phi0's timing, which tx_dcc keeps within 0.35 ps, and negative codes mirror positive ones (code
+    -40 lies within 0.2 ps of the mirror of 39 at tt). A run costs about 14 CPU-s a code.
     """
 
     def __init__(self, folder):
-        self.codes, self.rise, self.fall = [0], [0.0], [0.0]
-        self.cpu = 0.0
-        text = (ROOT / "benches" / "dcc.sp").read_text().rstrip()
-        if not text.endswith(".end"):
-            raise BenchError("dcc.sp does not end with .end")
-        for code in TRIM_CODES:
-            name = f"dcc_{code}".replace("-", "m")
-            values = f".param first_code={code} last_code={code} phase=2"
-            (folder / f"{name}.sp").write_text(text[:-len(".end")] + values + "\n.end\n")
-            before = resource.getrusage(resource.RUSAGE_CHILDREN)
-            log = ngspice(folder, f"{name}.sp", f"{name}.log")
-            after = resource.getrusage(resource.RUSAGE_CHILDREN)
-            self.cpu += (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
-            self.codes.append(code)
-            self.rise.append(printed(log, f"rise_delay_ps_{code}"))
-            self.fall.append(printed(log, f"fall_delay_ps_{code}"))
-        order = np.argsort(self.codes)
-        self.codes, self.rise, self.fall = ([values[index] for index in order] for values in (self.codes, self.rise, self.fall))
-        if np.any(np.diff(self.rise) <= 0) or np.any(np.diff(self.fall) <= 0):
-            raise BenchError(f"tx_dcc's delay does not rise with the code: {self.rise} and {self.fall} ps")
-        for code, rise, fall in zip(self.codes, self.rise, self.fall):
-            if code:
-                label = f"m{-code}" if code < 0 else f"{code}"
-                print(f"dcc_rise_ps_{label} = {rise:.3f}")
-                print(f"dcc_fall_ps_{label} = {fall:.3f}")
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        found, _, _ = dcc.run_codes(folder, 2, TRIM_CODE, TRIM_CODE)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        self.cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+        self.rise, self.fall = found[TRIM_CODE]
+        if not (self.rise > 0 and self.fall > 0):
+            raise BenchError(f"tx_dcc at code {TRIM_CODE} does not delay phi2: {self.rise} and {self.fall} ps")
+        print(f"dcc_rise_ps_{TRIM_CODE} = {self.rise:.3f}")
+        print(f"dcc_fall_ps_{TRIM_CODE} = {self.fall:.3f}")
 
     def __call__(self, phase, code):
-        return self.line(code, self.rise), self.line(code, self.fall)
-
-    def line(self, code, values):
-        index = int(np.clip(np.searchsorted(self.codes, code) - 1, 0, len(self.codes) - 2))
-        low, high = self.codes[index], self.codes[index + 1]
-        return values[index] + (code - low) * (values[index + 1] - values[index]) / (high - low)
+        return code / TRIM_CODE * self.rise, code / TRIM_CODE * self.fall
 
 
 # RUNS
