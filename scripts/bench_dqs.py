@@ -231,7 +231,7 @@ class TrimDelays:
 
     The three trimmed lines are one design, so phi2 serves phi1 and phi3 too. Code 0 is taken at
     phi0's timing, which tx_dcc keeps within 0.35 ps, and negative codes mirror positive ones (code
-    -40 lies within 0.2 ps of the mirror of 39 at tt). A run costs about 14 CPU-s a code.
+    -40 lies within 0.25 ps of the mirror of 39 at tt). A run costs 8 to 14 CPU-s a code.
     """
 
     def __init__(self, folder):
