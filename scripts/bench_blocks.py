@@ -1,15 +1,18 @@
 """Block characterisation at the corner: trim codes, the driver's output impedance against time,
 the comparator's offset against delvtrand, the ZQ calibration with the driver's impedance at its
-codes, and the read strobe delay by code at both rates. The figures that the model reads are
-written to model_parameters.txt in the run folder.
+codes, the read strobe delay by code at both rates, the phase trim by code and the duty
+detector's gain. The figures that the model reads are written to model_parameters.txt in the run
+folder.
 
 Prints codes, bridge taps, ohm, %, ps, mV, mV per mV, delvtrand in volts and CPU seconds.
 """
 import os
 import resource
 
+import bench_dqs
 import calibration
 import comparator
+import dcc
 import delay_line
 import driver_impedance
 import model_parameters
@@ -18,7 +21,8 @@ from netlist_check import IP_BLOCKS, check_transistors
 from ngspice_run import ngspice
 
 DECKS = ["benches/leg_dc.sp", "benches/driver_impedance.sp", "benches/delay_line.sp",
-         "benches/comparator_offset.sp", "benches/driver_dc.sp", "benches/zq_check.sp"]
+         "benches/comparator_offset.sp", "benches/driver_dc.sp", "benches/zq_check.sp", "benches/dcc.sp",
+         "benches/duty_detector.sp"]
 
 
 def driver_transition(folder, vdd, trim_pu, trim_pd):
@@ -92,6 +96,31 @@ def comparator_offsets(folder):
     return dvt_pos, dvt_neg
 
 
+def dcc_sweep(folder):
+    """Phase 2 over dcc.code_ranges() with phases 1 and 3 held at code 0 beside it; a whole sweep
+    adds phases 1 and 3 at both end codes. The table by code is left in the run folder as dcc.csv."""
+    delays, others, timing = dcc.sweep(folder, dcc.code_ranges())
+    rows = ["phase,code,rise_ps,fall_ps"]
+    rows += [f"{dcc.SWEPT},{code},{rise:.3f},{fall:.3f}" for code, (rise, fall) in sorted(delays.items())]
+    figures = dcc.figures(delays, others)
+    for name in ("code0_skew", "range_early", "range_late", "step", "back", "duty_shift"):
+        print(f"dcc_{name}_ps = {figures[name]:.3f}")
+    print(f"dcc_codes = {figures['codes']}")
+    print(f"dcc_edge_2080_ps = {max(timing['edge_2080']):.2f}")
+    print(f"dcc_line_delay_ps = {max(timing['line']):.2f}")
+
+    for phase in sorted(others):
+        ends = {0: others[phase]}
+        if dcc.code_ranges() != dcc.boundary_ranges():
+            ends.update(dcc.sweep(folder, [(dcc.LOWEST, dcc.LOWEST), (dcc.HIGHEST, dcc.HIGHEST)], phase)[0])
+            early, late = dcc.reach(ends)
+            print(f"dcc_range_early_phase{phase}_ps = {early:.3f}")
+            print(f"dcc_range_late_phase{phase}_ps = {late:.3f}")
+        rows += [f"{phase},{code},{rise:.3f},{fall:.3f}" for code, (rise, fall) in sorted(ends.items())]
+    (folder / "dcc.csv").write_text("\n".join(rows) + "\n")
+    return delays
+
+
 def run(folder, vdd):
     check_transistors(folder, IP_BLOCKS, DECKS)
     parameters = model_parameters.Parameters()
@@ -103,4 +132,6 @@ def run(folder, vdd):
     model_parameters.comparator(signs, parameters)
     for rate, delays in strobe_delay_line(folder).items():
         model_parameters.strobe_delay(delays, rate, parameters)
+    model_parameters.phase_trim(dcc_sweep(folder), parameters)
+    model_parameters.detector(bench_dqs.detector(folder, vdd), parameters)
     parameters.write(folder / "model_parameters.txt", os.environ.get("SIGNOFF_CORNER", "unknown"))

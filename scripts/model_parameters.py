@@ -135,3 +135,21 @@ def comparator(signs, parameters):
         parameters.add(f"comparator_{sign}_dvt_mv", figures["dvt"] * 1e3)
         parameters.add(f"zq_{sign}_pu_code", figures["pu_code"])
         parameters.add(f"zq_{sign}_pd_code", figures["pd_code"])
+
+
+def phase_trim(delays, parameters):
+    """tx_dcc's delay of the swept phase against phi0 (ps, rising and falling) by signed code, from
+    the blocks bench's sweep; a negative code is written as m<code>."""
+    if 0 not in delays or len(delays) < 3:
+        raise BenchError(f"the phase trim sweep holds {len(delays)} codes and needs code 0 among at least three")
+    for code, (rise, fall) in sorted(delays.items()):
+        label = f"m{-code}" if code < 0 else f"{code}"
+        parameters.add(f"dcc_code{label}_rise_ps", rise)
+        parameters.add(f"dcc_code{label}_fall_ps", fall)
+
+
+def detector(gain_mv_per_pct, parameters):
+    """The duty detector's gain, average against duty at the pad (mV per %)."""
+    if not gain_mv_per_pct > 0:
+        raise BenchError(f"the detector's gain is {gain_mv_per_pct} mV per %, not positive")
+    parameters.add("detector_gain_mv_per_pct", gain_mv_per_pct)

@@ -90,3 +90,24 @@ def test_comparator_taps_by_sign_and_phase():
 def test_comparator_needs_both_signs():
     with pytest.raises(BenchError):
         model_parameters.comparator({"pos": {"flip_taps": [5, 26], "dvt": 0.0, "pu_code": 6, "pd_code": 6}}, Parameters())
+
+
+def test_phase_trim_names_negative_codes():
+    parameters = Parameters()
+    model_parameters.phase_trim({-64: (-27.0, -26.5), 0: (0.1, 0.2), 63: (28.0, 27.5)}, parameters)
+    assert parameters.values["dcc_codem64_rise_ps"] == -27.0
+    assert parameters.values["dcc_code63_fall_ps"] == 27.5
+    assert parameters.values["dcc_code0_rise_ps"] == pytest.approx(0.1)
+
+
+def test_phase_trim_without_code_zero_fails():
+    with pytest.raises(BenchError):
+        model_parameters.phase_trim({-64: (-27.0, -26.5), 63: (28.0, 27.5), 1: (0.4, 0.4)}, Parameters())
+
+
+def test_detector_gain_must_be_positive():
+    parameters = Parameters()
+    model_parameters.detector(7.01, parameters)
+    assert parameters.values["detector_gain_mv_per_pct"] == 7.01
+    with pytest.raises(BenchError):
+        model_parameters.detector(-7.01, Parameters())

@@ -1,0 +1,384 @@
+"""DQS duty at the pad after the duty search, with each phase skewed alone by +15 ps and -15 ps.
+
+The search stands in for the duty_loop logic. Its readings come from pad crossing times in a
+transistor run of the writer at code 0 (every case on 1010, and 1010 and 0101 with no skew) and
+from tx_dcc's delay at one code (benches/dcc.sp); the detector's settling and the comparator's
+decisions are not simulated (scripts/duty_search.py). The duty itself comes from a second
+transistor run at the codes found, cycle by cycle at VDDQ/2 on the pad. TOLZQ_DUTY_PATTERNS=plan
+runs the plan's training patterns instead of those that tx_mux4 can read.
+
+Prints duty in %, times in ps, gain in mV per %, ripple in mV, settling in ns, CPU in s, codes as
+signed integers.
+"""
+import os
+import resource
+from dataclasses import dataclass
+
+import numpy as np
+
+import calibration
+import dcc
+import duty
+import duty_detector
+import duty_search
+import measure
+from netlist_check import check_transistors
+from ngspice_run import ngspice
+from run_folder import BenchError, standin_names
+from stimulus import START, SUPPLY_RAMP, TIME_STEP, UI, driver_controls, pwl, static
+
+BLOCKS = ["tx_dcc", "tx_phase_buffer", "tx_mux4", "tx_predriver", "tx_leg", "pad_esd", "duty_detector"]
+DECKS = ["benches/dqs.sp", "benches/duty_detector.sp", "benches/dcc.sp"]
+PHASE_PERIOD = 4 * UI
+SKEW = 15e-12
+CODE_BITS = 7
+CASES = [(phase, sign) for phase in range(4) for sign in (1, -1)]
+TRIM_CODE = 39           # tx_dcc code run on its own, about 18 ps at tt
+SETTLE_TOLERANCE = 0.5e-3  # V, detector settling
+
+# SEGMENT TIMING
+# Every segment is measured over its last phase period and the rise that closes its last cycle.
+# That rise comes from a phase fall `lead` before the segment's end, so no change of the next
+# segment reaches the pad before it; where codes change, tx_dcc must have passed that fall first.
+# Segments are whole half periods, so every boundary sits `lead` after a phase fall.
+SEARCH_LEAD = 50e-12
+FINAL_LEAD = 300e-12     # above tx_dcc's own delay (145 ps at tt) and its codes' settling
+RISE_MARGIN = 60e-12     # window start ahead of its first rise
+TAIL = 1.5 * UI          # window runs on past its period to the closing rise
+RUN_TAIL = 400e-12       # simulated after the last boundary, for a phase-to-pad delay up to 450 ps
+FIRST = 2.0              # phase periods: the line charges from the supply ramp, 0.5 ns before
+PATTERN = 2.5            # after a change of pattern, whose odd cycle reflects for longer
+CASE = 2.5               # after one phase moves by the skew
+CORRECTED = 2.5          # after a change of codes that moves no phase by more than SMALL_CHANGE
+MOVED = 2.5              # after every phase moves together, as between corrected cases with phi0 early and late
+SMALL_CHANGE = 3e-12
+
+# Largest drift of the pad over a measured period. A rise that is still 1 ps from its settled time
+# moves a cycle's duty by 0.4% at most.
+DRIFT = 1.0e-12
+
+
+def case_name(phase, sign):
+    return f"phi{phase}_{'plus' if sign > 0 else 'minus'}"
+
+
+def patterns():
+    """The search's pattern plan: 'mux' (default) or 'plan' from TOLZQ_DUTY_PATTERNS."""
+    choice = os.environ.get("TOLZQ_DUTY_PATTERNS", "mux")
+    if choice not in duty_search.PLANS:
+        raise BenchError(f"TOLZQ_DUTY_PATTERNS is {choice!r}, not one of {', '.join(duty_search.PLANS)}")
+    return choice
+
+
+# WRITER STIMULUS
+
+@dataclass(frozen=True)
+class Segment:
+    """A stretch of one writer run, whole half periods long: the pattern by window (window 0
+    first), a skew on one phase and the three phase codes."""
+    pattern: str
+    periods: float
+    skew_phase: int = 0
+    skew: float = 0.0
+    codes: tuple = (0, 0, 0)
+
+
+@dataclass(frozen=True)
+class Run:
+    name: str
+    segments: list
+    lead: float
+
+    def bounds(self):
+        """Start of every segment and the end of the last (s)."""
+        times = [START + self.lead]
+        for segment in self.segments:
+            times.append(times[-1] + segment.periods * PHASE_PERIOD)
+        return times
+
+    def stop(self):
+        return self.bounds()[-1] + RUN_TAIL
+
+    def windows(self, delay):
+        """The measured period of every segment (s) for a phase-to-pad delay, starting RISE_MARGIN
+        ahead of a rise."""
+        return [(end - self.lead + delay - PHASE_PERIOD - RISE_MARGIN, end - self.lead + delay - RISE_MARGIN)
+                for end in self.bounds()[1:]]
+
+
+def nibble(pattern):
+    """Levels of d0..d3 for a pattern given by window; nibble bit k leaves in window k+2."""
+    if len(pattern) != 4 or set(pattern) - {"0", "1"}:
+        raise ValueError(f"a pattern is four bits by window, got {pattern!r}")
+    return [int(pattern[(bit + 2) % 4]) for bit in range(4)]
+
+
+def code_bits(code):
+    if not -2 ** (CODE_BITS - 1) <= code < 2 ** (CODE_BITS - 1):
+        raise ValueError(f"phase code {code} is outside the signed {CODE_BITS}-bit range")
+    return [(code >> bit) & 1 for bit in range(CODE_BITS)]
+
+
+def phase_sources(vdd, run):
+    """The four 2 GHz phases, phi<k> rising at START + k UI; an edge takes the skew of the segment
+    it falls in, and edges before the first segment that of the first."""
+    limits, stop = run.bounds(), run.stop()
+
+    def skew(moment, phase):
+        index = max(0, int(np.searchsorted(limits, moment, side="right")) - 1)
+        segment = run.segments[min(index, len(run.segments) - 1)]
+        return segment.skew if segment.skew_phase == phase else 0.0
+
+    lines = []
+    for phase in range(4):
+        first = START + phase * UI
+        count = int((stop - first) / (PHASE_PERIOD / 2)) + 4
+        edges = [(first + n * PHASE_PERIOD / 2, (n + 1) % 2) for n in range(-4, count)]
+        edges = [(moment + skew(moment, phase), bit) for moment, bit in edges]
+        initial = vdd * (((0.0 - first) % PHASE_PERIOD) < PHASE_PERIOD / 2)
+        lines.append(pwl(f"Vph{phase}_src", f"ph{phase}_src", [edge for edge in edges if edge[0] > 0], vdd, initial))
+    return lines
+
+
+def stepped_level(name, values, times, vdd):
+    """A register level through 1 kohm and its 1 fF of wire, values[i] (0 or 1) from times[i] on."""
+    points = [(0.0, 0.0), (SUPPLY_RAMP, values[0] * vdd)]
+    for moment, before, after in zip(times[1:], values, values[1:]):
+        if after != before:
+            points += [(moment, before * vdd), (moment + 20e-12, after * vdd)]
+    body = " ".join(f"{moment:.6g} {value:.6g}" for moment, value in points)
+    return [f"V{name}_level {name}_level 0 PWL({body})",
+            f"R{name}_source {name}_level {name} 1k",
+            f"C{name}_wire {name} 0 1f"]
+
+
+def writer_stimulus(vdd, run, trims):
+    """Stimulus of benches/dqs.sp for the run's segments, back to back in one transient."""
+    limits = run.bounds()
+    lines = [f".param tstop={run.stop():.6g} tstep={TIME_STEP:.6g}"]
+    lines += phase_sources(vdd, run)
+    lines += driver_controls(vdd, *trims, enable=1)
+    lines += static("detector_en", 1, vdd)
+
+    # PATTERN AND CODES BY SEGMENT
+    levels = [nibble(segment.pattern) for segment in run.segments]
+    for bit in range(4):
+        lines += stepped_level(f"d{bit}", [level[bit] for level in levels], limits, vdd)
+    for phase in (1, 2, 3):
+        bits = [code_bits(segment.codes[phase - 1]) for segment in run.segments]
+        for bit in range(CODE_BITS):
+            lines += stepped_level(f"p{phase}c{bit}", [code[bit] for code in bits], limits, vdd)
+    return "\n".join(lines) + "\n"
+
+
+def run_writer(folder, vdd, run, trims):
+    """One transient of the writer over the run's segments: (waveforms, CPU seconds)."""
+    (folder / "dqs_stimulus.spice").write_text(writer_stimulus(vdd, run, trims))
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    ngspice(folder, "root/benches/dqs.sp", f"{run.name}.log")
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    (folder / "dqs.txt").replace(folder / f"{run.name}.txt")
+    wave = measure.read_wrdata(folder / f"{run.name}.txt", ["v(dqs)"])
+    return wave, (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+
+
+def crossings_ps(wave, vdd, window):
+    start, stop = window
+    found = []
+    for edge in ("rise", "fall"):
+        moments = measure.crossings(wave["time"], wave["v(dqs)"], vdd / 2, edge)
+        found.append([moment * 1e12 for moment in moments if start <= moment < stop])
+    return found
+
+
+def worst_cycle(wave, vdd, window):
+    """The worse of the two cycles that start in the window, and how far the pad drifts over it."""
+    found = duty.cycles(wave["time"], wave["v(dqs)"], vdd / 2, window[0], window[1] + TAIL)
+    found = [cycle for cycle in found if cycle.rise < window[1]]
+    if len(found) != 2:
+        raise BenchError(f"{len(found)} DQS cycles start between {window[0] * 1e9:.3f} and {window[1] * 1e9:.3f} ns, not 2")
+    drift = found[0].period + found[1].period - PHASE_PERIOD
+    if abs(drift) > DRIFT:
+        raise BenchError(f"the pad moves {drift * 1e12:.2f} ps over the period from {window[0] * 1e9:.3f} ns: not settled")
+    return duty.worst(found), abs(drift)
+
+
+# DETECTOR
+
+def detector(folder, vdd):
+    """Detector figures at the corner; returns the gain in mV per %."""
+    ngspice(folder, "root/benches/duty_detector.sp", "duty_detector.log")
+    sweeps = []
+    for side in ("high", "low"):
+        table = measure.read_wrdata(folder / f"duty_detector_{side}.txt", ["v-sweep", "i(vavg)"])
+        sweeps.append((table["v-sweep"], table["i(vavg)"]))
+    slope, offset = duty_detector.gain(*sweeps, vdd)
+    response = measure.read_wrdata(folder / "duty_detector_ac.txt", ["mag(gain)"])
+    step = measure.read_wrdata(folder / "duty_detector_tran.txt", ["v(avg)"])
+    print(f"detector_gain_mv_per_pct = {slope:.4f}")
+    print(f"detector_offset_mv = {offset:.3f}")
+    for name, fundamental in (("1010", 4e9), ("1100", 2e9)):
+        print(f"detector_ripple_{name}_mv = {duty_detector.ripple(response['time'], response['mag(gain)'], fundamental, vdd):.4f}")
+    print(f"detector_settle_ns = {duty_detector.settling(step['time'], step['v(avg)'], SETTLE_TOLERANCE):.1f}")
+    return slope
+
+
+# PHASE TRIM DELAY BY CODE
+
+class TrimDelays:
+    """tx_dcc's delay change from code 0 (ps, rising and falling) by code: straight through code 0
+    and TRIM_CODE, from one run of benches/dcc.sp on phi2.
+
+    The three trimmed lines are one design, so phi2 serves phi1 and phi3 too. Code 0 is taken at
+    phi0's timing, which tx_dcc keeps within 0.35 ps, and negative codes mirror positive ones (code
+    -40 lies within 0.25 ps of the mirror of 39 at tt). A run costs 8 to 14 CPU-s a code.
+    """
+
+    def __init__(self, folder):
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        found, _, _ = dcc.run_codes(folder, 2, TRIM_CODE, TRIM_CODE)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        self.cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+        self.rise, self.fall = found[TRIM_CODE]
+        if not (self.rise > 0 and self.fall > 0):
+            raise BenchError(f"tx_dcc at code {TRIM_CODE} does not delay phi2: {self.rise} and {self.fall} ps")
+        print(f"dcc_rise_ps_{TRIM_CODE} = {self.rise:.3f}")
+        print(f"dcc_fall_ps_{TRIM_CODE} = {self.fall:.3f}")
+
+    def __call__(self, phase, code):
+        return code / TRIM_CODE * self.rise, code / TRIM_CODE * self.fall
+
+
+# RUNS
+
+def search_run():
+    """0101 and 1010 with no skew, then every case on 1010, all at code 0.
+
+    tx_dcc delays the latch clocks by about 100 ps, so a new pattern would reach the window that
+    closes the last cycle before it; 0101 comes first, where no cycle is measured.
+    """
+    segments = [Segment("0101", FIRST), Segment("1010", PATTERN)]
+    segments += [Segment("1010", CASE, phase, sign * SKEW) for phase, sign in CASES]
+    return Run("dqs_search", segments, SEARCH_LEAD)
+
+
+def final_run(found, delays):
+    """Every case at its codes on 1010, the cases that move every phase at the ends, so that only
+    the first and last change of case moves the whole strobe."""
+    timings = {case: np.array(duty_search.timing(case, codes, delays, SKEW * 1e12))
+               for case, codes in found.items()}
+    order = sorted(CASES, key=lambda case: float(np.mean(timings[case])))
+    segments, previous = [], None
+    for case in order:
+        if previous is None:
+            periods = FIRST
+        elif np.max(np.abs(timings[case] - timings[previous])) > SMALL_CHANGE * 1e12:
+            periods = MOVED
+        else:
+            periods = CORRECTED
+        phase, sign = case
+        segments.append(Segment("1010", periods, phase, sign * SKEW, found[case]))
+        previous = case
+    return Run("dqs_final", segments, FINAL_LEAD), order
+
+
+def phase_to_pad(wave, vdd, run):
+    """The delay (s) from a phase edge at the source to the pad edge it times.
+
+    1010 rises on phi2's and phi0's falls alike, so the plain run fixes the delay modulo 2 UI; the
+    case with phi0 late tells which rise is phi0's.
+    """
+    limits = run.bounds()
+    span = 2 * UI
+    rises = measure.crossings(wave["time"], wave["v(dqs)"], vdd / 2, "rise")
+    plain = rises[(rises >= limits[2] - PHASE_PERIOD) & (rises < limits[2])]
+    if plain.size != 2:
+        raise BenchError(f"{plain.size} rises in the last period of the plain run, not 2")
+    guess = float(np.angle(np.mean(np.exp(2j * np.pi * (plain - START) / span))) / (2 * np.pi) * span) % span
+    late = rises[(rises >= limits[3] - PHASE_PERIOD) & (rises < limits[3])]
+    shifts = {}
+    for moment in late:
+        position = (moment - START - guess) % PHASE_PERIOD
+        nearest = int(round(position / span))
+        shifts[nearest % 2] = position - nearest * span
+    if sorted(shifts) != [0, 1]:
+        raise BenchError("the case with phi0 late does not show both rises")
+    moved = max(shifts, key=lambda slot: shifts[slot])
+    if not shifts[moved] > SKEW / 2 > abs(shifts[1 - moved]):
+        raise BenchError(f"phi0 late by {SKEW * 1e12:.0f} ps moves the rises by {shifts[0] * 1e12:.1f} and "
+                         f"{shifts[1] * 1e12:.1f} ps, not one of them")
+    # phi0 falls 2 UI after its rise at START, so the rise it times sits 2 UI past the delay
+    return guess if moved == 1 else guess + span
+
+
+def pad_response(folder, vdd, trims):
+    """The pad's response to each phase's timing from one writer run at code 0 (duty_search.Response),
+    the worst cycle of every case, the phase-to-pad delay (s), CPU (s) and time simulated (ns)."""
+    run = search_run()
+    wave, cpu = run_writer(folder, vdd, run, trims)
+    delay = phase_to_pad(wave, vdd, run)
+    periods = run.windows(delay)
+    origin, guess = START * 1e12, delay * 1e12
+    inverse = duty_search.pad_edges(*crossings_ps(wave, vdd, periods[0]), "0101", origin, guess)
+    plain = duty_search.pad_edges(*crossings_ps(wave, vdd, periods[1]), "1010", origin, guess)
+
+    cases, uncorrected, drifts = {}, {}, []
+    for case, period in zip(CASES, periods[2:]):
+        cases[case] = duty_search.pad_edges(*crossings_ps(wave, vdd, period), "1010", origin, guess)
+        uncorrected[case], drift = worst_cycle(wave, vdd, period)
+        drifts.append(drift)
+    print(f"phase_to_pad_ps = {delay * 1e12:.2f}")
+    print(f"search_drift_ps = {max(drifts) * 1e12:.3f}")
+    response = duty_search.Response(plain, inverse, cases, SKEW * 1e12)
+    return response, delay, uncorrected, cpu, run.stop() * 1e9
+
+
+def run(folder, vdd):
+    check_transistors(folder, BLOCKS, DECKS)
+    if standin_names():
+        raise BenchError("the duty search needs transistor blocks; unset TOLZQ_STANDIN")
+    trims = calibration.pick_trims(folder)
+    gain = detector(folder, vdd)
+    plan = duty_search.PLANS[patterns()]
+
+    # CODE 0, EVERY CASE
+    response, delay, uncorrected, cpu, simulated = pad_response(folder, vdd, trims)
+    print(f"duty_uncorrected_pct = {duty.worst(list(uncorrected.values())).duty:.3f}")
+
+    # SEARCH
+    delays = TrimDelays(folder)
+    found, errors = {}, 0
+    for case in CASES:
+        name = case_name(*case)
+
+        def edges(codes, case=case):
+            return response.edges(duty_search.timing(case, codes, delays, SKEW * 1e12))
+        try:
+            found[case], trail = duty_search.search(edges, gain, plan)
+        except duty_search.SearchError as error:
+            print(f"duty search {name}: {error}; codes restored")
+            found[case], errors = (0, 0, 0), errors + 1
+            continue
+        for step, _, value in trail:
+            print(f"search_{name}_{step}_mv = {value:.3f}")
+    print(f"duty_errors = {errors}")
+    print(f"dcc_cpu_s = {delays.cpu:.1f}")
+
+    # FOUND CODES, EVERY CASE
+    final, order = final_run(found, delays)
+    wave, final_cpu = run_writer(folder, vdd, final, trims)
+    worst, drifts = [], []
+    for case, window in zip(order, final.windows(delay)):
+        cycle, drift = worst_cycle(wave, vdd, window)
+        worst.append(cycle)
+        drifts.append(drift)
+        name = case_name(*case)
+        print(f"duty_pct_{name} = {cycle.duty:.3f}")
+        for phase, code in zip((1, 2, 3), found[case]):
+            print(f"phase_code{phase}_{name} = {code}")
+    print(f"final_drift_ps = {max(drifts) * 1e12:.3f}")
+    print(f"duty_pct = {duty.worst(worst).duty:.3f}")
+    print(f"dqs_cycles = {4 * len(CASES)}")
+    simulated += final.stop() * 1e9
+    print(f"writer_cpu_s = {cpu + final_cpu:.1f}")
+    print(f"writer_cpu_s_per_ns = {(cpu + final_cpu) / simulated:.2f}")
