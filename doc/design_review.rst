@@ -5,7 +5,8 @@ The plan was reviewed before design work by reviewers who had no part in it and 
 requirements and the plan. They worked concrete cases through it by hand and reported the faults
 that they could show. A second reading of the plan added DR13 to DR17. The first transistor lanes
 were then reviewed (DR18 to DR25), and the plan's changes that followed were read once more
-(DR26 to DR30). Each fix below is in the design or, where the part is not built yet, in the part's
+(DR26 to DR30). DR31 and DR32 were found by the benches of the calibration blocks, and their
+fixes have not been read by a reviewer yet. Each fix below is in the design or, where the part is not built yet, in the part's
 description and on the pending list (signoff/pending). "Planned" marks a test or run that does not
 exist yet.
 
@@ -25,8 +26,10 @@ exist yet.
      - high
      - Each chop phase compares against its own stored flip tap. The fast update checks the
        current and the next code and steps only when both agree, so it cannot dither.
-     - Planned: blocks bench with the comparator at +45, -45 and 0 mV; logic case with a 45 mV
-       model offset and a threshold midway between codes.
+     - Blocks bench at tt, ss and ff: the comparator's offset per unit of delvtrand is measured
+       at the corner and the ZQ search runs with +45 mV and with -45 mV, each chop phase against
+       its own flip tap. Both signs give 47.2 to 49.0 ohm (schematic). Planned: the 0 mV case and
+       the logic case with a threshold midway between codes.
    * - DR2
      - A FinFET-only trim of 0.6 to 1.7 misses at both ends: at ss the search ends at code 15
        with no flip, at ff it lands in code 0 with a false zq_error and 6% steps.
@@ -34,15 +37,17 @@ exist yet.
      - tx_leg has a base segment and four binary trim segments, each a FinFET with its own
        resistor, for 0.72 to 1.42 of nominal at tt in 4.6% steps. The search will end one tap
        off centre and check an end code once more before raising zq_error.
-     - leg_dc at every corner inside the lane bench (pull-up and pull-down codes 6 and 6 at tt,
-       12 and 11 at ss, 2 and 2 at ff). Planned: impedance rows at ss and ff, logic cases at code 0
-       and 15.
+     - Blocks bench: the search with its one-tap-off ending finds pull-up and pull-down codes 6
+       and 6 at tt, 12 and 11 at ss, 2 and 2 at ff, and rows pullup_impedance and
+       pulldown_impedance hold at each corner (schematic). Planned: logic cases at code 0 and 15.
    * - DR3
      - With trim on the FinFET only, the resistor share falls to 47% at ff and pull-up
        linearity reaches about 25%.
      - medium
      - Resistor share at least 60% at tt in every segment, so the share holds at every code.
-     - leg_dc prints share and linearity for every code. Planned: linearity rows (blocks bench).
+     - leg_dc prints share and linearity for every code. Rows pullup_linearity and
+       pulldown_linearity (blocks bench, five legs at the found codes): at most 4.2% and 6.0%, at
+       ss (schematic).
    * - DR4
      - ser8to4 launched all of d[3:0] on phi0, so one retime latch closed on its launch edge and
        the pin sent bits 1, 2, 3, 0.
@@ -100,7 +105,11 @@ exist yet.
        at ff. The detector reads pull-up and pull-down mismatch as duty.
      - medium
      - 6-bit duty code, range set at ff and step at ss. Pull-up and pull-down matched within 2%.
-     - Planned: blocks bench DCC by code at ff, dqs bench at ff with +15 ps.
+       tx_dcc became 7-bit signed codes on the phase lines (DR26), with NMOS-gate loads whose
+       step barely changes from ff to ss.
+     - blocks bench (dcc_sweep): range 29.3 ps early and 28.4 ps late at ff, largest step 0.51 ps
+       at ss. dqs bench at ff with each phase skewed by +15 and -15 ps: worst cycle 52.07%
+       (schematic).
    * - DR12
      - The energy budget used CV^2 per rising edge. On a line longer than half a UI, random data
        costs V^2 UI/(8 Z0), about 0.15 pJ/bit.
@@ -115,7 +124,8 @@ exist yet.
      - The DQS phases are trimmed separately, with errors found from training patterns 1100,
        0110 and 1010. The dqs row reports the worst single-cycle duty with each phase skewed
        alone.
-     - Planned: dqs bench (tx_dcc and duty_detector are not built).
+     - dqs bench at tt, ss and ff: each phase skewed alone by +15 and -15 ps, duty_pct is the
+       worst single cycle over the eight cases (51.98%, 48.39% and 52.07%, schematic).
    * - DR14
      - A delay sweep that starts above 15 ps and reaches 150 ps (full rate) or 260 ps (half rate)
        at ff cannot see both edges of any data window, so training raises read_error on a
@@ -223,16 +233,18 @@ exist yet.
      - A load on the predriver's gate nodes moves both rising or both falling DQS edges and
        cannot trim one late phase.
      - high
-     - tx_dcc will load the buffered phase lines, one signed code each for phi1, phi2 and phi3
-       against phi0, shared by the DQ and DQS muxes.
-     - Planned: dqs bench with each phase skewed alone by +15 and -15 ps.
+     - tx_dcc loads its own phase lines ahead of the kit clock buffers, one signed code each for
+       phi1, phi2 and phi3 against phi0, shared by the DQ and DQS muxes.
+     - dqs bench with each phase skewed alone by +15 and -15 ps at tt, ss and ff; the write lane
+       runs through tx_dcc at code 0.
    * - DR27
      - Stepping one code per training pattern does not converge, because no pattern isolates
        phi1 or phi3.
      - high
-     - duty_loop sets phase_code2 on 1100 first, then phase_code1 and phase_code3 together on
-       1010 and apart on 0110.
-     - Planned: logic cases on the model with each phase skewed alone; dqs bench.
+     - duty_loop sets phase_code2 first, then phase_code1 and phase_code3 together on 1010 and
+       apart. The readings of the first and last steps changed with DR31.
+     - dqs bench (the search in scripts/duty_search.py stands in for duty_loop) at tt, ss and
+       ff. Planned: logic cases on the model with each phase skewed alone.
    * - DR28
      - A tap mux fed from the main nibble holds each bit one window longer, so two of its latches
        would race ser8to4's relaunch.
@@ -245,9 +257,10 @@ exist yet.
      - The duty budget did not close once the pull-up and pull-down mismatch that ZQ allows and
        two code residuals a cycle were counted.
      - high
-     - Each duty reading will compare a pattern with its inverse and null the difference; range
-       at least 25 ps at ff and residual at most 0.8 ps a phase at ss.
-     - Planned: dqs bench at ff and ss; detector with pull-up and pull-down one code apart.
+     - Each duty reading compares a pattern with its mirror (its inverse for 1010) and nulls the
+       difference; range at least 25 ps at ff and residual at most 0.8 ps a phase at ss.
+     - dqs bench at ff and ss (row dqs_duty); tx_dcc's step is 0.51 ps at ss (blocks). Not run
+       yet: the detector with pull-up and pull-down one code apart (signoff/pending).
    * - DR30
      - Seven bits cannot give both the half-rate reach at ff and a 6 ps step at ss.
      - medium
@@ -257,6 +270,29 @@ exist yet.
        backward step (three attempts in doc/notes/rx_delay_line-half-rate.md).
      - blocks bench (rows strobe_step_full_rate and strobe_step_half_rate): 5.12 ps and 14.48 ps
        at ss, the half-rate row open in signoff/pending; make delay-sweep for every code.
+   * - DR31
+     - The training patterns 1100 and 0110 are blind on tx_mux4. The pull-down branch of window w
+       opens on the rise of phi(w) and the pull-up branch on the fall of phi(w+2), so a falling
+       pad edge is timed by one phase and a rising edge by another. A two-window pulse rises and
+       falls on the same phase, and any pattern against its inverse reads only the 1010 sum. With
+       phi2 15 ps late, 1100 moved by 1.3 ps, and phase_code2 on 1100 ran to an end code with no
+       flip in every case at every corner.
+     - high
+     - The first and last steps read four-window pulses against the same pulse two windows on:
+       00111100 against 11110000 for phase_code2, 00011110 against 01111000 for phase_code1 and
+       phase_code3 apart. Each pair has one edge of each kind and the same duty, so level and
+       edge-shape terms still cancel. duty_loop's training patterns are eight windows long.
+     - dqs bench at tt, ss and ff (TOLZQ_DUTY_PATTERNS=plan reruns the plan's patterns).
+       doc/notes/dqs-duty-search.md.
+   * - DR32
+     - tx_dcc adds 145 ps (tt) to 185 ps (ss, code 0) and 216 ps (ss, code 63) to the phase
+       lines, while ser8to4 takes clk_ser straight from the phi0 source. The same time comes off
+       the hold of every retime latch in tx_mux4, which had a quarter period.
+     - medium
+     - ser8to4's clock (and the word clock that it is aligned to) must come from the trimmed phi0
+       line, not from the source. Not made yet (signoff/pending).
+     - lane at tt, ss and ff with tx_dcc at code 0 (0 errors); no run yet with a trimmed code
+       at its end in the lane.
 The CPU budget (15 to 20 minutes of CI on 8 cores), the write latency estimate (about 2.35 ns)
 and the wake estimate (about 12 word clocks) were recomputed by the reviewers and not taken as
 faults. The wire-load study costs about an hour of CPU, so it runs outside CI.
