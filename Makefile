@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/tolzq.toml
 SER_NETLIST := build/ser8to4/ser8to4.sp
 
-.PHONY: all venv synth lane read blocks unit test signoff pending crosstalk deemphasis-off delay-sweep dcc-sweep plots clean
+.PHONY: all venv synth lane read blocks dqs unit test signoff pending crosstalk deemphasis-off delay-sweep dcc-sweep plots clean
 
 all: synth
 
@@ -34,6 +34,9 @@ read: synth
 
 blocks: synth
 	$(SIGNOFF) sim $(CONFIG) blocks --corner tt
+
+dqs: synth
+	$(SIGNOFF) sim $(CONFIG) dqs --corner tt
 
 unit: $(VENV)/ready synth
 	$(PY) -m pytest -q tests

@@ -9,7 +9,8 @@ SystemVerilog, and every figure below comes from ngspice runs of the schematic.
 ```
  write  wr_word[7:0] @1 GHz -> ser8to4 (RTL, kit cells) -> d[3:0]     -> tx_mux4 -> tx_predriver ----> legs 0-3, 5-8 -+
                                                         -> d_tap[3:0] -> tx_mux4 -> tx_predriver ----> leg 4 (tap) ----+-> DQ pad => 25 mm => DRAM
-        ph_in[3:0] @2 GHz -> tx_phase_buffer (kit buffers) -> ph[3:0] to the DQ, DQ tap and DQS muxes     (tx_driver, pad_esd)   (open, 0.5 pF)
+        ph_in[3:0] @2 GHz -> tx_dcc (phase trim) -> tx_phase_buffer (kit buffers) -> ph[3:0] to the DQ, DQ tap and DQS muxes
+ calib  zq_replica (tx_leg) + zq_bridge -> comparator (chopped StrongARM) <- duty_detector <- DQS pad
  read   DRAM 40 ohm => 25 mm => DQ pad -> rx_slicer x2 (against rx_vref) -> rx_deser2 -> r[3:0], clk_rd
                      DQS pad -> rx_dqs_buffer (gate) -> rx_delay_line -> dqs_d / dqs_db --^
 ```
@@ -59,6 +60,10 @@ model: the real-number model is not built yet.
 | Write latency, word to pad (stretch) | lane | 3 ns | 0.856 ns | 0.893 ns | 0.836 ns | met |
 | Strobe delay reach, full / half rate (project rows) | blocks | ≥ 245 / ≥ 495 ps | 376.9 / 796.3 ps | 580.7 / 1267.4 ps | 255.2 / 509.9 ps | met |
 | Largest strobe delay step, full / half rate (project rows) | blocks | ≤ 6 / ≤ 12 ps | 4.80 / 8.86 ps | 5.12 / 14.48 ps | 4.68 / 8.56 ps | half rate missed at ss (pending) |
+| Pull-up impedance after trim, ±45 mV comparator offset | blocks | 48 ohm ±10% | 48.00 ohm | 47.23 ohm | 48.34 ohm | met |
+| Pull-down impedance after trim, ±45 mV comparator offset | blocks | 48 ohm ±10% | 47.99 ohm | 47.70 ohm | 49.01 ohm | met |
+| Pull-up / pull-down linearity, 0.2 to 0.8 VDDQ | blocks | 25% | 2.40 / 3.90% | 4.24 / 5.95% | 1.46 / 2.69% | met |
+| DQS duty at the pad, worst cycle after correction of a ±15 ps phase skew | dqs | 50 ±3% | 51.98% | 48.39% | 52.07% | met |
 
 | Figure (printed, no limit of the specification) | Bench | tt | ss | ff |
 |---|---|---|---|---|
@@ -67,13 +72,21 @@ model: the real-number model is not built yet.
 | Driver time outside 48 ohm ±10%, rise / fall | blocks | 3.0 / 3.3 ps | 7.5 / 4.6 ps | 3.3 / 4.8 ps |
 | Read window at the slicer clocks, beyond ±45 mV offsets | read | 0.679 UI | 0.661 UI | 0.696 UI |
 | Read voltage margin beyond ±45 mV offsets | read | 113.9 mV | 102.8 mV | 125.5 mV |
+| ZQ codes found (pull-up / pull-down), both offset signs | blocks | 6 / 6 | 12 / 11 | 2 / 2 |
+| Incremental impedance with the tap on, pull-up / pull-down | blocks | 49.70 / 50.19 ohm | 50.20 / 50.98 ohm | 49.56 / 50.41 ohm |
+| Phase trim range early / late, largest step | blocks | 29.6 / 28.5 ps, 0.49 ps | 32.2 / 31.0 ps, 0.51 ps | 29.3 / 28.4 ps, 0.48 ps |
+| DQS duty, worst cycle before correction | dqs | 59.03% | 41.20% | 59.21% |
 
 The half-rate strobe step misses at ss because the half-rate load that sits on every other tap
 slows the edge into the tap tree, so each change of tap steps short or back (three attempts in
 doc/notes/rx_delay_line-half-rate.md). The bit counts prove no error rate: the simulation has no noise, and 160 bits are 160 bits. The
-other rows of the specification (impedance after trim, linearity, DQS duty, ZQ update, wake, codes
-kept, the logic and its flow, model agreement) wait for blocks that are not built yet; each is in
-signoff/pending with its reason.
+impedance rows take, of the two comparator offset signs, the impedance farther from 48 ohm; the
+ZQ codes and the DQS phase codes come from searches in the bench scripts that follow the
+calibration plan and stand in for the logic, and the duty search reads the pad's crossing times
+rather than the detector (signoff/pending, codes_from_bench_search). The DQS duty is measured over
+four cycles in each of the eight cases, one phase skewed alone by +15 or -15 ps. The other rows of
+the specification (ZQ update, wake, codes kept, the logic and its flow, model agreement) wait for
+the logic and the model; each is in signoff/pending with its reason.
 
 ## Running it
 
@@ -89,10 +102,12 @@ On a fresh machine these two commands do all the set-up:
 | `make lane` | builds the Python environment and the ser8to4 netlist, then runs the main job: the write lane at the typical corner |
 | `make test` | the same set-up, the unit tests, then `signoff run signoff/tolzq.toml` over every corner and the planted fault |
 
-`make read` and `make blocks` run the read lane and the block characterisation at tt. `make
+`make read`, `make blocks` and `make dqs` run the read lane, the block characterisation (with
+the ZQ search and the impedance rows) and the DQS duty bench at tt. `make
 crosstalk` runs the write lane at ss with the aggressors bit-aligned and offset by UI/4 and UI/2,
 and `make deemphasis-off` runs it at ss with the tap off (results in doc/lane.md). `make
-delay-sweep` runs the blocks bench with every code of the strobe delay line at both rates.
+delay-sweep` runs the blocks bench with every code of the strobe delay line at both rates, and
+`make dcc-sweep` with every code of the phase trim.
 `bash .ci/run` is what CI runs.
 
 Tools used where they lie: ngspice 45, Yosys with read_slang, Icarus Verilog, the ASAP7 kit under
@@ -102,7 +117,7 @@ $PDK_ROOT and Python 3 with numpy, matplotlib and pytest (installed by the Makef
 
 | Folder | Content |
 |---|---|
-| circuits/ | one leaf block a file, and the tx_driver level |
+| circuits/ | one leaf block a file, and the tx_driver and zq_replica levels |
 | rtl/, synth/ | ser8to4 and its synthesis to the kit's LVT cells |
 | benches/ | bench decks and bench models (channel, DRAM, aggressors) |
 | scripts/ | the bench script (one file a concern and a bench), the measurements, generators, plots |
