@@ -7,6 +7,7 @@ the phi0 line's delay from ph_in0 to ph0, in ps.
 """
 import math
 import os
+from concurrent.futures import ThreadPoolExecutor
 
 from ngspice_run import ngspice, printed
 from run_folder import ROOT, BenchError
@@ -15,6 +16,7 @@ LOWEST = -64
 HIGHEST = 63
 SWEPT = 2  # the phase that every sweep covers; phases 1 and 3 are held at code 0 beside it
 BLOCK = 16  # codes a run in a whole sweep
+WORKERS = 2
 
 
 def boundary_ranges():
@@ -57,12 +59,13 @@ def run_codes(folder, phase, first, last):
 
 
 def sweep(folder, ranges, phase=SWEPT):
-    """Runs over the code ranges: ({code: (rise, fall)}, {other phase: (rise, fall) at code 0},
-    timing), the held phases from the run that holds code 0, else from the first run, and the
-    timing of run_codes() from the first run."""
+    """Runs over the code ranges, two at a time: ({code: (rise, fall)}, {other phase: (rise, fall)
+    at code 0}, timing), the held phases from the run that holds code 0, else from the first run,
+    and the timing of run_codes() from the first run."""
+    with ThreadPoolExecutor(WORKERS) as pool:
+        runs = list(pool.map(lambda limits: run_codes(folder, phase, *limits), ranges))
     delays, others, timing = {}, {}, {}
-    for first, last in ranges:
-        part, held, times = run_codes(folder, phase, first, last)
+    for (first, last), (part, held, times) in zip(ranges, runs):
         delays.update(part)
         if not others or first <= 0 <= last:
             others = held
