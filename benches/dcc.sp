@@ -3,8 +3,8 @@ tolzq phase trim: skew of one phase against phi0 at the mux phase inputs, one co
 .include cells.spice
 
 * SWEEP
-* The caller appends first_code, last_code and phase. One run holds every code, a 2 GHz period
-* each, with the other two phase codes at 0.
+* The caller appends first_code, last_code and phase. One run holds every code, two 2 GHz periods
+* each, with the other two phase codes at 0. Skews are echoed by code, a minus sign and all.
 .param lead=50p
 .param quarter=125p
 .param slot=1n

@@ -50,8 +50,8 @@ def run_codes(folder, phase, first, last):
     log = ngspice(folder, f"{name}.sp", f"{name}.log")
     delays = {code: (printed(log, f"rise_delay_ps_{code}"), printed(log, f"fall_delay_ps_{code}"))
               for code in range(first, last + 1)}
-    slot = 0 if first <= 0 <= last else first
-    others = {other: (printed(log, f"held_rise_ps_phase{other}_{slot}"), printed(log, f"held_fall_ps_phase{other}_{slot}"))
+    beside = 0 if first <= 0 <= last else first
+    others = {other: (printed(log, f"held_rise_ps_phase{other}_{beside}"), printed(log, f"held_fall_ps_phase{other}_{beside}"))
               for other in (1, 2, 3) if other != phase}
     timing = {"edge_2080": (printed(log, "edge_rise_2080_ps"), printed(log, "edge_fall_2080_ps")),
               "line": (printed(log, "line_rise_ps"), printed(log, "line_fall_ps"))}

@@ -106,7 +106,8 @@ before its first measured edge and after its last. The blocks bench's dcc_sweep 
 against about 30 planned. The whole sweep takes 982, 947 and 1106 CPU-s. dcc.py runs two decks at
 a time, as delay_line.py does, so that make dcc-sweep stays inside the blocks bench's 20 minutes.
 With tx_dcc ahead of the phase buffers, the driver impedance deck in the blocks bench took 81 s
-instead of about 48 s at tt.
+instead of about 48 s at tt. The whole blocks bench of this branch took 446 CPU-s at tt (signoff
+sim blocks --corner tt), about 110 s of it for tx_dcc.
 
 ## Write lane with tx_dcc
 
