@@ -103,7 +103,15 @@ alone (lane bench, tx_phase_buffer's header).
 A code takes 1 ns of simulated time at a 2 ps step, and each run spends another 0.2 to 0.45 ns
 before its first measured edge and after its last. The blocks bench's dcc_sweep (codes -64, -33,
 -32, -1, 0, 31, 32 and 63 of phase 2 in five runs) takes 76, 78 and 87 CPU-s at tt, ss and ff,
-against about 30 planned. The whole sweep takes 982, 947 and 1106 CPU-s. dcc.py runs two decks at
+against about 30 planned. This limit stays open after three attempts:
+
+1. One period a code, the code changing 200 ps after the swept phase's rise, 5 ps step. A change
+   150 ps after the rise moved the next fall by 0.04 ps at tt, one at 200 ps by 0.25 ps and one
+   at 250 ps by 9 ps (two-node cell, phase 2, codes -1 and 0). At ss near code 63 the line never
+   rests between edges, so there is no safe moment.
+2. Two periods a code at a 5 ps step: 27, 40 and 46 CPU-s at tt, ss and ff (four-node cell), but
+   crossings up to 1 ps off at ff.
+3. Two periods a code at a 2 ps step, as it stands: 76, 78 and 87 CPU-s. The whole sweep takes 982, 947 and 1106 CPU-s. dcc.py runs two decks at
 a time, as delay_line.py does, so that make dcc-sweep stays inside the blocks bench's 20 minutes.
 With tx_dcc ahead of the phase buffers, the driver impedance deck in the blocks bench took 81 s
 instead of about 48 s at tt. The whole blocks bench of this branch took 446 CPU-s at tt (signoff
