@@ -62,7 +62,9 @@ Xagg_b agg_b_src agg_b_near aggressor_port
 Xload_a agg_a_far dram_write_load
 Xload_b agg_b_far dram_write_load
 
-.options klu minbreak=1e-15
+* Gear integration, because with tx_dcc in the lane the trapezoidal rule at a 3 ps step stopped
+* at ff with "timestep too small" (doc/notes/lane-ff-timestep.md)
+.options klu minbreak=1e-15 method=gear
 .tran {tstep} {tstop} uic
 .control
 set wr_singlescale
