@@ -39,14 +39,14 @@ Two things keep the source at 48 ohm when it matters:
   the data nibble. The mode is ser8to4's deemph input, a register bit that the register block (not
   built yet) will hold off at reset; with it off the tap leg carries the bit. The lane runs it on.
 
-On the 4 dB channel this gives a far-end eye of 329 mV and 0.80 UI at ss with the tap on, and
-261 mV and 0.66 UI with it off, against the specification's 250 mV and 0.55 UI (lane bench,
+On the 4 dB channel this gives a far-end eye of 324 mV and 0.76 UI at ss with the tap on, and
+261 mV and 0.66 UI with it off (before tx_dcc went into the lane), against the specification's 250 mV and 0.55 UI (lane bench,
 schematic, 160 bits each).
 
 ## Results
 
-Every figure comes from the schematic (ngspice, the kit's device models, junction areas on the
-FinFETs of the write path and the read slicers, cwire on every local net) in the benches of `signoff run
+Every figure comes from the schematic (ngspice, the kit's device models, junction areas on every
+FinFET except those of rx_dqs_buffer, rx_delay_line and rx_deser2, cwire on every local net) in the benches of `signoff run
 signoff/tolzq.toml`; doc/lane.md has the benches and more figures. No figure here comes from a
 model: the real-number model is not built yet.
 
@@ -54,10 +54,10 @@ model: the real-number model is not built yet.
 |---|---|---|---|---|---|---|
 | Write PRBS7 errors, 8 Gb/s | lane | 0 | 0 of 160 bits | 0 of 160 | 0 of 160 | met |
 | Read PRBS7 errors, 8 Gb/s | read | 0 | 0 of 168 bits | 0 of 168 | 0 of 168 | met |
-| Far-end eye height | lane | 250 mV at ss | 337.5 mV | 328.9 mV | 349.1 mV | met |
-| Far-end eye width | lane | 0.55 UI at ss | 0.788 UI | 0.804 UI | 0.787 UI | met |
-| Energy, DQ path (stretch) | lane | 1.2 pJ/bit at tt | 0.268 pJ/bit | 0.243 | 0.297 | met |
-| Write latency, word to pad (stretch) | lane | 3 ns | 0.856 ns | 0.893 ns | 0.836 ns | met |
+| Far-end eye height | lane | 250 mV at ss | 335.2 mV | 324.4 mV | 354.4 mV | met |
+| Far-end eye width | lane | 0.55 UI at ss | 0.803 UI | 0.756 UI | 0.830 UI | met |
+| Energy, DQ path (stretch) | lane | 1.2 pJ/bit at tt | 0.282 pJ/bit | 0.254 | 0.315 | met |
+| Write latency, word to pad (stretch) | lane | 3 ns | 1.004 ns | 1.078 ns | 0.959 ns | met |
 | Strobe delay reach, full / half rate (project rows) | blocks | ≥ 245 / ≥ 495 ps | 376.9 / 796.3 ps | 580.7 / 1267.4 ps | 255.2 / 509.9 ps | met |
 | Largest strobe delay step, full / half rate (project rows) | blocks | ≤ 6 / ≤ 12 ps | 4.80 / 8.86 ps | 5.12 / 14.48 ps | 4.68 / 8.56 ps | half rate missed at ss (pending) |
 | Pull-up impedance after trim, ±45 mV comparator offset | blocks | 48 ohm ±10% | 48.00 ohm | 47.23 ohm | 48.34 ohm | met |
@@ -67,7 +67,7 @@ model: the real-number model is not built yet.
 
 | Figure (printed, no limit of the specification) | Bench | tt | ss | ff |
 |---|---|---|---|---|
-| Rising / falling crossing offset at the DRAM input | lane | -0.74 / +0.76 ps | +1.00 / -1.04 ps | -1.51 / +1.55 ps |
+| Rising / falling crossing offset at the DRAM input | lane | -0.20 / +0.20 ps | +1.03 / -1.07 ps | -1.24 / +1.26 ps |
 | Driver time above 100 ohm, rise / fall | blocks | 0 / 0 ps | 0 / 0 ps | 0 / 0 ps |
 | Driver time outside 48 ohm ±10%, rise / fall | blocks | 3.0 / 3.3 ps | 7.5 / 4.6 ps | 3.3 / 4.8 ps |
 | Read window at the slicer clocks, beyond ±45 mV offsets | read | 0.679 UI | 0.661 UI | 0.696 UI |

@@ -6,15 +6,17 @@ signoff/tolzq.toml (`lane` and `read`), through scripts/run_bench.py, which take
 models, temperature and parameters from $SIGNOFF_HEADER and the blocks from $SIGNOFF_NETLIST. The
 script refuses a run in which an IP block is missing from the netlist or holds a behavioural
 element, and a deck that defines an IP block itself. A third command bench, `blocks`, characterises
-the blocks at the corner (trim codes, the driver's output impedance against time, the strobe delay
-by code at both rates).
+the blocks at the corner (trim codes, the driver's output impedance against time, the comparator's
+offset, the ZQ search and the driver's impedance at its codes, the strobe delay by code at both
+rates, the phase trim by code and the duty detector), and a fourth, `dqs`, runs the DQS writer
+with each phase skewed (doc/notes/dqs-duty-search.md).
 
 ## Write lane (benches/lane.sp)
 
 | Part | What the bench uses |
 |---|---|
 | Clocks | clk_word (1 GHz) and ph_in0..ph_in3 (2 GHz) as 15 ps PWL edges behind 100 ohm; clk_ser is phi0 on its own 100 ohm branch |
-| Phase lines | tx_phase_buffer (four kit BUFx4f) loaded by the DQ mux, the DQ tap mux and the DQS mux, which sends 1010 from its own supply |
+| Phase lines | tx_dcc with the three phase codes at 0, then tx_phase_buffer (four kit BUFx4f) loaded by the DQ mux, the DQ tap mux and the DQS mux, which sends 1010 from its own supply |
 | Words | wr_word[7:0] behind 200 ohm, launched 60 ps after each clk_word edge |
 | Sequence | two idle words, the single-one marker word 0x01, then 19 words of PRBS7 (seed VICTIM_SEED): 160 bits compared |
 | Data path | ser8to4 (kit cells), two tx_mux4 (d and d_tap), tx_predriver with legs=7.5 for the bit legs and legs=1 for the tap leg, tx_driver (5 unit legs on, leg 4 the tap), pad_esd, all on the supply vdd_dq |
@@ -22,7 +24,7 @@ by code at both rates).
 | Channel | channel3 (three coupled 25 mm lines), the DRAM input open with 0.5 pF on every line |
 | Aggressors | PRBS7 from AGGRESSOR_A_SEED and AGGRESSOR_B_SEED through 48 ohm, bit-aligned with the victim at the pad, with the victim's incident edge |
 | Codes | trim codes from benches/leg_dc.sp at the corner, nearest 240 ohm per unit leg |
-| Simulation | `.tran 3p stop uic` with the supplies ramped from 0 V in 100 ps, KLU, `minbreak=1e-15` |
+| Simulation | `.tran 3p stop uic` with the supplies ramped from 0 V in 100 ps, KLU, `minbreak=1e-15`, Gear integration (doc/notes/lane-ff-timestep.md) |
 
 Before the lane, benches/lane_edge.sp (phase buffers, muxes, predrivers, driver and channel, no
 serialiser) gives the delay from the phase grid to the pad and the 20-80% time of the incident
@@ -71,18 +73,19 @@ the clock edges (read_margin_mv).
 ## Results
 
 Schematic, one `signoff sim signoff/tolzq.toml BENCH --corner CORNER` run of each bench at each
-corner, junction areas on the write path and rx_slicer, de-emphasis on.
+corner, junction areas on the write path and rx_slicer, de-emphasis on, tx_dcc at code 0 in the write
+lane. The lane and read figures are those of the CI run recorded under Simulation cost.
 
 | Figure | Bench | tt | ss | ff |
 |---|---|---|---|---|
 | Write errors / bits | lane | 0 / 160 | 0 / 160 | 0 / 160 |
-| Eye height at the DRAM input | lane | 337.5 mV | 328.9 mV | 349.1 mV |
-| Eye width at the DRAM input | lane | 0.788 UI | 0.804 UI | 0.787 UI |
-| Rising / falling crossing offset | lane | -0.74 / +0.76 ps | +1.00 / -1.04 ps | -1.51 / +1.55 ps |
-| Pad incident edge, 20-80% (lane_edge) | lane | 15.2 ps | 18.0 ps | 13.3 ps |
+| Eye height at the DRAM input | lane | 335.2 mV | 324.4 mV | 354.4 mV |
+| Eye width at the DRAM input | lane | 0.803 UI | 0.756 UI | 0.830 UI |
+| Rising / falling crossing offset | lane | -0.20 / +0.20 ps | +1.03 / -1.07 ps | -1.24 / +1.26 ps |
+| Pad incident edge, 20-80% (lane_edge) | lane | 15.5 ps | 18.1 ps | 13.7 ps |
 | Trim code pull-up / pull-down (unit leg) | lane, blocks | 6 / 6 (240.0 / 240.0 ohm) | 12 / 11 (236.2 / 238.4 ohm) | 2 / 2 (241.7 / 245.1 ohm) |
-| Energy, DQ path | lane | 0.268 pJ/bit | 0.243 pJ/bit | 0.297 pJ/bit |
-| Write latency, word edge to pad | lane | 0.856 ns | 0.893 ns | 0.836 ns |
+| Energy, DQ path | lane | 0.282 pJ/bit | 0.254 pJ/bit | 0.315 pJ/bit |
+| Write latency, word edge to pad | lane | 1.004 ns | 1.078 ns | 0.959 ns |
 | Driver time above 100 ohm, rise / fall | blocks | 0 / 0 ps | 0 / 0 ps | 0 / 0 ps |
 | Driver time outside 48 ohm ±10%, rise / fall | blocks | 3.0 / 3.3 ps | 7.5 / 4.6 ps | 3.3 / 4.8 ps |
 | Strobe delay at code 0, full / half rate | blocks | 37.4 / 40.9 ps | 47.4 / 52.4 ps | 30.7 / 33.4 ps |
@@ -110,7 +113,7 @@ doc/notes/lane-deemphasis.md.
 
 `make crosstalk` runs the write lane at ss with the aggressors bit-aligned and moved by UI/4 and
 UI/2, with the tap on. All three runs compared 160 bits with no error (schematic, junction areas
-on the write path).
+on the write path, before tx_dcc went into the lane; not rerun since).
 
 | Aggressor offset | Eye height | Eye width |
 |---|---|---|
@@ -118,8 +121,8 @@ on the write path).
 | UI/4 | 330.2 mV | 0.773 UI |
 | UI/2 | 291.4 mV | 0.847 UI |
 
-`make deemphasis-off` gives 261.3 mV and 0.657 UI at ss with the tap leg carrying the bit
-(160 bits, no error, 0.189 pJ/bit).
+`make deemphasis-off` gave 261.3 mV and 0.657 UI at ss with the tap leg carrying the bit
+(160 bits, no error, 0.189 pJ/bit), also before tx_dcc.
 
 ## Bring-up
 
@@ -143,15 +146,18 @@ without junction areas, so the eyes are those of that driver, not of the lane ab
 
 ## Simulation cost
 
-CPU time of one ngspice thread as the bench prints it (bench_cpu_s), from the runs of the Results
-table, made with up to eight simulations sharing the eight cores.
+CPU time of one ngspice thread as the bench prints it (bench_cpu_s), from one CI run (`bash
+.ci/run` in a clean clone with an empty HOME), in which the twelve bench runs shared the eight cores
+with two more simulations running beside CI, so the figures are somewhat high.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| lane (leg_dc, lane_edge, lane) | 541 s | 497 s | 582 s |
-| read (delay code search, read) | 362 s | 309 s | 418 s |
-| blocks (leg_dc, driver impedance, delay line at both rates over 44 codes) | 284 s | 342 s | 245 s |
+| lane (leg_dc, lane_edge, lane) | 832 s | 756 s | 875 s |
+| read (delay code search, read) | 445 s | 371 s | 511 s |
+| blocks (legs, driver impedance, comparator offset, ZQ search, delay line, phase trim, detector) | 625 s | 746 s | 673 s |
+| dqs (detector, writer at code 0, search, writer at the found codes) | 360 s | 346 s | 361 s |
 
-`signoff run` runs the three benches at the three corners and then the planted mux fault, which is
-the lane at tt once more. A whole CI run (`bash .ci/run` in a clean clone with an empty HOME) took
-1239 s on eight cores, of which the benches took 632 s and the fault 563 s.
+`signoff run` runs the four benches at the three corners and then the planted mux fault, which is
+the lane at tt once more. That CI run took 2068 s, of which the benches took 1170 s and the
+fault 858 s, over the 30 minutes that CI aims at. Blocks and dqs are over their shares of 4 and 3 CPU-minutes a corner
+(signoff/pending, bench_cpu), and tx_dcc adds about a third to the lane.
