@@ -67,38 +67,38 @@ Nsel5_down s5_b s5 vss vss nmos_lvt l=20n nfin=3 adej={3*fin_area} asej={3*fin_a
 * Levels 0 to 3 pass taps 0 to 15 on NMOS and taps 16 to 31 on PMOS, each device with at least
 * VDDQ/2 of drive, which halves the device count of a full transmission-gate tree at the same
 * resistance. Levels 4 and 5 carry every tap and use transmission gates.
-Xmux0_0 tap0 tap1 s0 s0_b m0_0 vdd vss zq_bridge_nmux fins=4
-Xmux0_1 tap2 tap3 s0 s0_b m0_1 vdd vss zq_bridge_nmux fins=4
-Xmux0_2 tap4 tap5 s0 s0_b m0_2 vdd vss zq_bridge_nmux fins=4
-Xmux0_3 tap6 tap7 s0 s0_b m0_3 vdd vss zq_bridge_nmux fins=4
-Xmux0_4 tap8 tap9 s0 s0_b m0_4 vdd vss zq_bridge_nmux fins=4
-Xmux0_5 tap10 tap11 s0 s0_b m0_5 vdd vss zq_bridge_nmux fins=4
-Xmux0_6 tap12 tap13 s0 s0_b m0_6 vdd vss zq_bridge_nmux fins=4
-Xmux0_7 tap14 tap15 s0 s0_b m0_7 vdd vss zq_bridge_nmux fins=4
-Xmux0_8 tap16 tap17 s0 s0_b m0_8 vdd vss zq_bridge_pmux fins=6
-Xmux0_9 tap18 tap19 s0 s0_b m0_9 vdd vss zq_bridge_pmux fins=6
-Xmux0_10 tap20 tap21 s0 s0_b m0_10 vdd vss zq_bridge_pmux fins=6
-Xmux0_11 tap22 tap23 s0 s0_b m0_11 vdd vss zq_bridge_pmux fins=6
-Xmux0_12 tap24 tap25 s0 s0_b m0_12 vdd vss zq_bridge_pmux fins=6
-Xmux0_13 tap26 tap27 s0 s0_b m0_13 vdd vss zq_bridge_pmux fins=6
-Xmux0_14 tap28 tap29 s0 s0_b m0_14 vdd vss zq_bridge_pmux fins=6
-Xmux0_15 tap30 tap31 s0 s0_b m0_15 vdd vss zq_bridge_pmux fins=6
-Xmux1_0 m0_0 m0_1 s1 s1_b m1_0 vdd vss zq_bridge_nmux fins=4
-Xmux1_1 m0_2 m0_3 s1 s1_b m1_1 vdd vss zq_bridge_nmux fins=4
-Xmux1_2 m0_4 m0_5 s1 s1_b m1_2 vdd vss zq_bridge_nmux fins=4
-Xmux1_3 m0_6 m0_7 s1 s1_b m1_3 vdd vss zq_bridge_nmux fins=4
-Xmux1_4 m0_8 m0_9 s1 s1_b m1_4 vdd vss zq_bridge_pmux fins=6
-Xmux1_5 m0_10 m0_11 s1 s1_b m1_5 vdd vss zq_bridge_pmux fins=6
-Xmux1_6 m0_12 m0_13 s1 s1_b m1_6 vdd vss zq_bridge_pmux fins=6
-Xmux1_7 m0_14 m0_15 s1 s1_b m1_7 vdd vss zq_bridge_pmux fins=6
-Xmux2_0 m1_0 m1_1 s2 s2_b m2_0 vdd vss zq_bridge_nmux fins=6
-Xmux2_1 m1_2 m1_3 s2 s2_b m2_1 vdd vss zq_bridge_nmux fins=6
-Xmux2_2 m1_4 m1_5 s2 s2_b m2_2 vdd vss zq_bridge_pmux fins=8
-Xmux2_3 m1_6 m1_7 s2 s2_b m2_3 vdd vss zq_bridge_pmux fins=8
-Xmux3_0 m2_0 m2_1 s3 s3_b m3_0 vdd vss zq_bridge_nmux fins=6
-Xmux3_1 m2_2 m2_3 s3 s3_b m3_1 vdd vss zq_bridge_pmux fins=8
-Xmux4 m3_0 m3_1 s4 s4_b low vdd vss zq_bridge_tgmux fins=6
-Xmux5 low tap32 s5 s5_b vref vdd vss zq_bridge_tgmux fins=6
+Xmux0_0 tap0 tap1 s0 s0_b m0_0 vdd vss zq_bridge_nmux fins=4 $ NMOS pass pair for taps below VDDQ/2, where it has the most drive
+Xmux0_1 tap2 tap3 s0 s0_b m0_1 vdd vss zq_bridge_nmux fins=4 $ NMOS pass pair for taps below VDDQ/2, where it has the most drive
+Xmux0_2 tap4 tap5 s0 s0_b m0_2 vdd vss zq_bridge_nmux fins=4 $ NMOS pass pair for taps below VDDQ/2, where it has the most drive
+Xmux0_3 tap6 tap7 s0 s0_b m0_3 vdd vss zq_bridge_nmux fins=4 $ NMOS pass pair for taps below VDDQ/2, where it has the most drive
+Xmux0_4 tap8 tap9 s0 s0_b m0_4 vdd vss zq_bridge_nmux fins=4 $ NMOS pass pair for taps below VDDQ/2, where it has the most drive
+Xmux0_5 tap10 tap11 s0 s0_b m0_5 vdd vss zq_bridge_nmux fins=4 $ NMOS pass pair for taps below VDDQ/2, where it has the most drive
+Xmux0_6 tap12 tap13 s0 s0_b m0_6 vdd vss zq_bridge_nmux fins=4 $ NMOS pass pair for taps below VDDQ/2, where it has the most drive
+Xmux0_7 tap14 tap15 s0 s0_b m0_7 vdd vss zq_bridge_nmux fins=4 $ NMOS pass pair for taps below VDDQ/2, where it has the most drive
+Xmux0_8 tap16 tap17 s0 s0_b m0_8 vdd vss zq_bridge_pmux fins=6 $ PMOS pass pair, 1.5 times the NMOS side for the same resistance
+Xmux0_9 tap18 tap19 s0 s0_b m0_9 vdd vss zq_bridge_pmux fins=6 $ PMOS pass pair, 1.5 times the NMOS side for the same resistance
+Xmux0_10 tap20 tap21 s0 s0_b m0_10 vdd vss zq_bridge_pmux fins=6 $ PMOS pass pair, 1.5 times the NMOS side for the same resistance
+Xmux0_11 tap22 tap23 s0 s0_b m0_11 vdd vss zq_bridge_pmux fins=6 $ PMOS pass pair, 1.5 times the NMOS side for the same resistance
+Xmux0_12 tap24 tap25 s0 s0_b m0_12 vdd vss zq_bridge_pmux fins=6 $ PMOS pass pair, 1.5 times the NMOS side for the same resistance
+Xmux0_13 tap26 tap27 s0 s0_b m0_13 vdd vss zq_bridge_pmux fins=6 $ PMOS pass pair, 1.5 times the NMOS side for the same resistance
+Xmux0_14 tap28 tap29 s0 s0_b m0_14 vdd vss zq_bridge_pmux fins=6 $ PMOS pass pair, 1.5 times the NMOS side for the same resistance
+Xmux0_15 tap30 tap31 s0 s0_b m0_15 vdd vss zq_bridge_pmux fins=6 $ PMOS pass pair, 1.5 times the NMOS side for the same resistance
+Xmux1_0 m0_0 m0_1 s1 s1_b m1_0 vdd vss zq_bridge_nmux fins=4 $ NMOS pass pair for taps below VDDQ/2, where it has the most drive
+Xmux1_1 m0_2 m0_3 s1 s1_b m1_1 vdd vss zq_bridge_nmux fins=4 $ NMOS pass pair for taps below VDDQ/2, where it has the most drive
+Xmux1_2 m0_4 m0_5 s1 s1_b m1_2 vdd vss zq_bridge_nmux fins=4 $ NMOS pass pair for taps below VDDQ/2, where it has the most drive
+Xmux1_3 m0_6 m0_7 s1 s1_b m1_3 vdd vss zq_bridge_nmux fins=4 $ NMOS pass pair for taps below VDDQ/2, where it has the most drive
+Xmux1_4 m0_8 m0_9 s1 s1_b m1_4 vdd vss zq_bridge_pmux fins=6 $ PMOS pass pair, 1.5 times the NMOS side for the same resistance
+Xmux1_5 m0_10 m0_11 s1 s1_b m1_5 vdd vss zq_bridge_pmux fins=6 $ PMOS pass pair, 1.5 times the NMOS side for the same resistance
+Xmux1_6 m0_12 m0_13 s1 s1_b m1_6 vdd vss zq_bridge_pmux fins=6 $ PMOS pass pair, 1.5 times the NMOS side for the same resistance
+Xmux1_7 m0_14 m0_15 s1 s1_b m1_7 vdd vss zq_bridge_pmux fins=6 $ PMOS pass pair, 1.5 times the NMOS side for the same resistance
+Xmux2_0 m1_0 m1_1 s2 s2_b m2_0 vdd vss zq_bridge_nmux fins=6 $ NMOS pair, wider than level 0 and 1 because it carries the branches below it
+Xmux2_1 m1_2 m1_3 s2 s2_b m2_1 vdd vss zq_bridge_nmux fins=6 $ NMOS pair, wider than level 0 and 1 because it carries the branches below it
+Xmux2_2 m1_4 m1_5 s2 s2_b m2_2 vdd vss zq_bridge_pmux fins=8 $ PMOS pair, wider than the NMOS pair of its level for about its resistance
+Xmux2_3 m1_6 m1_7 s2 s2_b m2_3 vdd vss zq_bridge_pmux fins=8 $ PMOS pair, wider than the NMOS pair of its level for about its resistance
+Xmux3_0 m2_0 m2_1 s3 s3_b m3_0 vdd vss zq_bridge_nmux fins=6 $ NMOS pair, wider than level 0 and 1 because it carries the branches below it
+Xmux3_1 m2_2 m2_3 s3 s3_b m3_1 vdd vss zq_bridge_pmux fins=8 $ PMOS pair, wider than the NMOS pair of its level for about its resistance
+Xmux4 m3_0 m3_1 s4 s4_b low vdd vss zq_bridge_tgmux fins=6 $ transmission gate, carries taps on both sides of VDDQ/2
+Xmux5 low tap32 s5 s5_b vref vdd vss zq_bridge_tgmux fins=6 $ transmission gate, carries taps on both sides of VDDQ/2
 
 * MIDPOINT
 * tap 16 through one always-on device of each level of its tree path, so vmid and vref at code 16

@@ -19,11 +19,11 @@ Nen_n en_b en vss vss nmos_lvt l=20n nfin=2 adej={2*fin_area} asej={2*fin_area} 
 * PULL-UP REPLICAS
 * The bit gate is tied on and the leg enable does the switching. Every leg keeps both trim codes,
 * so its off side leaks exactly as a driver leg does.
-xleg_a vdd vdd en vdd tpb0 tpb1 tpb2 tpb3 tn0 tn1 tn2 tn3 zq vdd vss tx_leg
-xleg_b vdd vdd en vdd tpb0 tpb1 tpb2 tpb3 tn0 tn1 tn2 tn3 zqd vdd vss tx_leg
+xleg_a vdd vdd en vdd tpb0 tpb1 tpb2 tpb3 tn0 tn1 tn2 tn3 zq vdd vss tx_leg $ one unit leg, the driver's own at the same code against 240 ohm
+xleg_b vdd vdd en vdd tpb0 tpb1 tpb2 tpb3 tn0 tn1 tn2 tn3 zqd vdd vss tx_leg $ as xleg_a, the trimmed pull-up that leg C is matched to
 
 * PULL-DOWN REPLICA
-xleg_c vss vss vss en_b tpb0 tpb1 tpb2 tpb3 tn0 tn1 tn2 tn3 zqd vdd vss tx_leg
+xleg_c vss vss vss en_b tpb0 tpb1 tpb2 tpb3 tn0 tn1 tn2 tn3 zqd vdd vss tx_leg $ one unit leg, the driver's own pull-down
 
 * WIRE LOAD
 Cen_b en_b vss {cwire}
