@@ -59,14 +59,14 @@ Xdeser dqs_d dqs_db gate q_even q_odd r0 r1 r2 r3 clk_rd vdd 0 rx_deser2
 + v(xdelay.s0)={vdd} v(xdelay.tap1)=0 v(xdelay.s1)={vdd} v(xdelay.tap2)=0 v(xdelay.s2)={vdd} v(xdelay.tap3)=0 v(xdelay.s3)={vdd} v(xdelay.tap4)=0
 + v(xdelay.s4)={vdd} v(xdelay.tap5)=0 v(xdelay.s5)={vdd} v(xdelay.tap6)=0 v(xdelay.s6)={vdd} v(xdelay.tap7)=0 v(xdelay.s7)={vdd} v(xdelay.tap8)=0
 + v(xdelay.s8)={vdd} v(xdelay.tap9)=0 v(xdelay.s9)={vdd} v(xdelay.tap10)=0 v(xdelay.s10)={vdd} v(xdelay.tap11)=0 v(xdelay.s11)={vdd} v(xdelay.tap12)=0
-+ v(xdelay.s12)={vdd} v(xdelay.tap13)=0 v(xdelay.s13)={vdd} v(xdelay.tap14)=0 v(xdelay.s14)={vdd} v(xdelay.tap15)=0 v(xdelay.tail)={vdd}
-+ v(xdelay.quad0)=0 v(xdelay.quad1)=0 v(xdelay.quad2)=0 v(xdelay.quad3)=0 v(xdelay.mux)=0 v(xdelay.mux_b)={vdd}
++ v(xdelay.s12)={vdd} v(xdelay.tap13)=0 v(xdelay.s13)={vdd} v(xdelay.tap14)=0 v(xdelay.s14)={vdd} v(xdelay.tap15)=0
++ v(xdelay.mux)=0 v(xdelay.mux_b)={vdd}
 + v(xdelay.pass)={vdd} v(xdelay.split)=0
 + v(xdelay.foot2_in)=0 v(xdelay.foot1_in)=0 v(xdelay.foot0_in)=0
 + v(xdelay.foot2_mux)={vdd} v(xdelay.foot1_mux)={vdd} v(xdelay.foot0_mux)={vdd}
 + v(xdelay.rate_half_b)={vdd*(1-rate_half)}
-+ v(xdelay.half0)={vdd} v(xdelay.half1)=0 v(xdelay.half2)={vdd} v(xdelay.half3)=0 v(xdelay.half4)={vdd} v(xdelay.half5)=0 v(xdelay.half6)={vdd} v(xdelay.half7)=0
-+ v(xdelay.half8)={vdd} v(xdelay.half9)=0 v(xdelay.half10)={vdd} v(xdelay.half11)=0 v(xdelay.half12)={vdd} v(xdelay.half13)=0 v(xdelay.half14)={vdd}
++ v(xdelay.half_s0)={vdd} v(xdelay.half_s1)={vdd} v(xdelay.half_s2)={vdd} v(xdelay.half_s3)={vdd} v(xdelay.half_s4)={vdd} v(xdelay.half_s5)={vdd} v(xdelay.half_s6)={vdd} v(xdelay.half_s7)={vdd} v(xdelay.half_s8)={vdd} v(xdelay.half_s9)={vdd} v(xdelay.half_s10)={vdd} v(xdelay.half_s11)={vdd} v(xdelay.half_s12)={vdd} v(xdelay.half_s13)={vdd} v(xdelay.half_s14)={vdd}
++ v(xdelay.half_tap1)=0 v(xdelay.half_tap2)=0 v(xdelay.half_tap3)=0 v(xdelay.half_tap4)=0 v(xdelay.half_tap5)=0 v(xdelay.half_tap6)=0 v(xdelay.half_tap7)=0 v(xdelay.half_tap8)=0 v(xdelay.half_tap9)=0 v(xdelay.half_tap10)=0 v(xdelay.half_tap11)=0 v(xdelay.half_tap12)=0 v(xdelay.half_tap13)=0 v(xdelay.half_tap14)=0 v(xdelay.half_tap15)=0
 + v(xdelay.hfoot2_in)=0 v(xdelay.hfoot1_in)=0 v(xdelay.hfoot0_in)=0
 + v(xdelay.hmid2_in)=0 v(xdelay.hmid1_in)=0 v(xdelay.hmid0_in)=0
 + v(xdelay.hfoot2_mux)={vdd} v(xdelay.hfoot1_mux)={vdd} v(xdelay.hfoot0_mux)={vdd}
