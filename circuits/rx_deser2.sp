@@ -6,9 +6,9 @@
 * Function: r0 to r3 are registered from a self-timed copy of each nibble's last falling edge of
 * dqs_d. The divider is held in reset once the gate is shut and dqs_d has been low for the timer
 * delay, and released as soon as the gate opens.
-* At tt (schematic, benches/deser_burst.sp, ui=250p delay=1.2n): clk_rd 153 ps after the strobe
-* edge, r0 to r3 set up 56 ps before it, reset 467 ps after the last falling edge of dqs_d and
-* released 12 ps after the gate opens
+* At tt (schematic, benches/deser_burst.sp, ui=250p delay=1.2n): clk_rd 169 ps after the strobe
+* edge, r0 to r3 set up 54 ps before it, reset 481 ps after the last falling edge of dqs_d and
+* released 14 ps after the gate opens
 .subckt rx_deser2 dqs_d dqs_db gate q_even q_odd r0 r1 r2 r3 clk_rd vdd vss
 * Junction areas of one fin's source or drain: 6.5 nm fin by 34 nm between gates
 .param fin_area=2.2e-16 fin_edge=81e-9
@@ -19,7 +19,7 @@
 * so the reset waits for the last delayed strobe edge at either rate and any code. A shut gate
 * forces rx_dqs_buffer's output low, so dqs_d always comes to rest low.
 Ntimer_charge timer dqs_db vdd vdd pmos_lvt l=20n nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_edge} psej={2*fin_edge} $ refills Ctimer within a full-rate high phase at ss
-Rtimer timer vss {120e3*rspread} $ with Ctimer 467 ps of low strobe before the reset at tt, 352 ps at ff, about 580 ps at ss
+Rtimer timer vss {120e3*rspread} $ with Ctimer 481 ps of low strobe before the reset at tt, 363 ps at ff, about 598 ps at ss
 Ctimer timer vss {5e-15*cspread} $ large against the NOR's gates, so the RC sets the time
 
 * RESET
@@ -73,7 +73,7 @@ Xtake1 q_odd s s_b taken1 vdd vss rx_deser2_flop
 * odd bit. The same edge closes the nibble at the end of a burst, when no strobe edge follows.
 Nclkdel1_up clkdel1 m vdd vdd pmos_lvt l=20n nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_edge} psej={1*fin_edge} $ minimum, the load sets the delay
 Nclkdel1_down clkdel1 m vss vss nmos_lvt l=20n nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_edge} psej={1*fin_edge} $ minimum
-Cclkdel1 clkdel1 vss {0.5e-15*cspread} $ sets clk_reg 65 ps after the strobe edge at tt, 95 ps at ss
+Cclkdel1 clkdel1 vss {0.5e-15*cspread} $ sets clk_reg 78 ps after the strobe edge at tt, 111 ps at ss
 Nclkdel2_up clkdel2 clkdel1 vdd vdd pmos_lvt l=20n nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_edge} psej={1*fin_edge} $ as Nclkdel1_up
 Nclkdel2_down clkdel2 clkdel1 vss vss nmos_lvt l=20n nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_edge} psej={1*fin_edge} $ as Nclkdel1_down
 Cclkdel2 clkdel2 vss {0.5e-15*cspread} $ as Cclkdel1
@@ -96,7 +96,7 @@ Xreg3 q_odd clk_reg_b clk_reg r3 vdd vss rx_deser2_flop out_fins=2
 * clk_rd rises after r0 to r3 have settled and well before they next change
 Nrddel1_up rddel1 clk_reg_b vdd vdd pmos_lvt l=20n nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_edge} psej={1*fin_edge} $ minimum, the load sets the delay
 Nrddel1_down rddel1 clk_reg_b vss vss nmos_lvt l=20n nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_edge} psej={1*fin_edge} $ minimum
-Crddel1 rddel1 vss {2e-15*cspread} $ puts clk_rd about 60 ps after r0 to r3 at tt
+Crddel1 rddel1 vss {2e-15*cspread} $ puts clk_rd about 54 ps after r0 to r3 at tt
 Nrddel2_up rddel2 rddel1 vdd vdd pmos_lvt l=20n nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_edge} psej={1*fin_edge} $ as Nrddel1_up
 Nrddel2_down rddel2 rddel1 vss vss nmos_lvt l=20n nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_edge} psej={1*fin_edge} $ as Nrddel1_down
 Crddel2 rddel2 vss {2e-15*cspread} $ as Crddel1
