@@ -2,27 +2,39 @@
 the comparator's offset against delvtrand, the ZQ calibration with the driver's impedance at its
 codes, the read strobe delay by code at both rates, the phase trim by code and the duty
 detector's gain. The figures that the model reads are written to model_parameters.txt in the run
-folder.
+folder, and the logic then runs on the model with them: power-up, the fast ZQ update after a supply
+step, and wake at both rates with the trained codes compared.
 
-Prints codes, bridge taps, ohm, %, ps, mV, mV per mV, delvtrand in volts and CPU seconds.
+Prints codes, bridge taps, ohm, %, ps, mV, mV per mV, delvtrand in volts, word clocks and CPU seconds.
 """
 import os
 import resource
 
 import bench_dqs
+import bench_read
 import calibration
+import channel_parameters
 import comparator
 import dcc
 import delay_line
 import driver_impedance
+import logic_model
 import model_parameters
 import zq
 from netlist_check import IP_BLOCKS, check_transistors
 from ngspice_run import ngspice
 
+ZQ_STEP_V = (0.70, 0.665)  # the fast update's supply step
+WAKE_FIGURES = ("wake_clocks_full", "wake_clocks_half", "wake_read_clocks_full", "wake_write_clocks_full",
+                "wake_read_clocks_half", "wake_write_clocks_half", "code_changes", "wake_full_calibrations",
+                "wake_read_trainings")
+MODEL_CODES = ("pu_code", "pd_code", "phase_code1", "phase_code2", "phase_code3", "delay_code_full",
+               "gate_full", "align_full", "delay_code_half", "gate_half", "align_half", "zq_error",
+               "duty_error", "read_error", "timeout")
 DECKS = ["benches/leg_dc.sp", "benches/driver_impedance.sp", "benches/delay_line.sp",
          "benches/comparator_offset.sp", "benches/driver_dc.sp", "benches/zq_check.sp", "benches/dcc.sp",
-         "benches/duty_detector.sp"]
+         "benches/duty_detector.sp", "benches/channel_pulse_write.sp", "benches/channel_pulse_read.sp",
+         "benches/slicer_timing.sp"]
 
 
 def driver_transition(folder, vdd, trim_pu, trim_pd):
@@ -86,14 +98,14 @@ def strobe_delay_line(folder):
 
 def comparator_offsets(folder):
     """Ratio of offset to delvtrand at chop 0, and the delvtrand (V) for +45 mV and -45 mV of offset,
-    each checked by a run; returns (dvt_pos, dvt_neg) for the ZQ search."""
-    ratio, dvt_pos, dvt_neg, offset_pos, offset_neg, _ = comparator.targets(folder)
+    each checked by a run; returns (dvt_pos, dvt_neg) for the ZQ search and the probe runs."""
+    ratio, dvt_pos, dvt_neg, offset_pos, offset_neg, probes = comparator.targets(folder)
     print(f"comparator_offset_per_dvt = {ratio:.4f}")
     print(f"comparator_dvt_pos = {dvt_pos:.6f}")
     print(f"comparator_dvt_neg = {dvt_neg:.6f}")
     print(f"comparator_offset_pos_mv = {offset_pos:.3f}")
     print(f"comparator_offset_neg_mv = {offset_neg:.3f}")
-    return dvt_pos, dvt_neg
+    return dvt_pos, dvt_neg, probes
 
 
 def dcc_sweep(folder):
@@ -121,6 +133,39 @@ def dcc_sweep(folder):
     return delays
 
 
+def logic_on_model(folder, vdd, parameters):
+    """The logic on the model with this corner's figures: a power-up at the stepped supply for the
+    settled ZQ codes, the fast update after the step, and wake at both rates with every trained
+    code compared across idle, wake and rate change."""
+    model = folder / "model"
+    binary = logic_model.compile_model(model)
+    settled, failed = logic_model.run(binary, "power_up", parameters, model / "power_up_stepped.log",
+                                      expected=("pu_code", "pd_code"), plusargs={"vdd": ZQ_STEP_V[1]})
+    update, more = logic_model.run(binary, "zq_update", parameters, model / "zq_update.log",
+                                   expected=("zq_update_clocks", "zq_one_step_clocks"),
+                                   plusargs={"vdd": ZQ_STEP_V[0], "vdd_step": ZQ_STEP_V[1],
+                                             "settled_pu": int(settled["pu_code"]),
+                                             "settled_pd": int(settled["pd_code"])})
+    failed += more
+    wake, more = logic_model.run(binary, "wake", parameters, model / "wake.log",
+                                 expected=WAKE_FIGURES + MODEL_CODES + ("power_up_clocks",), plusargs={"vdd": vdd})
+    failed += more
+    for text in failed:
+        print(f"model check failed: {text}")
+
+    print(f"zq_update_clocks = {update['zq_update_clocks']:.0f}")
+    for name in ("before", "after", "settled"):
+        for side in ("pu", "pd"):
+            print(f"zq_update_{side}_{name}_code = {update[f'zq_update_{side}_{name}']:.0f}")
+    print(f"zq_update_code_steps = {update['zq_update_code_steps']:.0f}")
+    print(f"zq_one_step_clocks = {update['zq_one_step_clocks']:.0f}")
+    for name in WAKE_FIGURES:
+        print(f"{name} = {wake[name]:.0f}")
+    for name in MODEL_CODES:
+        print(f"model_{name} = {wake[name]:.0f}")
+    print(f"model_power_up_clocks = {wake['power_up_clocks']:.0f}")
+
+
 def run(folder, vdd):
     check_transistors(folder, IP_BLOCKS, DECKS)
     parameters = model_parameters.Parameters()
@@ -128,10 +173,17 @@ def run(folder, vdd):
     model_parameters.leg_conductance(folder, parameters)
     runs, siemens = driver_transition(folder, vdd, trim_pu, trim_pd)
     model_parameters.output_conductance(runs, siemens, parameters)
-    signs = zq_calibration(folder, vdd, *comparator_offsets(folder))
+    model_parameters.reference(folder, parameters)
+    dvt_pos, dvt_neg, probes = comparator_offsets(folder)
+    model_parameters.comparator_residual(probes, parameters)
+    signs = zq_calibration(folder, vdd, dvt_pos, dvt_neg)
     model_parameters.comparator(signs, parameters)
     for rate, delays in strobe_delay_line(folder).items():
         model_parameters.strobe_delay(delays, rate, parameters)
     model_parameters.phase_trim(dcc_sweep(folder), parameters)
     model_parameters.detector(bench_dqs.detector(folder, vdd), parameters)
+    model_parameters.detector_time_constant(folder, parameters)
+    channel_parameters.characterise(folder, runs, siemens, vdd, parameters)
+    bench_read.slicer_aperture(folder, parameters)
     parameters.write(folder / "model_parameters.txt", os.environ.get("SIGNOFF_CORNER", "unknown"))
+    logic_on_model(folder, vdd, folder / "model_parameters.txt")

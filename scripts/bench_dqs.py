@@ -1,14 +1,21 @@
-"""DQS duty at the pad after the duty search, with each phase skewed alone by +15 ps and -15 ps.
+"""DQS duty at the pad at the phase codes that the duty loop finds on the model, with each phase
+skewed alone by +15 ps and -15 ps.
 
-The search stands in for the duty_loop logic. Its readings come from pad crossing times in a
-transistor run of the writer at code 0 (every case on 1010, and 1010 and 0101 with no skew) and
-from tx_dcc's delay at one code (benches/dcc.sp); the detector's settling and the comparator's
-decisions are not simulated (scripts/duty_search.py). The duty itself comes from a second
-transistor run at the codes found, cycle by cycle at VDDQ/2 on the pad. TOLZQ_DUTY_PATTERNS=plan
-runs the plan's training patterns instead of those that tx_mux4 can read.
+The bench characterises the writer itself: the detector's gain and time constant
+(benches/duty_detector.sp), tx_dcc's delay at one code (benches/dcc.sp) and the pad edges of a
+transistor run of the writer at code 0 (every case on 1010, and 1010 and 0101 with no skew). The
+duty model's figures from these go into a parameter file, and tolzq_logic runs its duty loop on the
+model in Icarus for each case, in a power-up with that skew (scripts/logic_model.py). The codes it
+ends on are then run on transistors, and the duty comes from that run, cycle by cycle at VDDQ/2 on
+the pad.
 
-Prints duty in %, times in ps, gain in mV per %, ripple in mV, settling in ns, CPU in s, codes as
-signed integers.
+The figures the duty loop does not read (legs, comparator, strobe delay, channel) are taken from
+tests/cases/model_parameters_tt.txt, because the slice model reads every block's figures at power-up.
+The codes of scripts/duty_search.py's search on the same characterisation are printed beside them
+(TOLZQ_DUTY_PATTERNS=plan gives that search the plan's training patterns).
+
+Prints duty in %, times in ps, gain in mV per %, ripple in mV, settling and time constant in ns,
+CPU in s, codes as signed integers.
 """
 import os
 import resource
@@ -21,10 +28,12 @@ import dcc
 import duty
 import duty_detector
 import duty_search
+import logic_model
 import measure
+import model_parameters
 from netlist_check import check_transistors
 from ngspice_run import ngspice
-from run_folder import BenchError, standin_names
+from run_folder import ROOT, BenchError, standin_names
 from stimulus import START, SUPPLY_RAMP, TIME_STEP, UI, driver_controls, pwl, static
 
 BLOCKS = ["tx_dcc", "tx_phase_buffer", "tx_mux4", "tx_predriver", "tx_leg", "pad_esd", "duty_detector"]
@@ -35,6 +44,9 @@ CODE_BITS = 7
 CASES = [(phase, sign) for phase in range(4) for sign in (1, -1)]
 TRIM_CODE = 39           # tx_dcc code run on its own, about 18 ps at tt
 SETTLE_TOLERANCE = 0.5e-3  # V, detector settling
+BASE_PARAMETERS = ROOT / "tests" / "cases" / "model_parameters_tt.txt"
+DUTY_FIGURES = ("dcc_", "detector_")  # names the bench writes itself; the base file's are dropped
+LOGIC_CLOCKS = 60000  # word clocks a power-up on the model may take
 
 # SEGMENT TIMING
 # Every segment is measured over its last phase period and the rise that closes its last cycle.
@@ -220,6 +232,7 @@ def detector(folder, vdd):
     for name, fundamental in (("1010", 4e9), ("1100", 2e9)):
         print(f"detector_ripple_{name}_mv = {duty_detector.ripple(response['time'], response['mag(gain)'], fundamental, vdd):.4f}")
     print(f"detector_settle_ns = {duty_detector.settling(step['time'], step['v(avg)'], SETTLE_TOLERANCE):.1f}")
+    print(f"detector_time_constant_ns = {model_parameters.time_constant_ns(step['time'], step['v(avg)']):.2f}")
     return slope
 
 
@@ -247,6 +260,11 @@ class TrimDelays:
 
     def __call__(self, phase, code):
         return code / TRIM_CODE * self.rise, code / TRIM_CODE * self.fall
+
+    def table(self, parameters):
+        """The same line as the duty model's dcc table: code 0, TRIM_CODE and both end codes."""
+        model_parameters.phase_trim({code: self(2, code) for code in (dcc.LOWEST, 0, TRIM_CODE, dcc.HIGHEST)},
+                                    parameters)
 
 
 # RUNS
@@ -333,10 +351,85 @@ def pad_response(folder, vdd, trims):
     return response, delay, uncorrected, cpu, run.stop() * 1e9
 
 
+# DUTY LOOP ON THE MODEL
+
+def case_skews(case):
+    """Skews (ps) of phi1 to phi3 against phi0 in a case (phase, sign). phi0 late is the other three
+    early, because only the phases' timing against each other reaches the duty."""
+    phase, sign = case
+    skew = sign * SKEW * 1e12
+    if phase == 0:
+        return {other: -skew for other in (1, 2, 3)}
+    return {other: skew if other == phase else 0.0 for other in (1, 2, 3)}
+
+
+def duty_parameters(folder, path, gain, delays, base=BASE_PARAMETERS):
+    """The parameter file of the duty loop's runs: this bench's dcc line, detector gain and time
+    constant, and every other block's figures from the base file."""
+    if not base.is_file():
+        raise BenchError(f"{base} holds the other blocks' figures and does not exist")
+    own = model_parameters.Parameters()
+    delays.table(own)
+    model_parameters.detector(gain, own)
+    model_parameters.detector_time_constant(folder, own)
+    merged = model_parameters.Parameters()
+    for name, value in model_parameters.read(base).items():
+        if not name.startswith(DUTY_FIGURES):
+            merged.add(name, value)
+    for name, value in own.values.items():
+        merged.add(name, value)
+    corner = os.environ.get("SIGNOFF_CORNER", "unknown")
+    merged.write(path, corner, f"the dqs bench (dcc and detector) and {base.name} (the other blocks)")
+
+
+def logic_codes(folder, vdd, parameters):
+    """The phase codes that tolzq_logic's duty loop ends on in a power-up on the model, for every
+    case: ({case: codes}, count of cases that ended with duty_error)."""
+    # vvp runs inside the log's folder, so the binary's path must not be relative
+    work = (folder / "logic").resolve()
+    binary = logic_model.compile_model(work)
+    wanted = ("phase_code1", "phase_code2", "phase_code3", "duty_error")
+    found, errors, failed = {}, 0, 0
+    for case in CASES:
+        name = case_name(*case)
+        plusargs = {"vdd": f"{vdd:.4f}"}
+        plusargs |= {f"skew{phase}_ps": f"{skew:.3f}" for phase, skew in case_skews(case).items()}
+        figures, failures = logic_model.run(binary, "power_up", parameters, work / f"{name}.log", wanted,
+                                            plusargs, LOGIC_CLOCKS)
+        found[case] = tuple(int(figures[f"phase_code{phase}"]) for phase in (1, 2, 3))
+        for failure in failures:
+            print(f"logic on the model, {name}: {failure}")
+        errors += int(figures["duty_error"])
+        failed += len(failures)
+    print(f"logic_failures = {failed}")
+    return found, errors
+
+
+def search_codes(response, delays, gain, plan):
+    """duty_search.py's codes for every case on the same characterisation, printed only."""
+    errors = 0
+    for case in CASES:
+        name = case_name(*case)
+
+        def edges(codes, case=case):
+            return response.edges(duty_search.timing(case, codes, delays, SKEW * 1e12))
+        try:
+            codes, trail = duty_search.search(edges, gain, plan)
+        except duty_search.SearchError as error:
+            print(f"duty search {name}: {error}")
+            errors += 1
+            continue
+        for step, _, value in trail:
+            print(f"search_{name}_{step}_mv = {value:.3f}")
+        for phase, code in zip((1, 2, 3), codes):
+            print(f"search_phase_code{phase}_{name} = {code}")
+    print(f"search_errors = {errors}")
+
+
 def run(folder, vdd):
     check_transistors(folder, BLOCKS, DECKS)
     if standin_names():
-        raise BenchError("the duty search needs transistor blocks; unset TOLZQ_STANDIN")
+        raise BenchError("the duty codes need transistor blocks; unset TOLZQ_STANDIN")
     trims = calibration.pick_trims(folder)
     gain = detector(folder, vdd)
     plan = duty_search.PLANS[patterns()]
@@ -345,24 +438,17 @@ def run(folder, vdd):
     response, delay, uncorrected, cpu, simulated = pad_response(folder, vdd, trims)
     print(f"duty_uncorrected_pct = {duty.worst(list(uncorrected.values())).duty:.3f}")
 
-    # SEARCH
+    # DUTY LOOP ON THE MODEL
     delays = TrimDelays(folder)
-    found, errors = {}, 0
-    for case in CASES:
-        name = case_name(*case)
-
-        def edges(codes, case=case):
-            return response.edges(duty_search.timing(case, codes, delays, SKEW * 1e12))
-        try:
-            found[case], trail = duty_search.search(edges, gain, plan)
-        except duty_search.SearchError as error:
-            print(f"duty search {name}: {error}; codes restored")
-            found[case], errors = (0, 0, 0), errors + 1
-            continue
-        for step, _, value in trail:
-            print(f"search_{name}_{step}_mv = {value:.3f}")
-    print(f"duty_errors = {errors}")
     print(f"dcc_cpu_s = {delays.cpu:.1f}")
+    parameters = folder / "model_parameters_duty.txt"
+    duty_parameters(folder, parameters, gain, delays)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    found, errors = logic_codes(folder, vdd, parameters)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"duty_errors = {errors}")
+    print(f"logic_cpu_s = {(after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime):.1f}")
+    search_codes(response, delays, gain, plan)
 
     # FOUND CODES, EVERY CASE
     final, order = final_run(found, delays)

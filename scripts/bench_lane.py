@@ -1,17 +1,25 @@
 """The write lane: PRBS7 from wr_word through ser8to4, mux, driver and channel to the DRAM input.
 
 Prints the bit errors, the far-end eye (mV, UI), the mean crossing offsets at the DRAM input (ps),
-the energy of the DQ path (pJ/bit) and the write latency (ns).
+the energy of the DQ path (pJ/bit) and the write latency (ns). Beside the transistor eye it prints
+the real-number model's eye for the same bits, their difference (%), the worst-case eye of the
+model's pulse response by peak-distortion analysis (mV, UI) and the driver's Thevenin source
+(ohm, ps) behind both.
 """
 import json
 import os
+import subprocess
 
 import calibration
+import channel_parameters
+import driver_impedance
 import measure
+import model_parameters
+import peak_distortion
 import prbs
 from netlist_check import check_transistors
 from ngspice_run import ngspice
-from run_folder import BenchError, standin_names
+from run_folder import ROOT, BenchError, standin_names
 from stimulus import START, TIME_STEP, UI, WORD_PERIOD, clocks, driver_controls, phase_codes, pwl, ramp_pwl, static
 
 BLOCKS = ["ser8to4", "tx_dcc", "tx_phase_buffer", "tx_mux4", "tx_predriver", "tx_leg", "pad_esd"]
@@ -20,6 +28,9 @@ PRBS_WORDS = 19
 LATENCY_ALLOWANCE = 3.3e-9  # from the last word's clk_word edge to its last bit at the DRAM input
 WORD_LAUNCH = 60e-12  # the controller launches each word this long after its clk_word edge
 DEEMPHASIS = 1  # the de-emphasis register bit that the datasheet gives for the lane
+TAP_SHARE = 0.2  # one leg of five on the tap
+MODEL_FILES = ["model/parameters.sv", "model/driver.sv", "model/channel.sv", "model/write_eye_tb.sv"]
+MODEL_FIRST_EDGE = 1e-9  # first clk_word edge of model/write_eye_tb.sv
 
 
 def deemphasis():
@@ -71,11 +82,90 @@ def write_edges(folder, vdd, trims):
     return delay, edge
 
 
+# MODEL
+
+def driver_source(folder, vdd, trims):
+    """The driver as a Thevenin source, from the forced-pad runs of benches/driver_impedance.sp at the lane's codes."""
+    ngspice(folder, "root/benches/driver_impedance.sp", "driver_impedance.log",
+            [f"-Dtrim_pu={trims[0]}", f"-Dtrim_pd={trims[1]}"])
+    runs, siemens, _ = driver_impedance.characterise(folder / "driver_impedance_low.txt",
+                                                     folder / "driver_impedance_high.txt", vdd)
+    return channel_parameters.thevenin(runs, siemens, vdd)
+
+
+def model_setup(folder, vdd, trims, aggressor_edge):
+    """Pulse responses behind the lane's own driver source, written as the model's parameter file,
+    and the model compiled; returns the file and the figures for the worst-case eye."""
+    source = driver_source(folder, vdd, trims)
+    pulses, pad_delay, pad_rise, edge = channel_parameters.write_pulses(folder, source, aggressor_edge)
+    parameters = model_parameters.Parameters()
+    channel_parameters.add_write(parameters, source, pulses, pad_delay, pad_rise, edge)
+    path = folder / "lane_model_parameters.txt"
+    parameters.write(path, os.environ.get("SIGNOFF_CORNER", "unknown"))
+    print(f"model_source_ohm = {source.ohm:.2f}")
+    print(f"model_source_edge_ps = {source.edge * 1e12:.2f}")
+    print(f"model_pad_edge_2080_ps = {pad_rise * 1e12:.2f}")
+
+    done = subprocess.run(["iverilog", "-g2012", "-o", str(folder / "write_eye.vvp"),
+                           *[str(ROOT / name) for name in MODEL_FILES]],
+                          capture_output=True, text=True)
+    if done.returncode:
+        raise BenchError(f"the write eye model does not compile: {(done.stderr or done.stdout).strip()}")
+    return path, pulses, pad_delay
+
+
+def model_stimulus(words, shift):
+    """Lines of model/write_eye_tb.sv's stimulus: each word with the aggressor bits that meet its
+    eight slots at the pad, the aggressor bit k + shift meeting victim slot k."""
+    if shift < 0:
+        raise BenchError(f"the aggressors would start {-shift} bits after the victim's first word")
+    count = 8 * len(words) + shift
+    streams = [prbs.prbs7(count, seed) for seed in (prbs.AGGRESSOR_A_SEED, prbs.AGGRESSOR_B_SEED)]
+    lines = []
+    for index, word in enumerate(words):
+        start = 8 * index + shift
+        a, b = (prbs.words(stream[start:start + 8])[0] for stream in streams)
+        lines.append(f"{word:02x} {a:02x} {b:02x}")
+    return "\n".join(lines) + "\n"
+
+
+def model_eye(folder, parameters, words, first, sent, shift, on, offset, vref):
+    """The model's far-end waveform for the lane's words, measured as the transistor eye is."""
+    (folder / "write_eye_stimulus.txt").write_text(model_stimulus(words, shift))
+    out = folder / "write_eye_model.txt"
+    command = ["vvp", "-n", str(folder / "write_eye.vvp"), f"+parameters={parameters}",
+               f"+stimulus={folder / 'write_eye_stimulus.txt'}", f"+deemph={on}", f"+out={out}",
+               f"+aggressor_offset_ps={offset * 1e12:.4f}"]
+    done = subprocess.run(command, capture_output=True, text=True, cwd=folder)
+    (folder / "write_eye_model.log").write_text(done.stdout + done.stderr)
+    if done.returncode or "FATAL" in done.stdout + done.stderr or "error" in (done.stdout + done.stderr).lower():
+        raise BenchError(f"the write eye model failed; see {folder / 'write_eye_model.log'}")
+    wave = measure.read_wrdata(out, ["v(dram_dq)"])
+    time, far = wave["time"], wave["v(dram_dq)"]
+
+    # The marker's slot edge plus the pad delay stands for the transistor's marker edge at the pad
+    delay = model_parameters.read(parameters)["pulse_write_pad_delay_ps"] * 1e-12
+    pad_rise = MODEL_FIRST_EDGE + 8 * first * UI + delay
+    origin = measure.bit_boundary(time, far, vref, pad_rise + CHANNEL_DELAY, UI, len(sent))
+    return measure.eye(time, far, origin, UI, sent, vref)
+
+
+def worst_case(pulses, pad_delay, on, offset, vdd):
+    return peak_distortion.worst_eye(pulses["victim"], channel_parameters.GRID_STEP_PS, UI * 1e12, vdd / 2 * 1e3,
+                                     TAP_SHARE if on else 0.0, [pulses["aggressor_a"], pulses["aggressor_b"]],
+                                     (pad_delay + offset) * 1e12)
+
+
+# LANE
+
 def run(folder, vdd):
-    check_transistors(folder, BLOCKS, ["benches/lane.sp", "benches/lane_edge.sp"])
+    check_transistors(folder, BLOCKS, ["benches/lane.sp", "benches/lane_edge.sp", "benches/driver_impedance.sp",
+                                       "benches/channel_pulse_write.sp"])
     trims = (6, 6) if "tx_leg" in standin_names() else calibration.pick_trims(folder)
     on = deemphasis()
     delay, edge = write_edges(folder, vdd, trims)
+    offset = float(os.environ.get("TOLZQ_AGGRESSOR_OFFSET_UI", "0")) * UI
+    parameters, pulses, pad_delay = model_setup(folder, vdd, trims, edge)
 
     words, first, sent = lane_words()
     stop = START + (first + len(sent) // 8 - 1) * WORD_PERIOD + LATENCY_ALLOWANCE
@@ -92,7 +182,6 @@ def run(folder, vdd):
     launch = START + first * WORD_PERIOD
 
     # AGGRESSORS
-    offset = float(os.environ.get("TOLZQ_AGGRESSOR_OFFSET_UI", "0")) * UI
     count = int((stop - START) / UI)
     times = [START + delay + offset + k * UI for k in range(count)]
     for name, seed in (("a", prbs.AGGRESSOR_A_SEED), ("b", prbs.AGGRESSOR_B_SEED)):
@@ -125,3 +214,19 @@ def run(folder, vdd):
     print(f"energy_pj_per_bit = {energy:.4f}")
     print(f"write_latency_ns = {(pad_rise - launch) * 1e9:.4f}")
     print(f"aggressor_offset_ui = {offset / UI:.3f}")
+
+    # MODEL AGAINST TRANSISTORS
+    # The aggressor bit whose ramp meets the marker at the pad sets the model's aggressor phase.
+    shift = round((pad_rise - START - delay - offset) / UI) - 8 * first
+    model = model_eye(folder, parameters, words, first, sent, shift, on, offset, vref)
+    worst = worst_case(pulses, pad_delay, on, offset, vdd)
+    print(f"model_errors = {model.errors}")
+    print(f"model_eye_mv = {model.height * 1e3:.2f}")
+    print(f"model_eye_width_ui = {model.width_ui:.4f}")
+    print(f"model_worst_eye_mv = {worst.height_mv:.2f}")
+    print(f"model_worst_eye_width_ui = {worst.width_ui:.4f}")
+    print(f"model_worst_isi_mv = {worst.isi_mv:.2f}")
+    print(f"model_worst_crosstalk_mv = {worst.crosstalk_mv:.2f}")
+    print("model_noise_mv = 0")
+    print("model_jitter_ps = 0")
+    print(f"eye_agreement_pct = {100 * abs(model.height - eye.height) / eye.height:.2f}")

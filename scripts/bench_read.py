@@ -1,30 +1,47 @@
-"""The read lane: PRBS7 and fixed words from the DRAM model through the channel to rx_deser2.
+"""The read lane: PRBS7 and fixed words from the DRAM model through the channel to rx_deser2, with
+the strobe delay code and the DQS gate that the logic's read training finds on the model.
 
-Prints the bit errors counted at r[3:0] on clk_rd, the strobe code and delay (ps), and the timing
+The bench first characterises what the read model needs at its corner (the read pulse responses,
+the strobe delay through the channel at every 8th code, the slicer's aperture), runs the logic's
+power-up on the model with those figures, and then runs the transistor read with the trained code
+and gate. Prints the bit errors counted at r[3:0] on clk_rd, the codes, delays (ps), the timing
 window (UI, ps) and voltage margin (mV) of the DQ pad at the slicers' clock edges.
 """
-import math
+import os
 
 import numpy as np
 
 import calibration
+import channel_parameters
+import logic_model
 import measure
+import model_parameters
 import prbs
 from netlist_check import check_transistors
-from ngspice_run import ngspice
-from run_folder import standin_names
+from ngspice_run import ngspice, printed
+from run_folder import ROOT, BenchError, standin_names
 from stimulus import START, TIME_STEP, UI, driver_controls, pwl, ramp_pwl, static
 
 BLOCKS = ["tx_predriver", "tx_leg", "pad_esd", "rx_dqs_buffer", "rx_delay_line", "rx_slicer", "rx_vref", "rx_deser2"]
+DECKS = ["benches/read.sp", "benches/delay_sweep.sp", "benches/slicer_timing.sp", "benches/channel_pulse_read.sp"]
 DRAM_EDGE = 30e-12
-CHANNEL_DELAY = 170e-12  # bench channel, 25 mm
 READ_BITS = 152
 FIXED_READ_WORDS = [0x2D, 0xB1]  # non-repeating, so a slipped gate or word shows
 BURST_GAP = 1.2e-9  # longer than the deserialiser's reset delay at ss
 PREAMBLE = 4 * UI  # static, two DQS cycles
-GATE_LEAD = 2 * UI  # gate opens on the last phase edge this long before the first strobe edge reaches the pad
-GATE_LAG = 40e-12  # and shuts on the first phase edge this long after the last falling edge reaches it
 SLICER_OFFSET = 0.045  # V, 3 sigma of the specification's 15 mV
+
+# MODEL
+# The figures this bench measures replace the base file's; every other block's come from it.
+BASE_PARAMETERS = ROOT / "tests" / "cases" / "model_parameters_tt.txt"
+READ_FIGURES = ("pulse_read_", "strobe_full_", "slicer_aperture_")
+LOGIC_CLOCKS = 60000  # word clocks a power-up on the model may take
+
+# The gate against the burst, in UI: the DRAM model sends bit 0 two words after the request
+# (model/dram.sv, ReadLatency), and tolzq_logic raises rd_gate_o one word after it and holds it one
+# word longer than the burst; the slice moves both edges by the trained gate_ui.
+READ_LATENCY_UI = 16
+GATE_DELAY_UI = 8
 
 # Input-referred slicer offsets of +45 mV (even) and -45 mV (odd), 3 sigma of the specification's
 # 15 mV, as delvtrand on the in-side input device; its sign is inverted (slicer_offset.sp at tt).
@@ -32,14 +49,65 @@ SLICER_DVT_PLUS = -0.04497
 SLICER_DVT_MINUS = 0.04503
 
 
-def on_phase_grid(time, rounding):
-    """The quarter-rate phase edge (a whole number of UI from START) that rounding (floor, ceil) picks."""
-    return START + rounding(round((time - START) / UI, 6)) * UI
+def slicer_aperture(folder, parameters):
+    """The slicer's aperture (10-90% width of its sampling function) and the centre of that function
+    after the clock edge, ps, from benches/slicer_timing.sp."""
+    text = ngspice(folder, "root/benches/slicer_timing.sp", "slicer_timing.log")
+    aperture, centre = printed(text, "aperture_ps"), printed(text, "aperture_centre_ps")
+    if not 0 < aperture < UI * 1e12 / 2:
+        raise BenchError(f"the slicer's aperture is {aperture} ps")
+    parameters.add("slicer_aperture_ps", aperture)
+    parameters.add("slicer_aperture_centre_ps", centre)
+    print(f"slicer_aperture_ps = {aperture:.2f}")
+    print(f"slicer_aperture_centre_ps = {centre:.2f}")
+
+
+def model_figures(folder, path, base=BASE_PARAMETERS):
+    """The read model's parameter file: this bench's read pulses, strobe delays through the channel
+    and slicer aperture, and every other block's figures from the base file."""
+    own = model_parameters.Parameters()
+    channel_parameters.add_read(own, channel_parameters.read_pulses(folder))
+    model_parameters.strobe_delay(calibration.strobe_spread(folder), "full", own)
+    slicer_aperture(folder, own)
+    if not base.is_file():
+        raise BenchError(f"no base parameter file {base}")
+    merged = model_parameters.Parameters()
+    for name, value in model_parameters.read(base).items():
+        if not name.startswith(READ_FIGURES):
+            merged.add(name, value)
+    for name, value in own.values.items():
+        merged.add(name, value)
+    corner = os.environ.get("SIGNOFF_CORNER", "unknown")
+    merged.write(path, corner, f"the read bench (read pulses, strobe delay, slicer) and {base.name} (the other blocks)")
+
+
+def trained(folder, vdd, parameters):
+    """The full-rate strobe delay code and gate position (UI from the request) that tolzq_logic's
+    read training ends on in a power-up on the model."""
+    work = folder / "model"
+    binary = logic_model.compile_model(work)
+    wanted = ("delay_code_full", "gate_full", "align_full", "read_error")
+    figures, failures = logic_model.run(binary, "power_up", parameters, work / "power_up.log", wanted,
+                                        {"vdd": f"{vdd:.4f}"}, LOGIC_CLOCKS)
+    for failure in failures:
+        print(f"model check failed: {failure}")
+    code, gate = int(figures["delay_code_full"]), int(figures["gate_full"])
+    print(f"delay_code = {code}")
+    print(f"gate_ui = {gate}")
+    print(f"model_align = {figures['align_full']:.0f}")
+    print(f"model_read_error = {figures['read_error']:.0f}")
+    print(f"model_failures = {len(failures)}")
+    if figures["read_error"] or failures:
+        raise BenchError(f"the logic's read training on the model failed; see {work / 'power_up.log'}")
+    return code, gate
 
 
 def run(folder, vdd):
-    check_transistors(folder, BLOCKS, ["benches/read.sp", "benches/delay_sweep.sp"])
-    code = 0 if "rx_delay_line" in standin_names() else calibration.pick_delay(folder)
+    check_transistors(folder, BLOCKS, DECKS)
+    if "rx_delay_line" in standin_names():
+        raise BenchError("the read training needs rx_delay_line's strobe delay, not a stand-in")
+    model_figures(folder, folder / "model_parameters.txt")
+    code, gate_ui = trained(folder, vdd, folder / "model_parameters.txt")
 
     # Two bursts: PRBS7, then two fixed words after the gate has shut and the line has rung out.
     bursts = [prbs.prbs7(READ_BITS, prbs.DRAM_READ_SEED), prbs.bits_of(FIXED_READ_WORDS)]
@@ -54,11 +122,15 @@ def run(folder, vdd):
         for stream, seed in ((aggressor_a, prbs.AGGRESSOR_A_SEED), (aggressor_b, prbs.AGGRESSOR_B_SEED)):
             stream += list(zip(times, prbs.prbs7(count, seed))) + [(times[-1] + UI, 0)]
         enable += [(first_edge - PREAMBLE, 1), (first_edge + (count + 1) * UI, 0)]
-        gate += [(on_phase_grid(first_edge + CHANNEL_DELAY - GATE_LEAD, math.floor), 1),
-                 (on_phase_grid(first_edge + (count - 1) * UI + CHANNEL_DELAY + GATE_LAG, math.ceil), 0)]
-        windows.append((first_edge + CHANNEL_DELAY, gate[-1][0] + 1e-9, data))
+        opening = first_edge + (gate_ui + GATE_DELAY_UI - READ_LATENCY_UI) * UI
+        gate += [(opening, 1), (opening + (count + 8) * UI, 0)]
+        windows.append((opening, gate[-1][0] + 1e-9, data))
         first_edge += (count + 1) * UI + BURST_GAP + PREAMBLE
     stop = windows[-1][1] + 0.2e-9
+
+    # A burst's clk_rd edges and slicer clocks are looked for until the next gate opens
+    windows = [(begin, min(end, following[0]), data) for (begin, end, data), following in zip(windows, windows[1:])] \
+        + windows[-1:]
 
     def stream(name, node, edges):
         return ramp_pwl(name, node, [0.0] + [time for time, _ in edges], [0] + [bit for _, bit in edges], vdd, DRAM_EDGE)

@@ -1,12 +1,21 @@
-"""Bench searches that stand in for the calibration logic: trim codes and the read strobe code.
+"""Bench searches that stand in for the calibration logic (trim codes), and the strobe delay by code
+through the channel that the read model takes.
 
-Delays are in ps as the decks print them, impedances in ohm.
+Delays are in ps as the decks print them, times in s, impedances in ohm.
 """
-import delay_line
+import math
+import re
+
 from ngspice_run import ngspice, printed
-from stimulus import UI
+from run_folder import ROOT, BenchError
 
 UNIT_LEG_OHM = 240.0
+CODES = 128
+SPREAD_STEP = 8  # codes a coarse cell of rx_delay_line
+DELAY_LINE_PINS = "Xdelay dqs_int c0 c1 c2 c3 c4 c5 c6 rate_half"
+SWEEP_START = 0.5e-9  # benches/delay_sweep.sp: first slot, and the slot at full rate
+SWEEP_SLOT = 1.2e-9
+SWEEP_PARAMETERS = ".param sweep_start=0.5n\n.param ui={125p*(1+rate_half)}\n.param slot={1.2n*(1+rate_half)}"
 
 
 def pick_trims(folder):
@@ -21,37 +30,69 @@ def pick_trims(folder):
     return codes["pu"], codes["pd"]
 
 
-def strobe_delays(folder, first, last, rate_half=0, name=None):
-    """Rising and falling strobe-path delays (ps) of codes first to last, swept in one run of
-    benches/delay_sweep.sp through the channel: {code: (rise, fall)}."""
-    name = name or f"delay_{first}_{last}_{'half' if rate_half else 'full'}"
-    return delay_line.run_codes(folder, "delay_sweep.sp", name, first, last, rate_half)
+def slot_delays(text, first, last, rate_half=0):
+    """{code: (rise, fall)} of the slots of a delay_sweep.sp log that ran to their end.
+
+    A run that ngspice stopped with 'timestep too small' keeps printing the last good value for
+    the slots after the stop, so only slots that end before the stop are taken.
+    """
+    stop = re.search(r"(?i)timestep too small; time = ([-+0-9.eE]+)", text)
+    end = float(stop.group(1)) if stop else math.inf
+    slot = SWEEP_SLOT * (1 + rate_half)
+    found = {}
+    for code in range(first, last + 1):
+        if SWEEP_START + (code - first + 1) * slot > end:
+            break
+        found[code] = (printed(text, f"rise_delay_ps_{code}"), printed(text, f"fall_delay_ps_{code}"))
+    return found
 
 
-def strobe_delay(folder, code):
-    """The strobe path's delay (ps) at one code at full rate, pad rising to the even slicer's clock."""
-    return strobe_delays(folder, code, code, name=f"delay_code{code}")[code][0]
+def sweep_resumed(folder, deck_text, name, first, last, rate_half=0, attempts=4):
+    """{slot: (rise, fall)} of slots first to last of a strobe deck, run again from the first slot
+    that a 'timestep too small' stop left without both delays."""
+    if not deck_text.rstrip().endswith(".end"):
+        raise BenchError(f"{name}: the deck does not end with .end")
+    if SWEEP_PARAMETERS not in deck_text:
+        raise BenchError(f"{name}: the deck's slot timing is not {SWEEP_PARAMETERS!r}")
+    found = {}
+    for attempt in range(attempts):
+        start = first + len(found)
+        deck = f"{name}_{attempt}.sp"
+        values = f".param first_code={start} last_code={last} rate_half={rate_half}"
+        (folder / deck).write_text(deck_text.rstrip()[:-len(".end")] + values + "\n.end\n")
+        log = f"{name}_{attempt}.log"
+        try:
+            text = ngspice(folder, deck, log)
+        except BenchError:
+            text = (folder / log).read_text(errors="replace")
+            if not re.search(r"(?i)timestep too small", text):
+                raise
+        done = slot_delays(text, start, last, rate_half)
+        found.update(done)
+        if len(found) == last - first + 1:
+            return found
+        if not done:
+            raise BenchError(f"{name}: ngspice stopped in slot {start} before any slot ended; see {folder / log}")
+        print(f"{name}: ngspice stopped in slot {first + len(found)}; resumed from it")
+    raise BenchError(f"{name}: {attempts} runs left slots {first + len(found)} to {last} without delays")
 
 
-def pick_delay(folder):
-    """The code nearest UI/2 in all, found by doubling and then halving; the delay rises with the code."""
-    target = UI / 2 * 1e12
-    delays = {0: strobe_delay(folder, 0)}
-    low, high = 0, None
-    code = 1
-    while delays[low] < target and high is None and code <= 127:
-        delays[code] = strobe_delay(folder, code)
-        if delays[code] >= target:
-            high = code
-        else:
-            low = code
-            code = min(127, code * 2) if code < 127 else 128
-    while high is not None and high - low > 1:
-        middle = (low + high) // 2
-        delays[middle] = strobe_delay(folder, middle)
-        low, high = (middle, high) if delays[middle] < target else (low, middle)
-    code = min(delays, key=lambda code: abs(delays[code] - target))
-    print(f"read_delay_code = {code}")
-    print(f"read_strobe_delay_ps = {delays[code]:.2f}")
-    print(f"read_strobe_delay_code0_ps = {delays[0]:.2f}")
-    return code
+def strobe_spread(folder, rate_half=0):
+    """Rising and falling strobe delays (ps) through the channel at every SPREAD_STEP-th code and at
+    code 127, {code: (rise, fall)}.
+
+    One run of benches/delay_sweep.sp sweeps the taps: the slot count drives the delay line's tap
+    bits c3 to c6, with the fine bits c2 to c0 held low, so slot n is code 8 n. Code 127 has a run
+    of its own.
+    """
+    deck = (ROOT / "benches" / "delay_sweep.sp").read_text()
+    if deck.count(DELAY_LINE_PINS) != 1:
+        raise BenchError(f"benches/delay_sweep.sp no longer connects the delay line as {DELAY_LINE_PINS!r}")
+    taps = deck.replace(DELAY_LINE_PINS, "Xdelay dqs_int off off off c0 c1 c2 c3 rate_half")
+    rate = "half" if rate_half else "full"
+    slots = sweep_resumed(folder, taps, f"delay_spread_{rate}", 0, CODES // SPREAD_STEP - 1, rate_half)
+    delays = {SPREAD_STEP * slot: pair for slot, pair in slots.items()}
+    delays.update(sweep_resumed(folder, deck, f"delay_last_{rate}", CODES - 1, CODES - 1, rate_half))
+    print(f"read_strobe_delay_code0_ps = {delays[0][0]:.2f}")
+    print(f"read_strobe_delay_code127_ps = {delays[CODES - 1][0]:.2f}")
+    return delays

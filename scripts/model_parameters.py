@@ -1,19 +1,24 @@
 """The block figures that the real-number model reads, as the blocks bench measures them at its corner.
 
 The file is model_parameters.txt in the bench's run folder, one 'name = value' a line. Every name
-ends in its unit (ohm, siemens, ps, mv, pct, code or count), and lines starting with '#' are comments.
+ends in its unit (ohm, siemens, ps, ns, mv, pct, code or count), and lines starting with '#' are
+comments.
 """
 import math
 import re
 
 import numpy as np
 
+import measure
+from comparator import line as offset_line
 from ngspice_run import ngspice, printed
 from run_folder import BenchError
 
 NAME = re.compile(r"^[a-z][a-z0-9_]*$")
 LINE = re.compile(r"^([a-z][a-z0-9_]*)\s*=\s*(\S+)$")
 LEG_SUPPLIES = (0.665, 0.700, 0.735)  # V, the supply range and the fast update's step
+REFERENCE = re.compile(r"(?im)^\s*\.param\s+rref\s*=\s*([-+0-9.eE]+)\s*$")
+TAIL = (0.1, 0.002)  # share of the step still to settle over which the detector's tail is fitted
 ZOUT_GRID_PS = tuple(range(0, 101, 2))  # ps after the mux crossing; the dip lasts a few ps
 
 
@@ -36,9 +41,9 @@ class Parameters:
             raise BenchError(f"model parameter {name} = {value} is not finite")
         self.values[name] = value
 
-    def write(self, path, corner):
+    def write(self, path, corner, source="the blocks bench"):
         lines = [f"# Block figures for the real-number model at corner {corner} (schematic).",
-                 "# Written by scripts/model_parameters.py from the blocks bench; do not edit."]
+                 f"# Written by scripts/model_parameters.py from {source}; do not edit."]
         lines += [f"{name} = {value:.6g}" for name, value in self.values.items()]
         path.write_text("\n".join(lines) + "\n")
 
@@ -153,3 +158,58 @@ def detector(gain_mv_per_pct, parameters):
     if not gain_mv_per_pct > 0:
         raise BenchError(f"the detector's gain is {gain_mv_per_pct} mV per %, not positive")
     parameters.add("detector_gain_mv_per_pct", gain_mv_per_pct)
+
+
+def reference(folder, parameters):
+    """The ZQ reference resistor (ohm) of the corner, from the .param rref line of header.spice."""
+    found = REFERENCE.findall((folder / "header.spice").read_text())
+    if len(found) != 1:
+        raise BenchError(f"header.spice sets rref {len(found)} times in plain numbers, not once")
+    ohm = float(found[0])
+    if not 100 < ohm < 1000:
+        raise BenchError(f"rref = {ohm} ohm is no 240 ohm reference")
+    parameters.add("rref_ohm", ohm)
+
+
+def comparator_residual(probes, parameters):
+    """The comparator's offset that chop does not reverse (mV): the flip point at dvt = 0 on the line
+    through the chop-0 probe runs of comparator.targets(), {dvt in V: flip point in mV}.
+
+    With no mismatch the two chop phases flip at the same point (kickback into the unequal zq and
+    bridge sources), so the flip at dvt = 0 is that part alone.
+    """
+    if len(probes) != 2:
+        raise BenchError(f"the residual needs the two probe runs, got {len(probes)}")
+    (low, low_mv), (high, high_mv) = sorted(probes.items())
+    if low >= 0 or high <= 0:
+        raise BenchError(f"the probe runs at dvt {low} and {high} V do not straddle 0")
+    _, zero_mv = offset_line((low, low_mv), (high, high_mv))
+    parameters.add("comparator_residual_mv", zero_mv)
+
+
+def time_constant_ns(time, values, tail=TAIL):
+    """The time constant (ns) of a step response's tail: a straight line through the log of the part
+    still to settle, while that part lies between tail[0] and tail[1] of the step.
+
+    The detector's ladder has two poles, and its tail follows the slower one.
+    """
+    time, values = np.asarray(time, float), np.asarray(values, float)
+    if time.size < 10 or time.shape != values.shape or not np.all(np.isfinite(values)):
+        raise measure.MeasureError("the settling record is too short, uneven or not finite")
+    step = values[-1] - values[0]
+    if step == 0:
+        raise measure.MeasureError("the settling record holds no step")
+    left = (values[-1] - values) / step
+    inside = (left < tail[0]) & (left > tail[1])
+    if np.count_nonzero(inside) < 5:
+        raise measure.MeasureError(f"{np.count_nonzero(inside)} samples in the tail, at least 5 needed")
+    slope = np.polyfit(time[inside], np.log(left[inside]), 1)[0]
+    if not slope < 0:
+        raise measure.MeasureError("the tail of the settling record does not decay")
+    return -1e9 / slope
+
+
+def detector_time_constant(folder, parameters):
+    """The duty detector's time constant (ns) from its settling run (duty_detector_tran.txt)."""
+    record = measure.read_wrdata(folder / "duty_detector_tran.txt", ["v(avg)"])
+    parameters.add("detector_time_constant_ns", time_constant_ns(record["time"], record["v(avg)"]))

@@ -2,6 +2,8 @@ import numpy as np
 import pytest
 
 import bench_dqs
+import model_parameters
+from measure import MeasureError
 from run_folder import BenchError
 from stimulus import START, UI
 
@@ -78,3 +80,56 @@ def test_a_drifting_pad_fails():
     wave["time"] = np.where(wave["time"] > window[1] - 100e-12, wave["time"] + 2e-12, wave["time"])
     with pytest.raises(BenchError):
         bench_dqs.worst_cycle(wave, VDD, window)
+
+
+# DUTY LOOP ON THE MODEL
+def test_case_skews_move_phi0_against_the_others():
+    assert bench_dqs.case_skews((2, 1)) == {1: 0.0, 2: 15.0, 3: 0.0}
+    assert bench_dqs.case_skews((3, -1)) == {1: 0.0, 2: 0.0, 3: -15.0}
+    assert bench_dqs.case_skews((0, 1)) == {1: -15.0, 2: -15.0, 3: -15.0}
+    assert bench_dqs.case_skews((0, -1)) == {1: 15.0, 2: 15.0, 3: 15.0}
+
+
+def trim_delays(rise, fall):
+    delays = object.__new__(bench_dqs.TrimDelays)
+    delays.rise, delays.fall = rise, fall
+    return delays
+
+
+def detector_record(folder, time_constant):
+    time = np.arange(0, 300e-9, 1e-9)
+    values = 0.35 * (1 - np.exp(-time / time_constant))
+    rows = ["time v(avg)"] + [f"{moment:.6e} {value:.9e}" for moment, value in zip(time, values)]
+    (folder / "duty_detector_tran.txt").write_text("\n".join(rows) + "\n")
+
+
+def test_duty_parameters_replace_the_base_duty_figures(tmp_path):
+    base = tmp_path / "base.txt"
+    base.write_text("# base\nrref_ohm = 240\ncomparator_residual_mv = 2.2\ndcc_codem33_rise_ps = -15\n"
+                    "dcc_code0_rise_ps = 0.1\ndetector_gain_mv_per_pct = 7.5\n")
+    detector_record(tmp_path, 17e-9)
+    path = tmp_path / "duty.txt"
+    bench_dqs.duty_parameters(tmp_path, path, 7.01, trim_delays(18.0, 17.0), base)
+    values = model_parameters.read(path)
+    assert values["rref_ohm"] == 240 and values["comparator_residual_mv"] == 2.2
+    assert "dcc_codem33_rise_ps" not in values
+    assert values["detector_gain_mv_per_pct"] == 7.01
+    assert values["detector_time_constant_ns"] == pytest.approx(17.0, rel=1e-3)
+    # the bench's straight line through code 0 and code 39, at both end codes
+    assert values["dcc_code0_rise_ps"] == 0.0
+    assert values["dcc_code39_rise_ps"] == 18.0 and values["dcc_code39_fall_ps"] == 17.0
+    assert values["dcc_code63_fall_ps"] == pytest.approx(63 / 39 * 17.0, rel=1e-5)
+    assert values["dcc_codem64_rise_ps"] == pytest.approx(-64 / 39 * 18.0, rel=1e-5)
+    assert "dqs bench" in path.read_text().split("\n")[1]
+
+
+def test_duty_parameters_need_the_base_and_the_detector_record(tmp_path):
+    detector_record(tmp_path, 17e-9)
+    with pytest.raises(BenchError):
+        bench_dqs.duty_parameters(tmp_path, tmp_path / "duty.txt", 7.01, trim_delays(18.0, 17.0),
+                                  tmp_path / "none.txt")
+    base = tmp_path / "base.txt"
+    base.write_text("rref_ohm = 240\n")
+    (tmp_path / "duty_detector_tran.txt").unlink()
+    with pytest.raises(MeasureError):
+        bench_dqs.duty_parameters(tmp_path, tmp_path / "duty.txt", 7.01, trim_delays(18.0, 17.0), base)

@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 import model_parameters
+from measure import MeasureError
 from model_parameters import Parameters
 from run_folder import BenchError
 
@@ -111,3 +112,80 @@ def test_detector_gain_must_be_positive():
     assert parameters.values["detector_gain_mv_per_pct"] == 7.01
     with pytest.raises(BenchError):
         model_parameters.detector(-7.01, Parameters())
+
+
+def test_reference_from_the_header(tmp_path):
+    (tmp_path / "header.spice").write_text("* ss\n.param vdd=0.665\n.param rref=242.4\n.param cwire=1.5e-16\n")
+    parameters = Parameters()
+    model_parameters.reference(tmp_path, parameters)
+    assert parameters.values["rref_ohm"] == 242.4
+
+
+@pytest.mark.parametrize("text", ["* tt\n.param vdd=0.7\n", ".param rref=240.0\n.param rref=242.4\n",
+                                  ".param rref={240*rspread}\n", ".param rref=2.4\n"])
+def test_reference_missing_or_garbled_fails(tmp_path, text):
+    (tmp_path / "header.spice").write_text(text)
+    with pytest.raises(BenchError):
+        model_parameters.reference(tmp_path, Parameters())
+
+
+@pytest.mark.parametrize("probes", [{0.045: -43.158, -0.045: 47.642}, {-0.045: 47.642, 0.045: -43.158}])
+def test_comparator_residual_is_the_flip_at_zero_mismatch(probes):
+    parameters = Parameters()
+    model_parameters.comparator_residual(probes, parameters)
+    assert parameters.values["comparator_residual_mv"] == pytest.approx(2.242, abs=1e-6)
+
+
+@pytest.mark.parametrize("probes", [{0.045: -43.158}, {0.02: 25.0, 0.045: -43.158}])
+def test_comparator_residual_needs_two_probes_around_zero(probes):
+    with pytest.raises(BenchError):
+        model_parameters.comparator_residual(probes, Parameters())
+
+
+def settling(time, slow=15e-9, fast=None, start=0.0, final=0.35):
+    """A step from start to final through a pole at slow, and one at fast if given."""
+    if fast is None:
+        shape = np.exp(-time / slow)
+    else:
+        shape = (slow * np.exp(-time / slow) - fast * np.exp(-time / fast)) / (slow - fast)
+    return final + (start - final) * shape
+
+
+def test_time_constant_of_one_pole():
+    time = np.arange(0, 300e-9, 1e-9)
+    assert model_parameters.time_constant_ns(time, settling(time)) == pytest.approx(15.0, rel=1e-3)
+    longer = np.arange(0, 600e-9, 1e-9)
+    assert model_parameters.time_constant_ns(longer, settling(longer, 30e-9)) == pytest.approx(30.0, rel=1e-3)
+
+
+def test_time_constant_follows_the_slow_pole_either_way():
+    time = np.arange(0, 300e-9, 1e-9)
+    rising = settling(time, 17e-9, 3e-9)
+    falling = settling(time, 17e-9, 3e-9, start=0.35, final=0.30)
+    assert model_parameters.time_constant_ns(time, rising) == pytest.approx(17.0, rel=0.02)
+    assert model_parameters.time_constant_ns(time, falling) == pytest.approx(17.0, rel=0.02)
+
+
+def test_time_constant_without_a_step_or_tail_fails():
+    time = np.arange(0, 300e-9, 1e-9)
+    with pytest.raises(MeasureError):
+        model_parameters.time_constant_ns(time, np.full_like(time, 0.35))
+    with pytest.raises(MeasureError):
+        model_parameters.time_constant_ns(time[:8], settling(time[:8]))
+    # a step that is over within a few samples leaves no tail to fit
+    with pytest.raises(MeasureError):
+        model_parameters.time_constant_ns(time, settling(time, 1e-9))
+    with pytest.raises(MeasureError):
+        model_parameters.time_constant_ns(time, np.where(time > 0, np.nan, 0.0))
+
+
+def test_detector_time_constant_from_its_record(tmp_path):
+    time = np.arange(0, 300e-9, 1e-9)
+    rows = ["time v(avg)"] + [f"{moment:.6e} {value:.9e}" for moment, value in zip(time, settling(time, 16e-9))]
+    (tmp_path / "duty_detector_tran.txt").write_text("\n".join(rows) + "\n")
+    parameters = Parameters()
+    model_parameters.detector_time_constant(tmp_path, parameters)
+    assert parameters.values["detector_time_constant_ns"] == pytest.approx(16.0, rel=1e-3)
+    (tmp_path / "duty_detector_tran.txt").write_text("time v(out)\n0 0\n1e-9 0.1\n2e-9 0.2\n")
+    with pytest.raises(MeasureError):
+        model_parameters.detector_time_constant(tmp_path, Parameters())

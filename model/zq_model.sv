@@ -1,0 +1,119 @@
+// ZQ replica, bridge taps and comparator of the slice.
+//
+//   G_pu(c, v), G_pd(c, v)  unit-leg conductance at trim code c and supply v, S (leg table)
+//   R_ref                   reference resistor on zq, ohm (rref_ohm)
+//   v_zq  = v * G_pu(c_pu) * R_ref / (1 + G_pu(c_pu) * R_ref), V     leg A against R_ref
+//   v_zqd = v * G_pu(c_pu) / (G_pu(c_pu) + G_pd(c_pd)), V             leg B against leg C
+//   v_mid = v / 2, V
+//   v_ref = v * (1/2 + (min(k, 32) - 16) / 175), V                     bridge tap k
+//   V_os  = V_r + s * (V_os0 - V_r), mV, s = +1 at chop 0 and -1 at chop 1
+//   dec   = (v_in - v_ref) * 1e3 > V_os, taken at each rising clk_i
+//
+// V_os0 (offset_mv_i) is the flip point at chop 0, the input less vref at which dec turns to 1, as
+// scripts/comparator.py measures it; a positive offset needs the input higher to read above. V_r
+// (comparator_residual_mv) is the part that chop does not reverse, the flip point of a comparator
+// with no mismatch. dec means "input above vref" in both chop phases, as the circuit's output
+// gates give it.
+`timescale 1ps/1fs
+
+module zq_model (
+  input  logic       clk_i,
+  input  real        vdd_i,
+  input  real        offset_mv_i,
+  input  int         zq_fault_i,      // 0 none, 1 zq open, 2 zq shorted to vss
+  input  logic       rep_en_i,
+  input  logic [3:0] rep_pu_code_i,
+  input  logic [3:0] rep_pd_code_i,
+  input  logic [5:0] tap_i,
+  input  logic [1:0] sel_i,
+  input  logic       chop_i,
+  input  real        avg_i,
+  output logic       dec_o
+);
+  import parameters_pkg::*;
+
+  localparam int FaultOpen    = 1;
+  localparam int FaultShorted = 2;
+
+  // LEG TABLE
+  // Read on the first replica comparison, so that a run which only uses the comparator on avg
+  // needs no leg table in its parameter file.
+  real pu_siemens_q[3][16];
+  real pd_siemens_q[3][16];
+  real rref_ohm_q;
+  real residual_mv_q;
+  bit  legs_read_q = 1'b0;
+
+  function automatic void read_legs();
+    for (int supply = 0; supply < 3; supply++)
+      for (int code = 0; code < 16; code++) begin
+        pu_siemens_q[supply][code] = leg_at_supply("pu", supply, code);
+        pd_siemens_q[supply][code] = leg_at_supply("pd", supply, code);
+      end
+    rref_ohm_q = get("rref_ohm");
+    legs_read_q = 1'b1;
+  endfunction
+
+  function automatic real g_pu(int code, real vdd);
+    return interpolate_supply(pu_siemens_q[0][code], pu_siemens_q[1][code], pu_siemens_q[2][code], vdd);
+  endfunction
+
+  function automatic real g_pd(int code, real vdd);
+    return interpolate_supply(pd_siemens_q[0][code], pd_siemens_q[1][code], pd_siemens_q[2][code], vdd);
+  endfunction
+
+  // REPLICA NODES
+  function automatic real v_zq(real vdd);
+    real g;
+    if (!rep_en_i || zq_fault_i == FaultShorted) return 0.0;
+    if (zq_fault_i == FaultOpen) return vdd;
+    g = g_pu(rep_pu_code_i, vdd);
+    return vdd * g * rref_ohm_q / (1.0 + g * rref_ohm_q);
+  endfunction
+
+  function automatic real v_zqd(real vdd);
+    real g_up, g_down;
+    if (!rep_en_i) return 0.0;
+    g_up = g_pu(rep_pu_code_i, vdd);
+    g_down = g_pd(rep_pd_code_i, vdd);
+    return vdd * g_up / (g_up + g_down);
+  endfunction
+
+  // BRIDGE
+  function automatic real v_tap(int tap, real vdd);
+    int k;
+    k = (tap > 32) ? 32 : tap;
+    return vdd * (0.5 + (k - 16) / 175.0);
+  endfunction
+
+  // COMPARATOR
+  function automatic real flip_mv(bit chop);
+    real sign;
+    sign = chop ? -1.0 : 1.0;
+    return residual_mv_q + sign * (offset_mv_i - residual_mv_q);
+  endfunction
+
+  initial begin
+    dec_o = 1'b0;
+    residual_mv_q = get("comparator_residual_mv");
+  end
+
+  // Controls that are not yet known (before the logic's reset) give a low decision. Icarus 13
+  // gets $isunknown of a concatenation wrong (1 for known bits), so the XOR reduction is tested.
+  always @(posedge clk_i) begin
+    real v_in;
+    if ((^{rep_en_i, rep_pu_code_i, rep_pd_code_i, tap_i, sel_i, chop_i}) === 1'bx) begin
+      dec_o <= 1'b0;
+    end else begin
+      if ((sel_i == 2'd1 || sel_i == 2'd2) && !legs_read_q) read_legs();
+      case (sel_i)
+        2'd0: v_in = vdd_i / 2.0;
+        2'd1: v_in = v_zq(vdd_i);
+        2'd2: v_in = v_zqd(vdd_i);
+        default: v_in = avg_i;
+      endcase
+      dec_o <= (v_in - v_tap(tap_i, vdd_i)) * 1e3 > flip_mv(chop_i);
+    end
+  end
+
+endmodule

@@ -1,0 +1,195 @@
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+ZQ_RTL = ROOT / "rtl" / "zq_cal.sv"
+DUTY_RTL = ROOT / "rtl" / "duty_loop.sv"
+ZQ_BENCH = ROOT / "tests" / "rtl" / "zq_cal_tb.sv"
+DUTY_BENCH = ROOT / "tests" / "rtl" / "duty_loop_tb.sv"
+FIGURE = re.compile(r"^(\w+) = (-?\d+(?:\.\d+)?)$", re.M)
+ERROR_LINE = re.compile(r"^\s*ERROR\b", re.M)
+
+
+def run_bench(bench, top, design, folder):
+    """Compile and run an Icarus testbench; returns (passed, figures, output). A run passes only
+    with PASS printed, errors = 0 and no ERROR line."""
+    binary = Path(folder) / f"{top}.vvp"
+    compiled = subprocess.run(["iverilog", "-g2012", "-s", top, "-o", str(binary), str(bench), str(design)],
+                              capture_output=True, text=True)
+    if compiled.returncode != 0:
+        return False, {}, compiled.stdout + compiled.stderr
+    ran = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True)
+    output = ran.stdout + ran.stderr
+    figures = {name: float(value) for name, value in FIGURE.findall(output)}
+    passed = (ran.returncode == 0 and "PASS" in output.split() and "FAIL" not in output.split()
+              and figures.get("errors") == 0 and not ERROR_LINE.search(output))
+    return passed, figures, output
+
+
+def mutant(folder, design, old, new):
+    text = design.read_text()
+    assert old in text, f"mutation site {old!r} is gone from {design.name}"
+    path = Path(folder) / f"{design.stem}_mutant.sv"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+@pytest.fixture(scope="module")
+def zq_run(tmp_path_factory):
+    return run_bench(ZQ_BENCH, "zq_cal_tb", ZQ_RTL, tmp_path_factory.mktemp("zq"))
+
+
+@pytest.fixture(scope="module")
+def duty_run(tmp_path_factory):
+    return run_bench(DUTY_BENCH, "duty_loop_tb", DUTY_RTL, tmp_path_factory.mktemp("duty"))
+
+
+# ZQ_CAL
+def test_zq_bench_passes(zq_run):
+    passed, figures, output = zq_run
+    assert passed, output
+    assert figures["unknowns"] == 0
+    assert figures["cases"] >= 430
+    assert figures["band_cases"] > 0
+    assert figures["fast_checks_seen"] >= 80000
+
+
+# Offset +45 mV with 1 mV that chop does not reverse, both nodes crossing VDDQ/2 midway between
+# codes 6 and 7. Chop 0 reads vmid below from vref >= 305 mV (tap 5) and chop 1 from 393 mV
+# (tap 27), so each phase reads a node below the tap k above its flip tap when it is at most
+# 351 + 4k mV. The pull-up node is 346 mV at code 6 and 354 mV at code 7: the binary search
+# keeps 6, and code 7 reads below 355 mV one tap up, so 7 is kept. With pull-up code 7 the
+# pull-down node is 356, 348 and 340 mV at codes 6, 7 and 8: the search keeps 6 and code 7 reads
+# above 347 mV one tap down, so 7 is kept.
+def test_zq_known_answer(zq_run):
+    passed, figures, output = zq_run
+    assert (figures["known_flip_tap0"], figures["known_flip_tap1"]) == (5, 27), output
+    assert (figures["known_pu_code"], figures["known_pd_code"]) == (7, 7), output
+    assert figures["known_error"] == 0
+
+
+def test_zq_update_speed(zq_run):
+    passed, figures, output = zq_run
+    assert figures["update_pu_clocks_max"] <= 10
+    assert figures["update_pd_clocks_max"] <= 12
+    assert figures["update_both_clocks_max"] <= 16
+    assert figures["update_band_clocks_max"] <= 16
+    assert figures["round_clocks"] <= 12
+
+
+ZQ_FAULTS = [
+    # fast check with the current code against the unmoved reference: dithers where the full
+    # search kept the next code up
+    ("        found.tap = shifted(flip_q[phase], shift);\n        if (second)",
+     "        found.tap = shifted(flip_q[phase], second ? shift : 3'sd0);\n        if (second)"),
+    # one chop phase enough to read below in the full search
+    ("above       = pair_first || pair_second;", "above       = pair_first && pair_second;"),
+    # one chop phase enough to read below in the fast update
+    ("first_above  = pair_first || last_first_q[dir];\n            second_above = pair_second || last_second_q[dir];",
+     "first_above  = pair_first && last_first_q[dir];\n            second_above = pair_second && last_second_q[dir];"),
+    # a step on one check
+    ("if (last_valid_q[dir]) begin", "if (1'b1) begin"),
+    # pull-down steps that do not wait for the pull-up
+    ("end else if (dir == PullDown && !after_up_q && !(round_q && up_hold)) begin", "end else if (1'b0) begin"),
+    # a pull-down pair read at the old pull-up code used after a pull-up step
+    ("                y_stale_d              = 1'b1;\n                down_first_d",
+     "                down_first_d"),
+    # codes not restored on an open or shorted reference
+    ("            error_d = 1'b1;\n            code_d  = good_q;", "            error_d = 1'b1;"),
+    # pull-down checks all in one chop phase
+    ("check_chop_d[PullDown] = !down_chop;", "check_chop_d[PullDown] = down_chop;"),
+    # flip tap 32 accepted
+    ("new_low1 == 6'd0 || new_low1 >= TopTap", "new_low1 == 6'd0 || new_low1 > TopTap"),
+    # a round of one check per direction
+    ("round_left_d = {2'd2, 2'd2};\n      end\n      levels_d", "round_left_d = {2'd1, 2'd1};\n      end\n      levels_d"),
+    # a round that cannot step the pull-down
+    ("!after_up_q && !(round_q && up_hold)", "!after_up_q"),
+]
+
+
+@pytest.mark.parametrize("old, new", ZQ_FAULTS)
+def test_zq_bench_catches(tmp_path, old, new):
+    passed, figures, output = run_bench(ZQ_BENCH, "zq_cal_tb", mutant(tmp_path, ZQ_RTL, old, new), tmp_path)
+    assert not passed, output
+
+
+# DUTY_LOOP
+def test_duty_bench_passes(duty_run):
+    passed, figures, output = duty_run
+    assert passed, output
+    assert figures["unknowns"] == 0
+    assert figures["cases"] == 22
+    assert figures["worst_code_error"] <= 2
+
+
+# phi2 15 ps late and 0.47 ps a code: phase_code2 cancels it at -15 / 0.47 = -31.9, and phi1 and
+# phi3 need no code.
+def test_duty_known_answer(duty_run):
+    passed, figures, output = duty_run
+    assert abs(figures["known_code2"] + 32) <= 2, output
+    assert abs(figures["known_code1"]) <= 2
+    assert abs(figures["known_code3"]) <= 2
+
+
+DUTY_FAULTS = [
+    # stage 3 moved the wrong way
+    ("default: found = {7'(centre + value), 7'(codes >> 7), 7'(centre - value)};",
+     "default: found = {7'(centre - value), 7'(codes >> 7), 7'(centre + value)};"),
+    # stage 1 read against the wrong mirror
+    ("2'd0:    return mirror ? Centre2Mir : Centre2;", "2'd0:    return mirror ? Centre2 : Centre2Mir;"),
+    # the two patterns of a reading in opposite chop phases
+    ("assign chop_o        = chop_q;", "assign chop_o        = chop_q ^ mirror_q;"),
+    # starting codes not restored
+    ("code_d  = start_q;\n              error_d = 1'b1;", "error_d = 1'b1;"),
+    # mirror pattern read before the detector settles
+    ("mirror_d       = 1'b1;\n            state_d        = Settle;\n            settle_d       = SettleWidth'(SettleClocks - 1);",
+     "mirror_d       = 1'b1;\n            state_d        = Settle;\n            settle_d       = SettleWidth'(8);"),
+    # code left on the lower edge of the band that reads zero
+    ("result  = (lower_edge_d + low_d - 9'sd1) >>> 1;", "result  = lower_edge_d;"),
+]
+
+
+@pytest.mark.parametrize("old, new", DUTY_FAULTS)
+def test_duty_bench_catches(tmp_path, old, new):
+    passed, figures, output = run_bench(DUTY_BENCH, "duty_loop_tb", mutant(tmp_path, DUTY_RTL, old, new), tmp_path)
+    assert not passed, output
+
+
+# BOTH
+def test_missing_design_fails(tmp_path):
+    passed, figures, output = run_bench(ZQ_BENCH, "zq_cal_tb", tmp_path / "absent.sv", tmp_path)
+    assert not passed
+
+
+def test_garbled_design_fails(tmp_path):
+    path = tmp_path / "garbled.sv"
+    path.write_text(DUTY_RTL.read_text().replace("endmodule", ""))
+    passed, figures, output = run_bench(DUTY_BENCH, "duty_loop_tb", path, tmp_path)
+    assert not passed
+
+
+@pytest.mark.parametrize("design, top", [(ZQ_RTL, "zq_cal"), (DUTY_RTL, "duty_loop")])
+def test_synthesis_check(tmp_path, design, top):
+    assert shutil.which("yosys"), "yosys is not on PATH"
+    script = f"read_slang {design}; hierarchy -top {top}; synth -top {top}; check -assert"
+    done = subprocess.run(["yosys", "-p", script], capture_output=True, text=True, cwd=tmp_path,
+                          env={**os.environ, "TMPDIR": "/tmp"})
+    output = done.stdout + done.stderr
+    assert done.returncode == 0, output[-4000:]
+    assert "Found and reported 0 problems." in output
+
+
+def test_rtl_rules():
+    for design in (ZQ_RTL, DUTY_RTL):
+        text = re.sub(r"//.*", "", design.read_text())
+        assert not re.search(r"#\s*\d|\binitial\b|\breal\b|\$display", text), design.name
+
+
+def test_tools_present():
+    for tool in ("iverilog", "vvp", "yosys"):
+        assert shutil.which(tool), f"{tool} is not on PATH"
