@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/tolzq.toml
 SER_NETLIST := build/ser8to4/ser8to4.sp
 
-.PHONY: all venv synth lane read blocks dqs unit test signoff pending crosstalk deemphasis-off delay-sweep dcc-sweep plots clean
+.PHONY: all venv synth lane read blocks dqs logic unit test signoff pending crosstalk deemphasis-off delay-sweep dcc-sweep plots training-plot clean
 
 all: synth
 
@@ -38,8 +38,12 @@ blocks: synth
 dqs: synth
 	$(SIGNOFF) sim $(CONFIG) dqs --corner tt
 
+# The logic around the real-number model, with the reset test (no corners)
+logic: $(VENV)/ready
+	$(SIGNOFF) sim $(CONFIG) logic
+
 unit: $(VENV)/ready synth
-	$(PY) -m pytest -q tests
+	$(PY) -m pytest -q -n 8 tests
 
 signoff: synth
 	$(SIGNOFF) run $(CONFIG)
@@ -89,6 +93,10 @@ plots: synth
 	-$(SIGNOFF) sim $(CONFIG) blocks --corner tt
 	$(PY) scripts/plot_driver_impedance.py build/signoff/tolzq.sim.blocks/spec/blocks/tt doc/plots/driver_impedance_tt.png \
 	  --vdd 0.7 --title "Driver output impedance, blocks bench at tt (schematic), pad forced at VDDQ/2"
+
+# Codes against word clocks, one model run at tt from power-up to the first wake
+training-plot: $(VENV)/ready
+	$(PY) scripts/plot_training.py
 
 clean:
 	rm -rf build

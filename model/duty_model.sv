@@ -12,7 +12,8 @@
 //   dv/dt = (A - v_avg) / tau                     tau the detector time constant, ns
 //
 // The average moves only while det_en_i is high and stuck_i is low; otherwise the detector's
-// capacitors hold it. It starts discharged, at 0 V.
+// capacitors hold it. It starts discharged, at 0 V. The dcc table and the detector figures are
+// read the first time a duty or a detector step is needed.
 `timescale 1ps/1fs
 
 module duty_model (
@@ -148,10 +149,7 @@ module duty_model (
   logic [29:0] key_q = 'x;
   real        skew1_q, skew2_q, skew3_q, vdd_q;  // inputs of the present target
 
-  initial begin
-    avg_o = 0.0;
-    read_tables();
-  end
+  initial avg_o = 0.0;
 
   // Icarus 13 gets $isunknown of a concatenation wrong, so the XOR reduction is tested.
   always @(clk_i) begin
@@ -162,6 +160,7 @@ module duty_model (
     key = {dqs_word_i, rate_half_i, phase_code1_i, phase_code2_i, phase_code3_i};
     if (det_en_i === 1'b1 && stuck_i !== 1'b1 && (^key) !== 1'bx) begin
       if (!(vdd_i > 0.0)) $fatal(1, "duty_model: supply vdd_i is %g V", vdd_i);
+      if (!read_q) read_tables();
       if (key !== key_q || skew1_ps_i != skew1_q || skew2_ps_i != skew2_q || skew3_ps_i != skew3_q
           || vdd_i != vdd_q) begin
         target_v = vdd_i / 2.0 + gain_mv_per_pct_q * (duty_pct(dqs_word_i) - 50.0) / 1000.0;

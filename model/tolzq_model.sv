@@ -14,6 +14,7 @@ module tolzq_model (
   input  real        skew3_ps_i,
   input  logic       stuck_i,               // duty detector output stuck
   input  logic       silent_i,              // DRAM sends nothing
+  input  logic       listen_i,              // DRAM samples the written words
 
   // WRITE SIDE
   input  logic [7:0] tx_word_i,
@@ -93,13 +94,15 @@ module tolzq_model (
   // The driver takes tx_word_i on the clk_word edge after the logic launched it, so a word
   // reaches the pad one word clock after tx_word_i changes. The lane bench puts the word edge to
   // pad delay at 1.004 ns at tt (schematic), within a few ps of that clock at full rate.
+  // The driver announces only the slots whose level changes, and the channel holds the level
+  // between them, so a clock of constant words costs nothing on the write path.
   int   slot;
   real  slot_edge_ps;
   real  level;
   real  v_far;
   logic write_sample;
 
-  driver u_driver (
+  driver #(.EVERY_SLOT(1'b0)) u_driver (
     .clk_i       (clk_i),
     .rate_half_i (rate_half_i),
     .word_i      (tx_word_i),
@@ -113,7 +116,7 @@ module tolzq_model (
 
   // The DRAM reads v_far only at its bit centres, which it announces 1 fs ahead, so the channel
   // sums its responses there alone instead of on a time step.
-  channel #(.STEP_PS(0.0)) u_channel (
+  channel #(.STEP_PS(0.0), .HOLD(1'b1)) u_channel (
     .update_i (write_sample),
     .slot_i   (slot),
     .edge_i   (slot_edge_ps),
@@ -123,18 +126,21 @@ module tolzq_model (
 
   // The DRAM samples each bit at the peak of the write pulse response
   //   t_c = t_peak + (R - 1) * T / 2, ps, R = 2 at half rate, T = pulse_write_ui_ps
-  real peak_ps;
-  real write_ui_ps;
-  real write_centre_ps;
+  // The DRAM samples only while the bench listens, and the peak is found when it starts to, so
+  // a run that checks no written word needs no write channel figures.
+  real  peak_ps = 0.0;
+  real  write_ui_ps = 0.0;
+  real  write_centre_ps;
+  logic dram_write;
 
   initial begin
     real best, value, grid_ps;
     int  points;
+    wait (listen_i === 1'b1);
     grid_ps = parameters_pkg::get("pulse_write_step_ps");
     points = $rtoi(parameters_pkg::get("pulse_write_points_count") + 0.5);
     write_ui_ps = parameters_pkg::get("pulse_write_ui_ps");
     best = -1.0e9;
-    peak_ps = 0.0;
     for (int n = 0; n < points; n++) begin
       value = parameters_pkg::get($sformatf("pulse_write_t%0dps_mv", $rtoi(n * grid_ps + 0.5)));
       if (value > best) begin
@@ -145,6 +151,7 @@ module tolzq_model (
   end
 
   assign write_centre_ps = rate_half_i ? peak_ps + write_ui_ps / 2.0 : peak_ps;
+  assign dram_write = tx_en_i && listen_i;
 
   // DRAM
   logic dram_dq, dram_dqs, dram_drive;
@@ -162,7 +169,7 @@ module tolzq_model (
     .tx_word_o      (dram_tx_word_o),
     .tx_valid_o     (dram_tx_valid_o),
     .v_far_i        (v_far),
-    .wr_i           (tx_en_i),
+    .wr_i           (dram_write),
     .wr_centre_ps_i (write_centre_ps),
     .wr_sample_o    (write_sample),
     .rx_word_o      (dram_rx_word_o),

@@ -63,6 +63,7 @@ module tolzq_tb;
   int          zq_fault     = 0;
   logic        stuck        = 1'b0;
   logic        silent       = 1'b0;
+  logic        listen       = 1'b0;            // DRAM samples the written words
 
   // LOGIC OUTPUTS
   logic [7:0]  rd_word, reg_rdata, status, tx_word, tx_dqs_word;
@@ -149,6 +150,7 @@ module tolzq_tb;
     .skew3_ps_i      (skew3_ps),
     .stuck_i         (stuck),
     .silent_i        (silent),
+    .listen_i        (listen),
     .tx_word_i       (tx_word),
     .tx_dqs_word_i   (tx_dqs_word),
     .tx_en_i         (tx_en),
@@ -303,6 +305,11 @@ module tolzq_tb;
   int unsigned power_up_clocks;
 
   task automatic power_up;
+    power_up_to(StateActive);
+  endtask
+
+  // The run stops at the first clock of the target state
+  task automatic power_up_to(input logic [3:0] target);
     int unsigned start;
     rst_n       = 1'b0;
     follow_rate = 1'b1;
@@ -317,7 +324,7 @@ module tolzq_tb;
     powering_up = 1'b1;
     start = clocks;
     @(posedge clk);
-    wait_state(StateActive);
+    wait_state(target);
     powering_up     = 1'b0;
     follow_rate     = 1'b0;
     power_up_clocks = clocks - start;
@@ -486,6 +493,38 @@ module tolzq_tb;
     print_power_up();
   endtask
 
+  // SCENARIO: ZQ FULL SEARCH ALONE
+  // The supply and the comparator offset come from +vdd and +offset_mv; the run ends as the
+  // sequencer enters DUTY.
+  task automatic run_zq;
+    power_up_to(StateDuty);
+    read_errors();
+    $display("clocks_zq_full = %0d", state_clocks[StateZqFull]);
+    $display("pu_code = %0d", pu_code);
+    $display("pd_code = %0d", pd_code);
+    $display("flip_tap_chop0 = %0d", u_logic.flip_tap0);
+    $display("flip_tap_chop1 = %0d", u_logic.flip_tap1);
+    $display("zq_error = %0d", errors_register[ZqErrorBit]);
+  endtask
+
+  // SCENARIO: ZQ FULL SEARCH AND DUTY LOOP
+  // The phase skews come from +skew1_ps to +skew3_ps; the run ends as the sequencer enters the
+  // read training, so no read is made.
+  task automatic run_duty;
+    power_up_to(StateTrainFull);
+    read_errors();
+    $display("clocks_zq_full = %0d", state_clocks[StateZqFull]);
+    $display("clocks_duty = %0d", state_clocks[StateDuty]);
+    $display("pu_code = %0d", pu_code);
+    $display("pd_code = %0d", pd_code);
+    $display("phase_code1 = %0d", $signed(phase_code1));
+    $display("phase_code2 = %0d", $signed(phase_code2));
+    $display("phase_code3 = %0d", $signed(phase_code3));
+    $display("zq_error = %0d", errors_register[ZqErrorBit]);
+    $display("duty_error = %0d", errors_register[DutyErrorBit]);
+    $display("dqs_duty_pct = %0.3f", u_model.u_duty.dqs_duty_pct());
+  endtask
+
   // SCENARIO: FAST ZQ UPDATE AFTER A SUPPLY STEP
   // The supply steps from vdd to vdd_step just after a rising clk_word edge, clock 0.
   // zq_update_clocks is the first clock from which both codes stay at the settled codes.
@@ -633,6 +672,8 @@ module tolzq_tb;
   endtask
 
   // MAIN
+  int listen_arg;
+
   initial begin
     if (!$value$plusargs("scenario=%s", scenario)) $fatal(1, "no +scenario");
     if (!$value$plusargs("max_clocks=%d", max_clocks)) max_clocks = 60000;
@@ -652,8 +693,14 @@ module tolzq_tb;
     end
     vdd = vdd_v;
 
+    // Only the wake scenario checks written words, so the DRAM samples the write eye there alone
+    listen = scenario == "wake";
+    if ($value$plusargs("listen=%d", listen_arg)) listen = listen_arg != 0;
+
     // Icarus 13 compares strings wrongly in a case statement
     if (scenario == "power_up") run_power_up();
+    else if (scenario == "zq") run_zq();
+    else if (scenario == "duty") run_duty();
     else if (scenario == "zq_update") run_zq_update();
     else if (scenario == "wake") run_wake();
     else if (scenario == "case") run_case();

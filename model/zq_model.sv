@@ -4,8 +4,8 @@
 //   R_ref                   reference resistor on zq, ohm (rref_ohm)
 //   v_zq  = v * G_pu(c_pu) * R_ref / (1 + G_pu(c_pu) * R_ref), V     leg A against R_ref
 //   v_zqd = v * G_pu(c_pu) / (G_pu(c_pu) + G_pd(c_pd)), V             leg B against leg C
-//   v_mid = v / 2, V
-//   v_ref = v * (1/2 + (min(k, 32) - 16) / 175), V                     bridge tap k
+//   v_mid = v * m, V                                                   m = bridge_vmid_ratio
+//   v_ref = v * r(min(k, 32)), V                                       r(k) = bridge_tap<k>_ratio
 //   V_os  = V_r + s * (V_os0 - V_r), mV, s = +1 at chop 0 and -1 at chop 1
 //   dec   = (v_in - v_ref) * 1e3 > V_os, taken at each rising clk_i
 //
@@ -13,7 +13,8 @@
 // scripts/comparator.py measures it; a positive offset needs the input higher to read above. V_r
 // (comparator_residual_mv) is the part that chop does not reverse, the flip point of a comparator
 // with no mismatch. dec means "input above vref" in both chop phases, as the circuit's output
-// gates give it.
+// gates give it. The tap ratios are the bridge's own, measured on transistors (benches/bridge_taps.sp),
+// so a ladder that strays from VDDQ*(1/2 + (k-16)/175) moves the codes here as on the replica.
 `timescale 1ps/1fs
 
 module zq_model (
@@ -42,6 +43,8 @@ module zq_model (
   real pd_siemens_q[3][16];
   real rref_ohm_q;
   real residual_mv_q;
+  real tap_ratio_q[33];
+  real vmid_ratio_q;
   bit  legs_read_q = 1'b0;
 
   function automatic void read_legs();
@@ -81,9 +84,11 @@ module zq_model (
 
   // BRIDGE
   function automatic real v_tap(int tap, real vdd);
-    int k;
-    k = (tap > 32) ? 32 : tap;
-    return vdd * (0.5 + (k - 16) / 175.0);
+    return vdd * tap_ratio_q[(tap > 32) ? 32 : tap];
+  endfunction
+
+  function automatic real v_mid(real vdd);
+    return vdd * vmid_ratio_q;
   endfunction
 
   // COMPARATOR
@@ -96,6 +101,8 @@ module zq_model (
   initial begin
     dec_o = 1'b0;
     residual_mv_q = get("comparator_residual_mv");
+    for (int k = 0; k < 33; k++) tap_ratio_q[k] = get($sformatf("bridge_tap%0d_ratio", k));
+    vmid_ratio_q = get("bridge_vmid_ratio");
   end
 
   // Controls that are not yet known (before the logic's reset) give a low decision. Icarus 13
@@ -107,7 +114,7 @@ module zq_model (
     end else begin
       if ((sel_i == 2'd1 || sel_i == 2'd2) && !legs_read_q) read_legs();
       case (sel_i)
-        2'd0: v_in = vdd_i / 2.0;
+        2'd0: v_in = v_mid(vdd_i);
         2'd1: v_in = v_zq(vdd_i);
         2'd2: v_in = v_zqd(vdd_i);
         default: v_in = avg_i;

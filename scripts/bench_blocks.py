@@ -1,11 +1,13 @@
 """Block characterisation at the corner: trim codes, the driver's output impedance against time,
-the comparator's offset against delvtrand, the ZQ calibration with the driver's impedance at its
-codes, the read strobe delay by code at both rates, the phase trim by code and the duty
-detector's gain. The figures that the model reads are written to model_parameters.txt in the run
-folder, and the logic then runs on the model with them: power-up, the fast ZQ update after a supply
-step, and wake at both rates with the trained codes compared.
+the bridge taps, the comparator's offset against delvtrand, the read strobe delay by code at both
+rates, the phase trim by code and the duty detector's gain. The figures that the model reads are
+written to model_parameters.txt in the run folder, and the logic then runs on the model with them:
+the ZQ search at both signs of comparator offset, with the driver measured on transistors at the
+codes it finds, power-up, the fast ZQ update after a supply step, and wake at both rates with the
+trained codes compared. The same ZQ search on the transistor replica is printed beside it.
 
-Prints codes, bridge taps, ohm, %, ps, mV, mV per mV, delvtrand in volts, word clocks and CPU seconds.
+Prints codes, bridge taps, ratios to the supply, ohm, %, ps, mV, mV per mV, delvtrand in volts,
+word clocks and CPU seconds.
 """
 import os
 import resource
@@ -34,7 +36,7 @@ MODEL_CODES = ("pu_code", "pd_code", "phase_code1", "phase_code2", "phase_code3"
 DECKS = ["benches/leg_dc.sp", "benches/driver_impedance.sp", "benches/delay_line.sp",
          "benches/comparator_offset.sp", "benches/driver_dc.sp", "benches/zq_check.sp", "benches/dcc.sp",
          "benches/duty_detector.sp", "benches/channel_pulse_write.sp", "benches/channel_pulse_read.sp",
-         "benches/slicer_timing.sp"]
+         "benches/slicer_timing.sp", "benches/bridge_taps.sp"]
 
 
 def driver_transition(folder, vdd, trim_pu, trim_pd):
@@ -51,31 +53,64 @@ def driver_transition(folder, vdd, trim_pu, trim_pd):
     return runs, siemens
 
 
-def zq_calibration(folder, vdd, dvt_pos, dvt_neg):
-    """ZQ search with the comparator at +45 mV and at -45 mV of offset, and the driver with five legs
-    on the bit at each sign's codes. The rows take the sign farther from 48 ohm and the worse
-    linearity; the figures of each sign are printed beside them."""
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    signs = zq.calibration(folder, vdd, {"pos": dvt_pos, "neg": dvt_neg})
+def cpu_seconds():
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
+
+
+def bridge_taps(folder, vdd, parameters):
+    """zq_bridge's taps and vmid into the comparator's inputs, as ratios to the supply."""
+    taps, vmid = model_parameters.bridge(folder, parameters)
+    steps = [(high - low) * vdd * 1e3 for low, high in zip(taps, taps[1:])]
+    print(f"bridge_vmid_ratio = {vmid:.6f}")
+    print(f"bridge_tap0_ratio = {taps[0]:.6f}")
+    print(f"bridge_tap16_ratio = {taps[16]:.6f}")
+    print(f"bridge_tap32_ratio = {taps[-1]:.6f}")
+    print(f"bridge_step_min_mv = {min(steps):.3f}")
+    print(f"bridge_step_max_mv = {max(steps):.3f}")
+
+
+def zq_calibration(folder, binary, parameters, vdd):
+    """The logic's ZQ search on the model with the comparator at +45 mV and at -45 mV of offset, and
+    the driver with five legs on the bit at each sign's codes. The rows take the sign farther from
+    48 ohm and the worse linearity; the figures of each sign are printed beside them."""
+    before = cpu_seconds()
+    signs = zq.logic_calibration(folder, binary, parameters, vdd)
     for name, value in zq.rows(signs).items():
         print(f"{name} = {value:.3f}")
     for sign, figures in signs.items():
-        print(f"zq_dvt_{sign} = {figures['dvt']:.6g}")
-        print(f"zq_error_{sign} = {figures['error']}")
+        print(f"zq_offset_mv_{sign} = {figures['offset_mv']:g}")
+        print(f"zq_error_{sign} = {figures['zq_error']}")
         print(f"zq_pu_code_{sign} = {figures['pu_code']}")
         print(f"zq_pd_code_{sign} = {figures['pd_code']}")
-        for phase, tap in enumerate(figures["flip_taps"]):
-            print(f"zq_flip_tap_chop{phase}_{sign} = {tap}")
-        print(f"zq_runs_{sign} = {figures['runs']}")
-        print(f"zq_op_retries_{sign} = {figures['retries']}")
         for side, row in (("pu", "pullup"), ("pd", "pulldown")):
             print(f"{row}_ohm_{sign} = {figures[f'{side}_ohm']:.3f}")
             print(f"{row}_linearity_pct_{sign} = {figures[f'{side}_lin_pct']:.3f}")
             print(f"{row}_ohm_tap_on_{sign} = {figures[f'{side}_ohm_tap_on']:.3f}")
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    used = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
-    print(f"zq_cpu_s = {used:.1f}")
+    print(f"zq_cpu_s = {cpu_seconds() - before:.1f}")
     return signs
+
+
+def zq_transistor_check(folder, vdd, dvt_pos, dvt_neg, logic):
+    """The same search on the transistor replica, comparator and bridge (benches/zq_check.sp) at the
+    dvt of each offset sign, printed beside the logic's codes on the model; the rows do not use it."""
+    before = cpu_seconds()
+    signs = zq.calibration(folder, vdd, {"pos": dvt_pos, "neg": dvt_neg})
+    differences = 0
+    for sign, figures in signs.items():
+        print(f"zq_transistor_dvt_{sign} = {figures['dvt']:.6g}")
+        print(f"zq_transistor_error_{sign} = {figures['error']}")
+        print(f"zq_transistor_pu_code_{sign} = {figures['pu_code']}")
+        print(f"zq_transistor_pd_code_{sign} = {figures['pd_code']}")
+        for phase, tap in enumerate(figures["flip_taps"]):
+            print(f"zq_transistor_flip_tap_chop{phase}_{sign} = {tap}")
+        print(f"zq_transistor_runs_{sign} = {figures['runs']}")
+        print(f"zq_transistor_op_retries_{sign} = {figures['retries']}")
+        for side, row in (("pu", "pullup"), ("pd", "pulldown")):
+            print(f"zq_transistor_{row}_ohm_{sign} = {figures[f'{side}_ohm']:.3f}")
+        differences += sum(figures[key] != logic[sign][key] for key in ("pu_code", "pd_code"))
+    print(f"zq_transistor_code_differences = {differences}")
+    print(f"zq_transistor_cpu_s = {cpu_seconds() - before:.1f}")
 
 
 def strobe_delay_line(folder):
@@ -133,12 +168,11 @@ def dcc_sweep(folder):
     return delays
 
 
-def logic_on_model(folder, vdd, parameters):
+def logic_on_model(folder, binary, vdd, parameters):
     """The logic on the model with this corner's figures: a power-up at the stepped supply for the
     settled ZQ codes, the fast update after the step, and wake at both rates with every trained
     code compared across idle, wake and rate change."""
     model = folder / "model"
-    binary = logic_model.compile_model(model)
     settled, failed = logic_model.run(binary, "power_up", parameters, model / "power_up_stepped.log",
                                       expected=("pu_code", "pd_code"), plusargs={"vdd": ZQ_STEP_V[1]})
     update, more = logic_model.run(binary, "zq_update", parameters, model / "zq_update.log",
@@ -174,10 +208,9 @@ def run(folder, vdd):
     runs, siemens = driver_transition(folder, vdd, trim_pu, trim_pd)
     model_parameters.output_conductance(runs, siemens, parameters)
     model_parameters.reference(folder, parameters)
+    bridge_taps(folder, vdd, parameters)
     dvt_pos, dvt_neg, probes = comparator_offsets(folder)
     model_parameters.comparator_residual(probes, parameters)
-    signs = zq_calibration(folder, vdd, dvt_pos, dvt_neg)
-    model_parameters.comparator(signs, parameters)
     for rate, delays in strobe_delay_line(folder).items():
         model_parameters.strobe_delay(delays, rate, parameters)
     model_parameters.phase_trim(dcc_sweep(folder), parameters)
@@ -185,5 +218,9 @@ def run(folder, vdd):
     model_parameters.detector_time_constant(folder, parameters)
     channel_parameters.characterise(folder, runs, siemens, vdd, parameters)
     bench_read.slicer_aperture(folder, parameters)
-    parameters.write(folder / "model_parameters.txt", os.environ.get("SIGNOFF_CORNER", "unknown"))
-    logic_on_model(folder, vdd, folder / "model_parameters.txt")
+    path = folder / "model_parameters.txt"
+    parameters.write(path, os.environ.get("SIGNOFF_CORNER", "unknown"))
+    binary = logic_model.compile_model(folder / "model")
+    logic = zq_calibration(folder, binary, path, vdd)
+    zq_transistor_check(folder, vdd, dvt_pos, dvt_neg, logic)
+    logic_on_model(folder, binary, vdd, path)

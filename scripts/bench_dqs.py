@@ -1,16 +1,15 @@
 """DQS duty at the pad at the phase codes that the duty loop finds on the model, with each phase
 skewed alone by +15 ps and -15 ps.
 
-The bench characterises the writer itself: the detector's gain and time constant
-(benches/duty_detector.sp), tx_dcc's delay at one code (benches/dcc.sp) and the pad edges of a
-transistor run of the writer at code 0 (every case on 1010, and 1010 and 0101 with no skew). The
-duty model's figures from these go into a parameter file, and tolzq_logic runs its duty loop on the
-model in Icarus for each case, in a power-up with that skew (scripts/logic_model.py). The codes it
-ends on are then run on transistors, and the duty comes from that run, cycle by cycle at VDDQ/2 on
-the pad.
+The bench characterises at its corner every block that the model's power-up up to the duty loop
+uses: the unit leg, the bridge taps and the comparator's residual offset for the ZQ search
+(scripts/calibration.py), the detector's gain and time constant (benches/duty_detector.sp) and
+tx_dcc's delay at one code (benches/dcc.sp). The driver codes are those of the logic's ZQ search
+on the model. The pad edges come from a transistor run of the writer at phase code 0 (every case
+on 1010, and 1010 and 0101 with no skew). tolzq_logic then runs its ZQ search and duty loop on the
+model in Icarus for each case with that skew (scripts/logic_model.py). The phase codes it ends on
+are run on transistors, and the duty comes from that run, cycle by cycle at VDDQ/2 on the pad.
 
-The figures the duty loop does not read (legs, comparator, strobe delay, channel) are taken from
-tests/cases/model_parameters_tt.txt, because the slice model reads every block's figures at power-up.
 The codes of scripts/duty_search.py's search on the same characterisation are printed beside them
 (TOLZQ_DUTY_PATTERNS=plan gives that search the plan's training patterns).
 
@@ -33,19 +32,20 @@ import measure
 import model_parameters
 from netlist_check import check_transistors
 from ngspice_run import ngspice
-from run_folder import ROOT, BenchError, standin_names
+from run_folder import BenchError, standin_names
 from stimulus import START, SUPPLY_RAMP, TIME_STEP, UI, driver_controls, pwl, static
 
-BLOCKS = ["tx_dcc", "tx_phase_buffer", "tx_mux4", "tx_predriver", "tx_leg", "pad_esd", "duty_detector"]
-DECKS = ["benches/dqs.sp", "benches/duty_detector.sp", "benches/dcc.sp"]
+BLOCKS = ["tx_dcc", "tx_phase_buffer", "tx_mux4", "tx_predriver", "tx_leg", "pad_esd", "duty_detector",
+          "comparator", "zq_bridge"]
+DECKS = ["benches/dqs.sp", "benches/duty_detector.sp", "benches/dcc.sp", "benches/leg_dc.sp",
+         "benches/bridge_taps.sp", "benches/comparator_offset.sp"]
 PHASE_PERIOD = 4 * UI
 SKEW = 15e-12
 CODE_BITS = 7
 CASES = [(phase, sign) for phase in range(4) for sign in (1, -1)]
 TRIM_CODE = 39           # tx_dcc code run on its own, about 18 ps at tt
 SETTLE_TOLERANCE = 0.5e-3  # V, detector settling
-BASE_PARAMETERS = ROOT / "tests" / "cases" / "model_parameters_tt.txt"
-DUTY_FIGURES = ("dcc_", "detector_")  # names the bench writes itself; the base file's are dropped
+LOGIC_SCENARIO = "duty"  # power-up from reset to the end of the duty loop
 LOGIC_CLOCKS = 60000  # word clocks a power-up on the model may take
 
 # SEGMENT TIMING
@@ -363,46 +363,40 @@ def case_skews(case):
     return {other: skew if other == phase else 0.0 for other in (1, 2, 3)}
 
 
-def duty_parameters(folder, path, gain, delays, base=BASE_PARAMETERS):
-    """The parameter file of the duty loop's runs: this bench's dcc line, detector gain and time
-    constant, and every other block's figures from the base file."""
-    if not base.is_file():
-        raise BenchError(f"{base} holds the other blocks' figures and does not exist")
-    own = model_parameters.Parameters()
-    delays.table(own)
-    model_parameters.detector(gain, own)
-    model_parameters.detector_time_constant(folder, own)
-    merged = model_parameters.Parameters()
-    for name, value in model_parameters.read(base).items():
-        if not name.startswith(DUTY_FIGURES):
-            merged.add(name, value)
-    for name, value in own.values.items():
-        merged.add(name, value)
-    corner = os.environ.get("SIGNOFF_CORNER", "unknown")
-    merged.write(path, corner, f"the dqs bench (dcc and detector) and {base.name} (the other blocks)")
+def duty_parameters(folder, path, gain, delays, zq_figures):
+    """The parameter file of the duty loop's runs: this bench's ZQ figures, dcc line, detector gain
+    and time constant."""
+    parameters = model_parameters.Parameters()
+    for name, value in zq_figures.values.items():
+        parameters.add(name, value)
+    delays.table(parameters)
+    model_parameters.detector(gain, parameters)
+    model_parameters.detector_time_constant(folder, parameters)
+    parameters.write(path, os.environ.get("SIGNOFF_CORNER", "unknown"), "the dqs bench")
 
 
 def logic_codes(folder, vdd, parameters):
     """The phase codes that tolzq_logic's duty loop ends on in a power-up on the model, for every
-    case: ({case: codes}, count of cases that ended with duty_error)."""
+    case: ({case: codes}, count of cases that ended with duty_error, {case: (pu, pd)})."""
     # vvp runs inside the log's folder, so the binary's path must not be relative
     work = (folder / "logic").resolve()
     binary = logic_model.compile_model(work)
-    wanted = ("phase_code1", "phase_code2", "phase_code3", "duty_error")
-    found, errors, failed = {}, 0, 0
+    wanted = ("phase_code1", "phase_code2", "phase_code3", "duty_error", "pu_code", "pd_code")
+    found, errors, failed, trims = {}, 0, 0, {}
     for case in CASES:
         name = case_name(*case)
         plusargs = {"vdd": f"{vdd:.4f}"}
         plusargs |= {f"skew{phase}_ps": f"{skew:.3f}" for phase, skew in case_skews(case).items()}
-        figures, failures = logic_model.run(binary, "power_up", parameters, work / f"{name}.log", wanted,
+        figures, failures = logic_model.run(binary, LOGIC_SCENARIO, parameters, work / f"{name}.log", wanted,
                                             plusargs, LOGIC_CLOCKS)
         found[case] = tuple(int(figures[f"phase_code{phase}"]) for phase in (1, 2, 3))
+        trims[case] = (int(figures["pu_code"]), int(figures["pd_code"]))
         for failure in failures:
             print(f"logic on the model, {name}: {failure}")
         errors += int(figures["duty_error"])
         failed += len(failures)
     print(f"logic_failures = {failed}")
-    return found, errors
+    return found, errors, trims
 
 
 def search_codes(response, delays, gain, plan):
@@ -430,7 +424,7 @@ def run(folder, vdd):
     check_transistors(folder, BLOCKS, DECKS)
     if standin_names():
         raise BenchError("the duty codes need transistor blocks; unset TOLZQ_STANDIN")
-    trims = calibration.pick_trims(folder)
+    *trims, zq_figures = calibration.logic_trims(folder, vdd)
     gain = detector(folder, vdd)
     plan = duty_search.PLANS[patterns()]
 
@@ -442,10 +436,14 @@ def run(folder, vdd):
     delays = TrimDelays(folder)
     print(f"dcc_cpu_s = {delays.cpu:.1f}")
     parameters = folder / "model_parameters_duty.txt"
-    duty_parameters(folder, parameters, gain, delays)
+    duty_parameters(folder, parameters, gain, delays, zq_figures)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    found, errors = logic_codes(folder, vdd, parameters)
+    found, errors, searched = logic_codes(folder, vdd, parameters)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    # The driver ran at the codes of the ZQ search alone, and each power-up must find them again
+    if moved := [case for case, pair in searched.items() if pair != tuple(trims)]:
+        raise BenchError(f"the power-up of {case_name(*moved[0])} found driver codes {searched[moved[0]]}, "
+                         f"not {tuple(trims)}")
     print(f"duty_errors = {errors}")
     print(f"logic_cpu_s = {(after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime):.1f}")
     search_codes(response, delays, gain, plan)

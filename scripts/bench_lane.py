@@ -1,5 +1,9 @@
 """The write lane: PRBS7 from wr_word through ser8to4, mux, driver and channel to the DRAM input.
 
+The driver codes are those of tolzq_logic's ZQ search on the model with the ZQ figures measured
+here (scripts/calibration.py). The phase codes stay at 0: the duty model knows no skew but the one a
+bench sets, so with none set its loop would only echo code 0.
+
 Prints the bit errors, the far-end eye (mV, UI), the mean crossing offsets at the DRAM input (ps),
 the energy of the DQ path (pJ/bit) and the write latency (ns). Beside the transistor eye it prints
 the real-number model's eye for the same bits, their difference (%), the worst-case eye of the
@@ -23,6 +27,8 @@ from run_folder import ROOT, BenchError, standin_names
 from stimulus import START, TIME_STEP, UI, WORD_PERIOD, clocks, driver_controls, phase_codes, pwl, ramp_pwl, static
 
 BLOCKS = ["ser8to4", "tx_dcc", "tx_phase_buffer", "tx_mux4", "tx_predriver", "tx_leg", "pad_esd"]
+ZQ_BLOCKS = ["comparator", "zq_bridge"]  # characterised for the ZQ search on the model, not in the lane deck
+ZQ_OFFSET_MV = 0.0  # the comparator of a nominal lane
 CHANNEL_DELAY = 170e-12  # bench channel, 25 mm
 PRBS_WORDS = 19
 LATENCY_ALLOWANCE = 3.3e-9  # from the last word's clk_word edge to its last bit at the DRAM input
@@ -159,9 +165,11 @@ def worst_case(pulses, pad_delay, on, offset, vdd):
 # LANE
 
 def run(folder, vdd):
-    check_transistors(folder, BLOCKS, ["benches/lane.sp", "benches/lane_edge.sp", "benches/driver_impedance.sp",
-                                       "benches/channel_pulse_write.sp"])
-    trims = (6, 6) if "tx_leg" in standin_names() else calibration.pick_trims(folder)
+    check_transistors(folder, BLOCKS + ZQ_BLOCKS, ["benches/lane.sp", "benches/lane_edge.sp",
+                                                   "benches/driver_impedance.sp", "benches/channel_pulse_write.sp",
+                                                   "benches/leg_dc.sp", "benches/bridge_taps.sp",
+                                                   "benches/comparator_offset.sp"])
+    trims = (6, 6) if "tx_leg" in standin_names() else calibration.logic_trims(folder, vdd, ZQ_OFFSET_MV)[:2]
     on = deemphasis()
     delay, edge = write_edges(folder, vdd, trims)
     offset = float(os.environ.get("TOLZQ_AGGRESSOR_OFFSET_UI", "0")) * UI

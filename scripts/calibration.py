@@ -1,11 +1,17 @@
-"""Bench searches that stand in for the calibration logic (trim codes), and the strobe delay by code
-through the channel that the read model takes.
+"""Trim codes for the transistor benches, and the strobe delay by code through the channel that
+the read model takes.
 
-Delays are in ps as the decks print them, times in s, impedances in ohm.
+A bench's driver codes are those that tolzq_logic's full ZQ search finds on the real-number model
+with the ZQ figures that the bench measures itself at its corner. Delays are in ps as the decks
+print them, times in s, impedances in ohm, offsets in mV.
 """
 import math
+import os
 import re
 
+import logic_model
+import model_parameters
+import zq
 from ngspice_run import ngspice, printed
 from run_folder import ROOT, BenchError
 
@@ -16,6 +22,37 @@ DELAY_LINE_PINS = "Xdelay dqs_int c0 c1 c2 c3 c4 c5 c6 rate_half"
 SWEEP_START = 0.5e-9  # benches/delay_sweep.sp: first slot, and the slot at full rate
 SWEEP_SLOT = 1.2e-9
 SWEEP_PARAMETERS = ".param sweep_start=0.5n\n.param ui={125p*(1+rate_half)}\n.param slot={1.2n*(1+rate_half)}"
+
+
+ZQ_SCENARIO = "zq"
+
+
+def zq_characterisation(folder, parameters):
+    """The figures that the logic's ZQ search reads from the model, measured at the corner: the unit
+    leg at every code and the three supplies (benches/leg_dc.sp), rref from the header, the bridge
+    taps (benches/bridge_taps.sp) and the comparator's residual offset from a run at dvt = 0."""
+    model_parameters.leg_conductance(folder, parameters)
+    model_parameters.reference(folder, parameters)
+    model_parameters.bridge(folder, parameters)
+    model_parameters.comparator_residual_at_zero(folder, parameters)
+
+
+def logic_trims(folder, vdd, offset_mv=0.0):
+    """Pull-up and pull-down codes of the logic's full ZQ search on the model at the corner, with
+    the comparator offset given; returns (pu, pd, parameters), the last the model's ZQ figures.
+    A search that ends in zq_error fails, because the codes would be the reset ones."""
+    parameters = model_parameters.Parameters()
+    zq_characterisation(folder, parameters)
+    path = folder / "zq_model_parameters.txt"
+    parameters.write(path, os.environ.get("SIGNOFF_CORNER", "unknown"), "the ZQ figures of this bench")
+    binary = logic_model.compile_model(folder / "logic")
+    codes = zq.logic_search(binary, path, folder, vdd, offset_mv, "zq_logic", ZQ_SCENARIO)
+    print(f"trim_offset_mv = {offset_mv:g}")
+    print(f"trim_pu_code = {codes['pu_code']}")
+    print(f"trim_pd_code = {codes['pd_code']}")
+    if codes["zq_error"]:
+        raise BenchError("the logic's ZQ search on the model ended with zq_error")
+    return codes["pu_code"], codes["pd_code"], parameters
 
 
 def pick_trims(folder):

@@ -10,6 +10,7 @@ import re
 import numpy as np
 
 import measure
+from comparator import flip as offset_flip
 from comparator import line as offset_line
 from ngspice_run import ngspice, printed
 from run_folder import BenchError
@@ -20,6 +21,8 @@ LEG_SUPPLIES = (0.665, 0.700, 0.735)  # V, the supply range and the fast update'
 REFERENCE = re.compile(r"(?im)^\s*\.param\s+rref\s*=\s*([-+0-9.eE]+)\s*$")
 TAIL = (0.1, 0.002)  # share of the step still to settle over which the detector's tail is fitted
 ZOUT_GRID_PS = tuple(range(0, 101, 2))  # ps after the mux crossing; the dip lasts a few ps
+BRIDGE_TAPS = 33
+BRIDGE_VMID_SPREAD_MV = 0.1  # vmid against the tap code, a fortieth of a tap
 
 
 class Parameters:
@@ -126,20 +129,33 @@ def strobe_delay(delays, rate, parameters):
         parameters.add(f"strobe_{rate}_code{code}_fall_ps", fall)
 
 
-def comparator(signs, parameters):
-    """The comparator's flip taps (bridge code, per chop phase) and the codes that the ZQ search
-    found with it, for each offset sign of scripts/zq.py's calibration()."""
-    if set(signs) != {"pos", "neg"}:
-        raise BenchError(f"the comparator needs both offset signs, got {sorted(signs)}")
-    for sign, figures in sorted(signs.items()):
-        taps = figures["flip_taps"]
-        if len(taps) != 2:
-            raise BenchError(f"{sign}: {len(taps)} flip taps, not one a chop phase")
-        for phase, tap in enumerate(taps):
-            parameters.add(f"comparator_{sign}_chop{phase}_flip_tap_code", tap)
-        parameters.add(f"comparator_{sign}_dvt_mv", figures["dvt"] * 1e3)
-        parameters.add(f"zq_{sign}_pu_code", figures["pu_code"])
-        parameters.add(f"zq_{sign}_pd_code", figures["pd_code"])
+def bridge(folder, parameters):
+    """zq_bridge's vref at every code and its vmid as ratios to the supply, from one operating point
+    a code with the comparator's inputs as the load (benches/bridge_taps.sp); returns (taps, vmid)."""
+    return bridge_ratios(ngspice(folder, "root/benches/bridge_taps.sp", "bridge_taps.log"), parameters)
+
+
+def bridge_ratios(text, parameters):
+    """bridge_tap<k>_ratio for k = 0 to 32 and bridge_vmid_ratio from a bridge_taps.sp log. The taps
+    must rise with the code, and vmid, which no code selects, must hold within BRIDGE_VMID_SPREAD_MV
+    over the codes."""
+    supply = printed(text, "supply_v")
+    if not supply > 0:
+        raise BenchError(f"bridge_taps.sp ran at a supply of {supply} V")
+    taps = [printed(text, f"vref_code{code}") / supply for code in range(BRIDGE_TAPS)]
+    mids = [printed(text, f"vmid_code{code}") / supply for code in range(BRIDGE_TAPS)]
+    if not all(0 < ratio < 1 for ratio in taps + mids):
+        raise BenchError("a bridge tap or vmid lies outside the supply")
+    if falling := [code for code in range(1, BRIDGE_TAPS) if not taps[code] > taps[code - 1]]:
+        raise BenchError(f"bridge tap {falling[0]} is not above tap {falling[0] - 1}")
+    spread = (max(mids) - min(mids)) * supply * 1e3
+    if spread > BRIDGE_VMID_SPREAD_MV:
+        raise BenchError(f"vmid moves by {spread:.3f} mV with the tap code")
+    for code, ratio in enumerate(taps):
+        parameters.add(f"bridge_tap{code}_ratio", ratio)
+    vmid = sum(mids) / len(mids)
+    parameters.add("bridge_vmid_ratio", vmid)
+    return taps, vmid
 
 
 def phase_trim(delays, parameters):
@@ -185,6 +201,14 @@ def comparator_residual(probes, parameters):
         raise BenchError(f"the probe runs at dvt {low} and {high} V do not straddle 0")
     _, zero_mv = offset_line((low, low_mv), (high, high_mv))
     parameters.add("comparator_residual_mv", zero_mv)
+
+
+def comparator_residual_at_zero(folder, parameters):
+    """The comparator's offset that chop does not reverse (mV) from a single run at dvt = 0 and chop 0
+    (benches/comparator_offset.sp), for a bench that needs no offset line."""
+    value = offset_flip(folder, 0.0, 0)
+    parameters.add("comparator_residual_mv", value)
+    return value
 
 
 def time_constant_ns(time, values, tail=TAIL):

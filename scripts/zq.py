@@ -1,14 +1,16 @@
-"""ZQ calibration on the transistor replica and the driver's impedance at the codes it finds.
+"""ZQ calibration and the driver's impedance at the codes it finds.
 
-The calibration logic's power-up offset measurement and its pull-up and pull-down searches are run
-here, one short benches/zq_check.sp run a step, and the driver is then measured at the found codes
-with benches/driver_dc.sp. Voltages and dvt are in V, impedances in ohm, linearity in %, codes and
-bridge taps are plain numbers.
+tolzq_logic's full ZQ search runs on the real-number model (scripts/logic_model.py) with the
+comparator offset given in mV, and the driver is then measured at the found codes with
+benches/driver_dc.sp. The same search is also written here for the transistor replica, one short
+benches/zq_check.sp run a step, as a cross-check of the model. Voltages and dvt are in V, offsets in
+mV, impedances in ohm, linearity in %, codes and bridge taps are plain numbers.
 """
 import re
 from concurrent.futures import ThreadPoolExecutor
 from typing import NamedTuple
 
+import logic_model
 from ngspice_run import ngspice, printed
 from run_folder import ROOT, BenchError
 
@@ -22,6 +24,9 @@ LOGIC_HIGH = 0.8  # of vdd, a decision read between the two is refused
 LOGIC_LOW = 0.2
 FAST_OPERATING_POINT = ".options klu noopiter gminsteps=0"
 DRIVER_FIGURES = ("pu_ohm", "pu_lin_pct", "pu_ohm_tap_on", "pd_ohm", "pd_lin_pct", "pd_ohm_tap_on")
+OFFSETS_MV = {"pos": 45.0, "neg": -45.0}  # the comparator's 3-sigma offset at chop 0
+LOGIC_SCENARIO = "power_up"
+LOGIC_CODES = ("pu_code", "pd_code", "zq_error")
 
 
 class Comparison(NamedTuple):
@@ -267,3 +272,34 @@ def calibration(folder, vdd, dvts, workers=2):
     with ThreadPoolExecutor(workers) as pool:
         driver = dict(zip(codes, pool.map(lambda pair: driver_dc(folder, *pair), codes)))
     return {sign: result | driver[(result["pu_code"], result["pd_code"])] for sign, result in results.items()}
+
+
+# LOGIC ON THE MODEL
+
+def logic_search(binary, parameters, folder, vdd, offset_mv, name, scenario=LOGIC_SCENARIO):
+    """pu_code, pd_code and zq_error after tolzq_logic's full ZQ search on the model at one offset."""
+    figures, failures = logic_model.run(binary, scenario, parameters, folder / f"{name}.log", LOGIC_CODES,
+                                        {"vdd": f"{vdd:.4f}", "offset_mv": f"{offset_mv:g}"})
+    if failures:
+        raise BenchError(f"{name}: the logic on the model failed a check: {failures[0]}")
+    codes = {key: int(figures[key]) for key in LOGIC_CODES}
+    if codes["pu_code"] not in range(CODES) or codes["pd_code"] not in range(CODES):
+        raise BenchError(f"{name}: codes {codes['pu_code']} and {codes['pd_code']} are no trim codes")
+    return codes
+
+
+def logic_calibration(folder, binary, parameters, vdd, offsets=OFFSETS_MV, workers=2):
+    """The logic's search on the model at each offset ({sign: mV}) and the driver at each sign's
+    codes: {sign: codes, offset and driver figures}. folder is the run folder."""
+
+    def one(sign):
+        return logic_search(binary, parameters, folder, vdd, offsets[sign], f"zq_logic_{sign}")
+
+    with ThreadPoolExecutor(workers) as pool:
+        results = dict(zip(offsets, pool.map(one, offsets)))
+    codes = sorted({(result["pu_code"], result["pd_code"]) for result in results.values()})
+    with ThreadPoolExecutor(workers) as pool:
+        driver = dict(zip(codes, pool.map(lambda pair: driver_dc(folder, *pair), codes)))
+    return {sign: result | {"offset_mv": offsets[sign]} | driver[(result["pu_code"], result["pd_code"])]
+            for sign, result in results.items()}
+

@@ -103,16 +103,21 @@ def detector_record(folder, time_constant):
     (folder / "duty_detector_tran.txt").write_text("\n".join(rows) + "\n")
 
 
-def test_duty_parameters_replace_the_base_duty_figures(tmp_path):
-    base = tmp_path / "base.txt"
-    base.write_text("# base\nrref_ohm = 240\ncomparator_residual_mv = 2.2\ndcc_codem33_rise_ps = -15\n"
-                    "dcc_code0_rise_ps = 0.1\ndetector_gain_mv_per_pct = 7.5\n")
+def zq_figures():
+    figures = model_parameters.Parameters()
+    figures.add("rref_ohm", 242.4)
+    figures.add("comparator_residual_mv", 2.2)
+    figures.add("bridge_vmid_ratio", 0.5)
+    return figures
+
+
+def test_duty_parameters_hold_the_bench_own_figures(tmp_path):
     detector_record(tmp_path, 17e-9)
     path = tmp_path / "duty.txt"
-    bench_dqs.duty_parameters(tmp_path, path, 7.01, trim_delays(18.0, 17.0), base)
+    bench_dqs.duty_parameters(tmp_path, path, 7.01, trim_delays(18.0, 17.0), zq_figures())
     values = model_parameters.read(path)
-    assert values["rref_ohm"] == 240 and values["comparator_residual_mv"] == 2.2
-    assert "dcc_codem33_rise_ps" not in values
+    assert values["rref_ohm"] == 242.4 and values["comparator_residual_mv"] == 2.2
+    assert values["bridge_vmid_ratio"] == 0.5
     assert values["detector_gain_mv_per_pct"] == 7.01
     assert values["detector_time_constant_ns"] == pytest.approx(17.0, rel=1e-3)
     # the bench's straight line through code 0 and code 39, at both end codes
@@ -123,13 +128,14 @@ def test_duty_parameters_replace_the_base_duty_figures(tmp_path):
     assert "dqs bench" in path.read_text().split("\n")[1]
 
 
-def test_duty_parameters_need_the_base_and_the_detector_record(tmp_path):
-    detector_record(tmp_path, 17e-9)
-    with pytest.raises(BenchError):
-        bench_dqs.duty_parameters(tmp_path, tmp_path / "duty.txt", 7.01, trim_delays(18.0, 17.0),
-                                  tmp_path / "none.txt")
-    base = tmp_path / "base.txt"
-    base.write_text("rref_ohm = 240\n")
-    (tmp_path / "duty_detector_tran.txt").unlink()
+def test_duty_parameters_need_the_detector_record(tmp_path):
     with pytest.raises(MeasureError):
-        bench_dqs.duty_parameters(tmp_path, tmp_path / "duty.txt", 7.01, trim_delays(18.0, 17.0), base)
+        bench_dqs.duty_parameters(tmp_path, tmp_path / "duty.txt", 7.01, trim_delays(18.0, 17.0), zq_figures())
+
+
+def test_duty_parameters_refuse_a_figure_given_twice(tmp_path):
+    detector_record(tmp_path, 17e-9)
+    figures = zq_figures()
+    figures.add("detector_gain_mv_per_pct", 7.5)
+    with pytest.raises(BenchError):
+        bench_dqs.duty_parameters(tmp_path, tmp_path / "duty.txt", 7.01, trim_delays(18.0, 17.0), figures)

@@ -114,6 +114,34 @@ def test_zq_bridge_taps(binaries):
     assert figures["tap0_mv"] == pytest.approx(1e3 * VDD * (0.5 - 16 / 175))
     assert figures["tap32_mv"] == pytest.approx(1e3 * VDD * (0.5 + 16 / 175))
     assert figures["tap63_mv"] == figures["tap32_mv"]
+    assert figures["vmid_mv"] == pytest.approx(350.0)
+
+
+def bridge_file(tmp_path, bottom_units, drop=None):
+    """The ZQ case file with the taps of a ladder whose bottom end section is bottom_units long;
+    vmid is tap 16 of that ladder. A name in drop is left out."""
+    total = bottom_units + 32 + 71.5
+    ratios = {f"bridge_tap{k}_ratio": (bottom_units + k) / total for k in range(33)}
+    ratios["bridge_vmid_ratio"] = ratios["bridge_tap16_ratio"]
+    kept = [line for line in (CASES / "model_cal_zq.txt").read_text().split("\n") if not line.startswith("bridge_")]
+    kept += [f"{name} = {value:.12g}" for name, value in ratios.items() if name != drop]
+    path = tmp_path / "bridge.txt"
+    path.write_text("\n".join(kept) + "\n")
+    return path
+
+
+def test_zq_bridge_taps_come_from_the_file(binaries, tmp_path):
+    figures = passed(binaries["zq"], f"+parameters={bridge_file(tmp_path, 61.5)}")
+    assert figures["tap0_mv"] == pytest.approx(1e3 * VDD * 61.5 / 165, abs=1e-3)
+    assert figures["tap17_mv"] == pytest.approx(1e3 * VDD * 78.5 / 165, abs=1e-3)
+    assert figures["tap63_mv"] == pytest.approx(1e3 * VDD * 93.5 / 165, abs=1e-3)
+    assert figures["vmid_mv"] == pytest.approx(1e3 * VDD * 77.5 / 165, abs=1e-3)
+
+
+@pytest.mark.parametrize("name", ["bridge_tap20_ratio", "bridge_tap32_ratio", "bridge_vmid_ratio"])
+def test_zq_missing_bridge_figure_stops(binaries, tmp_path, name):
+    output = stopped(binaries["zq"], f"+parameters={bridge_file(tmp_path, 71.5, drop=name)}")
+    assert f"{name} is missing" in output
 
 
 def flip_tap(flip_mv):

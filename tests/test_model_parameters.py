@@ -77,20 +77,48 @@ def test_missing_file_fails(tmp_path):
         model_parameters.read(tmp_path / "model_parameters.txt")
 
 
-def test_comparator_taps_by_sign_and_phase():
-    signs = {"pos": {"flip_taps": [5, 26], "dvt": -0.0424, "pu_code": 6, "pd_code": 6},
-             "neg": {"flip_taps": [27, 4], "dvt": 0.0468, "pu_code": 6, "pd_code": 7}}
+def bridge_log(supply=0.7, bottom=71.5, top=71.5, vmid_shift=0.0, skip=None):
+    """A bridge_taps.sp log of a ladder with the given end sections, in units of one step."""
+    total = bottom + 32 + top
+    lines = [f"supply_v = {supply}"]
+    for code in range(33):
+        if code != skip:
+            lines.append(f"vref_code{code} = {supply * (bottom + code) / total:.9f}")
+        lines.append(f"vmid_code{code} = {supply * (bottom + 16) / total + (vmid_shift if code == 20 else 0):.9f}")
+    return "\n".join(lines) + "\n"
+
+
+def test_bridge_ratios_of_the_ideal_ladder():
     parameters = Parameters()
-    model_parameters.comparator(signs, parameters)
-    assert parameters.values["comparator_pos_chop0_flip_tap_code"] == 5
-    assert parameters.values["comparator_neg_chop1_flip_tap_code"] == 4
-    assert parameters.values["comparator_pos_dvt_mv"] == pytest.approx(-42.4)
-    assert parameters.values["zq_neg_pd_code"] == 7
+    taps, vmid = model_parameters.bridge_ratios(bridge_log(), parameters)
+    assert parameters.values["bridge_tap0_ratio"] == pytest.approx(0.5 - 16 / 175, abs=1e-8)
+    assert parameters.values["bridge_tap32_ratio"] == pytest.approx(0.5 + 16 / 175, abs=1e-8)
+    assert parameters.values["bridge_vmid_ratio"] == pytest.approx(0.5, abs=1e-8)
+    assert len(taps) == 33 and vmid == parameters.values["bridge_vmid_ratio"]
 
 
-def test_comparator_needs_both_signs():
+def test_bridge_ratios_of_a_short_bottom_section():
+    parameters = Parameters()
+    model_parameters.bridge_ratios(bridge_log(supply=0.665, bottom=61.5), parameters)
+    assert parameters.values["bridge_tap0_ratio"] == pytest.approx(61.5 / 165, abs=1e-8)
+    assert parameters.values["bridge_tap17_ratio"] == pytest.approx(78.5 / 165, abs=1e-8)
+    assert parameters.values["bridge_vmid_ratio"] == pytest.approx(77.5 / 165, abs=1e-8)
+
+
+@pytest.mark.parametrize("text", [bridge_log(skip=7), bridge_log(vmid_shift=0.2e-3),
+                                  bridge_log().replace("vref_code3 = ", "vref_code3 = 0.9 #"),
+                                  bridge_log().replace("supply_v = 0.7", "supply_v = 0"), ""])
+def test_bridge_ratios_missing_falling_or_garbled_fail(text):
     with pytest.raises(BenchError):
-        model_parameters.comparator({"pos": {"flip_taps": [5, 26], "dvt": 0.0, "pu_code": 6, "pd_code": 6}}, Parameters())
+        model_parameters.bridge_ratios(text, Parameters())
+
+
+def test_residual_at_zero_is_one_run_at_chop_0(monkeypatch, tmp_path):
+    calls = []
+    monkeypatch.setattr(model_parameters, "offset_flip", lambda folder, dvt, chop: calls.append((dvt, chop)) or 2.04)
+    parameters = Parameters()
+    assert model_parameters.comparator_residual_at_zero(tmp_path, parameters) == 2.04
+    assert calls == [(0.0, 0)] and parameters.values["comparator_residual_mv"] == 2.04
 
 
 def test_phase_trim_names_negative_codes():

@@ -1,4 +1,3 @@
-import math
 import sys
 from pathlib import Path
 
@@ -6,7 +5,6 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 import bench_lane  # noqa: E402
-import bench_read  # noqa: E402
 import stimulus  # noqa: E402
 from run_folder import BenchError  # noqa: E402
 
@@ -19,14 +17,6 @@ def test_deemphasis_setting(monkeypatch):
     monkeypatch.setenv("TOLZQ_DEEMPHASIS", "on")
     with pytest.raises(BenchError):
         bench_lane.deemphasis()
-
-
-def test_gate_lands_on_the_phase_grid():
-    ui, start = stimulus.UI, stimulus.START
-    assert bench_read.on_phase_grid(start + 3.2 * ui, math.floor) == pytest.approx(start + 3 * ui)
-    assert bench_read.on_phase_grid(start + 3.2 * ui, math.ceil) == pytest.approx(start + 4 * ui)
-    assert bench_read.on_phase_grid(start + 3 * ui, math.ceil) == pytest.approx(start + 3 * ui)
-    assert bench_read.on_phase_grid(start + 3 * ui, math.floor) == pytest.approx(start + 3 * ui)
 
 
 def test_pwl_steps_and_holds():

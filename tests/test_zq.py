@@ -351,3 +351,47 @@ def test_other_failures_are_not_run_again(tmp_path, monkeypatch):
     with pytest.raises(BenchError):
         zq.Deck(tmp_path, "zq_pos", 0.045, VDD)([zq.Comparison("vmid", 16, 0, enable=0)])
     assert len(calls) == 1
+
+
+# LOGIC ON THE MODEL
+
+def model_run(codes, failures=()):
+    """A stand-in for logic_model.run that answers by offset: {offset_mv: (pu, pd, error)}."""
+    calls = []
+
+    def run(binary, scenario, parameters, log, expected, plusargs):
+        calls.append((scenario, plusargs))
+        pu, pd, error = codes[float(plusargs["offset_mv"])]
+        return {"pu_code": float(pu), "pd_code": float(pd), "zq_error": float(error)}, list(failures)
+    return run, calls
+
+
+def test_logic_search_known_answer(monkeypatch, tmp_path):
+    run, calls = model_run({-45.0: (7, 5, 0)})
+    monkeypatch.setattr(zq.logic_model, "run", run)
+    assert zq.logic_search("tb.vvp", "p.txt", tmp_path, 0.665, -45.0, "zq_logic_neg") == \
+        {"pu_code": 7, "pd_code": 5, "zq_error": 0}
+    assert calls == [(zq.LOGIC_SCENARIO, {"vdd": "0.6650", "offset_mv": "-45"})]
+
+
+@pytest.mark.parametrize("codes, failures", [({45.0: (6, 6, 0)}, ["power_up: a logic output was X"]),
+                                             ({45.0: (16, 6, 0)}, []), ({45.0: (6, -1, 0)}, [])])
+def test_logic_search_failed_check_or_no_code_fails(monkeypatch, tmp_path, codes, failures):
+    monkeypatch.setattr(zq.logic_model, "run", model_run(codes, failures)[0])
+    with pytest.raises(BenchError):
+        zq.logic_search("tb.vvp", "p.txt", tmp_path, 0.7, 45.0, "zq_logic_pos")
+
+
+def test_logic_calibration_keeps_each_sign_with_its_codes(monkeypatch, tmp_path):
+    monkeypatch.setattr(zq.logic_model, "run", model_run({45.0: (5, 6, 0), -45.0: (7, 8, 0)})[0])
+    measured = []
+
+    def driver(folder, pu_code, pd_code):
+        measured.append((pu_code, pd_code))
+        return {figure: 40.0 + pu_code + pd_code / 10 for figure in zq.DRIVER_FIGURES}
+    monkeypatch.setattr(zq, "driver_dc", driver)
+    signs = zq.logic_calibration(tmp_path, "tb.vvp", "p.txt", 0.7)
+    assert sorted(measured) == [(5, 6), (7, 8)]
+    assert (signs["pos"]["pu_code"], signs["pos"]["pu_ohm"], signs["pos"]["offset_mv"]) == (5, 45.6, 45.0)
+    assert (signs["neg"]["pd_code"], signs["neg"]["pd_ohm"], signs["neg"]["offset_mv"]) == (8, 47.8, -45.0)
+    assert zq.rows(signs)["pullup_ohm"] == 45.6

@@ -108,6 +108,8 @@ module zq_model_tb;
     $display("tap0_mv = %.4f", 1e3 * dut.v_tap(0, vdd));
     $display("tap32_mv = %.4f", 1e3 * dut.v_tap(32, vdd));
     $display("tap63_mv = %.4f", 1e3 * dut.v_tap(63, vdd));
+    $display("tap17_mv = %.4f", 1e3 * dut.v_tap(17, vdd));
+    $display("vmid_mv = %.4f", 1e3 * dut.v_mid(vdd));
     avg = 0.40;
     compare(2'd3, 28, 1'b0, above);
     $display("avg_400mv_tap28_above = %0d", above);
