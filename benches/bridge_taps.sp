@@ -54,7 +54,11 @@ set numdgt=9
 let rail = @vsupply[dc]
 echo "supply_v = $&rail"
 
-* One operating point a code, each bit of the code on its own source
+* One operating point a code, each bit of the code on its own source. The values are kept in the
+* const plot and printed after the last run, because ngspice's notes on source stepping go to
+* stderr and would otherwise split a printed line in the log.
+let taps = vector(33)
+let mids = vector(33)
 let code = 0
 while code < 33
   let rest = code
@@ -83,11 +87,17 @@ while code < 33
     let bit = bit + 1
   end
   op
-  let tap = v(vref)
-  let mid = v(vmid)
+  let const.taps[code] = v(vref)
+  let const.mids[code] = v(vmid)
+  destroy all
+  let code = code + 1
+end
+let code = 0
+while code < 33
+  let tap = taps[code]
+  let mid = mids[code]
   echo "vref_code$&code = $&tap"
   echo "vmid_code$&code = $&mid"
-  destroy all
   let code = code + 1
 end
 quit 0

@@ -28,8 +28,10 @@ exist yet.
        current and the next code and steps only when both agree, so it cannot dither.
      - Blocks bench at tt, ss and ff: the comparator's offset per unit of delvtrand is measured
        at the corner and the ZQ search runs with +45 mV and with -45 mV, each chop phase against
-       its own flip tap. Both signs give 47.2 to 49.0 ohm (schematic). Planned: the 0 mV case and
-       the logic case with a threshold midway between codes.
+       its own flip tap. Both signs give 47.2 to 49.0 ohm (schematic). The logic bench runs zq_cal
+       on the model at +45 and -45 mV with the threshold midway between two codes and with the
+       next code between the two chop phases' thresholds (cases offset_*): no code change over
+       100 checks and a wake. Not run: the 0 mV case on transistors.
    * - DR2
      - A FinFET-only trim of 0.6 to 1.7 misses at both ends: at ss the search ends at code 15
        with no flip, at ff it lands in code 0 with a false zq_error and 6% steps.
@@ -39,7 +41,9 @@ exist yet.
        off centre and check an end code once more before raising zq_error.
      - Blocks bench: the search with its one-tap-off ending finds pull-up and pull-down codes 6
        and 6 at tt, 12 and 11 at ss, 2 and 2 at ff, and rows pullup_impedance and
-       pulldown_impedance hold at each corner (schematic). Planned: logic cases at code 0 and 15.
+       pulldown_impedance hold at each corner (schematic). tests/rtl/zq_cal_tb.sv puts the
+       threshold at codes 0, 6 and 15 and between codes; the logic bench's no_converge case
+       raises zq_error and keeps the codes (model).
    * - DR3
      - With trim on the FinFET only, the resistor share falls to 47% at ff and pull-up
        linearity reaches about 25%.
@@ -64,34 +68,40 @@ exist yet.
      - rx_deser2 is held in reset while the gate is shut and registers each nibble from the
        burst's own edges. The gate position will be trained in quarter-rate phases.
      - The read bench sends a PRBS7 burst and a two-word burst with static preambles,
-       postambles and the gate shut between them. Planned: gate training in the logic.
+       postambles and the gate shut between them. read_train finds the gate position on bursts of
+       the fixed words, and the read bench opens the gate where the logic placed it on the
+       model.
    * - DR6
      - The read strobe relied on a DQ-path replica of the delay line that VDDQ/2 slicers cannot
        have. At half rate and ff the line reached 160 ps against about 190 ps needed.
      - medium
      - Replica dropped. rx_delay_line has a 7-bit code: eight taps of a loaded chain and four
        fine load bits. The half-rate load bank is not built.
-     - The read bench sweeps the delay line at its corner and picks the code. Planned: half-rate
-       bank and training.
+     - The half-rate bank came with DR22. read_train trains the code of each rate on the model
+       (blocks bench), and the read bench uses the code trained on the model from its own
+       delay sweep through the channel.
    * - DR7
      - The fast ZQ update had no error path: with zq open it walked pu_code to 0 within 20 word
        clocks, and every wake moved it again.
      - high
      - A node beyond the end taps sets zq_error and freezes the codes at their last good values
        until rst_n or control.start.
-     - Planned: logic cases with zq open and shorted, over two idle and wake cycles.
+     - Logic bench cases zq_open_power_up, zq_short_power_up, zq_open_after and zq_short_after
+       (model): zq_error, codes frozen at their last good values over two idle and wake cycles.
    * - DR8
      - The half-rate read code and its word alignment were never trained, because READ_TRAIN was
        reachable only from reset.
      - medium
      - Power-up training runs at both rates, and later rate changes only select stored codes.
-     - Planned: model run with power-up, idle, rate change, wake and a 4 Gb/s read.
+     - Blocks bench on the model at tt, ss and ff: power-up trains both rates, then idle, wakes
+       and rate changes with no code changed and no full calibration started (rows codes_kept
+       and no_full_calibration_on_wake). Not run: a 4 Gb/s read on transistors.
    * - DR9
      - Read training and the duty loop had no error rule: a silent DRAM gave an arbitrary
        centre, and a stuck detector ran to an end code.
      - medium
      - read_error keeps the previous code. duty_error restores the starting code.
-     - Planned: logic cases with a silent DRAM, a clipped window and a stuck detector.
+     - Logic bench cases silent_dram, clipped_window and stuck_detector (model).
    * - DR10
      - Crosstalk was budgeted for one neighbour with no timing. Bit-aligned far-end crosstalk
        lands on the crossings, and the returning wave sees a pull-up 5 to 9% off its midpoint.
@@ -136,7 +146,8 @@ exist yet.
        training places the code one UI below the centre of the first whole window it sees.
      - blocks bench, rows strobe_reach_full_rate (at least 245 ps) and strobe_reach_half_rate
        (at least 495 ps): 255.2 ps and 509.9 ps at ff, with 30.7 ps at code 0 (schematic).
-       Planned: read training on the model at both rates.
+       read_train places the code on the model at both rates (blocks bench), and the read bench
+       runs on the code trained from its own sweep through the channel.
    * - DR15
      - The read FIFO was written on the strobe edge that starts the last bit's decision, so the
        slicer and latch had not resolved and the word's last bit was stale at the end of a burst.
@@ -144,8 +155,8 @@ exist yet.
      - rx_deser2 registers r[3:0] from a self-timed copy of the last falling edge, delayed past
        the odd slicer's clock-to-q, and gives clk_rd after the register has settled.
      - The read bench samples r[3:0] at clk_rd, not the slicers, and prints the errors of each
-       burst's last nibble (row read_last_nibble) at tt, ss and ff. Planned: rd_word for
-       single-word bursts once the FIFO exists.
+       burst's last nibble (row read_last_nibble) at tt, ss and ff. tests/rtl/read_fifo_tb.sv
+       takes 48 single-word bursts whole through the FIFO and deser4to8 at both rates.
    * - DR16
      - The gate acts before the delay line but reset the divider after it, so the divider was
        in reset before the last strobe edge left the line and the last nibble was lost.
@@ -163,7 +174,9 @@ exist yet.
      - Alignment and gate position are trained on short bursts of a fixed, non-repeating word,
        compared bit for bit. PRBS stays for the delay window.
      - Both lane benches compare from bit 0 with no alignment search, and the read bench's
-       second burst is two fixed words (row read_fixed_words). Planned: training in the logic.
+       second burst is two fixed words (row read_fixed_words). read_train trains gate and
+       alignment on the fixed words and the window on PRBS7 (tests/rtl/read_train_tb.sv, the
+       logic bench, and the read bench on the model).
    * - DR18
      - For about 0.6 UI of every transition the driver was far from 48 ohm: above 1 kohm for
        15 ps after a break-before-make dead time, above 100 ohm until 87 ps and 54 ohm at
@@ -196,7 +209,7 @@ exist yet.
      - medium
      - tx_phase_buffer drives the four phase lines with kit buffers, loaded by the DQ, DQ tap and
        DQS muxes.
-     - lane and blocks benches. Planned: phase-skew cases in the dqs bench (tx_dcc).
+     - lane and blocks benches; the dqs bench skews each phase alone by +15 and -15 ps.
    * - DR22
      - rx_delay_line reached 221 ps at ff against about 245 ps needed, rate_half reached no
        device, and the divider's fixed RC reset delay ignored the rate.
@@ -223,7 +236,8 @@ exist yet.
      - The DQS gate was a bench source placed to the picosecond from the known channel delay.
      - medium
      - The read bench places both gate edges on the quarter-rate phase grid.
-     - read bench. Planned: gate position from read training, a planted late gate.
+     - read bench, with the gate position that read_train found on the model. Not built: a
+       planted late gate.
    * - DR25
      - The energy budget counted the pad and DRAM capacitance twice.
      - low
@@ -243,8 +257,8 @@ exist yet.
      - high
      - duty_loop sets phase_code2 first, then phase_code1 and phase_code3 together on 1010 and
        apart. The readings of the first and last steps changed with DR31.
-     - dqs bench (the search in scripts/duty_search.py stands in for duty_loop) at tt, ss and
-       ff. Planned: logic cases on the model with each phase skewed alone.
+     - dqs bench at tt, ss and ff with the codes that duty_loop finds on the model for each
+       skewed phase; logic bench cases skew1 to skew3 at +15 and -15 ps (model).
    * - DR28
      - A tap mux fed from the main nibble holds each bit one window longer, so two of its latches
        would race ser8to4's relaunch.

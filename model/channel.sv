@@ -37,6 +37,7 @@ module channel #(
   real edges_q[];
   real dt_ps, ui_ps, record_ps;
   int  points, depth, newest;
+  int  lit = 0;                            // slots of the history with a level other than 0
   bit  running = 1'b0;
 
   initial v_o = 0.0;
@@ -73,6 +74,8 @@ module channel #(
   endfunction
 
   function automatic void put(int slot, real level, real edge_ps);
+    if (levels_q[place(slot)] != 0.0) lit--;
+    if (level != 0.0) lit++;
     levels_q[place(slot)] = level;
     edges_q[place(slot)] = edge_ps;
   endfunction
@@ -103,11 +106,13 @@ module channel #(
   end
 
   // SUPERPOSITION
+  // A history of zero levels sums to 0 exactly, so the sum is skipped while the source rests low.
   function automatic real voltage(real t_ps);
     real sum_mv = 0.0;
     if (!running) return 0.0;
     if (HOLD && edges_q[place(newest)] + ui_ps <= t_ps)
       hold_to(newest + $rtoi((t_ps - edges_q[place(newest)]) / ui_ps));
+    if (lit == 0) return 0.0;
     for (int j = 0; j < depth; j++) sum_mv += levels_q[j] * response_mv(t_ps - edges_q[j]);
     return sum_mv / 1000.0;
   endfunction

@@ -32,31 +32,34 @@ package parameters_pkg;
   bit    loaded_q = 1'b0;
 
   // HASH TABLE
-  function automatic int slot(string name);
-    int index;
-    index = 0;
-    for (int i = 0; i < name.len(); i++) index = (index * 31 + name[i]) & (Slots - 1);
+  function automatic int probe(string name, int index);
     while (slot_used_q[index] && slot_name_q[index] != name) index = (index + 1) & (Slots - 1);
     return index;
   endfunction
 
+  function automatic int slot(string name);
+    int index;
+    index = 0;
+    for (int i = 0; i < name.len(); i++) index = (index * 31 + name[i]) & (Slots - 1);
+    return probe(name, index);
+  endfunction
+
   // LINE PARSING
-  // Icarus 13 reads "\r" as a plain r, so the white space is given by code (tab, line feed, return)
+  // Icarus 13 reads "\r" as a plain r, so the white space is given by code (tab, line feed, return).
+  // The name is checked and hashed in one pass, because the file is read character by character
+  // in vvp and a large file takes most of a short run's time.
   function automatic bit blank(byte c);
     return c == " " || c == 8'd9 || c == 8'd10 || c == 8'd13;
   endfunction
 
-  function automatic bit name_char(byte c, bit first);
-    if (c >= "a" && c <= "z") return 1'b1;
-    return !first && ((c >= "0" && c <= "9") || c == "_");
-  endfunction
-
-  // Icarus 13 takes no output arguments on functions, so a parsed line is left in these two
+  // Icarus 13 takes no output arguments on functions, so a parsed line is left in these three
   string line_name_q;
   real   line_value_q;
+  int    line_hash_q;
 
   function automatic bit parse_line(string line, int number);
-    int first, last, at, name_end, count;
+    int first, last, at, name_end, count, hash;
+    byte c;
     string name, text, rest;
     real value;
     line_name_q = "";
@@ -69,7 +72,13 @@ package parameters_pkg;
     if (first > last || line[first] == "#") return 1'b0;
 
     at = first;
-    while (at <= last && name_char(line[at], at == first)) at++;
+    hash = 0;
+    while (at <= last) begin
+      c = line[at];
+      if (!((c >= "a" && c <= "z") || (at != first && ((c >= "0" && c <= "9") || c == "_")))) break;
+      hash = (hash * 31 + c) & (Slots - 1);
+      at++;
+    end
     name_end = at;
     while (at <= last && blank(line[at])) at++;
     if (name_end == first || at > last || line[at] != "=")
@@ -88,6 +97,7 @@ package parameters_pkg;
       $fatal(1, "%s:%0d: %s = %s is not a finite number", path_q, number, name, text);
     line_name_q = name;
     line_value_q = value;
+    line_hash_q = hash;
     return 1'b1;
   endfunction
 
@@ -106,7 +116,7 @@ package parameters_pkg;
     while ($fgets(line, fd)) begin
       number++;
       if (parse_line(line, number)) begin
-        at = slot(line_name_q);
+        at = probe(line_name_q, line_hash_q);
         if (slot_used_q[at]) $fatal(1, "%s:%0d: %s is given twice", path_q, number, line_name_q);
         if (count_q >= Slots / 2) $fatal(1, "%s holds more than %0d figures", path_q, Slots / 2);
         slot_used_q[at] = 1'b1;

@@ -138,6 +138,23 @@ module receiver #(
     return step_q[line][low] + (step_q[line][low + 1] - step_q[line][low]) * (index - low);
   endfunction
 
+  // FIGURES
+  // Read on the first transition of the DRAM's pins, so that a run with no read needs none of
+  // the receiver's figures.
+  real aperture_ps_q, aperture_centre_ps_q;
+  bit  read_q = 1'b0;
+
+  function automatic void read_figures();
+    if (read_q) return;
+    read_pulse();
+    aperture_ps_q = get("slicer_aperture_ps");
+    aperture_centre_ps_q = get("slicer_aperture_centre_ps");
+    if (!(aperture_ps_q > 0.0) || aperture_ps_q / 1.6 + aperture_centre_ps_q >= first_ps_q)
+      $fatal(1, "receiver: aperture %g ps about %g ps must be positive and end before the flight time %g ps",
+             aperture_ps_q, aperture_centre_ps_q, first_ps_q);
+    read_q = 1'b1;
+  endfunction
+
   // PAD VOLTAGES
   // Transitions older than the record have settled and are folded into a base level.
   real dq_time_q[$];
@@ -164,6 +181,7 @@ module receiver #(
 
   always @(dram_dq_i) begin
     if (dram_dq_i !== dq_level_q && !$isunknown(dram_dq_i)) begin
+      read_figures();
       while (dq_time_q.size() != 0 && dq_time_q[0] < $realtime - 2.0 * record_ps_q) begin
         dq_base_q += dq_delta_q[0];
         void'(dq_time_q.pop_front());
@@ -184,25 +202,89 @@ module receiver #(
   real  pad_last_ps_q = 0.0;
   int   lost_edges = 0;                        // source edges that never crossed vdd/2 at the pad
 
-  function automatic real crossing(real from_ps, real to_ps, bit rising);
+  // The search leaves the step it crossed on, from from_ps, and the share of the step beyond it
+  real search_step_ps_q, search_share_ps_q;
+
+  function automatic real search(real from_ps, real to_ps, bit rising);
     real t, previous_t, level, previous_level, half;
     half = vdd_i / 2.0;
     previous_t = from_ps;
+    search_step_ps_q = -1.0;
     previous_level = dqs_v(from_ps) - half;
     if (rising ? previous_level >= 0.0 : previous_level <= 0.0) return -1.0;
     for (t = from_ps + SearchStepPs; t <= to_ps; t += SearchStepPs) begin
       level = dqs_v(t) - half;
-      if (rising ? level >= 0.0 : level <= 0.0)
-        return previous_t + (t - previous_t) * previous_level / (previous_level - level);
+      if (rising ? level >= 0.0 : level <= 0.0) begin
+        search_step_ps_q = previous_t - from_ps;
+        search_share_ps_q = (t - previous_t) * previous_level / (previous_level - level);
+        return previous_t + search_share_ps_q;
+      end
       previous_t = t;
       previous_level = level;
     end
     return -1.0;
   endfunction
 
+  // CROSSING CACHE
+  // A strobe edge often sees the same transitions behind it, at the same distances, as an
+  // earlier edge did (every toggle of a long burst, every burst of a training step), so each
+  // search is kept by the history it ran on. The DRAM's edges fall on whole picoseconds, so the
+  // distances are exact and a kept crossing is the one the search would find again; a history
+  // off whole picoseconds is searched every time.
+  localparam int Kept = 512;
+  string kept_key_q[Kept];
+  real   kept_step_ps_q[Kept];
+  real   kept_share_ps_q[Kept];
+  bit    kept_used_q[Kept];
+  int    kept_count_q = 0;
+
+  function automatic real crossing(real from_ps, real to_ps, bit rising);
+    string key;
+    int    bucket, home, distance, settled;
+    real   found;
+    if (from_ps != $floor(from_ps) || to_ps != $floor(to_ps)) return search(from_ps, to_ps, rising);
+
+    // Transitions a record or more before the search have settled to whole steps and enter the
+    // key as their sum; the pad voltage is summed in queue order from the oldest, so its partial
+    // sums over them are whole numbers, exact whatever their order
+    settled = dqs_base_q;
+    key = "";
+    bucket = 0;
+    foreach (dqs_time_q[i]) begin
+      if (dqs_time_q[i] != $floor(dqs_time_q[i])) return search(from_ps, to_ps, rising);
+      if (from_ps - dqs_time_q[i] >= record_ps_q) settled += dqs_delta_q[i];
+      else begin
+        distance = $rtoi(from_ps - dqs_time_q[i]);
+        key = {key, $sformatf(" %0d%s", distance, dqs_delta_q[i] > 0 ? "+" : "-")};
+        bucket = (bucket * 31 + distance * 2 + (dqs_delta_q[i] > 0)) & (Kept - 1);
+      end
+    end
+    key = {$sformatf("%0d %0d %0d %0d", $rtoi(to_ps - from_ps), rising, settled, $realtobits(vdd_i)), key};
+    bucket = (bucket + $rtoi(to_ps - from_ps) + rising + settled) & (Kept - 1);
+    home = bucket;
+    while (kept_used_q[bucket] && kept_key_q[bucket] != key) bucket = (bucket + 1) & (Kept - 1);
+    if (kept_used_q[bucket])
+      return kept_step_ps_q[bucket] < 0.0 ? -1.0 : (from_ps + kept_step_ps_q[bucket]) + kept_share_ps_q[bucket];
+
+    found = search(from_ps, to_ps, rising);
+    // A full table is cleared rather than probed ever longer
+    if (kept_count_q == Kept / 2) begin
+      foreach (kept_used_q[i]) kept_used_q[i] = 1'b0;
+      kept_count_q = 0;
+      bucket = home;
+    end
+    kept_used_q[bucket] = 1'b1;
+    kept_key_q[bucket] = key;
+    kept_step_ps_q[bucket] = search_step_ps_q;
+    kept_share_ps_q[bucket] = search_share_ps_q;
+    kept_count_q++;
+    return found;
+  endfunction
+
   always @(dram_dqs_i) begin : strobe_pad
     real start, found;
     if (dram_dqs_i !== dqs_level_q && !$isunknown(dram_dqs_i)) begin
+      read_figures();
       while (dqs_time_q.size() != 0 && dqs_time_q[0] < $realtime - 2.0 * record_ps_q) begin
         dqs_base_q += dqs_delta_q[0];
         void'(dqs_time_q.pop_front());
@@ -227,7 +309,11 @@ module receiver #(
 
   // The pad is driven from the DRAM's drive edge plus the flight time to half swing
   logic drive_pad = 1'b0;
-  always @(dram_drive_i) drive_pad <= #(half_ps_q) (dram_drive_i === 1'b1);
+  // Before the first drive the pad rests undriven, and nothing is scheduled
+  always @(dram_drive_i) begin
+    if (dram_drive_i === 1'b1) read_figures();
+    if (read_q) drive_pad <= #(half_ps_q) (dram_drive_i === 1'b1);
+  end
 
   // GATE AND STROBE BUFFER
   // An undriven pad has no defined level. When the gate opens on it, it reads high, so a gate
@@ -297,10 +383,9 @@ module receiver #(
   end
 
   // SLICERS
-  real aperture_ps_q, aperture_centre_ps_q;
-
   function automatic logic decide(real t, real offset_mv);
     real width, sum;
+    read_figures();
     width = aperture_ps_q / 0.8;
     sum = 0.0;
     for (int k = 0; k < AperturePoints; k++)
@@ -363,12 +448,6 @@ module receiver #(
   initial begin
     clk_rd_o = 1'b1;
     rd_nibble_o = '0;
-    read_pulse();
-    aperture_ps_q = get("slicer_aperture_ps");
-    aperture_centre_ps_q = get("slicer_aperture_centre_ps");
-    if (!(aperture_ps_q > 0.0) || aperture_ps_q / 1.6 + aperture_centre_ps_q >= first_ps_q)
-      $fatal(1, "receiver: aperture %g ps about %g ps must be positive and end before the flight time %g ps",
-             aperture_ps_q, aperture_centre_ps_q, first_ps_q);
     if (!(RegisterPs > 0.0) || !(ClkRdPs - SetupPs > RegisterPs) || !(ResetPs > 0.0))
       $fatal(1, "receiver: deserialiser timing (register %g, clk_rd %g, setup %g, reset %g ps) out of order",
              RegisterPs, ClkRdPs, SetupPs, ResetPs);

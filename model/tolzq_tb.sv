@@ -494,25 +494,24 @@ module tolzq_tb;
   endtask
 
   // SCENARIO: ZQ FULL SEARCH ALONE
-  // The supply and the comparator offset come from +vdd and +offset_mv; the run ends as the
-  // sequencer enters DUTY.
+  // The supply and the comparator offset come from +vdd and +offset_mv. The run ends on the first
+  // clock of DUTY, before the detector starts, so the error flags are taken from the loops
+  // themselves rather than through the register port.
   task automatic run_zq;
     power_up_to(StateDuty);
-    read_errors();
     $display("clocks_zq_full = %0d", state_clocks[StateZqFull]);
     $display("pu_code = %0d", pu_code);
     $display("pd_code = %0d", pd_code);
     $display("flip_tap_chop0 = %0d", u_logic.flip_tap0);
     $display("flip_tap_chop1 = %0d", u_logic.flip_tap1);
-    $display("zq_error = %0d", errors_register[ZqErrorBit]);
+    $display("zq_error = %0d", u_logic.zq_error);
   endtask
 
   // SCENARIO: ZQ FULL SEARCH AND DUTY LOOP
-  // The phase skews come from +skew1_ps to +skew3_ps; the run ends as the sequencer enters the
-  // read training, so no read is made.
+  // The phase skews come from +skew1_ps to +skew3_ps. The run ends on the first clock of the read
+  // training, before its first read reaches the DRAM.
   task automatic run_duty;
     power_up_to(StateTrainFull);
-    read_errors();
     $display("clocks_zq_full = %0d", state_clocks[StateZqFull]);
     $display("clocks_duty = %0d", state_clocks[StateDuty]);
     $display("pu_code = %0d", pu_code);
@@ -520,8 +519,8 @@ module tolzq_tb;
     $display("phase_code1 = %0d", $signed(phase_code1));
     $display("phase_code2 = %0d", $signed(phase_code2));
     $display("phase_code3 = %0d", $signed(phase_code3));
-    $display("zq_error = %0d", errors_register[ZqErrorBit]);
-    $display("duty_error = %0d", errors_register[DutyErrorBit]);
+    $display("zq_error = %0d", u_logic.zq_error);
+    $display("duty_error = %0d", u_logic.duty_error);
     $display("dqs_duty_pct = %0.3f", u_model.u_duty.dqs_duty_pct());
   endtask
 

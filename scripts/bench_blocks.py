@@ -83,6 +83,8 @@ def zq_calibration(folder, binary, parameters, vdd):
         print(f"zq_error_{sign} = {figures['zq_error']}")
         print(f"zq_pu_code_{sign} = {figures['pu_code']}")
         print(f"zq_pd_code_{sign} = {figures['pd_code']}")
+        for phase in (0, 1):
+            print(f"zq_flip_tap_chop{phase}_{sign} = {figures[f'flip_tap_chop{phase}']}")
         for side, row in (("pu", "pullup"), ("pd", "pulldown")):
             print(f"{row}_ohm_{sign} = {figures[f'{side}_ohm']:.3f}")
             print(f"{row}_linearity_pct_{sign} = {figures[f'{side}_lin_pct']:.3f}")

@@ -1,8 +1,9 @@
 """The write lane: PRBS7 from wr_word through ser8to4, mux, driver and channel to the DRAM input.
 
 The driver codes are those of tolzq_logic's ZQ search on the model with the ZQ figures measured
-here (scripts/calibration.py). The phase codes stay at 0: the duty model knows no skew but the one a
-bench sets, so with none set its loop would only echo code 0.
+here (scripts/calibration.py). The phase codes stay at 0. The duty model has no phase skew but the
+one a bench sets, and with none set the duty loop ends at code 0 on every phase (the blocks bench's
+wake run on the model at tt), so a duty run here would cost its figures and tell nothing.
 
 Prints the bit errors, the far-end eye (mV, UI), the mean crossing offsets at the DRAM input (ps),
 the energy of the DQ path (pJ/bit) and the write latency (ns). Beside the transistor eye it prints

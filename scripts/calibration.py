@@ -24,9 +24,6 @@ SWEEP_SLOT = 1.2e-9
 SWEEP_PARAMETERS = ".param sweep_start=0.5n\n.param ui={125p*(1+rate_half)}\n.param slot={1.2n*(1+rate_half)}"
 
 
-ZQ_SCENARIO = "zq"
-
-
 def zq_characterisation(folder, parameters):
     """The figures that the logic's ZQ search reads from the model, measured at the corner: the unit
     leg at every code and the three supplies (benches/leg_dc.sp), rref from the header, the bridge
@@ -46,7 +43,7 @@ def logic_trims(folder, vdd, offset_mv=0.0):
     path = folder / "zq_model_parameters.txt"
     parameters.write(path, os.environ.get("SIGNOFF_CORNER", "unknown"), "the ZQ figures of this bench")
     binary = logic_model.compile_model(folder / "logic")
-    codes = zq.logic_search(binary, path, folder, vdd, offset_mv, "zq_logic", ZQ_SCENARIO)
+    codes = zq.logic_search(binary, path, folder, vdd, offset_mv, "zq_logic")
     print(f"trim_offset_mv = {offset_mv:g}")
     print(f"trim_pu_code = {codes['pu_code']}")
     print(f"trim_pd_code = {codes['pd_code']}")
@@ -56,7 +53,8 @@ def logic_trims(folder, vdd, offset_mv=0.0):
 
 
 def pick_trims(folder):
-    """Pull-up and pull-down codes whose unit leg is nearest 240 ohm at VDDQ/2 (benches/leg_dc.sp)."""
+    """Pull-up and pull-down codes whose unit leg is nearest 240 ohm at VDDQ/2 (benches/leg_dc.sp).
+    The blocks bench's driver transition runs at these codes."""
     text = ngspice(folder, "root/benches/leg_dc.sp", "leg_dc.log")
     codes = {}
     for side in ("pu", "pd"):

@@ -25,8 +25,8 @@ LOGIC_LOW = 0.2
 FAST_OPERATING_POINT = ".options klu noopiter gminsteps=0"
 DRIVER_FIGURES = ("pu_ohm", "pu_lin_pct", "pu_ohm_tap_on", "pd_ohm", "pd_lin_pct", "pd_ohm_tap_on")
 OFFSETS_MV = {"pos": 45.0, "neg": -45.0}  # the comparator's 3-sigma offset at chop 0
-LOGIC_SCENARIO = "power_up"
-LOGIC_CODES = ("pu_code", "pd_code", "zq_error")
+LOGIC_SCENARIO = "zq"  # power-up from reset to the end of ZQ_FULL
+LOGIC_CODES = ("pu_code", "pd_code", "zq_error", "flip_tap_chop0", "flip_tap_chop1")
 
 
 class Comparison(NamedTuple):
@@ -277,7 +277,8 @@ def calibration(folder, vdd, dvts, workers=2):
 # LOGIC ON THE MODEL
 
 def logic_search(binary, parameters, folder, vdd, offset_mv, name, scenario=LOGIC_SCENARIO):
-    """pu_code, pd_code and zq_error after tolzq_logic's full ZQ search on the model at one offset."""
+    """pu_code, pd_code, zq_error and the flip taps after tolzq_logic's full ZQ search on the model
+    at one offset."""
     figures, failures = logic_model.run(binary, scenario, parameters, folder / f"{name}.log", LOGIC_CODES,
                                         {"vdd": f"{vdd:.4f}", "offset_mv": f"{offset_mv:g}"})
     if failures:

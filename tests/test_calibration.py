@@ -35,3 +35,38 @@ def test_missing_or_garbled_delay_fails():
         calibration.slot_delays("rise_delay_ps_0 = 40.1\n", 0, 0)
     with pytest.raises(BenchError):
         calibration.slot_delays("rise_delay_ps_0 = 40.1\nfall_delay_ps_0 = nan_value\n", 0, 0)
+
+
+# TRIM CODES FROM THE LOGIC ON THE MODEL
+
+def fake_zq(monkeypatch, codes):
+    """calibration.logic_trims with the characterisation, the compile and the model run stood in for;
+    returns the calls made to the search."""
+    calls = []
+
+    def characterise(folder, parameters):
+        parameters.add("rref_ohm", 240.0)
+        parameters.add("bridge_vmid_ratio", 0.5)
+
+    def search(binary, parameters, folder, vdd, offset_mv, name):
+        calls.append((binary, parameters.name, vdd, offset_mv))
+        return dict(codes)
+    monkeypatch.setattr(calibration, "zq_characterisation", characterise)
+    monkeypatch.setattr(calibration.logic_model, "compile_model", lambda folder: "tb.vvp")
+    monkeypatch.setattr(calibration.zq, "logic_search", search)
+    return calls
+
+
+def test_logic_trims_are_the_codes_of_the_zq_scenario(monkeypatch, tmp_path):
+    calls = fake_zq(monkeypatch, {"pu_code": 12, "pd_code": 11, "zq_error": 0})
+    pu, pd, parameters = calibration.logic_trims(tmp_path, 0.665, 45.0)
+    assert (pu, pd) == (12, 11)
+    assert calls == [("tb.vvp", "zq_model_parameters.txt", 0.665, 45.0)]
+    assert parameters.values == {"rref_ohm": 240.0, "bridge_vmid_ratio": 0.5}
+    assert "rref_ohm = 240" in (tmp_path / "zq_model_parameters.txt").read_text()
+
+
+def test_logic_trims_refuse_a_search_that_ended_in_error(monkeypatch, tmp_path):
+    fake_zq(monkeypatch, {"pu_code": 6, "pd_code": 6, "zq_error": 1})
+    with pytest.raises(BenchError):
+        calibration.logic_trims(tmp_path, 0.7)

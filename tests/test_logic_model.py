@@ -30,6 +30,15 @@ def test_figures_of_a_good_run(binary):
     assert failures == []
 
 
+def test_relative_paths_are_taken_from_the_caller(binary, monkeypatch):
+    # vvp runs in the log's folder, so the paths must be resolved before it starts
+    monkeypatch.chdir(binary.parent.parent)
+    folder = Path(binary.parent.name)
+    figures, _ = logic_model.run(folder / binary.name, "good", folder / "parameters.txt", folder / "relative.log",
+                                 expected=("wake_clocks_full",))
+    assert figures["wake_clocks_full"] == 14
+
+
 def test_failed_check_is_returned(binary):
     figures, failures = run(binary, "failed_check", expected=("wake_clocks_full",))
     assert failures == ["stub: codes moved after the wake (clock 10)"]
@@ -183,3 +192,59 @@ def test_straddle_puts_the_next_code_between_the_phase_thresholds():
 def test_phase_thresholds_fail_beyond_the_bridge():
     with pytest.raises(BenchError, match="no bridge tap"):
         bench_logic.phase_thresholds(-80, 2.0, 0.70)
+
+
+# SCENARIOS OF THE WHOLE MODEL
+# The receiver reads its pulse response and slicer figures when it starts, so those stay in.
+ZQ_ONLY = ("pulse_write_", "dcc_", "detector_", "strobe_", "driver_", "zout_")
+ZQ_AND_DUTY = ("pulse_write_", "strobe_", "driver_", "zout_")
+
+
+@pytest.fixture(scope="module")
+def model(tmp_path_factory):
+    return logic_model.compile_model(tmp_path_factory.mktemp("model"))
+
+
+def block_figures(folder, left_out=(), name="parameters.txt"):
+    """The block figures at tt less every name that starts with one of left_out; a bridge with its
+    taps on the ideal ladder is added where the file has none."""
+    lines = [line for line in (CASES / "model_parameters_tt.txt").read_text().split("\n")
+             if not line.startswith(tuple(left_out) or ("\0",))]
+    if not any(line.startswith("bridge_") for line in lines):
+        lines += [f"bridge_tap{k}_ratio = {0.5 + (k - 16) / 175:.12g}" for k in range(33)]
+        lines.append("bridge_vmid_ratio = 0.5")
+    path = folder / name
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("offset, low_phase", [(45, 0), (-45, 1)])
+def test_zq_scenario_needs_only_the_zq_figures(model, tmp_path, offset, low_phase):
+    figures, failures = logic_model.run(model, "zq", block_figures(tmp_path, ZQ_ONLY), tmp_path / "zq.log",
+                                        expected=("pu_code", "pd_code", "flip_tap_chop0", "flip_tap_chop1", "zq_error"),
+                                        plusargs={"offset_mv": offset, "vdd": 0.665})
+    assert failures == []
+    assert figures["zq_error"] == 0
+    assert 0 <= figures["pu_code"] <= 15 and 0 <= figures["pd_code"] <= 15
+    # a positive offset needs the input higher, so vmid flips low in chop 0 and high in chop 1
+    taps = (figures["flip_tap_chop0"], figures["flip_tap_chop1"])
+    assert taps[low_phase] < 16 < taps[1 - low_phase]
+    assert figures["clocks"] < 100
+
+
+def test_duty_scenario_pulls_a_late_phase_back(model, tmp_path):
+    figures, failures = logic_model.run(model, "duty", block_figures(tmp_path, ZQ_AND_DUTY), tmp_path / "duty.log",
+                                        expected=("phase_code1", "phase_code2", "phase_code3", "duty_error",
+                                                  "dqs_duty_pct", "pu_code", "pd_code"),
+                                        plusargs={"skew2_ps": 15})
+    assert failures == []
+    assert figures["duty_error"] == 0
+    assert figures["phase_code2"] < -10
+    assert abs(figures["dqs_duty_pct"] - 50) < 3
+
+
+@pytest.mark.parametrize("scenario, left_out, name", [("zq", ("leg_pd_700mv_code9_",), "leg_pd_700mv_code9_siemens"),
+                                                      ("duty", ("detector_gain",), "detector_gain_mv_per_pct")])
+def test_scenario_without_a_figure_it_needs_stops(model, tmp_path, scenario, left_out, name):
+    with pytest.raises(BenchError, match=name):
+        logic_model.run(model, scenario, block_figures(tmp_path, ZQ_AND_DUTY + left_out), tmp_path / "run.log")

@@ -116,3 +116,19 @@ def test_driver_holds_each_bit_two_slots_at_half_rate(tmp_path):
     # word 0x06 starts at slot 16: bits 1 and 2 are ones, in slots 18 to 21
     expected = [0.2] * 18 + [1.0, 1.0, 0.8, 0.8, 0.0, 0.0] + [0.2] * 16
     assert levels == pytest.approx(expected)
+
+
+def test_level_changes_alone_give_the_same_far_end(tmp_path):
+    binary = tmp_path / "driver_hold.vvp"
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(binary), *map(str, SOURCES[:3]),
+                               str(ROOT / "tests" / "model" / "driver_hold_tb.sv")], capture_output=True, text=True)
+    assert compiled.returncode == 0, compiled.stderr
+    ran = subprocess.run(["vvp", "-n", str(binary), f"+parameters={parameter_file(tmp_path)}"],
+                         capture_output=True, text=True, timeout=120)
+    figures = {name: float(value) for name, value in
+               (line.split(" = ") for line in ran.stdout.splitlines() if " = " in line)}
+    assert figures["samples"] > 8000, ran.stdout + ran.stderr
+    assert abs(figures["worst_difference_v"]) < 1e-12
+    # one announcement a slot against a few dozen level changes
+    assert figures["announced_every"] > 900
+    assert 20 < figures["announced_changes"] < figures["announced_every"] / 3

@@ -362,7 +362,8 @@ def model_run(codes, failures=()):
     def run(binary, scenario, parameters, log, expected, plusargs):
         calls.append((scenario, plusargs))
         pu, pd, error = codes[float(plusargs["offset_mv"])]
-        return {"pu_code": float(pu), "pd_code": float(pd), "zq_error": float(error)}, list(failures)
+        return {"pu_code": float(pu), "pd_code": float(pd), "zq_error": float(error), "flip_tap_chop0": 5.0,
+                "flip_tap_chop1": 27.0}, list(failures)
     return run, calls
 
 
@@ -370,7 +371,7 @@ def test_logic_search_known_answer(monkeypatch, tmp_path):
     run, calls = model_run({-45.0: (7, 5, 0)})
     monkeypatch.setattr(zq.logic_model, "run", run)
     assert zq.logic_search("tb.vvp", "p.txt", tmp_path, 0.665, -45.0, "zq_logic_neg") == \
-        {"pu_code": 7, "pd_code": 5, "zq_error": 0}
+        {"pu_code": 7, "pd_code": 5, "zq_error": 0, "flip_tap_chop0": 5, "flip_tap_chop1": 27}
     assert calls == [(zq.LOGIC_SCENARIO, {"vdd": "0.6650", "offset_mv": "-45"})]
 
 

@@ -4,7 +4,9 @@ tolzq is the DQ/DQS write-and-read slice of a memory-controller PHY for an LPDDR
 interface: one DQ and one DQS pin at 8 Gb/s (4 Gb/s at half rate) over an unterminated 25 mm
 point-to-point link, on ASAP7 LVT FinFETs at 0.70 V ±5% from 0 to 100 °C. It is a pre-layout
 design on predictive models. Circuits are hand-written SPICE, the logic is synthesisable
-SystemVerilog, and every figure below comes from ngspice runs of the schematic.
+SystemVerilog, and a real-number SystemVerilog model, built from block runs at each corner, runs
+the calibration and training loops around the logic. Every figure below says whether it comes
+from ngspice runs of the schematic or from the model.
 
 ```
  write  wr_word[7:0] @1 GHz -> ser8to4 (RTL, kit cells) -> d[3:0]     -> tx_mux4 -> tx_predriver ----> legs 0-3, 5-8 -+
@@ -36,8 +38,8 @@ Two things keep the source at 48 ohm when it matters:
 - Source-series de-emphasis. One unit leg (the tap leg) is driven by the inverted previous bit
   through its own mux and predriver, so a repeated bit leaves at 0.6 of the swing while the driver
   stays at 48 ohm. ser8to4 launches the tap nibble on the same edges and through the same cells as
-  the data nibble. The mode is ser8to4's deemph input, a register bit that the register block (not
-  built yet) will hold off at reset; with it off the tap leg carries the bit. The lane runs it on.
+  the data nibble. The mode is ser8to4's deemph input, a register bit that is off at reset; with it
+  off the tap leg carries the bit. The lane runs it on, as a controller would set it.
 
 On the 4 dB channel this gives a far-end eye of 324 mV and 0.76 UI at ss with the tap on, and
 261 mV and 0.66 UI with it off (before tx_dcc went into the lane), against the specification's 250 mV and 0.55 UI (lane bench,
@@ -103,22 +105,26 @@ On a fresh machine these two commands do all the set-up:
 | `make test` | the same set-up, the unit tests, then `signoff run signoff/tolzq.toml` over every corner and the planted fault |
 
 `make read`, `make blocks` and `make dqs` run the read lane, the block characterisation (with
-the ZQ search and the impedance rows) and the DQS duty bench at tt. `make
+the logic on the model and the impedance rows) and the DQS duty bench at tt, and `make logic` runs
+the logic bench (the self-checking cases around the model and the Icarus reset test). `make
+training-plot` draws doc/plots/training.png from one model run at tt. `make
 crosstalk` runs the write lane at ss with the aggressors bit-aligned and offset by UI/4 and UI/2,
 and `make deemphasis-off` runs it at ss with the tap off (results in doc/lane.md). `make
 delay-sweep` runs the blocks bench with every code of the strobe delay line at both rates, and
 `make dcc-sweep` with every code of the phase trim.
 `bash .ci/run` is what CI runs.
 
-Tools used where they lie: ngspice 45, Yosys with read_slang, Icarus Verilog, the ASAP7 kit under
-$PDK_ROOT and Python 3 with numpy, matplotlib and pytest (installed by the Makefile into build/venv).
+Tools used where they lie: ngspice 45, Yosys with read_slang, Icarus Verilog 13, the ASAP7 kit under
+$PDK_ROOT and Python 3 with numpy, matplotlib, pytest and pytest-xdist (installed by the Makefile
+into build/venv).
 
 ## Layout
 
 | Folder | Content |
 |---|---|
 | circuits/ | one leaf block a file, and the tx_driver and zq_replica levels |
-| rtl/, synth/ | ser8to4 and its synthesis to the kit's LVT cells |
+| rtl/, synth/ | the logic (calibration loops, read training and FIFO, sequencer, registers; doc/logic.md) and ser8to4's synthesis to the kit's LVT cells |
+| model/ | the real-number model of the slice, the testbench that runs the logic around it, and the timing and voltage budget |
 | benches/ | bench decks and bench models (channel, DRAM, aggressors) |
 | scripts/ | the bench script (one file a concern and a bench), the measurements, generators, plots |
 | tests/ | unit tests, test cases, planted faults |
