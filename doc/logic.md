@@ -75,7 +75,9 @@ zq_cal and duty_loop share the comparator. duty_loop owns it while its busy_o is
 zq_cal at every other time. The multiplexer switches bridge_tap, cmp_sel and cmp_chop, and both
 loops see every decision on cmp_dec. The two loops never run together. The duty loop runs only in
 DUTY, and the fast update (update_i) runs only in ACTIVE, gated off while duty_loop is busy.
-zq_cal passes its flip taps to duty_loop, which compares against the same offset-corrected taps.
+duty_loop finds the flip tap of each pattern's average itself, in one chop phase for a pattern
+and its mirror, so the comparator's offset drops out of their difference. zq_cal's flip taps only
+choose that phase (the one whose vmid flip tap lies nearer tap 16).
 
 ## The loops
 
@@ -83,8 +85,12 @@ zq_cal passes its flip taps to duty_loop, which compares against the same offset
   runs a 4-bit binary search on the pull-up code (sel zq) and on the pull-down code (sel zqd,
   pull-up replica at the found code). Each search ends with the next code checked one tap off
   centre, and an end code is checked once more before zq_error is raised. In ACTIVE the fast
-  update checks the current and the next code in alternate chop phases and steps one code only
-  when two checks of opposite chop agree. A node beyond an end tap means an open or shorted
+  update checks the current and the next code against the flip taps moved one tap, in alternate
+  chop phases. Two consecutive checks of opposite chop are read together (below only if both
+  phases read below), and a code steps by one only when both comparisons of that reading point
+  the same way, so a settled code never dithers and equals the full search's result. A
+  pull-down step waits for a pull-up check that reads settled, so that the pull-down does not
+  step and then step back once the pull-up moves. A node beyond an end tap means an open or shorted
   reference: zq_error is set and the codes are frozen at their last good values.
 - duty_loop sets phase_code2 on 00111100 against 11110000, then moves phase_code1 and phase_code3
   together on 10101010 against 01010101 and apart on 00011110 against 01111000 (patterns by
@@ -202,7 +208,8 @@ every rtl/ file but ser8to4.sv, synth -top tolzq_logic, check -assert) and fails
 latch.
 
 The planted logic fault is tests/faults/zq_single_check.patch. It makes the fast ZQ update step on
-a single check instead of two checks of opposite chop phase. The logic bench must fail with it.
+a single check instead of two checks of opposite chop phase read together. The logic bench must
+fail with it.
 On a patched copy, the logic bench's two straddle cases (+45 and -45 mV of comparator offset,
 tests/cases/model_parameters_tt.txt, Icarus on the RTL and the model) counted 61 and 62 ZQ code
 changes, against none unpatched. tests/test_rtl_top.py checks that the patch still applies to

@@ -6,7 +6,12 @@ benches/dqs.sp is the DQS writer: four phase sources behind 100 ohm with 15 ps e
 tx_phase_buffer, the DQS tx_mux4 with its nibble as static levels through 1 kohm, the DQ and DQ tap
 muxes on the same phase lines as load, one tx_predriver into all legs of tx_driver (legs 0 to 4
 on, the tap leg on the bit gates), pad_esd and duty_detector on the pad, channel1 and the 0.5 pF
-DRAM input. Trim codes come from calibration.pick_trims. scripts/bench_dqs.py runs it twice:
+DRAM input. The phase codes of each case now come from duty_loop on the real-number model (the
+`duty` scenario of model/tolzq_tb.sv at that case's skew), which reads the dcc table, the detector
+figures and the ZQ figures that the dqs bench measures at its corner; the pull-up and pull-down
+codes come from the logic's ZQ search on the same figures. The search described below is still
+run and printed beside them (search_phase_code*). At tt the logic's codes gave a worst cycle of
+51.333% (dqs bench, schematic, one run at tt before CI). scripts/bench_dqs.py runs the deck twice:
 
 | Run | Segments | Used for |
 |---|---|---|

@@ -2,8 +2,11 @@
 
 ## Design
 
-The blocks bench runs the calibration logic's full ZQ search on transistors, standing in for
-zq_cal until the logic exists. The bench deck benches/zq_check.sp holds zq_replica (three tx_leg
+The impedance rows now take their codes from zq_cal's search on the real-number model, at +45
+and -45 mV of model offset, with the model reading the leg, bridge and comparator figures that the
+blocks bench measures at its corner; the driver is then measured on transistors at those codes.
+The transistor search described here stays in the blocks bench as a printed cross-check
+(zq_transistor_*, and zq_transistor_code_differences against the logic's codes). The bench deck benches/zq_check.sp holds zq_replica (three tx_leg
 instances and an enable inverter), pad_esd and the reference {rref} on zq, zq_bridge and the
 comparator. scripts/zq.py runs the search one step at a time, each step a short run, and then
 measures tx_driver with five legs on the bit at the found codes (benches/driver_dc.sp). The rows
