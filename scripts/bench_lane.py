@@ -95,8 +95,13 @@ def driver_source(folder, vdd, trims):
     """The driver as a Thevenin source, from the forced-pad runs of benches/driver_impedance.sp at the lane's codes."""
     ngspice(folder, "root/benches/driver_impedance.sp", "driver_impedance.log",
             [f"-Dtrim_pu={trims[0]}", f"-Dtrim_pd={trims[1]}"])
-    runs, siemens, _ = driver_impedance.characterise(folder / "driver_impedance_low.txt",
-                                                     folder / "driver_impedance_high.txt", vdd)
+    # The band of the driver_outside_band rows is judged by the blocks bench at its own codes; here
+    # the conductance only sets the model's source, so the settled impedance at the lane's codes is
+    # printed and not judged.
+    runs, siemens = driver_impedance.conductance_runs(folder / "driver_impedance_low.txt",
+                                                      folder / "driver_impedance_high.txt", vdd)
+    for edge, ohm in driver_impedance.settled_ohm(runs["time"], runs["mux"], siemens, vdd).items():
+        print(f"zout_{edge}_settled_ohm = {ohm:.2f}")
     return channel_parameters.thevenin(runs, siemens, vdd)
 
 

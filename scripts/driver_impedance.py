@@ -131,6 +131,20 @@ def transitions(time, mux, siemens, vdd):
     return result
 
 
+def settled_ohm(time, mux, siemens, vdd):
+    """{edge: the highest impedance (ohm) that a crossing of that kind settles to by the next crossing}."""
+    rises = measure.crossings(time, mux, vdd / 2, "rise")
+    falls = measure.crossings(time, mux, vdd / 2, "fall")
+    if not rises.size or not falls.size:
+        raise MeasureError("the mux output needs a rising and a falling crossing of vdd/2 in the record")
+    edges = sorted([(float(t), "rise") for t in rises] + [(float(t), "fall") for t in falls])
+    found = {"rise": [], "fall": []}
+    for index, (crossing, edge) in enumerate(edges):
+        stop = edges[index + 1][0] if index + 1 < len(edges) else float(time[-1])
+        found[edge].append(float(impedance(np.interp(stop, time, siemens))))
+    return {edge: max(values) for edge, values in found.items()}
+
+
 def worst_of(items, edge, field):
     values = [getattr(item, field) for item in items if item.edge == edge]
     return measure.worst(values, "max")
@@ -152,6 +166,12 @@ def report(items):
 
 def characterise(low_path, high_path, vdd):
     """The two runs, the conductance against time and the figures of report()."""
+    runs, siemens = conductance_runs(low_path, high_path, vdd)
+    return runs, siemens, report(transitions(runs["time"], runs["mux"], siemens, vdd))
+
+
+def conductance_runs(low_path, high_path, vdd):
+    """The two runs and the conductance against time, with no judgement of the transitions."""
     runs = load(low_path, high_path)
     middle = np.mean(runs["v_low"] + runs["v_high"]) / 2
     if not math.isclose(middle, vdd / 2, rel_tol=0.02):
@@ -162,7 +182,7 @@ def characterise(low_path, high_path, vdd):
         high = measure.crossings(runs["time"], runs["mux_high"], vdd / 2, edge)
         if low.shape != high.shape or np.any(np.abs(low - high) > 1e-12):
             raise MeasureError(f"the two runs' mux outputs {edge} at different times")
-    return runs, siemens, report(transitions(runs["time"], runs["mux"], siemens, vdd))
+    return runs, siemens
 
 
 def main(argv=None):

@@ -336,3 +336,26 @@ def test_deck_refuses_a_code_out_of_range(tmp_path):
     done, text = run_deck(tmp_path, "trim_pu=16")
     assert done.returncode != 0
     assert "trim codes must be whole numbers" in text
+
+
+# SETTLED IMPEDANCE, NOT JUDGED
+
+@pytest.mark.parametrize("rise_ohm, fall_ohm", [(53.2, 46.0), (46.0, 53.2)])
+def test_settled_impedance_by_edge_in_both_orders(rise_ohm, fall_ohm):
+    # Two rises and two falls; one rise settles at rise_ohm, the other at 48 ohm, the falls likewise
+    time = np.arange(0, 2400e-12, STEP_TIME) + 0.3e-12
+    crossings = [(300e-12, True), (800e-12, False), (1300e-12, True), (1800e-12, False)]
+    mux = mux_of(time, crossings)
+    siemens = np.full_like(time, G48)
+    for (crossing, rising), stop in zip(crossings, [800e-12, 1300e-12, 1800e-12, time[-1] + 1e-12]):
+        if crossing in (300e-12, 1800e-12):
+            siemens[(time > crossing + 2 * STEP_TIME) & (time <= stop + STEP_TIME)] = 1 / (rise_ohm if rising else fall_ohm)
+    found = di.settled_ohm(time, mux, siemens, VDD)
+    assert found["rise"] == pytest.approx(max(rise_ohm, 48.0), rel=1e-3)
+    assert found["fall"] == pytest.approx(max(fall_ohm, 48.0), rel=1e-3)
+
+
+def test_settled_impedance_needs_both_edges():
+    time = grid()
+    with pytest.raises(MeasureError):
+        di.settled_ohm(time, mux_of(time, [(RISE, True)]), np.full_like(time, G48), VDD)
