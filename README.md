@@ -41,54 +41,63 @@ Two things keep the source at 48 ohm when it matters:
   the data nibble. The mode is ser8to4's deemph input, a register bit that is off at reset; with it
   off the tap leg carries the bit. The lane runs it on, as a controller would set it.
 
-On the 4 dB channel this gives a far-end eye of 324 mV and 0.76 UI at ss with the tap on, and
-261 mV and 0.66 UI with it off (before tx_dcc went into the lane), against the specification's 250 mV and 0.55 UI (lane bench,
-schematic, 160 bits each).
+On the 4 dB channel this gives a far-end eye of 315 mV and 0.75 UI at ss with the tap on and the
+logic's ZQ codes, and 261 mV and 0.66 UI with it off (an earlier run, before tx_dcc went into the
+lane), against the specification's 250 mV and 0.55 UI (lane bench, schematic, 160 bits each).
 
 ## Results
 
-Every figure comes from the schematic (ngspice, the kit's device models, junction areas on every
-FinFET except those of rx_dqs_buffer, rx_delay_line and rx_deser2, cwire on every local net) in the benches of `signoff run
-signoff/tolzq.toml`; doc/lane.md has the benches and more figures. No figure here comes from a
-model: the real-number model is not built yet.
+The transistor figures come from the schematic (ngspice, the kit's device models, junction areas
+on every FinFET, cwire on every local net) in the benches of `signoff run signoff/tolzq.toml`;
+doc/lane.md has the benches and more figures. The model figures come from the real-number model
+running the logic at the same corner, on the block figures that the same bench measured there.
+All figures are from one CI run (`bash .ci/run` on a clean clone of a2160a0).
 
-| Row | Bench | Limit | tt | ss | ff | Status |
-|---|---|---|---|---|---|---|
-| Write PRBS7 errors, 8 Gb/s | lane | 0 | 0 of 160 bits | 0 of 160 | 0 of 160 | met |
-| Read PRBS7 errors, 8 Gb/s | read | 0 | 0 of 168 bits | 0 of 168 | 0 of 168 | met |
-| Far-end eye height | lane | 250 mV at ss | 335.2 mV | 324.4 mV | 354.4 mV | met |
-| Far-end eye width | lane | 0.55 UI at ss | 0.803 UI | 0.756 UI | 0.830 UI | met |
-| Energy, DQ path (stretch) | lane | 1.2 pJ/bit at tt | 0.282 pJ/bit | 0.254 | 0.315 | met |
-| Write latency, word to pad (stretch) | lane | 3 ns | 1.004 ns | 1.078 ns | 0.959 ns | met |
-| Strobe delay reach, full / half rate (project rows) | blocks | ≥ 245 / ≥ 495 ps | 376.9 / 796.3 ps | 580.7 / 1267.4 ps | 255.2 / 509.9 ps | met |
-| Largest strobe delay step, full / half rate (project rows) | blocks | ≤ 6 / ≤ 12 ps | 4.80 / 8.86 ps | 5.12 / 14.48 ps | 4.68 / 8.56 ps | half rate missed at ss (pending) |
-| Pull-up impedance after trim, ±45 mV comparator offset | blocks | 48 ohm ±10% | 48.00 ohm | 47.23 ohm | 48.34 ohm | met |
-| Pull-down impedance after trim, ±45 mV comparator offset | blocks | 48 ohm ±10% | 47.99 ohm | 47.70 ohm | 49.01 ohm | met |
-| Pull-up / pull-down linearity, 0.2 to 0.8 VDDQ | blocks | 25% | 2.40 / 3.90% | 4.24 / 5.95% | 1.46 / 2.69% | met |
-| DQS duty at the pad, worst cycle after correction of a ±15 ps phase skew | dqs | 50 ±3% | 51.98% | 48.39% | 52.07% | met |
+| Row | Bench | Source | Limit | tt | ss | ff | Status |
+|---|---|---|---|---|---|---|---|
+| Write PRBS7 errors, 8 Gb/s | lane | schematic | 0 | 0 of 160 bits | 0 of 160 | 0 of 160 | met |
+| Read PRBS7 errors, 8 Gb/s | read | schematic | 0 | 0 of 168 bits | 0 of 168 | 0 of 168 | met |
+| Far-end eye height | lane | schematic | 250 mV at ss | 335.2 mV | 315.0 mV | 354.4 mV | met |
+| Far-end eye width | lane | schematic | 0.55 UI at ss | 0.803 UI | 0.746 UI | 0.830 UI | met |
+| Model against transistors, far-end eye height | lane | model and schematic | 20% | 0.11% | 4.07% | 0.70% | met |
+| Energy, DQ path (stretch) | lane | schematic | 1.2 pJ/bit at tt | 0.282 pJ/bit | 0.249 | 0.315 | met |
+| Write latency, word to pad (stretch) | lane | schematic | 3 ns | 1.004 ns | 1.078 ns | 0.959 ns | met |
+| Pull-up impedance at the logic's codes, ±45 mV comparator offset | blocks | model codes, schematic driver | 48 ohm ±10% | 48.00 ohm | 48.98 ohm | 48.34 ohm | met |
+| Pull-down impedance at the logic's codes, ±45 mV comparator offset | blocks | model codes, schematic driver | 48 ohm ±10% | 47.99 ohm | 49.56 ohm | 49.01 ohm | met |
+| Pull-up / pull-down linearity, 0.2 to 0.8 VDDQ | blocks | schematic | 25% | 2.40 / 3.90% | 4.24 / 5.95% | 1.46 / 2.69% | met |
+| DQS duty at the pad, worst cycle after the logic's correction of a ±15 ps phase skew | dqs | model codes, schematic writer | 50 ±3% | 51.33% | 48.96% | 51.68% | met |
+| Fast ZQ update after a supply step from 0.70 to 0.665 V | blocks | model | 16 word clocks | 0 | 15 | 13 | met |
+| Wake to the first error-free word, 8 / 4 Gb/s | blocks | model | 32 word clocks | 23 / 23 | 23 / 23 | 23 / 23 | met |
+| Trained codes changed by idle, wake or rate change | blocks | model | 0 | 0 | 0 | 0 | met |
+| Full ZQ calibrations started by a wake or rate change | blocks | model | 0 | 0 | 0 | 0 | met |
+| Logic bench failures (19 cases, 119 checks) / outputs unknown after reset | logic | model | 0 / 0 | 0 / 0 | | | met |
+| Strobe delay reach, full / half rate (project rows) | blocks | schematic | ≥ 245 / ≥ 495 ps | 341.4 / 765.8 ps | 482.0 / 1193.4 ps | 252.1 / 507.5 ps | met |
+| Largest strobe delay step, full / half rate (project rows) | blocks | schematic | ≤ 6 / ≤ 12 ps | 3.37 / 8.71 ps | 5.48 / 11.46 ps | 5.54 / 9.53 ps | met |
 
-| Figure (printed, no limit of the specification) | Bench | tt | ss | ff |
-|---|---|---|---|---|
-| Rising / falling crossing offset at the DRAM input | lane | -0.20 / +0.20 ps | +1.03 / -1.07 ps | -1.24 / +1.26 ps |
-| Driver time above 100 ohm, rise / fall | blocks | 0 / 0 ps | 0 / 0 ps | 0 / 0 ps |
-| Driver time outside 48 ohm ±10%, rise / fall | blocks | 3.0 / 3.3 ps | 7.5 / 4.6 ps | 3.3 / 4.8 ps |
-| Read window at the slicer clocks, beyond ±45 mV offsets | read | 0.679 UI | 0.661 UI | 0.696 UI |
-| Read voltage margin beyond ±45 mV offsets | read | 113.9 mV | 102.8 mV | 125.5 mV |
-| ZQ codes found (pull-up / pull-down), both offset signs | blocks | 6 / 6 | 12 / 11 | 2 / 2 |
-| Incremental impedance with the tap on, pull-up / pull-down | blocks | 49.70 / 50.19 ohm | 50.20 / 50.98 ohm | 49.56 / 50.41 ohm |
-| Phase trim range early / late, largest step | blocks | 29.6 / 28.5 ps, 0.49 ps | 32.2 / 31.0 ps, 0.51 ps | 29.3 / 28.4 ps, 0.48 ps |
-| DQS duty, worst cycle before correction | dqs | 59.03% | 41.20% | 59.21% |
+| Figure (printed, no limit of the specification) | Bench | Source | tt | ss | ff |
+|---|---|---|---|---|---|
+| Model far-end eye height, PRBS7 / worst case by peak distortion (estimates, no noise or jitter assumed) | lane | model | 334.8 / 288.3 mV | 302.2 / 257.8 mV | 356.8 / 302.9 mV |
+| Rising / falling crossing offset at the DRAM input | lane | schematic | -0.20 / +0.20 ps | +1.06 / -1.10 ps | -1.24 / +1.26 ps |
+| Driver time above 100 ohm, rise / fall | blocks | schematic | 0.0 / 0.0 ps | 0.0 / 0.0 ps | 0.0 / 0.0 ps |
+| Driver time outside 48 ohm ±10%, rise / fall (codes nearest a 240 ohm leg) | blocks | schematic | 3.1 / 3.3 ps | 7.8 / 4.5 ps | 3.0 / 4.9 ps |
+| Read window at the slicer clocks, beyond ±45 mV offsets | read | schematic | 0.682 UI | 0.657 UI | 0.700 UI |
+| Read voltage margin beyond ±45 mV offsets | read | schematic | 125.8 mV | 109.4 mV | 140.4 mV |
+| Read strobe code and gate position trained by the logic | read | model | 9, 8 UI | 2, 7 UI | 18, 8 UI |
+| ZQ codes of the logic on the model (pull-up / pull-down), 0 mV | blocks | model | 6 / 6 | 11 / 10 | 2 / 2 |
+| ZQ codes of the transistor replica search, +45 mV | blocks | schematic | 6 / 6 | 12 / 11 | 2 / 2 |
+| One fast ZQ step from an override | blocks | model | 16 word clocks | 16 | 16 |
+| Phase trim range early / late, largest step | blocks | schematic | 29.6 / 28.5 ps, 0.49 ps | 32.2 / 31.0 ps, 0.51 ps | 29.2 / 28.4 ps, 0.48 ps |
+| DQS duty, worst cycle before correction | dqs | schematic | 59.03% | 41.19% | 59.21% |
 
-The half-rate strobe step misses at ss because the half-rate load that sits on every other tap
-slows the edge into the tap tree, so each change of tap steps short or back (three attempts in
-doc/notes/rx_delay_line-half-rate.md). The bit counts prove no error rate: the simulation has no noise, and 160 bits are 160 bits. The
-impedance rows take, of the two comparator offset signs, the impedance farther from 48 ohm; the
-ZQ codes and the DQS phase codes come from searches in the bench scripts that follow the
-calibration plan and stand in for the logic, and the duty search reads the pad's crossing times
-rather than the detector (signoff/pending, codes_from_bench_search). The DQS duty is measured over
-four cycles in each of the eight cases, one phase skewed alone by +15 or -15 ps. The other rows of
-the specification (ZQ update, wake, codes kept, the logic and its flow, model agreement) wait for
-the logic and the model; each is in signoff/pending with its reason.
+The bit counts prove no error rate: the simulation has no noise, and 160 bits are 160 bits. The
+model's eyes are estimates with no noise or jitter in them. The impedance rows take, of the two
+comparator offset signs, the impedance farther from 48 ohm. The ZQ codes, the DQS phase codes
+and the read strobe code and gate come from the logic running on the model at the bench's corner,
+from figures the same bench measured there (the read bench's power-up takes the ZQ and duty
+figures of a tt blocks run, signoff/pending). The DQS duty is measured over four cycles in each of
+the eight cases, one phase skewed alone by +15 or -15 ps. At tt the supply step moves no ZQ code,
+so the update row reads 0 there. The flow rows of the specification wait for the logic's
+OpenROAD flow; each is in signoff/pending with its reason.
 
 ## Running it
 
@@ -102,7 +111,7 @@ On a fresh machine these two commands do all the set-up:
 | Command | What it does |
 |---|---|
 | `make lane` | builds the Python environment and the ser8to4 netlist, then runs the main job: the write lane at the typical corner |
-| `make test` | the same set-up, the unit tests, then `signoff run signoff/tolzq.toml` over every corner and the planted fault |
+| `make test` | the same set-up, the unit tests, then `signoff run signoff/tolzq.toml` over every corner, the logic bench and the three planted faults |
 
 `make read`, `make blocks` and `make dqs` run the read lane, the block characterisation (with
 the logic on the model and the impedance rows) and the DQS duty bench at tt, and `make logic` runs

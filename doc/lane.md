@@ -72,30 +72,32 @@ the clock edges (read_margin_mv).
 
 ## Results
 
-Schematic, one `signoff sim signoff/tolzq.toml BENCH --corner CORNER` run of each bench at each
-corner, junction areas on the write path and rx_slicer, de-emphasis on, tx_dcc at code 0 in the write
-lane. The lane and read figures are those of the CI run recorded under Simulation cost.
+Schematic, from one CI run (`bash .ci/run` on a clean clone, the run recorded under Simulation
+cost), junction areas on every FinFET, de-emphasis on, tx_dcc at code 0 in the write lane. The
+trim codes, the read strobe code and the gate position are those that the logic found on the
+real-number model at the bench's corner.
 
 | Figure | Bench | tt | ss | ff |
 |---|---|---|---|---|
 | Write errors / bits | lane | 0 / 160 | 0 / 160 | 0 / 160 |
-| Eye height at the DRAM input | lane | 335.2 mV | 324.4 mV | 354.4 mV |
-| Eye width at the DRAM input | lane | 0.803 UI | 0.756 UI | 0.830 UI |
-| Rising / falling crossing offset | lane | -0.20 / +0.20 ps | +1.03 / -1.07 ps | -1.24 / +1.26 ps |
-| Pad incident edge, 20-80% (lane_edge) | lane | 15.5 ps | 18.1 ps | 13.7 ps |
-| Trim code pull-up / pull-down (unit leg) | lane, blocks | 6 / 6 (240.0 / 240.0 ohm) | 12 / 11 (236.2 / 238.4 ohm) | 2 / 2 (241.7 / 245.1 ohm) |
-| Energy, DQ path | lane | 0.282 pJ/bit | 0.254 pJ/bit | 0.315 pJ/bit |
+| Eye height at the DRAM input | lane | 335.2 mV | 315.0 mV | 354.4 mV |
+| Eye width at the DRAM input | lane | 0.803 UI | 0.746 UI | 0.830 UI |
+| Model eye height, PRBS7 (estimate, no noise or jitter) and agreement | lane | 334.8 mV, 0.11% | 302.2 mV, 4.07% | 356.8 mV, 0.70% |
+| Rising / falling crossing offset | lane | -0.20 / +0.20 ps | +1.06 / -1.10 ps | -1.24 / +1.26 ps |
+| Trim code pull-up / pull-down, from the logic on the model | lane | 6 / 6 | 11 / 10 | 2 / 2 |
+| Driver's settled impedance after a rise / fall at the lane's codes (forced pad) | lane | 49.5 / 50.4 ohm | 51.8 / 53.2 ohm | 49.3 / 50.7 ohm |
+| Energy, DQ path | lane | 0.282 pJ/bit | 0.249 pJ/bit | 0.315 pJ/bit |
 | Write latency, word edge to pad | lane | 1.004 ns | 1.078 ns | 0.959 ns |
-| Driver time above 100 ohm, rise / fall | blocks | 0 / 0 ps | 0 / 0 ps | 0 / 0 ps |
-| Driver time outside 48 ohm ±10%, rise / fall | blocks | 3.0 / 3.3 ps | 7.5 / 4.6 ps | 3.3 / 4.8 ps |
-| Strobe delay at code 0, full / half rate | blocks | 37.4 / 40.9 ps | 47.4 / 52.4 ps | 30.7 / 33.4 ps |
-| Strobe reach, full / half rate | blocks | 376.9 / 796.3 ps | 580.7 / 1267.4 ps | 255.2 / 509.9 ps |
-| Largest strobe step, full / half rate | blocks | 4.80 / 8.86 ps | 5.12 / 14.48 ps | 4.68 / 8.56 ps |
+| Driver time above 100 ohm, rise / fall (codes nearest a 240 ohm leg) | blocks | 0 / 0 ps | 0 / 0 ps | 0 / 0 ps |
+| Driver time outside 48 ohm ±10%, rise / fall (same codes) | blocks | 3.1 / 3.3 ps | 7.8 / 4.5 ps | 3.0 / 4.9 ps |
+| Strobe delay at code 0, full / half rate | blocks | 38.6 / 44.4 ps | 51.2 / 58.8 ps | 30.6 / 34.8 ps |
+| Strobe reach, full / half rate | blocks | 341.4 / 765.8 ps | 482.0 / 1193.4 ps | 252.1 / 507.5 ps |
+| Largest strobe step, full / half rate | blocks | 3.37 / 8.71 ps | 5.48 / 11.46 ps | 5.54 / 9.53 ps |
 | Read errors / bits | read | 0 / 168 | 0 / 168 | 0 / 168 |
-| Read delay code, strobe delay through the channel | read | 7, 61.8 ps | 2, 63.7 ps | 14, 62.1 ps |
-| Strobe delay at code 0 through the channel | read | 42.0 ps | 54.9 ps | 34.1 ps |
-| Read window, worse sign pair (early / late of the clock) | read | 0.679 UI (35.8 / 49.0 ps) | 0.661 UI (35.8 / 46.8 ps) | 0.696 UI (37.6 / 49.3 ps) |
-| Read margin beyond ±45 mV | read | 113.9 mV | 102.8 mV | 125.5 mV |
+| Read delay code and gate position, trained by the logic on the model | read | 9, 8 UI | 2, 7 UI | 18, 8 UI |
+| Strobe delay at code 0 through the channel | read | 44.5 ps | 59.6 ps | 35.0 ps |
+| Read window, worse sign pair (early / late of the clock) | read | 0.682 UI (44.4 / 40.9 ps) | 0.657 UI (39.3 / 42.8 ps) | 0.700 UI (47.5 / 40.0 ps) |
+| Read margin beyond ±45 mV | read | 125.8 mV | 109.4 mV | 140.4 mV |
 
 The strobe figures of the blocks bench come from 44 codes a rate, the first and last cells and
 both codes of every change of tap (`make delay-sweep` runs every code). The step is the largest
@@ -146,18 +148,18 @@ without junction areas, so the eyes are those of that driver, not of the lane ab
 
 ## Simulation cost
 
-CPU time of one ngspice thread as the bench prints it (bench_cpu_s), from one CI run (`bash
-.ci/run` in a clean clone with an empty HOME), in which the twelve bench runs shared the eight cores
-with two more simulations running beside CI, so the figures are somewhat high.
+CPU time of one ngspice thread as the bench prints it (bench_cpu_s, Icarus included), from one CI
+run (`bash .ci/run` on a clean clone of a2160a0 with an empty HOME, nothing else running).
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| lane (leg_dc, lane_edge, lane) | 832 s | 756 s | 875 s |
-| read (delay code search, read) | 445 s | 371 s | 511 s |
-| blocks (legs, driver impedance, comparator offset, ZQ search, delay line, phase trim, detector) | 625 s | 746 s | 673 s |
-| dqs (detector, writer at code 0, search, writer at the found codes) | 360 s | 346 s | 361 s |
+| lane (legs, bridge, comparator, ZQ on the model, forced pad, pulses, lane_edge, lane, model eye) | 948 s | 882 s | 1001 s |
+| read (read pulses, delay spread through the channel, slicer timing, training on the model, read) | 780 s | 749 s | 797 s |
+| blocks (legs, bridge, driver impedance, comparator, ZQ cross-check, delay line, phase trim, detector, pulses, logic on the model) | 913 s | 1036 s | 948 s |
+| dqs (legs, bridge, comparator, detector, dcc, writer at code 0, duty loop on the model, writer at the found codes) | 371 s | 364 s | 387 s |
+| logic (19 cases on the model and the reset test, no corners) | 132 s | | |
 
-`signoff run` runs the four benches at the three corners and then the planted mux fault, which is
-the lane at tt once more. That CI run took 2068 s, of which the benches took 1170 s and the
-fault 858 s, over the 30 minutes that CI aims at. Blocks and dqs are over their shares of 4 and 3 CPU-minutes a corner
-(signoff/pending, bench_cpu), and tx_dcc adds about a third to the lane.
+`signoff run` runs the benches (1454 s on 8 cores) and then the three planted faults in parallel
+(1261 s): the lane at tt, the logic bench, and the blocks bench at three corners. With the unit
+tests (115 s on 8 workers) the whole run took 2848 s, over the 30 minutes that CI aims at. Every
+transistor bench is over its share of CPU a corner (signoff/pending, bench_cpu).
