@@ -24,16 +24,16 @@ The state is 4 bits wide and is read in status[7:4].
 
 | Code | State | Entered | Leaves when | Time-out (word clocks) | On time-out goes to |
 |---|---|---|---|---|---|
-| 0 | RESET | rst_ni, control.start | rate_half is 0 and no loop is busy | ResetTimeout (4096) | ZQ_FULL |
-| 1 | ZQ_FULL | from RESET, zq_cal full_i pulse | zq_cal done | ZqTimeout (4096) | DUTY |
-| 2 | DUTY | duty_loop start_i pulse | duty_loop done | DutyTimeout (65536) | READ_TRAIN full |
-| 3 | READ_TRAIN full | read_train start_i pulse at full rate | read_train done | TrainTimeout (65536) | RATE_CHANGE half |
-| 4 | RATE_CHANGE half | rate_request set | rate_half is 1 | RateTimeout (4096) | RATE_CHANGE full, half rate untrained |
-| 5 | READ_TRAIN half | read_train start_i pulse at half rate | read_train done | TrainTimeout (65536) | RATE_CHANGE full |
-| 6 | RATE_CHANGE full | rate_request cleared | rate_half is 0 | RateTimeout (4096) | ACTIVE |
-| 7 | ACTIVE | train_done set on the first entry | idle, or a change of rate_half | none | |
-| 8 | IDLE | idle high in ACTIVE | idle low | none | |
-| 9 | WAKE | from IDLE, or a rate change in ACTIVE | the zq_cal round is done | WakeTimeout (24) | ACTIVE |
+| 0 | `RESET` | rst_ni, control.start | rate_half is 0 and no loop is busy | ResetTimeout (4096) | `ZQ_FULL` |
+| 1 | `ZQ_FULL` | from RESET, zq_cal full_i pulse | zq_cal done | ZqTimeout (4096) | `DUTY` |
+| 2 | `DUTY` | duty_loop start_i pulse | duty_loop done | DutyTimeout (65536) | `READ_TRAIN` full |
+| 3 | `READ_TRAIN` full | read_train start_i pulse at full rate | read_train done | TrainTimeout (65536) | `RATE_CHANGE` half |
+| 4 | `RATE_CHANGE` half | rate_request set | rate_half is 1 | RateTimeout (4096) | `RATE_CHANGE` full, half rate untrained |
+| 5 | `READ_TRAIN` half | read_train start_i pulse at half rate | read_train done | TrainTimeout (65536) | `RATE_CHANGE` full |
+| 6 | `RATE_CHANGE` full | rate_request cleared | rate_half is 0 | RateTimeout (4096) | `ACTIVE` |
+| 7 | `ACTIVE` | train_done set on the first entry | idle, or a change of rate_half | none | |
+| 8 | `IDLE` | idle high in ACTIVE | idle low | none | |
+| 9 | `WAKE` | from IDLE, or a rate change in ACTIVE | the zq_cal round is done | WakeTimeout (24) | `ACTIVE` |
 
 Codes 10 to 15 are unused and return to RESET. The time-outs are parameters of the sequencer
 and of tolzq_logic, and the timer holds up to 262143 clocks. A time-out sets status.timeout, which stays set until rst_ni or control.start. The loop that
@@ -181,10 +181,10 @@ that testbench and no read data), with the default DutySettleClocks of 192:
 
 | Step | Word clocks | Ends with |
 |---|---|---|
-| ZQ_FULL | 65 | codes 6 and 6 |
-| DUTY | 5905 | duty_error (the average never moves) |
-| READ_TRAIN, each rate | 1057 | read_error (no data) |
-| WAKE from IDLE | 14 | one round |
+| `ZQ_FULL` | 65 | codes 6 and 6 |
+| `DUTY` | 5905 | duty_error (the average never moves) |
+| `READ_TRAIN`, each rate | 1057 | read_error (no data) |
+| `WAKE` from IDLE | 14 | one round |
 
 A duty run that converges takes longer, up to 15965 clocks in duty_loop_tb (Icarus, RTL, 22
 cases). A training on a live DRAM takes one burst of a few words and 32 reply clocks per gate
