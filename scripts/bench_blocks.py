@@ -22,9 +22,11 @@ import delay_line
 import driver_impedance
 import logic_model
 import model_parameters
+import parameter_drift
 import zq
 from netlist_check import IP_BLOCKS, check_transistors
 from ngspice_run import ngspice
+from run_folder import ROOT
 
 ZQ_STEP_V = (0.70, 0.665)  # the fast update's supply step
 WAKE_FIGURES = ("wake_clocks_full", "wake_clocks_half", "wake_read_clocks_full", "wake_write_clocks_full",
@@ -33,6 +35,7 @@ WAKE_FIGURES = ("wake_clocks_full", "wake_clocks_half", "wake_read_clocks_full",
 MODEL_CODES = ("pu_code", "pd_code", "phase_code1", "phase_code2", "phase_code3", "delay_code_full",
                "gate_full", "align_full", "delay_code_half", "gate_half", "align_half", "zq_error",
                "duty_error", "read_error", "timeout")
+COMMITTED_PARAMETERS = ROOT / "tests" / "cases" / "model_parameters_tt.txt"
 DECKS = ["benches/leg_dc.sp", "benches/driver_impedance.sp", "benches/delay_line.sp",
          "benches/comparator_offset.sp", "benches/driver_dc.sp", "benches/zq_check.sp", "benches/dcc.sp",
          "benches/duty_detector.sp", "benches/channel_pulse_write.sp", "benches/channel_pulse_read.sp",
@@ -51,6 +54,17 @@ def driver_transition(folder, vdd, trim_pu, trim_pd):
         print(f"zout_{edge}_outside_ps = {figures[f'{edge}_outside_ps']:.2f}")
         print(f"zout_{edge}_settled_ohm = {figures[f'{edge}_settled_ohm']:.2f}")
     return runs, siemens
+
+
+def committed_drift(path):
+    pct, name, missing, extra = parameter_drift.drift(model_parameters.read(path),
+                                                      model_parameters.read(COMMITTED_PARAMETERS))
+    print(f"largest change from {COMMITTED_PARAMETERS.name}: {name}")
+    for what, names in (("missing", missing), ("new", extra)):
+        if names:
+            print(f"{what} in this run: {' '.join(names)}")
+    print(f"model_parameters_drift_pct = {pct:.4f}")
+    print(f"model_parameters_changed_names = {len(missing) + len(extra)}")
 
 
 def cpu_seconds():
@@ -222,6 +236,9 @@ def run(folder, vdd):
     bench_read.slicer_aperture(folder, parameters)
     path = folder / "model_parameters.txt"
     parameters.write(path, os.environ.get("SIGNOFF_CORNER", "unknown"))
+    # The logic bench and the read bench's power-up run on the committed tt file
+    if os.environ.get("SIGNOFF_CORNER") == "tt":
+        committed_drift(path)
     binary = logic_model.compile_model(folder / "model")
     logic = zq_calibration(folder, binary, path, vdd)
     zq_transistor_check(folder, vdd, dvt_pos, dvt_neg, logic)
