@@ -46,16 +46,24 @@ module read_train #(
   // takes one fixed burst per position, one more for each alignment tried where two words came
   // back, and stops at the first position after the pass range that loses bits. The delay sweep
   // takes one PRBS7 burst per code and stops once the window that holds bit 0 is placed. Each
-  // burst takes ReplyClocks + 1 clocks, so a training with a 38-code window clipped at code 0 and
-  // the next window ending at code 99 takes about 30 gate and 100 delay bursts, 4200 clocks.
+  // burst takes ReplyClocks + 4 clocks, so a training with a 38-code window clipped at code 0 and
+  // the next window ending at code 99 takes about 30 gate and 100 delay bursts, 4600 clocks.
   // DelayStep 2 halves the delay bursts at one code of resolution. ReplyClocks must cover the read
   // latency, the latest gate and the FIFO, or a late word is counted in the next burst.
 
-  typedef enum logic [1:0] {
+  // JUDGEMENT PIPELINE
+  // From the checker's error count to a stored code the judgement takes about 1.5 word periods at
+  // the slow corner, so it is spread over four clocks after the burst: Judge registers the burst's
+  // result, Update the gate runs or the delay windows, Measure the window centres, and Decide acts
+  // on them. Nothing reads the words in these clocks.
+  typedef enum logic [2:0] {
     Idle,
     Request,
     Listen,
-    Judge
+    Judge,
+    Update,
+    Measure,
+    Decide
   } state_e;
 
   state_e      state_q, state_d;
@@ -80,6 +88,9 @@ module read_train #(
   logic [3:0] words_q, words_d;              // saturating
   logic [7:0] first_q, first_d;
   logic [7:0] second_q, second_d;
+  logic       burst_pass_q, burst_pass_d;    // PRBS7 burst read whole
+  logic       burst_match_q, burst_match_d;  // fixed words read whole
+  logic       burst_enough_q, burst_enough_d;
 
   // GATE SWEEP
   logic [3:0] sweeps_q, sweeps_d;
@@ -103,6 +114,9 @@ module read_train #(
   logic [6:0] w0_start_q, w0_start_d, w0_end_q, w0_end_d;
   logic       w1_found_q, w1_found_d, w1_top_q, w1_top_d;
   logic [6:0] w1_start_q, w1_start_d, w1_end_q, w1_end_d;
+  logic [6:0] w0_centre_q, w0_centre_d;
+  logic [7:0] w1_centre_q, w1_centre_d;
+  logic [7:0] ui_codes_q, ui_codes_d;
 
   // CHECKER
   logic        listening;
@@ -149,24 +163,26 @@ module read_train #(
   logic [2:0] run_align_next, kept_align_next;
   logic       takes_run, sweep_done, kept_clipped;
 
-  assign try_next_align  = !fixed_match && fixed_enough && test_align_q != 3'd7;
-  assign lost            = !fixed_match && !fixed_enough && test_align_q == 3'd0;
+  assign try_next_align  = !burst_match_q && burst_enough_q && test_align_q != 3'd7;
+  assign lost            = !burst_match_q && !burst_enough_q && test_align_q == 3'd0;
   assign continues       = run_found_q && run_align_q == test_align_q
                            && {1'b0, run_end_q} + 6'd1 == {1'b0, test_gate_q};
-  assign run_found_next  = run_found_q || fixed_match;
-  assign run_start_next  = fixed_match && !continues ? test_gate_q : run_start_q;
-  assign run_end_next    = fixed_match ? test_gate_q : run_end_q;
-  assign run_align_next  = fixed_match ? test_align_q : run_align_q;
+  assign run_found_next  = run_found_q || burst_match_q;
+  assign run_start_next  = burst_match_q && !continues ? test_gate_q : run_start_q;
+  assign run_end_next    = burst_match_q ? test_gate_q : run_end_q;
+  assign run_align_next  = burst_match_q ? test_align_q : run_align_q;
   assign run_length      = {1'b0, run_end_next} - {1'b0, run_start_next} + 6'd1;
-  assign takes_run       = fixed_match && run_length >= 6'(GateRunMin);
+  assign takes_run       = burst_match_q && run_length >= 6'(GateRunMin);
   assign kept_found_next = kept_found_q || takes_run;
   assign kept_start_next = takes_run ? run_start_next : kept_start_q;
   assign kept_end_next   = takes_run ? run_end_next : kept_end_q;
   assign kept_align_next = takes_run ? run_align_next : kept_align_q;
-  assign kept_middle     = 5'(({1'b0, kept_start_next} + {1'b0, kept_end_next}) >> 1);
+
+  // from Decide on, the kept run is in its registers
+  assign kept_middle     = 5'(({1'b0, kept_start_q} + {1'b0, kept_end_q}) >> 1);
   assign sweep_done      = !try_next_align
-                           && ((kept_found_next && lost) || test_gate_q == 5'(GateLast));
-  assign kept_clipped    = kept_start_next == '0 || kept_end_next == 5'(GateLast);
+                           && ((kept_found_q && lost) || test_gate_q == 5'(GateLast));
+  assign kept_clipped    = kept_start_q == '0 || kept_end_q == 5'(GateLast);
 
   // DELAY WINDOWS
   logic       closing, close_top, holds_gate_code;
@@ -174,10 +190,10 @@ module read_train #(
   logic       last_code;
 
   assign last_code       = test_delay_q == LastCode;
-  assign closing         = (pass_prev_q && !prbs_pass) || (prbs_pass && last_code);
-  assign close_top       = prbs_pass;
+  assign closing         = (pass_prev_q && !burst_pass_q) || (burst_pass_q && last_code);
+  assign close_top       = burst_pass_q;
   assign close_start     = pass_prev_q ? open_start_q : test_delay_q;
-  assign close_end       = prbs_pass ? test_delay_q : test_delay_q - 7'(DelayStep);
+  assign close_end       = burst_pass_q ? test_delay_q : test_delay_q - 7'(DelayStep);
   assign holds_gate_code = {1'b0, close_start} <= {1'b0, gate_code_q} + 8'(DelayStep - 1)
                            && {1'b0, gate_code_q} <= {1'b0, close_end} + 8'(DelayStep - 1);
 
@@ -209,21 +225,22 @@ module read_train #(
   // CODE PLACEMENT
   // Bit 0 follows a static preamble, so only w0 samples it. A whole w0 is used at its centre. When
   // w0 reaches code 0 its centre is found one UI below the centre of w1, with the UI in codes taken
-  // between the upper edges of w0 and w1, which are both seen.
+  // between the upper edges of w0 and w1, which are both seen. The windows are in their registers
+  // from Measure on, and the centres from Decide on.
   logic       w0_whole, w1_whole, delay_done, place_ok;
-  logic [7:0] w1_centre, ui_codes;
   logic [6:0] placed_code;
 
-  assign w0_whole   = w0_found_next && !w0_top_next && w0_start_next != '0;
-  assign w1_whole   = w1_found_next && !w1_top_next;
-  assign w1_centre  = ({1'b0, w1_start_next} + {1'b0, w1_end_next}) >> 1;
-  assign ui_codes   = {1'b0, w1_end_next} - {1'b0, w0_end_next};
-  assign delay_done = w0_whole || (w0_found_next && w0_top_next) || w1_found_next || last_code
-                      || (!w0_found_next && !prbs_pass && test_delay_q >= gate_code_q);
-  assign place_ok   = w0_whole
-                      || (w0_found_next && !w0_top_next && w1_whole && w1_centre >= ui_codes);
-  assign placed_code = w0_whole ? 7'(({1'b0, w0_start_next} + {1'b0, w0_end_next}) >> 1)
-                                : 7'(w1_centre - ui_codes);
+  assign w0_centre_d = 7'(({1'b0, w0_start_q} + {1'b0, w0_end_q}) >> 1);
+  assign w1_centre_d = ({1'b0, w1_start_q} + {1'b0, w1_end_q}) >> 1;
+  assign ui_codes_d  = {1'b0, w1_end_q} - {1'b0, w0_end_q};
+
+  assign w0_whole    = w0_found_q && !w0_top_q && w0_start_q != '0;
+  assign w1_whole    = w1_found_q && !w1_top_q;
+  assign delay_done  = w0_whole || (w0_found_q && w0_top_q) || w1_found_q || last_code
+                       || (!w0_found_q && !burst_pass_q && test_delay_q >= gate_code_q);
+  assign place_ok    = w0_whole
+                       || (w0_found_q && !w0_top_q && w1_whole && w1_centre_q >= ui_codes_q);
+  assign placed_code = w0_whole ? w0_centre_q : 7'(w1_centre_q - ui_codes_q);
 
   // SEQUENCE
   always_comb begin
@@ -249,6 +266,10 @@ module read_train #(
     words_d  = words_q;
     first_d  = first_q;
     second_d = second_q;
+
+    burst_pass_d   = burst_pass_q;
+    burst_match_d  = burst_match_q;
+    burst_enough_d = burst_enough_q;
 
     sweeps_d    = sweeps_q;
     seen_d      = seen_q;
@@ -312,37 +333,63 @@ module read_train #(
           state_d = Judge;
 
       Judge: begin
+        state_d        = Update;
+        burst_pass_d   = prbs_pass;
+        burst_match_d  = fixed_match;
+        burst_enough_d = fixed_enough;
+      end
+
+      Update: begin
+        state_d = Measure;
+        if (gate_phase_q) begin
+          seen_d       = seen_q || words_q != '0;
+          run_found_d  = run_found_next;
+          run_start_d  = run_start_next;
+          run_end_d    = run_end_next;
+          run_align_d  = run_align_next;
+          kept_found_d = kept_found_next;
+          kept_start_d = kept_start_next;
+          kept_end_d   = kept_end_next;
+          kept_align_d = kept_align_next;
+        end else begin
+          pass_prev_d  = burst_pass_q;
+          open_start_d = burst_pass_q && !pass_prev_q ? test_delay_q : open_start_q;
+          w0_found_d   = w0_found_next;
+          w0_top_d     = w0_top_next;
+          w0_start_d   = w0_start_next;
+          w0_end_d     = w0_end_next;
+          w1_found_d   = w1_found_next;
+          w1_top_d     = w1_top_next;
+          w1_start_d   = w1_start_next;
+          w1_end_d     = w1_end_next;
+        end
+      end
+
+      Measure:
+        state_d = Decide;
+
+      Decide: begin
         state_d = Request;
         clock_d = '0;
         words_d = '0;
 
         if (gate_phase_q) begin
-          seen_d      = seen_q || words_q != '0;
-          run_found_d = run_found_next;
-          run_start_d = run_start_next;
-          run_end_d   = run_end_next;
-          run_align_d = run_align_next;
-          kept_found_d = kept_found_next;
-          kept_start_d = kept_start_next;
-          kept_end_d   = kept_end_next;
-          kept_align_d = kept_align_next;
-
           if (try_next_align)
             test_align_d = test_align_q + 3'd1;
           else if (!sweep_done) begin
             test_gate_d  = test_gate_q + 5'd1;
             test_align_d = '0;
-          end else if (kept_found_next && !kept_clipped) begin
+          end else if (kept_found_q && !kept_clipped) begin
             // delay sweep
             gate_phase_d = 1'b0;
             gate_code_d  = test_delay_q;
             test_gate_d  = kept_middle;
-            test_align_d = kept_align_next;
+            test_align_d = kept_align_q;
             test_delay_d = '0;
             pass_prev_d  = 1'b0;
             w0_found_d   = 1'b0;
             w1_found_d   = 1'b0;
-          end else if (!kept_found_next && seen_d && sweeps_q != 4'(GateSweeps - 1)) begin
+          end else if (!kept_found_q && seen_q && sweeps_q != 4'(GateSweeps - 1)) begin
             // next gate sweep, another code
             sweeps_d     = sweeps_q + 4'd1;
             run_found_d  = 1'b0;
@@ -355,34 +402,21 @@ module read_train #(
             done_d  = 1'b1;
             error_d = 1'b1;
           end
-        end else begin
-          pass_prev_d  = prbs_pass;
-          open_start_d = prbs_pass && !pass_prev_q ? test_delay_q : open_start_q;
-          w0_found_d   = w0_found_next;
-          w0_top_d     = w0_top_next;
-          w0_start_d   = w0_start_next;
-          w0_end_d     = w0_end_next;
-          w1_found_d   = w1_found_next;
-          w1_top_d     = w1_top_next;
-          w1_start_d   = w1_start_next;
-          w1_end_d     = w1_end_next;
-
-          if (!delay_done)
-            test_delay_d = test_delay_q + 7'(DelayStep);
-          else begin
-            state_d = Idle;
-            busy_d  = 1'b0;
-            done_d  = 1'b1;
-            error_d = !place_ok;
-            if (place_ok && rate_q) begin
-              delay_half_d = placed_code;
-              gate_half_d  = test_gate_q;
-              align_half_d = test_align_q;
-            end else if (place_ok) begin
-              delay_full_d = placed_code;
-              gate_full_d  = test_gate_q;
-              align_full_d = test_align_q;
-            end
+        end else if (!delay_done)
+          test_delay_d = test_delay_q + 7'(DelayStep);
+        else begin
+          state_d = Idle;
+          busy_d  = 1'b0;
+          done_d  = 1'b1;
+          error_d = !place_ok;
+          if (place_ok && rate_q) begin
+            delay_half_d = placed_code;
+            gate_half_d  = test_gate_q;
+            align_half_d = test_align_q;
+          end else if (place_ok) begin
+            delay_full_d = placed_code;
+            gate_full_d  = test_gate_q;
+            align_full_d = test_align_q;
           end
         end
       end
@@ -423,6 +457,9 @@ module read_train #(
       words_q      <= '0;
       first_q      <= '0;
       second_q     <= '0;
+      burst_pass_q   <= 1'b0;
+      burst_match_q  <= 1'b0;
+      burst_enough_q <= 1'b0;
       sweeps_q     <= '0;
       seen_q       <= 1'b0;
       gate_code_q  <= '0;
@@ -444,6 +481,9 @@ module read_train #(
       w1_top_q     <= 1'b0;
       w1_start_q   <= '0;
       w1_end_q     <= '0;
+      w0_centre_q  <= '0;
+      w1_centre_q  <= '0;
+      ui_codes_q   <= '0;
     end else begin
       state_q      <= state_d;
       gate_phase_q <= gate_phase_d;
@@ -464,6 +504,9 @@ module read_train #(
       words_q      <= words_d;
       first_q      <= first_d;
       second_q     <= second_d;
+      burst_pass_q   <= burst_pass_d;
+      burst_match_q  <= burst_match_d;
+      burst_enough_q <= burst_enough_d;
       sweeps_q     <= sweeps_d;
       seen_q       <= seen_d;
       gate_code_q  <= gate_code_d;
@@ -485,6 +528,9 @@ module read_train #(
       w1_top_q     <= w1_top_d;
       w1_start_q   <= w1_start_d;
       w1_end_q     <= w1_end_d;
+      w0_centre_q  <= w0_centre_d;
+      w1_centre_q  <= w1_centre_d;
+      ui_codes_q   <= ui_codes_d;
     end
 
   // OUTPUTS

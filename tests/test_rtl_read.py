@@ -147,23 +147,23 @@ def test_read_train(tmp_path, delay_step):
 
 
 TRAIN_FAULTS = [
-    ("7'(w1_centre - ui_codes)", "7'(w1_centre)"),                                 # no UI below w1
-    ("7'(w1_centre - ui_codes)", "7'(w1_centre - ui_codes - 8'd1)"),               # one code off
-    ("assign takes_run       = fixed_match && run_length >= 6'(GateRunMin);",
-     "assign takes_run       = fixed_match && run_length >= 6'(GateRunMin) && !kept_found_q;"),  # first run
+    ("7'(w1_centre_q - ui_codes_q)", "7'(w1_centre_q)"),                           # no UI below w1
+    ("7'(w1_centre_q - ui_codes_q)", "7'(w1_centre_q - ui_codes_q - 8'd1)"),       # one code off
+    ("assign takes_run       = burst_match_q && run_length >= 6'(GateRunMin);",
+     "assign takes_run       = burst_match_q && run_length >= 6'(GateRunMin) && !kept_found_q;"),  # first run
     ("parameter int GateRunMin    = 2", "parameter int GateRunMin    = 1"),        # single positions
-    ("assign w0_whole   = w0_found_next && !w0_top_next && w0_start_next != '0;",
-     "assign w0_whole   = w0_found_next && w0_start_next != '0;"),                 # clipped at 127
-    ("&& w1_whole && w1_centre >= ui_codes", "&& w1_found_next && w1_centre >= ui_codes"),  # w1 at 127
-    ("assign kept_clipped    = kept_start_next == '0 || kept_end_next == 5'(GateLast);",
-     "assign kept_clipped    = kept_end_next == 5'(GateLast);"),                  # gate range at 0
-    ("assign kept_clipped    = kept_start_next == '0 || kept_end_next == 5'(GateLast);",
-     "assign kept_clipped    = kept_start_next == '0;"),                          # gate range at 31
+    ("assign w0_whole    = w0_found_q && !w0_top_q && w0_start_q != '0;",
+     "assign w0_whole    = w0_found_q && w0_start_q != '0;"),                      # clipped at 127
+    ("&& w1_whole && w1_centre_q >= ui_codes_q", "&& w1_found_q && w1_centre_q >= ui_codes_q"),  # w1 at 127
+    ("assign kept_clipped    = kept_start_q == '0 || kept_end_q == 5'(GateLast);",
+     "assign kept_clipped    = kept_end_q == 5'(GateLast);"),                     # gate range at 0
+    ("assign kept_clipped    = kept_start_q == '0 || kept_end_q == 5'(GateLast);",
+     "assign kept_clipped    = kept_start_q == '0;"),                             # gate range at 31
     ("assign prbs_pass     = words_q == 4'(PrbsWords) && locked && errors == '0;",
      "assign prbs_pass     = words_q == 4'(PrbsWords) && locked;"),                # errors ignored
     ("if (place_ok && rate_q) begin", "if (place_ok && !rate_q) begin"),          # other rate written
     ("end else if (place_ok) begin", "end else begin"),                           # failure stores
-    ("7'(({1'b0, w0_start_next} + {1'b0, w0_end_next}) >> 1)", "w0_start_next"),   # window edge, not centre
+    ("7'(({1'b0, w0_start_q} + {1'b0, w0_end_q}) >> 1)", "w0_start_q"),           # window edge, not centre
 ]
 
 
