@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/tolzq.toml
 SER_NETLIST := build/ser8to4/ser8to4.sp
 
-.PHONY: all venv synth lane read blocks dqs logic unit test signoff pending crosstalk deemphasis-off delay-sweep dcc-sweep plots training-plot clean
+.PHONY: all venv synth lane read blocks dqs logic sta unit test signoff pending crosstalk deemphasis-off delay-sweep dcc-sweep plots training-plot clean
 
 all: synth
 
@@ -41,6 +41,10 @@ dqs: synth
 # The logic around the real-number model, with the reset test (no corners)
 logic: $(VENV)/ready
 	$(SIGNOFF) sim $(CONFIG) logic
+
+# The kit's stock synthesis of the logic and the serialisers, timed before placement at slow and fast
+sta: $(VENV)/ready
+	$(PY) flow/sta.py
 
 unit: $(VENV)/ready synth
 	$(PY) -m pytest -q -n 8 tests
