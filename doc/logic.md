@@ -183,14 +183,77 @@ that testbench and no read data), with the default DutySettleClocks of 192:
 |---|---|---|
 | `ZQ_FULL` | 65 | codes 6 and 6 |
 | `DUTY` | 5905 | duty_error (the average never moves) |
-| `READ_TRAIN`, each rate | 1057 | read_error (no data) |
+| `READ_TRAIN`, each rate | 1153 | read_error (no data) |
 | `WAKE` from IDLE | 14 | one round |
 
 A duty run that converges takes longer, up to 15965 clocks in duty_loop_tb (Icarus, RTL, 22
-cases). A training on a live DRAM takes one burst of a few words and 32 reply clocks per gate
-position and per delay code, about 14000 clocks for eight whole gate sweeps and all 128 delay
-codes (read_train's defaults), before any retries of the word alignment. DutyTimeout and TrainTimeout (65536) leave room for both. WakeTimeout (24) is set above the
+cases). A training on a live DRAM takes one burst of a few words, 32 reply clocks and 4 clocks of
+judgement per gate position and per delay code, about 15000 clocks for eight whole gate sweeps and
+all 128 delay codes (read_train's defaults), before any retries of the word alignment. DutyTimeout and TrainTimeout (65536) leave room for both. WakeTimeout (24) is set above the
 14 clocks of a wake and inside the specification's 32 clocks for a wake to the first good word.
+
+## Timing before placement
+
+`make sta` runs the kit's stock synthesis (OpenROAD-flow-scripts, asap7, LVT cells, CORNER = WC)
+of flow/tolzq_digital.sv, which holds tolzq_logic and a ser8to4 for each of DQ and DQS, and then
+OpenSTA on the synthesised netlist with the slow and fast NLDM lists that the flow's CORNERS use.
+Clocks are ideal and every cell and net is derated by 5% (0.95 early, 1.05 late). The script
+fails on any message from the tools, a missing report section or a line it cannot parse, and
+otherwise exits 0 whatever the slack, which the flow's rows judge. The constraints in
+flow/tolzq.sdc are:
+
+| Item | Constraint |
+|---|---|
+| clk_word | 1000 ps |
+| clk_ser | 500 ps, rising edge on clk_word's |
+| clk_rd | 500 ps, no phase relation to clk_word |
+| controller inputs | 300 ps after clk_word at the latest, 20 ps at the earliest, BUFx2 drive except on rst_ni |
+| controller and circuit outputs | 300 ps before the next clk_word edge, 4 fF |
+| cmp_dec_i | 250 ps after clk_word |
+| serialiser nibbles | settled 125 ps after their clk_ser edge |
+| rd_nibble_i | 467.3 ps after clk_rd at the latest, 407.4 ps at the earliest |
+| word[3:2] and word[7:6] into ser8to4 | setup at the clk_ser fall 750 ps after the word edge |
+| clk_rd to clk_word | 1000 ps at most, the Gray write pointer 500 ps, hold not timed |
+| rst_ni to clk_rd | not timed, clk_rd is stopped around reset |
+
+rd_nibble_i's window comes from rx_deser2's setup of 32.7 ps (ff) to 92.6 ps (ss) in its burst
+runs, which had no FIFO load (Junction areas on the read path, Before and after). The 20 ps
+earliest input change is just below the kit's fastest flop at the fast corner (DFFHQNx1, 24 ps).
+It is pessimistic at the slow corner, where that flop takes 48 ps, and it alone makes the reset's
+removal fail there.
+
+### Results
+
+Run on 2026-12-20 at commit fe4eb68 (synthesised netlist, 6530 cells, OpenSTA before placement):
+
+| Corner | Setup slack | Failing setup endpoints | Hold slack | Failing hold endpoints |
+|---|---|---|---|---|
+| slow | -1092.61 ps | 258 | -11.67 ps | 613 |
+| fast | -165.92 ps | 187 | +12.64 ps | 0 |
+
+Paths still failing, the worst of each:
+
+| Check | Corner | Block | Endpoints | Slack | From, to |
+|---|---|---|---|---|---|
+| setup | slow | duty_loop | 106 | -1092.61 ps | u_duty_loop.low_q[1], u_duty_loop.upper_high_q[3] |
+| setup | slow | read_fifo | 128 | -97.59 ps | rd_nibble_i[0], u_read_fifo.memory_q[116] |
+| setup | slow | read_fifo into deser4to8 | 24 | -90.61 ps | u_read_fifo.write_gray_sync_q[5], u_deser4to8.held_q[0] |
+| setup | fast | duty_loop | 61 | -165.92 ps | cmp_dec_i, u_duty_loop.upper_high_q[3] |
+| setup | fast | read_fifo | 126 | -36.51 ps | rd_nibble_i[0], u_read_fifo.memory_q[116] |
+| removal | slow | every block with reset flops | 613 | -11.67 ps | rst_ni, the SETN pins of DFFASRHQNx1 (-0.89 ps on RESETN) |
+
+The duty loop's readings are to be registered over several clocks, as read_train's are now. The
+FIFO's write path adds about 106 ps at slow from the port through a buffer and the write-enable
+multiplexer to each entry, against the 32.7 ps of setup that rx_deser2 leaves. On the read side,
+the synchronised Gray pointer runs through the conversion to binary, the fill count and
+deser4to8's pop and shift logic in one word clock. The reset's removal is the single-figure
+pessimism above, and the flow must decide it with the reset and clock trees in place.
+
+Two paths pass with little margin at slow: ser8to4's nibble phase into the rising-edge tap flops
+(first_nibble to tap_rise[1], +3.27 ps, a half clk_ser period, with the DQ and DQS serialisers'
+first_nibble flops merged by synthesis) and the PRBS7 checker's error count in prbs7.sv
+(+9.19 ps). read_train's own paths have +303.8 ps of setup at slow (Timing of read_train's
+judgement).
 
 ## Verification
 
