@@ -66,6 +66,7 @@ PATH = re.compile(rf"^(\S+) \(([^()]+)\)\s+(\S+) \(([^()]+)\)\s+({NUMBER})$")
 CLOCK_HEADER = re.compile(r"^Clock\s+Period\s+Waveform$")
 PATH_HEADER = re.compile(r"^Startpoint\s+Endpoint\s+Slack$")
 RULE = re.compile(r"^-+$")
+TOOL_MESSAGE = re.compile(r"\b(warning|error)\b", re.I)
 
 
 class StaError(Exception):
@@ -220,7 +221,18 @@ def synthesise(flow_home, work, cores):
     netlist = work / "results" / "asap7" / NICKNAME / "base" / "1_2_yosys.v"
     if not netlist.is_file():
         raise StaError(f"synthesis left no netlist at {netlist}")
+    check_logs(work / "logs" / "asap7" / NICKNAME / "base")
     return netlist
+
+
+def check_logs(folder):
+    logs = sorted(Path(folder).glob("1_*.log"))
+    if not logs:
+        raise StaError(f"synthesis left no logs in {folder}")
+    for log in logs:
+        for line in log.read_text(errors="replace").splitlines():
+            if TOOL_MESSAGE.search(line):
+                raise StaError(f"{log.name}: {line.strip()}")
 
 
 def start_sta(folder, libraries, netlist, top=TOP, sdc=SDC):

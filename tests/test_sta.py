@@ -129,6 +129,16 @@ def test_empty_report_fails():
         sta.parse_report("")
 
 
+def test_synthesis_logs(tmp_path):
+    with pytest.raises(sta.StaError):
+        sta.check_logs(tmp_path)
+    (tmp_path / "1_2_yosys.log").write_text("Executing ABC pass.\nread_error_q kept\n")
+    sta.check_logs(tmp_path)
+    (tmp_path / "1_synth.log").write_text("[WARNING STA-0366] port 'clk' not found.\n")
+    with pytest.raises(sta.StaError):
+        sta.check_logs(tmp_path)
+
+
 # OPENSTA ON A KNOWN DESIGN
 # Ports joined by wires, so every slack follows from the constraints alone: setup 1000 - 450 - 300
 # on y, 1000 - 1200 - 300 on late, 500 - 250 - 300 on half (captured on the falling edge), and hold
