@@ -14,16 +14,22 @@ module deser4to8 (
   output logic       valid_o
 );
 
-  logic [2:0]  skip_q, skip_d;            // bits still to drop in this burst
-  logic [3:0]  fill_q, fill_d;            // bits held, at most 15
-  logic [14:0] held_q, held_d;            // oldest bit in bit 0
-  logic [7:0]  word_q, word_d;
-  logic        valid_q, valid_d;
+  logic [2:0]  skip_q;                     // bits still to drop in this burst
+  logic [3:0]  fill_q;                     // bits held, at most 7 between clocks
+  logic [14:0] held_q;                     // oldest bit in bit 0
+  logic [7:0]  word_q;
+  logic        valid_q;
 
-  logic [2:0]  drop;
-  logic [3:0]  kept;
+  logic [2:0]  skip;
+  logic [3:0]  fill;
+  logic [14:0] held;
+  logic [3:0]  count;                      // bits taken this clock, 0, 4 or 8
+  logic [7:0]  taken;                      // oldest bit in bit 0
+  logic [3:0]  drop;
   logic [14:0] joined;
-  logic [3:0]  taken;
+  logic [3:0]  fill_next;
+  logic        word_ready;
+  logic [14:0] held_next;
 
   // Two nibbles a clock keep up with clk_rd at either rate, so a burst's words leave at the
   // line rate and at most one word is ready a clock.
@@ -32,37 +38,20 @@ module deser4to8 (
 
   // BIT ACCUMULATOR
   // burst_start_i acts before a nibble taken in the same clock, so that nibble is the new burst's
-  // first. It must come after the last nibble of the previous burst has been taken.
-  always_comb begin
-    skip_d  = burst_start_i ? align_i : skip_q;
-    fill_d  = burst_start_i ? 4'd0 : fill_q;
-    held_d  = burst_start_i ? '0 : held_q;
-    word_d  = word_q;
-    valid_d = 1'b0;
-    drop    = '0;
-    kept    = '0;
-    joined  = held_d;
-    taken   = '0;
+  // first. It must come after the last nibble of the previous burst has been taken. The nibbles
+  // of a clock are joined first, so that one shift drops the leading bits and one shift places
+  // the rest behind the held bits.
+  assign skip = burst_start_i ? align_i : skip_q;
+  assign fill = burst_start_i ? 4'd0 : fill_q;
+  assign held = burst_start_i ? '0 : held_q;
 
-    for (int n = 0; n < 2; n++) begin
-      if (n == 0 ? pop_o : pop_two_o) begin
-        taken  = n == 0 ? nibble_i : nibble_next_i;
-        drop   = skip_d > 3'd4 ? 3'd4 : skip_d;
-        kept   = 4'd4 - {1'b0, drop};
-        joined = held_d | ({11'b0, taken >> drop} << fill_d);
-        skip_d = skip_d - drop;
-        fill_d = fill_d + kept;
-        held_d = joined;
-      end
-    end
-
-    if (fill_d >= 4'd8) begin
-      word_d  = 8'(held_d);
-      valid_d = 1'b1;
-      held_d  = held_d >> 8;
-      fill_d  = fill_d - 4'd8;
-    end
-  end
+  assign count      = !pop_o ? 4'd0 : pop_two_o ? 4'd8 : 4'd4;
+  assign taken      = pop_two_o ? {nibble_next_i, nibble_i} : pop_o ? {4'b0, nibble_i} : '0;
+  assign drop       = {1'b0, skip} < count ? {1'b0, skip} : count;
+  assign joined     = held | ({7'b0, taken >> drop} << fill);
+  assign fill_next  = fill + count - drop;
+  assign word_ready = fill_next >= 4'd8;
+  assign held_next  = word_ready ? joined >> 8 : joined;
 
   always_ff @(posedge clk_i or negedge rst_ni)
     if (!rst_ni) begin
@@ -72,11 +61,12 @@ module deser4to8 (
       word_q  <= '0;
       valid_q <= 1'b0;
     end else begin
-      skip_q  <= skip_d;
-      fill_q  <= fill_d;
-      held_q  <= held_d;
-      word_q  <= word_d;
-      valid_q <= valid_d;
+      skip_q  <= skip - drop[2:0];
+      fill_q  <= word_ready ? fill_next - 4'd8 : fill_next;
+      held_q  <= held_next;
+      valid_q <= word_ready;
+      if (word_ready)
+        word_q <= joined[7:0];
     end
 
   assign word_o  = word_q;

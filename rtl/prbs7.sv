@@ -49,7 +49,10 @@ module prbs7 #(
   logic [7:0]  expected;
   logic [6:0]  predicted_state;
   logic [3:0]  mismatches;
-  logic [16:0] total;
+  logic [15:0] base;
+  logic [4:0]  low_sum;
+  logic        upper_full;
+  logic [11:0] upper_next;
   logic [6:0]  seeded_state;
   logic        seed_mismatch;
 
@@ -80,8 +83,26 @@ module prbs7 #(
   end
 
   // SATURATING COUNT
-  assign total    = (check_clear_i ? 17'd0 : {1'b0, errors_q}) + {13'b0, mismatches};
-  assign errors_d = total > 17'hFFFF ? 16'hFFFF : total[15:0];
+  // A word adds at most 8, so only the carry out of the low four bits reaches the upper twelve.
+  // Their increment and all-ones test are formed from the register alongside the mismatch count.
+  // The increment is written out bit by bit, because synthesis folds a selected base + 1 into an
+  // adder on the late carry.
+  function automatic logic [11:0] increment(input logic [11:0] value);
+    logic carry;
+    carry = 1'b1;
+    for (int i = 0; i < 12; i++) begin
+      increment[i] = value[i] ^ carry;
+      carry = carry & value[i];
+    end
+  endfunction
+
+  assign base       = check_clear_i ? '0 : errors_q;
+  assign low_sum    = {1'b0, base[3:0]} + {1'b0, mismatches};
+  assign upper_full = &base[15:4];
+  assign upper_next = increment(base[15:4]);
+  assign errors_d   = !low_sum[4] ? {base[15:4], low_sum[3:0]}
+                    : upper_full  ? 16'hFFFF
+                    :               {upper_next, low_sum[3:0]};
 
   always_ff @(posedge clk_i or negedge rst_ni)
     if (!rst_ni) begin

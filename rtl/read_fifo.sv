@@ -25,34 +25,35 @@ module read_fifo #(
     return binary ^ (binary >> 1);
   endfunction
 
-  function automatic logic [AddrBits:0] from_gray(input logic [AddrBits:0] gray);
-    logic [AddrBits:0] binary;
-    binary[AddrBits] = gray[AddrBits];
-    for (int i = AddrBits - 1; i >= 0; i--)
-      binary[i] = binary[i+1] ^ gray[i];
-    return binary;
-  endfunction
-
   // WRITE SIDE
   // clk_rd stops after a burst's last nibble, so the pointer is written in Gray code on the same
-  // edge as the data and nothing in this domain waits for a later edge.
+  // edge as the data and nothing in this domain waits for a later edge. Entries are picked by a
+  // one-hot register, so nibble_i passes a single enable mux to each D pin and never a decoder.
   logic [AddrBits:0] write_bin_q, write_gray_q;
   logic [AddrBits:0] write_next;
+  logic [Depth-1:0]  write_select_q;
   logic [3:0]        memory_q [Depth];
 
   assign write_next = write_bin_q + 1'b1;
 
   always_ff @(posedge clk_rd_i or negedge rst_ni)
     if (!rst_ni) begin
-      write_bin_q  <= '0;
-      write_gray_q <= '0;
-      for (int i = 0; i < Depth; i++)
-        memory_q[i] <= '0;
+      write_bin_q    <= '0;
+      write_gray_q   <= '0;
+      write_select_q <= Depth'(1);
     end else begin
-      memory_q[write_bin_q[AddrBits-1:0]] <= nibble_i;
-      write_bin_q  <= write_next;
-      write_gray_q <= to_gray(write_next);
+      write_bin_q    <= write_next;
+      write_gray_q   <= to_gray(write_next);
+      write_select_q <= {write_select_q[Depth-2:0], write_select_q[Depth-1]};
     end
+
+  for (genvar entry = 0; entry < Depth; entry++) begin : g_entry
+    always_ff @(posedge clk_rd_i or negedge rst_ni)
+      if (!rst_ni)
+        memory_q[entry] <= '0;
+      else if (write_select_q[entry])
+        memory_q[entry] <= nibble_i;
+  end
 
   // POINTER SYNCHRONISER
   logic [AddrBits:0] write_gray_meta_q, write_gray_sync_q;
@@ -67,21 +68,41 @@ module read_fifo #(
     end
 
   // READ SIDE
-  logic [AddrBits:0] read_bin_q, read_next, waiting;
+  // The read pointer and the one after it are also kept in Gray code, so empty and pair are
+  // equality tests on the synchronised write pointer, with no conversion or subtraction between
+  // the synchroniser and deser4to8. The write pointer never falls behind the read pointer, so
+  // fewer than two nibbles wait exactly when it equals one of the two.
+  logic [AddrBits:0] read_bin_q, read_next_q, read_gray_q, read_next_gray_q;
+  logic [AddrBits:0] read_plus_two, read_plus_three;
+  logic              one_waiting, advance_one, advance_two;
 
-  assign read_next     = read_bin_q + 1'b1;
-  assign waiting       = from_gray(write_gray_sync_q) - read_bin_q;
-  assign empty_o       = waiting == '0;
-  assign pair_o        = waiting > (AddrBits + 1)'(1);
+  assign empty_o       = write_gray_sync_q == read_gray_q;
+  assign one_waiting   = write_gray_sync_q == read_next_gray_q;
+  assign pair_o        = !empty_o && !one_waiting;
   assign nibble_o      = memory_q[read_bin_q[AddrBits-1:0]];
-  assign nibble_next_o = memory_q[read_next[AddrBits-1:0]];
+  assign nibble_next_o = memory_q[read_next_q[AddrBits-1:0]];
+
+  assign advance_two     = pop_i && pop_two_i && pair_o;
+  assign advance_one     = pop_i && !empty_o && !advance_two;
+  assign read_plus_two   = read_bin_q + (AddrBits + 1)'(2);
+  assign read_plus_three = read_bin_q + (AddrBits + 1)'(3);
 
   always_ff @(posedge clk_i or negedge rst_ni)
-    if (!rst_ni)
-      read_bin_q <= '0;
-    else if (pop_i && pop_two_i && pair_o)
-      read_bin_q <= read_bin_q + (AddrBits + 1)'(2);
-    else if (pop_i && !empty_o)
-      read_bin_q <= read_next;
+    if (!rst_ni) begin
+      read_bin_q       <= '0;
+      read_next_q      <= (AddrBits + 1)'(1);
+      read_gray_q      <= '0;
+      read_next_gray_q <= to_gray((AddrBits + 1)'(1));
+    end else if (advance_two) begin
+      read_bin_q       <= read_plus_two;
+      read_next_q      <= read_plus_three;
+      read_gray_q      <= to_gray(read_plus_two);
+      read_next_gray_q <= to_gray(read_plus_three);
+    end else if (advance_one) begin
+      read_bin_q       <= read_next_q;
+      read_next_q      <= read_plus_two;
+      read_gray_q      <= read_next_gray_q;
+      read_next_gray_q <= to_gray(read_plus_two);
+    end
 
 endmodule

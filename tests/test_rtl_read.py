@@ -64,6 +64,7 @@ def test_prbs7_known_answer(tmp_path):
     assert figures["gen_bits_0_to_7"] == first
     assert figures["gen_bits_8_to_15"] == second
     assert figures["errors_one_flip"] == 1
+    assert figures["errors_counting"] == 4800
     assert figures["errors_saturated"] == 65535
     assert figures["locked_zero_stream"] == 0
 
@@ -74,7 +75,10 @@ def test_prbs7_known_answer(tmp_path):
     ("chk_state_d = predicted_state;", "chk_state_d = {chk_word_i[1], chk_word_i[2], chk_word_i[3], "
      "chk_word_i[4], chk_word_i[5], chk_word_i[6], chk_word_i[7]};"),                   # self-synchronising
     ("if (seed != '0) begin", "if (1'b1) begin"),                                  # zero seed taken
-    ("total > 17'hFFFF ? 16'hFFFF : total[15:0]", "total[15:0]"),                  # count wraps
+    (": upper_full  ? 16'hFFFF", ": 1'b0        ? 16'hFFFF"),                      # count wraps
+    ("!low_sum[4] ? {base[15:4], low_sum[3:0]}", "!low_sum[4] ? {base[15:4], mismatches}"),  # count replaced
+    ("{upper_next, low_sum[3:0]}", "{base[15:4], low_sum[3:0]}"),                  # carry lost
+    ("carry = carry & value[i];", "carry = value[i];"),                            # increment wrong
     ("locked_d    = check_clear_i ? 1'b0 : locked_q;", "locked_d    = locked_q;"),   # clear keeps the seed
 ])
 def test_prbs7_bench_catches(tmp_path, old, new):
@@ -100,16 +104,24 @@ def test_fifo_bursts(tmp_path, word_period, read_period):
 @pytest.mark.parametrize("name, old, new", [
     ("read_fifo.sv", "parameter int AddrBits = 5", "parameter int AddrBits = 2"),   # too shallow
     ("deser4to8.sv", "assign pop_o = !empty_i;", "assign pop_o = 1'b1;"),
-    ("read_fifo.sv", "memory_q[write_bin_q[AddrBits-1:0]] <= nibble_i;",
-     "memory_q[write_next[AddrBits-1:0]] <= nibble_i;"),                           # slot ahead of pointer
-    ("deser4to8.sv", "skip_d  = burst_start_i ? align_i : skip_q;",
-     "skip_d  = burst_start_i ? 3'd0 : skip_q;"),                                  # alignment ignored
-    ("deser4to8.sv", "held_d  = burst_start_i ? '0 : held_q;",
-     "held_d  = held_q;"),                                                         # half word kept
-    ("deser4to8.sv", "fill_d  = burst_start_i ? 4'd0 : fill_q;",
-     "fill_d  = fill_q;"),                                                         # fill kept
-    ("deser4to8.sv", "joined = held_d | ({11'b0, taken >> drop} << fill_d);",
-     "joined = held_d | ({11'b0, {taken[0], taken[1], taken[2], taken[3]} >> drop} << fill_d);"),
+    ("read_fifo.sv", "write_select_q <= Depth'(1);", "write_select_q <= Depth'(2);"),  # slot ahead of pointer
+    ("read_fifo.sv", "assign pair_o        = !empty_o && !one_waiting;",
+     "assign pair_o        = !empty_o;"),                                          # one nibble taken as two
+    ("read_fifo.sv", "read_next_gray_q <= to_gray(read_plus_three);",
+     "read_next_gray_q <= to_gray(read_plus_two);"),                               # Gray pointers apart
+    ("read_fifo.sv", "read_gray_q      <= read_next_gray_q;",
+     "read_gray_q      <= read_gray_q;"),                                          # Gray pointer left behind
+    ("deser4to8.sv", "assign skip = burst_start_i ? align_i : skip_q;",
+     "assign skip = burst_start_i ? 3'd0 : skip_q;"),                              # alignment ignored
+    ("deser4to8.sv", "assign held = burst_start_i ? '0 : held_q;",
+     "assign held = held_q;"),                                                     # half word kept
+    ("deser4to8.sv", "assign fill = burst_start_i ? 4'd0 : fill_q;",
+     "assign fill = fill_q;"),                                                     # fill kept
+    ("deser4to8.sv", "? {nibble_next_i, nibble_i} :", "? {nibble_i, nibble_next_i} :"),  # nibbles swapped
+    ("deser4to8.sv", "pop_o ? {4'b0, nibble_i} : '0",
+     "pop_o ? {4'b0, nibble_i[0], nibble_i[1], nibble_i[2], nibble_i[3]} : '0"),   # bits reversed
+    ("deser4to8.sv", "pop_o ? {4'b0, nibble_i} : '0", "{4'b0, nibble_i}"),         # nibble not popped joined
+    ("deser4to8.sv", "skip_q  <= skip - drop[2:0];", "skip_q  <= skip;"),          # dropped bits not counted
     ("deser4to8.sv", "assign pop_two_o = pair_i;", "assign pop_two_o = 1'b0;"),              # one nibble a clock
 ])
 def test_fifo_bench_catches(tmp_path, name, old, new):

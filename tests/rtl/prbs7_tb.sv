@@ -154,9 +154,12 @@ module prbs7_tb;
     expect_value("errors_after_zeros", count, 0);
 
     // SATURATION
-    // Each inverted word is 8 errors, so 8192 words reach the top and 9 more stay there.
+    // Each inverted word is 8 errors, so 8192 words reach the top and 9 more stay there. The count
+    // is also read after 600 words, once the upper twelve bits have taken 300 carries.
     check_en = 1'b1;
     for (int n = 0; n < 8201; n++) begin
+      if (n == 600)
+        expect_value("errors_counting", count, 4800);
       chk_word = ~reference_word();
       @(negedge clk);
     end
