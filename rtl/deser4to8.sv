@@ -45,8 +45,18 @@ module deser4to8 (
   assign fill = burst_start_i ? 4'd0 : fill_q;
   assign held = burst_start_i ? '0 : held_q;
 
-  assign count      = !pop_o ? 4'd0 : pop_two_o ? 4'd8 : 4'd4;
-  assign taken      = pop_two_o ? {nibble_next_i, nibble_i} : pop_o ? {4'b0, nibble_i} : '0;
+  always_comb begin
+    count = 4'd0;
+    taken = '0;
+    if (pop_two_o) begin
+      count = 4'd8;
+      taken = {nibble_next_i, nibble_i};
+    end else if (pop_o) begin
+      count = 4'd4;
+      taken = {4'b0, nibble_i};
+    end
+  end
+
   assign drop       = {1'b0, skip} < count ? {1'b0, skip} : count;
   assign joined     = held | ({7'b0, taken >> drop} << fill);
   assign fill_next  = fill + count - drop;

@@ -117,10 +117,10 @@ def test_fifo_bursts(tmp_path, word_period, read_period):
      "assign held = held_q;"),                                                     # half word kept
     ("deser4to8.sv", "assign fill = burst_start_i ? 4'd0 : fill_q;",
      "assign fill = fill_q;"),                                                     # fill kept
-    ("deser4to8.sv", "? {nibble_next_i, nibble_i} :", "? {nibble_i, nibble_next_i} :"),  # nibbles swapped
-    ("deser4to8.sv", "pop_o ? {4'b0, nibble_i} : '0",
-     "pop_o ? {4'b0, nibble_i[0], nibble_i[1], nibble_i[2], nibble_i[3]} : '0"),   # bits reversed
-    ("deser4to8.sv", "pop_o ? {4'b0, nibble_i} : '0", "{4'b0, nibble_i}"),         # nibble not popped joined
+    ("deser4to8.sv", "taken = {nibble_next_i, nibble_i};", "taken = {nibble_i, nibble_next_i};"),  # nibbles swapped
+    ("deser4to8.sv", "taken = {4'b0, nibble_i};",
+     "taken = {4'b0, nibble_i[0], nibble_i[1], nibble_i[2], nibble_i[3]};"),       # bits reversed
+    ("deser4to8.sv", "taken = '0;", "taken = {4'b0, nibble_i};"),                  # nibble not popped joined
     ("deser4to8.sv", "skip_q  <= skip - drop[2:0];", "skip_q  <= skip;"),          # dropped bits not counted
     ("deser4to8.sv", "assign pop_two_o = pair_i;", "assign pop_two_o = 1'b0;"),              # one nibble a clock
 ])
