@@ -10,8 +10,9 @@ set_timing_derate -late 1.05
 # The controller launches and captures on clk_word and is given 300 ps of each word period for its
 # own flop and the route to the slice. An input changes 20 ps after the edge at the earliest, just
 # below the clock-to-q of the kit's fastest flop at the fast corner (DFFHQNx1, 24 ps), and this one
-# figure serves both corners. rst_ni gets its buffer tree in the flow, so it has no driving cell
-# here.
+# figure serves both corners. rst_ni is released by such a flop too, so at the slow corner, where
+# that flop takes 48 ps, the removal checks of the reset flops fail on this figure alone. rst_ni
+# gets its buffer tree in the flow, so it has no driving cell here.
 set controller_inputs [get_ports {wr_word_i* wr_valid_i rd_en_i reg_addr_i* reg_wdata_i* reg_we_i rate_half_i idle_i}]
 set controller_outputs [get_ports {rd_word_o* rd_valid_o reg_rdata_o* status_o* train_rd_o train_fixed_o}]
 set_input_delay -max 300 -clock clk_word [concat $controller_inputs [get_ports rst_ni]]
@@ -53,11 +54,12 @@ set_multicycle_path -setup 2 -from [get_clocks clk_word] -to $falling_flops
 set_multicycle_path -hold 1 -from [get_clocks clk_word] -to $falling_flops
 
 # READ DATA
-# rx_deser2 sets r[3:0] up 32.7 ps (ff) to 92.6 ps (ss) before the clk_rd edge that writes them, in
-# its burst runs without the FIFO's load (Junction areas on the read path, Before and after), so
-# at full rate the nibble arrives 467.3 ps after the previous clk_rd edge at the latest and changes
-# 407.4 ps after it at the earliest. Its own buffers are to drive the FIFO, so the port has no
-# driving cell.
+# rx_deser2 sets r[3:0] up 32.7 ps (ff) to 92.6 ps (ss) before the clk_rd edge that writes them in
+# the schematic burst runs of benches/deser_burst.sp (Junction areas on the read path, Before and
+# after). The least setup at ss alone is 88.2 ps, but one figure serves both corners, so at full
+# rate the nibble arrives 467.3 ps after the previous clk_rd edge at the latest and changes
+# 407.4 ps after it at the earliest. Note that those runs load r[3:0] with 0.5 fF, not with the
+# FIFO. Its own buffers are to drive the FIFO, so the port has no driving cell.
 set_input_delay -max 467.3 -clock clk_rd [get_ports rd_nibble_i*]
 set_input_delay -min 407.4 -clock clk_rd [get_ports rd_nibble_i*]
 

@@ -47,11 +47,11 @@ module read_fifo #(
       write_select_q <= {write_select_q[Depth-2:0], write_select_q[Depth-1]};
     end
 
+  // Entries have no reset, because the kit's flop without one sets up about 10 ps sooner at slow,
+  // and an entry is read only after it has been written.
   for (genvar entry = 0; entry < Depth; entry++) begin : g_entry
-    always_ff @(posedge clk_rd_i or negedge rst_ni)
-      if (!rst_ni)
-        memory_q[entry] <= '0;
-      else if (write_select_q[entry])
+    always_ff @(posedge clk_rd_i)
+      if (write_select_q[entry])
         memory_q[entry] <= nibble_i;
   end
 
