@@ -216,43 +216,60 @@ flow/tolzq.sdc are:
 | clk_rd to clk_word | 1000 ps at most, the Gray write pointer 500 ps, hold not timed |
 | rst_ni to clk_rd | not timed, clk_rd is stopped around reset |
 
-rd_nibble_i's window comes from rx_deser2's setup of 32.7 ps (ff) to 92.6 ps (ss) in its burst
-runs, which had no FIFO load (Junction areas on the read path, Before and after). The 20 ps
-earliest input change is just below the kit's fastest flop at the fast corner (DFFHQNx1, 24 ps).
-It is pessimistic at the slow corner, where that flop takes 48 ps, and it alone makes the reset's
-removal fail there.
+rd_nibble_i's window comes from rx_deser2's setup of 32.7 ps (ff) to 92.6 ps (ss) in the
+schematic burst runs of benches/deser_burst.sp (Junction areas on the read path, Before and
+after). Those runs load r[3:0] with 0.5 fF instead of the FIFO. The least setup at ss alone is
+88.2 ps, but one figure must serve both corners, so the slow corner is timed with the ff figure.
+The 20 ps earliest input change is just below the kit's fastest flop at the fast corner
+(DFFHQNx1, 24 ps). It is pessimistic at the slow corner, where that flop takes 48 ps, and it alone
+makes the reset's removal fail there.
 
 ### Results
 
-Run on 2026-12-20 at commit fe4eb68 (synthesised netlist, 6530 cells, OpenSTA before placement):
+Run on 2026-12-21 at commit c710297 (synthesised netlist, 6578 cells, OpenSTA before placement):
 
 | Corner | Setup slack | Failing setup endpoints | Hold slack | Failing hold endpoints |
 |---|---|---|---|---|
-| slow | -1092.61 ps | 258 | -11.67 ps | 613 |
-| fast | -165.92 ps | 187 | +12.64 ps | 0 |
+| slow | -1366.07 ps | 231 | -11.67 ps | 629 |
+| fast | -273.63 ps | 218 | +12.64 ps | 0 |
 
-Paths still failing, the worst of each:
+Paths still failing, the worst of each, and the part that must close them:
 
-| Check | Corner | Block | Endpoints | Slack | From, to |
-|---|---|---|---|---|---|
-| setup | slow | duty_loop | 106 | -1092.61 ps | u_duty_loop.low_q[1], u_duty_loop.upper_high_q[3] |
-| setup | slow | read_fifo | 128 | -97.59 ps | rd_nibble_i[0], u_read_fifo.memory_q[116] |
-| setup | slow | read_fifo into deser4to8 | 24 | -90.61 ps | u_read_fifo.write_gray_sync_q[5], u_deser4to8.held_q[0] |
-| setup | fast | duty_loop | 61 | -165.92 ps | cmp_dec_i, u_duty_loop.upper_high_q[3] |
-| setup | fast | read_fifo | 126 | -36.51 ps | rd_nibble_i[0], u_read_fifo.memory_q[116] |
-| removal | slow | every block with reset flops | 613 | -11.67 ps | rst_ni, the SETN pins of DFFASRHQNx1 (-0.89 ps on RESETN) |
+| Check | Corner | Block | Endpoints | Slack | From, to | To be closed by |
+|---|---|---|---|---|---|---|
+| setup | slow | duty_loop | 104 | -1366.07 ps | u_duty_loop.low_q[1], u_duty_loop.high_q[7] | duty_loop |
+| setup | slow | read_fifo | 120 | -37.40 ps | rd_nibble_i[0], u_read_fifo.memory_q[0][0] | rx_deser2's setup (DR36) |
+| setup | slow | sequencer | 7 | -19.91 ps | u_sequencer.timer_q[0], u_sequencer.timer_q[11] | sequencer |
+| setup | fast | duty_loop | 98 | -273.63 ps | u_duty_loop.low_q[1], u_duty_loop.high_q[7] | duty_loop |
+| setup | fast | read_fifo | 120 | -4.04 ps | rd_nibble_i[3], u_read_fifo.memory_q[20][3] | rx_deser2's setup (DR36) |
+| removal | slow | every block with reset flops | 629 | -11.67 ps | rst_ni, the SETN pins of DFFASRHQNx1 (-0.89 ps on RESETN) | a reset synchroniser in tolzq_logic |
+
+The read path was changed for these runs (Timing of the read path). Its paths before and
+after, the worst of each at commit bdbed2f and at commit c710297:
+
+| Path | Slow, before | Slow, after | Fast, before | Fast, after |
+|---|---|---|---|---|
+| rd_nibble_i into the FIFO entries | -97.59 ps | -37.40 ps | -36.51 ps | -4.04 ps |
+| into deser4to8 | -90.61 ps | +116.17 ps | met | +389.84 ps |
+| read_fifo's clk_word flops | met | +520.78 ps | met | +746.39 ps |
+| prbs7's error count | +9.19 ps | +32.31 ps | met | +483.56 ps |
+| ser8to4, first_nibble to tap_rise[1] | +3.27 ps | +26.49 ps | met | +127.85 ps |
+
+Each FIFO entry is now written through a single enable multiplexer (AO21) from a one-hot select,
+behind the BUFx2 that synthesis puts on the port for its 32 loads (the flow's placement buffers
+every port too). So the FIFO needs r[3:0] at its port 70.1 ps before the clk_rd edge at slow and
+36.7 ps at fast. Timed with each corner's own rx_deser2 figure, the slack would be +18.1 ps at
+slow and -4.0 ps at fast. A setup of r to clk_rd equal to the kit flop's setup is therefore not
+enough, and rx_deser2's rework must give the figures above at the FIFO's load.
 
 The duty loop's readings are to be registered over several clocks, as read_train's are now. The
-FIFO's write path adds about 106 ps at slow from the port through a buffer and the write-enable
-multiplexer to each entry, against the 32.7 ps of setup that rx_deser2 leaves. On the read side,
-the synchronised Gray pointer runs through the conversion to binary, the fill count and
-deser4to8's pop and shift logic in one word clock. The reset's removal is the single-figure
-pessimism above, and the flow must decide it with the reset and clock trees in place.
-
-Two paths pass with little margin at slow: ser8to4's nibble phase into the rising-edge tap flops
-(first_nibble to tap_rise[1], +3.27 ps, a half clk_ser period, with the DQ and DQS serialisers'
-first_nibble flops merged by synthesis) and the PRBS7 checker's error count in prbs7.sv
-(+9.19 ps). read_train's own paths have +303.8 ps of setup at slow (Timing of read_train's
+sequencer's timer path met at commit bdbed2f with the same sequencer.sv. Synthesis maps the flat
+design in one pass, so a change anywhere moves paths near a full period by tens of ps, and the
+margins of prbs7 and ser8to4 above move with it. The reset's removal is the single-figure
+pessimism above. A two-flop reset synchroniser in tolzq_logic, asserted by rst_ni and released on
+clk_word, removes the controller's timing from it, but it is not in the RTL yet. Its flop then
+drives every reset pin, so before placement that net must be timed as ideal, as rst_ni is now.
+read_train's own paths have +303.8 ps of setup at slow at commit fe4eb68 (Timing of read_train's
 judgement).
 
 ## Verification
