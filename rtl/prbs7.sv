@@ -85,8 +85,8 @@ module prbs7 #(
   // SATURATING COUNT
   // A word adds at most 8, so only the carry out of the low four bits reaches the upper twelve.
   // Their increment and all-ones test are formed from the register alongside the mismatch count.
-  // The increment is written out bit by bit, because synthesis folds a selected base + 1 into an
-  // adder on the late carry.
+  // The increment is written out bit by bit, because base + 1 here gave a slower netlist in the
+  // kit's stock synthesis.
   function automatic logic [11:0] increment(input logic [11:0] value);
     logic carry;
     carry = 1'b1;

@@ -42,7 +42,7 @@ prbs7:
 
 - Only the carry out of the low four bits of the count reaches the upper twelve, whose increment
   and all-ones test come from the register beside the mismatch count. The increment is written
-  bit by bit, because synthesis folded a selected `base + 1` into an adder on the late carry.
+  bit by bit, because written as `base + 1` the same structure still failed setup at slow.
 - prbs7_tb now also reads the count after 600 inverted words (4800), so a wrong increment of the
   upper bits fails before the count saturates.
 
