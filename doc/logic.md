@@ -226,7 +226,8 @@ makes the reset's removal fail there.
 
 ### Results
 
-Run on 2026-12-21 at commit c710297 (synthesised netlist, 6578 cells, OpenSTA before placement):
+Run on 2026-12-21 at commit c710297, and again at ed0afc1 (comments only) with the same figures
+(synthesised netlist, 6578 cells, OpenSTA before placement):
 
 | Corner | Setup slack | Failing setup endpoints | Hold slack | Failing hold endpoints |
 |---|---|---|---|---|
