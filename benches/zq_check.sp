@@ -1,27 +1,26 @@
-zq_check: ZQ comparator decisions on the replica and bridge, one decision a word clock
+zq_check: the logic's comparator levels replayed on the replica, bridge and comparator, one decision a word clock
 .include header.spice
 .include cells.spice
 .include root/circuits/zq_replica.sp
 
-* scripts/zq.py appends dvt, the number of slots and one PWL level source for every static input
-* below. The run starts from the operating point of slot 0's levels. Slot n is decided by the
-* clock edge at clock_delay + n ns and read read_delay later. The next slot's levels arrive with
-* the falling clock edge, after the read, because chop must hold while dec is read. They then
-* have 0.5 ns to settle.
-.param slot_time=1e-9 clock_delay=0.05e-9 step_delay=0.5e-9 read_delay=0.45e-9
-.csparam slot_time=slot_time
+* scripts/zq.py appends dvt, the number of clocks, the read delay and one PWL level source for
+* every static input below. The levels step one kit flop delay after each falling clock edge, and
+* dec is read a flop setup time ahead of the next falling edge, as the logic launches and
+* captures them. The run starts from the operating point of the first clock's levels.
+.param period=1e-9 clock_delay=50e-12 clock_edge=15e-12
+.csparam period=period
 .csparam clock_delay=clock_delay
 .csparam read_delay=read_delay
-.csparam slots=slots
+.csparam clocks=clocks
 
 * SUPPLY
 vsupply vdd 0 {vdd}
 
 * WORD CLOCK, 1 GHZ BEHIND 100 OHM
-vclock clock_src 0 PULSE(0 {vdd} {clock_delay} 15p 15p 485p 1n)
+vclock clock_src 0 PULSE(0 {vdd} {clock_delay} {clock_edge} {clock_edge} {period/2-clock_edge} {period})
 rclock clock_src clk 100
 
-* STATIC LEVELS THROUGH 1 KOHM AND 1 FF OF WIRE
+* LEVELS THROUGH 1 KOHM AND 1 FF OF WIRE
 ren en_level en 1k
 rchop chop_level chop 1k
 rsel0 sel0_level sel0 1k
@@ -71,18 +70,22 @@ ravg_up vdd avg 20k
 ravg_down avg 0 20k
 cavg avg 0 50f
 xcomparator vmid zq zqd avg vref sel0 sel1 chop clk dec vdd 0 comparator dvt={dvt}
-cdec dec 0 1f
+cdec dec 0 1f $ the capture flop D pin and its wire
 
 * The operating point goes straight to source stepping. Plain Newton fails here and gmin stepping
 * takes about four times the iterations.
 .options klu noopiter gminsteps=0
 .control
-let stop = clock_delay + (slots - 1) * slot_time + read_delay + 10e-12
+set num_threads=1
+let stop = clock_delay + (clocks - 1) * period + read_delay + 10e-12
+* The step is capped at 10 ps. With 15 or 20 ps the run stops at a clock edge with a time step too
+* small, and 10 ps gives the decisions and nodes of a 5 ps cap within 2 uV at a quarter of the CPU.
 let step = 5e-12
-tran $&step $&stop
+let largest = 10e-12
+tran $&step $&stop 0 $&largest
 let slot = 0
-while slot < slots
-  let at = clock_delay + slot * slot_time + read_delay
+while slot < clocks
+  let at = clock_delay + slot * period + read_delay
   meas tran dec_now find v(dec) at=$&at
   meas tran zq_now find v(zq) at=$&at
   meas tran zqd_now find v(zqd) at=$&at

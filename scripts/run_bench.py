@@ -11,10 +11,12 @@ import bench_blocks
 import bench_dqs
 import bench_lane
 import bench_read
+import bench_zq
 import measure
 from run_folder import BenchError, run_folder, supply
 
-BENCHES = {"blocks": bench_blocks.run, "lane": bench_lane.run, "read": bench_read.run, "dqs": bench_dqs.run}
+BENCHES = {"blocks": bench_blocks.run, "lane": bench_lane.run, "read": bench_read.run, "dqs": bench_dqs.run,
+           "zq": bench_zq.run}
 
 
 def main():

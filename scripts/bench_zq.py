@@ -1,0 +1,149 @@
+import os
+import resource
+from concurrent.futures import ThreadPoolExecutor
+
+import bench_blocks
+import liberty
+import logic_model
+import model_parameters
+import zq
+from netlist_check import check_transistors
+
+CELLS = ["tx_leg", "pad_esd", "comparator", "zq_bridge"]
+DECKS = ["benches/leg_dc.sp", "benches/bridge_taps.sp", "benches/comparator_offset.sp", "benches/driver_dc.sp",
+         "benches/zq_check.sp"]
+UPDATE_SUPPLIES = (0.70, 0.665)  # the fast update's supply step
+WORKERS = 3
+
+# Flop timing is looked up at the word clock's 15 ps edge (12 ps from 10% to 90%), at 2.88 fF on a
+# level (a table point, the comparator's and bridge's control gates with their wire) and at a
+# 20 ps edge on dec.
+CLOCK_SLEW_PS = 12.0
+LEVEL_LOAD_FF = 2.88
+DEC_SLEW_PS = 20.0
+
+
+def cpu_seconds():
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
+
+
+# CHARACTERISATION
+
+def characterise(folder, vdd):
+    parameters = model_parameters.Parameters()
+
+    def legs_and_bridge():
+        model_parameters.leg_conductance(folder, parameters)
+        model_parameters.reference(folder, parameters)
+        bench_blocks.bridge_taps(folder, vdd, parameters)
+
+    with ThreadPoolExecutor(2) as pool:
+        first = pool.submit(legs_and_bridge)
+        offsets = pool.submit(bench_blocks.comparator_offsets, folder)
+        first.result()
+        dvt_pos, dvt_neg, probes = offsets.result()
+    model_parameters.comparator_residual(probes, parameters)
+    path = folder / "model_parameters.txt"
+    parameters.write(path, os.environ.get("SIGNOFF_CORNER", "unknown"), "the zq bench")
+    return path, {"pos": dvt_pos, "neg": dvt_neg}
+
+
+def flop_timing():
+    process = os.environ.get("SIGNOFF_PROCESS", "")
+    text = liberty.library_path(process).read_text()
+    timing = liberty.flop_timing(text, CLOCK_SLEW_PS, LEVEL_LOAD_FF, DEC_SLEW_PS)
+    print(f"flop_clock_to_q_ps = {timing['clock_to_q_ps']:.2f}")
+    print(f"flop_level_edge_ps = {timing['level_edge_ps']:.2f}")
+    print(f"flop_setup_ps = {timing['setup_ps']:.2f}")
+    return timing
+
+
+# SEARCH ON THE MODEL
+
+def searches(binary, path, folder, vdd):
+    signs = {}
+    for sign, offset_mv in zq.OFFSETS_MV.items():
+        found = zq.sequence(binary, path, folder, vdd, offset_mv, f"zq_sequence_{sign}", traced=sign in zq.ROW_SIGNS)
+        signs[sign] = found | {"offset_mv": offset_mv}
+        print(f"zq_offset_mv_{sign} = {offset_mv:g}")
+        print(f"zq_error_{sign} = {found['zq_error']}")
+        print(f"zq_pu_code_{sign} = {found['pu_code']}")
+        print(f"zq_pd_code_{sign} = {found['pd_code']}")
+        for phase in (0, 1):
+            print(f"zq_flip_tap_chop{phase}_{sign} = {found[f'flip_tap_chop{phase}']}")
+        print(f"zq_sequence_clocks_{sign} = {found['sequence_clocks']}")
+    return signs
+
+
+def impedance(signs):
+    for name, value in zq.rows(signs).items():
+        print(f"{name} = {value:.3f}")
+    for sign, figures in signs.items():
+        for side, row in (("pu", "pullup"), ("pd", "pulldown")):
+            print(f"{row}_ohm_{sign} = {figures[f'{side}_ohm']:.3f}")
+            print(f"{row}_linearity_pct_{sign} = {figures[f'{side}_lin_pct']:.3f}")
+            print(f"{row}_ohm_tap_on_{sign} = {figures[f'{side}_ohm_tap_on']:.3f}")
+
+
+# REPLAY ON TRANSISTORS
+
+def replays(folder, vdd, signs, dvts, flop, pool):
+    return {sign: pool.submit(zq.replay, folder, f"zq_replay_{sign}", signs[sign]["trace"], dvts[sign], vdd, flop)
+            for sign in zq.ROW_SIGNS}
+
+
+def report_replays(signs, dvts, jobs):
+    total = 0
+    for sign, job in jobs.items():
+        decisions, retries = job.result()
+        trace = signs[sign]["trace"]
+        count, first = zq.compare(trace, decisions)
+        total += count
+        print(f"zq_replay_dvt_{sign} = {dvts[sign]:.6g}")
+        print(f"zq_replay_clocks_{sign} = {len(trace)}")
+        print(f"zq_replay_undecided_{sign} = {sum(decision is None for decision in decisions)}")
+        print(f"zq_replay_op_retries_{sign} = {retries}")
+        print(f"zq_sequence_mismatches_{sign} = {count}")
+        print(f"zq_sequence_first_mismatch_{sign} = {first}")
+    print(f"zq_sequence_mismatches = {total}")
+
+
+# FAST UPDATE ON THE MODEL
+
+def updates(binary, path, folder):
+    worst, one_step, failed = 0.0, 0.0, []
+    for sign, offset_mv in zq.OFFSETS_MV.items():
+        settled = zq.sequence(binary, path, folder, UPDATE_SUPPLIES[1], offset_mv, f"zq_settled_{sign}")
+        if settled["zq_error"]:
+            failed.append(f"{sign}: the search at {UPDATE_SUPPLIES[1]} V ended with zq_error")
+        figures, failures = zq.update(binary, path, folder, offset_mv, settled, f"zq_update_{sign}", UPDATE_SUPPLIES)
+        failed += [f"{sign}: {text}" for text in failures]
+        print(f"zq_update_settled_pu_code_{sign} = {settled['pu_code']}")
+        print(f"zq_update_settled_pd_code_{sign} = {settled['pd_code']}")
+        for phase, clocks in enumerate(figures["phases"]):
+            print(f"zq_update_clocks_phase{phase}_{sign} = {clocks:.0f}")
+        print(f"zq_update_clocks_{sign} = {figures['worst']:.0f}")
+        print(f"zq_one_step_clocks_{sign} = {figures['one_step']:.0f}")
+        worst, one_step = max(worst, figures["worst"]), max(one_step, figures["one_step"])
+    for text in failed:
+        print(f"model check failed: {text}")
+    print(f"zq_update_clocks = {worst:.0f}")
+    print(f"zq_one_step_clocks = {one_step:.0f}")
+    print(f"zq_update_failures = {len(failed)}")
+
+
+def run(folder, vdd):
+    check_transistors(folder, CELLS, DECKS)
+    flop = flop_timing()
+    path, dvts = characterise(folder, vdd)
+    binary = logic_model.compile_model(folder / "model")
+    signs = searches(binary, path, folder, vdd)
+    before = cpu_seconds()
+    with ThreadPoolExecutor(WORKERS) as pool:
+        jobs = replays(folder, vdd, signs, dvts, flop, pool)
+        driven = pool.submit(zq.drivers, folder, {sign: signs[sign] for sign in zq.ROW_SIGNS}, 1)
+        impedance(driven.result())
+        updates(binary, path, folder)
+        report_replays(signs, dvts, jobs)
+    print(f"zq_replay_cpu_s = {cpu_seconds() - before:.1f}")
