@@ -84,14 +84,22 @@ let step = 5e-12
 let largest = 10e-12
 tran $&step $&stop 0 $&largest
 let slot = 0
+* The sensed nodes are taken as the clock starts to rise, dec at the read
 while slot < clocks
-  let at = clock_delay + slot * period + read_delay
+  let edge = clock_delay + slot * period
+  let at = edge + read_delay
   meas tran dec_now find v(dec) at=$&at
-  meas tran zq_now find v(zq) at=$&at
-  meas tran zqd_now find v(zqd) at=$&at
-  meas tran vref_now find v(vref) at=$&at
-  meas tran vmid_now find v(vmid) at=$&at
+  meas tran zq_now find v(zq) at=$&edge
+  meas tran zqd_now find v(zqd) at=$&edge
+  meas tran vref_now find v(vref) at=$&edge
+  meas tran vmid_now find v(vmid) at=$&edge
+  meas tran inp_now find v(xcomparator.inp) at=$&edge
+  meas tran ga_now find v(xcomparator.ga) at=$&edge
+  meas tran gb_now find v(xcomparator.gb) at=$&edge
   echo "dec_$&slot = $&dec_now"
+  echo "inp_$&slot = $&inp_now"
+  echo "ga_$&slot = $&ga_now"
+  echo "gb_$&slot = $&gb_now"
   echo "zq_$&slot = $&zq_now"
   echo "zqd_$&slot = $&zqd_now"
   echo "vref_$&slot = $&vref_now"

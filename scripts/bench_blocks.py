@@ -2,15 +2,12 @@
 the bridge taps, the comparator's offset against delvtrand, the read strobe delay by code at both
 rates, the phase trim by code and the duty detector's gain. The figures that the model reads are
 written to model_parameters.txt in the run folder, and the logic then runs on the model with them:
-the ZQ search at both signs of comparator offset, with the driver measured on transistors at the
-codes it finds, power-up, the fast ZQ update after a supply step, and wake at both rates with the
-trained codes compared. The same ZQ search on the transistor replica is printed beside it.
+power-up and wake at both rates with the trained codes compared. The ZQ rows are the zq bench's.
 
 Prints codes, bridge taps, ratios to the supply, ohm, %, ps, mV, mV per mV, delvtrand in volts,
 word clocks and CPU seconds.
 """
 import os
-import resource
 
 import bench_dqs
 import bench_read
@@ -22,11 +19,9 @@ import delay_line
 import driver_impedance
 import logic_model
 import model_parameters
-import zq
 from netlist_check import IP_BLOCKS, check_transistors
 from ngspice_run import ngspice
 
-ZQ_STEP_V = (0.70, 0.665)  # the fast update's supply step
 WAKE_FIGURES = ("wake_clocks_full", "wake_clocks_half", "wake_read_clocks_full", "wake_write_clocks_full",
                 "wake_read_clocks_half", "wake_write_clocks_half", "code_changes", "wake_full_calibrations",
                 "wake_read_trainings")
@@ -34,7 +29,7 @@ MODEL_CODES = ("pu_code", "pd_code", "phase_code1", "phase_code2", "phase_code3"
                "gate_full", "align_full", "delay_code_half", "gate_half", "align_half", "zq_error",
                "duty_error", "read_error", "timeout")
 DECKS = ["benches/leg_dc.sp", "benches/driver_impedance.sp", "benches/delay_line.sp",
-         "benches/comparator_offset.sp", "benches/driver_dc.sp", "benches/zq_check.sp", "benches/dcc.sp",
+         "benches/comparator_offset.sp", "benches/replica_dc.sp", "benches/dcc.sp",
          "benches/duty_detector.sp", "benches/channel_pulse_write.sp", "benches/channel_pulse_read.sp",
          "benches/slicer_timing.sp", "benches/bridge_taps.sp"]
 
@@ -53,11 +48,6 @@ def driver_transition(folder, vdd, trim_pu, trim_pd):
     return runs, siemens
 
 
-def cpu_seconds():
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return used.ru_utime + used.ru_stime
-
-
 def bridge_taps(folder, vdd, parameters):
     """zq_bridge's taps and vmid into the comparator's inputs, as ratios to the supply."""
     taps, vmid = model_parameters.bridge(folder, parameters)
@@ -68,51 +58,6 @@ def bridge_taps(folder, vdd, parameters):
     print(f"bridge_tap32_ratio = {taps[-1]:.6f}")
     print(f"bridge_step_min_mv = {min(steps):.3f}")
     print(f"bridge_step_max_mv = {max(steps):.3f}")
-
-
-def zq_calibration(folder, binary, parameters, vdd):
-    """The logic's ZQ search on the model with the comparator at +45 mV and at -45 mV of offset, and
-    the driver with five legs on the bit at each sign's codes. The rows take the sign farther from
-    48 ohm and the worse linearity; the figures of each sign are printed beside them."""
-    before = cpu_seconds()
-    signs = zq.logic_calibration(folder, binary, parameters, vdd)
-    for name, value in zq.rows(signs).items():
-        print(f"{name} = {value:.3f}")
-    for sign, figures in signs.items():
-        print(f"zq_offset_mv_{sign} = {figures['offset_mv']:g}")
-        print(f"zq_error_{sign} = {figures['zq_error']}")
-        print(f"zq_pu_code_{sign} = {figures['pu_code']}")
-        print(f"zq_pd_code_{sign} = {figures['pd_code']}")
-        for phase in (0, 1):
-            print(f"zq_flip_tap_chop{phase}_{sign} = {figures[f'flip_tap_chop{phase}']}")
-        for side, row in (("pu", "pullup"), ("pd", "pulldown")):
-            print(f"{row}_ohm_{sign} = {figures[f'{side}_ohm']:.3f}")
-            print(f"{row}_linearity_pct_{sign} = {figures[f'{side}_lin_pct']:.3f}")
-            print(f"{row}_ohm_tap_on_{sign} = {figures[f'{side}_ohm_tap_on']:.3f}")
-    print(f"zq_cpu_s = {cpu_seconds() - before:.1f}")
-    return signs
-
-
-def zq_transistor_check(folder, vdd, dvt_pos, dvt_neg, logic):
-    """The same search on the transistor replica, comparator and bridge (benches/zq_check.sp) at the
-    dvt of each offset sign, printed beside the logic's codes on the model; the rows do not use it."""
-    before = cpu_seconds()
-    signs = zq.calibration(folder, vdd, {"pos": dvt_pos, "neg": dvt_neg})
-    differences = 0
-    for sign, figures in signs.items():
-        print(f"zq_transistor_dvt_{sign} = {figures['dvt']:.6g}")
-        print(f"zq_transistor_error_{sign} = {figures['error']}")
-        print(f"zq_transistor_pu_code_{sign} = {figures['pu_code']}")
-        print(f"zq_transistor_pd_code_{sign} = {figures['pd_code']}")
-        for phase, tap in enumerate(figures["flip_taps"]):
-            print(f"zq_transistor_flip_tap_chop{phase}_{sign} = {tap}")
-        print(f"zq_transistor_runs_{sign} = {figures['runs']}")
-        print(f"zq_transistor_op_retries_{sign} = {figures['retries']}")
-        for side, row in (("pu", "pullup"), ("pd", "pulldown")):
-            print(f"zq_transistor_{row}_ohm_{sign} = {figures[f'{side}_ohm']:.3f}")
-        differences += sum(figures[key] != logic[sign][key] for key in ("pu_code", "pd_code"))
-    print(f"zq_transistor_code_differences = {differences}")
-    print(f"zq_transistor_cpu_s = {cpu_seconds() - before:.1f}")
 
 
 def strobe_delay_line(folder):
@@ -135,7 +80,7 @@ def strobe_delay_line(folder):
 
 def comparator_offsets(folder):
     """Ratio of offset to delvtrand at chop 0, and the delvtrand (V) for +45 mV and -45 mV of offset,
-    each checked by a run; returns (dvt_pos, dvt_neg) for the ZQ search and the probe runs."""
+    each checked by a run; returns dvt_pos, dvt_neg and the probe runs."""
     ratio, dvt_pos, dvt_neg, offset_pos, offset_neg, probes = comparator.targets(folder)
     print(f"comparator_offset_per_dvt = {ratio:.4f}")
     print(f"comparator_dvt_pos = {dvt_pos:.6f}")
@@ -171,30 +116,13 @@ def dcc_sweep(folder):
 
 
 def logic_on_model(folder, binary, vdd, parameters):
-    """The logic on the model with this corner's figures: a power-up at the stepped supply for the
-    settled ZQ codes, the fast update after the step, and wake at both rates with every trained
-    code compared across idle, wake and rate change."""
-    model = folder / "model"
-    settled, failed = logic_model.run(binary, "power_up", parameters, model / "power_up_stepped.log",
-                                      expected=("pu_code", "pd_code"), plusargs={"vdd": ZQ_STEP_V[1]})
-    update, more = logic_model.run(binary, "zq_update", parameters, model / "zq_update.log",
-                                   expected=("zq_update_clocks", "zq_one_step_clocks"),
-                                   plusargs={"vdd": ZQ_STEP_V[0], "vdd_step": ZQ_STEP_V[1],
-                                             "settled_pu": int(settled["pu_code"]),
-                                             "settled_pd": int(settled["pd_code"])})
-    failed += more
-    wake, more = logic_model.run(binary, "wake", parameters, model / "wake.log",
-                                 expected=WAKE_FIGURES + MODEL_CODES + ("power_up_clocks",), plusargs={"vdd": vdd})
-    failed += more
+    """The logic on the model with this corner's figures: wake at both rates with every trained code
+    compared across idle, wake and rate change."""
+    wake, failed = logic_model.run(binary, "wake", parameters, folder / "model" / "wake.log",
+                                   expected=WAKE_FIGURES + MODEL_CODES + ("power_up_clocks",), plusargs={"vdd": vdd})
     for text in failed:
         print(f"model check failed: {text}")
 
-    print(f"zq_update_clocks = {update['zq_update_clocks']:.0f}")
-    for name in ("before", "after", "settled"):
-        for side in ("pu", "pd"):
-            print(f"zq_update_{side}_{name}_code = {update[f'zq_update_{side}_{name}']:.0f}")
-    print(f"zq_update_code_steps = {update['zq_update_code_steps']:.0f}")
-    print(f"zq_one_step_clocks = {update['zq_one_step_clocks']:.0f}")
     for name in WAKE_FIGURES:
         print(f"{name} = {wake[name]:.0f}")
     for name in MODEL_CODES:
@@ -207,11 +135,12 @@ def run(folder, vdd):
     parameters = model_parameters.Parameters()
     trim_pu, trim_pd = calibration.pick_trims(folder)
     model_parameters.leg_conductance(folder, parameters)
+    model_parameters.replica_series(folder, parameters)
     runs, siemens = driver_transition(folder, vdd, trim_pu, trim_pd)
     model_parameters.output_conductance(runs, siemens, parameters)
     model_parameters.reference(folder, parameters)
     bridge_taps(folder, vdd, parameters)
-    dvt_pos, dvt_neg, probes = comparator_offsets(folder)
+    _, _, probes = comparator_offsets(folder)
     model_parameters.comparator_residual(probes, parameters)
     for rate, delays in strobe_delay_line(folder).items():
         model_parameters.strobe_delay(delays, rate, parameters)
@@ -223,6 +152,4 @@ def run(folder, vdd):
     path = folder / "model_parameters.txt"
     parameters.write(path, os.environ.get("SIGNOFF_CORNER", "unknown"))
     binary = logic_model.compile_model(folder / "model")
-    logic = zq_calibration(folder, binary, path, vdd)
-    zq_transistor_check(folder, vdd, dvt_pos, dvt_neg, logic)
     logic_on_model(folder, binary, vdd, path)

@@ -10,7 +10,7 @@ import zq
 from netlist_check import check_transistors
 
 CELLS = ["tx_leg", "pad_esd", "comparator", "zq_bridge"]
-DECKS = ["benches/leg_dc.sp", "benches/bridge_taps.sp", "benches/comparator_offset.sp", "benches/driver_dc.sp",
+DECKS = ["benches/leg_dc.sp", "benches/replica_dc.sp", "benches/bridge_taps.sp", "benches/comparator_offset.sp", "benches/driver_dc.sp",
          "benches/zq_check.sp"]
 UPDATE_SUPPLIES = (0.70, 0.665)  # the fast update's supply step
 WORKERS = 3
@@ -35,6 +35,9 @@ def characterise(folder, vdd):
 
     def legs_and_bridge():
         model_parameters.leg_conductance(folder, parameters)
+        series, spread = model_parameters.replica_series(folder, parameters)
+        print(f"replica_series_ohm = {series:.3f}")
+        print(f"replica_series_spread_ohm = {spread:.3f}")
         model_parameters.reference(folder, parameters)
         bench_blocks.bridge_taps(folder, vdd, parameters)
 

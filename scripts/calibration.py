@@ -26,9 +26,11 @@ SWEEP_PARAMETERS = ".param sweep_start=0.5n\n.param ui={125p*(1+rate_half)}\n.pa
 
 def zq_characterisation(folder, parameters):
     """The figures that the logic's ZQ search reads from the model, measured at the corner: the unit
-    leg at every code and the three supplies (benches/leg_dc.sp), rref from the header, the bridge
-    taps (benches/bridge_taps.sp) and the comparator's residual offset from a run at dvt = 0."""
+    leg at every code and the three supplies (benches/leg_dc.sp), the replica's series resistance
+    (benches/replica_dc.sp), rref from the header, the bridge taps (benches/bridge_taps.sp) and the
+    comparator's residual offset from a run at dvt = 0."""
     model_parameters.leg_conductance(folder, parameters)
+    model_parameters.replica_series(folder, parameters)
     model_parameters.reference(folder, parameters)
     model_parameters.bridge(folder, parameters)
     model_parameters.comparator_residual_at_zero(folder, parameters)

@@ -82,10 +82,10 @@ def table(text, cell, pin, related, timing_type, name):
     values = numbers(body, "values")
     if len(first) != 1 or len(second) != 1:
         raise BenchError(f"{cell}/{pin} {name}: an index is not one list")
+    if len(values) != len(first[0]) or any(len(row) != len(second[0]) for row in values):
+        raise BenchError(f"{cell}/{pin} {name}: the values do not fill indices of {len(first[0])} and "
+                         f"{len(second[0])}")
     grid = np.array(values)
-    if grid.shape != (len(first[0]), len(second[0])):
-        raise BenchError(f"{cell}/{pin} {name}: {grid.shape} values against indices of "
-                         f"{len(first[0])} and {len(second[0])}")
     return np.array(first[0]), np.array(second[0]), grid
 
 

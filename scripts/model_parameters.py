@@ -23,6 +23,7 @@ TAIL = (0.1, 0.002)  # share of the step still to settle over which the detector
 ZOUT_GRID_PS = tuple(range(0, 101, 2))  # ps after the mux crossing; the dip lasts a few ps
 BRIDGE_TAPS = 33
 BRIDGE_VMID_SPREAD_MV = 0.1  # vmid against the tap code, a fortieth of a tap
+REPLICA_SPREAD_OHM = 0.5  # the replica's series part against the code, 0.2% of the reference
 
 
 class Parameters:
@@ -156,6 +157,32 @@ def bridge_ratios(text, parameters):
     vmid = sum(mids) / len(mids)
     parameters.add("bridge_vmid_ratio", vmid)
     return taps, vmid
+
+
+def replica_series(folder, parameters):
+    return replica_series_from(ngspice(folder, "root/benches/replica_dc.sp", "replica_dc.log"), parameters)
+
+
+# The replica's pull-up path less the unit leg at the same code and supply, both at VDDQ/2 on the
+# pin; the model takes the mean over the codes.
+def replica_series_from(text, parameters):
+    supply = printed(text, "supply_v")
+    millivolts = round(supply * 1000)
+    extra = []
+    for code in range(16):
+        name = f"leg_pu_{millivolts}mv_code{code}_siemens"
+        if name not in parameters.values:
+            raise BenchError(f"the replica needs the leg table at {supply} V, which lacks {name}")
+        path = printed(text, f"replica_pu_ohm_{code}")
+        if not path > 0:
+            raise BenchError(f"replica_dc: the pull-up path at code {code} is {path} ohm")
+        extra.append(path - 1 / parameters.values[name])
+    spread = max(extra) - min(extra)
+    if spread > REPLICA_SPREAD_OHM:
+        raise BenchError(f"the replica's series part moves by {spread:.3f} ohm with the code")
+    value = sum(extra) / len(extra)
+    parameters.add("replica_series_ohm", value)
+    return value, spread
 
 
 def phase_trim(delays, parameters):

@@ -22,7 +22,7 @@ UPDATE_SCENARIO = "zq_update"
 UPDATE_FIGURES = ("zq_update_phases", "zq_update_clocks", "zq_one_step_clocks")
 TRACE_COLUMNS = ("clock", "tap", "sel", "chop", "rep_en", "rep_pu", "rep_pd", "dec")
 TRACE_LIMITS = {"tap": 64, "sel": 4, "chop": 2, "rep_en": 2, "rep_pu": CODES, "rep_pd": CODES, "dec": 2}
-NODES = ("zq", "zqd", "vref", "vmid")
+NODES = ("zq", "zqd", "vref", "vmid", "inp", "ga", "gb")
 PHASE_FIGURE = re.compile(r"zq_update_clocks_phase(\d+)")
 
 

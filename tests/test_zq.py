@@ -1,3 +1,4 @@
+import os
 import re
 import subprocess
 from pathlib import Path
@@ -9,216 +10,162 @@ from run_folder import BenchError
 
 ROOT = Path(__file__).resolve().parent.parent
 VDD = 0.7
-TAP = VDD / 175
-RREF = 240.0
+HEADER = "clock tap sel chop rep_en rep_pu rep_pd dec"
+FLOP = {"clock_to_q_ps": 50.0, "level_edge_ps": 40.0, "setup_ps": 10.0}
+TIMING = {"period": 1e-9, "clock_delay": 50e-12, "clock_edge": 10e-12, "level_delay": 605e-12,
+          "level_edge": 40e-12, "read_delay": 545e-12}
 
 
-# SYNTHETIC COMPARATOR
-# The bridge's taps, a replica whose leg conductance grows by a fixed ratio a code, and a
-# comparator whose offset changes sign with chop, each decision taken on the settled nodes.
-
-def leg_ohm(code, base_ohm, ratio=1.045):
-    return base_ohm / ratio ** code
+def trace(*lines):
+    return "\n".join([HEADER, *lines]) + "\n"
 
 
-class Synthetic:
-    def __init__(self, offset=0.0, pu_base=300.0, pd_base=300.0, chop_residual=0.0, zq_open=False):
-        self.offset, self.pu_base, self.pd_base = offset, pu_base, pd_base
-        self.chop_residual, self.zq_open = chop_residual, zq_open
-        self.runs = []
+# TRACE
 
-    def zq(self, pu_code):
-        if self.zq_open:
-            return VDD
-        leg = leg_ohm(pu_code, self.pu_base)
-        return VDD * RREF / (RREF + leg)
-
-    def zqd(self, pu_code, pd_code):
-        up, down = leg_ohm(pu_code, self.pu_base), leg_ohm(pd_code, self.pd_base)
-        return VDD * down / (up + down)
-
-    def __call__(self, comparisons):
-        self.runs.append(list(comparisons))
-        decisions = []
-        for sel, tap, chop, pu_code, pd_code, enable in comparisons:
-            assert 0 <= tap < zq.TAPS and enable == (sel != "vmid")
-            node = {"vmid": VDD / 2, "zq": self.zq(pu_code), "zqd": self.zqd(pu_code, pd_code)}[sel]
-            vref = VDD * (0.5 + (tap - 16) / 175)
-            offset = self.offset * (1 - 2 * chop) + self.chop_residual
-            decisions.append(node + offset > vref)
-        return decisions
+def test_trace_known_answer():
+    rows = zq.read_trace(trace("7 16 0 0 0 6 6 1", "8 27 1 1 1 9 4 0"), 2)
+    assert rows[0] == zq.Clock(7, 16, 0, 0, 0, 6, 6, 1)
+    assert (rows[1].tap, rows[1].sel, rows[1].chop, rows[1].rep_pu, rows[1].rep_pd, rows[1].dec) == (27, 1, 1, 9, 4, 0)
 
 
-# OFFSET MEASUREMENT
+@pytest.mark.parametrize("text", [
+    trace("7 16 0 0 0 6 6 1"),                                   # shorter than the run
+    trace("7 16 0 0 0 6 6 1", "8 16 0 0 0 6 6 1", "9 16 0 0 0 6 6 1"),  # longer
+    trace("7 16 0 0 0 6 6 1", "8 16 0 0 0 6 6"),                 # a missing column
+    trace("7 16 0 0 0 6 6 1", "8 16 0 0 0 6 6 x"),               # an unknown decision
+    trace("7 16 0 0 0 6 6 1", "8 16.5 0 0 0 6 6 1"),             # not an integer
+    trace("7 16 0 0 0 6 6 1", "9 16 0 0 0 6 6 1"),               # a clock left out
+    trace("7 16 0 0 0 6 6 1", "8 64 0 0 0 6 6 1"),               # no such tap
+    trace("7 16 0 0 0 6 6 1", "8 16 0 2 0 6 6 1"),               # no such chop level
+    trace("7 16 0 0 0 6 6 1", "8 16 0 0 0 16 6 1"),              # no such code
+    HEADER.replace("chop", "chp") + "\n7 16 0 0 0 6 6 1\n8 16 0 0 0 6 6 1\n",
+    "",
+])
+def test_short_garbled_or_foreign_trace_fails(text):
+    with pytest.raises(BenchError):
+        zq.read_trace(text, 2)
 
-@pytest.mark.parametrize("offset, taps", [(0.045, (28, 5)), (-0.045, (5, 28)), (0.0101, (19, 14)),
-                                          (0.0, (16, 16))])
-def test_flip_taps_per_phase(offset, taps):
-    comparator = Synthetic(offset)
-    assert zq.flip_taps(comparator) == taps
-    assert len(comparator.runs) <= 12
-    assert all(len(run) == 1 for run in comparator.runs)
-
-
-def test_flip_taps_outside_the_bridge():
-    assert zq.flip_taps(Synthetic(0.07)) == (zq.TAPS, 0)
-    assert zq.calibrate(Synthetic(0.07))["error"] == 1
-
-
-# SEARCH
-
-def near_enough(nodes, code):
-    """Within half the larger neighbouring step of VDDQ/2, plus half a tap of threshold residual."""
-    steps = [abs(nodes[code] - nodes[other]) for other in (code - 1, code + 1) if 0 <= other < 16]
-    return abs(nodes[code] - VDD / 2) <= max(steps) / 2 + TAP / 2 + 1e-12
-
-
-@pytest.mark.parametrize("offset", [0.045, -0.045, 0.0, 0.0123, -0.0301])
-@pytest.mark.parametrize("pu_base, pd_base", [(300.0, 280.0), (270.0, 330.0), (420.0, 250.0)])
-def test_codes_are_near_enough_with_any_offset(offset, pu_base, pd_base):
-    comparator = Synthetic(offset, pu_base, pd_base)
-    result = zq.calibrate(comparator)
-    assert result["error"] == 0
-    pu, pd = result["pu_code"], result["pd_code"]
-    assert near_enough([comparator.zq(code) for code in range(16)], pu)
-    assert near_enough([comparator.zqd(pu, code) for code in range(16)], pd)
-    assert len(comparator.runs) <= 12 + 2 * 6
-
-
-def test_known_codes():
-    # pull-up 300 ohm at code 0 and 4.5% a code: 240 ohm lies between codes 5 (240.7) and 6 (230.4)
-    result = zq.calibrate(Synthetic(0.0, 300.0, 280.0))
-    assert (result["pu_code"], result["error"]) == (5, 0)
-    # pull-down against 240.7 ohm: 280 ohm at code 0, code 3 gives 245.4 and code 4 234.8
-    assert result["pd_code"] == 3
-
-
-def test_both_offset_signs_give_the_same_codes():
-    for pu_base, pd_base in ((300.0, 280.0), (260.0, 420.0), (400.0, 260.0)):
-        plus = zq.calibrate(Synthetic(0.045, pu_base, pd_base))
-        minus = zq.calibrate(Synthetic(-0.045, pu_base, pd_base))
-        none = zq.calibrate(Synthetic(0.0, pu_base, pd_base))
-        assert (plus["pu_code"], plus["pd_code"]) == (none["pu_code"], none["pd_code"])
-        assert (minus["pu_code"], minus["pd_code"]) == (none["pu_code"], none["pd_code"])
-
-
-def test_quantisation_is_two_sided():
-    # nodes 8 mV a code apart, code 7 at the target given: the nearer code is kept either side
-    codes = []
-    for target in (0.3455, 0.349, 0.351, 0.3545):
-        def check(code, shift, target=target):
-            node = target + (code - 7) * 0.008
-            return node > VDD / 2 + shift * TAP
-        codes.append(zq.search(check, rises=True))
-    assert codes == [(8, False), (7, False), (7, False), (6, False)]
-
-
-def test_falling_node_search():
-    def check(code, shift):
-        node = 0.3805 - code * 0.006
-        return node > VDD / 2 + shift * TAP
-    # nodes: code 4 at 356.5 mV, code 5 at 350.5 mV, code 6 at 344.5 mV
-    assert zq.search(check, rises=False) == (5, False)
-
-
-def test_disagreeing_phases_read_above():
-    answers = iter([[True, False], [False, True], [False, False], [True, True]])
-    decide = lambda comparisons: next(answers)
-    assert [zq.reads_above(decide, "zq", (16, 16), 0, 5, 6) for _ in range(4)] == [True, True, False, True]
-
-
-def test_each_phase_against_its_own_tap():
-    seen = []
-    decide = lambda comparisons: seen.extend(comparisons) or [False, False]
-    zq.reads_above(decide, "zqd", (20, 11), -1, 9, 4)
-    assert seen == [zq.Comparison("zqd", 19, 0, 9, 4), zq.Comparison("zqd", 10, 1, 9, 4)]
-
-
-# END CODES
-
-@pytest.mark.parametrize("rises", [True, False])
-def test_end_code_within_half_a_step_is_no_error(rises):
-    sign = 1 if rises else -1
-    # code 15 a third of a step short of VDDQ/2, code 0 a third of a step past it
-    short = lambda code, shift: VDD / 2 + sign * (code - 15 - 1 / 3) * 2 * TAP > VDD / 2 + shift * TAP
-    past = lambda code, shift: VDD / 2 + sign * (code + 1 / 3) * 2 * TAP > VDD / 2 + shift * TAP
-    assert zq.search(short, rises) == (15, False)
-    assert zq.search(past, rises) == (0, False)
-
-
-@pytest.mark.parametrize("rises", [True, False])
-def test_end_code_a_step_off_is_an_error(rises):
-    sign = 1 if rises else -1
-    short = lambda code, shift: VDD / 2 + sign * (code - 16) * 2 * TAP > VDD / 2 + shift * TAP
-    past = lambda code, shift: VDD / 2 + sign * (code + 1) * 2 * TAP > VDD / 2 + shift * TAP
-    assert zq.search(short, rises) == (15, True)
-    assert zq.search(past, rises) == (0, True)
-
-
-def test_open_reference_keeps_the_reset_codes():
-    result = zq.calibrate(Synthetic(0.02, zq_open=True))
-    assert result["error"] == 1
-    assert (result["pu_code"], result["pd_code"]) == (zq.RESET_CODE, zq.RESET_CODE)
-
-
-def test_weak_pull_down_is_an_error():
-    result = zq.calibrate(Synthetic(-0.03, 300.0, 900.0))
-    assert result["error"] == 1
-    assert (result["pu_code"], result["pd_code"]) == (zq.RESET_CODE, zq.RESET_CODE)
-
-
-# DECK LEVELS AND DECISIONS
 
 def test_slot_levels():
-    levels = zq.slot_levels(zq.Comparison("zqd", 21, 1, 9, 4))
+    levels = zq.slot_levels(zq.Clock(0, 21, 2, 1, 1, 9, 4, 0))
     assert (levels["sel1"], levels["sel0"], levels["chop"], levels["en"]) == (1, 0, 1, 1)
     assert [levels[f"s{bit}"] for bit in range(6)] == [1, 0, 1, 0, 1, 0]
     assert [levels[f"tpb{bit}"] for bit in range(4)] == [0, 1, 1, 0]
     assert [levels[f"tn{bit}"] for bit in range(4)] == [0, 0, 1, 0]
-    assert (zq.slot_levels(zq.Comparison("zq", 0, 0))["sel0"], zq.slot_levels(zq.Comparison("zq", 0, 0))["sel1"]) == (1, 0)
+    zq_levels = zq.slot_levels(zq.Clock(0, 0, 1, 0, 1, 6, 6, 0))
+    assert (zq_levels["sel1"], zq_levels["sel0"]) == (0, 1)
 
 
-@pytest.mark.parametrize("comparison", [("zq", 33, 0, 6, 6, 1), ("avg", 16, 0, 6, 6, 1), ("zq", 16, 2, 6, 6, 1),
-                                        ("zq", 16, 0, 16, 6, 1), ("zq", 16, 0, 6, -1, 1)])
-def test_bad_comparison_is_refused(comparison):
+# TIMING
+
+def test_replay_timing_follows_the_falling_edge():
+    timing = zq.replay_timing(".param period=1e-9 clock_delay=50e-12 clock_edge=10e-12\n", FLOP)
+    # the falling edge is half a period and half an edge after the rising edge starts
+    assert timing["level_delay"] == pytest.approx(505e-12 + 50e-12)
+    assert timing["read_delay"] == pytest.approx(505e-12 - 10e-12)
+    assert timing["level_edge"] == pytest.approx(40e-12)
+
+
+def test_replay_timing_refuses_a_read_after_the_levels_move():
     with pytest.raises(BenchError):
-        zq.slot_levels(zq.Comparison(*comparison))
-
-
-def test_level_sources_step_after_each_read():
-    timing = {"slot_time": 1e-9, "clock_delay": 0.05e-9, "step_delay": 0.5e-9, "read_delay": 0.45e-9}
-    lines = zq.level_sources([zq.Comparison("zq", 16, 0), zq.Comparison("zq", 17, 1), zq.Comparison("zq", 17, 1)],
-                             VDD, timing)
-    sources = {line.split()[0]: line for line in lines}
-    assert len(sources) == 18
-    assert sources["Vchop_level"] == "Vchop_level chop_level 0 PWL(0 0 5.5e-10 0 5.65e-10 0.7)"
-    assert sources["Vs0_level"] == "Vs0_level s0_level 0 PWL(0 0 5.5e-10 0 5.65e-10 0.7)"
-    assert sources["Vs4_level"] == "Vs4_level s4_level 0 PWL(0 0.7)"
-    assert sources["Vtpb0_level"] == "Vtpb0_level tpb0_level 0 PWL(0 0.7)"
+        zq.replay_timing(".param period=1e-9 clock_delay=50e-12 clock_edge=10e-12\n",
+                         FLOP | {"clock_to_q_ps": 5.0, "setup_ps": -30.0})
     with pytest.raises(BenchError):
-        zq.level_sources([], VDD, timing)
+        zq.replay_timing(".param period=1e-9 clock_delay=50e-12 clock_edge=10e-12\n", FLOP | {"clock_to_q_ps": 480.0})
+    with pytest.raises(BenchError):
+        zq.replay_timing(".param period=1n clock_delay=50p clock_edge=10p\n", FLOP)
 
 
 def test_deck_timing_is_read_from_the_deck():
-    timing = zq.deck_timing((ROOT / "benches" / "zq_check.sp").read_text())
-    assert timing["slot_time"] == pytest.approx(1e-9)
-    assert timing["read_delay"] < timing["step_delay"] < timing["slot_time"]
-    with pytest.raises(BenchError):
-        zq.deck_timing(".param slot_time=1n clock_delay=0.1n step_delay=0.5n read_delay=0.45n")
-    with pytest.raises(BenchError):
-        zq.deck_timing(".param slot_time=1e-9 clock_delay=0.1e-9 step_delay=0.3e-9 read_delay=0.45e-9")
+    timing = zq.replay_timing((ROOT / "benches" / "zq_check.sp").read_text(), FLOP)
+    assert timing["period"] == pytest.approx(1e-9)
 
+
+def test_levels_step_a_flop_delay_after_the_falling_edge():
+    rows = [zq.Clock(0, 16, 0, 0, 0, 6, 6, 0), zq.Clock(1, 17, 0, 1, 0, 6, 6, 0), zq.Clock(2, 17, 0, 1, 0, 6, 6, 1)]
+    sources = {line.split()[0]: line for line in zq.level_sources(rows, VDD, TIMING)}
+    assert len(sources) == 18
+    # clock 1's levels: falling edge of clock 0 plus the flop, a 40 ps ramp centred there
+    assert sources["Vchop_level"] == "Vchop_level chop_level 0 PWL(0 0 6.35e-10 0 6.75e-10 0.7)"
+    assert sources["Vs0_level"] == "Vs0_level s0_level 0 PWL(0 0 6.35e-10 0 6.75e-10 0.7)"
+    assert sources["Vs4_level"] == "Vs4_level s4_level 0 PWL(0 0.7)"
+    assert sources["Vtpb1_level"] == "Vtpb1_level tpb1_level 0 PWL(0 0)"
+    with pytest.raises(BenchError):
+        zq.level_sources([], VDD, TIMING)
+
+
+def test_a_change_at_clock_two_steps_a_period_later():
+    rows = [zq.Clock(0, 16, 0, 0, 0, 6, 6, 0), zq.Clock(1, 16, 0, 0, 0, 6, 6, 0), zq.Clock(2, 16, 0, 0, 1, 6, 6, 0)]
+    sources = {line.split()[0]: line for line in zq.level_sources(rows, VDD, TIMING)}
+    assert sources["Ven_level"] == "Ven_level en_level 0 PWL(0 0 1.635e-09 0 1.675e-09 0.7)"
+
+
+# DECISIONS
 
 def test_decisions_known_answer():
-    text = "dec_0 = 0.7\nzq_0 = 0.35\ndec_1 = 1.2e-05\ndec_2 = 0.69\n"
-    assert zq.read_decisions(text, 3, VDD) == [True, False, True]
+    text = "dec_0 = 0.7\nzq_0 = 0.35\ndec_1 = 1.2e-05\ndec_2 = 0.69\ndec_3 = 0.35\n"
+    assert zq.read_decisions(text, 4, VDD) == [1, 0, 1, None]
 
 
-@pytest.mark.parametrize("text", ["dec_0 = 0.7\ndec_1 = 0.35\n", "dec_0 = 0.7\n", "dec_0 = 0.7\ndec_1 = nan\n",
-                                  "dec_0 = 0.7\ndec_1 = high\n", "dec_0 = 0.7\ndec_1 = 0\ndec_2 = 0\n"])
-def test_undecided_missing_or_garbled_decisions_fail(text):
+@pytest.mark.parametrize("text", ["dec_0 = 0.7\n", "dec_0 = 0.7\ndec_1 = nan_value\n",
+                                  "dec_0 = 0.7\ndec_1 = 0\ndec_2 = 0\n", "error: no decision\n"])
+def test_missing_or_garbled_decisions_fail(text):
     with pytest.raises(BenchError):
         zq.read_decisions(text, 2, VDD)
+
+
+def test_compare_counts_every_differing_clock():
+    rows = zq.read_trace(trace("5 16 0 0 0 6 6 1", "6 16 0 0 0 6 6 0", "7 16 0 0 0 6 6 1", "8 16 0 0 0 6 6 0"), 4)
+    assert zq.compare(rows, [1, 0, 1, 0]) == (0, -1)
+    assert zq.compare(rows, [1, 1, 0, 0]) == (2, 6)
+    assert zq.compare(rows, [1, 0, 1, None]) == (1, 8)
+    with pytest.raises(BenchError):
+        zq.compare(rows, [1, 0, 1])
+
+
+# REPLAY RUNS
+
+def fake_ngspice(logs, calls):
+    def run(folder, deck, log, arguments=()):
+        text = logs.pop(0)
+        calls.append((deck, (folder / deck).read_text()))
+        (folder / log).write_text(text)
+        if "rror" in text:
+            raise BenchError(f"{deck}: ngspice failed")
+        return text
+    return run
+
+
+GOOD_LOG = "".join(f"dec_0 = 0.7\n{node}_0 = 0.35\n" for node in zq.NODES)
+
+
+def test_replay_writes_levels_and_reads_each_clock(tmp_path, monkeypatch):
+    calls = []
+    monkeypatch.setattr(zq, "ngspice", fake_ngspice([GOOD_LOG], calls))
+    rows = zq.read_trace(trace("3 16 0 1 0 6 6 1"), 1)
+    decisions, retries = zq.replay(tmp_path, "zq_replay_pos", rows, -0.042, VDD, FLOP)
+    assert (decisions, retries) == ([1], 0)
+    assert ".param dvt=-0.042 clocks=1 read_delay=4.975e-10" in calls[0][1]
+    assert (tmp_path / "zq_replay_pos.csv").read_text().split("\n")[1].startswith("3,16,0,1,0,6,6,1,1,0.35")
+
+
+def test_failed_source_stepping_is_run_again_with_the_whole_chain(tmp_path, monkeypatch):
+    calls = []
+    failed = "Warning: source stepping failed\nError: The operating point could not be simulated successfully.\n"
+    monkeypatch.setattr(zq, "ngspice", fake_ngspice([failed, GOOD_LOG], calls))
+    rows = zq.read_trace(trace("0 16 0 0 0 6 6 1"), 1)
+    assert zq.replay(tmp_path, "zq_replay_pos", rows, 0.045, VDD, FLOP) == ([1], 1)
+    assert zq.FAST_OPERATING_POINT in calls[0][1]
+    assert zq.FAST_OPERATING_POINT not in calls[1][1] and ".options klu\n" in calls[1][1]
+
+
+def test_other_failures_are_not_run_again(tmp_path, monkeypatch):
+    calls = []
+    monkeypatch.setattr(zq, "ngspice", fake_ngspice(["Error: measure dec_now find(AT) : out of interval\n", GOOD_LOG],
+                                                    calls))
+    with pytest.raises(BenchError):
+        zq.replay(tmp_path, "zq_replay_pos", zq.read_trace(trace("0 16 0 0 0 6 6 1"), 1), 0.045, VDD, FLOP)
+    assert len(calls) == 1
 
 
 # ROWS
@@ -229,12 +176,21 @@ def sign(pu, pd, pu_lin=2.0, pd_lin=3.0, pu_tap=50.0, pd_tap=51.0):
 
 
 def test_rows_take_the_sign_farther_from_48_ohm():
-    for pos, neg in ((sign(46.0, 49.0, pu_tap=47.0), sign(50.5, 47.5, pu_tap=52.0)),
-                     (sign(50.5, 47.5, pu_tap=52.0), sign(46.0, 49.0, pu_tap=47.0))):
+    for pos, neg in ((sign(46.0, 49.0, pu_tap=47.0, pd_tap=53.0), sign(50.5, 47.5, pu_tap=52.0, pd_tap=50.0)),
+                     (sign(50.5, 47.5, pu_tap=52.0, pd_tap=50.0), sign(46.0, 49.0, pu_tap=47.0, pd_tap=53.0))):
         figures = zq.rows({"pos": pos, "neg": neg})
         assert figures["pullup_ohm"] == 50.5
-        assert figures["pullup_ohm_tap_on"] == 52.0
         assert figures["pulldown_ohm"] == 49.0
+        assert figures["pullup_ohm_tap_on"] == 52.0
+        assert figures["pulldown_ohm_tap_on"] == 53.0
+
+
+def test_tap_on_rows_pick_their_own_sign():
+    # the static figure of one sign is farther from 48 ohm, the tap-on figure of the other
+    for pos, neg in ((sign(44.0, 48.0, pu_tap=47.0), sign(47.0, 48.0, pu_tap=51.0)),
+                     (sign(47.0, 48.0, pu_tap=51.0), sign(44.0, 48.0, pu_tap=47.0))):
+        figures = zq.rows({"pos": pos, "neg": neg})
+        assert (figures["pullup_ohm"], figures["pullup_ohm_tap_on"]) == (44.0, 51.0)
 
 
 def test_rows_take_the_worse_linearity():
@@ -246,8 +202,23 @@ def test_rows_take_the_worse_linearity():
 def test_rows_need_both_signs():
     with pytest.raises(BenchError):
         zq.rows({"pos": sign(48, 48)})
+    with pytest.raises(BenchError):
+        zq.rows({"pos": sign(48, 48), "zero": sign(48, 48)})
     with pytest.raises(KeyError):
         zq.rows({"pos": sign(48, 48), "neg": {"pu_ohm": 48.0}})
+
+
+def test_drivers_measure_each_pair_of_codes_once(tmp_path, monkeypatch):
+    measured = []
+
+    def driver(folder, pu_code, pd_code):
+        measured.append((pu_code, pd_code))
+        return {figure: 40.0 + pu_code + pd_code / 10 for figure in zq.DRIVER_FIGURES}
+    monkeypatch.setattr(zq, "driver_dc", driver)
+    signs = zq.drivers(tmp_path, {"pos": {"pu_code": 5, "pd_code": 6}, "neg": {"pu_code": 7, "pd_code": 8},
+                                  "zero": {"pu_code": 5, "pd_code": 6}})
+    assert sorted(measured) == [(5, 6), (7, 8)]
+    assert (signs["pos"]["pu_ohm"], signs["neg"]["pd_ohm"], signs["zero"]["pu_code"]) == (45.6, 47.8, 5)
 
 
 # DRIVER DECK ON A STAND-IN LEG
@@ -268,13 +239,19 @@ def stand_in_leg(bend=0.0):
         ".ends tx_leg"]) + "\n"
 
 
-def run_driver_dc(tmp_path, cells, arguments=()):
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+def run_deck(tmp_path, deck, cells, arguments=(), kit=False):
+    init, models = "set num_threads=1\n", ""
+    if kit:
+        # the replica's enable inverter is a pair of the kit's FinFETs
+        pdk = Path(os.environ["PDK_ROOT"]) / "asap7" / "models"
+        init += f"osdi {pdk / 'osdi' / 'bsimcmg.osdi'}\n"
+        models = f".include {pdk / 'ngspice' / '7nm_TT.pm'}\n"
+    (tmp_path / ".spiceinit").write_text(init)
     (tmp_path / "header.spice").write_text(
-        f".temp 25\n.param vdd={VDD}\n.param rspread=1.0 cspread=1.0 rref=240.0 cwire=0.15e-15\n")
+        f"{models}.temp 25\n.param vdd={VDD}\n.param rspread=1.0 cspread=1.0 rref=240.0 cwire=0.15e-15\n")
     (tmp_path / "cells.spice").write_text(cells)
     (tmp_path / "root").symlink_to(ROOT)
-    done = subprocess.run(["ngspice", "-b", *arguments, "root/benches/driver_dc.sp"], cwd=tmp_path,
+    done = subprocess.run(["ngspice", "-b", *arguments, f"root/benches/{deck}"], cwd=tmp_path,
                           capture_output=True, text=True, timeout=120)
     text = done.stdout + done.stderr
     figures = {m.group(1): float(m.group(2)) for m in re.finditer(r"(?m)^(\w+) = ([-+0-9.eE]+)\s*$", text)}
@@ -282,7 +259,7 @@ def run_driver_dc(tmp_path, cells, arguments=()):
 
 
 def test_driver_dc_known_answer(tmp_path):
-    code, text, figures = run_driver_dc(tmp_path, stand_in_leg(), ["-Dtrim_pu=3", "-Dtrim_pd=9"])
+    code, text, figures = run_deck(tmp_path, "driver_dc.sp", stand_in_leg(), ["-Dtrim_pu=3", "-Dtrim_pd=9"])
     assert code == 0, text[-2000:]
     pu_leg, pd_leg = 4000 / 13, 3000 / 19
     assert figures["pu_ohm"] == pytest.approx(pu_leg / 5, rel=1e-4)
@@ -294,7 +271,7 @@ def test_driver_dc_known_answer(tmp_path):
 
 
 def test_driver_dc_linearity_of_a_bent_leg(tmp_path):
-    code, text, figures = run_driver_dc(tmp_path, stand_in_leg(bend=1.0), ["-Dtrim_pu=6", "-Dtrim_pd=6"])
+    code, text, figures = run_deck(tmp_path, "driver_dc.sp", stand_in_leg(bend=1.0), ["-Dtrim_pu=6", "-Dtrim_pd=6"])
     assert code == 0, text[-2000:]
     # conductance 1 + v across the leg: impedance at 0.2 and 0.8 VDDQ against VDDQ/2
     ratios = [(1 + 0.35) / (1 + volts) for volts in (0.56, 0.14)]
@@ -305,65 +282,47 @@ def test_driver_dc_linearity_of_a_bent_leg(tmp_path):
 
 
 def test_driver_dc_refuses_a_bad_code(tmp_path):
-    code, text, figures = run_driver_dc(tmp_path, stand_in_leg(), ["-Dtrim_pu=16"])
+    code, text, figures = run_deck(tmp_path, "driver_dc.sp", stand_in_leg(), ["-Dtrim_pu=16"])
     assert code != 0
     assert "pu_ohm" not in figures
 
 
 def test_driver_dc_without_a_leg_fails(tmp_path):
-    code, text, figures = run_driver_dc(tmp_path, "* no leg here\n")
+    code, text, figures = run_deck(tmp_path, "driver_dc.sp", "* no leg here\n")
     assert code != 0
     assert not any(name.startswith(("pu_", "pd_")) for name in figures)
 
 
-# DECK RUNS
+# REPLICA DECK ON A STAND-IN LEG
 
-def fake_ngspice(logs, calls):
-    """Stands in for ngspice_run.ngspice: each run writes the next log and fails if it holds an error."""
-    def run(folder, deck, log, arguments=()):
-        text = logs.pop(0)
-        calls.append((deck, (folder / deck).read_text()))
-        (folder / log).write_text(text)
-        if "rror" in text:
-            raise BenchError(f"{deck}: ngspice failed")
-        return text
-    return run
+def test_replica_dc_known_answer(tmp_path):
+    code, text, figures = run_deck(tmp_path, "replica_dc.sp", stand_in_leg(), kit=True)
+    assert code == 0, text[-2000:]
+    assert figures["supply_v"] == pytest.approx(VDD)
+    # leg A at code c is 4000 / (10 + c) ohm, in series with the replica's 7.5 ohm
+    for code_value in (0, 6, 15):
+        assert figures[f"replica_pu_ohm_{code_value}"] == pytest.approx(4000 / (10 + code_value) + 7.5, rel=1e-4)
 
 
-GOOD_LOG = "dec_0 = 0.7\nzq_0 = 0.35\nzqd_0 = 0.35\nvref_0 = 0.35\nvmid_0 = 0.35\n"
-
-
-def test_failed_source_stepping_is_run_again_with_the_whole_chain(tmp_path, monkeypatch):
-    calls = []
-    failed = "Warning: source stepping failed\nError: The operating point could not be simulated successfully.\n"
-    monkeypatch.setattr(zq, "ngspice", fake_ngspice([failed, GOOD_LOG], calls))
-    deck = zq.Deck(tmp_path, "zq_pos", 0.045, VDD)
-    assert deck([zq.Comparison("vmid", 16, 0, enable=0)]) == [True]
-    assert deck.retries == 1
-    assert zq.FAST_OPERATING_POINT in calls[0][1]
-    assert zq.FAST_OPERATING_POINT not in calls[1][1] and ".options klu\n" in calls[1][1]
-    assert ".param dvt=0.045 slots=1" in calls[1][1]
-
-
-def test_other_failures_are_not_run_again(tmp_path, monkeypatch):
-    calls = []
-    monkeypatch.setattr(zq, "ngspice", fake_ngspice(["Error: measure dec_now find(AT) : out of interval\n", GOOD_LOG], calls))
-    with pytest.raises(BenchError):
-        zq.Deck(tmp_path, "zq_pos", 0.045, VDD)([zq.Comparison("vmid", 16, 0, enable=0)])
-    assert len(calls) == 1
+def test_replica_dc_without_a_leg_fails(tmp_path):
+    code, text, figures = run_deck(tmp_path, "replica_dc.sp", "* no leg here\n", kit=True)
+    assert code != 0
+    assert not any(name.startswith("replica_pu_ohm") for name in figures)
 
 
 # LOGIC ON THE MODEL
 
-def model_run(codes, failures=()):
+def model_run(codes, failures=(), trace_text=None, clocks=2):
     """A stand-in for logic_model.run that answers by offset: {offset_mv: (pu, pd, error)}."""
     calls = []
 
     def run(binary, scenario, parameters, log, expected, plusargs):
-        calls.append((scenario, plusargs))
+        calls.append((scenario, dict(plusargs)))
+        if "trace" in plusargs and trace_text is not None:
+            Path(plusargs["trace"]).write_text(trace_text)
         pu, pd, error = codes[float(plusargs["offset_mv"])]
         return {"pu_code": float(pu), "pd_code": float(pd), "zq_error": float(error), "flip_tap_chop0": 5.0,
-                "flip_tap_chop1": 27.0}, list(failures)
+                "flip_tap_chop1": 27.0, "sequence_clocks": float(clocks)}, list(failures)
     return run, calls
 
 
@@ -376,23 +335,67 @@ def test_logic_search_known_answer(monkeypatch, tmp_path):
 
 
 @pytest.mark.parametrize("codes, failures", [({45.0: (6, 6, 0)}, ["power_up: a logic output was X"]),
-                                             ({45.0: (16, 6, 0)}, []), ({45.0: (6, -1, 0)}, [])])
+                                             ({45.0: (16, 6, 0)}, []), ({45.0: (6, -1, 0)}, []),
+                                             ({45.0: (6.5, 6, 0)}, [])])
 def test_logic_search_failed_check_or_no_code_fails(monkeypatch, tmp_path, codes, failures):
     monkeypatch.setattr(zq.logic_model, "run", model_run(codes, failures)[0])
     with pytest.raises(BenchError):
         zq.logic_search("tb.vvp", "p.txt", tmp_path, 0.7, 45.0, "zq_logic_pos")
 
 
-def test_logic_calibration_keeps_each_sign_with_its_codes(monkeypatch, tmp_path):
-    monkeypatch.setattr(zq.logic_model, "run", model_run({45.0: (5, 6, 0), -45.0: (7, 8, 0)})[0])
-    measured = []
+def test_sequence_reads_its_trace(monkeypatch, tmp_path):
+    run, calls = model_run({45.0: (7, 6, 0)}, trace_text=trace("3 16 0 0 0 6 6 1", "4 5 1 0 1 8 6 0"))
+    monkeypatch.setattr(zq.logic_model, "run", run)
+    found = zq.sequence("tb.vvp", "p.txt", tmp_path, 0.7, 45.0, "zq_sequence_pos", traced=True)
+    assert (found["pu_code"], found["pd_code"], found["sequence_clocks"]) == (7, 6, 2)
+    assert [row.tap for row in found["trace"]] == [16, 5]
+    assert calls[0][0] == zq.SEQUENCE_SCENARIO
+    assert calls[0][1]["trace"] == str((tmp_path / "zq_sequence_pos_trace.txt").resolve())
 
-    def driver(folder, pu_code, pd_code):
-        measured.append((pu_code, pd_code))
-        return {figure: 40.0 + pu_code + pd_code / 10 for figure in zq.DRIVER_FIGURES}
-    monkeypatch.setattr(zq, "driver_dc", driver)
-    signs = zq.logic_calibration(tmp_path, "tb.vvp", "p.txt", 0.7)
-    assert sorted(measured) == [(5, 6), (7, 8)]
-    assert (signs["pos"]["pu_code"], signs["pos"]["pu_ohm"], signs["pos"]["offset_mv"]) == (5, 45.6, 45.0)
-    assert (signs["neg"]["pd_code"], signs["neg"]["pd_ohm"], signs["neg"]["offset_mv"]) == (8, 47.8, -45.0)
-    assert zq.rows(signs)["pullup_ohm"] == 45.6
+
+def test_sequence_without_a_trace_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(zq.logic_model, "run", model_run({45.0: (7, 6, 0)})[0])
+    with pytest.raises(BenchError):
+        zq.sequence("tb.vvp", "p.txt", tmp_path, 0.7, 45.0, "zq_sequence_pos", traced=True)
+
+
+def test_sequence_with_a_short_trace_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(zq.logic_model, "run", model_run({45.0: (7, 6, 0)}, trace_text=trace("3 16 0 0 0 6 6 1"),
+                                                         clocks=2)[0])
+    with pytest.raises(BenchError):
+        zq.sequence("tb.vvp", "p.txt", tmp_path, 0.7, 45.0, "zq_sequence_pos", traced=True)
+
+
+def update_output(phases, worst=None, one_step=16):
+    figures = {f"zq_update_clocks_phase{phase}": float(clocks) for phase, clocks in enumerate(phases)}
+    return figures | {"zq_update_phases": float(len(phases)), "zq_one_step_clocks": float(one_step),
+                      "zq_update_clocks": float(max(phases) if worst is None else worst)}
+
+
+def test_update_figures_known_answer():
+    found = zq.update_figures(update_output([9, 14, 11, 16, 12, 10, 13, 15]), "zq_update_pos")
+    assert found["phases"] == [9, 14, 11, 16, 12, 10, 13, 15]
+    assert (found["worst"], found["one_step"]) == (16, 16)
+
+
+@pytest.mark.parametrize("figures", [update_output([9, 14], worst=9), update_output([9, 14]) | {"zq_update_phases": 3.0},
+                                     update_output([9, 14]) | {"zq_update_phases": 0.0},
+                                     {key: value for key, value in update_output([9, 14]).items()
+                                      if key != "zq_update_clocks_phase1"}])
+def test_update_figures_that_disagree_fail(figures):
+    with pytest.raises(BenchError):
+        zq.update_figures(figures, "zq_update_pos")
+
+
+def test_update_passes_the_settled_codes(monkeypatch, tmp_path):
+    calls = []
+
+    def run(binary, scenario, parameters, log, expected, plusargs):
+        calls.append((scenario, plusargs))
+        return update_output([5, 7]), ["zq_update: a phase ended at 8/7"]
+    monkeypatch.setattr(zq.logic_model, "run", run)
+    found, failures = zq.update("tb.vvp", "p.txt", tmp_path, -45.0, {"pu_code": 9, "pd_code": 7}, "zq_update_neg",
+                                (0.70, 0.665))
+    assert found["worst"] == 7 and failures == ["zq_update: a phase ended at 8/7"]
+    assert calls == [(zq.UPDATE_SCENARIO, {"vdd": "0.7000", "vdd_step": "0.6650", "offset_mv": "-45",
+                                           "settled_pu": 9, "settled_pd": 7})]
