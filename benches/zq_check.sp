@@ -3,8 +3,8 @@ zq_check: the logic's comparator levels replayed on the replica, bridge and comp
 .include cells.spice
 .include root/circuits/zq_replica.sp
 
-* scripts/zq.py appends dvt, the number of clocks, the read delay and one PWL level source for
-* every static input below. The levels step one kit flop delay after each falling clock edge, and
+* scripts/zq.py appends dvt, the number of clocks, the read delay, the largest time step and one
+* PWL level source for every static input below. The levels step one kit flop delay after each falling clock edge, and
 * dec is read a flop setup time ahead of the next falling edge, as the logic launches and
 * captures them. The run starts from the operating point of the first clock's levels.
 .param period=1e-9 clock_delay=50e-12 clock_edge=15e-12
@@ -12,6 +12,7 @@ zq_check: the logic's comparator levels replayed on the replica, bridge and comp
 .csparam clock_delay=clock_delay
 .csparam read_delay=read_delay
 .csparam clocks=clocks
+.csparam largest=largest
 
 * SUPPLY
 vsupply vdd 0 {vdd}
@@ -78,10 +79,7 @@ cdec dec 0 1f $ the capture flop D pin and its wire
 .control
 set num_threads=1
 let stop = clock_delay + (clocks - 1) * period + read_delay + 10e-12
-* The step is capped at 10 ps. With 15 or 20 ps the run stops at a clock edge with a time step too
-* small, and 10 ps gives the decisions and nodes of a 5 ps cap within 2 uV at a quarter of the CPU.
 let step = 5e-12
-let largest = 10e-12
 tran $&step $&stop 0 $&largest
 let slot = 0
 * The sensed nodes are taken as the clock starts to rise, dec at the read

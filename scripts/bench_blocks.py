@@ -49,7 +49,8 @@ def driver_transition(folder, vdd, trim_pu, trim_pd):
 
 
 def bridge_taps(folder, vdd, parameters):
-    """zq_bridge's taps and vmid into the comparator's inputs, as ratios to the supply."""
+    """zq_bridge's taps and vmid into the comparator's inputs, as ratios to the supply; returns the
+    taps."""
     taps, vmid = model_parameters.bridge(folder, parameters)
     steps = [(high - low) * vdd * 1e3 for low, high in zip(taps, taps[1:])]
     print(f"bridge_vmid_ratio = {vmid:.6f}")
@@ -58,6 +59,7 @@ def bridge_taps(folder, vdd, parameters):
     print(f"bridge_tap32_ratio = {taps[-1]:.6f}")
     print(f"bridge_step_min_mv = {min(steps):.3f}")
     print(f"bridge_step_max_mv = {max(steps):.3f}")
+    return taps
 
 
 def strobe_delay_line(folder):

@@ -10,8 +10,8 @@ import zq
 from netlist_check import check_transistors
 
 CELLS = ["tx_leg", "pad_esd", "comparator", "zq_bridge"]
-DECKS = ["benches/leg_dc.sp", "benches/replica_dc.sp", "benches/bridge_taps.sp", "benches/comparator_offset.sp", "benches/driver_dc.sp",
-         "benches/zq_check.sp"]
+DECKS = ["benches/leg_dc.sp", "benches/replica_dc.sp", "benches/bridge_taps.sp", "benches/comparator_offset.sp",
+         "benches/driver_dc.sp", "benches/zq_check.sp"]
 UPDATE_SUPPLIES = (0.70, 0.665)  # the fast update's supply step
 WORKERS = 3
 
@@ -32,6 +32,7 @@ def cpu_seconds():
 
 def characterise(folder, vdd):
     parameters = model_parameters.Parameters()
+    taps = []
 
     def legs_and_bridge():
         model_parameters.leg_conductance(folder, parameters)
@@ -39,7 +40,7 @@ def characterise(folder, vdd):
         print(f"replica_series_ohm = {series:.3f}")
         print(f"replica_series_spread_ohm = {spread:.3f}")
         model_parameters.reference(folder, parameters)
-        bench_blocks.bridge_taps(folder, vdd, parameters)
+        taps.extend(bench_blocks.bridge_taps(folder, vdd, parameters))
 
     with ThreadPoolExecutor(2) as pool:
         first = pool.submit(legs_and_bridge)
@@ -49,7 +50,7 @@ def characterise(folder, vdd):
     model_parameters.comparator_residual(probes, parameters)
     path = folder / "model_parameters.txt"
     parameters.write(path, os.environ.get("SIGNOFF_CORNER", "unknown"), "the zq bench")
-    return path, {"pos": dvt_pos, "neg": dvt_neg}
+    return path, {"pos": dvt_pos, "neg": dvt_neg}, taps
 
 
 def flop_timing():
@@ -96,17 +97,20 @@ def replays(folder, vdd, signs, dvts, flop, pool):
             for sign in zq.ROW_SIGNS}
 
 
-def report_replays(signs, dvts, jobs):
+def report_replays(signs, dvts, jobs, taps, vdd):
     total = 0
     for sign, job in jobs.items():
-        decisions, retries = job.result()
+        decisions, nodes, retries = job.result()
         trace = signs[sign]["trace"]
         count, first = zq.compare(trace, decisions)
         total += count
+        for line in zq.mismatches(trace, decisions, nodes, taps, vdd):
+            print(f"zq replay {sign}, {line}")
+        print(f"zq_replay_vref_settle_mv_{sign} = {max(map(abs, zq.settling(trace, nodes, taps, vdd))):.3f}")
         print(f"zq_replay_dvt_{sign} = {dvts[sign]:.6g}")
         print(f"zq_replay_clocks_{sign} = {len(trace)}")
         print(f"zq_replay_undecided_{sign} = {sum(decision is None for decision in decisions)}")
-        print(f"zq_replay_op_retries_{sign} = {retries}")
+        print(f"zq_replay_retries_{sign} = {retries}")
         print(f"zq_sequence_mismatches_{sign} = {count}")
         print(f"zq_sequence_first_mismatch_{sign} = {first}")
     print(f"zq_sequence_mismatches = {total}")
@@ -139,7 +143,7 @@ def updates(binary, path, folder):
 def run(folder, vdd):
     check_transistors(folder, CELLS, DECKS)
     flop = flop_timing()
-    path, dvts = characterise(folder, vdd)
+    path, dvts, taps = characterise(folder, vdd)
     binary = logic_model.compile_model(folder / "model")
     signs = searches(binary, path, folder, vdd)
     before = cpu_seconds()
@@ -148,5 +152,5 @@ def run(folder, vdd):
         driven = pool.submit(zq.drivers, folder, {sign: signs[sign] for sign in zq.ROW_SIGNS}, 1)
         impedance(driven.result())
         updates(binary, path, folder)
-        report_replays(signs, dvts, jobs)
+        report_replays(signs, dvts, jobs, taps, vdd)
     print(f"zq_replay_cpu_s = {cpu_seconds() - before:.1f}")

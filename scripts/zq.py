@@ -8,9 +8,15 @@ from run_folder import ROOT, BenchError
 
 CODES = 16
 TARGET_OHM = 48.0
+TAPS = 33
 LOGIC_HIGH = 0.8  # of vdd, a decision read between the two counts as undecided
 LOGIC_LOW = 0.2
 FAST_OPERATING_POINT = ".options klu noopiter gminsteps=0"
+# A 10 ps cap gives the decisions and nodes of a 5 ps cap within 2 uV at under half the CPU. With 15
+# or 20 ps the run stops at a clock edge with a time step too small, and 10 ps has done so once at
+# ff, so such a run is made again with 5 ps.
+LARGEST_STEPS = (10e-12, 5e-12)
+TOO_SMALL = re.compile(r"(?i)timestep too small")
 DRIVER_FIGURES = ("pu_ohm", "pu_lin_pct", "pu_ohm_tap_on", "pd_ohm", "pd_lin_pct", "pd_ohm_tap_on")
 OFFSETS_MV = {"pos": 45.0, "zero": 0.0, "neg": -45.0}  # the comparator's offset at chop 0
 ROW_SIGNS = ("pos", "neg")  # the rows hold a 3-sigma offset of either sign
@@ -131,18 +137,30 @@ def replay(folder, name, rows, dvt, vdd, flop):
         raise BenchError(f"zq_check.sp does not end with .end or lacks '{FAST_OPERATING_POINT}'")
     text = text[:-len(".end")]
     timing = replay_timing(text, flop)
-    tail = [f".param dvt={dvt:.6g} clocks={len(rows)} read_delay={timing['read_delay']:.6g}",
-            *level_sources(rows, vdd, timing), ".end"]
+    sources = level_sources(rows, vdd, timing)
     retries = 0
-    try:
-        log = simulate(folder, name, text, tail)
-    except BenchError:
-        if "source stepping failed" not in (folder / f"{name}.log").read_text(errors="replace"):
-            raise
-        # Source stepping alone can fail on a symmetric state (seen with dvt = 0); ngspice's
-        # whole chain, Newton and gmin stepping first, then finds the operating point.
-        log = simulate(folder, f"{name}_gmin", text.replace(FAST_OPERATING_POINT, ".options klu"), tail)
-        retries = 1
+    run, largest = name, LARGEST_STEPS[0]
+    while True:
+        tail = [f".param dvt={dvt:.6g} clocks={len(rows)} read_delay={timing['read_delay']:.6g} "
+                f"largest={largest:.6g}", *sources, ".end"]
+        try:
+            log = simulate(folder, run, text, tail)
+            break
+        except BenchError:
+            found = (folder / f"{run}.log").read_text(errors="replace")
+            if retries >= 2:
+                raise
+            if "source stepping failed" in found:
+                # Source stepping alone can fail on a symmetric state (seen with dvt = 0); ngspice's
+                # whole chain, Newton and gmin stepping first, then finds the operating point.
+                text = text.replace(FAST_OPERATING_POINT, ".options klu")
+                run = f"{name}_gmin"
+            elif TOO_SMALL.search(found) and largest > LARGEST_STEPS[-1]:
+                largest = LARGEST_STEPS[-1]
+                run = f"{name}_fine"
+            else:
+                raise
+            retries += 1
     decisions = read_decisions(log, len(rows), vdd)
     nodes = [{node: printed(log, f"{node}_{slot}") for node in NODES} for slot in range(len(rows))]
     table = [",".join([*TRACE_COLUMNS, "transistor_dec", *NODES])]
@@ -150,7 +168,29 @@ def replay(folder, name, rows, dvt, vdd, flop):
         table.append(",".join([*map(str, row), "x" if decision is None else str(decision),
                                *(f"{found[node]:.6f}" for node in NODES)]))
     (folder / f"{name}.csv").write_text("\n".join(table) + "\n")
-    return decisions, retries
+    return decisions, nodes, retries
+
+
+# The bridge's tap at each deciding edge against its settled value, and where a decision differs
+def settling(rows, nodes, taps, vdd):
+    if len(rows) != len(nodes) or len(taps) != TAPS:
+        raise BenchError(f"{len(nodes)} node sets for {len(rows)} clocks and {len(taps)} bridge taps")
+    return [(found["vref"] - taps[min(row.tap, TAPS - 1)] * vdd) * 1e3 for row, found in zip(rows, nodes)]
+
+
+def mismatches(rows, decisions, nodes, taps, vdd):
+    deviations = settling(rows, nodes, taps, vdd)
+    lines = []
+    for index, (row, decision) in enumerate(zip(rows, decisions)):
+        if decision == row.dec:
+            continue
+        jump = row.tap - rows[index - 1].tap if index else 0
+        found = nodes[index]
+        sensed = (found["ga"] - found["gb"]) * (1 if row.chop == 0 else -1) * 1e3
+        lines.append(f"clock {row.clock}: tap {row.tap} ({jump:+d}), sel {row.sel}, chop {row.chop}, codes "
+                     f"{row.rep_pu}/{row.rep_pd}, model {row.dec}, transistor {'x' if decision is None else decision}, "
+                     f"input {sensed:.2f} mV at the edge, vref {deviations[index]:+.2f} mV from its settled tap")
+    return lines
 
 
 def simulate(folder, run, text, tail):

@@ -123,6 +123,29 @@ def test_compare_counts_every_differing_clock():
         zq.compare(rows, [1, 0, 1])
 
 
+def test_settling_against_the_settled_taps():
+    rows = zq.read_trace(trace("0 5 1 0 1 6 6 0", "1 27 1 1 1 6 6 0", "2 40 1 1 1 6 6 0"), 3)
+    taps = [0.4 + 0.005 * tap for tap in range(zq.TAPS)]
+    nodes = [{"vref": 0.7 * 0.425 + 0.0017}, {"vref": 0.7 * 0.535 - 0.0029}, {"vref": 0.7 * 0.56}]
+    assert zq.settling(rows, nodes, taps, VDD) == pytest.approx([1.7, -2.9, 0.0])
+    with pytest.raises(BenchError):
+        zq.settling(rows, nodes[:2], taps, VDD)
+    with pytest.raises(BenchError):
+        zq.settling(rows, nodes, taps[:32], VDD)
+
+
+def test_mismatch_lines_give_the_input_in_the_input_sense():
+    rows = zq.read_trace(trace("0 5 1 0 1 6 6 0", "1 27 1 1 1 6 6 0", "2 27 1 1 1 6 6 1"), 3)
+    taps = [0.4 + 0.005 * tap for tap in range(zq.TAPS)]
+    nodes = [{"vref": 0.2975, "ga": 0.33, "gb": 0.2975}, {"vref": 0.3716, "ga": 0.3716, "gb": 0.33},
+             {"vref": 0.3745, "ga": 0.3745, "gb": 0.33}]
+    lines = zq.mismatches(rows, [0, 1, 1], nodes, taps, VDD)
+    assert len(lines) == 1
+    # chop 1 puts vref on ga, so the input is gb - ga
+    assert lines[0].startswith("clock 1: tap 27 (+22), sel 1, chop 1, codes 6/6, model 0, transistor 1, input -41.60 mV")
+    assert lines[0].endswith("vref -2.90 mV from its settled tap")
+
+
 # REPLAY RUNS
 
 def fake_ngspice(logs, calls):
@@ -143,9 +166,10 @@ def test_replay_writes_levels_and_reads_each_clock(tmp_path, monkeypatch):
     calls = []
     monkeypatch.setattr(zq, "ngspice", fake_ngspice([GOOD_LOG], calls))
     rows = zq.read_trace(trace("3 16 0 1 0 6 6 1"), 1)
-    decisions, retries = zq.replay(tmp_path, "zq_replay_pos", rows, -0.042, VDD, FLOP)
+    decisions, nodes, retries = zq.replay(tmp_path, "zq_replay_pos", rows, -0.042, VDD, FLOP)
     assert (decisions, retries) == ([1], 0)
-    assert ".param dvt=-0.042 clocks=1 read_delay=4.975e-10" in calls[0][1]
+    assert nodes == [{node: 0.35 for node in zq.NODES}]
+    assert ".param dvt=-0.042 clocks=1 read_delay=4.975e-10 largest=1e-11" in calls[0][1]
     assert (tmp_path / "zq_replay_pos.csv").read_text().split("\n")[1].startswith("3,16,0,1,0,6,6,1,1,0.35")
 
 
@@ -154,9 +178,29 @@ def test_failed_source_stepping_is_run_again_with_the_whole_chain(tmp_path, monk
     failed = "Warning: source stepping failed\nError: The operating point could not be simulated successfully.\n"
     monkeypatch.setattr(zq, "ngspice", fake_ngspice([failed, GOOD_LOG], calls))
     rows = zq.read_trace(trace("0 16 0 0 0 6 6 1"), 1)
-    assert zq.replay(tmp_path, "zq_replay_pos", rows, 0.045, VDD, FLOP) == ([1], 1)
+    assert zq.replay(tmp_path, "zq_replay_pos", rows, 0.045, VDD, FLOP)[::2] == ([1], 1)
     assert zq.FAST_OPERATING_POINT in calls[0][1]
     assert zq.FAST_OPERATING_POINT not in calls[1][1] and ".options klu\n" in calls[1][1]
+
+
+def test_a_stopped_run_is_made_again_with_a_finer_step(tmp_path, monkeypatch):
+    calls = []
+    stopped = "doAnalyses: TRAN:  Timestep too small; time = 1.31e-08, timestep = 1.25e-23: trouble with node \"clk\"\n" \
+              "tran simulation(s) aborted\nError: measure dec_now find(AT) : out of interval\n"
+    monkeypatch.setattr(zq, "ngspice", fake_ngspice([stopped, GOOD_LOG], calls))
+    rows = zq.read_trace(trace("0 16 0 0 0 6 6 1"), 1)
+    assert zq.replay(tmp_path, "zq_replay_neg", rows, 0.045, VDD, FLOP)[::2] == ([1], 1)
+    assert "largest=1e-11" in calls[0][1] and "largest=5e-12" in calls[1][1]
+    assert calls[1][0] == "zq_replay_neg_fine.sp"
+
+
+def test_a_run_stopped_at_the_finer_step_fails(tmp_path, monkeypatch):
+    calls = []
+    stopped = "doAnalyses: TRAN:  Timestep too small; time = 1.31e-08\nError: out of interval\n"
+    monkeypatch.setattr(zq, "ngspice", fake_ngspice([stopped, stopped, GOOD_LOG], calls))
+    with pytest.raises(BenchError):
+        zq.replay(tmp_path, "zq_replay_neg", zq.read_trace(trace("0 16 0 0 0 6 6 1"), 1), 0.045, VDD, FLOP)
+    assert len(calls) == 2
 
 
 def test_other_failures_are_not_run_again(tmp_path, monkeypatch):
