@@ -2,16 +2,17 @@
 
 ## Design
 
-The impedance rows now take their codes from zq_cal's search on the real-number model, at +45
-and -45 mV of model offset, with the model reading the leg, bridge and comparator figures that the
-blocks bench measures at its corner; the driver is then measured on transistors at those codes.
-The transistor search described here stays in the blocks bench as a printed cross-check
-(zq_transistor_*, and zq_transistor_code_differences against the logic's codes). The bench deck benches/zq_check.sp holds zq_replica (three tx_leg
-instances and an enable inverter), pad_esd and the reference {rref} on zq, zq_bridge and the
-comparator. scripts/zq.py runs the search one step at a time, each step a short run, and then
-measures tx_driver with five legs on the bit at the found codes (benches/driver_dc.sp). The rows
-take, of the two comparator offset signs, the impedance farther from 48 ohm and the worse
-linearity.
+The impedance rows take their codes from zq_cal's search on the real-number model, at +45 and -45
+mV of model offset, and the driver is measured on transistors at those codes. The search on the
+replica that this note describes, written in Python and run one step at a time, has since been
+retired. The zq bench replays the logic's own comparator sequence on the same deck instead (the
+note "The zq bench"), and the figures below are those of the retired search.
+
+The bench deck benches/zq_check.sp holds zq_replica (three tx_leg instances and an enable
+inverter), pad_esd and the reference {rref} on zq, zq_bridge and the comparator. scripts/zq.py ran
+the search one step at a time, each step a short run, and then measured tx_driver with five legs
+on the bit at the found codes (benches/driver_dc.sp). The rows take, of the two comparator offset
+signs, the impedance farther from 48 ohm and the worse linearity.
 
 The search has three parts:
 
