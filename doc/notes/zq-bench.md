@@ -65,11 +65,10 @@ its own resistance is lower.
 
 ## Results
 
-These runs used a copy of the tree whose model carried the replica term and whose testbench had a
-stand-in `zq_sequence`. That stand-in ran the present logic's full search to the first clock of
-DUTY, traced the comparator's pins at each rising edge and dec at the following falling edge, and
-had no fast update. Its `zq_update` printed zeros, so the fast-update figures below are not
-measured. The driver is the schematic, the codes are the model's.
+These runs used the logic with the comparator port on the falling edge and its testbench scenarios
+`zq_sequence` and `zq_update`, with the replica term added to the model, on a copy of the tree. The
+driver is the schematic, the codes are the model's. Each trace holds 93 clocks (the full search and
+one round of the fast update).
 
 | Corner | Codes +45 / 0 / -45 mV | Pull-up / pull-down ohm | Linearity pu / pd | Tap-on pu / pd ohm | zq_error |
 |---|---|---|---|---|---|
@@ -78,19 +77,22 @@ measured. The driver is the schematic, the codes are the model's.
 | ff | 3/3, 3/3, 3/3 | 45.73 / 46.36 | 1.49 / 2.72% | 46.90 / 47.70 | 0 / 0 |
 
 The rows take the sign farther from 48 ohm. At ss that is 13/12 for the large-signal rows and 12/11
-for the tap-on rows. Every impedance row holds at every corner with at least 2.4 ohm to spare.
+for the tap-on rows. Every impedance row holds at every corner with at least 1.8 ohm to spare.
 
-| Corner | Replay mismatches +45 / -45 mV | Largest vref error at a deciding edge | bench_cpu_s |
-|---|---|---|---|
-| tt | 0 / 0 | 0.63 / 0.70 mV | 104.1 |
-| ss | 2 / 3 | 2.91 / 3.11 mV | 109.2 |
-| ff | 2 / 3 | 0.10 / 0.20 mV | 167.2 (one replay made again at 5 ps) |
+| Corner | Fast update, worst phase +45 / 0 / -45 mV | One step from an override | Replay mismatches +45 / -45 mV | Largest vref error at a deciding edge | bench_cpu_s |
+|---|---|---|---|---|---|
+| tt | 0 / 0 / 0 | 19 | 0 / 0 | 0.76 / 0.70 mV | 166.0 |
+| ss | 13 / 11 / 16 | 19 | 3 / 7 | 2.92 / 3.12 mV | 157.0 |
+| ff | 0 / 0 / 0 | 19 | 2 / 4 | 0.20 / 0.20 mV | 228.7 (one replay made again at 5 ps) |
 
-Each trace held 63 clocks. The replays took 64, 73 and 127 CPU-s of these figures.
+The fast update is taken over the 36 phases of the update's schedule. The supply step moves no
+code at tt and ff, so the row is met there without a step. At ss the worst phase takes 16 word
+clocks at -45 mV, exactly the limit. The characterisation took 35 to 43 CPU-s of each figure, and
+ff goes over the 3 minutes aimed at because one replay is made twice.
 
 ## Why the replay differs from the model
 
-Every differing clock is one where the model's input lies within 0.8 mV of its threshold. Two terms
+Every differing clock is one where the model's input lies within 1.4 mV of its threshold. Two terms
 that the model lacks move the transistor's threshold by more than that.
 
 - Chop reverses the offset with about 2% more gain than the model's mirror. In the comparator's own
@@ -103,11 +105,18 @@ that the model lacks move the transistor's threshold by more than that.
   with a time constant of about 125 ps. vref is then 2.1 to 3.1 mV from its settled tap at the first
   edge after such a change (0.6 to 0.7 mV at tt, at most 0.2 mV at ff).
 
-At ss the chop-1 term alone turns three of the five clocks the transistor's way. The other two are
-chop-0 clocks with 0.60 and 0.08 mV of model margin, the first edges after a 26-tap change, with vref
-3.0 and 2.9 mV low. At ff, where vref is settled, the chop-1 term accounts for the three clocks at
--45 mV. The two at +45 mV (model margins of 0.04 and 0.49 mV) follow neither term. The flip point
-also moves with the common mode and the input path, and the offset bench holds vref at tap 16.
+At ss five of the ten differing clocks are chop-1 clocks, all of which the chop-1 term turns the
+transistor's way. The other five are chop-0 clocks with 0.08 to 1.37 mV of model margin, the first
+edges after a 12- to 26-tap change, with vref 1.75 to 3.12 mV low. At ff, where vref is settled,
+the chop-1 term accounts for the four clocks at -45 mV. The two at +45 mV (model margins of 0.04 and
+0.49 mV) follow neither term. The flip point also moves with the common mode and the input path,
+and the offset bench holds vref at tap 16.
+
+The chop-0 readings at ss read "above" where the model reads "below", which steers the pull-up
+search towards a weaker code. The replay does not close the loop, so it does not show where the
+transistor search would end. Had it ended a code weaker at -45 mV (11/10), the pull-down's tap-on
+figure would be 52.92 ohm, outside the band. So the bridge's settling should be fixed in the design
+before the model is made to copy it.
 
 On a short run at ss, halving the ladder's resistors or doubling the fins of every pass device in
 the tap tree changed the error at the edge by less than 0.3 mV, and four times the fins made it
@@ -119,6 +128,14 @@ comparator runs a corner. For the bridge it needs the previous clock's tap and t
 change left at the deciding edge, measured on a short bridge run at the logic's timing at each
 corner. The design could instead give the bridge a second clock after a change of chop phase, at the
 cost of clocks in the fast update.
+
+## Bridge fault
+
+The planted bridge fault (the bottom end section of the ladder at 61.5 units) is judged on this
+bench. On the same copy with the fault applied, the logic's search ended on pull-up code 4 at tt
+and 9 at ss at every offset, and the driver measured 52.88 and 52.89 ohm there, so pullup_impedance
+fails at both corners by less than 0.1 ohm. The zq bench took 315.7 CPU-s at tt and 159.2 CPU-s at
+ss with the fault.
 
 ## Blocks bench
 
