@@ -37,6 +37,7 @@ module tolzq_model (
   input  logic [1:0] cmp_sel_i,
   input  logic       cmp_chop_i,
   output logic       cmp_dec_o,
+  input  logic       cmp_check_i,           // comparator level timing checked while high
   input  logic       det_en_i,
 
   // READ SIDE
@@ -70,6 +71,7 @@ module tolzq_model (
     .sel_i         (cmp_sel_i),
     .chop_i        (cmp_chop_i),
     .avg_i         (avg_v),
+    .check_i       (cmp_check_i),
     .dec_o         (cmp_dec_o)
   );
 

@@ -169,6 +169,7 @@ module tolzq_tb;
     .cmp_sel_i       (cmp_sel),
     .cmp_chop_i      (cmp_chop),
     .cmp_dec_o       (cmp_dec),
+    .cmp_check_i     (rst_n),
     .det_en_i        (det_en),
     .rd_delay_i      (rd_delay),
     .rd_gate_i       (rd_gate),
@@ -239,10 +240,35 @@ module tolzq_tb;
 
   // TRACE OF THE CODES
   always @(posedge clk)
-    if (trace_fd != 0 && rst_n)
+    if (trace_fd != 0 && rst_n && scenario != "zq_sequence")
       $fdisplay(trace_fd, "%0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d", clocks, state,
                 rate_half, pu_code, pd_code, $signed(phase_code1), $signed(phase_code2), $signed(phase_code3),
                 rd_delay, rep_pu_code, rep_pd_code, bridge_tap, idle);
+
+  // COMPARATOR TRACE
+  // The levels on the comparator's pins at each deciding edge, and the decision as the logic
+  // takes it at the next falling edge. The pins change only on falling edges, so they are read
+  // at the rising edge before any of them moves.
+  bit          comparator_tracing = 1'b0;
+  int unsigned comparator_lines   = 0;
+
+  always @(posedge clk)
+    if (trace_fd != 0 && comparator_tracing) begin
+      logic [5:0] tap;
+      logic [1:0] sel;
+      logic       chop, enable;
+      logic [3:0] up, down;
+      tap    = bridge_tap;
+      sel    = cmp_sel;
+      chop   = cmp_chop;
+      enable = rep_en;
+      up     = rep_pu_code;
+      down   = rep_pd_code;
+      @(negedge clk);
+      #1 $fdisplay(trace_fd, "%0d %0d %0d %0d %0d %0d %0d %0d", comparator_lines, tap, sel, chop, enable, up, down,
+                   u_logic.cmp_dec);
+      comparator_lines++;
+    end
 
   // REGISTER PORT
   task automatic read_register(input logic [3:0] address, output logic [7:0] value);
@@ -524,58 +550,147 @@ module tolzq_tb;
     $display("dqs_duty_pct = %0.3f", u_model.u_duty.dqs_duty_pct());
   endtask
 
+  // ZQ ALONE
+  // The ZQ scenarios hold the duty loop back on the first clock of DUTY and then run zq_cal as
+  // ACTIVE or a wake would: the update through its update_i, a round through one zq_round pulse.
+  // zq_cal sees the same inputs as there, and the duty loop and read training, which take most of
+  // a power-up, are left out.
+  task automatic zq_power_up;
+    force u_logic.u_duty_loop.start_i = 1'b0;
+    power_up_to(StateDuty);
+  endtask
+
+  // SCENARIO: ZQ SEARCH AND ONE ROUND
+  // The comparator trace runs from the first comparison of the search to the end of the round.
+  task automatic run_zq_sequence;
+    int unsigned waited;
+    fork
+      begin
+        wait (rst_n === 1'b1 && int'(u_logic.u_zq_cal.kind_q) != 0);
+        comparator_tracing = 1'b1;
+      end
+    join_none
+    zq_power_up();
+    @(negedge clk);
+    force u_logic.u_zq_cal.round_i = 1'b1;
+    @(negedge clk);
+    release u_logic.u_zq_cal.round_i;
+    waited = 0;
+    while (u_logic.zq_done !== 1'b1 && waited < 200) begin
+      @(posedge clk);
+      waited++;
+    end
+    check(u_logic.zq_done === 1'b1, "the round did not end within 200 word clocks");
+    @(posedge clk);
+    comparator_tracing = 1'b0;
+    @(posedge clk);
+    $display("pu_code = %0d", pu_code);
+    $display("pd_code = %0d", pd_code);
+    $display("zq_error = %0d", u_logic.zq_error);
+    $display("flip_tap_chop0 = %0d", u_logic.flip_tap0);
+    $display("flip_tap_chop1 = %0d", u_logic.flip_tap1);
+    $display("sequence_clocks = %0d", comparator_lines);
+    $display("round_clocks = %0d", waited);
+  endtask
+
   // SCENARIO: FAST ZQ UPDATE AFTER A SUPPLY STEP
-  // The supply steps from vdd to vdd_step just after a rising clk_word edge, clock 0.
-  // zq_update_clocks is the first clock from which both codes stay at the settled codes.
-  localparam int UpdateWatch = 400;             // word clocks watched after the step
+  // The update's schedule repeats every UpdatePeriod word clocks in a steady state. For each
+  // phase K the supply steps from vdd to vdd_step just after the rising edge K clocks after the
+  // schedule's start, clock 0, and returns once the codes have settled. zq_update_clocks_phaseK
+  // is the first clock from which both codes stay at the settled codes.
+  localparam int UpdatePeriod = 36;
+  localparam int UpdateWatch  = 120;            // word clocks watched after a step
+  localparam int ReturnWatch  = 300;            // word clocks for the codes to come back
+
+  int debug_phase = -1;
+  bit debug_on = 0;
+  initial void'($value$plusargs("debug_phase=%d", debug_phase));
+  always @(posedge clk) if (debug_on) begin
+    $display("DBG %0d pins tap%0d sel%0d chop%0d pu%0d pd%0d dec%0d | codes %0d/%0d good %0d/%0d flips %0d/%0d seen %b high %b ask %b inside %b kind %0d slot %0d lap %0d",
+      clocks, bridge_tap, cmp_sel, cmp_chop, rep_pu_code, rep_pd_code, cmp_dec, pu_code, pd_code,
+      u_logic.u_zq_cal.good_pu_q, u_logic.u_zq_cal.good_pd_q, u_logic.u_zq_cal.flip0_q, u_logic.u_zq_cal.flip1_q,
+      u_logic.u_zq_cal.seen_q, u_logic.u_zq_cal.above_q, u_logic.u_zq_cal.ask_q, u_logic.u_zq_cal.inside_q,
+      u_logic.u_zq_cal.kind_q, u_logic.u_zq_cal.slot_q, u_logic.u_zq_cal.lap_q);
+  end
+
+  task automatic sync_update;
+    do @(posedge clk);
+    while (!(u_logic.u_zq_cal.slot_q == 4'd0 && u_logic.u_zq_cal.lap_q == 2'd0));
+  endtask
 
   task automatic run_zq_update;
-    int unsigned last_off;
-    int steps;
+    int unsigned last_off, worst;
+    int steps, most_steps, back;
     logic [3:0] pu_before, pd_before, pu_last, pd_last;
     if (settled_pu < 0 || settled_pd < 0)
-      $fatal(1, "zq_update needs +settled_pu and +settled_pd from a power-up at the stepped supply");
-    power_up();
-    print_power_up();
+      $fatal(1, "zq_update needs +settled_pu and +settled_pd from a search at the stepped supply");
+    zq_power_up();
+    force u_logic.u_zq_cal.update_i = 1'b1;
     wait_clocks(200);
     pu_before = pu_code;
     pd_before = pd_code;
-    @(posedge clk);
-    #1 vdd = vdd_step_v;
-    last_off = (pu_code != settled_pu || pd_code != settled_pd) ? 1 : 0;
-    steps = 0;
-    pu_last = pu_code;
-    pd_last = pd_code;
-    for (int n = 1; n <= UpdateWatch; n++) begin
-      @(posedge clk);
-      #1;
-      if (pu_code != pu_last || pd_code != pd_last) steps++;
+    worst = 0;
+    most_steps = 0;
+    for (int phase = 0; phase < UpdatePeriod; phase++) begin
+      sync_update();
+      wait_clocks(phase);
+      #1 vdd = vdd_step_v;
+      if (phase == debug_phase) debug_on = 1;
+      last_off = (pu_code != settled_pu || pd_code != settled_pd) ? 1 : 0;
+      steps = 0;
       pu_last = pu_code;
       pd_last = pd_code;
-      if (pu_code != settled_pu || pd_code != settled_pd) last_off = n + 1;
+      for (int n = 1; n <= UpdateWatch; n++) begin
+        @(posedge clk);
+        #1;
+        if (pu_code != pu_last || pd_code != pd_last) steps++;
+        pu_last = pu_code;
+        pd_last = pd_code;
+        if (pu_code != settled_pu || pd_code != settled_pd) last_off = n + 1;
+      end
+      debug_on = 0;
+      check(pu_code == settled_pu && pd_code == settled_pd,
+            $sformatf("phase %0d: codes %0d/%0d after the supply step, not %0d/%0d of a search there", phase,
+                      pu_code, pd_code, settled_pu, settled_pd));
+      check(last_off <= UpdateWatch, $sformatf("phase %0d: the codes were still moving at the end of the watch", phase));
+      $display("zq_update_clocks_phase%0d = %0d", phase, last_off);
+      if (last_off > worst) worst = last_off;
+      if (steps > most_steps) most_steps = steps;
+
+      // back to the first supply
+      vdd = vdd_v;
+      back = 0;
+      for (int n = 0; n < ReturnWatch && back < 100; n++) begin
+        @(posedge clk);
+        #1;
+        back = (pu_code == pu_before && pd_code == pd_before) ? back + 1 : 0;
+      end
+      check(back >= 100, $sformatf("phase %0d: the codes did not return to %0d/%0d", phase, pu_before, pd_before));
     end
     $display("zq_update_pu_before = %0d", pu_before);
     $display("zq_update_pd_before = %0d", pd_before);
-    $display("zq_update_pu_after = %0d", pu_code);
-    $display("zq_update_pd_after = %0d", pd_code);
+    $display("zq_update_pu_after = %0d", pu_last);
+    $display("zq_update_pd_after = %0d", pd_last);
     $display("zq_update_pu_settled = %0d", settled_pu);
     $display("zq_update_pd_settled = %0d", settled_pd);
-    $display("zq_update_code_steps = %0d", steps);
-    check(pu_code == settled_pu && pd_code == settled_pd,
-          "the codes after the supply step are not those of a full search at the stepped supply");
-    check(last_off <= UpdateWatch, "the codes were still moving at the end of the watch");
-    $display("zq_update_clocks = %0d", last_off);
+    $display("zq_update_code_steps = %0d", most_steps);
+    $display("zq_update_phases = %0d", UpdatePeriod);
+    $display("zq_update_clocks = %0d", worst);
     one_step_recovery();
   endtask
 
   // A step of this size may leave the codes where they were, so the update's own speed is also
-  // shown: both codes are loaded one step off through the override, which holds the fast update,
-  // and the clocks from the release of the override until both are back are counted.
+  // shown: both codes are written one step off from the settled codes of the first supply, and
+  // the clocks from the write until both are back are counted.
   task automatic one_step_recovery;
-    logic [3:0] pu_off, pd_off;
+    logic [3:0] pu_home, pd_home, pu_off, pd_off;
     int unsigned last_off;
-    pu_off = settled_pu < 15 ? settled_pu + 1 : settled_pu - 1;
-    pd_off = settled_pd < 15 ? settled_pd + 1 : settled_pd - 1;
+    vdd = vdd_v;
+    wait_clocks(100);
+    pu_home = pu_code;
+    pd_home = pd_code;
+    pu_off = pu_home < 15 ? pu_home + 1 : pu_home - 1;
+    pd_off = pd_home < 15 ? pd_home + 1 : pd_home - 1;
     write_register(AddrControl, 8'h02);
     write_register(AddrZqCodes, {pd_off, pu_off});
     check(pu_code == pu_off && pd_code == pd_off, "the override did not load the codes");
@@ -584,9 +699,9 @@ module tolzq_tb;
     for (int n = 1; n <= UpdateWatch; n++) begin
       @(posedge clk);
       #1;
-      if (pu_code != settled_pu || pd_code != settled_pd) last_off = n;
+      if (pu_code != pu_home || pd_code != pd_home) last_off = n;
     end
-    check(pu_code == settled_pu && pd_code == settled_pd, "the codes did not return from one step off");
+    check(pu_code == pu_home && pd_code == pd_home, "the codes did not return from one step off");
     $display("zq_one_step_clocks = %0d", last_off + 1);
   endtask
 
@@ -688,7 +803,10 @@ module tolzq_tb;
     if ($value$plusargs("trace=%s", trace_path)) begin
       trace_fd = $fopen(trace_path, "w");
       if (trace_fd == 0) $fatal(1, "cannot write the trace %s", trace_path);
-      $fdisplay(trace_fd, "clock state rate_half pu_code pd_code phase_code1 phase_code2 phase_code3 rd_delay rep_pu_code rep_pd_code bridge_tap idle");
+      if (scenario == "zq_sequence")
+        $fdisplay(trace_fd, "clock tap sel chop rep_en rep_pu rep_pd dec");
+      else
+        $fdisplay(trace_fd, "clock state rate_half pu_code pd_code phase_code1 phase_code2 phase_code3 rd_delay rep_pu_code rep_pd_code bridge_tap idle");
     end
     vdd = vdd_v;
 
@@ -701,6 +819,7 @@ module tolzq_tb;
     else if (scenario == "zq") run_zq();
     else if (scenario == "duty") run_duty();
     else if (scenario == "zq_update") run_zq_update();
+    else if (scenario == "zq_sequence") run_zq_sequence();
     else if (scenario == "wake") run_wake();
     else if (scenario == "case") run_case();
     else $fatal(1, "unknown scenario %s", scenario);

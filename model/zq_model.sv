@@ -7,14 +7,17 @@
 //   v_mid = v * m, V                                                   m = bridge_vmid_ratio
 //   v_ref = v * r(min(k, 32)), V                                       r(k) = bridge_tap<k>_ratio
 //   V_os  = V_r + s * (V_os0 - V_r), mV, s = +1 at chop 0 and -1 at chop 1
-//   dec   = (v_in - v_ref) * 1e3 > V_os, taken at each rising clk_i
+//   q     = ((v_in - v_ref) * 1e3 > V_os) xor chop, latched at each rising clk_i
+//   dec   = q xor chop, with chop as it is now
 //
 // V_os0 (offset_mv_i) is the flip point at chop 0, the input less vref at which dec turns to 1, as
 // scripts/comparator.py measures it; a positive offset needs the input higher to read above. V_r
 // (comparator_residual_mv) is the part that chop does not reverse, the flip point of a comparator
-// with no mismatch. dec means "input above vref" in both chop phases, as the circuit's output
-// gates give it. The tap ratios are the bridge's own, measured on transistors (benches/bridge_taps.sp),
-// so a ladder that strays from VDDQ*(1/2 + (k-16)/175) moves the codes here as on the replica.
+// with no mismatch. The latch holds the decision of the last rising edge, and the output gates
+// pass q or its inverse by the present chop level, as in circuits/comparator.sp, so dec means
+// "input above vref" only while chop keeps the level it had at the deciding edge. The tap ratios
+// are the bridge's own, measured on transistors (benches/bridge_taps.sp), so a ladder that strays
+// from VDDQ*(1/2 + (k-16)/175) moves the codes here as on the replica.
 `timescale 1ps/1fs
 
 module zq_model (
@@ -29,6 +32,7 @@ module zq_model (
   input  logic [1:0] sel_i,
   input  logic       chop_i,
   input  real        avg_i,
+  input  logic       check_i,         // level timing checked while high (the logic out of reset)
   output logic       dec_o
 );
   import parameters_pkg::*;
@@ -98,19 +102,50 @@ module zq_model (
     return residual_mv_q + sign * (offset_mv_i - residual_mv_q);
   endfunction
 
+  // LEVEL TIMING
+  // Every level must hold still from SettlePs before a rising edge until HoldPs after it, or the
+  // run fails. The bridge settles to 0.05 mV of a 22-tap jump within the 500 ps that
+  // benches/zq_check.sp leaves at ss, and the StrongARM resolves an input a few nV from its
+  // threshold in about 250 ps at ss (the note "ZQ search on the replica", Bench timing and Results).
+  // Changes while check_i is low are not timed.
+  localparam realtime SettlePs = 400.0;
+  localparam realtime HoldPs   = 300.0;
+
+  realtime last_change_ps = -1.0e9;
+  realtime last_rise_ps   = -1.0e9;
+  int      timing_errors  = 0;
+
+  function automatic void timing_error(string what);
+    timing_errors++;
+    if (timing_errors <= 5)
+      $display("ERROR: zq_model: %s at %0t ps (tap %0d, sel %0d, chop %b)", what, $realtime, tap_i, sel_i, chop_i);
+  endfunction
+
+  always @(tap_i or sel_i or chop_i or rep_en_i or rep_pu_code_i or rep_pd_code_i)
+    if (check_i === 1'b1) begin
+      last_change_ps = $realtime;
+      if ($realtime - last_rise_ps < HoldPs)
+        timing_error($sformatf("a level changed %0.0f ps after the deciding edge", $realtime - last_rise_ps));
+    end
+
+  // DECISION
+  // Controls that are not yet known (before the logic's reset) give a low decision. Icarus 13
+  // gets $isunknown of a concatenation wrong (1 for known bits), so the XOR reduction is tested.
+  logic latch_q = 1'b0;
+
   initial begin
-    dec_o = 1'b0;
     residual_mv_q = get("comparator_residual_mv");
     for (int k = 0; k < 33; k++) tap_ratio_q[k] = get($sformatf("bridge_tap%0d_ratio", k));
     vmid_ratio_q = get("bridge_vmid_ratio");
   end
 
-  // Controls that are not yet known (before the logic's reset) give a low decision. Icarus 13
-  // gets $isunknown of a concatenation wrong (1 for known bits), so the XOR reduction is tested.
   always @(posedge clk_i) begin
     real v_in;
+    last_rise_ps = $realtime;
+    if (check_i === 1'b1 && $realtime - last_change_ps < SettlePs)
+      timing_error($sformatf("a level changed %0.0f ps before the deciding edge", $realtime - last_change_ps));
     if ((^{rep_en_i, rep_pu_code_i, rep_pd_code_i, tap_i, sel_i, chop_i}) === 1'bx) begin
-      dec_o <= 1'b0;
+      latch_q <= 1'b0;
     end else begin
       if ((sel_i == 2'd1 || sel_i == 2'd2) && !legs_read_q) read_legs();
       case (sel_i)
@@ -119,8 +154,10 @@ module zq_model (
         2'd2: v_in = v_zqd(vdd_i);
         default: v_in = avg_i;
       endcase
-      dec_o <= (v_in - v_tap(tap_i, vdd_i)) * 1e3 > flip_mv(chop_i);
+      latch_q <= ((v_in - v_tap(tap_i, vdd_i)) * 1e3 > flip_mv(chop_i)) ^ chop_i;
     end
   end
+
+  always_comb dec_o = (chop_i === 1'b1) ? !latch_q : latch_q;
 
 endmodule

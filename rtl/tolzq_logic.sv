@@ -172,6 +172,9 @@ module tolzq_logic #(
   logic [5:0] zq_tap, flip_tap0, flip_tap1;
   logic [1:0] zq_sel;
   logic       zq_chop;
+  logic       zq_rep_en;
+  logic [3:0] zq_rep_pu, zq_rep_pd;
+  logic       cmp_dec;
 
   zq_cal u_zq_cal (
     .clk_i,
@@ -187,13 +190,13 @@ module tolzq_logic #(
     .error_o       (zq_error),
     .pu_code_o,
     .pd_code_o,
-    .rep_en_o,
-    .rep_pu_code_o,
-    .rep_pd_code_o,
+    .rep_en_o      (zq_rep_en),
+    .rep_pu_code_o (zq_rep_pu),
+    .rep_pd_code_o (zq_rep_pd),
     .tap_o         (zq_tap),
     .sel_o         (zq_sel),
     .chop_o        (zq_chop),
-    .dec_i         (cmp_dec_i),
+    .dec_i         (cmp_dec),
     .flip_tap0_o   (flip_tap0),
     .flip_tap1_o   (flip_tap1)
   );
@@ -223,7 +226,7 @@ module tolzq_logic #(
     .tap_o         (duty_tap),
     .sel_o         (duty_sel),
     .chop_o        (duty_chop),
-    .dec_i         (cmp_dec_i),
+    .dec_i         (cmp_dec),
     .flip_tap0_i   (flip_tap0),
     .flip_tap1_i   (flip_tap1)
   );
@@ -231,9 +234,35 @@ module tolzq_logic #(
   // COMPARATOR SHARING
   // The duty loop runs only while the fast update is held off, so its busy flag alone picks the
   // owner. Both loops see every decision and each reads only its own.
-  assign bridge_tap_o = duty_busy ? duty_tap : zq_tap;
-  assign cmp_sel_o    = duty_busy ? duty_sel : zq_sel;
-  assign cmp_chop_o   = duty_busy ? duty_chop : zq_chop;
+  logic [5:0] cmp_tap;
+  logic [1:0] cmp_sel;
+  logic       cmp_chop;
+
+  assign cmp_tap  = duty_busy ? duty_tap : zq_tap;
+  assign cmp_sel  = duty_busy ? duty_sel : zq_sel;
+  assign cmp_chop = duty_busy ? duty_chop : zq_chop;
+
+  // COMPARATOR PORT
+  // Levels go out on the falling edge and the decision comes back on the next falling edge, so a
+  // comparison issued on rising edge k is read by either loop on rising edge k+2.
+  cmp_port u_cmp_port (
+    .clk_i,
+    .rst_ni,
+    .tap_i         (cmp_tap),
+    .sel_i         (cmp_sel),
+    .chop_i        (cmp_chop),
+    .rep_en_i      (zq_rep_en),
+    .rep_pu_code_i (zq_rep_pu),
+    .rep_pd_code_i (zq_rep_pd),
+    .tap_o         (bridge_tap_o),
+    .sel_o         (cmp_sel_o),
+    .chop_o        (cmp_chop_o),
+    .rep_en_o,
+    .rep_pu_code_o,
+    .rep_pd_code_o,
+    .dec_i         (cmp_dec_i),
+    .dec_o         (cmp_dec)
+  );
 
   // READ TRAINING
   logic [7:0] word;

@@ -19,7 +19,7 @@ module zq_cal (
   output logic [5:0] tap_o,
   output logic [1:0] sel_o,
   output logic       chop_o,
-  input  logic       dec_i,
+  input  logic       dec_i,                // from cmp_port's falling-edge flop
   output logic [5:0] flip_tap0_o,
   output logic [5:0] flip_tap1_o
 );
@@ -28,351 +28,376 @@ module zq_cal (
   localparam logic [3:0] TopCode   = 4'd15;
   localparam logic [5:0] TopTap    = 6'd32;
   localparam logic [5:0] NoFlip    = 6'd33;   // no tap reads vmid below
+  localparam logic [5:0] MidTap    = 6'd16;
   localparam logic [1:0] SelVmid   = 2'd0;
   localparam logic [1:0] SelZq     = 2'd1;
   localparam logic [1:0] SelZqd    = 2'd2;
-  localparam int         PullUp    = 0;
-  localparam int         PullDown  = 1;
+  localparam logic [3:0] PassSlots = 4'd9;
 
-  typedef enum logic [2:0] {
-    Idle,
-    Offset,
-    SearchUp,
-    SearchDown,
-    Fast
-  } mode_e;
+  // MODES
+  localparam logic [2:0] Idle       = 3'd0;
+  localparam logic [2:0] Offset     = 3'd1;
+  localparam logic [2:0] SearchUp   = 3'd2;
+  localparam logic [2:0] SearchDown = 3'd3;
+  localparam logic [2:0] Fast       = 3'd4;
 
-  // reading of a direction's last two fast checks
-  localparam logic [1:0] None  = 2'd0;
-  localparam logic [1:0] Hold  = 2'd1;
-  localparam logic [1:0] Raise = 2'd2;
-  localparam logic [1:0] Lower = 2'd3;
+  // COMPARISON KINDS
+  localparam logic [2:0] KindNone   = 3'd0;
+  localparam logic [2:0] KindSearch = 3'd1;
+  localparam logic [2:0] KindVmid   = 3'd2;
+  localparam logic [2:0] KindNode   = 3'd3;
+  localparam logic [2:0] KindEnd    = 3'd4;
 
-  typedef struct packed {
-    logic [5:0] tap;
-    logic [1:0] sel;
-    logic       chop;
-    logic       rep_en;
-    logic [3:0] rep_pu;
-    logic [3:0] rep_pd;
-  } levels_t;
+  // READING MASKS
+  // A reading is indexed {direction, next code, chop phase}: bits 0 to 3 are the pull-up's
+  // current and next code, bits 4 to 7 the pull-down's.
+  localparam logic [7:0] UpCur    = 8'h03;
+  localparam logic [7:0] UpNext   = 8'h0C;
+  localparam logic [7:0] DownCur  = 8'h30;
+  localparam logic [7:0] DownNext = 8'hC0;
+  localparam logic [7:0] Phase1   = 8'hAA;
 
   // STATE
-  mode_e           mode_q, mode_d;
-  logic [1:0]      beat_q, beat_d;         // slot X issues on beats 0 and 1, slot Y on 2 and 3
-  logic            x_live_q, x_live_d;     // a pair in slot X awaits its results
-  logic            y_live_q, y_live_d;
-  logic            x_stale_q, x_stale_d;   // its results no longer match the codes
-  logic            y_stale_q, y_stale_d;
-  logic            x_dir_q, x_dir_d;       // direction checked in slot X
-  logic            x_chop_q, x_chop_d;     // chop phase of the check in each slot
-  logic            y_chop_q, y_chop_d;
-  logic [1:0]      down_first_q, down_first_d;  // slots given to the pull-down after a pull-up step
-  logic            after_up_q, after_up_d;      // the pull-up stepped since the pull-down last read
-  logic [1:0]      down_pending_q, down_pending_d;  // pull-down step waiting for a pull-up check
-  logic            x_first_q, x_first_d;   // first result of the pair, 1 = above
-  logic            y_first_q, y_first_d;
-  levels_t         levels_q, levels_d;
+  logic [2:0] mode_q, mode_d;
 
-  logic [1:0][5:0] low_q, low_d;           // flip tap search, per chop phase
-  logic [1:0][5:0] high_q, high_d;
-  logic [1:0][5:0] flip_q, flip_d;
+  // comparison pipeline: issued, decided and on its way back, and read with dec_q
+  logic [5:0] tap_q, tap_d, tap1_q, tap2_q;
+  logic [1:0] sel_q, sel_d, sel1_q, sel2_q;
+  logic       chop_q, chop_d, chop1_q, chop2_q;
+  logic       en_q, en_d;
+  logic [3:0] rpu_q, rpu_d, rpu1_q, rpu2_q;
+  logic [3:0] rpd_q, rpd_d, rpd1_q, rpd2_q;
+  logic [2:0] kind_q, kind_d, kind1_q, kind2_q;
+  logic       dec_q;
 
-  logic [2:0]      step_q, step_d;         // 0 to 3 code bits, 4 next code, 5 end code
-  logic [3:0]      trial_q, trial_d;
-  logic [3:0]      found_pu_q, found_pu_d;
+  // full search
+  logic [1:0] beat_q, beat_d;              // pair issue: first, second, waiting
+  logic       first_q, first_d;            // result of the pair's first comparison, 1 = above
+  logic [5:0] low0_q, low0_d, low1_q, low1_d;    // flip tap search, per chop phase
+  logic [5:0] high0_q, high0_d, high1_q, high1_d;
+  logic [2:0] step_q, step_d;              // 0 to 3 code bits, 4 next code, 5 end code
+  logic [3:0] trial_q, trial_d;
+  logic [3:0] found_pu_q, found_pu_d;
 
-  logic [1:0][3:0] code_q, code_d;         // driver codes, by direction
-  logic [1:0][3:0] good_q, good_d;
-  logic            error_q, error_d;
-  logic            done_q, done_d;
+  logic [5:0] flip0_q, flip0_d, flip1_q, flip1_d;
+  logic [3:0] pu_q, pu_d, pd_q, pd_d;      // driver codes
+  logic [3:0] good_pu_q, good_pu_d, good_pd_q, good_pd_d;   // the last codes that read settled
+  logic       error_q, error_d;
+  logic       done_q, done_d;
 
-  logic [1:0]      check_chop_q, check_chop_d;
-  logic [1:0][1:0] trend_q, trend_d;
-  logic [1:0]      last_valid_q, last_valid_d;    // last fast check of each direction
-  logic [1:0]      last_first_q, last_first_d;    // its results, 1 = above
-  logic [1:0]      last_second_q, last_second_d;
-  logic [1:0]      end_pending_q, end_pending_d;
-  logic [1:0]      end_high_q, end_high_d;
-  logic            round_q, round_d;
-  logic [1:0][1:0] round_left_q, round_left_d;
+  // fast update
+  logic [7:0] seen_q, seen_d;              // readings at the present codes and flip taps
+  logic [7:0] above_q, above_d;            // their results
+  logic [3:0] inside_q, inside_d;          // {direction, top end}: end tap reads inside, a step may go
+  logic [3:0] beyond_q, beyond_d;          // {direction, phase}: latest end reading outside
+  logic [3:0] ask_q, ask_d;                // {phase, lower}: flip-tap checks asked for
+  logic [3:0] spec_q, spec_d;              // {wanted, direction, next code, phase}: a reading one tap up
+  logic [1:0] end_chop_q, end_chop_d;
+  logic [3:0] slot_q, slot_d;
+  logic [1:0] lap_q, lap_d;                // pass count: the pass's flip-tap check, phase and tap
+  logic       round_q, round_d;
 
-  // SEARCH TRIAL
-  // Code and reference shift of the full search's present check. The shift moves both flip taps
-  // one tap towards the node of the next code up (up for the pull-up, whose node rises with the
-  // code, down for the pull-down).
-  logic             search_dir;
-  logic [3:0]       search_code;
-  logic signed [2:0] search_shift;
-  logic signed [2:0] up_shift;
-
-  assign search_dir = (mode_q == SearchDown);
-  assign up_shift   = search_dir ? -3'sd1 : 3'sd1;
-
-  always_comb begin
-    search_code  = trial_q;
-    search_shift = 3'sd0;
-    case (step_q)
-      3'd0, 3'd1, 3'd2, 3'd3: search_code = trial_q | (4'd8 >> step_q);
-      3'd4: begin
-        search_code  = trial_q + 4'd1;
-        search_shift = up_shift;
-      end
-      default: search_shift = (trial_q == TopCode) ? -up_shift : up_shift;
-    endcase
-  end
-
-  function automatic logic [5:0] shifted(logic [5:0] tap, logic signed [2:0] shift);
-    return tap + 6'(shift);
+  // HELPERS
+  function automatic logic [5:0] shifted(logic [5:0] tap, logic down);
+    return down ? tap - 6'd1 : tap + 6'd1;
   endfunction
 
   function automatic logic [5:0] middle(logic [5:0] low, logic [5:0] high);
     return 6'((7'(low) + 7'(high)) >> 1);
   endfunction
 
-  // Constant selects are read through these, because Icarus makes a process that reads one
-  // sensitive to the whole vector and warns each time.
-  logic [3:0] pu_code, pd_code;
-  logic [5:0] low0, low1, high0, high1;
-  logic       down_chop, down_end_pending, up_hold;
-
-  assign pu_code          = code_q[PullUp];
-  assign pd_code          = code_q[PullDown];
-  assign low0             = low_q[0];
-  assign low1             = low_q[1];
-  assign high0            = high_q[0];
-  assign high1            = high_q[1];
-  assign down_chop        = check_chop_q[PullDown];
-  assign down_end_pending = end_pending_q[PullDown];
-  assign up_hold          = (trend_q[PullUp] == Hold);
-
-  // COMPARISONS
-  // A search pair reads one node in both chop phases. A fast check reads the current code and
-  // the next one up in one phase, and both against the moved reference, because the full search
-  // keeps the highest code that reads on the near side of that reference. Against the unmoved
-  // reference a code that the end check kept would step down and back up. At code 15 the second
-  // comparison is the full search's end check, code 15 against the reference moved the other way.
-  function automatic levels_t search_levels(logic second);
-    levels_t    found;
-    logic [5:0] tap;
-    found.chop = second;
-    if (mode_q == Offset) begin
-      // a phase already found repeats its last tap, which for no flip is one beyond the bridge
-      tap          = middle(low_q[second], high_q[second]);
-      found.tap    = (tap > TopTap) ? TopTap : tap;
-      found.sel    = SelVmid;
-      found.rep_en = 1'b0;
-      found.rep_pu = pu_code;
-      found.rep_pd = pd_code;
-    end else begin
-      found.tap    = shifted(flip_q[second], search_shift);
-      found.sel    = search_dir ? SelZqd : SelZq;
-      found.rep_en = 1'b1;
-      found.rep_pu = search_dir ? found_pu_q : search_code;
-      found.rep_pd = search_dir ? search_code : pd_code;
-    end
-    return found;
+  // The moved reference lies one tap towards the node of the next code up: up for the pull-up,
+  // whose node rises with the code, down for the pull-down.
+  function automatic logic [5:0] moved(logic dir, logic phase, logic [5:0] flip0, logic [5:0] flip1);
+    return shifted(phase ? flip1 : flip0, dir);
   endfunction
 
-  function automatic levels_t check_levels(logic dir, logic second, logic phase);
-    levels_t    found;
-    logic [3:0] code;
-    logic signed [2:0] shift;
-    shift = dir ? -3'sd1 : 3'sd1;
-    code  = code_q[dir];
-    if (end_pending_q[dir]) begin
-      found.tap  = end_high_q[dir] ? TopTap : 6'd0;
-      found.chop = second;
-    end else begin
-      found.chop = phase;
-      if (second && code == TopCode)
-        found.tap = shifted(flip_q[phase], -shift);
-      else begin
-        found.tap = shifted(flip_q[phase], shift);
-        if (second)
-          code = code + 4'd1;
-      end
-    end
-    found.sel    = dir ? SelZqd : SelZq;
-    found.rep_en = 1'b1;
-    found.rep_pu = dir ? pu_code : code;
-    found.rep_pd = dir ? code : pd_code;
-    return found;
+  function automatic logic [7:0] bit_at(logic [2:0] at);
+    return 8'd1 << at;
   endfunction
 
-  // SLOT REQUESTS
-  // Slot X checks the pull-up and slot Y the pull-down. After a pull-up step the next two slots go
-  // to the pull-down, whose replica hangs from the pull-up code, so that it can follow at once.
-  logic searching, want_x, want_y, start_x, start_y, x_dir;
+  // STEP RULES
+  // A comparison reads below only if both phases read below, as in the full search. With nodes
+  // monotonic in the code, the pull-up rises when its next code reads below in both phases and
+  // falls when its current code reads above in either, and the pull-down, whose node falls as its
+  // code rises, rises when its next code reads above in either phase and falls when its current
+  // code reads below in both. Each rule takes the latest valid reading of each code and phase, so
+  // a settled code is held by both rules and never dithers.
+  function automatic logic [1:0] wants(logic dir, logic [7:0] seen, logic [7:0] above, logic [3:0] code);
+    logic raise, lower;
+    if (!dir) begin
+      raise = (seen & UpNext) == UpNext && (above & UpNext) == '0;
+      lower = (seen & above & UpCur) != '0;
+    end else begin
+      raise = (seen & above & DownNext) != '0;
+      lower = (seen & DownCur) == DownCur && (above & DownCur) == '0;
+    end
+    return {raise && !lower && code != TopCode, lower && !raise && code != 4'd0};
+  endfunction
 
-  assign searching = (mode_q == Offset) || (mode_q == SearchUp) || (mode_q == SearchDown);
-  assign want_x = !error_q && (update_i || (round_q && round_left_q[PullUp] != 2'd0) || end_pending_q[PullUp]);
-  assign want_y = !error_q && (update_i || (round_q && round_left_q[PullDown] != 2'd0) || end_pending_q[PullDown]);
-  assign x_dir   = (down_first_q != 2'd0) && want_y;
-  assign start_x = (beat_q == 2'd0) && (searching || (mode_q == Fast && (x_dir ? want_y : want_x)));
-  assign start_y = (beat_q == 2'd2) && mode_q == Fast && want_y;
+  function automatic logic complete(logic dir, logic [7:0] seen, logic [3:0] code);
+    logic [7:0] cur, next;
+    cur  = dir ? DownCur : UpCur;
+    next = dir ? DownNext : UpNext;
+    return (seen & cur) == cur && (code == TopCode || (seen & next) == next);
+  endfunction
 
-  // NEXT STATE
-  logic       result_above;
-  logic       pair_first, pair_second;
-  logic       above, higher, raise, lower, beyond, dir;
-  logic       first_above, second_above;
-  logic [3:0] code, found;
-  logic [1:0] trend;
-  logic [5:0] new_low0, new_high0, new_low1, new_high1;
+  // A step called for beyond an end code: the node may have left the bridge's range.
+  function automatic logic wants_out(logic dir, logic [7:0] seen, logic [7:0] above, logic [3:0] code);
+    logic [7:0] cur;
+    logic       any_above, both_below;
+    cur        = dir ? DownCur : UpCur;
+    any_above  = (seen & above & cur) != '0;
+    both_below = (seen & cur) == cur && (above & cur) == '0;
+    if (!dir)
+      return (code == 4'd0 && any_above) || (code == TopCode && both_below);
+    return (code == 4'd0 && both_below) || (code == TopCode && any_above);
+  endfunction
+
+  // The node sits above its target when the pull-up wants to fall or the pull-down to rise, and
+  // such a step needs the top end tap read inside.
+  localparam logic [1:0] Raise = 2'b10;
+  localparam logic [1:0] Lower = 2'b01;
+
+  function automatic logic top_end(logic dir, logic [1:0] want);
+    return dir ? want == Raise : want == Lower;
+  endfunction
+
+  // READINGS IN FLIGHT
+  // What a comparison in flight reads against given codes and flip taps. One whose code or tap
+  // no longer matches is stale: its decision is dropped and it holds nothing back.
+  function automatic logic [2:0] node_index(logic [1:0] sel, logic chop, logic [3:0] rpu, logic [3:0] rpd,
+                                            logic [3:0] pu, logic [3:0] pd);
+    logic dir;
+    dir = (sel == SelZqd);
+    return {dir, dir ? rpd != pd : rpu != pu, chop};
+  endfunction
+
+  function automatic logic node_live(logic [2:0] kind, logic [5:0] tap, logic [1:0] sel, logic chop,
+                                     logic [3:0] rpu, logic [3:0] rpd, logic [3:0] pu, logic [3:0] pd,
+                                     logic [5:0] flip0, logic [5:0] flip1);
+    logic       dir;
+    logic [3:0] code, now;
+    dir  = (sel == SelZqd);
+    code = dir ? rpd : rpu;
+    now  = dir ? pd : pu;
+    return kind == KindNode && (code == now || (now != TopCode && code == now + 4'd1))
+           && tap == moved(dir, chop, flip0, flip1) && (!dir || rpu == pu);
+  endfunction
+
+  function automatic logic vmid_live(logic [2:0] kind, logic [5:0] tap, logic chop, logic [5:0] flip0,
+                                     logic [5:0] flip1);
+    logic [5:0] flip;
+    flip = chop ? flip1 : flip0;
+    return kind == KindVmid && (tap == flip || tap == flip - 6'd1);
+  endfunction
+
+  function automatic logic [1:0] vmid_index(logic [5:0] tap, logic chop, logic [5:0] flip0, logic [5:0] flip1);
+    return {chop, tap != (chop ? flip1 : flip0)};
+  endfunction
+
+  function automatic logic end_live(logic [2:0] kind, logic [1:0] sel, logic [3:0] rpu, logic [3:0] rpd,
+                                    logic [3:0] pu, logic [3:0] pd);
+    logic dir;
+    dir = (sel == SelZqd);
+    return kind == KindEnd && (dir ? rpd == pd && rpu == pu : rpu == pu);
+  endfunction
+
+  // the decision that dec_q holds, against the registered codes and taps
+  logic       got_node, got_vmid, got_end, got_search;
+  logic [2:0] got_index;
+  logic [1:0] got_vmid_index;
+  logic       got_dir, got_top, got_phase;
+  logic       got_vmid_phase, got_vmid_lower, got_pair_rule;
+
+  assign got_node       = node_live(kind2_q, tap2_q, sel2_q, chop2_q, rpu2_q, rpd2_q, pu_q, pd_q, flip0_q, flip1_q);
+  assign got_index      = node_index(sel2_q, chop2_q, rpu2_q, rpd2_q, pu_q, pd_q);
+  assign got_vmid       = vmid_live(kind2_q, tap2_q, chop2_q, flip0_q, flip1_q);
+  assign got_vmid_index = vmid_index(tap2_q, chop2_q, flip0_q, flip1_q);
+  assign got_end        = end_live(kind2_q, sel2_q, rpu2_q, rpd2_q, pu_q, pd_q);
+  assign got_search     = kind2_q == KindSearch;
+  assign got_dir        = (sel2_q == SelZqd);
+  assign got_top        = (tap2_q == TopTap);
+  assign got_phase      = chop2_q;
+  assign got_vmid_phase = got_vmid_index[1];
+  assign got_vmid_lower = got_vmid_index[0];
+  assign got_pair_rule  = got_index[2] ^ got_index[1];   // a both-phase rule: pull-up next, pull-down current
+
+  logic in_flight;
+  assign in_flight = kind_q != KindNone || kind1_q != KindNone || kind2_q != KindNone;
+
+  // SEARCH TRIAL
+  logic       search_dir;
+  logic [3:0] search_code;
+  logic       search_moved, search_down;   // reference moved one tap, and which way
+
+  assign search_dir = (mode_q == SearchDown);
 
   always_comb begin
-    mode_d          = mode_q;
-    beat_d          = beat_q;
-    x_live_d        = x_live_q;
-    y_live_d        = y_live_q;
-    x_stale_d       = x_stale_q;
-    y_stale_d       = y_stale_q;
-    x_dir_d         = x_dir_q;
-    x_chop_d        = x_chop_q;
-    y_chop_d        = y_chop_q;
-    down_first_d    = down_first_q;
-    after_up_d      = after_up_q;
-    down_pending_d  = down_pending_q;
-    x_first_d       = x_first_q;
-    y_first_d       = y_first_q;
-    levels_d        = levels_q;
-    low_d           = low_q;
-    high_d          = high_q;
-    flip_d          = flip_q;
-    step_d          = step_q;
-    trial_d         = trial_q;
-    found_pu_d      = found_pu_q;
-    code_d          = code_q;
-    good_d          = good_q;
-    error_d         = error_q;
-    done_d          = 1'b0;
-    check_chop_d    = check_chop_q;
-    trend_d         = trend_q;
-    last_valid_d    = last_valid_q;
-    last_first_d    = last_first_q;
-    last_second_d   = last_second_q;
-    end_pending_d   = end_pending_q;
-    end_high_d      = end_high_q;
-    round_d         = round_q;
-    round_left_d    = round_left_q;
-    result_above    = dec_i;
-    pair_first      = 1'b0;
-    pair_second     = 1'b0;
-    above           = 1'b0;
-    higher          = 1'b0;
-    raise           = 1'b0;
-    first_above     = 1'b0;
-    second_above    = 1'b0;
-    lower           = 1'b0;
-    beyond          = 1'b0;
-    dir             = 1'b0;
-    code            = '0;
-    found           = '0;
-    trend           = None;
-    new_low0        = '0;
-    new_high0       = '0;
-    new_low1        = '0;
-    new_high1       = '0;
+    search_code  = trial_q;
+    search_moved = 1'b0;
+    search_down  = search_dir;
+    case (step_q)
+      3'd0, 3'd1, 3'd2, 3'd3: search_code = trial_q | (4'd8 >> step_q);
+      3'd4: begin
+        search_code  = trial_q + 4'd1;
+        search_moved = 1'b1;
+      end
+      default: begin
+        search_moved = 1'b1;
+        search_down  = search_dir ^ (trial_q == TopCode);
+      end
+    endcase
+  end
+
+  // NEXT STATE
+  logic [5:0] tap_m;
+  logic [1:0] sel_m;
+  logic       chop_m, en_m;
+  logic [3:0] rpu_m, rpd_m;
+  logic [2:0] kind_m;
+
+  logic       result_above;
+  logic       pair_first, pair_second, above, higher;
+  logic [3:0] found;
+  logic [5:0] new_low0, new_high0, new_low1, new_high1;
+  logic [5:0] tap;
+  logic       second;
+  logic [1:0] want_pu, want_pd;
+  logic       moved_flip, moved_phase, moved_up;
+  logic       stepped_pu;
+  logic       fast_issue;                  // Fast mode may issue this clock
+  logic       split;
+
+  always_comb begin
+    mode_d       = mode_q;
+    tap_m        = tap_q;
+    sel_m        = sel_q;
+    chop_m       = chop_q;
+    en_m         = en_q;
+    rpu_m        = rpu_q;
+    rpd_m        = rpd_q;
+    kind_m       = KindNone;
+    beat_d       = beat_q;
+    first_d      = first_q;
+    low0_d       = low0_q;
+    low1_d       = low1_q;
+    high0_d      = high0_q;
+    high1_d      = high1_q;
+    step_d       = step_q;
+    trial_d      = trial_q;
+    found_pu_d   = found_pu_q;
+    flip0_d      = flip0_q;
+    flip1_d      = flip1_q;
+    pu_d         = pu_q;
+    pd_d         = pd_q;
+    good_pu_d    = good_pu_q;
+    good_pd_d    = good_pd_q;
+    error_d      = error_q;
+    done_d       = 1'b0;
+    seen_d       = seen_q;
+    above_d      = above_q;
+    inside_d     = inside_q;
+    beyond_d     = beyond_q;
+    ask_d        = ask_q;
+    spec_d       = spec_q;
+    round_d      = round_q;
+    result_above = dec_q;
+    pair_first   = 1'b0;
+    pair_second  = 1'b0;
+    above        = 1'b0;
+    higher       = 1'b0;
+    found        = '0;
+    new_low0     = '0;
+    new_high0    = '0;
+    new_low1     = '0;
+    new_high1    = '0;
+    tap          = '0;
+    second       = 1'b0;
+    want_pu      = '0;
+    want_pd      = '0;
+    moved_flip   = 1'b0;
+    moved_phase  = 1'b0;
+    moved_up     = 1'b0;
+    stepped_pu   = 1'b0;
+    fast_issue   = 1'b0;
+    split        = 1'b0;
 
     if (full_i) begin
       // FULL SEARCH START
-      // Results still in flight arrive on beats 0 and 1 with no pair live, so they are dropped.
-      mode_d        = Offset;
-      beat_d        = 2'd0;
-      x_live_d      = 1'b0;
-      y_live_d      = 1'b0;
-      down_first_d  = 2'd0;
-      after_up_d    = 1'b0;
-      down_pending_d = None;
-      low_d         = '0;
-      high_d        = {NoFlip, NoFlip};
-      error_d       = 1'b0;
-      round_d       = 1'b0;
-      end_pending_d = '0;
-      trend_d       = {None, None};
-      last_valid_d  = '0;
-    end else if (mode_q == Idle) begin
-      // FAST START
-      if (round_i && error_q)
-        done_d = 1'b1;
-      else if (round_i || (update_i && !error_q)) begin
-        mode_d       = Fast;
-        beat_d       = 2'd0;
-        trend_d      = {None, None};
-        last_valid_d = '0;
-        down_first_d = 2'd0;
-        after_up_d   = 1'b0;
-        down_pending_d = None;
-        round_d      = round_i;
-        round_left_d = {2'd2, 2'd2};
+      // Decisions still in flight come back with no search pair waiting for them.
+      mode_d   = Offset;
+      beat_d   = 2'd0;
+      low0_d   = '0;
+      low1_d   = '0;
+      high0_d  = NoFlip;
+      high1_d  = NoFlip;
+      error_d  = 1'b0;
+      round_d  = 1'b0;
+      seen_d   = '0;
+      ask_d    = '0;
+      spec_d   = '0;
+      beyond_d = '0;
+    end else if (mode_q == Offset || mode_q == SearchUp || mode_q == SearchDown) begin
+      // SEARCH ISSUE
+      // A search pair reads one node in both chop phases. A phase whose flip tap is already found
+      // repeats its last tap, which for no flip is one beyond the bridge.
+      if (beat_q != 2'd2) begin
+        second = (beat_q == 2'd1);
+        chop_m = second;
+        kind_m = KindSearch;
+        beat_d = beat_q + 2'd1;
+        if (mode_q == Offset) begin
+          tap    = second ? middle(low1_q, high1_q) : middle(low0_q, high0_q);
+          tap_m  = (tap > TopTap) ? TopTap : tap;
+          sel_m  = SelVmid;
+          en_m   = 1'b0;
+          rpu_m  = pu_q;
+          rpd_m  = pd_q;
+        end else begin
+          tap    = second ? flip1_q : flip0_q;
+          tap_m  = search_moved ? shifted(tap, search_down) : tap;
+          sel_m  = search_dir ? SelZqd : SelZq;
+          en_m   = 1'b1;
+          rpu_m  = search_dir ? found_pu_q : search_code;
+          rpd_m  = search_dir ? search_code : pd_q;
+        end
       end
-      levels_d = {6'd16, SelVmid, 1'b0, 1'b0, pu_code, pd_code};
-    end else begin
-      beat_d = beat_q + 2'd1;
 
-      // ISSUE
-      // The chop phase of a direction turns as each check is issued, so that two checks of one
-      // direction in flight together still read in opposite phases.
-      if (start_x) begin
-        levels_d  = searching ? search_levels(1'b0) : check_levels(x_dir, 1'b0, check_chop_q[x_dir]);
-        x_live_d  = 1'b1;
-        x_stale_d = 1'b0;
-        x_dir_d   = x_dir;
-        x_chop_d  = check_chop_q[x_dir];
-        if (!searching && !end_pending_q[x_dir])
-          check_chop_d[x_dir] = !check_chop_q[x_dir];
-        if (x_dir)
-          down_first_d = down_first_q - 2'd1;
-      end else if (beat_q == 2'd1 && x_live_q)
-        levels_d = searching ? search_levels(1'b1) : check_levels(x_dir_q, 1'b1, x_chop_q);
-      else if (start_y) begin
-        levels_d  = check_levels(PullDown, 1'b0, down_chop);
-        y_live_d  = 1'b1;
-        y_stale_d = 1'b0;
-        y_chop_d  = down_chop;
-        if (!down_end_pending)
-          check_chop_d[PullDown] = !down_chop;
-        if (down_first_q != 2'd0)
-          down_first_d = down_first_q - 2'd1;
-      end else if (beat_q == 2'd3 && y_live_q)
-        levels_d = check_levels(PullDown, 1'b1, y_chop_q);
-
-      // RESULTS
-      if (beat_q == 2'd2 && x_live_q)
-        x_first_d = result_above;
-      if (beat_q == 2'd0 && y_live_q)
-        y_first_d = result_above;
-
-      if (beat_q == 2'd3 && x_live_q) begin
-        x_live_d    = 1'b0;
-        pair_first  = x_first_q;
+      // SEARCH RESULTS
+      if (got_search && !chop2_q)
+        first_d = result_above;
+      if (got_search && chop2_q) begin
+        pair_first  = first_q;
         pair_second = result_above;
         above       = pair_first || pair_second;
         higher      = search_dir ? above : !above;
+        beat_d      = 2'd0;
 
-        // flip taps of both phases
         if (mode_q == Offset) begin
-          new_low0  = low0;
-          new_high0 = high0;
-          new_low1  = low1;
-          new_high1 = high1;
-          if (low0 != high0) begin
+          new_low0  = low0_q;
+          new_high0 = high0_q;
+          new_low1  = low1_q;
+          new_high1 = high1_q;
+          if (low0_q != high0_q) begin
             if (pair_first)
-              new_low0 = middle(low0, high0) + 6'd1;
+              new_low0 = middle(low0_q, high0_q) + 6'd1;
             else
-              new_high0 = middle(low0, high0);
+              new_high0 = middle(low0_q, high0_q);
           end
-          if (low1 != high1) begin
+          if (low1_q != high1_q) begin
             if (pair_second)
-              new_low1 = middle(low1, high1) + 6'd1;
+              new_low1 = middle(low1_q, high1_q) + 6'd1;
             else
-              new_high1 = middle(low1, high1);
+              new_high1 = middle(low1_q, high1_q);
           end
-          low_d  = {new_low1, new_low0};
-          high_d = {new_high1, new_high0};
+          low0_d  = new_low0;
+          low1_d  = new_low1;
+          high0_d = new_high0;
+          high1_d = new_high1;
           if (new_low0 == new_high0 && new_low1 == new_high1) begin
-            flip_d = low_d;
+            flip0_d = new_low0;
+            flip1_d = new_low1;
             // a flip tap must leave one tap on either side for the moved reference
             if (new_low0 == 6'd0 || new_low0 >= TopTap || new_low1 == 6'd0 || new_low1 >= TopTap) begin
               error_d = 1'b1;
@@ -385,7 +410,7 @@ module zq_cal (
             end
           end
         // code search, step 6 marks a finished direction
-        end else if (searching) begin
+        end else begin
           if (step_q <= 3'd3) begin
             if (higher)
               trial_d = search_code;
@@ -412,219 +437,468 @@ module zq_cal (
               found_pu_d = found;
               mode_d     = SearchDown;
             end else begin
-              code_d   = {found, found_pu_q};
-              good_d   = {found, found_pu_q};
-              done_d   = 1'b1;
-              mode_d   = Idle;
-              trend_d  = {None, None};
-              last_valid_d = '0;
+              // The search's last comparisons put both nodes within a tap of VDDQ/2, well inside
+              // the end taps, so the first fast step of each direction needs no end check.
+              pu_d      = found_pu_q;
+              pd_d      = found;
+              good_pu_d = found_pu_q;
+              good_pd_d = found;
+              done_d    = 1'b1;
+              mode_d    = Idle;
+              seen_d    = '0;
+              inside_d  = '1;
             end
           end
         end
       end
+    end else if (mode_q == Idle) begin
+      // FAST START
+      tap_m  = MidTap;
+      sel_m  = SelVmid;
+      chop_m = 1'b0;
+      en_m   = 1'b0;
+      rpu_m  = pu_q;
+      rpd_m  = pd_q;
+      if ((round_i || update_i) && !error_q)
+        mode_d = Fast;
+    end else begin
+      // FLIP-TAP TRACKING
+      // A flip tap moves one tap when vmid reads above it, or below the tap under it.
+      if (got_vmid) begin
+        moved_phase = got_vmid_phase;
+        moved_up    = !got_vmid_lower;
+        moved_flip  = got_vmid_lower ? !result_above : result_above;
+        if (!moved_flip)
+          ask_d = ask_q & ~(4'd1 << got_vmid_index);
+        else begin
+          ask_d  = ask_q & (moved_phase ? 4'b0011 : 4'b1100);
+          seen_d = seen_q & (moved_phase ? ~Phase1 : Phase1);
+          if (moved_phase)
+            flip1_d = moved_up ? flip1_q + 6'd1 : flip1_q - 6'd1;
+          else
+            flip0_d = moved_up ? flip0_q + 6'd1 : flip0_q - 6'd1;
+        end
+      end
 
-      // FAST CHECK RESULTS
-      if (mode_q == Fast && ((beat_q == 2'd3 && x_live_q) || (beat_q == 2'd1 && y_live_q))) begin
-        dir         = (beat_q == 2'd1) ? PullDown : x_dir_q;
-        pair_first  = (beat_q == 2'd1) ? y_first_q : x_first_q;
-        pair_second = result_above;
-        code        = code_q[dir];
-        if (beat_q == 2'd1)
-          y_live_d = 1'b0;
-        if (round_left_d[dir] != 2'd0 && !end_pending_q[dir])
-          round_left_d[dir] = round_left_q[dir] - 2'd1;
+      // READINGS
+      // A reading that changes the outcome of a both-phase rule to one phase above and one below
+      // may come from a flip tap that the supply has moved under the phase above, so that flip
+      // tap is checked at once.
+      if (got_node) begin
+        seen_d  = seen_q | bit_at(got_index);
+        above_d = result_above ? above_q | bit_at(got_index) : above_q & ~bit_at(got_index);
+        split   = got_pair_rule && (seen_q & bit_at(got_index)) != '0
+                  && ((above_q & bit_at(got_index)) != '0) != result_above
+                  && (seen_q & bit_at(got_index ^ 3'd1)) != '0
+                  && ((above_q & bit_at(got_index ^ 3'd1)) != '0) != result_above;
+        if (split) begin
+          ask_d  = ask_d | (result_above ? 4'd1 << {got_phase, 1'b0} : 4'd1 << {!got_phase, 1'b0});
+          spec_d = {1'b1, 2'(got_index >> 1), result_above ? got_phase : !got_phase};
+        end
+      end
 
-        if ((beat_q == 2'd1) ? y_stale_q : x_stale_q) begin
-          // a code changed under this pair, so it tells nothing about the present codes
-        end else if (end_pending_q[dir]) begin
-          // OPEN OR SHORTED REFERENCE
-          beyond = end_high_q[dir] ? (pair_first && pair_second) : (!pair_first && !pair_second);
-          end_pending_d[dir] = 1'b0;
-          trend_d[dir]       = None;
-          last_valid_d[dir]  = 1'b0;
-          if (beyond) begin
+      // OPEN OR SHORTED REFERENCE
+      // An end tap read outside in both phases means that the node has left the bridge's range:
+      // the codes return to the last settled pair and freeze.
+      if (got_end) begin
+        if (got_top ? result_above : !result_above) begin
+          beyond_d = beyond_q | (4'd1 << {got_dir, got_phase});
+          if ((beyond_d & (got_dir ? 4'b1100 : 4'b0011)) == (got_dir ? 4'b1100 : 4'b0011)) begin
             error_d = 1'b1;
-            code_d  = good_q;
+            pu_d    = good_pu_q;
+            pd_d    = good_pd_q;
+            seen_d  = '0;
           end
         end else begin
-          // FAST STEP
-          // Each check is read together with the one before it, which was in the other chop
-          // phase, and a comparison reads below only if both phases read below, as in the full
-          // search. A step needs both comparisons of the pair to point the same way, so the code
-          // settles exactly where the full search ends and never dithers.
-          last_valid_d[dir]  = 1'b1;
-          last_first_d[dir]  = pair_first;
-          last_second_d[dir] = pair_second;
-          if (last_valid_q[dir]) begin
-            first_above  = pair_first || last_first_q[dir];
-            second_above = pair_second || last_second_q[dir];
-            raise = dir ? (first_above && second_above) : (!first_above && !second_above);
-            lower = dir ? (!first_above && !second_above) : (first_above && second_above);
-            trend = raise ? Raise : lower ? Lower : Hold;
-            trend_d[dir] = trend;
-            // The pull-down may follow a pull-up step at once until the pull-up has read a pair
-            // at its new code or the pull-down has settled.
-            if (dir == PullUp || trend == Hold)
-              after_up_d = 1'b0;
-            if (dir == PullDown && trend != down_pending_q)
-              down_pending_d = None;
-
-            if (trend == Hold) begin
-              if (trend_q[!dir] == Hold)
-                good_d = code_q;
-            end else if ((raise && code == TopCode) || (lower && code == 4'd0)) begin
-              end_pending_d[dir] = 1'b1;
-              end_high_d[dir]    = first_above;
-              trend_d[dir]       = None;
-              last_valid_d[dir]  = 1'b0;
-            end else if (dir == PullDown && !after_up_q && !(round_q && up_hold)) begin
-              // PULL-DOWN STEP ON HOLD
-              // The pull-down's replica hangs from the pull-up code, so its step waits for a
-              // pull-up check that finds the pull-up settled. A pull-up step still to come
-              // would otherwise move the pull-down twice. Right after a pull-up step, and at the
-              // end of a round whose pull-up checks held, the pull-down follows at once.
-              down_pending_d = trend;
-            end else begin
-              code_d[dir]       = raise ? code + 4'd1 : code - 4'd1;
-              trend_d[dir]      = None;
-              last_valid_d[dir] = 1'b0;
-              after_up_d        = 1'b0;
-              // the pull-down pair in flight used the old pull-up code on its replica
-              if (dir == PullUp) begin
-                trend_d[PullDown]      = None;
-                last_valid_d[PullDown] = 1'b0;
-                y_stale_d              = 1'b1;
-                down_first_d           = 2'd2;
-                after_up_d             = 1'b1;
-                down_pending_d         = None;
-              end
-            end
-          end
-
-          // PULL-DOWN STEP RELEASE
-          if (dir == PullUp && down_pending_q != None && trend == Hold && pair_first != pair_second) begin
-            code_d[PullDown]       = (down_pending_q == Raise) ? pd_code + 4'd1 : pd_code - 4'd1;
-            trend_d[PullDown]      = None;
-            last_valid_d[PullDown] = 1'b0;
-            y_stale_d              = 1'b1;
-            down_pending_d         = None;
-          end
+          beyond_d = beyond_q & ~(4'd1 << {got_dir, got_phase});
+          inside_d = inside_q | (4'd1 << {got_dir, got_top});
         end
       end
 
+      // FLIP TAP MOVED
+      // Steps since the codes last read settled may rest on readings against the old tap, so the
+      // codes return to the last settled pair and every reading is taken again. A flip tap at an
+      // end of the bridge leaves no room for the moved reference and stops the update.
+      if (moved_flip && !error_d) begin
+        if ((moved_phase ? flip1_d : flip0_d) == 6'd0 || (moved_phase ? flip1_d : flip0_d) >= TopTap) begin
+          error_d = 1'b1;
+          pu_d    = good_pu_q;
+          pd_d    = good_pd_q;
+          seen_d  = '0;
+        end else if (pu_q != good_pu_q || pd_q != good_pd_q) begin
+          pu_d     = good_pu_q;
+          pd_d     = good_pd_q;
+          seen_d   = '0;
+          inside_d = '0;
+        end
+      end
+
+      // FAST STEP
+      want_pu = wants(1'b0, seen_d, above_d, pu_q);
+      want_pd = wants(1'b1, seen_d, above_d, pd_q);
+      if (!error_d && pu_d == pu_q && pd_d == pd_q) begin
+        if (want_pu != '0 && (inside_d & (4'd1 << {1'b0, top_end(1'b0, want_pu)})) != '0) begin
+          // PULL-UP STEP
+          // The pull-down's replica hangs from the pull-up code, and a pull-up step moves the
+          // pull-down's node about as far as a pull-down step does, so the pull-down takes the
+          // same step when its end tap allows, and its readings then check the result.
+          stepped_pu = 1'b1;
+          pu_d = (want_pu == Raise) ? pu_q + 4'd1 : pu_q - 4'd1;
+          seen_d   = (want_pu == Raise) ? (seen_d & ~(UpCur | UpNext)) | ((seen_d & UpNext) >> 2)
+                                : (seen_d & ~(UpCur | UpNext)) | ((seen_d & UpCur) << 2);
+          above_d  = (want_pu == Raise) ? (above_d & ~UpCur) | ((above_d & UpNext) >> 2)
+                                : (above_d & ~UpNext) | ((above_d & UpCur) << 2);
+          inside_d = inside_d & 4'b1100;
+          if (((want_pu == Raise) ? pd_q != TopCode : pd_q != 4'd0)
+              && (inside_d & (4'd1 << {1'b1, (want_pu == Raise)})) != '0) begin
+            pd_d     = (want_pu == Raise) ? pd_q + 4'd1 : pd_q - 4'd1;
+            inside_d = inside_d & 4'b0011;
+          end
+          // a step that rests on a reading against a moved flip tap is undone when the tap is
+          // checked: a rise checks both phases one tap below, a fall the phases that read above
+          ask_d = ask_d | ((want_pu == Raise) ? 4'b1010
+                                      : {1'b0, (above_d & 8'h08) != '0, 1'b0, (above_d & 8'h04) != '0});
+        end else if (want_pd != '0 && (inside_d & (4'd1 << {1'b1, top_end(1'b1, want_pd)})) != '0) begin
+          // PULL-DOWN STEP
+          pd_d = (want_pd == Raise) ? pd_q + 4'd1 : pd_q - 4'd1;
+          seen_d   = (want_pd == Raise) ? (seen_d & ~(DownCur | DownNext)) | ((seen_d & DownNext) >> 2)
+                                : (seen_d & ~(DownCur | DownNext)) | ((seen_d & DownCur) << 2);
+          above_d  = (want_pd == Raise) ? (above_d & ~DownCur) | ((above_d & DownNext) >> 2)
+                                : (above_d & ~DownNext) | ((above_d & DownCur) << 2);
+          inside_d = inside_d & 4'b0011;
+          ask_d = ask_d | ((want_pd == Lower) ? 4'b1010
+                                      : {1'b0, (above_d & 8'h20) != '0, 1'b0, (above_d & 8'h10) != '0});
+        end
+      end
+      if (stepped_pu)
+        seen_d = seen_d & (UpCur | UpNext);
+
+      // SETTLED CODES
+      // Settled readings put both nodes within a tap of VDDQ/2, well inside the end taps, so the
+      // next step of either direction needs no end check. A step after that one does.
+      if (!error_d && pu_d == pu_q && pd_d == pd_q && !moved_flip
+          && complete(1'b0, seen_d, pu_q) && complete(1'b1, seen_d, pd_q)
+          && wants(1'b0, seen_d, above_d, pu_q) == '0 && wants(1'b1, seen_d, above_d, pd_q) == '0) begin
+        good_pu_d = pu_q;
+        good_pd_d = pd_q;
+        inside_d  = '1;
+      end
+
+      // A step called for beyond an end code has its end taps read again each pass.
+      if (slot_q == 4'd0 && wants_out(1'b0, seen_q, above_q, pu_q)) inside_d = inside_d & 4'b1100;
+      if (slot_q == 4'd0 && wants_out(1'b1, seen_q, above_q, pd_q)) inside_d = inside_d & 4'b0011;
+
+      fast_issue = !error_d;
+
       // ROUND END
-      if (mode_q == Fast && round_q && round_left_d == '0 && end_pending_d == '0
-          && ((beat_q == 2'd3 && x_live_q) || (beat_q == 2'd1 && y_live_q))) begin
+      // A round ends when every reading and the round's flip-tap checks are in and no step is due.
+      if (round_q && !in_flight && ask_q == '0 && complete(1'b0, seen_q, pu_q) && complete(1'b1, seen_q, pd_q)
+          && ((wants(1'b0, seen_q, above_q, pu_q) == '0 && wants(1'b1, seen_q, above_q, pd_q) == '0)
+              || wants_out(1'b0, seen_q, above_q, pu_q) || wants_out(1'b1, seen_q, above_q, pd_q))) begin
         round_d = 1'b0;
         done_d  = 1'b1;
       end
-      if (mode_q == Fast && error_d && !error_q) begin
+      if (error_d && !error_q && round_q) begin
         round_d = 1'b0;
-        done_d  = round_q;
+        done_d  = 1'b1;
       end
 
-      // NEW ROUND WHILE UPDATING
-      if (mode_q == Fast && round_i && !error_q) begin
-        round_d      = 1'b1;
-        round_left_d = {2'd2, 2'd2};
-        trend_d      = {None, None};
-        last_valid_d = '0;
-        down_pending_d = None;
-        x_stale_d    = x_live_d;
-        y_stale_d    = y_live_d;
-      end else if (mode_q == Fast && round_i)
-        done_d = 1'b1;
-
       // FAST STOP
-      if (mode_q == Fast && !x_live_q && !y_live_q && !start_x && !start_y
-          && !want_x && !want_y && !round_i)
+      if (!update_i && !in_flight && !round_d && !round_i)
         mode_d = Idle;
+    end
+
+    // ROUND START
+    // A round takes every reading and one check of each flip tap afresh, with the steps they call
+    // for. A round under zq_error only reports done.
+    if (round_i && !full_i && (mode_q == Idle || mode_q == Fast)) begin
+      if (error_q)
+        done_d = 1'b1;
+      else begin
+        round_d = 1'b1;
+        seen_d  = '0;
+        spec_d  = '0;
+        ask_d   = (lap_q & 2'b10) != '0 ? 4'b1010 : 4'b0101;
+      end
     end
 
     // OVERRIDE
     if (ovr_we_i) begin
-      code_d    = {ovr_pd_i, ovr_pu_i};
-      good_d    = {ovr_pd_i, ovr_pu_i};
-      trend_d   = {None, None};
-      last_valid_d = '0;
-      down_pending_d = None;
-      x_stale_d = x_live_d;
-      y_stale_d = y_live_d;
+      pu_d      = ovr_pu_i;
+      pd_d      = ovr_pd_i;
+      good_pu_d = ovr_pu_i;
+      good_pd_d = ovr_pd_i;
+      seen_d    = '0;
+      spec_d    = '0;
+      inside_d  = '0;
+    end
+  end
+
+  // FAST SCHEDULE
+  // A pass reads every code and phase once and checks each flip tap once, on alternate passes at
+  // the flip tap and one tap below. Flip-tap checks that a reading or a step asked for, end taps
+  // that a step waits for, and readings that a step or a moved flip tap took away go first, and
+  // the pass resumes after them. The choice follows the state as this clock leaves it, so that an
+  // ask or a step is served on the next comparison.
+  logic [7:0] pend_node;
+  logic [3:0] pend_vmid;
+  logic [1:0] pend_end;
+  logic [1:0] next_want_pu, next_want_pd;
+  logic [7:0] missing;
+  logic       urgent;
+  logic [2:0] pick_kind;
+  logic       pick_dir, pick_next, pick_phase, pick_lower, pick_top, pick_spec;
+  logic       end_up, end_down;
+  logic [3:0] asked;
+
+  always_comb begin
+    pend_node = '0;
+    pend_vmid = '0;
+    pend_end  = '0;
+    if (node_live(kind_q, tap_q, sel_q, chop_q, rpu_q, rpd_q, pu_d, pd_d, flip0_d, flip1_d))
+      pend_node = pend_node | bit_at(node_index(sel_q, chop_q, rpu_q, rpd_q, pu_d, pd_d));
+    if (node_live(kind1_q, tap1_q, sel1_q, chop1_q, rpu1_q, rpd1_q, pu_d, pd_d, flip0_d, flip1_d))
+      pend_node = pend_node | bit_at(node_index(sel1_q, chop1_q, rpu1_q, rpd1_q, pu_d, pd_d));
+    if (vmid_live(kind_q, tap_q, chop_q, flip0_d, flip1_d))
+      pend_vmid = pend_vmid | 4'd1 << vmid_index(tap_q, chop_q, flip0_d, flip1_d);
+    if (vmid_live(kind1_q, tap1_q, chop1_q, flip0_d, flip1_d))
+      pend_vmid = pend_vmid | 4'd1 << vmid_index(tap1_q, chop1_q, flip0_d, flip1_d);
+    if (kind_q == KindEnd)
+      pend_end = pend_end | 2'd1 << (sel_q == SelZqd);
+    if (kind1_q == KindEnd)
+      pend_end = pend_end | 2'd1 << (sel1_q == SelZqd);
+
+    next_want_pu = wants(1'b0, seen_d, above_d, pu_d);
+    next_want_pd = wants(1'b1, seen_d, above_d, pd_d);
+    missing = ~seen_d & ~pend_node;
+    if (pu_d == TopCode) missing = missing & ~UpNext;
+    if (pd_d == TopCode) missing = missing & ~DownNext;
+    end_up   = (pend_end & 2'b01) == '0 && ((next_want_pu != '0 && (inside_d & (4'd1 << top_end(1'b0, next_want_pu))) == '0)
+               || (wants_out(1'b0, seen_d, above_d, pu_d) && (inside_d & 4'b0011) == '0));
+    end_down = (pend_end & 2'b10) == '0 && ((next_want_pd != '0 && (inside_d & (4'd1 << {1'b1, top_end(1'b1, next_want_pd)})) == '0)
+               || (wants_out(1'b1, seen_d, above_d, pd_d) && (inside_d & 4'b1100) == '0));
+
+    urgent     = 1'b1;
+    pick_kind  = KindNode;
+    pick_dir   = 1'b0;
+    pick_next  = 1'b0;
+    pick_phase = 1'b0;
+    pick_lower = 1'b0;
+    pick_top   = 1'b0;
+    pick_spec  = 1'b0;
+    asked = ask_d & ~pend_vmid;
+    if (asked != '0) begin
+      // flip-tap checks asked for
+      pick_kind = KindVmid;
+      casez (asked)
+        4'b???1: pick_phase = 1'b0;
+        4'b??10: begin pick_phase = 1'b0; pick_lower = 1'b1; end
+        4'b?100: pick_phase = 1'b1;
+        default: begin pick_phase = 1'b1; pick_lower = 1'b1; end
+      endcase
+    end else if (spec_d >= 4'b1000) begin
+      // After a flip-tap check asked for by a split pair, the phase above is read again one tap
+      // up, where it will read if the check moves the flip tap; if the tap holds, the reading is
+      // stale and is dropped.
+      pick_spec  = 1'b1;
+      pick_dir   = (spec_d & 4'b0100) != '0;
+      pick_next  = (spec_d & 4'b0010) != '0;
+      pick_phase = (spec_d & 4'b0001) != '0;
+    end else if (end_up || end_down) begin
+      // end taps that a wanted step waits for
+      pick_kind  = KindEnd;
+      pick_dir   = !end_up;
+      pick_phase = (end_chop_q & (end_up ? 2'b01 : 2'b10)) != '0;
+      if (end_up)
+        pick_top = next_want_pu != '0 ? top_end(1'b0, next_want_pu) : pu_d == 4'd0;
+      else
+        pick_top = next_want_pd != '0 ? top_end(1'b1, next_want_pd) : pd_d == TopCode;
+    end else if (missing != '0) begin
+      // readings that a step or a moved flip tap took away, next codes first
+      casez (missing)
+        8'b????_?1??: pick_next = 1'b1;
+        8'b????_10??: begin pick_next = 1'b1; pick_phase = 1'b1; end
+        8'b????_00?1: ;
+        8'b????_0010: pick_phase = 1'b1;
+        8'b?1??_0000: begin pick_dir = 1'b1; pick_next = 1'b1; end
+        8'b10??_0000: begin pick_dir = 1'b1; pick_next = 1'b1; pick_phase = 1'b1; end
+        8'b00?1_0000: pick_dir = 1'b1;
+        default:      begin pick_dir = 1'b1; pick_phase = 1'b1; end
+      endcase
+    end else begin
+      // the pass
+      urgent = 1'b0;
+      case (slot_q)
+        4'd0: pick_phase = 1'b0;
+        4'd1: pick_phase = 1'b1;
+        4'd2: begin pick_next = 1'b1; end
+        4'd3: begin pick_next = 1'b1; pick_phase = 1'b1; end
+        4'd4: begin pick_kind = KindVmid; pick_phase = (lap_q & 2'b01) != '0; pick_lower = (lap_q & 2'b10) != '0; end
+        4'd5: pick_dir = 1'b1;
+        4'd6: begin pick_dir = 1'b1; pick_phase = 1'b1; end
+        4'd7: begin pick_dir = 1'b1; pick_next = 1'b1; end
+        default: begin pick_dir = 1'b1; pick_next = 1'b1; pick_phase = 1'b1; end
+      endcase
+      // at the end code there is no next code to read, and the slot checks a flip tap instead
+      if (pick_next && (pick_dir ? pd_d : pu_d) == TopCode) begin
+        pick_kind  = KindVmid;
+        pick_lower = (lap_q & 2'b10) != '0;
+      end
+    end
+  end
+
+  // ISSUE
+  logic       issuing;
+  logic [5:0] pick_flip;
+
+  assign issuing   = mode_q == Fast && fast_issue && (update_i || (round_d && urgent));
+  assign pick_flip = pick_phase ? flip1_d : flip0_d;
+
+  always_comb begin
+    tap_d      = tap_m;
+    sel_d      = sel_m;
+    chop_d     = chop_m;
+    en_d       = en_m;
+    rpu_d      = rpu_m;
+    rpd_d      = rpd_m;
+    kind_d     = kind_m;
+    slot_d     = slot_q;
+    lap_d      = lap_q;
+    end_chop_d = end_chop_q;
+    if (mode_q == Fast) begin
+      tap_d  = MidTap;
+      sel_d  = SelVmid;
+      chop_d = 1'b0;
+      en_d   = 1'b0;
+      rpu_d  = pu_d;
+      rpd_d  = pd_d;
+      kind_d = KindNone;
+      if (issuing) begin
+        kind_d = pick_kind;
+        chop_d = pick_phase;
+        if (pick_kind == KindVmid)
+          tap_d = pick_lower ? pick_flip - 6'd1 : pick_flip;
+        else if (pick_kind == KindEnd) begin
+          tap_d      = pick_top ? TopTap : 6'd0;
+          sel_d      = pick_dir ? SelZqd : SelZq;
+          en_d       = 1'b1;
+          end_chop_d = end_chop_q ^ (2'd1 << pick_dir);
+        end else begin
+          tap_d = moved(pick_dir, pick_phase, flip0_d + 6'(pick_spec && !pick_phase), flip1_d + 6'(pick_spec && pick_phase));
+          sel_d = pick_dir ? SelZqd : SelZq;
+          en_d  = 1'b1;
+          rpu_d = pick_dir ? pu_d : pu_d + 4'(pick_next);
+          rpd_d = pick_dir ? pd_d + 4'(pick_next) : pd_d;
+        end
+        if (!urgent) begin
+          slot_d = (slot_q == PassSlots - 4'd1) ? 4'd0 : slot_q + 4'd1;
+          if (slot_q == PassSlots - 4'd1)
+            lap_d = lap_q + 2'd1;
+        end
+      end
     end
   end
 
   // REGISTERS
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      mode_q        <= Idle;
-      beat_q        <= 2'd0;
-      x_live_q      <= 1'b0;
-      y_live_q      <= 1'b0;
-      x_stale_q     <= 1'b0;
-      y_stale_q     <= 1'b0;
-      x_dir_q       <= 1'b0;
-      x_chop_q      <= 1'b0;
-      y_chop_q      <= 1'b0;
-      down_first_q  <= 2'd0;
-      after_up_q    <= 1'b0;
-      down_pending_q <= None;
-      x_first_q     <= 1'b0;
-      y_first_q     <= 1'b0;
-      levels_q      <= {6'd16, SelVmid, 1'b0, 1'b0, ResetCode, ResetCode};
-      low_q         <= '0;
-      high_q        <= '0;
-      flip_q        <= {6'd16, 6'd16};
-      step_q        <= 3'd0;
-      trial_q       <= 4'd0;
-      found_pu_q    <= ResetCode;
-      code_q        <= {ResetCode, ResetCode};
-      good_q        <= {ResetCode, ResetCode};
-      error_q       <= 1'b0;
-      done_q        <= 1'b0;
-      check_chop_q  <= '0;
-      trend_q       <= {None, None};
-      last_valid_q  <= '0;
-      last_first_q  <= '0;
-      last_second_q <= '0;
-      end_pending_q <= '0;
-      end_high_q    <= '0;
-      round_q       <= 1'b0;
-      round_left_q  <= '0;
+      mode_q     <= Idle;
+      tap_q      <= MidTap;
+      sel_q      <= SelVmid;
+      chop_q     <= 1'b0;
+      en_q       <= 1'b0;
+      rpu_q      <= ResetCode;
+      rpd_q      <= ResetCode;
+      kind_q     <= KindNone;
+      tap1_q     <= '0;
+      sel1_q     <= '0;
+      chop1_q    <= 1'b0;
+      rpu1_q     <= '0;
+      rpd1_q     <= '0;
+      kind1_q    <= KindNone;
+      tap2_q     <= '0;
+      sel2_q     <= '0;
+      chop2_q    <= 1'b0;
+      rpu2_q     <= '0;
+      rpd2_q     <= '0;
+      kind2_q    <= KindNone;
+      dec_q      <= 1'b0;
+      beat_q     <= 2'd0;
+      first_q    <= 1'b0;
+      low0_q     <= '0;
+      low1_q     <= '0;
+      high0_q    <= '0;
+      high1_q    <= '0;
+      step_q     <= 3'd0;
+      trial_q    <= 4'd0;
+      found_pu_q <= ResetCode;
+      flip0_q    <= MidTap;
+      flip1_q    <= MidTap;
+      pu_q       <= ResetCode;
+      pd_q       <= ResetCode;
+      good_pu_q  <= ResetCode;
+      good_pd_q  <= ResetCode;
+      error_q    <= 1'b0;
+      done_q     <= 1'b0;
+      seen_q     <= '0;
+      above_q    <= '0;
+      inside_q   <= '0;
+      beyond_q   <= '0;
+      ask_q      <= '0;
+      spec_q     <= '0;
+      end_chop_q <= '0;
+      slot_q     <= 4'd0;
+      lap_q      <= 2'd0;
+      round_q    <= 1'b0;
     end else begin
-      mode_q        <= mode_d;
-      beat_q        <= beat_d;
-      x_live_q      <= x_live_d;
-      y_live_q      <= y_live_d;
-      x_stale_q     <= x_stale_d;
-      y_stale_q     <= y_stale_d;
-      x_dir_q       <= x_dir_d;
-      x_chop_q      <= x_chop_d;
-      y_chop_q      <= y_chop_d;
-      down_first_q  <= down_first_d;
-      after_up_q    <= after_up_d;
-      down_pending_q <= down_pending_d;
-      x_first_q     <= x_first_d;
-      y_first_q     <= y_first_d;
-      levels_q      <= levels_d;
-      low_q         <= low_d;
-      high_q        <= high_d;
-      flip_q        <= flip_d;
-      step_q        <= step_d;
-      trial_q       <= trial_d;
-      found_pu_q    <= found_pu_d;
-      code_q        <= code_d;
-      good_q        <= good_d;
-      error_q       <= error_d;
-      done_q        <= done_d;
-      check_chop_q  <= check_chop_d;
-      trend_q       <= trend_d;
-      last_valid_q  <= last_valid_d;
-      last_first_q  <= last_first_d;
-      last_second_q <= last_second_d;
-      end_pending_q <= end_pending_d;
-      end_high_q    <= end_high_d;
-      round_q       <= round_d;
-      round_left_q  <= round_left_d;
+      mode_q     <= mode_d;
+      tap_q      <= tap_d;
+      sel_q      <= sel_d;
+      chop_q     <= chop_d;
+      en_q       <= en_d;
+      rpu_q      <= rpu_d;
+      rpd_q      <= rpd_d;
+      kind_q     <= full_i ? KindNone : kind_d;
+      tap1_q     <= tap_q;
+      sel1_q     <= sel_q;
+      chop1_q    <= chop_q;
+      rpu1_q     <= rpu_q;
+      rpd1_q     <= rpd_q;
+      kind1_q    <= full_i ? KindNone : kind_q;
+      tap2_q     <= tap1_q;
+      sel2_q     <= sel1_q;
+      chop2_q    <= chop1_q;
+      rpu2_q     <= rpu1_q;
+      rpd2_q     <= rpd1_q;
+      kind2_q    <= full_i ? KindNone : kind1_q;
+      dec_q      <= dec_i;
+      beat_q     <= beat_d;
+      first_q    <= first_d;
+      low0_q     <= low0_d;
+      low1_q     <= low1_d;
+      high0_q    <= high0_d;
+      high1_q    <= high1_d;
+      step_q     <= step_d;
+      trial_q    <= trial_d;
+      found_pu_q <= found_pu_d;
+      flip0_q    <= flip0_d;
+      flip1_q    <= flip1_d;
+      pu_q       <= pu_d;
+      pd_q       <= pd_d;
+      good_pu_q  <= good_pu_d;
+      good_pd_q  <= good_pd_d;
+      error_q    <= error_d;
+      done_q     <= done_d;
+      seen_q     <= seen_d;
+      above_q    <= above_d;
+      inside_q   <= inside_d;
+      beyond_q   <= beyond_d;
+      ask_q      <= ask_d;
+      spec_q     <= (issuing && pick_spec) ? '0 : spec_d;
+      end_chop_q <= end_chop_d;
+      slot_q     <= slot_d;
+      lap_q      <= lap_d;
+      round_q    <= round_d;
     end
   end
 
@@ -632,15 +906,15 @@ module zq_cal (
   assign busy_o        = (mode_q != Idle);
   assign done_o        = done_q;
   assign error_o       = error_q;
-  assign pu_code_o     = code_q[PullUp];
-  assign pd_code_o     = code_q[PullDown];
-  assign rep_en_o      = levels_q.rep_en;
-  assign rep_pu_code_o = levels_q.rep_pu;
-  assign rep_pd_code_o = levels_q.rep_pd;
-  assign tap_o         = levels_q.tap;
-  assign sel_o         = levels_q.sel;
-  assign chop_o        = levels_q.chop;
-  assign flip_tap0_o   = flip_q[0];
-  assign flip_tap1_o   = flip_q[1];
+  assign pu_code_o     = pu_q;
+  assign pd_code_o     = pd_q;
+  assign rep_en_o      = en_q;
+  assign rep_pu_code_o = rpu_q;
+  assign rep_pd_code_o = rpd_q;
+  assign tap_o         = tap_q;
+  assign sel_o         = sel_q;
+  assign chop_o        = chop_q;
+  assign flip_tap0_o   = flip0_q;
+  assign flip_tap1_o   = flip1_q;
 
 endmodule
