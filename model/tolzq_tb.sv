@@ -253,7 +253,7 @@ module tolzq_tb;
   int unsigned comparator_lines   = 0;
 
   always @(posedge clk)
-    if (trace_fd != 0 && comparator_tracing) begin
+    if (comparator_tracing) begin
       logic [5:0] tap;
       logic [1:0] sel;
       logic       chop, enable;
@@ -265,8 +265,9 @@ module tolzq_tb;
       up     = rep_pu_code;
       down   = rep_pd_code;
       @(negedge clk);
-      #1 $fdisplay(trace_fd, "%0d %0d %0d %0d %0d %0d %0d %0d", comparator_lines, tap, sel, chop, enable, up, down,
-                   u_logic.cmp_dec);
+      #1 if (trace_fd != 0)
+        $fdisplay(trace_fd, "%0d %0d %0d %0d %0d %0d %0d %0d", comparator_lines, tap, sel, chop, enable, up, down,
+                  u_logic.cmp_dec);
       comparator_lines++;
     end
 
@@ -581,6 +582,11 @@ module tolzq_tb;
       waited++;
     end
     check(u_logic.zq_done === 1'b1, "the round did not end within 200 word clocks");
+    // the round is done once its last comparison is out; its decisions come back after that
+    while (u_logic.zq_busy !== 1'b0 && waited < 200) begin
+      @(posedge clk);
+      waited++;
+    end
     @(posedge clk);
     comparator_tracing = 1'b0;
     @(posedge clk);
@@ -601,17 +607,6 @@ module tolzq_tb;
   localparam int UpdatePeriod = 36;
   localparam int UpdateWatch  = 120;            // word clocks watched after a step
   localparam int ReturnWatch  = 300;            // word clocks for the codes to come back
-
-  int debug_phase = -1;
-  bit debug_on = 0;
-  initial void'($value$plusargs("debug_phase=%d", debug_phase));
-  always @(posedge clk) if (debug_on) begin
-    $display("DBG %0d pins tap%0d sel%0d chop%0d pu%0d pd%0d dec%0d | codes %0d/%0d good %0d/%0d flips %0d/%0d seen %b high %b ask %b inside %b kind %0d slot %0d lap %0d",
-      clocks, bridge_tap, cmp_sel, cmp_chop, rep_pu_code, rep_pd_code, cmp_dec, pu_code, pd_code,
-      u_logic.u_zq_cal.good_pu_q, u_logic.u_zq_cal.good_pd_q, u_logic.u_zq_cal.flip0_q, u_logic.u_zq_cal.flip1_q,
-      u_logic.u_zq_cal.seen_q, u_logic.u_zq_cal.above_q, u_logic.u_zq_cal.ask_q, u_logic.u_zq_cal.inside_q,
-      u_logic.u_zq_cal.kind_q, u_logic.u_zq_cal.slot_q, u_logic.u_zq_cal.lap_q);
-  end
 
   task automatic sync_update;
     do @(posedge clk);
@@ -635,7 +630,6 @@ module tolzq_tb;
       sync_update();
       wait_clocks(phase);
       #1 vdd = vdd_step_v;
-      if (phase == debug_phase) debug_on = 1;
       last_off = (pu_code != settled_pu || pd_code != settled_pd) ? 1 : 0;
       steps = 0;
       pu_last = pu_code;
@@ -648,7 +642,6 @@ module tolzq_tb;
         pd_last = pd_code;
         if (pu_code != settled_pu || pd_code != settled_pd) last_off = n + 1;
       end
-      debug_on = 0;
       check(pu_code == settled_pu && pd_code == settled_pd,
             $sformatf("phase %0d: codes %0d/%0d after the supply step, not %0d/%0d of a search there", phase,
                       pu_code, pd_code, settled_pu, settled_pd));
@@ -911,9 +904,13 @@ module tolzq_tb;
   endtask
 
   // CASE: ZQ OPEN OR SHORTED, AT POWER-UP OR AFTER A GOOD CALIBRATION
+  function automatic int code_distance(logic [3:0] code, logic [3:0] good);
+    return code > good ? code - good : good - code;
+  endfunction
+
   task automatic case_zq_fault(input int fault);
     logic [3:0] pu_good, pd_good;
-    int changes;
+    int changes, distance;
     if (!fault_after) begin
       zq_fault = fault;
       power_up();
@@ -927,7 +924,18 @@ module tolzq_tb;
       pd_good = pd_code;
       @(posedge clk);
       #1 zq_fault = fault;
-      wait_clocks(FaultWatch);
+      // the largest distance of either code from the last good one before zq_error freezes them
+      distance = 0;
+      for (int n = 0; n < FaultWatch; n++) begin
+        @(posedge clk);
+        #1;
+        if (u_logic.zq_error !== 1'b1) begin
+          if (code_distance(pu_code, pu_good) > distance) distance = code_distance(pu_code, pu_good);
+          if (code_distance(pd_code, pd_good) > distance) distance = code_distance(pd_code, pd_good);
+        end
+      end
+      $display("zq_fault_distance = %0d", distance);
+      check(distance <= 1, $sformatf("the codes went %0d codes from the last good ones before zq_error", distance));
     end
     read_errors();
     check(error_bit(ZqErrorBit) == 1'b1, "zq_error is not set");
@@ -1079,6 +1087,47 @@ module tolzq_tb;
           $sformatf("codes moved %0d times, from %0d/%0d to %0d/%0d", changes, pu_first, pd_first, pu_code, pd_code));
   endtask
 
+  // CASE: SUPPLY STEP, FLIP TAPS TRACKED
+  // The supply steps from vdd to vdd_step in ACTIVE; the fast update must end on the codes and
+  // flip taps that a full search then finds at the stepped supply, and hold them still.
+  localparam int StepWatch = 300;
+
+  task automatic case_supply_step;
+    logic [3:0] pu_fast, pd_fast;
+    logic [5:0] flip0_fast, flip1_fast;
+    int changes;
+    power_up();
+    read_errors();
+    check(error_bit(ZqErrorBit) == 1'b0, "zq_error after the power-up");
+    $display("step_flip_tap_chop0_before = %0d", u_logic.flip_tap0);
+    $display("step_flip_tap_chop1_before = %0d", u_logic.flip_tap1);
+    @(posedge clk);
+    #1 vdd = vdd_step_v;
+    wait_clocks(StepWatch);
+    watch_zq_codes(CheckWatch, changes);
+    pu_fast    = pu_code;
+    pd_fast    = pd_code;
+    flip0_fast = u_logic.flip_tap0;
+    flip1_fast = u_logic.flip_tap1;
+    check(changes == 0, $sformatf("the codes moved %0d times after settling at the stepped supply", changes));
+    rerun_power_up();
+    read_errors();
+    check(error_bit(ZqErrorBit) == 1'b0, "zq_error after the search at the stepped supply");
+    $display("step_fast_pu_code = %0d", pu_fast);
+    $display("step_fast_pd_code = %0d", pd_fast);
+    $display("step_search_pu_code = %0d", pu_code);
+    $display("step_search_pd_code = %0d", pd_code);
+    $display("step_fast_flip_tap_chop0 = %0d", flip0_fast);
+    $display("step_fast_flip_tap_chop1 = %0d", flip1_fast);
+    $display("step_search_flip_tap_chop0 = %0d", u_logic.flip_tap0);
+    $display("step_search_flip_tap_chop1 = %0d", u_logic.flip_tap1);
+    check(pu_fast == pu_code && pd_fast == pd_code,
+          $sformatf("fast update codes %0d/%0d, full search %0d/%0d", pu_fast, pd_fast, pu_code, pd_code));
+    check(flip0_fast == u_logic.flip_tap0 && flip1_fast == u_logic.flip_tap1,
+          $sformatf("tracked flip taps %0d/%0d, full search %0d/%0d", flip0_fast, flip1_fast,
+                    u_logic.flip_tap0, u_logic.flip_tap1));
+  endtask
+
   task automatic run_case;
     void'($value$plusargs("fault_after=%d", fault_after));
     if (case_name == "no_converge") case_no_converge();
@@ -1090,6 +1139,7 @@ module tolzq_tb;
     else if (case_name == "skew") case_skew();
     else if (case_name == "reset_training") case_reset_training();
     else if (case_name == "offset_midway") case_offset_midway();
+    else if (case_name == "supply_step") case_supply_step();
     else $fatal(1, "unknown case %s", case_name);
     print_codes("final_");
   endtask

@@ -163,6 +163,15 @@ module zq_cal (
     return dir ? want == Raise : want == Lower;
   endfunction
 
+  // A step needs the end tap on its side read inside since the last step of its direction, or the
+  // codes read settled since; a step back towards the last settled code needs neither.
+  function automatic logic may_step(logic dir, logic [1:0] want, logic [3:0] code, logic [3:0] good,
+                                    logic [3:0] ends);
+    logic homeward;
+    homeward = (want == Raise && code < good) || (want == Lower && code > good);
+    return want != '0 && (homeward || (ends & (4'd1 << {dir, top_end(dir, want)})) != '0);
+  endfunction
+
   // READINGS IN FLIGHT
   // What a comparison in flight reads against given codes and flip taps. One whose code or tap
   // no longer matches is stale: its decision is dropped and it holds nothing back.
@@ -537,7 +546,7 @@ module zq_cal (
       want_pu = wants(1'b0, seen_d, above_d, pu_q);
       want_pd = wants(1'b1, seen_d, above_d, pd_q);
       if (!error_d && pu_d == pu_q && pd_d == pd_q) begin
-        if (want_pu != '0 && (inside_d & (4'd1 << {1'b0, top_end(1'b0, want_pu)})) != '0) begin
+        if (may_step(1'b0, want_pu, pu_q, good_pu_q, inside_d)) begin
           // PULL-UP STEP
           // The pull-down's replica hangs from the pull-up code, and a pull-up step moves the
           // pull-down's node about as far as a pull-down step does, so the pull-down takes the
@@ -550,7 +559,7 @@ module zq_cal (
                                 : (above_d & ~UpNext) | ((above_d & UpCur) << 2);
           inside_d = inside_d & 4'b1100;
           if (((want_pu == Raise) ? pd_q != TopCode : pd_q != 4'd0)
-              && (inside_d & (4'd1 << {1'b1, (want_pu == Raise)})) != '0) begin
+              && may_step(1'b1, want_pu, pd_q, good_pd_q, inside_d)) begin
             pd_d     = (want_pu == Raise) ? pd_q + 4'd1 : pd_q - 4'd1;
             inside_d = inside_d & 4'b0011;
           end
@@ -558,7 +567,7 @@ module zq_cal (
           // checked: a rise checks both phases one tap below, a fall the phases that read above
           ask_d = ask_d | ((want_pu == Raise) ? 4'b1010
                                       : {1'b0, (above_d & 8'h08) != '0, 1'b0, (above_d & 8'h04) != '0});
-        end else if (want_pd != '0 && (inside_d & (4'd1 << {1'b1, top_end(1'b1, want_pd)})) != '0) begin
+        end else if (may_step(1'b1, want_pd, pd_q, good_pd_q, inside_d)) begin
           // PULL-DOWN STEP
           pd_d = (want_pd == Raise) ? pd_q + 4'd1 : pd_q - 4'd1;
           seen_d   = (want_pd == Raise) ? (seen_d & ~(DownCur | DownNext)) | ((seen_d & DownNext) >> 2)
@@ -591,13 +600,6 @@ module zq_cal (
       fast_issue = !error_d;
 
       // ROUND END
-      // A round ends when every reading and the round's flip-tap checks are in and no step is due.
-      if (round_q && !in_flight && ask_q == '0 && complete(1'b0, seen_q, pu_q) && complete(1'b1, seen_q, pd_q)
-          && ((wants(1'b0, seen_q, above_q, pu_q) == '0 && wants(1'b1, seen_q, above_q, pd_q) == '0)
-              || wants_out(1'b0, seen_q, above_q, pu_q) || wants_out(1'b1, seen_q, above_q, pd_q))) begin
-        round_d = 1'b0;
-        done_d  = 1'b1;
-      end
       if (error_d && !error_q && round_q) begin
         round_d = 1'b0;
         done_d  = 1'b1;
@@ -673,9 +675,10 @@ module zq_cal (
     missing = ~seen_d & ~pend_node;
     if (pu_d == TopCode) missing = missing & ~UpNext;
     if (pd_d == TopCode) missing = missing & ~DownNext;
-    end_up   = (pend_end & 2'b01) == '0 && ((next_want_pu != '0 && (inside_d & (4'd1 << top_end(1'b0, next_want_pu))) == '0)
+    // A round leaves end taps, and with them a second step of a direction, to the update.
+    end_up   = update_i && (pend_end & 2'b01) == '0 && ((next_want_pu != '0 && !may_step(1'b0, next_want_pu, pu_d, good_pu_d, inside_d))
                || (wants_out(1'b0, seen_d, above_d, pu_d) && (inside_d & 4'b0011) == '0));
-    end_down = (pend_end & 2'b10) == '0 && ((next_want_pd != '0 && (inside_d & (4'd1 << {1'b1, top_end(1'b1, next_want_pd)})) == '0)
+    end_down = update_i && (pend_end & 2'b10) == '0 && ((next_want_pd != '0 && !may_step(1'b1, next_want_pd, pd_d, good_pd_d, inside_d))
                || (wants_out(1'b1, seen_d, above_d, pd_d) && (inside_d & 4'b1100) == '0));
 
     urgent     = 1'b1;
@@ -752,6 +755,12 @@ module zq_cal (
   logic [5:0] pick_flip;
 
   assign issuing   = mode_q == Fast && fast_issue && (update_i || (round_d && urgent));
+
+  // A round is done once its last reading and flip-tap check are out: the steps that its last
+  // decisions call for, and a second step of a direction, which waits for an end tap, are left to
+  // the update that runs on in ACTIVE.
+  logic round_out;
+  assign round_out = mode_q == Fast && round_d && !round_i && asked == '0 && spec_d < 4'b1000 && missing == '0;
   assign pick_flip = pick_phase ? flip1_d : flip0_d;
 
   always_comb begin
@@ -888,7 +897,7 @@ module zq_cal (
       good_pu_q  <= good_pu_d;
       good_pd_q  <= good_pd_d;
       error_q    <= error_d;
-      done_q     <= done_d;
+      done_q     <= done_d || round_out;
       seen_q     <= seen_d;
       above_q    <= above_d;
       inside_q   <= inside_d;
@@ -898,7 +907,7 @@ module zq_cal (
       end_chop_q <= end_chop_d;
       slot_q     <= slot_d;
       lap_q      <= lap_d;
-      round_q    <= round_d;
+      round_q    <= round_d && !round_out;
     end
   end
 

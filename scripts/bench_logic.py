@@ -26,6 +26,7 @@ CASE_CLOCKS = 150000  # word clocks a case may take, up to three power-ups inclu
 NO_CONVERGE_SCALE = 0.6  # every leg conductance; code 15 then stays 30 mV short of VDDQ/2 at tt
 CLIPPED_SCALE = 0.15  # strobe delay less code 0's, so the sweep spans about a third of a UI
 MIDWAY_SUPPLY_V = 0.70
+STEP_SUPPLY_V = (0.70, 0.665)  # the fast update's supply step
 
 
 def scaled_legs(values, scale):
@@ -185,12 +186,16 @@ def cases(folder, values, base):
                                     f"Legs scaled by {pu_scale:.4f} (pu) and {pd_scale:.4f} (pd), the next codes "
                                     f"between the chop phases' thresholds at {offset} mV.")
         found.append((f"offset_straddle_{sign}45", straddle, {"offset_mv": offset}))
+    for offset in (45, -45):
+        found.append((f"supply_step_{'plus' if offset > 0 else 'minus'}45", base,
+                      {"offset_mv": offset, "vdd": STEP_SUPPLY_V[0], "vdd_step": STEP_SUPPLY_V[1]}))
     return found
 
 
 def run_case(binary, folder, name, parameters, plusargs):
     """[failed checks] of one case; a case that cannot run, or checks nothing, is a failure."""
-    test = "skew" if name.startswith("skew") else "offset_midway" if name.startswith("offset") else name
+    test = ("skew" if name.startswith("skew") else "offset_midway" if name.startswith("offset")
+            else "supply_step" if name.startswith("supply_step") else name)
     arguments = {"case": test, **plusargs}
     try:
         figures, failures = logic_model.run(binary, "case", parameters, folder / f"case_{name}.log",
@@ -231,6 +236,8 @@ def run(folder, jobs, parameters=PARAMETERS):
         checks += int(figures.get("checks", 0))
         if "dqs_duty_pct" in figures:
             print(f"duty_{name}_pct = {figures['dqs_duty_pct']:.2f}")
+        if "zq_fault_distance" in figures:
+            print(f"{name}_distance_codes = {figures['zq_fault_distance']:.0f}")
     unknown, reset_checks = reset_test(folder)
     for failure in failures:
         print(f"failure: {failure}")

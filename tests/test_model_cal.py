@@ -162,8 +162,37 @@ def test_zq_flip_taps_follow_the_offset_sign(binaries, offset, taps):
 def test_zq_decision_timing(binaries):
     figures = passed(binaries["zq"], f"+parameters={CASES / 'model_cal_zq.txt'}")
     assert figures["dec_before_edge"] == 0
-    assert figures["dec_one_edge_after"] == 1
-    assert figures["dec_two_edges_after"] == 0
+    # vmid above tap 0, decided at the rising edge and read at the next falling edge
+    assert figures["dec_at_read"] == 1
+    # the latch holds its decision until the next rising edge
+    assert figures["dec_held"] == 1 and figures["dec_next_edge"] == 0
+    # decided at chop 1, the output gates invert the latch while chop stays, and not after it turns
+    assert figures["dec_at_read_chop1"] == 1 and figures["dec_chop_turned"] == 0
+    assert figures["timing_errors"] == 0
+
+
+def probe(binary, name):
+    code, output, figures = run(binary, f"+parameters={CASES / 'model_cal_zq.txt'}", f"+probe={name}")
+    assert code == 0 and figures.get("errors") == 0, output
+    return output, figures
+
+
+def test_zq_old_timing_reads_inverted_and_fails(binaries):
+    output, figures = probe(binaries["zq"], "old_timing")
+    assert figures["old_timing_above"] == 0
+    assert figures["old_timing_errors"] == 2
+    assert "ERROR: zq_model: a level changed 40 ps after the deciding edge" in output
+
+
+def test_zq_late_level_fails(binaries):
+    output, figures = probe(binaries["zq"], "late_level")
+    assert figures["late_level_errors"] == 1
+    assert "ERROR: zq_model: a level changed 300 ps before the deciding edge" in output
+
+
+def test_zq_level_timing_unchecked_in_reset(binaries):
+    output, figures = probe(binaries["zq"], "unchecked")
+    assert figures["unchecked_errors"] == 0 and "ERROR" not in output
 
 
 @pytest.mark.parametrize("fault, above", [(0, (0, 1)), (1, (1, 1)), (2, (0, 0))])

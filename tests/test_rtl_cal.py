@@ -54,9 +54,9 @@ def test_zq_bench_passes(zq_run):
     passed, figures, output = zq_run
     assert passed, output
     assert figures["unknowns"] == 0
-    assert figures["cases"] >= 430
+    assert figures["cases"] >= 800
     assert figures["band_cases"] > 0
-    assert figures["fast_checks_seen"] >= 80000
+    assert figures["fast_comparisons"] >= 150000
 
 
 # Offset +45 mV with 1 mV that chop does not reverse, both nodes crossing VDDQ/2 midway between
@@ -73,42 +73,49 @@ def test_zq_known_answer(zq_run):
     assert figures["known_error"] == 0
 
 
+# Word clocks of the testbench's linear node model; the pull-up alone and a supply step at offsets
+# other than the blocks' are slower than a step of both nodes, which the supply step of the
+# model at the corners makes (doc/logic.md).
 def test_zq_update_speed(zq_run):
     passed, figures, output = zq_run
-    assert figures["update_pu_clocks_max"] <= 10
-    assert figures["update_pd_clocks_max"] <= 12
-    assert figures["update_both_clocks_max"] <= 16
-    assert figures["update_band_clocks_max"] <= 16
-    assert figures["round_clocks"] <= 12
+    assert figures["update_both_clocks_max"] <= 14
+    assert figures["update_pd_clocks_max"] <= 14
+    assert figures["update_pu_clocks_max"] <= 24
+    assert figures["update_band_clocks_max"] <= 24
+    assert figures["update_supply_clocks_max"] <= 40
+    assert figures["round_clocks"] <= 18
+
+
+def test_zq_fault_moves_one_code_at_most(zq_run):
+    passed, figures, output = zq_run
+    assert figures["fault_open_distance"] <= 1 and figures["fault_short_distance"] <= 1, output
 
 
 ZQ_FAULTS = [
-    # fast check with the current code against the unmoved reference: dithers where the full
-    # search kept the next code up
-    ("        found.tap = shifted(flip_q[phase], shift);\n        if (second)",
-     "        found.tap = shifted(flip_q[phase], second ? shift : 3'sd0);\n        if (second)"),
+    # fast readings against the unmoved reference
+    ("    return shifted(phase ? flip1 : flip0, dir);", "    return phase ? flip1 : flip0;"),
     # one chop phase enough to read below in the full search
     ("above       = pair_first || pair_second;", "above       = pair_first && pair_second;"),
-    # one chop phase enough to read below in the fast update
-    ("first_above  = pair_first || last_first_q[dir];\n            second_above = pair_second || last_second_q[dir];",
-     "first_above  = pair_first && last_first_q[dir];\n            second_above = pair_second && last_second_q[dir];"),
-    # a step on one check
-    ("if (last_valid_q[dir]) begin", "if (1'b1) begin"),
-    # pull-down steps that do not wait for the pull-up
-    ("end else if (dir == PullDown && !after_up_q && !(round_q && up_hold)) begin", "end else if (1'b0) begin"),
-    # a pull-down pair read at the old pull-up code used after a pull-up step
-    ("                y_stale_d              = 1'b1;\n                down_first_d",
-     "                down_first_d"),
+    # a pull-up rise on one phase reading below
+    ("raise = (seen & UpNext) == UpNext && (above & UpNext) == '0;", "raise = (seen & ~above & UpNext) != '0;"),
+    # a pull-down fall on one phase reading below
+    ("lower = (seen & DownCur) == DownCur && (above & DownCur) == '0;", "lower = (seen & ~above & DownCur) != '0;"),
+    # readings against an old flip tap kept
+    ("&& tap == moved(dir, chop, flip0, flip1) && (!dir || rpu == pu);", "&& (!dir || rpu == pu);"),
+    # a flip tap tracked the wrong way
+    ("flip1_d = moved_up ? flip1_q + 6'd1 : flip1_q - 6'd1;", "flip1_d = moved_up ? flip1_q - 6'd1 : flip1_q + 6'd1;"),
+    # pull-down readings at the old pull-up code kept after a pull-up step
+    ("        seen_d = seen_d & (UpCur | UpNext);\n", ""),
     # codes not restored on an open or shorted reference
-    ("            error_d = 1'b1;\n            code_d  = good_q;", "            error_d = 1'b1;"),
-    # pull-down checks all in one chop phase
-    ("check_chop_d[PullDown] = !down_chop;", "check_chop_d[PullDown] = down_chop;"),
+    ("            error_d = 1'b1;\n            pu_d    = good_pu_q;\n            pd_d    = good_pd_q;\n            seen_d  = '0;\n          end\n        end else begin",
+     "            error_d = 1'b1;\n            seen_d  = '0;\n          end\n        end else begin"),
+    # no end-tap check before a second step
+    ("    return want != '0 && (homeward || (ends & (4'd1 << {dir, top_end(dir, want)})) != '0);",
+     "    return want != '0;"),
     # flip tap 32 accepted
     ("new_low1 == 6'd0 || new_low1 >= TopTap", "new_low1 == 6'd0 || new_low1 > TopTap"),
-    # a round of one check per direction
-    ("round_left_d = {2'd2, 2'd2};\n      end\n      levels_d", "round_left_d = {2'd1, 2'd1};\n      end\n      levels_d"),
-    # a round that cannot step the pull-down
-    ("!after_up_q && !(round_q && up_hold)", "!after_up_q"),
+    # a round that reads nothing afresh
+    ("        round_d = 1'b1;\n        seen_d  = '0;", "        round_d = 1'b1;"),
 ]
 
 

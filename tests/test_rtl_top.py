@@ -209,7 +209,7 @@ def test_logic_top_passes(tmp_path):
     ("assign rd_gate_ui_o = gate[2:0];", "assign rd_gate_ui_o = gate[3:1];"),               # UI field shifted
     ("localparam logic [7:0] DqsToggle = 8'b0101_0101;", "localparam logic [7:0] DqsToggle = 8'b1010_1010;"),
     ("tx_word_q <= active && wr_valid_i ? wr_word_i : '0;", "tx_word_q <= wr_valid_i ? wr_word_i : '0;"),
-    ("assign cmp_sel_o    = duty_busy ? duty_sel : zq_sel;", "assign cmp_sel_o    = zq_sel;"),  # no sharing
+    ("assign cmp_sel  = duty_busy ? duty_sel : zq_sel;", "assign cmp_sel  = zq_sel;"),  # no sharing
 ])
 def test_logic_top_bench_catches(tmp_path, old, new):
     sources = replaced(tmp_path, logic_sources(), "tolzq_logic.sv", old, new)

@@ -16,34 +16,41 @@ module zq_model_tb;
   logic [1:0] sel = 2'd0;
   logic       chop = 1'b0;
   real        avg = 0.0;
+  logic       check = 1'b1;
   logic       dec;
 
   int errors = 0;
   int offset_arg;
+  string probe;
 
   zq_model dut (.clk_i(clk), .vdd_i(vdd), .offset_mv_i(offset_mv), .zq_fault_i(fault),
                 .rep_en_i(rep_en), .rep_pu_code_i(rep_pu_code), .rep_pd_code_i(rep_pd_code),
-                .tap_i(tap), .sel_i(sel), .chop_i(chop), .avg_i(avg), .dec_o(dec));
+                .tap_i(tap), .sel_i(sel), .chop_i(chop), .avg_i(avg), .check_i(check), .dec_o(dec));
 
   always #(Period / 2) clk = ~clk;
 
   // DECISION TIMING
-  // Rising edges fall at Period / 2 + n * Period; dec may change only there.
+  // Rising edges fall at Period / 2 + n * Period. dec may change there, and where chop changes.
+  logic chop_seen = 1'b0;
+  always @(chop) chop_seen = 1'b1;
   always @(dec)
-    if ($time > 0 && $time % Period != Period / 2) begin
-      $display("error: dec changed at %0t ps, not at a rising edge", $time);
+    if ($time > 0 && $time % Period != Period / 2 && !chop_seen) begin
+      $display("error: dec changed at %0t ps, neither at a rising edge nor with chop", $time);
       errors++;
     end
+  always @(posedge clk) chop_seen = 1'b0;
+  always @(negedge clk) chop_seen = 1'b0;
 
-  // One comparison as the logic makes it: levels set on edge n, decision on edge n+1, read on n+2
+  // One comparison as the logic's port makes it: levels out at a falling edge, decided at the
+  // next rising edge, read at the falling edge after it before the next levels go out
   task automatic compare(input logic [1:0] input_sel, input int input_tap, input logic input_chop,
                          output logic above);
+    @(negedge clk);
+    sel  = input_sel;
+    tap  = input_tap;
+    chop = input_chop;
     @(posedge clk);
-    sel <= input_sel;
-    tap <= input_tap;
-    chop <= input_chop;
-    @(posedge clk);
-    @(posedge clk);
+    @(negedge clk);
     above = dec;
   endtask
 
@@ -56,25 +63,79 @@ module zq_model_tb;
     end
   endtask
 
+  // PROBES
+  // Each probe breaks the level timing on purpose and reports what the model made of it.
+  task automatic probe_old_timing;
+    // Levels go out 40 ps after a rising edge, are decided at the next one and read at the one
+    // after, when the next comparison's chop is already out, as the logic did before the port:
+    // vmid above tap 0 at chop 0 comes back as below.
+    @(posedge clk);
+    #40 sel = 2'd0;
+    tap  = 6'd0;
+    chop = 1'b0;
+    @(posedge clk);
+    #40 tap = 6'd32;
+    chop = 1'b1;
+    @(posedge clk);
+    $display("old_timing_above = %0d", dec);
+    $display("old_timing_errors = %0d", dut.timing_errors);
+  endtask
+
+  task automatic probe_late_level;
+    // A level that moves 300 ps before the deciding edge
+    logic above;
+    compare(2'd0, 16, 1'b0, above);
+    @(posedge clk);
+    #700 tap = 6'd20;
+    @(posedge clk);
+    #1 $display("late_level_errors = %0d", dut.timing_errors);
+  endtask
+
+  task automatic probe_unchecked;
+    // The same late level while check_i is low, as in the logic's reset
+    logic above;
+    check = 1'b0;
+    compare(2'd0, 16, 1'b0, above);
+    @(posedge clk);
+    #700 tap = 6'd20;
+    @(posedge clk);
+    check = 1'b1;
+    @(posedge clk);
+    #1 $display("unchecked_errors = %0d", dut.timing_errors);
+  endtask
+
   initial begin
     int found;
     logic above;
     if ($value$plusargs("offset_mv=%d", offset_arg)) offset_mv = offset_arg;
     if ($value$plusargs("fault=%d", fault)) ;
+    if ($value$plusargs("probe=%s", probe)) begin
+      if (probe == "old_timing") probe_old_timing();
+      else if (probe == "late_level") probe_late_level();
+      else if (probe == "unchecked") probe_unchecked();
+      else $fatal(1, "unknown probe %s", probe);
+      $display("errors = %0d", errors);
+      $finish;
+    end
 
     // BEFORE THE FIRST EDGE
     #1;
     $display("dec_before_edge = %0d", dec);
 
-    // PIPELINE
-    // Levels set on edge n are decided on edge n+1, so the logic reads the old decision there
+    // DECISION AND LATCH
+    // vmid reads above tap 0 and below tap 32 in either phase
     compare(2'd0, 0, 1'b0, above);
+    $display("dec_at_read = %0d", above);
+    tap = 6'd32;
+    #100 $display("dec_held = %0d", dec);
     @(posedge clk);
-    tap <= 6'd32;
-    @(posedge clk);
-    $display("dec_one_edge_after = %0d", dec);
-    @(posedge clk);
-    $display("dec_two_edges_after = %0d", dec);
+    #1 $display("dec_next_edge = %0d", dec);
+    compare(2'd0, 0, 1'b1, above);
+    $display("dec_at_read_chop1 = %0d", above);
+    @(negedge clk);
+    chop = 1'b0;
+    #1 $display("dec_chop_turned = %0d", dec);
+    chop = 1'b1;
 
     // FLIP TAPS
     for (int phase = 0; phase < 2; phase++) begin
@@ -83,18 +144,22 @@ module zq_model_tb;
     end
 
     // REPLICA NODES
-    rep_en <= 1'b1;
+    @(negedge clk);
+    rep_en = 1'b1;
     for (int code = 0; code < 16; code++) begin
-      rep_pu_code <= code;
+      @(negedge clk);
+      rep_pu_code = code;
       compare(2'd1, 16, 1'b0, above);
       $display("zq_code%0d_mv = %.4f", code, 1e3 * dut.v_zq(vdd));
       $display("zq_code%0d_above = %0d", code, above);
     end
-    rep_pu_code <= 4'd6;
-    rep_pd_code <= 4'd8;
+    @(negedge clk);
+    rep_pu_code = 4'd6;
+    rep_pd_code = 4'd8;
     compare(2'd2, 16, 1'b0, above);
     $display("zqd_pu6_pd8_mv = %.4f", 1e3 * dut.v_zqd(vdd));
-    rep_pd_code <= 4'd6;
+    @(negedge clk);
+    rep_pd_code = 4'd6;
     compare(2'd2, 16, 1'b0, above);
     $display("zqd_pu6_pd6_mv = %.4f", 1e3 * dut.v_zqd(vdd));
 
@@ -122,8 +187,9 @@ module zq_model_tb;
     compare(2'd1, 0, 1'b0, above);
     $display("zq_above_tap0 = %0d", above);
 
+    $display("timing_errors = %0d", dut.timing_errors);
     $display("errors = %0d", errors);
-    if (errors == 0) $display("PASS");
+    if (errors == 0 && dut.timing_errors == 0) $display("PASS");
     $finish;
   end
 endmodule

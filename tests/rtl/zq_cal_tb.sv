@@ -1,15 +1,16 @@
-// Self-checking testbench for zq_cal on a behavioural replica, bridge and comparator.
+// Self-checking testbench for zq_cal on a behavioural port, replica, bridge and comparator.
 `timescale 1ps/1ps
 
 module zq_cal_tb;
 
   localparam int  Period      = 1000;
-  localparam int  DecDelay    = 50;     // dec changes this long after the deciding edge
   localparam int  SearchLimit = 400;    // clocks a full search may take
   localparam int  RoundLimit  = 40;
-  localparam int  HoldChecks  = 100;    // fast checks of each direction with no code change
+  localparam int  HoldClocks  = 200;    // fast update with no code change
+  localparam int  StepLimit   = 100;    // clocks watched after a step
+  localparam int  Phases      = 18;     // start delays of the step cases, two passes of the schedule
   localparam real StepMv      = 8.0;    // node change for one code
-  localparam real CouplingMv  = 4.0;    // zqd change for one pull-up code
+  localparam real CouplingMv  = 8.0;    // zqd change for one pull-up code, as much as for one pull-down code
   localparam int  FaultNone   = 0;
   localparam int  FaultOpen   = 1;
   localparam int  FaultShort  = 2;
@@ -25,7 +26,7 @@ module zq_cal_tb;
   logic [5:0] tap, flip_tap0, flip_tap1;
   logic [1:0] sel;
   logic       chop;
-  logic       dec = 1'b0;
+  logic       dec;
 
   zq_cal dut (
     .clk_i(clk), .rst_ni(rst_n), .full_i(full), .update_i(update), .round_i(round),
@@ -42,6 +43,7 @@ module zq_cal_tb;
   int cases = 0;
   int band_cases = 0;
   int comparisons = 0;
+  int fast_comparisons = 0;
   int unknowns = 0;
 
   // A run stops at the twentieth error, so that a broken design fails in seconds.
@@ -57,7 +59,8 @@ module zq_cal_tb;
 
   // NODE MODEL
   // Each node crosses VDDQ/2 at a code set by the case (pu_cross, pd_cross, in codes), and zqd also
-  // follows the replica pull-up code, as it does on the transistors.
+  // follows the replica pull-up code, as it does on the transistors. The taps scale with vdd_mv
+  // and the offset does not, as on the bridge and the comparator.
   real vdd_mv    = 700.0;
   real offset_mv = 45.0;
   real residual_mv = 1.0;                // offset part that chop does not reverse
@@ -95,25 +98,46 @@ module zq_cal_tb;
     return node_mv(select, enable, up_code, down_code) - vref_mv(tap_index) > flip;
   endfunction
 
-  // COMPARATOR
+  // PORT AND COMPARATOR
+  // As cmp_port and the comparator: the levels reach the pins at the falling edge, the comparator
+  // latches its decision at the rising edge, its output passes the latch through the present chop,
+  // and the port's flop takes it at the next falling edge.
+  logic [5:0] pin_tap = 6'd16;
+  logic [1:0] pin_sel = 2'd0;
+  logic       pin_chop = 1'b0, pin_en = 1'b0;
+  logic [3:0] pin_pu = 4'd6, pin_pd = 4'd6;
+  logic       latch = 1'b0;
+
+  always @(negedge clk) begin
+    dec      <= latch ^ pin_chop;
+    pin_tap  <= tap;
+    pin_sel  <= sel;
+    pin_chop <= chop;
+    pin_en   <= rep_en;
+    pin_pu   <= rep_pu;
+    pin_pd   <= rep_pd;
+  end
+
   always @(posedge clk) begin
     if (rst_n && busy) begin
-      if (^{tap, sel, chop, rep_en, rep_pu, rep_pd} === 1'bx) begin
+      if (^{pin_tap, pin_sel, pin_chop, pin_en, pin_pu, pin_pd} === 1'bx) begin
         unknowns++;
         fail("unknown comparator levels while busy");
       end
-      if (tap > 6'd32)
-        fail($sformatf("tap %0d beyond the bridge", tap));
-      if (sel == 2'd3)
+      if (pin_tap > 6'd32)
+        fail($sformatf("tap %0d beyond the bridge", pin_tap));
+      if (pin_sel == 2'd3)
         fail("zq_cal selected the duty average");
-      if (sel == 2'd0 && rep_en)
+      if (pin_sel == 2'd0 && pin_en)
         fail("replica on while vmid is read");
-      if (sel != 2'd0 && !rep_en)
+      if (pin_sel != 2'd0 && !pin_en)
         fail("replica off while its node is read");
       comparisons++;
     end
-    dec <= #(DecDelay) decide(sel, tap, chop, rep_en, rep_pu, rep_pd);
+    latch <= decide(pin_sel, pin_tap, pin_chop, pin_en, pin_pu, pin_pd) ^ pin_chop;
   end
+
+  initial dec = 1'b0;
 
   always @(posedge clk)
     if (rst_n && ^{busy, done, error, pu_code, pd_code, flip_tap0, flip_tap1} === 1'bx) begin
@@ -121,61 +145,37 @@ module zq_cal_tb;
       fail("unknown output");
     end
 
-  // CHECK PATTERN
-  // While the fast update runs, every clock carries a comparison. Each check is two comparisons
-  // of one node in one chop phase, and the checks of a direction alternate their phase.
-  bit         recording = 1'b0;
-  logic [1:0] recorded_sel [$];
-  logic       recorded_chop [$];
-  int         checks_seen = 0;
+  // FAST COMPARISONS
+  // Every comparison of the fast update is a flip-tap check at the flip tap or one below, a node
+  // reading of the current or next code against the moved reference (or one tap further, where
+  // it waits for a flip-tap check), or an end tap.
+  bit watching = 1'b0;
 
   always @(posedge clk)
-    if (recording) begin
-      recorded_sel.push_back(sel);
-      recorded_chop.push_back(chop);
+    if (watching && rst_n && busy && (pin_sel != 2'd0 || pin_tap != 6'd16 || pin_chop)) begin
+      int flip, code, up, down;
+      bit legal;
+      up   = pu_code;
+      down = pd_code;
+      flip = pin_chop ? flip_tap1 : flip_tap0;
+      fast_comparisons++;
+      case (pin_sel)
+        2'd0: legal = pin_tap == flip || pin_tap == flip - 1 || pin_tap == flip + 1 || pin_tap == flip - 2;
+        2'd1: begin
+          code = pin_pu;
+          legal = (code >= up - 1 && code <= up + 2)
+                  && (pin_tap == 0 || pin_tap == 32 || (pin_tap >= flip && pin_tap <= flip + 3));
+        end
+        default: begin
+          code = pin_pd;
+          legal = (code >= down - 1 && code <= down + 2)
+                  && (pin_tap == 0 || pin_tap == 32 || (pin_tap <= flip && pin_tap >= flip - 3));
+        end
+      endcase
+      if (!legal)
+        fail($sformatf("fast comparison sel %0d tap %0d chop %0d codes %0d/%0d with flip taps %0d/%0d, codes %0d/%0d",
+                       pin_sel, pin_tap, pin_chop, pin_pu, pin_pd, flip_tap0, flip_tap1, pu_code, pd_code));
     end
-
-  task automatic start_recording();
-    recorded_sel.delete();
-    recorded_chop.delete();
-    recording = 1'b1;
-  endtask
-
-  // The first and last runs of one node may be cut by the start and stop of the update.
-  task automatic check_pattern(input string what);
-    int   start, length;
-    logic last_chop [2];
-    bit   seen [2];
-    recording = 1'b0;
-    seen[0] = 1'b0;
-    seen[1] = 1'b0;
-    start = 0;
-    while (start < recorded_sel.size()) begin
-      length = 1;
-      while (start + length < recorded_sel.size() && recorded_sel[start + length] == recorded_sel[start])
-        length++;
-      if (start > 0 && start + length < recorded_sel.size()) begin
-        if (recorded_sel[start] != 2'd1 && recorded_sel[start] != 2'd2)
-          fail($sformatf("%s: input %0d read during the fast update", what, recorded_sel[start]));
-        else if (length % 2 != 0)
-          fail($sformatf("%s: %0d comparisons of one node in a row", what, length));
-        else
-          for (int pair = start; pair < start + length; pair += 2) begin
-            int index;
-            index = recorded_sel[start] - 1;
-            if (recorded_chop[pair] != recorded_chop[pair + 1])
-              fail($sformatf("%s: a check changed its chop phase", what));
-            if (seen[index] && recorded_chop[pair] == last_chop[index])
-              fail($sformatf("%s: two checks of input %0d in chop phase %0d", what, index + 1,
-                             recorded_chop[pair]));
-            seen[index] = 1'b1;
-            last_chop[index] = recorded_chop[pair];
-            checks_seen++;
-          end
-      end
-      start += length;
-    end
-  endtask
 
   // REFERENCE SEARCH
   // The bench-script search run on the same node model: flip taps, pull-up, pull-down, with the
@@ -260,6 +260,7 @@ module zq_cal_tb;
     @(negedge clk);
     rst_n = 1'b0;
     update = 1'b0;
+    vdd_mv = 700.0;
     #(3 * Period);
     if (pu_code !== 4'd6 || pd_code !== 4'd6 || busy !== 1'b0 || error !== 1'b0 || done !== 1'b0)
       fail($sformatf("reset state pu %0d pd %0d busy %b error %b done %b", pu_code, pd_code, busy,
@@ -287,8 +288,17 @@ module zq_cal_tb;
       fail($sformatf("%s: done longer than one clock", what));
   endtask
 
+  task automatic update_for(input int count);
+    @(negedge clk);
+    update = 1'b1;
+    repeat (count) @(posedge clk);
+    @(negedge clk);
+    update = 1'b0;
+    repeat (8) @(posedge clk);
+  endtask
+
   // Full search, compared with the reference; a good search then holds its codes over
-  // HoldChecks fast checks of each direction.
+  // HoldClocks of fast update.
   task automatic search_case(input real up_cross, input real down_cross, input real offset);
     int clocks;
     logic [3:0] before_pu, before_pd;
@@ -320,8 +330,7 @@ module zq_cal_tb;
   endtask
 
   // The chop phases read a node at the found codes or the next ones up differently, so the fast
-  // update holds only because a step needs both phases.
-
+  // update holds only because a step needs the phases that the full search needs.
   function automatic bit phases_disagree(input int up_code, input int down_code);
     for (int next = 0; next < 2; next++) begin
       if (up_code + next <= 15
@@ -342,8 +351,8 @@ module zq_cal_tb;
     kept_pd = pd_code;
     @(negedge clk);
     update = 1'b1;
-    start_recording();
-    repeat (4 * HoldChecks) begin
+    watching = 1'b1;
+    repeat (HoldClocks) begin
       @(posedge clk);
       #1;
       if (pu_code !== kept_pu || pd_code !== kept_pd) begin
@@ -355,62 +364,74 @@ module zq_cal_tb;
     end
     @(negedge clk);
     update = 1'b0;
-    check_pattern(what);
+    watching = 1'b0;
     repeat (8) @(posedge clk);
     #1;
     if (busy)
       fail($sformatf("%s: still busy after the update stopped", what));
   endtask
 
-  // One code step of a node while the fast update runs, started delay clocks into the update:
-  // clocks until both codes equal the reference search on the moved nodes, with no other value
-  // on the way and none after.
+  // A node step or a supply step while the fast update runs, started delay clocks into a settled
+  // update: the clocks until both codes equal the reference search on the moved nodes and stay
+  // there. A step that a flip-tap check then shows to rest on a moved flip tap is undone, so each
+  // code may leave its path once and come back. The pull-down follows each pull-up step and may
+  // have to step back when the pull-up moved alone, so it may change twice more for each
+  // pull-up change.
   int step_clocks_min = 1000000;
+  int detours = 0;
 
-  task automatic step_case(input real up_move, input real down_move, input int delay, input string what,
-                           inout int worst);
-    int clocks;
-    bit wrong;
-    logic [3:0] start_pu, start_pd;
+  task automatic step_case(input real up_move, input real down_move, input real vdd_to, input int delay,
+                           input string what, inout int worst);
+    int clocks, pu_changes, pd_changes, pu_needed, pd_needed;
+    logic [3:0] start_pu, start_pd, last_pu, last_pd;
+    real vdd_from;
     cases++;
     start_pu = pu_code;
     start_pd = pd_code;
+    vdd_from = vdd_mv;
     @(negedge clk);
     update = 1'b1;
-    start_recording();
-    repeat (16 + delay) @(posedge clk);
+    watching = 1'b1;
+    repeat (60 + delay) @(posedge clk);
     #1;
     pu_cross += up_move;
     pd_cross += down_move;
+    vdd_mv = vdd_to;
     reference_search();
-    clocks = 0;
-    wrong = 1'b0;
-    while ((pu_code != ref_pu || pd_code != ref_pd) && clocks < 200) begin
+    clocks = (pu_code != ref_pu || pd_code != ref_pd) ? 1 : 0;
+    pu_changes = 0;
+    pd_changes = 0;
+    last_pu = pu_code;
+    last_pd = pd_code;
+    for (int n = 1; n <= StepLimit; n++) begin
       @(posedge clk);
       #1;
-      clocks++;
-      if ((pu_code != start_pu && pu_code != ref_pu) || (pd_code != start_pd && pd_code != ref_pd))
-        wrong = 1'b1;
+      pu_changes += (pu_code != last_pu);
+      pd_changes += (pd_code != last_pd);
+      last_pu = pu_code;
+      last_pd = pd_code;
+      if (pu_code != ref_pu || pd_code != ref_pd) clocks = n + 1;
     end
-    if (pu_code != ref_pu || pd_code != ref_pd || wrong)
-      fail($sformatf("%s delay %0d: codes %0d %0d after %0d clocks, expected %0d %0d", what, delay,
-                     pu_code, pd_code, clocks, ref_pu, ref_pd));
-    repeat (12) @(posedge clk);
-    check_pattern(what);
+    pu_needed = ref_pu > start_pu ? ref_pu - start_pu : start_pu - ref_pu;
+    pd_needed = ref_pd > start_pd ? ref_pd - start_pd : start_pd - ref_pd;
+    detours += (pu_changes - pu_needed) / 2;
+    if (pu_code != ref_pu || pd_code != ref_pd || flip_tap0 != ref_flip[0] || flip_tap1 != ref_flip[1]
+        || clocks > StepLimit / 2 || pu_changes > pu_needed + 2 || pd_changes > pd_needed + 2 * pu_changes + 2)
+      fail($sformatf("%s delay %0d: codes %0d %0d flip taps %0d %0d, settled after %0d clocks with %0d and %0d changes, expected %0d %0d and %0d %0d",
+                     what, delay, pu_code, pd_code, flip_tap0, flip_tap1, clocks, pu_changes, pd_changes,
+                     ref_pu, ref_pd, ref_flip[0], ref_flip[1]));
     if (clocks > worst) worst = clocks;
     if (clocks < step_clocks_min) step_clocks_min = clocks;
-    @(negedge clk);
-    update = 1'b0;
-    hold_codes(what);
     // back to the start for the next delay
     pu_cross -= up_move;
     pd_cross -= down_move;
+    vdd_mv = vdd_from;
     reference_search();
-    @(negedge clk);
-    update = 1'b1;
-    repeat (60) @(posedge clk);
+    repeat (100) @(posedge clk);
+    #1;
     @(negedge clk);
     update = 1'b0;
+    watching = 1'b0;
     repeat (8) @(posedge clk);
     #1;
     if (pu_code != start_pu || pd_code != start_pd)
@@ -419,9 +440,10 @@ module zq_cal_tb;
   endtask
 
   // A fault of the reference: at power-up the search fails with the codes kept; after a good
-  // search the fast update finds it at the end of the code range and restores the good codes.
+  // search the fast update finds it, having moved each code at most one step, and restores the
+  // good codes.
   task automatic fault_case(input int kind, input bit after_good);
-    int clocks;
+    int clocks, distance;
     logic [3:0] good_pu, good_pd;
     string what;
     cases++;
@@ -436,28 +458,42 @@ module zq_cal_tb;
       full_search({what, ": good search"}, clocks);
       if (error)
         fail({what, ": the good search failed"});
+      update_for(100);
     end
     good_pu = pu_code;
     good_pd = pd_code;
-    fault = kind;
     if (after_good) begin
       @(negedge clk);
       update = 1'b1;
+      repeat (30) @(posedge clk);
+      #1;
+      fault = kind;
       clocks = 0;
+      distance = 0;
       while (!error && clocks < 1000) begin
         @(posedge clk);
         #1;
         clocks++;
+        if (!error && (pu_code > good_pu ? pu_code - good_pu : good_pu - pu_code) > distance)
+          distance = pu_code > good_pu ? pu_code - good_pu : good_pu - pu_code;
+        if (!error && (pd_code > good_pd ? pd_code - good_pd : good_pd - pd_code) > distance)
+          distance = pd_code > good_pd ? pd_code - good_pd : good_pd - pd_code;
       end
       @(negedge clk);
       update = 1'b0;
       if (!error)
         fail({what, ": no error from the fast update"});
-      if (kind == FaultOpen)
+      if (distance > 1)
+        fail($sformatf("%s: a code went %0d steps from the good one before the error", what, distance));
+      if (kind == FaultOpen) begin
         $display("fault_open_clocks = %0d", clocks);
-      else
+        $display("fault_open_distance = %0d", distance);
+      end else begin
         $display("fault_short_clocks = %0d", clocks);
+        $display("fault_short_distance = %0d", distance);
+      end
     end else begin
+      fault = kind;
       full_search(what, clocks);
       if (!error)
         fail({what, ": no error from the search"});
@@ -490,11 +526,11 @@ module zq_cal_tb;
   endtask
 
   // ROUNDS
-  // A round after a node moved by one code makes at most one step per direction and ends with
-  // done.
+  // A round after a node moved by one code takes the step and ends with done; a round makes one
+  // step of a direction at most, since a second needs an end-tap check that the round leaves to
+  // the update.
   task automatic round_case();
     int clocks;
-    logic [3:0] start_pu;
     cases++;
     reset();
     offset_mv = -45.0;
@@ -502,23 +538,24 @@ module zq_cal_tb;
     pd_cross = 9.2;
     fault = FaultNone;
     full_search("round: search", clocks);
-    start_pu = pu_code;
     pu_cross -= 1.0;
     reference_search();
     pulse_round();
     wait_done(RoundLimit, "round", clocks);
     $display("round_clocks = %0d", clocks);
-    if (pu_code != ref_pu)
-      fail($sformatf("round: pull-up %0d, expected %0d", pu_code, ref_pu));
     repeat (4) @(posedge clk);
     #1;
+    if (pu_code != ref_pu || pd_code != ref_pd)
+      fail($sformatf("round: codes %0d %0d, expected %0d %0d", pu_code, pd_code, ref_pu, ref_pd));
     if (busy)
       fail("round: busy after done");
     pu_cross -= 2.0;
     pulse_round();
     wait_done(RoundLimit, "round", clocks);
+    repeat (4) @(posedge clk);
+    #1;
     if (pu_code != ref_pu - 1)
-      fail($sformatf("round: a round stepped %0d to %0d", ref_pu, pu_code));
+      fail($sformatf("round: a round stepped the pull-up from %0d to %0d", ref_pu, pu_code));
 
     // the pull-down alone
     pu_cross += 3.0;
@@ -528,12 +565,16 @@ module zq_cal_tb;
     pulse_round();
     wait_done(RoundLimit, "round", clocks);
     $display("round_down_clocks = %0d", clocks);
+    repeat (4) @(posedge clk);
+    #1;
     if (pu_code != ref_pu || pd_code != ref_pd)
       fail($sformatf("round: codes %0d %0d, expected %0d %0d", pu_code, pd_code, ref_pu, ref_pd));
     pd_cross -= 2.0;
     reference_search();
     pulse_round();
     wait_done(RoundLimit, "round", clocks);
+    repeat (4) @(posedge clk);
+    #1;
     if (pd_code != ref_pd + 1)
       fail($sformatf("round: a round stepped the pull-down to %0d, %0d is next to %0d", pd_code,
                      ref_pd + 1, ref_pd));
@@ -593,26 +634,27 @@ module zq_cal_tb;
       fail($sformatf("flip tap %0d at chop 1 gave error %b", flip_tap1, error));
     residual_mv = 1.0;
 
-    // fast update after one code step of a node
+    // fast update after one code step of a node, at every phase of the update's schedule
     reset();
     begin
-      int worst_pu, worst_pd, worst_both, worst_band;
+      int worst_pu, worst_pd, worst_both, worst_band, worst_supply;
       worst_pu = 0;
       worst_pd = 0;
       worst_both = 0;
       worst_band = 0;
+      worst_supply = 0;
       for (int sign = 0; sign < 2; sign++) begin
         offset_mv = sign ? -45.0 : 45.0;
         pu_cross = 6.4;
         pd_cross = 7.6;
         full_search("step: search", clocks);
-        for (int delay = 0; delay < 8; delay++) begin
-          step_case(1.0, 0.0, delay, "pull-up down", worst_pu);
-          step_case(-1.0, 0.0, delay, "pull-up up", worst_pu);
-          step_case(0.0, 1.0, delay, "pull-down up", worst_pd);
-          step_case(0.0, -1.0, delay, "pull-down down", worst_pd);
-          step_case(1.0, 1.0, delay, "both", worst_both);
-          step_case(-1.0, -1.0, delay, "both", worst_both);
+        for (int delay = 0; delay < Phases; delay++) begin
+          step_case(1.0, 0.0, 700.0, delay, "pull-up down", worst_pu);
+          step_case(-1.0, 0.0, 700.0, delay, "pull-up up", worst_pu);
+          step_case(0.0, 1.0, 700.0, delay, "pull-down up", worst_pd);
+          step_case(0.0, -1.0, 700.0, delay, "pull-down down", worst_pd);
+          step_case(1.0, 1.0, 700.0, delay, "both", worst_both);
+          step_case(-1.0, -1.0, 700.0, delay, "both", worst_both);
         end
       end
       // offsets that leave the chop phases' thresholds apart, crossings in and near their band
@@ -622,18 +664,34 @@ module zq_cal_tb;
           pu_cross = 6.1 + 0.2 * position;
           pd_cross = 7.9 - 0.2 * position;
           full_search("band step: search", clocks);
-          for (int delay = 0; delay < 4; delay += 3) begin
-            step_case(1.0, 0.0, delay, "band pull-up", worst_band);
-            step_case(0.0, -1.0, delay, "band pull-down", worst_band);
-            step_case(1.0, 1.0, delay, "band both", worst_band);
-            step_case(-1.0, -1.0, delay, "band both", worst_band);
+          for (int delay = 0; delay < 9; delay += 5) begin
+            step_case(1.0, 0.0, 700.0, delay, "band pull-up", worst_band);
+            step_case(0.0, -1.0, 700.0, delay, "band pull-down", worst_band);
+            step_case(1.0, 1.0, 700.0, delay, "band both", worst_band);
+            step_case(-1.0, -1.0, 700.0, delay, "band both", worst_band);
+          end
+        end
+      // a 5% supply step moves the flip taps of a large offset, and the codes with them
+      for (int sign = 0; sign < 6; sign++)
+        for (int position = 0; position < 5; position++) begin
+          offset_mv = (sign == 0) ? 45.0 : (sign == 1) ? -45.0 : (sign == 2) ? 41.0 : (sign == 3) ? -41.0
+                      : (sign == 4) ? 37.0 : -37.0;
+          pu_cross = 6.05 + 0.22 * position;
+          pd_cross = 7.95 - 0.22 * position;
+          full_search("supply step: search", clocks);
+          for (int delay = 0; delay < 9; delay += 4) begin
+            step_case(0.0, 0.0, 665.0, delay, "supply down", worst_supply);
+            step_case(0.4, 0.4, 665.0, delay, "supply down, nodes low", worst_supply);
+            step_case(-0.4, -0.4, 665.0, delay, "supply down, nodes high", worst_supply);
           end
         end
       $display("update_band_clocks_max = %0d", worst_band);
       $display("update_pu_clocks_max = %0d", worst_pu);
       $display("update_pd_clocks_max = %0d", worst_pd);
       $display("update_both_clocks_max = %0d", worst_both);
+      $display("update_supply_clocks_max = %0d", worst_supply);
       $display("update_clocks_min = %0d", step_clocks_min);
+      $display("pull_up_detours = %0d", detours);
     end
 
     round_case();
@@ -656,7 +714,7 @@ module zq_cal_tb;
 
     $display("cases = %0d", cases);
     $display("comparisons = %0d", comparisons);
-    $display("fast_checks_seen = %0d", checks_seen);
+    $display("fast_comparisons = %0d", fast_comparisons);
     $display("band_cases = %0d", band_cases);
     $display("errors = %0d", errors);
     $display("unknowns = %0d", unknowns);

@@ -1,0 +1,118 @@
+import re
+from pathlib import Path
+
+import pytest
+
+import logic_model
+import model_parameters
+from run_folder import BenchError
+
+ROOT = Path(__file__).resolve().parents[1]
+TT = ROOT / "tests" / "cases" / "model_parameters_tt.txt"
+SUPPLIES = (0.665, 0.700, 0.735)
+TRACE_HEADER = "clock tap sel chop rep_en rep_pu rep_pd dec"
+
+
+@pytest.fixture(scope="module")
+def model(tmp_path_factory):
+    return logic_model.compile_model(tmp_path_factory.mktemp("model"))
+
+
+# The comparator of model/zq_model.sv on the same figures, written out again
+def leg(values, side, code, vdd):
+    table = [values[f"leg_{side}_{round(v * 1000)}mv_code{code}_siemens"] for v in SUPPLIES]
+    low = 0 if vdd < SUPPLIES[1] else 1
+    return table[low] + (table[low + 1] - table[low]) * (vdd - SUPPLIES[low]) / (SUPPLIES[low + 1] - SUPPLIES[low])
+
+
+def reads_above(values, vdd, offset_mv, tap, sel, chop, enable, pu, pd):
+    if sel == 0:
+        node = vdd * values["bridge_vmid_ratio"]
+    elif not enable:
+        node = 0.0
+    elif sel == 1:
+        conductance = leg(values, "pu", pu, vdd) * values["rref_ohm"]
+        node = vdd * conductance / (1 + conductance)
+    else:
+        up, down = leg(values, "pu", pu, vdd), leg(values, "pd", pd, vdd)
+        node = vdd * up / (up + down)
+    residual = values["comparator_residual_mv"]
+    flip = residual + (-1 if chop else 1) * (offset_mv - residual)
+    return (node - vdd * values[f"bridge_tap{min(tap, 32)}_ratio"]) * 1e3 > flip
+
+
+def read_trace(path):
+    lines = Path(path).read_text().strip().split("\n")
+    rows = [[int(field) for field in line.split()] for line in lines[1:]]
+    return lines[0], rows
+
+
+# ZQ SEQUENCE
+@pytest.mark.parametrize("offset, flips", [(45, (5, 27)), (-45, (28, 4))])
+def test_sequence_trace_replays_on_the_comparator(model, tmp_path, offset, flips):
+    trace = tmp_path / "trace.txt"
+    figures, failures = logic_model.run(model, "zq_sequence", TT, tmp_path / "sequence.log",
+                                        expected=("pu_code", "pd_code", "zq_error", "flip_tap_chop0", "flip_tap_chop1",
+                                                  "sequence_clocks"),
+                                        plusargs={"vdd": 0.70, "offset_mv": offset, "trace": trace})
+    assert failures == []
+    assert (figures["flip_tap_chop0"], figures["flip_tap_chop1"]) == flips
+    assert (figures["pu_code"], figures["pd_code"], figures["zq_error"]) == (6, 6, 0)
+    header, rows = read_trace(trace)
+    assert header == TRACE_HEADER
+    assert len(rows) == figures["sequence_clocks"] > 80
+    assert [row[0] for row in rows] == list(range(len(rows)))
+    values = model_parameters.read(TT)
+    # every decision the logic took is the one the comparator makes on the levels at that edge
+    decided = [int(reads_above(values, 0.70, offset, *row[1:7])) for row in rows]
+    assert decided == [row[7] for row in rows]
+    # the search opens on vmid against tap 16, and the round reads both codes of both directions
+    assert rows[0][1:5] == [16, 0, 0, 0]
+    round_rows = rows[-20:]
+    assert {(row[2], row[5], row[6]) for row in round_rows if row[4]} >= {(1, 6, 6), (1, 7, 6), (2, 6, 6), (2, 6, 7)}
+
+
+def test_sequence_without_a_trace_runs(model, tmp_path):
+    figures, failures = logic_model.run(model, "zq_sequence", TT, tmp_path / "sequence.log",
+                                        expected=("sequence_clocks",), plusargs={"offset_mv": 0})
+    assert failures == [] and figures["sequence_clocks"] > 80
+
+
+def test_sequence_trace_to_an_unwritable_path_stops(model, tmp_path):
+    with pytest.raises(BenchError, match="cannot write the trace"):
+        logic_model.run(model, "zq_sequence", TT, tmp_path / "sequence.log",
+                        plusargs={"offset_mv": 0, "trace": tmp_path / "absent" / "trace.txt"})
+
+
+# ZQ UPDATE
+UPDATE_FIGURES = ("zq_update_clocks", "zq_update_phases", "zq_one_step_clocks")
+
+
+def update(model, folder, offset, settled):
+    return logic_model.run(model, "zq_update", TT, folder / "update.log", expected=UPDATE_FIGURES,
+                           plusargs={"vdd": 0.70, "vdd_step": 0.665, "offset_mv": offset,
+                                     "settled_pu": settled[0], "settled_pd": settled[1]})
+
+
+# At tt and +45 mV both codes move from 6 to 7 at 0.665 V (zq scenario there)
+def test_update_worst_phase(model, tmp_path):
+    figures, failures = update(model, tmp_path, 45, (7, 7))
+    assert failures == []
+    phases = int(figures["zq_update_phases"])
+    clocks = [figures[f"zq_update_clocks_phase{k}"] for k in range(phases)]
+    assert phases >= 8
+    assert figures["zq_update_clocks"] == max(clocks)
+    assert 6 <= figures["zq_update_clocks"] <= 16
+    # the schedule makes a phase one clock later wait one clock less, except where a pass starts
+    assert sum(1 for a, b in zip(clocks, clocks[1:]) if b == a - 1) >= phases // 2
+    assert (figures["zq_update_pu_before"], figures["zq_update_pd_before"]) == (6, 6)
+
+
+def test_update_to_other_codes_fails_every_phase(model, tmp_path):
+    figures, failures = update(model, tmp_path, 45, (8, 7))
+    assert len([text for text in failures if "not 8/7 of a search there" in text]) == figures["zq_update_phases"]
+
+
+def test_update_without_settled_codes_stops(model, tmp_path):
+    with pytest.raises(BenchError, match="settled_pu"):
+        logic_model.run(model, "zq_update", TT, tmp_path / "update.log", plusargs={"offset_mv": 0})
