@@ -104,10 +104,11 @@ module zq_model (
 
   // LEVEL TIMING
   // Every level must hold still from SettlePs before a rising edge until HoldPs after it, or the
-  // run fails. The bridge settles to 0.05 mV of a 22-tap jump within the 500 ps that
-  // benches/zq_check.sp leaves at ss, and the StrongARM resolves an input a few nV from its
-  // threshold in about 250 ps at ss (the note "ZQ search on the replica", Bench timing and Results).
-  // Changes while check_i is low are not timed.
+  // run fails. The logic's port moves the levels on the falling edge, about 450 ps before the
+  // deciding edge at full rate. At ss the bridge is within 0.9 mV of a 32-tap fall 400 ps after it
+  // and the StrongARM resolves an input a few nV from its threshold in about 250 ps (the notes
+  // "ZQ fast update and the comparator port", Level settling at ss, and "ZQ search on the
+  // replica", Bench timing). Changes while check_i is low are not timed.
   localparam realtime SettlePs = 400.0;
   localparam realtime HoldPs   = 300.0;
 

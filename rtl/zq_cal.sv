@@ -154,11 +154,11 @@ module zq_cal (
     return (code == 4'd0 && both_below) || (code == TopCode && any_above);
   endfunction
 
-  // The node sits above its target when the pull-up wants to fall or the pull-down to rise, and
-  // such a step needs the top end tap read inside.
   localparam logic [1:0] Raise = 2'b10;
   localparam logic [1:0] Lower = 2'b01;
 
+  // The node sits above its target when the pull-up wants to fall or the pull-down to rise, and
+  // such a step needs the top end tap read inside.
   function automatic logic top_end(logic dir, logic [1:0] want);
     return dir ? want == Raise : want == Lower;
   endfunction
@@ -637,11 +637,12 @@ module zq_cal (
   end
 
   // FAST SCHEDULE
-  // A pass reads every code and phase once and checks each flip tap once, on alternate passes at
-  // the flip tap and one tap below. Flip-tap checks that a reading or a step asked for, end taps
-  // that a step waits for, and readings that a step or a moved flip tap took away go first, and
-  // the pass resumes after them. The choice follows the state as this clock leaves it, so that an
-  // ask or a step is served on the next comparison.
+  // A pass reads every code and phase once and makes one flip-tap check, which turns through both
+  // phases at the flip tap and one tap below over four passes. Flip-tap checks that a reading or a
+  // step asked for, the reading one tap up after a split, end taps that a step waits for, and
+  // readings that a step or a moved flip tap took away go first, and the pass resumes after them.
+  // The choice follows the state as this clock leaves it, so that an ask or a step is served by
+  // the next comparison.
   logic [7:0] pend_node;
   logic [3:0] pend_vmid;
   logic [1:0] pend_end;

@@ -9,13 +9,14 @@ read path from rx_deser2 to rd_word, the mode sequencer and the register block:
 | sequencer | rtl/sequencer.sv | power-up order, idle and wake, time-outs, status |
 | regs | rtl/regs.sv | register port, driver settings, control, override writes into the loops |
 | zq_cal | rtl/zq_cal.sv | flip taps, full ZQ search, fast update, zq_error |
+| cmp_port | rtl/cmp_port.sv | the comparator's levels out and its decision in, on the falling edge |
 | duty_loop | rtl/duty_loop.sv | the three DQS phase codes, duty_error |
 | read_train | rtl/read_train.sv | gate position, word alignment and strobe delay per rate, read_error |
 | prbs7 | rtl/prbs7.sv | PRBS7 generator and checker for the delay window |
 | read_fifo, deser4to8 | rtl/read_fifo.sv, rtl/deser4to8.sv | nibbles from the clk_rd domain into rd_word |
 
 Every code lives in the flip-flops of its own loop and is cleared only by rst_ni. The top adds
-the comparator multiplexer, the read gate, the write word register and the driver enable.
+the comparator multiplexer and port, the read gate, the write word register and the driver enable.
 ser8to4 is not part of tolzq_logic because it runs on clk_ser in the transistor lane.
 
 ## Sequencer
@@ -72,26 +73,39 @@ ACTIVE with no round, so written ZQ codes stay as written.
 ## Comparator sharing
 
 zq_cal and duty_loop share the comparator. duty_loop owns it while its busy_o is high, and
-zq_cal at every other time. The multiplexer switches bridge_tap, cmp_sel and cmp_chop, and both
-loops see every decision on cmp_dec. The two loops never run together. The duty loop runs only in
-DUTY, and the fast update (update_i) runs only in ACTIVE, gated off while duty_loop is busy.
-duty_loop finds the flip tap of each pattern's average itself, in one chop phase for a pattern
-and its mirror, so the comparator's offset drops out of their difference. zq_cal's flip taps only
-choose that phase (the one whose vmid flip tap lies nearer tap 16).
+zq_cal at every other time. The multiplexer switches the tap, sel and chop, and both loops see
+every decision. The two loops never run together. The duty loop runs only in DUTY, and the fast
+update (update_i) runs only in ACTIVE, gated off while duty_loop is busy. duty_loop finds the flip
+tap of each pattern's average itself, in one chop phase for a pattern and its mirror, so the
+comparator's offset drops out of their difference. zq_cal's flip taps only choose that phase (the
+one whose vmid flip tap lies nearer tap 16).
+
+### Comparator port
+
+The comparator decides on the rising edge of clk_word, holds its decision in an SR latch, and its
+output gates pass the latch or its inverse by the chop level present at the output, so dec means
+"input above vref" only while chop keeps the level it had at the deciding edge. cmp_port therefore
+moves every level on the falling edge and takes dec on the falling edge after the deciding rising
+edge, before chop moves again:
+
+| Edge | What happens |
+|---|---|
+| rising k | a loop issues a comparison from its own flops |
+| falling k+½ | cmp_port puts tap, sel, chop, rep_en and the replica codes on the pins |
+| rising k+1 | the comparator decides on the pins' levels |
+| falling k+1½ | cmp_port takes dec, chop still at the deciding edge's level; the next levels go out |
+| rising k+2 | the loops read cmp_port's dec |
+
+The levels have half a word clock (500 ps at full rate) to settle before the deciding edge. Two
+paths are half a clock long: the loops' level flops through the multiplexer into cmp_port, and
+cmp_port's dec into the loops. Only a flop may take dec: zq_cal registers it (dec_q) before any
+decision, so its own decision path starts a full clock later, and a comparison issued on edge k is
+acted on at edge k+3. Every other path is a full clock.
 
 ## The loops
 
-- zq_cal measures the flip tap of each chop phase with vmid on the comparator at power-up, then
-  runs a 4-bit binary search on the pull-up code (sel zq) and on the pull-down code (sel zqd,
-  pull-up replica at the found code). Each search ends with the next code checked one tap off
-  centre, and an end code is checked once more before zq_error is raised. In ACTIVE the fast
-  update checks the current and the next code against the flip taps moved one tap, in alternate
-  chop phases. Two consecutive checks of opposite chop are read together (below only if both
-  phases read below), and a code steps by one only when both comparisons of that reading point
-  the same way, so a settled code never dithers and equals the full search's result. A
-  pull-down step waits for a pull-up check that reads settled, so that the pull-down does not
-  step and then step back once the pull-up moves. A node beyond an end tap means an open or shorted
-  reference: zq_error is set and the codes are frozen at their last good values.
+- zq_cal measures the flip tap of each chop phase at power-up, runs the full ZQ search and then
+  keeps the codes with the fast update in ACTIVE (see ZQ calibration below).
 - duty_loop sets phase_code2 on 00111100 against 11110000, then moves phase_code1 and phase_code3
   together on 10101010 against 01010101 and apart on 00011110 against 01111000 (patterns by
   window, window 0 first). Each reading nulls the difference between a pattern and its mirror
@@ -101,6 +115,128 @@ choose that phase (the one whose vmid flip tap lies nearer tap 16).
   the fixed words 0x2D and 0xB1 compared bit for bit, then sweeps the strobe delay with PRBS7
   bursts and places the code one UI below the centre of the first whole window. An empty or
   clipped window raises read_error and keeps the previous values.
+
+## ZQ calibration
+
+### Full search
+
+With vmid on the comparator and the replica off, a binary search over taps 0 to 32 finds each chop
+phase's flip tap, the lowest tap at which that phase reads vmid below vref. Both phases are searched
+together, one comparison pair at a time. A flip tap of 0, 32 or 33 (no tap reads below) leaves no
+room for the moved reference and raises zq_error. A 4-bit binary search then finds the pull-up code
+(sel zq, leg A against the reference resistor) and, with the pull-up replica at that code, the
+pull-down code (sel zqd). A comparison reads below only if both phases read below against their
+own flip taps. Each direction ends with the next code checked against the reference moved one tap
+towards that code's node (up for the pull-up, down for the pull-down), and an end code is checked
+once more with the reference moved the other way before zq_error is raised. Every step is a pair
+of comparisons and waits for both decisions, five word clocks, so the search takes 75 to 77
+(zq_cal_tb and the model at tt).
+
+### Fast update
+
+The update keeps eight readings: the current and the next code of each direction in each chop
+phase, all against the moved reference. Each reading is tagged with the codes and flip tap it was
+taken at, and a decision that comes back to other codes or taps is dropped. The rules are the full
+search's own, applied to the latest reading of each code and phase:
+
+| Direction | Rises when | Falls when |
+|---|---|---|
+| pull-up (node rises with the code) | the next code reads below in both phases | the current code reads above in either phase |
+| pull-down (node falls with the code) | the next code reads above in either phase | the current code reads below in both phases |
+
+A settled code satisfies neither rule, so it never dithers, and with nodes monotonic in the code
+the codes where both directions settle are those of a full search with the same flip taps. A step
+keeps the readings of the code that becomes the current or next code and drops the others.
+
+The pull-down's replica hangs from the pull-up code, and a pull-up step moves the pull-down's node
+about as far as a pull-down step does. A pull-up step therefore takes the pull-down one step the
+same way, every pull-down reading is dropped, and the pull-down's readings at the new codes check
+the result. A drift of both legs together, as a supply or temperature change makes, then settles
+in one step; a drift of the pull-up alone costs the pull-down a step there and back.
+
+The schedule is a pass of nine comparisons: the pull-up's current code in chop 0 and 1, its next
+code in chop 0 and 1, one flip-tap check, and the pull-down's four readings in the same order. The
+flip-tap check turns through chop 0 at the flip tap, chop 1 at the flip tap, chop 0 one tap below
+and chop 1 one tap below, so both flip taps are checked on both sides every four passes (36 word
+clocks). At the end code there is no next code, and that slot checks a flip tap instead. Ahead of
+the pass go, in this order:
+
+- flip-tap checks asked for by a reading or a step (below),
+- a reading one tap up that such a check may need,
+- an end-tap check that a wanted step waits for,
+- readings that a step or a moved flip tap dropped, next codes first.
+
+The choice of each comparison follows the state as the clock leaves it, so a step, a moved flip
+tap or an ask is served by the next comparison.
+
+### Flip taps
+
+The offset is a fixed voltage and the taps scale with VDDQ, so a 5% supply step moves each phase's
+threshold by up to 0.6 tap at 45 mV of offset. A check at the flip tap that reads vmid above moves
+the flip tap up one tap, and a check one tap below that reads vmid below moves it down one tap.
+A moved flip tap drops every reading of its phase, and a flip tap that reaches 0 or 32 raises
+zq_error. A reading against a flip tap that the supply has moved can make a wrong step or hold back
+a right one, so:
+
+- When a reading splits a both-phase rule (one phase above, one below), the phase above is checked
+  at its flip tap at once, and the same node is read one tap up in that phase. If the flip tap moves
+  up, that reading already matches it; if not, it is dropped.
+- After a step, the phases that made it are checked: both phases one tap below after a pull-up
+  rise or a pull-down fall, the phases that read above at the flip tap otherwise.
+- A flip tap that moves while the codes differ from the last codes that read settled returns both
+  codes to those, because the steps since may rest on readings against the old tap, and every
+  reading is taken again.
+
+### End taps and the error path
+
+A step needs the end tap on the side the node leans to (tap 32 when the pull-up wants to fall or
+the pull-down to rise, tap 0 otherwise) read inside since the last step of its direction, or the
+codes read settled since (settled readings put the node within a tap of VDDQ/2). A step back
+towards the last settled codes needs neither. The full search leaves both directions free for one
+step. After an open or shorted reference the first step of a direction may still go, and the next
+one waits for an end-tap reading, which then reads outside. Two end-tap readings outside in
+opposite phases set zq_error and return both codes to the last settled pair, so neither code goes
+more than one step from it. zq_error freezes the codes through idle, wake and rate change, and a
+round reports done at once, until rst_ni or control.start runs the full search again. A step wanted
+beyond an end code (code 0 or 15) reads the end taps once a pass and raises zq_error only when they
+read outside; a node within the bridge's range there leaves the code at the end.
+
+### Rounds
+
+A wake or rate change sends one round_i pulse. The round drops every reading, asks for one check of
+each flip tap (at the flip tap or one below, turning from round to round) and issues what is
+missing. It reports done when its last comparison is out; the steps that its last decisions call
+for, and a second step of a direction, which waits for an end tap, are left to the update that
+runs on in ACTIVE. A round takes 10 comparisons and done comes 15 word clocks after round_i in the
+model at tt (zq_sequence, offset +45 mV), 17 in zq_cal_tb.
+
+### Supply step
+
+The fast-update row takes the supply from 0.70 to 0.665 V at every phase of the schedule (36
+phases, the four passes of the flip-tap checks) and counts the word clocks until both codes equal
+those of a full search at 0.665 V with the same offset and stay there. Model figures, the RTL on
+the real-number model (tolzq_tb scenario zq_update), at tt from the committed block figures and at
+ss and ff from the block figures of `signoff sim signoff/tolzq.toml blocks --corner ss` and
+`--corner ff` on the tree at 54c400b:
+
+| Corner, offset | Codes at 0.70 V | Codes at 0.665 V | Flip taps at 0.70 / 0.665 V | Worst phase (word clocks) |
+|---|---|---|---|---|
+| tt, +45 mV | 6 / 6 | 7 / 7 | 5, 27 / 5, 27 | 15 |
+| tt, 0 mV | 6 / 6 | 6 / 6 | 16, 15 / 16, 15 | 0 |
+| tt, -45 mV | 6 / 6 | 6 / 6 | 28, 4 / 28, 3 | 0 |
+| ss, +45 mV | 11 / 10 | 12 / 11 | 5, 27 / 5, 27 | 13 |
+| ss, 0 mV | 11 / 11 | 11 / 10 | 16, 15 / 16, 15 | 11 |
+| ss, -45 mV | 11 / 10 | 11 / 10 | 28, 4 / 28, 3 | 16 |
+| ff, +45 mV | 2 / 2 | 3 / 3 | 5, 26 / 5, 27 | 15 |
+| ff, 0 mV | 2 / 2 | 3 / 3 | 16, 15 / 16, 15 | 11 |
+| ff, -45 mV | 3 / 3 | 3 / 3 | 28, 4 / 28, 3 | 0 |
+
+The worst is 16 word clocks, the limit, with no margin, against the 12 aimed at. At ss and -45 mV
+a pull-up reading against the old chop-1 flip tap reads the next code below and both codes step up;
+the check one tap below then moves that flip tap and the codes return 16 clocks after the step in
+the worst phase. At ff and +45 mV the rise waits for the chop-1 flip tap to move up. Where a flip
+tap does not move, the worst phase is 11 to 15 clocks: up to nine clocks to the pass's next
+reading of the changed code, three to its decision, and the step.
 
 ## Read path
 
@@ -181,16 +317,16 @@ that testbench and no read data), with the default DutySettleClocks of 192:
 
 | Step | Word clocks | Ends with |
 |---|---|---|
-| `ZQ_FULL` | 65 | codes 6 and 6 |
+| `ZQ_FULL` | 77 | codes 6 and 6 (the model at tt, zq scenario) |
 | `DUTY` | 5905 | duty_error (the average never moves) |
 | `READ_TRAIN`, each rate | 1057 | read_error (no data) |
-| `WAKE` from IDLE | 14 | one round |
+| `WAKE` from IDLE | 15 | one round |
 
 A duty run that converges takes longer, up to 15965 clocks in duty_loop_tb (Icarus, RTL, 22
 cases). A training on a live DRAM takes one burst of a few words and 32 reply clocks per gate
 position and per delay code, about 14000 clocks for eight whole gate sweeps and all 128 delay
 codes (read_train's defaults), before any retries of the word alignment. DutyTimeout and TrainTimeout (65536) leave room for both. WakeTimeout (24) is set above the
-14 clocks of a wake and inside the specification's 32 clocks for a wake to the first good word.
+15 clocks of a wake and inside the specification's 32 clocks for a wake to the first good word.
 
 ## Verification
 
@@ -207,10 +343,28 @@ that needs no override bit, and others). It also synthesises tolzq_logic with Yo
 every rtl/ file but ser8to4.sv, synth -top tolzq_logic, check -assert) and fails on any error or
 latch.
 
-The planted logic fault is tests/faults/zq_single_check.patch. It makes the fast ZQ update step on
-a single check instead of two checks of opposite chop phase read together. The logic bench must
-fail with it.
-On a patched copy, the logic bench's two straddle cases (+45 and -45 mV of comparator offset,
-tests/cases/model_parameters_tt.txt, Icarus on the RTL and the model) counted 61 and 62 ZQ code
-changes, against none unpatched. tests/test_rtl_top.py checks that the patch still applies to
+zq_cal has its own testbench, tests/rtl/zq_cal_tb.sv, with a behavioural port and comparator that
+follow the timing above and nodes linear in the code. It runs the full search against a reference
+search over 175 settings of the nodes and the offset and holds the codes through 200 clocks of
+update after each. It steps each node and both nodes at every phase of two passes of the schedule,
+and the supply at three phases for 30 settings of offset and nodes, and it opens and shorts the
+reference. tests/test_rtl_cal.py checks its figures and that it fails on eleven planted faults in a
+copy of zq_cal (readings against the unmoved reference, one phase enough for a rise, a flip tap
+tracked the wrong way, pull-down readings kept over a pull-up step, no end tap before a second
+step, and others).
+
+The logic bench (`signoff sim signoff/tolzq.toml logic`) runs the RTL on the model in 21 cases. Its
+ZQ cases open and short the reference at power-up and after a good calibration, where each code's
+largest distance from the last good one before zq_error is printed and must be one code at most
+(1 and 1 at tt, model), put VDDQ/2 midway between codes and the next codes between the two phases'
+thresholds at +45 and -45 mV, and step the supply from 0.70 to 0.665 V at +45 and -45 mV, where the
+codes and flip taps that the update reaches must equal those of a full search at 0.665 V (at -45 mV
+the chop-1 flip tap moves from 4 to 3).
+
+The planted logic fault is tests/faults/zq_single_check.patch. It makes the fast update step on a
+single reading: the pull-up rises, and the pull-down falls, when one chop phase reads below. The
+logic bench must fail with it. On a patched copy, the logic bench's straddle cases (+45 and -45 mV
+of comparator offset, tests/cases/model_parameters_tt.txt, Icarus on the RTL and the model) counted
+166 and 167 ZQ code changes, against none unpatched, and the supply-step case at +45 mV ended on
+7 / 6 against a full search's 7 / 7. tests/test_rtl_top.py checks that the patch still applies to
 rtl/zq_cal.sv and that zq_cal's own testbench fails on the patched copy.
