@@ -3,8 +3,9 @@ tests/cases/model_parameters_tt.txt, in cases that each check themselves, and th
 of tolzq_logic.
 
 Prints a line 'failure: case: what' for each failed check, then failures, checks and the reset
-test's unknown_outputs and reset_checks as counts, the duty of each skew case in %, and CPU
-seconds. The exit code is non-zero when the model or the reset test cannot be built or run.
+test's unknown_outputs and reset_checks as counts, the duty of each skew case in %, the largest
+distance in codes from the last good codes before zq_error in the open and shorted reference cases,
+and CPU seconds. The exit code is non-zero when the model or the reset test cannot be built or run.
 """
 import argparse
 import os
