@@ -11,6 +11,9 @@ SDC = ROOT / "flow" / "tolzq.sdc"
 TOP = "tolzq_digital"
 NICKNAME = "tolzq"
 CORNERS = ("slow", "fast")
+# The flow builds the reset tree after placement, so before placement the synchronised reset is
+# timed as an ideal net, whose pins do not load its driver.
+IDEAL_NETS = ("u_logic.rst_sync_n",)
 CLOCK_FIGURES = {"clk_word": "word_period_ps", "clk_ser": "serial_period_ps", "clk_rd": "read_period_ps"}
 SECTIONS = ("checks", "clocks", "setup_worst", "hold_worst", "setup_groups", "hold_groups",
             "setup_paths", "hold_paths")
@@ -37,7 +40,7 @@ foreach lib {{{libraries}}} {{ read_liberty $lib }}
 read_verilog {netlist}
 link_design {top}
 read_sdc {sdc}
-puts "SECTION checks"
+{ideal}puts "SECTION checks"
 check_setup -verbose
 puts "SECTION clocks"
 report_clock_properties
@@ -235,12 +238,14 @@ def check_logs(folder):
                 raise StaError(f"{log.name}: {line.strip()}")
 
 
-def start_sta(folder, libraries, netlist, top=TOP, sdc=SDC):
+def start_sta(folder, libraries, netlist, top=TOP, sdc=SDC, ideal_nets=()):
     folder.mkdir(parents=True, exist_ok=True)
     for old in folder.iterdir():
         old.unlink()
+    ideal = "".join(f"set_load -subtract_pin_load 0 [get_nets {{{net}}}]\n" for net in ideal_nets)
     script = folder / "sta.tcl"
-    script.write_text(SCRIPT.format(libraries=" ".join(map(str, libraries)), netlist=netlist, top=top, sdc=sdc))
+    script.write_text(SCRIPT.format(libraries=" ".join(map(str, libraries)), netlist=netlist, top=top, sdc=sdc,
+                                    ideal=ideal))
     log = folder / "sta.log"
     stream = open(log, "w")
     process = subprocess.Popen(["sta", "-no_init", "-no_splash", "-threads", "1", "-exit", str(script)],
@@ -264,7 +269,8 @@ def finish_sta(process, stream, log):
 
 def time_corners(flow_home, work, netlist):
     libraries = {corner: flow_variable(flow_home, work, f"{corner.upper()}_LIB_FILES") for corner in CORNERS}
-    started = {corner: start_sta(work / "sta" / corner, libraries[corner], netlist) for corner in CORNERS}
+    started = {corner: start_sta(work / "sta" / corner, libraries[corner], netlist, ideal_nets=IDEAL_NETS)
+               for corner in CORNERS}
     reports = {}
     for corner, run in started.items():
         try:

@@ -10,9 +10,8 @@ set_timing_derate -late 1.05
 # The controller launches and captures on clk_word and is given 300 ps of each word period for its
 # own flop and the route to the slice. An input changes 20 ps after the edge at the earliest, just
 # below the clock-to-q of the kit's fastest flop at the fast corner (DFFHQNx1, 24 ps), and this one
-# figure serves both corners. rst_ni is released by such a flop too, so at the slow corner, where
-# that flop takes 48 ps, the removal checks of the reset flops fail on this figure alone. rst_ni
-# gets its buffer tree in the flow, so it has no driving cell here.
+# figure serves both corners. rst_ni only clears the logic's reset synchroniser, so it has no
+# driving cell here.
 set controller_inputs [get_ports {wr_word_i* wr_valid_i rd_en_i reg_addr_i* reg_wdata_i* reg_we_i rate_half_i idle_i}]
 set controller_outputs [get_ports {rd_word_o* rd_valid_o reg_rdata_o* status_o* train_rd_o train_fixed_o}]
 set_input_delay -max 300 -clock clk_word [concat $controller_inputs [get_ports rst_ni]]
@@ -22,10 +21,12 @@ set_output_delay -max 300 -clock clk_word $controller_outputs
 set_output_delay -min 0 -clock clk_word $controller_outputs
 
 # CIRCUIT PORTS
-# Codes, enables and the comparator's levels act at the next rising clk_word edge, so the same
-# 300 ps is kept for the route into each block. No bench has measured the comparator's decision
-# yet, so a quarter period is allowed from its clock edge to dec. Every output drives 4 fF, a few
-# kit gate inputs and their wire.
+# Codes and enables act at the next rising clk_word edge, so the same 300 ps is kept for the route
+# into each block. cmp_port launches the comparator's levels on the falling edge, and the same
+# output delay then leaves them the 200 ps after that edge, so the bridge and replica have the rest
+# of the half period to settle before the deciding edge. dec is captured on the falling edge after
+# that edge, and a quarter period is allowed from the rising edge to dec. Every output drives 4 fF,
+# a few kit gate inputs and their wire.
 set circuit_outputs [get_ports {tx_en_o deemph_o legs_pu_o* legs_pd_o* pu_code_o* pd_code_o* phase_code*_o* rep_en_o rep_pu_code_o* rep_pd_code_o* bridge_tap_o* cmp_sel_o* cmp_chop_o det_en_o rd_delay_o* rd_gate_o rd_gate_ui_o*}]
 set_output_delay -max 300 -clock clk_word $circuit_outputs
 set_output_delay -min 0 -clock clk_word $circuit_outputs
@@ -72,6 +73,10 @@ set_max_delay 1000 -from [get_clocks clk_rd] -to [get_clocks clk_word]
 set_max_delay 500 -from [get_cells *write_gray_q*] -to [get_cells *write_gray_meta_q*]
 set_false_path -hold -from [get_clocks clk_rd] -to [get_clocks clk_word]
 
-# clk_rd is stopped while rst_ni is low and until the first read, because rx_deser2 is held in
-# reset while the DQS gate is shut.
-set_false_path -from [get_ports rst_ni] -to [get_clocks clk_rd]
+# RESET
+# rst_ni is asserted asynchronously and released through tolzq_logic's two reset flops on clk_word,
+# so the port is not timed and the recovery and removal checks start at those flops. clk_rd is
+# stopped while the reset is low and until the first read, because rx_deser2 is held in reset
+# while the DQS gate is shut.
+set_false_path -from [get_ports rst_ni]
+set_false_path -from [get_cells u_logic.rst_sync_n*] -to [get_clocks clk_rd]

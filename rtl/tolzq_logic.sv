@@ -66,6 +66,21 @@ module tolzq_logic #(
 
   localparam logic [7:0] DqsToggle = 8'b0101_0101;   // 1010 by window, window 0 high
 
+  // RESET
+  // rst_ni is asserted asynchronously and released through two flops on clk_i, so every flop
+  // leaves reset on the same clk_i edge whatever the controller's own timing. The read FIFO's
+  // clk_rd side takes the same reset, and clk_rd is stopped around it.
+  logic rst_meta_n, rst_sync_n;
+
+  always_ff @(posedge clk_i or negedge rst_ni)
+    if (!rst_ni) begin
+      rst_meta_n <= 1'b0;
+      rst_sync_n <= 1'b0;
+    end else begin
+      rst_meta_n <= 1'b1;
+      rst_sync_n <= rst_meta_n;
+    end
+
   // SEQUENCER
   logic [3:0] state;
   logic       timeout, train_done, rate_request;
@@ -85,7 +100,7 @@ module tolzq_logic #(
     .WakeTimeout  (WakeTimeout)
   ) u_sequencer (
     .clk_i,
-    .rst_ni,
+    .rst_ni         (rst_sync_n),
     .start_i        (start),
     .hold_i         (override),
     .rate_half_i,
@@ -129,7 +144,7 @@ module tolzq_logic #(
 
   regs u_regs (
     .clk_i,
-    .rst_ni,
+    .rst_ni        (rst_sync_n),
     .addr_i        (reg_addr_i),
     .wdata_i       (reg_wdata_i),
     .we_i          (reg_we_i),
@@ -178,7 +193,7 @@ module tolzq_logic #(
 
   zq_cal u_zq_cal (
     .clk_i,
-    .rst_ni,
+    .rst_ni        (rst_sync_n),
     .full_i        (zq_full),
     .update_i      (zq_update && !duty_busy),
     .round_i       (zq_round),
@@ -209,7 +224,7 @@ module tolzq_logic #(
 
   duty_loop #(.SettleClocks(DutySettleClocks)) u_duty_loop (
     .clk_i,
-    .rst_ni,
+    .rst_ni        (rst_sync_n),
     .start_i       (duty_start),
     .ovr_we_i      (duty_ovr_we),
     .ovr_code1_i   (ovr_code1),
@@ -273,7 +288,7 @@ module tolzq_logic #(
 
   read_train u_read_train (
     .clk_i,
-    .rst_ni,
+    .rst_ni        (rst_sync_n),
     .start_i       (train_start),
     .rate_half_i,
     .ovr_we_i      (read_ovr_we),
@@ -320,8 +335,8 @@ module tolzq_logic #(
   assign ahead      = (6'd4 << gate_words) - 6'd1;
   assign reading    = window || |(window_q & ahead[4:0]) || gate_d || gate_q;
 
-  always_ff @(posedge clk_i or negedge rst_ni)
-    if (!rst_ni) begin
+  always_ff @(posedge clk_i or negedge rst_sync_n)
+    if (!rst_sync_n) begin
       window_q      <= '0;
       gate_q        <= 1'b0;
       burst_start_q <= 1'b0;
@@ -342,7 +357,7 @@ module tolzq_logic #(
     .clk_rd_i,
     .nibble_i (rd_nibble_i),
     .clk_i,
-    .rst_ni,
+    .rst_ni        (rst_sync_n),
     .pop_i         (fifo_pop),
     .pop_two_i     (fifo_pop_two),
     .nibble_o      (nibble),
@@ -353,7 +368,7 @@ module tolzq_logic #(
 
   deser4to8 u_deser4to8 (
     .clk_i,
-    .rst_ni,
+    .rst_ni        (rst_sync_n),
     .nibble_i      (nibble),
     .nibble_next_i (nibble_next),
     .empty_i       (fifo_empty),
@@ -375,8 +390,8 @@ module tolzq_logic #(
   logic [7:0] tx_word_q;
   logic       tx_en_q;
 
-  always_ff @(posedge clk_i or negedge rst_ni)
-    if (!rst_ni) begin
+  always_ff @(posedge clk_i or negedge rst_sync_n)
+    if (!rst_sync_n) begin
       tx_word_q <= '0;
       tx_en_q   <= 1'b0;
     end else begin

@@ -185,6 +185,43 @@ def test_opensta_known_answer(tmp_path):
     assert found["hold"]["failing"] == []
 
 
+# An inverter drives 40 fF on y and has 1000 - 300 - 600 ps for it: loaded it takes tens of ps at
+# slow, as an ideal net a few.
+INVERTER = """module drive (input clk, input a, output y);
+  INVx1_ASAP7_75t_L inverter (.A(a), .Y(y));
+endmodule
+"""
+INVERTER_CONSTRAINTS = """create_clock -name clk_word -period 1000 [get_ports clk]
+create_clock -name clk_ser -period 500
+create_clock -name clk_rd -period 500
+set_input_delay -max 300 -clock clk_word [get_ports a]
+set_input_delay -min 20 -clock clk_word [get_ports a]
+set_output_delay -max 600 -clock clk_word [get_ports y]
+set_output_delay -min 0 -clock clk_word [get_ports y]
+set_load 40 [get_ports y]
+"""
+
+
+def test_opensta_ideal_net(tmp_path):
+    (tmp_path / "drive.v").write_text(INVERTER)
+    (tmp_path / "drive.sdc").write_text(INVERTER_CONSTRAINTS)
+    slack = {}
+    for name, nets in (("loaded", ()), ("ideal", ("y",))):
+        found = sta.finish_sta(*sta.start_sta(tmp_path / name, [library()], tmp_path / "drive.v", "drive",
+                                              tmp_path / "drive.sdc", ideal_nets=nets))
+        slack[name] = found["setup"]["worst"]
+    assert 85 < slack["ideal"] < 100, slack
+    assert slack["loaded"] < slack["ideal"] - 30, slack
+
+
+def test_opensta_missing_ideal_net_fails(tmp_path):
+    (tmp_path / "feed.v").write_text(NETLIST)
+    (tmp_path / "feed.sdc").write_text(CONSTRAINTS)
+    with pytest.raises(sta.StaError):
+        sta.finish_sta(*sta.start_sta(tmp_path / "run", [library()], tmp_path / "feed.v", "feed",
+                                      tmp_path / "feed.sdc", ideal_nets=("absent",)))
+
+
 def test_opensta_sdc_warning_fails(tmp_path):
     with pytest.raises(sta.StaError):
         run_feed(tmp_path, CONSTRAINTS + "set_false_path -to [get_ports absent]\n")
