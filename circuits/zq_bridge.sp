@@ -1,19 +1,11 @@
-* zq_bridge: tapped reference ladder for the ZQ and duty comparator
-* Pins: s0 to s5 (in, tap code, s0 the LSB, static during a check), vmid (out, tap 16), vref (out,
-* the tap of the code), both to the comparator
-* Function: 33 taps from vdd to vss, tap k at VDDQ*(1/2 + (k-16)/175), 4 mV steps at 0.70 V;
-* vref is tap s[5:0] through a six-level pass-gate tree, and codes 32 to 63 all give tap 32; vmid
-* is tap 16 through a chain matched to the tree's path
-* At tt: 300 uA in the ladder; the comparator's input settles within 0.25 mV 403 ps after the
-* worst tap change, 518 ps at ss (benches/comparator_kickback.sp, schematic)
 .subckt zq_bridge s0 s1 s2 s3 s4 s5 vmid vref vdd vss
 * Junction areas of one fin's source or drain: 6.5 nm fin by 34 nm between gates
 .param fin_area=2.2e-16 fin_edge=81e-9
 
 * LADDER
 * Every resistor is built from the same unit, so the taps hold their ratio to vdd at every corner.
-* The end sections are 71.5 units each. 300 uA at tt keeps the taps stiff enough that the charge a
-* tap change draws from them is back within about half a clock at ss.
+* The end sections are 71.5 units each. At 300 uA (tt) a mid tap is about 580 ohm, a small part of
+* the switch path behind it.
 Rbottom tap0 vss {71.5*40/3*rspread} $ 71.5 units, puts tap 0 at VDDQ*(1/2 - 16/175)
 Rstep0 tap0 tap1 {40/3*rspread} $ one unit, 4 mV at 0.70 V and 300 uA
 Rstep1 tap1 tap2 {40/3*rspread} $ as Rstep0
@@ -50,67 +42,163 @@ Rstep31 tap31 tap32 {40/3*rspread} $ as Rstep0
 Rtop vdd tap32 {71.5*40/3*rspread} $ equal to Rbottom, so tap 16 is VDDQ/2
 
 * CODE INVERSES
-Nsel0_up s0_b s0 vdd vdd pmos_lvt l=20n nfin=3 adej={3*fin_area} asej={3*fin_area} pdej={3*fin_edge} psej={3*fin_edge} $ switches the tree gates within about 30 ps
-Nsel0_down s0_b s0 vss vss nmos_lvt l=20n nfin=3 adej={3*fin_area} asej={3*fin_area} pdej={3*fin_edge} psej={3*fin_edge} $ as Nsel0_up
-Nsel1_up s1_b s1 vdd vdd pmos_lvt l=20n nfin=3 adej={3*fin_area} asej={3*fin_area} pdej={3*fin_edge} psej={3*fin_edge} $ as Nsel0_up
-Nsel1_down s1_b s1 vss vss nmos_lvt l=20n nfin=3 adej={3*fin_area} asej={3*fin_area} pdej={3*fin_edge} psej={3*fin_edge} $ as Nsel0_down
-Nsel2_up s2_b s2 vdd vdd pmos_lvt l=20n nfin=3 adej={3*fin_area} asej={3*fin_area} pdej={3*fin_edge} psej={3*fin_edge} $ as Nsel0_up
-Nsel2_down s2_b s2 vss vss nmos_lvt l=20n nfin=3 adej={3*fin_area} asej={3*fin_area} pdej={3*fin_edge} psej={3*fin_edge} $ as Nsel0_down
-Nsel3_up s3_b s3 vdd vdd pmos_lvt l=20n nfin=3 adej={3*fin_area} asej={3*fin_area} pdej={3*fin_edge} psej={3*fin_edge} $ as Nsel0_up
-Nsel3_down s3_b s3 vss vss nmos_lvt l=20n nfin=3 adej={3*fin_area} asej={3*fin_area} pdej={3*fin_edge} psej={3*fin_edge} $ as Nsel0_down
-Nsel4_up s4_b s4 vdd vdd pmos_lvt l=20n nfin=3 adej={3*fin_area} asej={3*fin_area} pdej={3*fin_edge} psej={3*fin_edge} $ as Nsel0_up
-Nsel4_down s4_b s4 vss vss nmos_lvt l=20n nfin=3 adej={3*fin_area} asej={3*fin_area} pdej={3*fin_edge} psej={3*fin_edge} $ as Nsel0_down
-Nsel5_up s5_b s5 vdd vdd pmos_lvt l=20n nfin=3 adej={3*fin_area} asej={3*fin_area} pdej={3*fin_edge} psej={3*fin_edge} $ as Nsel0_up
-Nsel5_down s5_b s5 vss vss nmos_lvt l=20n nfin=3 adej={3*fin_area} asej={3*fin_area} pdej={3*fin_edge} psej={3*fin_edge} $ as Nsel0_down
+Ncode0_up s0_b s0 vdd vdd pmos_lvt l=20n nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_edge} psej={2*fin_edge} $ 2 fins drive four decoder inputs
+Ncode0_down s0_b s0 vss vss nmos_lvt l=20n nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_edge} psej={2*fin_edge} $ matched to Ncode0_up
+Ncode1_up s1_b s1 vdd vdd pmos_lvt l=20n nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_edge} psej={2*fin_edge} $ as Ncode0_up
+Ncode1_down s1_b s1 vss vss nmos_lvt l=20n nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_edge} psej={2*fin_edge} $ as Ncode0_down
+Ncode2_up s2_b s2 vdd vdd pmos_lvt l=20n nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_edge} psej={2*fin_edge} $ as Ncode0_up
+Ncode2_down s2_b s2 vss vss nmos_lvt l=20n nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_edge} psej={2*fin_edge} $ as Ncode0_down
+Ncode3_up s3_b s3 vdd vdd pmos_lvt l=20n nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_edge} psej={2*fin_edge} $ as Ncode0_up
+Ncode3_down s3_b s3 vss vss nmos_lvt l=20n nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_edge} psej={2*fin_edge} $ as Ncode0_down
+Ncode4_up s4_b s4 vdd vdd pmos_lvt l=20n nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_edge} psej={2*fin_edge} $ as Ncode0_up
+Ncode4_down s4_b s4 vss vss nmos_lvt l=20n nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_edge} psej={2*fin_edge} $ as Ncode0_down
+Ncode5_up s5_b s5 vdd vdd pmos_lvt l=20n nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_edge} psej={2*fin_edge} $ as Ncode0_up
+Ncode5_down s5_b s5 vss vss nmos_lvt l=20n nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_edge} psej={2*fin_edge} $ as Ncode0_down
 
-* TAP TREE
-* Levels 0 to 3 pass taps 0 to 15 on NMOS and taps 16 to 31 on PMOS, each device with at least
-* VDDQ/2 of drive, which halves the device count of a full transmission-gate tree at the same
-* resistance. Levels 4 and 5 carry every tap and use transmission gates.
-Xmux0_0 tap0 tap1 s0 s0_b m0_0 vdd vss zq_bridge_nmux fins=4 $ NMOS pass pair for taps below VDDQ/2, where it has the most drive
-Xmux0_1 tap2 tap3 s0 s0_b m0_1 vdd vss zq_bridge_nmux fins=4 $ NMOS pass pair for taps below VDDQ/2, where it has the most drive
-Xmux0_2 tap4 tap5 s0 s0_b m0_2 vdd vss zq_bridge_nmux fins=4 $ NMOS pass pair for taps below VDDQ/2, where it has the most drive
-Xmux0_3 tap6 tap7 s0 s0_b m0_3 vdd vss zq_bridge_nmux fins=4 $ NMOS pass pair for taps below VDDQ/2, where it has the most drive
-Xmux0_4 tap8 tap9 s0 s0_b m0_4 vdd vss zq_bridge_nmux fins=4 $ NMOS pass pair for taps below VDDQ/2, where it has the most drive
-Xmux0_5 tap10 tap11 s0 s0_b m0_5 vdd vss zq_bridge_nmux fins=4 $ NMOS pass pair for taps below VDDQ/2, where it has the most drive
-Xmux0_6 tap12 tap13 s0 s0_b m0_6 vdd vss zq_bridge_nmux fins=4 $ NMOS pass pair for taps below VDDQ/2, where it has the most drive
-Xmux0_7 tap14 tap15 s0 s0_b m0_7 vdd vss zq_bridge_nmux fins=4 $ NMOS pass pair for taps below VDDQ/2, where it has the most drive
-Xmux0_8 tap16 tap17 s0 s0_b m0_8 vdd vss zq_bridge_pmux fins=6 $ PMOS pass pair, 1.5 times the NMOS side for the same resistance
-Xmux0_9 tap18 tap19 s0 s0_b m0_9 vdd vss zq_bridge_pmux fins=6 $ PMOS pass pair, 1.5 times the NMOS side for the same resistance
-Xmux0_10 tap20 tap21 s0 s0_b m0_10 vdd vss zq_bridge_pmux fins=6 $ PMOS pass pair, 1.5 times the NMOS side for the same resistance
-Xmux0_11 tap22 tap23 s0 s0_b m0_11 vdd vss zq_bridge_pmux fins=6 $ PMOS pass pair, 1.5 times the NMOS side for the same resistance
-Xmux0_12 tap24 tap25 s0 s0_b m0_12 vdd vss zq_bridge_pmux fins=6 $ PMOS pass pair, 1.5 times the NMOS side for the same resistance
-Xmux0_13 tap26 tap27 s0 s0_b m0_13 vdd vss zq_bridge_pmux fins=6 $ PMOS pass pair, 1.5 times the NMOS side for the same resistance
-Xmux0_14 tap28 tap29 s0 s0_b m0_14 vdd vss zq_bridge_pmux fins=6 $ PMOS pass pair, 1.5 times the NMOS side for the same resistance
-Xmux0_15 tap30 tap31 s0 s0_b m0_15 vdd vss zq_bridge_pmux fins=6 $ PMOS pass pair, 1.5 times the NMOS side for the same resistance
-Xmux1_0 m0_0 m0_1 s1 s1_b m1_0 vdd vss zq_bridge_nmux fins=4 $ NMOS pass pair for taps below VDDQ/2, where it has the most drive
-Xmux1_1 m0_2 m0_3 s1 s1_b m1_1 vdd vss zq_bridge_nmux fins=4 $ NMOS pass pair for taps below VDDQ/2, where it has the most drive
-Xmux1_2 m0_4 m0_5 s1 s1_b m1_2 vdd vss zq_bridge_nmux fins=4 $ NMOS pass pair for taps below VDDQ/2, where it has the most drive
-Xmux1_3 m0_6 m0_7 s1 s1_b m1_3 vdd vss zq_bridge_nmux fins=4 $ NMOS pass pair for taps below VDDQ/2, where it has the most drive
-Xmux1_4 m0_8 m0_9 s1 s1_b m1_4 vdd vss zq_bridge_pmux fins=6 $ PMOS pass pair, 1.5 times the NMOS side for the same resistance
-Xmux1_5 m0_10 m0_11 s1 s1_b m1_5 vdd vss zq_bridge_pmux fins=6 $ PMOS pass pair, 1.5 times the NMOS side for the same resistance
-Xmux1_6 m0_12 m0_13 s1 s1_b m1_6 vdd vss zq_bridge_pmux fins=6 $ PMOS pass pair, 1.5 times the NMOS side for the same resistance
-Xmux1_7 m0_14 m0_15 s1 s1_b m1_7 vdd vss zq_bridge_pmux fins=6 $ PMOS pass pair, 1.5 times the NMOS side for the same resistance
-Xmux2_0 m1_0 m1_1 s2 s2_b m2_0 vdd vss zq_bridge_nmux fins=6 $ NMOS pair, wider than level 0 and 1 because it carries the branches below it
-Xmux2_1 m1_2 m1_3 s2 s2_b m2_1 vdd vss zq_bridge_nmux fins=6 $ NMOS pair, wider than level 0 and 1 because it carries the branches below it
-Xmux2_2 m1_4 m1_5 s2 s2_b m2_2 vdd vss zq_bridge_pmux fins=8 $ PMOS pair, wider than the NMOS pair of its level for about its resistance
-Xmux2_3 m1_6 m1_7 s2 s2_b m2_3 vdd vss zq_bridge_pmux fins=8 $ PMOS pair, wider than the NMOS pair of its level for about its resistance
-Xmux3_0 m2_0 m2_1 s3 s3_b m3_0 vdd vss zq_bridge_nmux fins=6 $ NMOS pair, wider than level 0 and 1 because it carries the branches below it
-Xmux3_1 m2_2 m2_3 s3 s3_b m3_1 vdd vss zq_bridge_pmux fins=8 $ PMOS pair, wider than the NMOS pair of its level for about its resistance
-Xmux4 m3_0 m3_1 s4 s4_b low vdd vss zq_bridge_tgmux fins=6 $ transmission gate, carries taps on both sides of VDDQ/2
-Xmux5 low tap32 s5 s5_b vref vdd vss zq_bridge_tgmux fins=6 $ transmission gate, carries taps on both sides of VDDQ/2
+* PICK DECODER
+* pick<k> is high and pick<k>_b low while s2 s1 s0 = k, selecting tap k of every group of eight
+Npick0_up0 pick0_b s2_b vdd vdd pmos_lvt l=20n nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_edge} psej={1*fin_edge} $ one fin pulls up two switch gates and an inverter
+Npick0_up1 pick0_b s1_b vdd vdd pmos_lvt l=20n nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_edge} psej={1*fin_edge} $ as Npick0_up0
+Npick0_up2 pick0_b s0_b vdd vdd pmos_lvt l=20n nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_edge} psej={1*fin_edge} $ as Npick0_up0
+Npick0_down0 pick0_b s2_b pick0_n0 vss nmos_lvt l=20n nfin=3 adej={3*fin_area} asej={3*fin_area} pdej={3*fin_edge} psej={3*fin_edge} $ three in series, so three fins
+Npick0_down1 pick0_n0 s1_b pick0_n1 vss nmos_lvt l=20n nfin=3 adej={3*fin_area} asej={3*fin_area} pdej={3*fin_edge} psej={3*fin_edge} $ as Npick0_down0
+Npick0_down2 pick0_n1 s0_b vss vss nmos_lvt l=20n nfin=3 adej={3*fin_area} asej={3*fin_area} pdej={3*fin_edge} psej={3*fin_edge} $ as Npick0_down0
+Npick0_up pick0 pick0_b vdd vdd pmos_lvt l=20n nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_edge} psej={2*fin_edge} $ 2 fins drive the two NMOS switches
+Npick0_down pick0 pick0_b vss vss nmos_lvt l=20n nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_edge} psej={2*fin_edge} $ matched to Npick0_up
+Npick1_up0 pick1_b s2_b vdd vdd pmos_lvt l=20n nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_edge} psej={1*fin_edge} $ as Npick0_up0
+Npick1_up1 pick1_b s1_b vdd vdd pmos_lvt l=20n nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_edge} psej={1*fin_edge} $ as Npick0_up0
+Npick1_up2 pick1_b s0 vdd vdd pmos_lvt l=20n nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_edge} psej={1*fin_edge} $ as Npick0_up0
+Npick1_down0 pick1_b s2_b pick1_n0 vss nmos_lvt l=20n nfin=3 adej={3*fin_area} asej={3*fin_area} pdej={3*fin_edge} psej={3*fin_edge} $ as Npick0_down0
+Npick1_down1 pick1_n0 s1_b pick1_n1 vss nmos_lvt l=20n nfin=3 adej={3*fin_area} asej={3*fin_area} pdej={3*fin_edge} psej={3*fin_edge} $ as Npick0_down0
+Npick1_down2 pick1_n1 s0 vss vss nmos_lvt l=20n nfin=3 adej={3*fin_area} asej={3*fin_area} pdej={3*fin_edge} psej={3*fin_edge} $ as Npick0_down0
+Npick1_up pick1 pick1_b vdd vdd pmos_lvt l=20n nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_edge} psej={2*fin_edge} $ as Npick0_up
+Npick1_down pick1 pick1_b vss vss nmos_lvt l=20n nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_edge} psej={2*fin_edge} $ as Npick0_down
+Npick2_up0 pick2_b s2_b vdd vdd pmos_lvt l=20n nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_edge} psej={1*fin_edge} $ as Npick0_up0
+Npick2_up1 pick2_b s1 vdd vdd pmos_lvt l=20n nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_edge} psej={1*fin_edge} $ as Npick0_up0
+Npick2_up2 pick2_b s0_b vdd vdd pmos_lvt l=20n nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_edge} psej={1*fin_edge} $ as Npick0_up0
+Npick2_down0 pick2_b s2_b pick2_n0 vss nmos_lvt l=20n nfin=3 adej={3*fin_area} asej={3*fin_area} pdej={3*fin_edge} psej={3*fin_edge} $ as Npick0_down0
+Npick2_down1 pick2_n0 s1 pick2_n1 vss nmos_lvt l=20n nfin=3 adej={3*fin_area} asej={3*fin_area} pdej={3*fin_edge} psej={3*fin_edge} $ as Npick0_down0
+Npick2_down2 pick2_n1 s0_b vss vss nmos_lvt l=20n nfin=3 adej={3*fin_area} asej={3*fin_area} pdej={3*fin_edge} psej={3*fin_edge} $ as Npick0_down0
+Npick2_up pick2 pick2_b vdd vdd pmos_lvt l=20n nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_edge} psej={2*fin_edge} $ as Npick0_up
+Npick2_down pick2 pick2_b vss vss nmos_lvt l=20n nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_edge} psej={2*fin_edge} $ as Npick0_down
+Npick3_up0 pick3_b s2_b vdd vdd pmos_lvt l=20n nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_edge} psej={1*fin_edge} $ as Npick0_up0
+Npick3_up1 pick3_b s1 vdd vdd pmos_lvt l=20n nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_edge} psej={1*fin_edge} $ as Npick0_up0
+Npick3_up2 pick3_b s0 vdd vdd pmos_lvt l=20n nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_edge} psej={1*fin_edge} $ as Npick0_up0
+Npick3_down0 pick3_b s2_b pick3_n0 vss nmos_lvt l=20n nfin=3 adej={3*fin_area} asej={3*fin_area} pdej={3*fin_edge} psej={3*fin_edge} $ as Npick0_down0
+Npick3_down1 pick3_n0 s1 pick3_n1 vss nmos_lvt l=20n nfin=3 adej={3*fin_area} asej={3*fin_area} pdej={3*fin_edge} psej={3*fin_edge} $ as Npick0_down0
+Npick3_down2 pick3_n1 s0 vss vss nmos_lvt l=20n nfin=3 adej={3*fin_area} asej={3*fin_area} pdej={3*fin_edge} psej={3*fin_edge} $ as Npick0_down0
+Npick3_up pick3 pick3_b vdd vdd pmos_lvt l=20n nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_edge} psej={2*fin_edge} $ as Npick0_up
+Npick3_down pick3 pick3_b vss vss nmos_lvt l=20n nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_edge} psej={2*fin_edge} $ as Npick0_down
+Npick4_up0 pick4_b s2 vdd vdd pmos_lvt l=20n nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_edge} psej={1*fin_edge} $ as Npick0_up0
+Npick4_up1 pick4_b s1_b vdd vdd pmos_lvt l=20n nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_edge} psej={1*fin_edge} $ as Npick0_up0
+Npick4_up2 pick4_b s0_b vdd vdd pmos_lvt l=20n nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_edge} psej={1*fin_edge} $ as Npick0_up0
+Npick4_down0 pick4_b s2 pick4_n0 vss nmos_lvt l=20n nfin=3 adej={3*fin_area} asej={3*fin_area} pdej={3*fin_edge} psej={3*fin_edge} $ as Npick0_down0
+Npick4_down1 pick4_n0 s1_b pick4_n1 vss nmos_lvt l=20n nfin=3 adej={3*fin_area} asej={3*fin_area} pdej={3*fin_edge} psej={3*fin_edge} $ as Npick0_down0
+Npick4_down2 pick4_n1 s0_b vss vss nmos_lvt l=20n nfin=3 adej={3*fin_area} asej={3*fin_area} pdej={3*fin_edge} psej={3*fin_edge} $ as Npick0_down0
+Npick4_up pick4 pick4_b vdd vdd pmos_lvt l=20n nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_edge} psej={2*fin_edge} $ as Npick0_up
+Npick4_down pick4 pick4_b vss vss nmos_lvt l=20n nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_edge} psej={2*fin_edge} $ as Npick0_down
+Npick5_up0 pick5_b s2 vdd vdd pmos_lvt l=20n nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_edge} psej={1*fin_edge} $ as Npick0_up0
+Npick5_up1 pick5_b s1_b vdd vdd pmos_lvt l=20n nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_edge} psej={1*fin_edge} $ as Npick0_up0
+Npick5_up2 pick5_b s0 vdd vdd pmos_lvt l=20n nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_edge} psej={1*fin_edge} $ as Npick0_up0
+Npick5_down0 pick5_b s2 pick5_n0 vss nmos_lvt l=20n nfin=3 adej={3*fin_area} asej={3*fin_area} pdej={3*fin_edge} psej={3*fin_edge} $ as Npick0_down0
+Npick5_down1 pick5_n0 s1_b pick5_n1 vss nmos_lvt l=20n nfin=3 adej={3*fin_area} asej={3*fin_area} pdej={3*fin_edge} psej={3*fin_edge} $ as Npick0_down0
+Npick5_down2 pick5_n1 s0 vss vss nmos_lvt l=20n nfin=3 adej={3*fin_area} asej={3*fin_area} pdej={3*fin_edge} psej={3*fin_edge} $ as Npick0_down0
+Npick5_up pick5 pick5_b vdd vdd pmos_lvt l=20n nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_edge} psej={2*fin_edge} $ as Npick0_up
+Npick5_down pick5 pick5_b vss vss nmos_lvt l=20n nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_edge} psej={2*fin_edge} $ as Npick0_down
+Npick6_up0 pick6_b s2 vdd vdd pmos_lvt l=20n nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_edge} psej={1*fin_edge} $ as Npick0_up0
+Npick6_up1 pick6_b s1 vdd vdd pmos_lvt l=20n nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_edge} psej={1*fin_edge} $ as Npick0_up0
+Npick6_up2 pick6_b s0_b vdd vdd pmos_lvt l=20n nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_edge} psej={1*fin_edge} $ as Npick0_up0
+Npick6_down0 pick6_b s2 pick6_n0 vss nmos_lvt l=20n nfin=3 adej={3*fin_area} asej={3*fin_area} pdej={3*fin_edge} psej={3*fin_edge} $ as Npick0_down0
+Npick6_down1 pick6_n0 s1 pick6_n1 vss nmos_lvt l=20n nfin=3 adej={3*fin_area} asej={3*fin_area} pdej={3*fin_edge} psej={3*fin_edge} $ as Npick0_down0
+Npick6_down2 pick6_n1 s0_b vss vss nmos_lvt l=20n nfin=3 adej={3*fin_area} asej={3*fin_area} pdej={3*fin_edge} psej={3*fin_edge} $ as Npick0_down0
+Npick6_up pick6 pick6_b vdd vdd pmos_lvt l=20n nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_edge} psej={2*fin_edge} $ as Npick0_up
+Npick6_down pick6 pick6_b vss vss nmos_lvt l=20n nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_edge} psej={2*fin_edge} $ as Npick0_down
+Npick7_up0 pick7_b s2 vdd vdd pmos_lvt l=20n nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_edge} psej={1*fin_edge} $ as Npick0_up0
+Npick7_up1 pick7_b s1 vdd vdd pmos_lvt l=20n nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_edge} psej={1*fin_edge} $ as Npick0_up0
+Npick7_up2 pick7_b s0 vdd vdd pmos_lvt l=20n nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_edge} psej={1*fin_edge} $ as Npick0_up0
+Npick7_down0 pick7_b s2 pick7_n0 vss nmos_lvt l=20n nfin=3 adej={3*fin_area} asej={3*fin_area} pdej={3*fin_edge} psej={3*fin_edge} $ as Npick0_down0
+Npick7_down1 pick7_n0 s1 pick7_n1 vss nmos_lvt l=20n nfin=3 adej={3*fin_area} asej={3*fin_area} pdej={3*fin_edge} psej={3*fin_edge} $ as Npick0_down0
+Npick7_down2 pick7_n1 s0 vss vss nmos_lvt l=20n nfin=3 adej={3*fin_area} asej={3*fin_area} pdej={3*fin_edge} psej={3*fin_edge} $ as Npick0_down0
+Npick7_up pick7 pick7_b vdd vdd pmos_lvt l=20n nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_edge} psej={2*fin_edge} $ as Npick0_up
+Npick7_down pick7 pick7_b vss vss nmos_lvt l=20n nfin=2 adej={2*fin_area} asej={2*fin_area} pdej={2*fin_edge} psej={2*fin_edge} $ as Npick0_down
+
+* GROUP DECODER
+* Groups 0 and 1 (taps 0 to 15) pass on NMOS, groups 2 and 3 (taps 16 to 31) on PMOS, so every
+* switch has the larger of the two drives. s5 turns every group off and tap 32 on.
+Ngroup0_up0 group0_p0 s5 vdd vdd pmos_lvt l=20n nfin=3 adej={3*fin_area} asej={3*fin_area} pdej={3*fin_edge} psej={3*fin_edge} $ three in series, so three fins
+Ngroup0_up1 group0_p1 s4 group0_p0 vdd pmos_lvt l=20n nfin=3 adej={3*fin_area} asej={3*fin_area} pdej={3*fin_edge} psej={3*fin_edge} $ as Ngroup0_up0
+Ngroup0_up2 group0 s3 group0_p1 vdd pmos_lvt l=20n nfin=3 adej={3*fin_area} asej={3*fin_area} pdej={3*fin_edge} psej={3*fin_edge} $ as Ngroup0_up0
+Ngroup0_down0 group0 s5 vss vss nmos_lvt l=20n nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_edge} psej={1*fin_edge} $ one fin holds a switch gate low
+Ngroup0_down1 group0 s4 vss vss nmos_lvt l=20n nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_edge} psej={1*fin_edge} $ as Ngroup0_down0
+Ngroup0_down2 group0 s3 vss vss nmos_lvt l=20n nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_edge} psej={1*fin_edge} $ as Ngroup0_down0
+Ngroup1_up0 group1_p0 s5 vdd vdd pmos_lvt l=20n nfin=3 adej={3*fin_area} asej={3*fin_area} pdej={3*fin_edge} psej={3*fin_edge} $ as Ngroup0_up0
+Ngroup1_up1 group1_p1 s4 group1_p0 vdd pmos_lvt l=20n nfin=3 adej={3*fin_area} asej={3*fin_area} pdej={3*fin_edge} psej={3*fin_edge} $ as Ngroup0_up0
+Ngroup1_up2 group1 s3_b group1_p1 vdd pmos_lvt l=20n nfin=3 adej={3*fin_area} asej={3*fin_area} pdej={3*fin_edge} psej={3*fin_edge} $ as Ngroup0_up0
+Ngroup1_down0 group1 s5 vss vss nmos_lvt l=20n nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_edge} psej={1*fin_edge} $ as Ngroup0_down0
+Ngroup1_down1 group1 s4 vss vss nmos_lvt l=20n nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_edge} psej={1*fin_edge} $ as Ngroup0_down0
+Ngroup1_down2 group1 s3_b vss vss nmos_lvt l=20n nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_edge} psej={1*fin_edge} $ as Ngroup0_down0
+Ngroup2_up0 group2_b s5_b vdd vdd pmos_lvt l=20n nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_edge} psej={1*fin_edge} $ one fin holds a switch gate high
+Ngroup2_up1 group2_b s4 vdd vdd pmos_lvt l=20n nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_edge} psej={1*fin_edge} $ as Ngroup2_up0
+Ngroup2_up2 group2_b s3_b vdd vdd pmos_lvt l=20n nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_edge} psej={1*fin_edge} $ as Ngroup2_up0
+Ngroup2_down0 group2_b s5_b group2_n0 vss nmos_lvt l=20n nfin=3 adej={3*fin_area} asej={3*fin_area} pdej={3*fin_edge} psej={3*fin_edge} $ three in series, so three fins
+Ngroup2_down1 group2_n0 s4 group2_n1 vss nmos_lvt l=20n nfin=3 adej={3*fin_area} asej={3*fin_area} pdej={3*fin_edge} psej={3*fin_edge} $ as Ngroup2_down0
+Ngroup2_down2 group2_n1 s3_b vss vss nmos_lvt l=20n nfin=3 adej={3*fin_area} asej={3*fin_area} pdej={3*fin_edge} psej={3*fin_edge} $ as Ngroup2_down0
+Ngroup3_up0 group3_b s5_b vdd vdd pmos_lvt l=20n nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_edge} psej={1*fin_edge} $ as Ngroup2_up0
+Ngroup3_up1 group3_b s4 vdd vdd pmos_lvt l=20n nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_edge} psej={1*fin_edge} $ as Ngroup2_up0
+Ngroup3_up2 group3_b s3 vdd vdd pmos_lvt l=20n nfin=1 adej={1*fin_area} asej={1*fin_area} pdej={1*fin_edge} psej={1*fin_edge} $ as Ngroup2_up0
+Ngroup3_down0 group3_b s5_b group3_n0 vss nmos_lvt l=20n nfin=3 adej={3*fin_area} asej={3*fin_area} pdej={3*fin_edge} psej={3*fin_edge} $ as Ngroup2_down0
+Ngroup3_down1 group3_n0 s4 group3_n1 vss nmos_lvt l=20n nfin=3 adej={3*fin_area} asej={3*fin_area} pdej={3*fin_edge} psej={3*fin_edge} $ as Ngroup2_down0
+Ngroup3_down2 group3_n1 s3 vss vss nmos_lvt l=20n nfin=3 adej={3*fin_area} asej={3*fin_area} pdej={3*fin_edge} psej={3*fin_edge} $ as Ngroup2_down0
+
+* SWITCHES
+* Keep the path from a tap to vref at two switches. Every switch in series adds its resistance times
+* the capacitance behind it, and vref must come within 0.1 mV of a new tap about 400 ps after the
+* code at ss. A group node keeps its pick while another group is on, so a change of group alone
+* moves vref only.
+Npass0 bus0 pick0 tap0 vss nmos_lvt l=20n nfin=4 adej={4*fin_area} asej={4*fin_area} pdej={4*fin_edge} psej={4*fin_edge} $ 4 fins settle faster at ss than 2 (resistance) or 6 (junctions on the group node)
+Npass1 bus0 pick1 tap1 vss nmos_lvt l=20n nfin=4 adej={4*fin_area} asej={4*fin_area} pdej={4*fin_edge} psej={4*fin_edge} $ as Npass0
+Npass2 bus0 pick2 tap2 vss nmos_lvt l=20n nfin=4 adej={4*fin_area} asej={4*fin_area} pdej={4*fin_edge} psej={4*fin_edge} $ as Npass0
+Npass3 bus0 pick3 tap3 vss nmos_lvt l=20n nfin=4 adej={4*fin_area} asej={4*fin_area} pdej={4*fin_edge} psej={4*fin_edge} $ as Npass0
+Npass4 bus0 pick4 tap4 vss nmos_lvt l=20n nfin=4 adej={4*fin_area} asej={4*fin_area} pdej={4*fin_edge} psej={4*fin_edge} $ as Npass0
+Npass5 bus0 pick5 tap5 vss nmos_lvt l=20n nfin=4 adej={4*fin_area} asej={4*fin_area} pdej={4*fin_edge} psej={4*fin_edge} $ as Npass0
+Npass6 bus0 pick6 tap6 vss nmos_lvt l=20n nfin=4 adej={4*fin_area} asej={4*fin_area} pdej={4*fin_edge} psej={4*fin_edge} $ as Npass0
+Npass7 bus0 pick7 tap7 vss nmos_lvt l=20n nfin=4 adej={4*fin_area} asej={4*fin_area} pdej={4*fin_edge} psej={4*fin_edge} $ as Npass0
+Npass8 bus1 pick0 tap8 vss nmos_lvt l=20n nfin=4 adej={4*fin_area} asej={4*fin_area} pdej={4*fin_edge} psej={4*fin_edge} $ as Npass0
+Npass9 bus1 pick1 tap9 vss nmos_lvt l=20n nfin=4 adej={4*fin_area} asej={4*fin_area} pdej={4*fin_edge} psej={4*fin_edge} $ as Npass0
+Npass10 bus1 pick2 tap10 vss nmos_lvt l=20n nfin=4 adej={4*fin_area} asej={4*fin_area} pdej={4*fin_edge} psej={4*fin_edge} $ as Npass0
+Npass11 bus1 pick3 tap11 vss nmos_lvt l=20n nfin=4 adej={4*fin_area} asej={4*fin_area} pdej={4*fin_edge} psej={4*fin_edge} $ as Npass0
+Npass12 bus1 pick4 tap12 vss nmos_lvt l=20n nfin=4 adej={4*fin_area} asej={4*fin_area} pdej={4*fin_edge} psej={4*fin_edge} $ as Npass0
+Npass13 bus1 pick5 tap13 vss nmos_lvt l=20n nfin=4 adej={4*fin_area} asej={4*fin_area} pdej={4*fin_edge} psej={4*fin_edge} $ as Npass0
+Npass14 bus1 pick6 tap14 vss nmos_lvt l=20n nfin=4 adej={4*fin_area} asej={4*fin_area} pdej={4*fin_edge} psej={4*fin_edge} $ as Npass0
+Npass15 bus1 pick7 tap15 vss nmos_lvt l=20n nfin=4 adej={4*fin_area} asej={4*fin_area} pdej={4*fin_edge} psej={4*fin_edge} $ as Npass0
+Npass16 bus2 pick0_b tap16 vdd pmos_lvt l=20n nfin=6 adej={6*fin_area} asej={6*fin_area} pdej={6*fin_edge} psej={6*fin_edge} $ 6 fins, 1.5 times the NMOS for the same resistance near VDDQ/2
+Npass17 bus2 pick1_b tap17 vdd pmos_lvt l=20n nfin=6 adej={6*fin_area} asej={6*fin_area} pdej={6*fin_edge} psej={6*fin_edge} $ as Npass16
+Npass18 bus2 pick2_b tap18 vdd pmos_lvt l=20n nfin=6 adej={6*fin_area} asej={6*fin_area} pdej={6*fin_edge} psej={6*fin_edge} $ as Npass16
+Npass19 bus2 pick3_b tap19 vdd pmos_lvt l=20n nfin=6 adej={6*fin_area} asej={6*fin_area} pdej={6*fin_edge} psej={6*fin_edge} $ as Npass16
+Npass20 bus2 pick4_b tap20 vdd pmos_lvt l=20n nfin=6 adej={6*fin_area} asej={6*fin_area} pdej={6*fin_edge} psej={6*fin_edge} $ as Npass16
+Npass21 bus2 pick5_b tap21 vdd pmos_lvt l=20n nfin=6 adej={6*fin_area} asej={6*fin_area} pdej={6*fin_edge} psej={6*fin_edge} $ as Npass16
+Npass22 bus2 pick6_b tap22 vdd pmos_lvt l=20n nfin=6 adej={6*fin_area} asej={6*fin_area} pdej={6*fin_edge} psej={6*fin_edge} $ as Npass16
+Npass23 bus2 pick7_b tap23 vdd pmos_lvt l=20n nfin=6 adej={6*fin_area} asej={6*fin_area} pdej={6*fin_edge} psej={6*fin_edge} $ as Npass16
+Npass24 bus3 pick0_b tap24 vdd pmos_lvt l=20n nfin=6 adej={6*fin_area} asej={6*fin_area} pdej={6*fin_edge} psej={6*fin_edge} $ as Npass16
+Npass25 bus3 pick1_b tap25 vdd pmos_lvt l=20n nfin=6 adej={6*fin_area} asej={6*fin_area} pdej={6*fin_edge} psej={6*fin_edge} $ as Npass16
+Npass26 bus3 pick2_b tap26 vdd pmos_lvt l=20n nfin=6 adej={6*fin_area} asej={6*fin_area} pdej={6*fin_edge} psej={6*fin_edge} $ as Npass16
+Npass27 bus3 pick3_b tap27 vdd pmos_lvt l=20n nfin=6 adej={6*fin_area} asej={6*fin_area} pdej={6*fin_edge} psej={6*fin_edge} $ as Npass16
+Npass28 bus3 pick4_b tap28 vdd pmos_lvt l=20n nfin=6 adej={6*fin_area} asej={6*fin_area} pdej={6*fin_edge} psej={6*fin_edge} $ as Npass16
+Npass29 bus3 pick5_b tap29 vdd pmos_lvt l=20n nfin=6 adej={6*fin_area} asej={6*fin_area} pdej={6*fin_edge} psej={6*fin_edge} $ as Npass16
+Npass30 bus3 pick6_b tap30 vdd pmos_lvt l=20n nfin=6 adej={6*fin_area} asej={6*fin_area} pdej={6*fin_edge} psej={6*fin_edge} $ as Npass16
+Npass31 bus3 pick7_b tap31 vdd pmos_lvt l=20n nfin=6 adej={6*fin_area} asej={6*fin_area} pdej={6*fin_edge} psej={6*fin_edge} $ as Npass16
+Npass32 bus32 vss tap32 vdd pmos_lvt l=20n nfin=6 adej={6*fin_area} asej={6*fin_area} pdej={6*fin_edge} psej={6*fin_edge} $ always on, as Npass16, so tap 32 sees the series resistance of the others
+Ngroup_pass0 vref group0 bus0 vss nmos_lvt l=20n nfin=4 adej={4*fin_area} asej={4*fin_area} pdej={4*fin_edge} psej={4*fin_edge} $ 4 fins, since 8 settle slower with their junctions on vref
+Ngroup_pass1 vref group1 bus1 vss nmos_lvt l=20n nfin=4 adej={4*fin_area} asej={4*fin_area} pdej={4*fin_edge} psej={4*fin_edge} $ as Ngroup_pass0
+Ngroup_pass2 vref group2_b bus2 vdd pmos_lvt l=20n nfin=6 adej={6*fin_area} asej={6*fin_area} pdej={6*fin_edge} psej={6*fin_edge} $ 6 fins, as Npass16
+Ngroup_pass3 vref group3_b bus3 vdd pmos_lvt l=20n nfin=6 adej={6*fin_area} asej={6*fin_area} pdej={6*fin_edge} psej={6*fin_edge} $ as Ngroup_pass2
+Ngroup_pass32 vref s5_b bus32 vdd pmos_lvt l=20n nfin=6 adej={6*fin_area} asej={6*fin_area} pdej={6*fin_edge} psej={6*fin_edge} $ as Ngroup_pass2
 
 * MIDPOINT
-* tap 16 through one always-on device of each level of its tree path, so vmid and vref at code 16
-* see the same series resistance and the same kickback
-Nmid0 mid0 vss tap16 vdd pmos_lvt l=20n nfin=6 adej={6*fin_area} asej={6*fin_area} pdej={6*fin_edge} psej={6*fin_edge} $ as the level 0 PMOS of the tree
-Nmid1 mid1 vss mid0 vdd pmos_lvt l=20n nfin=6 adej={6*fin_area} asej={6*fin_area} pdej={6*fin_edge} psej={6*fin_edge} $ as the level 1 PMOS of the tree
-Nmid2 mid2 vss mid1 vdd pmos_lvt l=20n nfin=8 adej={8*fin_area} asej={8*fin_area} pdej={8*fin_edge} psej={8*fin_edge} $ as the level 2 PMOS of the tree
-Nmid3 mid3 vss mid2 vdd pmos_lvt l=20n nfin=8 adej={8*fin_area} asej={8*fin_area} pdej={8*fin_edge} psej={8*fin_edge} $ as the level 3 PMOS of the tree
-Nmid4_n mid4 vdd mid3 vss nmos_lvt l=20n nfin=6 adej={6*fin_area} asej={6*fin_area} pdej={6*fin_edge} psej={6*fin_edge} $ as the level 4 gates of the tree
-Nmid4_p mid4 vss mid3 vdd pmos_lvt l=20n nfin=6 adej={6*fin_area} asej={6*fin_area} pdej={6*fin_edge} psej={6*fin_edge} $ as the level 4 gates of the tree
-Nmid5_n vmid vdd mid4 vss nmos_lvt l=20n nfin=6 adej={6*fin_area} asej={6*fin_area} pdej={6*fin_edge} psej={6*fin_edge} $ as the level 5 gates of the tree
-Nmid5_p vmid vss mid4 vdd pmos_lvt l=20n nfin=6 adej={6*fin_area} asej={6*fin_area} pdej={6*fin_edge} psej={6*fin_edge} $ as the level 5 gates of the tree
+* Tap 16 through two always-on devices as its path to vref, so vmid and vref at code 16 see the
+* same series resistance.
+Nmid_pick mid_bus vss tap16 vdd pmos_lvt l=20n nfin=6 adej={6*fin_area} asej={6*fin_area} pdej={6*fin_edge} psej={6*fin_edge} $ as Npass16
+Nmid_group vmid vss mid_bus vdd pmos_lvt l=20n nfin=6 adej={6*fin_area} asej={6*fin_area} pdej={6*fin_edge} psej={6*fin_edge} $ as Ngroup_pass2
 
 * WIRE LOAD
 Cw_tap0 tap0 vss {cwire}
@@ -152,61 +240,55 @@ Cw_s2_b s2_b vss {cwire}
 Cw_s3_b s3_b vss {cwire}
 Cw_s4_b s4_b vss {cwire}
 Cw_s5_b s5_b vss {cwire}
-Cw_m0_0 m0_0 vss {cwire}
-Cw_m0_1 m0_1 vss {cwire}
-Cw_m0_2 m0_2 vss {cwire}
-Cw_m0_3 m0_3 vss {cwire}
-Cw_m0_4 m0_4 vss {cwire}
-Cw_m0_5 m0_5 vss {cwire}
-Cw_m0_6 m0_6 vss {cwire}
-Cw_m0_7 m0_7 vss {cwire}
-Cw_m0_8 m0_8 vss {cwire}
-Cw_m0_9 m0_9 vss {cwire}
-Cw_m0_10 m0_10 vss {cwire}
-Cw_m0_11 m0_11 vss {cwire}
-Cw_m0_12 m0_12 vss {cwire}
-Cw_m0_13 m0_13 vss {cwire}
-Cw_m0_14 m0_14 vss {cwire}
-Cw_m0_15 m0_15 vss {cwire}
-Cw_m1_0 m1_0 vss {cwire}
-Cw_m1_1 m1_1 vss {cwire}
-Cw_m1_2 m1_2 vss {cwire}
-Cw_m1_3 m1_3 vss {cwire}
-Cw_m1_4 m1_4 vss {cwire}
-Cw_m1_5 m1_5 vss {cwire}
-Cw_m1_6 m1_6 vss {cwire}
-Cw_m1_7 m1_7 vss {cwire}
-Cw_m2_0 m2_0 vss {cwire}
-Cw_m2_1 m2_1 vss {cwire}
-Cw_m2_2 m2_2 vss {cwire}
-Cw_m2_3 m2_3 vss {cwire}
-Cw_m3_0 m3_0 vss {cwire}
-Cw_m3_1 m3_1 vss {cwire}
-Cw_low low vss {cwire}
-Cw_mid0 mid0 vss {cwire}
-Cw_mid1 mid1 vss {cwire}
-Cw_mid2 mid2 vss {cwire}
-Cw_mid3 mid3 vss {cwire}
-Cw_mid4 mid4 vss {cwire}
+Cw_pick0_b pick0_b vss {cwire}
+Cw_pick0 pick0 vss {cwire}
+Cw_pick0_n0 pick0_n0 vss {cwire}
+Cw_pick0_n1 pick0_n1 vss {cwire}
+Cw_pick1_b pick1_b vss {cwire}
+Cw_pick1 pick1 vss {cwire}
+Cw_pick1_n0 pick1_n0 vss {cwire}
+Cw_pick1_n1 pick1_n1 vss {cwire}
+Cw_pick2_b pick2_b vss {cwire}
+Cw_pick2 pick2 vss {cwire}
+Cw_pick2_n0 pick2_n0 vss {cwire}
+Cw_pick2_n1 pick2_n1 vss {cwire}
+Cw_pick3_b pick3_b vss {cwire}
+Cw_pick3 pick3 vss {cwire}
+Cw_pick3_n0 pick3_n0 vss {cwire}
+Cw_pick3_n1 pick3_n1 vss {cwire}
+Cw_pick4_b pick4_b vss {cwire}
+Cw_pick4 pick4 vss {cwire}
+Cw_pick4_n0 pick4_n0 vss {cwire}
+Cw_pick4_n1 pick4_n1 vss {cwire}
+Cw_pick5_b pick5_b vss {cwire}
+Cw_pick5 pick5 vss {cwire}
+Cw_pick5_n0 pick5_n0 vss {cwire}
+Cw_pick5_n1 pick5_n1 vss {cwire}
+Cw_pick6_b pick6_b vss {cwire}
+Cw_pick6 pick6 vss {cwire}
+Cw_pick6_n0 pick6_n0 vss {cwire}
+Cw_pick6_n1 pick6_n1 vss {cwire}
+Cw_pick7_b pick7_b vss {cwire}
+Cw_pick7 pick7 vss {cwire}
+Cw_pick7_n0 pick7_n0 vss {cwire}
+Cw_pick7_n1 pick7_n1 vss {cwire}
+Cw_group0 group0 vss {cwire}
+Cw_group0_p0 group0_p0 vss {cwire}
+Cw_group0_p1 group0_p1 vss {cwire}
+Cw_group1 group1 vss {cwire}
+Cw_group1_p0 group1_p0 vss {cwire}
+Cw_group1_p1 group1_p1 vss {cwire}
+Cw_group2_b group2_b vss {cwire}
+Cw_group2_n0 group2_n0 vss {cwire}
+Cw_group2_n1 group2_n1 vss {cwire}
+Cw_group3_b group3_b vss {cwire}
+Cw_group3_n0 group3_n0 vss {cwire}
+Cw_group3_n1 group3_n1 vss {cwire}
+Cw_bus0 bus0 vss {cwire}
+Cw_bus1 bus1 vss {cwire}
+Cw_bus2 bus2 vss {cwire}
+Cw_bus3 bus3 vss {cwire}
+Cw_bus32 bus32 vss {cwire}
+Cw_mid_bus mid_bus vss {cwire}
 
 .ends zq_bridge
-
-.subckt zq_bridge_nmux low high s s_b out vdd vss params: fins=4
-.param fin_area=2.2e-16 fin_edge=81e-9
-Nlow out s_b low vss nmos_lvt l=20n nfin={fins} adej={fins*fin_area} asej={fins*fin_area} pdej={fins*fin_edge} psej={fins*fin_edge} $ passes low while s is low, taps below VDDQ/2 only
-Nhigh out s high vss nmos_lvt l=20n nfin={fins} adej={fins*fin_area} asej={fins*fin_area} pdej={fins*fin_edge} psej={fins*fin_edge} $ as Nlow
-.ends zq_bridge_nmux
-
-.subckt zq_bridge_pmux low high s s_b out vdd vss params: fins=6
-.param fin_area=2.2e-16 fin_edge=81e-9
-Nlow out s low vdd pmos_lvt l=20n nfin={fins} adej={fins*fin_area} asej={fins*fin_area} pdej={fins*fin_edge} psej={fins*fin_edge} $ passes low while s is low, taps at or above VDDQ/2 only
-Nhigh out s_b high vdd pmos_lvt l=20n nfin={fins} adej={fins*fin_area} asej={fins*fin_area} pdej={fins*fin_edge} psej={fins*fin_edge} $ as Nlow
-.ends zq_bridge_pmux
-
-.subckt zq_bridge_tgmux low high s s_b out vdd vss params: fins=6
-.param fin_area=2.2e-16 fin_edge=81e-9
-Nlow_n out s_b low vss nmos_lvt l=20n nfin={fins} adej={fins*fin_area} asej={fins*fin_area} pdej={fins*fin_edge} psej={fins*fin_edge} $ passes low while s is low
-Nlow_p out s low vdd pmos_lvt l=20n nfin={fins} adej={fins*fin_area} asej={fins*fin_area} pdej={fins*fin_edge} psej={fins*fin_edge} $ matched to Nlow_n for any tap
-Nhigh_n out s high vss nmos_lvt l=20n nfin={fins} adej={fins*fin_area} asej={fins*fin_area} pdej={fins*fin_edge} psej={fins*fin_edge} $ as Nlow_n
-Nhigh_p out s_b high vdd pmos_lvt l=20n nfin={fins} adej={fins*fin_area} asej={fins*fin_area} pdej={fins*fin_edge} psej={fins*fin_edge} $ as Nlow_p
-.ends zq_bridge_tgmux
