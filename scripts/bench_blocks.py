@@ -11,6 +11,7 @@ import os
 
 import bench_dqs
 import bench_read
+import bench_zq
 import calibration
 import channel_parameters
 import comparator
@@ -34,7 +35,7 @@ COMMITTED_PARAMETERS = ROOT / "tests" / "cases" / "model_parameters_tt.txt"
 DECKS = ["benches/leg_dc.sp", "benches/driver_impedance.sp", "benches/delay_line.sp",
          "benches/comparator_offset.sp", "benches/replica_dc.sp", "benches/dcc.sp",
          "benches/duty_detector.sp", "benches/channel_pulse_write.sp", "benches/channel_pulse_read.sp",
-         "benches/slicer_timing.sp", "benches/bridge_taps.sp"]
+         "benches/slicer_timing.sp", "benches/bridge_taps.sp", "benches/bridge_settle.sp"]
 
 
 def driver_transition(folder, vdd, trim_pu, trim_pd):
@@ -156,6 +157,7 @@ def run(folder, vdd):
     model_parameters.output_conductance(runs, siemens, parameters)
     model_parameters.reference(folder, parameters)
     bridge_taps(folder, vdd, parameters)
+    model_parameters.bridge_settling(folder, vdd, bench_zq.flop_timing(), parameters)
     _, _, probes = comparator_offsets(folder)
     model_parameters.comparator_residual(probes, parameters)
     for rate, delays in strobe_delay_line(folder).items():

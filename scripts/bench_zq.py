@@ -3,6 +3,7 @@ import resource
 from concurrent.futures import ThreadPoolExecutor
 
 import bench_blocks
+import comparator
 import liberty
 import logic_model
 import model_parameters
@@ -10,8 +11,8 @@ import zq
 from netlist_check import check_transistors
 
 CELLS = ["tx_leg", "pad_esd", "comparator", "zq_bridge"]
-DECKS = ["benches/leg_dc.sp", "benches/replica_dc.sp", "benches/bridge_taps.sp", "benches/comparator_offset.sp",
-         "benches/driver_dc.sp", "benches/zq_check.sp"]
+DECKS = ["benches/leg_dc.sp", "benches/replica_dc.sp", "benches/bridge_taps.sp", "benches/bridge_settle.sp",
+         "benches/comparator_offset.sp", "benches/driver_dc.sp", "benches/zq_check.sp"]
 UPDATE_SUPPLIES = (0.70, 0.665)  # the fast update's supply step
 WORKERS = 3
 
@@ -30,7 +31,7 @@ def cpu_seconds():
 
 # CHARACTERISATION
 
-def characterise(folder, vdd):
+def characterise(folder, vdd, flop):
     parameters = model_parameters.Parameters()
     taps = []
 
@@ -41,13 +42,22 @@ def characterise(folder, vdd):
         print(f"replica_series_spread_ohm = {spread:.3f}")
         model_parameters.reference(folder, parameters)
         taps.extend(bench_blocks.bridge_taps(folder, vdd, parameters))
+        model_parameters.bridge_settling(folder, vdd, flop, parameters)
+
+    def offsets():
+        dvt_pos, dvt_neg, probes = bench_blocks.comparator_offsets(folder)
+        return dvt_pos, dvt_neg, probes, comparator.chop1_flips(folder, {"pos": dvt_pos, "neg": dvt_neg})
 
     with ThreadPoolExecutor(2) as pool:
         first = pool.submit(legs_and_bridge)
-        offsets = pool.submit(bench_blocks.comparator_offsets, folder)
+        comparison = pool.submit(offsets)
         first.result()
-        dvt_pos, dvt_neg, probes = offsets.result()
+        dvt_pos, dvt_neg, probes, chop1 = comparison.result()
     model_parameters.comparator_residual(probes, parameters)
+    beyond = model_parameters.comparator_chop1(chop1, parameters)
+    for sign in ("pos", "neg"):
+        print(f"comparator_flip_chop1_{sign}_mv = {chop1[sign]:.3f}")
+        print(f"comparator_chop1_beyond_mirror_{sign}_mv = {beyond[sign]:.3f}")
     path = folder / "model_parameters.txt"
     parameters.write(path, os.environ.get("SIGNOFF_CORNER", "unknown"), "the zq bench")
     return path, {"pos": dvt_pos, "neg": dvt_neg}, taps
@@ -143,7 +153,7 @@ def updates(binary, path, folder):
 def run(folder, vdd):
     check_transistors(folder, CELLS, DECKS)
     flop = flop_timing()
-    path, dvts, taps = characterise(folder, vdd)
+    path, dvts, taps = characterise(folder, vdd, flop)
     print(f"zq_characterisation_cpu_s = {cpu_seconds():.1f}")
     binary = logic_model.compile_model(folder / "model")
     signs = searches(binary, path, folder, vdd)

@@ -94,6 +94,10 @@ def targets(folder, step=PROBE_DVT):
     return slope, dvt_pos, dvt_neg, flip(folder, dvt_pos, 0), flip(folder, dvt_neg, 0), probes
 
 
+def chop1_flips(folder, dvts):
+    return {sign: flip(folder, dvt, 1) for sign, dvt in dvts.items()}
+
+
 def prepare(header, out):
     """A run folder with the corner's header and the cells from circuits/."""
     out.mkdir(parents=True, exist_ok=True)

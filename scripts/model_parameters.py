@@ -9,7 +9,9 @@ import re
 
 import numpy as np
 
+import bridge_settle
 import measure
+from comparator import TARGET_MV
 from comparator import flip as offset_flip
 from comparator import line as offset_line
 from ngspice_run import ngspice, printed
@@ -23,6 +25,7 @@ TAIL = (0.1, 0.002)  # share of the step still to settle over which the detector
 ZOUT_GRID_PS = tuple(range(0, 101, 2))  # ps after the mux crossing; the dip lasts a few ps
 BRIDGE_TAPS = 33
 BRIDGE_VMID_SPREAD_MV = 0.1  # vmid against the tap code, a fortieth of a tap
+CHOP1_FROM_MIRROR_MV = 5.0  # a chop-1 flip this far from the model's mirror is no longer a small term
 REPLICA_SPREAD_OHM = 0.5  # the replica's series part against the code, 0.2% of the reference
 
 
@@ -159,6 +162,14 @@ def bridge_ratios(text, parameters):
     return taps, vmid
 
 
+# The share of a tap change still to go at the first deciding edge after it, positive while vref
+# has not reached the new tap, so the model takes vref = new + share * (old - new).
+def bridge_settling(folder, vdd, flop, parameters):
+    share = bridge_settle.report(bridge_settle.measure(folder, vdd, flop)).share
+    parameters.add("bridge_settle_share", share)
+    return share
+
+
 def replica_series(folder, parameters):
     return replica_series_from(ngspice(folder, "root/benches/replica_dc.sp", "replica_dc.log"), parameters)
 
@@ -228,6 +239,25 @@ def comparator_residual(probes, parameters):
         raise BenchError(f"the probe runs at dvt {low} and {high} V do not straddle 0")
     _, zero_mv = offset_line((low, low_mv), (high, high_mv))
     parameters.add("comparator_residual_mv", zero_mv)
+
+
+# The chop-1 flip at the delvtrand that gives +45 mV and -45 mV at chop 0, which the model would
+# otherwise mirror about the residual as 2 * residual - offset. Needs comparator_residual_mv first.
+def comparator_chop1(flips, parameters):
+    if "comparator_residual_mv" not in parameters.values:
+        raise BenchError("the chop-1 flips are judged against comparator_residual_mv, which is not measured yet")
+    if set(flips) != {"pos", "neg"}:
+        raise BenchError(f"chop-1 flips for {sorted(flips)}, not for pos and neg")
+    residual = parameters.values["comparator_residual_mv"]
+    beyond = {}
+    for sign, offset in (("pos", TARGET_MV), ("neg", -TARGET_MV)):
+        mirror = 2 * residual - offset
+        if not abs(flips[sign] - mirror) < CHOP1_FROM_MIRROR_MV:
+            raise BenchError(f"the chop-1 flip for {offset:+g} mV is {flips[sign]:.3f} mV, {mirror:.3f} mV mirrored")
+        beyond[sign] = (flips[sign] - mirror) * math.copysign(1, mirror - residual)
+    for sign in ("pos", "neg"):
+        parameters.add(f"comparator_flip_chop1_{sign}_mv", flips[sign])
+    return beyond
 
 
 def comparator_residual_at_zero(folder, parameters):

@@ -107,3 +107,15 @@ def test_deck_text_refuses_a_bad_run():
         comparator.deck_text(0.01, 2)
     with pytest.raises(BenchError):
         comparator.deck_text(float("nan"), 0)
+
+
+def test_chop1_flips_run_chop_1_at_each_sign(tmp_path, monkeypatch):
+    calls = []
+
+    def fake(folder, dvt, chop):
+        calls.append((dvt, chop))
+        return 2.0 + 1.02 * dvt * 1e3
+    monkeypatch.setattr(comparator, "flip", fake)
+    found = comparator.chop1_flips(tmp_path, {"pos": -0.043, "neg": 0.047})
+    assert found == pytest.approx({"pos": 2.0 - 43.86, "neg": 2.0 + 47.94})
+    assert sorted(calls) == [(-0.043, 1), (0.047, 1)]

@@ -217,3 +217,54 @@ def test_detector_time_constant_from_its_record(tmp_path):
     (tmp_path / "duty_detector_tran.txt").write_text("time v(out)\n0 0\n1e-9 0.1\n2e-9 0.2\n")
     with pytest.raises(MeasureError):
         model_parameters.detector_time_constant(tmp_path, Parameters())
+
+
+# COMPARATOR AT CHOP 1
+
+def with_residual(value=2.24):
+    parameters = Parameters()
+    parameters.add("comparator_residual_mv", value)
+    return parameters
+
+
+def test_chop1_flips_known_answer():
+    parameters = with_residual()
+    beyond = model_parameters.comparator_chop1({"pos": -41.33, "neg": 50.43}, parameters)
+    assert parameters.values["comparator_flip_chop1_pos_mv"] == -41.33
+    assert parameters.values["comparator_flip_chop1_neg_mv"] == 50.43
+    # the mirrors are 2 * 2.24 - 45 = -40.52 and 2 * 2.24 + 45 = 49.48, so both lie farther out
+    assert beyond["pos"] == pytest.approx(0.81)
+    assert beyond["neg"] == pytest.approx(0.95)
+
+
+def test_chop1_flip_inside_the_mirror_is_negative():
+    beyond = model_parameters.comparator_chop1({"pos": -40.0, "neg": 49.0}, with_residual())
+    assert beyond["pos"] == pytest.approx(-0.52)
+    assert beyond["neg"] == pytest.approx(-0.48)
+
+
+@pytest.mark.parametrize("flips", [{"pos": 50.43, "neg": -41.33},   # signs swapped
+                                   {"pos": -82.66, "neg": 100.86},  # twice the offset
+                                   {"pos": -41.33},                 # a sign missing
+                                   {"pos": -41.33, "neg": 50.43, "zero": 2.2}])
+def test_chop1_flips_swapped_scaled_or_missing_fail(flips):
+    with pytest.raises(BenchError):
+        model_parameters.comparator_chop1(flips, with_residual())
+
+
+def test_chop1_flips_need_the_residual_first():
+    with pytest.raises(BenchError):
+        model_parameters.comparator_chop1({"pos": -41.33, "neg": 50.43}, Parameters())
+
+
+# BRIDGE SETTLING
+
+def test_bridge_settling_writes_the_worst_share(monkeypatch, tmp_path, capsys):
+    up = model_parameters.bridge_settle.Change(3, 29, 0, 1, 98.8, -0.013, 0.013 / 98.8)
+    down = model_parameters.bridge_settle.Change(29, 3, 1, 0, -98.8, 0.02, 0.02 / 98.8)
+    monkeypatch.setattr(model_parameters.bridge_settle, "measure", lambda folder, vdd, flop: [up, down])
+    parameters = Parameters()
+    share = model_parameters.bridge_settling(tmp_path, 0.665, {}, parameters)
+    assert share == pytest.approx(0.02 / 98.8)
+    assert parameters.values["bridge_settle_share"] == share
+    assert "bridge_settle_share = 0.000202" in capsys.readouterr().out
