@@ -7,8 +7,9 @@ the impedance, linearity and fast-update rows, so that a fault aimed at them rer
 Its cells are tx_leg, pad_esd, comparator and zq_bridge. At its corner it:
 
 - measures the unit leg at every code at 0.665, 0.70 and 0.735 V (benches/leg_dc.sp), the replica's
-  series resistance (benches/replica_dc.sp), the bridge taps (benches/bridge_taps.sp) and the
-  comparator's offset line at chop 0 with the delvtrand for +45 and -45 mV (scripts/comparator.py),
+  series resistance (benches/replica_dc.sp), the bridge taps (benches/bridge_taps.sp), the bridge's
+  settling at the logic's timing (benches/bridge_settle.sp), the comparator's offset line at chop 0
+  with the delvtrand for +45 and -45 mV and the chop-1 flip at each of those (scripts/comparator.py),
   and writes them to the run folder's model_parameters.txt;
 - runs scenario `zq_sequence` of the logic on the model at +45, 0 and -45 mV of offset, which
   gives the codes, flip taps and zq_error of each and, at both 45 mV signs, a trace of the levels on
@@ -63,11 +64,56 @@ target.
 The figure lies below 7.5 times rspread because leg A then sits at a slightly lower voltage, where
 its own resistance is lower.
 
+## Bridge settling and chop 1
+
+These figures come from the zq bench on this tree with the two-level bridge (`signoff sim
+signoff/tolzq.toml zq --corner C`, schematic). The design of the bridge and its settling runs are
+in the note "zq_bridge settling at the logic's timing".
+
+The settling bench drives the bridge codes and chop as the replay does, with the comparator clocked
+on the word clock as the load and zq at VDDQ/2. Each code is held for three clocks, and the last
+edge of a hold is taken as settled. We print the error of vref at the first deciding edge after
+each change, and write the largest share of a change still left there as bridge_settle_share. The
+share is positive while vref has not reached the new tap, so the model would take
+vref = new + share * (old - new). At every corner it is negative and below 0.02% of the change,
+which is the kickback of the previous decision rather than settling.
+
+| Corner | 3 to 29, chop 0 to 1 | 29 to 3, chop 1 to 0 | 3 to 32 | 32 to 0 | 0 to 32 | bridge_settle_share |
+|---|---|---|---|---|---|---|
+| tt | +0.006 mV | -0.006 mV | +0.004 mV | -0.009 mV | +0.004 mV | -7.0e-5 |
+| ss | +0.013 mV | -0.010 mV | +0.008 mV | -0.014 mV | +0.007 mV | -1.3e-4 |
+| ff | +0.003 mV | -0.004 mV | +0.002 mV | -0.006 mV | +0.002 mV | -4.5e-5 |
+
+The chop-1 flip is measured at the delvtrand that gives +45 and -45 mV at chop 0, two more runs of
+benches/comparator_offset.sp a corner, and written as comparator_flip_chop1_pos_mv and
+comparator_flip_chop1_neg_mv. The model's mirror is 2 V_r - V_os0 with V_os0 = +-45 mV. The bench
+resolves a flip to 0.4 mV, so each figure carries up to 0.2 mV of that.
+
+| Corner | comparator_residual_mv | Chop-1 flip, +45 / -45 mV | Model's mirror | Beyond the mirror |
+|---|---|---|---|---|
+| tt | 1.569 | -42.631 / +48.569 mV | -41.862 / +48.138 mV | 0.77 / 0.43 mV |
+| ss | 1.554 | -42.646 / +48.554 mV | -41.892 / +48.108 mV | 0.75 / 0.45 mV |
+| ff | 1.577 | -42.223 / +48.578 mV | -41.846 / +48.155 mV | 0.38 / 0.42 mV |
+
+The residual fell from 2.24 to 2.54 mV with the six-level tree to about 1.57 mV, because the
+kickback into vref now drains through two switches. Every chop-1 flip still lies farther from the
+residual than the mirror.
+
+This tree's logic testbench has no `zq_sequence` scenario yet, so each run stops after the
+characterisation with "unknown scenario zq_sequence", and the impedance, linearity, replay and
+fast-update rows give no value. The replay's vref error at a deciding edge is therefore not yet
+measured with the new bridge. The characterisation took 129.9, 76.6 and 125.3 CPU-s at tt, ss and
+ff (zq_characterisation_cpu_s, with other work on the machine), against 35 to 43 CPU-s before. Six
+comparator runs instead of four account for part of it, and a comparator run now costs about 35%
+more because the bridge holds 140 transistors instead of 96 (10.2 against 7.6 CPU-s for the same
+run at tt, one after the other).
+
 ## Results
 
-These runs used the logic with the comparator port on the falling edge and its testbench scenarios
-`zq_sequence` and `zq_update`, with the replica term added to the model, on a copy of the tree. The
-driver is the schematic, the codes are the model's. Each trace holds 93 clocks (the full search and
+These runs used the six-level bridge and the logic with the comparator port on the falling edge and
+its testbench scenarios `zq_sequence` and `zq_update`, with the replica term added to the model, on
+a copy of the tree. They have not been repeated with the two-level bridge. The driver is the
+schematic, the codes are the model's. Each trace holds 93 clocks (the full search and
 one round of the fast update).
 
 | Corner | Codes +45 / 0 / -45 mV | Pull-up / pull-down ohm | Linearity pu / pd | Tap-on pu / pd ohm | zq_error |
@@ -90,9 +136,9 @@ code at tt and ff, so the row is met there without a step. At ss the worst phase
 clocks at -45 mV, exactly the limit. The characterisation took 35 to 43 CPU-s of each figure, and
 ff goes over the 3 minutes aimed at because one replay is made twice.
 
-## Why the replay differs from the model
+## Why the replay differed from the model
 
-Every differing clock is one where the model's input lies within 1.4 mV of its threshold. Two terms
+The figures in this section were taken with the six-level bridge. Every differing clock is one where the model's input lies within 1.4 mV of its threshold. Two terms
 that the model lacks move the transistor's threshold by more than that.
 
 - Chop reverses the offset with about 2% more gain than the model's mirror. In the comparator's own
@@ -123,16 +169,18 @@ the tap tree changed the error at the edge by less than 0.3 mV, and four times t
 0.8 mV worse. With the comparator taken off vref it fell from 2.9 to 1.7 mV. The tree's own
 resistance and junction capacitance set the time constant.
 
-The model could carry both terms. For the chop-1 term it needs the chop-1 offset line, two more
-comparator runs a corner. For the bridge it needs the previous clock's tap and the share of a tap
-change left at the deciding edge, measured on a short bridge run at the logic's timing at each
-corner. The design could instead give the bridge a second clock after a change of chop phase, at the
-cost of clocks in the fast update.
+The bridge now reaches vref through two switches and settles within 0.02 mV at every corner
+(section "Bridge settling and chop 1"). The chop-1 term stays, and the zq bench writes the chop-1
+flips for the model to read. bridge_settle_share is written as well, although it is now small
+enough to leave out.
 
 ## Bridge fault
 
 The planted bridge fault (the bottom end section of the ladder at 61.5 units) is judged on this
-bench. On the same copy with the fault applied, the logic's search ended on pull-up code 4 at tt
+bench. The ladder is the same in the two-level bridge, and the patch still applies, but it has not
+been run on it because the model lacks `zq_sequence` here. Note that the margin below was under
+0.1 ohm, and the comparator's residual has since moved by about 0.5 mV. On the same copy with the
+fault applied and the six-level bridge, the logic's search ended on pull-up code 4 at tt
 and 9 at ss at every offset, and the driver measured 52.88 and 52.89 ohm there, so pullup_impedance
 fails at both corners by less than 0.1 ohm. The zq bench took 315.7 CPU-s at tt and 159.2 CPU-s at
 ss with the fault.
