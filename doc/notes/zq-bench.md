@@ -188,6 +188,12 @@ ss with the fault.
 ## Blocks bench
 
 The blocks bench no longer prints the ZQ search, the transistor search or the fast update. It still
-measures the leg table, the replica's series resistance, the bridge taps and the comparator's offset
-line for the model's power-up in its wake run. At tt it took 966.6 CPU-s
-(`signoff sim signoff/tolzq.toml blocks --corner tt`, every row met).
+measures the leg table, the replica's series resistance, the bridge taps, the bridge's settling and
+the comparator's offset line for the model's power-up in its wake run. At tt it took 966.6 CPU-s
+with the six-level bridge (`signoff sim signoff/tolzq.toml blocks --corner tt`, every row met).
+
+With the two-level bridge it took 1094.1 CPU-s at tt, with other work on the machine. Its figures
+differ from the committed tt file only in comparator_residual_mv (2.242 to 1.569 mV), the taps in
+the sixth digit and the new bridge_settle_share, so we committed that run's file as
+tests/cases/model_parameters_tt.txt. The logic bench met both its rows on it (0 failures in 119
+checks, `signoff sim signoff/tolzq.toml logic`, model).
