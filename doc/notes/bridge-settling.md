@@ -68,7 +68,9 @@ previous decision, which differs in sign across a change of decision.
 | ss | +0.013 mV | -0.010 mV | +0.008 mV | -0.014 mV | +0.007 mV |
 | ff | +0.003 mV | -0.004 mV | +0.002 mV | -0.006 mV | +0.002 mV |
 
-A 10 ps step cap gives these edges within 1 uV of a run at 2 ps with reltol=1e-4 (ss).
+A 10 ps step cap gives these edges within 1 uV of a run at 2 ps with reltol=1e-4 (ss). With the
+wire loads doubled (cwire of 0.3 fF) the largest error at ss is 0.014 mV, and at ss with 0 C in
+place of 100 C it is 0.011 mV (the same deck by hand with the ss header so changed, schematic).
 
 ## Kickback
 
