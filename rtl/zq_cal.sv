@@ -50,38 +50,72 @@ module zq_cal (
 
   // READING MASKS
   // A reading is indexed {direction, next code, chop phase}: bits 0 to 3 are the pull-up's
-  // current and next code, bits 4 to 7 the pull-down's.
+  // current and next code, bits 4 to 7 the pull-down's. A flip-tap check is indexed {phase, one
+  // tap below}.
   localparam logic [7:0] UpCur    = 8'h03;
   localparam logic [7:0] UpNext   = 8'h0C;
   localparam logic [7:0] DownCur  = 8'h30;
   localparam logic [7:0] DownNext = 8'hC0;
   localparam logic [7:0] Phase1   = 8'hAA;
 
+  // STEP OUTCOMES
+  localparam int         Outcomes        = 8;
+  localparam int         Hold            = 0;
+  localparam int         UpRaise         = 1;
+  localparam int         UpRaiseFollowed = 2;
+  localparam int         UpLower         = 3;
+  localparam int         UpLowerFollowed = 4;
+  localparam int         DownRaise       = 5;
+  localparam int         DownLower       = 6;
+  localparam int         Restore         = 7;
+
+  localparam int         IssueBits       = 21;
+
   // STATE
   logic [2:0] mode_q, mode_d;
 
   // comparison pipeline: issued, decided and on its way back, and read with dec_q
-  logic [5:0] tap_q, tap_d, tap1_q, tap2_q;
-  logic [1:0] sel_q, sel_d, sel1_q, sel2_q;
+  logic [5:0] tap_q, tap_d, tap1_q;
+  logic [1:0] sel_q, sel_d, sel1_q;
   logic       chop_q, chop_d, chop1_q, chop2_q;
   logic       en_q, en_d;
-  logic [3:0] rpu_q, rpu_d, rpu1_q, rpu2_q;
-  logic [3:0] rpd_q, rpd_d, rpd1_q, rpd2_q;
+  logic [3:0] rpu_q, rpu_d;
+  logic [3:0] rpd_q, rpd_d;
   logic [2:0] kind_q, kind_d, kind1_q, kind2_q;
   logic       dec_q;
+
+  // What each comparison in flight reads, if it is still valid: a one-hot reading, a reading one
+  // tap up, a flip-tap check or an end reading at the present codes. Stage 0 was issued at the last
+  // edge and the got stage is read with dec_q.
+  logic [7:0] node0_q, node0_d, node1_q, node1_d, got_node_q, got_node_d;
+  logic [7:0] spec0_q, spec0_d, spec1_q, spec1_d;
+  logic [3:0] vmid0_q, vmid0_d, vmid1_q, vmid1_d, got_vmid_q, got_vmid_d;
+  logic       end0_q, end0_d, end1_q, end1_d, got_end_q, got_end_d;
+  logic       got_dir_q, got_top_q;
 
   // full search
   logic [1:0] beat_q, beat_d;              // pair issue: first, second, waiting
   logic       first_q, first_d;            // result of the pair's first comparison, 1 = above
   logic [5:0] low0_q, low0_d, low1_q, low1_d;    // flip tap search, per chop phase
   logic [5:0] high0_q, high0_d, high1_q, high1_d;
+  logic [5:0] mid0_q, mid1_q;                  // the middle of each, kept so that no adder precedes a compare
   logic [2:0] step_q, step_d;              // 0 to 3 code bits, 4 next code, 5 end code
   logic [3:0] trial_q, trial_d;
   logic [3:0] found_pu_q, found_pu_d;
 
   logic [5:0] flip0_q, flip0_d, flip1_q, flip1_d;
+  // each flip tap from two below to three above, so that no adder follows a decision
+  logic [5:0] flip0_less2_q, flip0_less_q, flip0_more_q, flip0_more2_q, flip0_more3_q;
+  logic [5:0] flip1_less2_q, flip1_less_q, flip1_more_q, flip1_more2_q, flip1_more3_q;
+  logic       flip0_top_q, flip0_bottom_q, flip1_top_q, flip1_bottom_q;   // one move from an end of the bridge
   logic [3:0] pu_q, pu_d, pd_q, pd_d;      // driver codes
   logic [3:0] good_pu_q, good_pu_d, good_pd_q, good_pd_d;   // the last codes that read settled
+  // each code below, above or one step from its settled one
+  logic       pu_under_q, pu_under_d, pu_over_q, pu_over_d, pu_near_q, pu_near_d;
+  logic       pd_under_q, pd_under_d, pd_over_q, pd_over_d, pd_near_q, pd_near_d;
+  logic [5:0] distance;
+  logic       pu_top_q, pu_under_top_q, pu_over_zero_q, pu_zero_q;   // each code at 15, 14, 1 and 0
+  logic       pd_top_q, pd_under_top_q, pd_over_zero_q, pd_zero_q;
   logic       error_q, error_d;
   logic       done_q, done_d;
 
@@ -106,12 +140,6 @@ module zq_cal (
     return 6'((7'(low) + 7'(high)) >> 1);
   endfunction
 
-  // The moved reference lies one tap towards the node of the next code up: up for the pull-up,
-  // whose node rises with the code, down for the pull-down.
-  function automatic logic [5:0] moved(logic dir, logic phase, logic [5:0] flip0, logic [5:0] flip1);
-    return shifted(phase ? flip1 : flip0, dir);
-  endfunction
-
   function automatic logic [7:0] bit_at(logic [2:0] at);
     return 8'd1 << at;
   endfunction
@@ -123,7 +151,7 @@ module zq_cal (
   // code rises, rises when its next code reads above in either phase and falls when its current
   // code reads below in both. Each rule takes the latest valid reading of each code and phase, so
   // a settled code is held by both rules and never dithers.
-  function automatic logic [1:0] wants(logic dir, logic [7:0] seen, logic [7:0] above, logic [3:0] code);
+  function automatic logic [1:0] wants(logic dir, logic [7:0] seen, logic [7:0] above, logic top, logic bottom);
     logic raise, lower;
     if (!dir) begin
       raise = (seen & UpNext) == UpNext && (above & UpNext) == '0;
@@ -132,26 +160,26 @@ module zq_cal (
       raise = (seen & above & DownNext) != '0;
       lower = (seen & DownCur) == DownCur && (above & DownCur) == '0;
     end
-    return {raise && !lower && code != TopCode, lower && !raise && code != 4'd0};
+    return {raise && !lower && !top, lower && !raise && !bottom};
   endfunction
 
-  function automatic logic complete(logic dir, logic [7:0] seen, logic [3:0] code);
+  function automatic logic complete(logic dir, logic [7:0] seen, logic top);
     logic [7:0] cur, next;
     cur  = dir ? DownCur : UpCur;
     next = dir ? DownNext : UpNext;
-    return (seen & cur) == cur && (code == TopCode || (seen & next) == next);
+    return (seen & cur) == cur && (top || (seen & next) == next);
   endfunction
 
   // A step called for beyond an end code: the node may have left the bridge's range.
-  function automatic logic wants_out(logic dir, logic [7:0] seen, logic [7:0] above, logic [3:0] code);
+  function automatic logic wants_out(logic dir, logic [7:0] seen, logic [7:0] above, logic top, logic bottom);
     logic [7:0] cur;
     logic       any_above, both_below;
     cur        = dir ? DownCur : UpCur;
     any_above  = (seen & above & cur) != '0;
     both_below = (seen & cur) == cur && (above & cur) == '0;
     if (!dir)
-      return (code == 4'd0 && any_above) || (code == TopCode && both_below);
-    return (code == 4'd0 && both_below) || (code == TopCode && any_above);
+      return (bottom && any_above) || (top && both_below);
+    return (bottom && both_below) || (top && any_above);
   endfunction
 
   localparam logic [1:0] Raise = 2'b10;
@@ -165,75 +193,181 @@ module zq_cal (
 
   // A step needs the end tap on its side read inside since the last step of its direction, or the
   // codes read settled since; a step back towards the last settled code needs neither.
-  function automatic logic may_step(logic dir, logic [1:0] want, logic [3:0] code, logic [3:0] good,
-                                    logic [3:0] ends);
+  function automatic logic may_step(logic dir, logic [1:0] want, logic under, logic over, logic [3:0] ends);
     logic homeward;
-    homeward = (want == Raise && code < good) || (want == Lower && code > good);
+    homeward = (want == Raise && under) || (want == Lower && over);
     return want != '0 && (homeward || (ends & (4'd1 << {dir, top_end(dir, want)})) != '0);
   endfunction
 
   // READINGS IN FLIGHT
-  // What a comparison in flight reads against given codes and flip taps. One whose code or tap
-  // no longer matches is stale: its decision is dropped and it holds nothing back.
-  function automatic logic [2:0] node_index(logic [1:0] sel, logic chop, logic [3:0] rpu, logic [3:0] rpd,
-                                            logic [3:0] pu, logic [3:0] pd);
-    logic dir;
-    dir = (sel == SelZqd);
-    return {dir, dir ? rpd != pd : rpu != pu, chop};
+  // Each comparison in flight carries its reading as a one-hot mask, which every step, flip-tap
+  // move and return to the settled codes remaps as they remap the readings taken. One whose code
+  // or tap no longer matches is stale: its decision is dropped and it holds nothing back.
+  // A return to the settled codes moves each code by its distance from them, given as under, over
+  // and near (one code apart).
+  function automatic logic [7:0] after_step(int outcome, logic [7:0] mask, logic [5:0] distance);
+    logic       pu_under, pu_over, pu_near, pd_under, pd_over, pd_near;
+    logic [7:0] up, down;
+    {pu_under, pu_over, pu_near, pd_under, pd_over, pd_near} = distance;
+    case (outcome)
+      UpRaise, UpRaiseFollowed: return (mask & UpNext) >> 2;
+      UpLower, UpLowerFollowed: return (mask & UpCur) << 2;
+      DownRaise:                return (mask & ~(DownCur | DownNext)) | ((mask & DownNext) >> 2);
+      DownLower:                return (mask & ~(DownCur | DownNext)) | ((mask & DownCur) << 2);
+      Restore: begin
+        up   = (!pu_under && !pu_over) ? mask & (UpCur | UpNext)
+             : !pu_near ? '0 : pu_over ? (mask & UpCur) << 2 : (mask & UpNext) >> 2;
+        down = (pu_under || pu_over) ? '0
+             : (!pd_under && !pd_over) ? mask & (DownCur | DownNext)
+             : !pd_near ? '0 : pd_over ? (mask & DownCur) << 2 : (mask & DownNext) >> 2;
+        return up | down;
+      end
+      default:                  return mask;
+    endcase
   endfunction
 
-  function automatic logic node_live(logic [2:0] kind, logic [5:0] tap, logic [1:0] sel, logic chop,
-                                     logic [3:0] rpu, logic [3:0] rpd, logic [3:0] pu, logic [3:0] pd,
-                                     logic [5:0] flip0, logic [5:0] flip1);
-    logic       dir;
-    logic [3:0] code, now;
-    dir  = (sel == SelZqd);
-    code = dir ? rpd : rpu;
-    now  = dir ? pd : pu;
-    return kind == KindNode && (code == now || (now != TopCode && code == now + 4'd1))
-           && tap == moved(dir, chop, flip0, flip1) && (!dir || rpu == pu);
+  // An end reading needs the codes it was taken at.
+  function automatic logic end_kept(int outcome, logic dir, logic [5:0] distance);
+    logic pu_under, pu_over, pu_near, pd_under, pd_over, pd_near, pu_away, pd_away;
+    {pu_under, pu_over, pu_near, pd_under, pd_over, pd_near} = distance;
+    pu_away = pu_under || pu_over;
+    pd_away = pd_under || pd_over;
+    case (outcome)
+      Hold:                 return 1'b1;
+      DownRaise, DownLower: return !dir;
+      Restore:              return !pu_away && (!dir || !pd_away);
+      default:              return 1'b0;
+    endcase
   endfunction
 
-  function automatic logic vmid_live(logic [2:0] kind, logic [5:0] tap, logic chop, logic [5:0] flip0,
-                                     logic [5:0] flip1);
-    logic [5:0] flip;
-    flip = chop ? flip1 : flip0;
-    return kind == KindVmid && (tap == flip || tap == flip - 6'd1);
+  // FAST SCHEDULE
+  // A pass reads every code and phase once and makes one flip-tap check, which turns through both
+  // phases at the flip tap and one tap below over four passes. Flip-tap checks that a reading or a
+  // step asked for, the reading one tap up after a split, end taps that a step waits for, and
+  // readings that a step or a moved flip tap took away go first, and the pass resumes after them.
+  // The choice follows the state as this clock leaves it, so that an ask or a step is served by
+  // the next comparison.
+  function automatic logic [IssueBits-1:0] pick(
+      logic [3:0] code_ends, logic [7:0] seen, logic [7:0] above, logic [3:0] ask, logic [3:0] spec,
+      logic [3:0] ends, logic [7:0] pend, logic [3:0] pend_vmid, logic [1:0] pend_end, logic pu_under,
+      logic pu_over, logic pd_under, logic pd_over, logic update, logic [3:0] slot, logic [1:0] lap,
+      logic [1:0] end_chop);
+    logic       urgent, waiting, spec_pick;
+    logic [2:0] kind;
+    logic [9:0] source;
+    logic [1:0] want_pu, want_pd;
+    logic [7:0] missing;
+    logic [3:0] asked;
+    logic       end_up, end_down;
+    logic       dir, next, phase, lower, top;
+    logic       pu_top, pu_bottom, pd_top, pd_bottom;
+
+    {pu_top, pu_bottom, pd_top, pd_bottom} = code_ends;
+    want_pu = wants(1'b0, seen, above, pu_top, pu_bottom);
+    want_pd = wants(1'b1, seen, above, pd_top, pd_bottom);
+    missing = ~seen & ~pend;
+    if (pu_top) missing = missing & ~UpNext;
+    if (pd_top) missing = missing & ~DownNext;
+    // A round leaves end taps, and with them a second step of a direction, to the update.
+    end_up   = update && (pend_end & 2'b01) == '0
+               && ((want_pu != '0 && !may_step(1'b0, want_pu, pu_under, pu_over, ends))
+                   || (wants_out(1'b0, seen, above, pu_top, pu_bottom) && (ends & 4'b0011) == '0));
+    end_down = update && (pend_end & 2'b10) == '0
+               && ((want_pd != '0 && !may_step(1'b1, want_pd, pd_under, pd_over, ends))
+                   || (wants_out(1'b1, seen, above, pd_top, pd_bottom) && (ends & 4'b1100) == '0));
+    asked = ask & ~pend_vmid;
+
+    urgent    = 1'b1;
+    kind      = KindNode;
+    spec_pick = 1'b0;
+    dir       = 1'b0;
+    next      = 1'b0;
+    phase     = 1'b0;
+    lower     = 1'b0;
+    top       = 1'b0;
+    if (asked != '0) begin
+      // flip-tap checks asked for
+      kind = KindVmid;
+      casez (asked)
+        4'b???1: phase = 1'b0;
+        4'b??10: begin phase = 1'b0; lower = 1'b1; end
+        4'b?100: phase = 1'b1;
+        default: begin phase = 1'b1; lower = 1'b1; end
+      endcase
+    end else if (spec >= 4'b1000) begin
+      // After a flip-tap check asked for by a split pair, the phase above is read again one tap
+      // up, where it will read if the check moves the flip tap; if the tap holds, the reading is
+      // stale and is dropped.
+      spec_pick = 1'b1;
+      dir       = (spec & 4'b0100) != '0;
+      next      = (spec & 4'b0010) != '0;
+      phase     = (spec & 4'b0001) != '0;
+    end else if (end_up || end_down) begin
+      // end taps that a wanted step waits for
+      kind  = KindEnd;
+      dir   = !end_up;
+      phase = (end_chop & (end_up ? 2'b01 : 2'b10)) != '0;
+      if (end_up)
+        top = want_pu != '0 ? top_end(1'b0, want_pu) : pu_bottom;
+      else
+        top = want_pd != '0 ? top_end(1'b1, want_pd) : pd_top;
+    end else if (missing != '0) begin
+      // readings that a step or a moved flip tap took away, next codes first
+      casez (missing)
+        8'b????_?1??: next = 1'b1;
+        8'b????_10??: begin next = 1'b1; phase = 1'b1; end
+        8'b????_00?1: ;
+        8'b????_0010: phase = 1'b1;
+        8'b?1??_0000: begin dir = 1'b1; next = 1'b1; end
+        8'b10??_0000: begin dir = 1'b1; next = 1'b1; phase = 1'b1; end
+        8'b00?1_0000: dir = 1'b1;
+        default:      begin dir = 1'b1; phase = 1'b1; end
+      endcase
+    end else begin
+      // the pass
+      urgent = 1'b0;
+      case (slot)
+        4'd0: phase = 1'b0;
+        4'd1: phase = 1'b1;
+        4'd2: begin next = 1'b1; end
+        4'd3: begin next = 1'b1; phase = 1'b1; end
+        4'd4: begin kind = KindVmid; phase = (lap & 2'b01) != '0; lower = (lap & 2'b10) != '0; end
+        4'd5: dir = 1'b1;
+        4'd6: begin dir = 1'b1; phase = 1'b1; end
+        4'd7: begin dir = 1'b1; next = 1'b1; end
+        default: begin dir = 1'b1; next = 1'b1; phase = 1'b1; end
+      endcase
+      // at the end code there is no next code to read, and the slot checks a flip tap instead
+      if (next && (dir ? pd_top : pu_top)) begin
+        kind  = KindVmid;
+        lower = (lap & 2'b10) != '0;
+      end
+    end
+    waiting = asked != '0 || spec >= 4'b1000 || missing != '0;
+
+    // The tap, one-hot: each phase's flip tap, one below, one above and two above, then tap 32 and
+    // tap 0. A node is read against the moved reference, one tap towards the node of the next
+    // code up: above the flip tap for the pull-up, whose node rises with the code, below it for
+    // the pull-down.
+    source = '0;
+    case (kind)
+      KindVmid: source[{phase, 2'(lower ? 1 : 0)}] = 1'b1;
+      KindEnd:  source[top ? 8 : 9] = 1'b1;
+      default:  source[{phase, 2'(spec_pick ? (dir ? 0 : 3) : (dir ? 1 : 2))}] = 1'b1;
+    endcase
+    return {urgent, waiting, spec_pick, dir, next, lower, top, kind, phase, source};
   endfunction
-
-  function automatic logic [1:0] vmid_index(logic [5:0] tap, logic chop, logic [5:0] flip0, logic [5:0] flip1);
-    return {chop, tap != (chop ? flip1 : flip0)};
-  endfunction
-
-  function automatic logic end_live(logic [2:0] kind, logic [1:0] sel, logic [3:0] rpu, logic [3:0] rpd,
-                                    logic [3:0] pu, logic [3:0] pd);
-    logic dir;
-    dir = (sel == SelZqd);
-    return kind == KindEnd && (dir ? rpd == pd && rpu == pu : rpu == pu);
-  endfunction
-
-  // the decision that dec_q holds, against the registered codes and taps
-  logic       got_node, got_vmid, got_end, got_search;
-  logic [2:0] got_index;
-  logic [1:0] got_vmid_index;
-  logic       got_dir, got_top, got_phase;
-  logic       got_vmid_phase, got_vmid_lower, got_pair_rule;
-
-  assign got_node       = node_live(kind2_q, tap2_q, sel2_q, chop2_q, rpu2_q, rpd2_q, pu_q, pd_q, flip0_q, flip1_q);
-  assign got_index      = node_index(sel2_q, chop2_q, rpu2_q, rpd2_q, pu_q, pd_q);
-  assign got_vmid       = vmid_live(kind2_q, tap2_q, chop2_q, flip0_q, flip1_q);
-  assign got_vmid_index = vmid_index(tap2_q, chop2_q, flip0_q, flip1_q);
-  assign got_end        = end_live(kind2_q, sel2_q, rpu2_q, rpd2_q, pu_q, pd_q);
-  assign got_search     = kind2_q == KindSearch;
-  assign got_dir        = (sel2_q == SelZqd);
-  assign got_top        = (tap2_q == TopTap);
-  assign got_phase      = chop2_q;
-  assign got_vmid_phase = got_vmid_index[1];
-  assign got_vmid_lower = got_vmid_index[0];
-  assign got_pair_rule  = got_index[2] ^ got_index[1];   // a both-phase rule: pull-up next, pull-down current
 
   logic in_flight;
   assign in_flight = kind_q != KindNone || kind1_q != KindNone || kind2_q != KindNone;
+
+  logic got_search;
+  assign got_search = kind2_q == KindSearch;
+
+  assign distance = {pu_under_q, pu_over_q, pu_near_q, pd_under_q, pd_over_q, pd_near_q};
+
+  logic fast;                              // the fast update and rounds own this clock
+  assign fast = mode_q == Fast && !full_i;
 
   // SEARCH TRIAL
   logic       search_dir;
@@ -259,6 +393,408 @@ module zq_cal (
     endcase
   end
 
+  // CODES AFTER EACH OUTCOME
+  logic [3:0] view_pu [Outcomes], view_pd [Outcomes];
+  logic [3:0] view_pu_up [Outcomes], view_pd_up [Outcomes];   // each code plus one
+  logic       view_pu_under [Outcomes], view_pu_over [Outcomes], view_pd_under [Outcomes], view_pd_over [Outcomes];
+  logic       view_pu_near [Outcomes], view_pd_near [Outcomes];
+  logic [3:0] view_code_ends [Outcomes];  // {pull-up at 15, at 0, pull-down at 15, at 0}
+
+  always_comb
+    for (int index = 0; index < Outcomes; index++) begin
+      view_pu[index]       = pu_q;
+      view_pd[index]       = pd_q;
+      view_pu_up[index]    = pu_q + 4'd1;
+      view_pd_up[index]    = pd_q + 4'd1;
+      view_pu_under[index] = pu_under_q;
+      view_pu_over[index]  = pu_over_q;
+      view_pd_under[index] = pd_under_q;
+      view_pd_over[index]  = pd_over_q;
+      view_pu_near[index]  = pu_near_q;
+      view_pd_near[index]  = pd_near_q;
+      if (index == UpRaise || index == UpRaiseFollowed) begin
+        view_pu[index]       = pu_q + 4'd1;
+        view_pu_up[index]    = pu_q + 4'd2;
+        view_pu_under[index] = pu_q + 4'd1 < good_pu_q;
+        view_pu_over[index]  = pu_q + 4'd1 > good_pu_q;
+        view_pu_near[index]  = pu_q + 4'd1 == good_pu_q + 4'd1 || pu_q + 4'd1 + 4'd1 == good_pu_q;
+      end
+      if (index == UpLower || index == UpLowerFollowed) begin
+        view_pu[index]       = pu_q - 4'd1;
+        view_pu_up[index]    = pu_q;
+        view_pu_under[index] = pu_q - 4'd1 < good_pu_q;
+        view_pu_over[index]  = pu_q - 4'd1 > good_pu_q;
+        view_pu_near[index]  = pu_q - 4'd1 == good_pu_q + 4'd1 || pu_q - 4'd1 + 4'd1 == good_pu_q;
+      end
+      if (index == UpRaiseFollowed || index == DownRaise) begin
+        view_pd[index]       = pd_q + 4'd1;
+        view_pd_up[index]    = pd_q + 4'd2;
+        view_pd_under[index] = pd_q + 4'd1 < good_pd_q;
+        view_pd_over[index]  = pd_q + 4'd1 > good_pd_q;
+        view_pd_near[index]  = pd_q + 4'd1 == good_pd_q + 4'd1 || pd_q + 4'd1 + 4'd1 == good_pd_q;
+      end
+      if (index == UpLowerFollowed || index == DownLower) begin
+        view_pd[index]       = pd_q - 4'd1;
+        view_pd_up[index]    = pd_q;
+        view_pd_under[index] = pd_q - 4'd1 < good_pd_q;
+        view_pd_over[index]  = pd_q - 4'd1 > good_pd_q;
+        view_pd_near[index]  = pd_q - 4'd1 == good_pd_q + 4'd1 || pd_q - 4'd1 + 4'd1 == good_pd_q;
+      end
+      // a raise cannot start at 15 nor a fall at 0
+      view_code_ends[index] = {pu_top_q, pu_zero_q, pd_top_q, pd_zero_q};
+      if (index == UpRaise || index == UpRaiseFollowed)
+        view_code_ends[index][3:2] = {pu_under_top_q, 1'b0};
+      if (index == UpLower || index == UpLowerFollowed)
+        view_code_ends[index][3:2] = {1'b0, pu_over_zero_q};
+      if (index == UpRaiseFollowed || index == DownRaise)
+        view_code_ends[index][1:0] = {pd_under_top_q, 1'b0};
+      if (index == UpLowerFollowed || index == DownLower)
+        view_code_ends[index][1:0] = {1'b0, pd_over_zero_q};
+      if (index == Restore) begin
+        view_code_ends[index] = {good_pu_q == TopCode, good_pu_q == 4'd0, good_pd_q == TopCode, good_pd_q == 4'd0};
+        view_pu[index]       = good_pu_q;
+        view_pd[index]       = good_pd_q;
+        view_pu_up[index]    = good_pu_q + 4'd1;
+        view_pd_up[index]    = good_pd_q + 4'd1;
+        view_pu_under[index] = 1'b0;
+        view_pu_over[index]  = 1'b0;
+        view_pd_under[index] = 1'b0;
+        view_pd_over[index]  = 1'b0;
+        view_pu_near[index]  = 1'b0;
+        view_pd_near[index]  = 1'b0;
+      end
+    end
+
+  logic [1:0] pend_end;
+  logic       round_start;
+  logic [3:0] round_ask;
+  logic [3:0] end_clear;
+  logic       pu_out, pd_out;
+
+  assign pend_end    = {kind_q == KindEnd && sel_q == SelZqd || kind1_q == KindEnd && sel1_q == SelZqd,
+                        kind_q == KindEnd && sel_q != SelZqd || kind1_q == KindEnd && sel1_q != SelZqd};
+  assign round_start = round_i && !full_i && (mode_q == Idle || mode_q == Fast) && !error_q;
+  assign round_ask   = (lap_q & 2'b10) != '0 ? 4'b1010 : 4'b0101;
+
+  // A step called for beyond an end code has its end taps read again each pass.
+  assign pu_out    = slot_q == 4'd0 && wants_out(1'b0, seen_q, above_q, pu_top_q, pu_zero_q);
+  assign pd_out    = slot_q == 4'd0 && wants_out(1'b1, seen_q, above_q, pd_top_q, pd_zero_q);
+  assign end_clear = {!pd_out, !pd_out, !pu_out, !pu_out};
+
+  // DECISION READ
+  // The fast update's state once this clock's decision is read, ahead of any step. The decision
+  // reaches a few gates only: which of them matter is known from registers a clock ahead.
+  logic       result_above;
+  logic [7:0] read_seen, read_above;
+  logic [3:0] read_ask, read_spec, read_inside, read_beyond, restore_inside;
+  logic       read_error, restore;
+  logic       moved_flip, moved_phase, moved_up, move0, move1;
+  logic [5:0] flip0_next, flip1_next, flip0_target, flip1_target;
+  logic       got_seen, got_above, partner_seen, partner_above;
+  logic [7:0] partner;
+
+  assign result_above = dec_q;
+  assign partner      = {got_node_q[6], got_node_q[7], got_node_q[4], got_node_q[5],
+                         got_node_q[2], got_node_q[3], got_node_q[0], got_node_q[1]};
+
+  // FLIP-TAP TRACKING
+  // A flip tap moves one tap when vmid reads above it, or below the tap under it.
+  assign move0        = (got_vmid_q[0] && result_above) || (got_vmid_q[1] && !result_above);
+  assign move1        = (got_vmid_q[2] && result_above) || (got_vmid_q[3] && !result_above);
+  assign moved_flip   = move0 || move1;
+  assign moved_phase  = (got_vmid_q & 4'b1100) != '0;
+  assign moved_up     = (got_vmid_q & 4'b0101) != '0;
+  assign flip0_target = got_vmid_q[0] ? flip0_more_q : flip0_less_q;
+  assign flip1_target = got_vmid_q[2] ? flip1_more_q : flip1_less_q;
+  assign flip0_next   = move0 ? flip0_target : flip0_q;
+  assign flip1_next   = move1 ? flip1_target : flip1_q;
+
+  // what the reading read before, and its partner in the other phase
+  assign got_seen      = (got_node_q & seen_q) != '0;
+  assign got_above     = (got_node_q & above_q) != '0;
+  assign partner_seen  = (partner & seen_q) != '0;
+  assign partner_above = (partner & above_q) != '0;
+
+  // DECISION GUESSES
+  // The reading and the step decision are worked out from registers for either value of the
+  // decision, and dec_q selects one, so that the step decision, which selects everything that
+  // follows, waits for the decision through one multiplexer only.
+  localparam int ReadBits = 47;
+  logic [ReadBits-1:0] guessed_read [2];
+  logic                settled;
+  logic [Outcomes-1:0] taken;              // one-hot outcome
+
+  for (genvar guess = 0; guess < 2; guess++) begin : guessed
+    localparam logic reads_above = guess != 0;
+    logic [7:0]          seen_after, above_after;
+    logic [3:0]          ask_after, spec_after, inside_after, beyond_after, inside_restored;
+    logic                error_after, restores, moves, split, phase_above, tap_end;
+    logic [1:0]          want_up, want_down;
+    logic                step_up, step_down, followed, holds;
+    logic [Outcomes-1:0] outcome;
+
+    always_comb begin
+      seen_after   = seen_q;
+      above_after  = above_q;
+      ask_after    = ask_q;
+      spec_after   = spec_q;
+      inside_after = inside_q;
+      beyond_after = beyond_q;
+      error_after  = error_q;
+      restores     = 1'b0;
+      moves        = (got_vmid_q & (reads_above ? 4'b0101 : 4'b1010)) != '0;
+      tap_end      = (got_vmid_q & (reads_above ? {1'b0, flip1_top_q, 1'b0, flip0_top_q}
+                                                : {flip1_bottom_q, 1'b0, flip0_bottom_q, 1'b0})) != '0;
+
+      if (got_vmid_q != '0) begin
+        if (!moves)
+          ask_after = ask_q & ~got_vmid_q;
+        else begin
+          ask_after  = ask_q & (moved_phase ? 4'b0011 : 4'b1100);
+          seen_after = seen_q & (moved_phase ? ~Phase1 : Phase1);
+        end
+      end
+
+      // READINGS
+      // A reading that changes the outcome of a both-phase rule to one phase above and one below
+      // may come from a flip tap that the supply has moved under the phase above, so that flip
+      // tap is checked at once.
+      split       = (got_node_q & 8'h3C) != '0 && got_seen && got_above != reads_above
+                    && partner_seen && partner_above != reads_above;
+      phase_above = ((got_node_q & Phase1) != '0) == reads_above;
+      seen_after  = seen_after | got_node_q;
+      above_after = reads_above ? above_q | got_node_q : above_q & ~got_node_q;
+      if (split) begin
+        ask_after  = ask_after | 4'd1 << {phase_above, 1'b0};
+        spec_after = {1'b1, (got_node_q & 8'hF0) != '0, (got_node_q & 8'hCC) != '0, phase_above};
+      end
+
+      // OPEN OR SHORTED REFERENCE
+      // An end tap read outside in both phases means that the node has left the bridge's range:
+      // the codes return to the last settled pair and freeze.
+      if (got_end_q) begin
+        if (got_top_q ? reads_above : !reads_above) begin
+          beyond_after = beyond_q | (4'd1 << {got_dir_q, chop2_q});
+          if ((beyond_after & (got_dir_q ? 4'b1100 : 4'b0011)) == (got_dir_q ? 4'b1100 : 4'b0011)) begin
+            error_after = 1'b1;
+            restores    = 1'b1;
+          end
+        end else begin
+          beyond_after = beyond_q & ~(4'd1 << {got_dir_q, chop2_q});
+          inside_after = inside_q | (4'd1 << {got_dir_q, got_top_q});
+        end
+      end
+
+      // FLIP TAP MOVED
+      // Steps since the codes last read settled may rest on readings against the old tap, so the
+      // codes return to the last settled pair and every reading is taken again. A flip tap at an
+      // end of the bridge leaves no room for the moved reference and stops the update.
+      inside_restored = inside_after;
+      if (moves && !error_after) begin
+        if (tap_end) begin
+          error_after = 1'b1;
+          restores    = 1'b1;
+        end else if (pu_under_q || pu_over_q || pd_under_q || pd_over_q) begin
+          restores        = 1'b1;
+          inside_restored = '0;
+        end
+      end
+
+      // FAST STEP
+      want_up   = wants(1'b0, seen_after, above_after, pu_top_q, pu_zero_q);
+      want_down = wants(1'b1, seen_after, above_after, pd_top_q, pd_zero_q);
+      step_up   = !error_after && !restores && may_step(1'b0, want_up, pu_under_q, pu_over_q, inside_after);
+      step_down = !error_after && !restores && !step_up
+                  && may_step(1'b1, want_down, pd_under_q, pd_over_q, inside_after);
+
+      // The pull-down's replica hangs from the pull-up code, and a pull-up step moves the
+      // pull-down's node about as far as a pull-down step does, so the pull-down takes the same
+      // step when its end tap allows, and its readings then check the result.
+      followed = ((want_up == Raise) ? !pd_top_q : !pd_zero_q)
+                 && may_step(1'b1, want_up, pd_under_q, pd_over_q, inside_after & 4'b1100);
+
+      // Settled readings put both nodes within a tap of VDDQ/2, well inside the end taps, so the
+      // next step of either direction needs no end check. A step after that one does.
+      holds = !error_after && !restores && !moves
+              && complete(1'b0, seen_after, pu_top_q) && complete(1'b1, seen_after, pd_top_q)
+              && want_up == '0 && want_down == '0;
+
+      outcome                  = '0;
+      outcome[Hold]            = !restores && !step_up && !step_down;
+      outcome[UpRaise]         = step_up && want_up == Raise && !followed;
+      outcome[UpRaiseFollowed] = step_up && want_up == Raise && followed;
+      outcome[UpLower]         = step_up && want_up == Lower && !followed;
+      outcome[UpLowerFollowed] = step_up && want_up == Lower && followed;
+      outcome[DownRaise]       = step_down && want_down == Raise;
+      outcome[DownLower]       = step_down && want_down == Lower;
+      outcome[Restore]         = restores;
+    end
+
+    assign guessed_read[guess] = {seen_after, above_after, ask_after, spec_after, inside_after, beyond_after,
+                                  inside_restored, error_after, restores, holds, outcome};
+  end
+
+  assign {read_seen, read_above, read_ask, read_spec, read_inside, read_beyond, restore_inside, read_error, restore,
+          settled, taken} = dec_q ? guessed_read[1] : guessed_read[0];
+
+  // READINGS AFTER EACH OUTCOME
+  // A step keeps the readings of the code that becomes the current or next code and drops the
+  // others; a pull-up step drops every pull-down reading. A step that rests on a reading against
+  // a moved flip tap is undone when the tap is checked: a pull-up rise or a pull-down fall checks
+  // both phases one tap below, any other step the phases that read above.
+  logic [7:0] view_seen [Outcomes], view_above [Outcomes];
+  logic [3:0] view_ask [Outcomes], view_spec [Outcomes], view_ends [Outcomes];
+
+  always_comb
+    for (int index = 0; index < Outcomes; index++) begin
+      view_seen[index]  = index == Restore ? '0 : after_step(index, read_seen, distance);
+      view_above[index] = read_above;
+      view_ask[index]   = read_ask;
+      view_spec[index]  = read_spec;
+      view_ends[index]  = read_inside;
+      case (index)
+        Hold:
+          view_ends[index] = settled ? 4'b1111 : read_inside;
+        UpRaise, UpRaiseFollowed: begin
+          view_above[index] = (read_above & ~UpCur) | ((read_above & UpNext) >> 2);
+          view_ask[index]   = read_ask | 4'b1010;
+          view_ends[index]  = read_inside & (index == UpRaise ? 4'b1100 : 4'b0000);
+        end
+        UpLower, UpLowerFollowed: begin
+          view_above[index] = (read_above & ~UpNext) | ((read_above & UpCur) << 2);
+          view_ask[index]   = read_ask | {1'b0, (read_above & 8'h02) != '0, 1'b0, (read_above & 8'h01) != '0};
+          view_ends[index]  = read_inside & (index == UpLower ? 4'b1100 : 4'b0000);
+        end
+        DownRaise: begin
+          view_above[index] = (read_above & ~DownCur) | ((read_above & DownNext) >> 2);
+          view_ask[index]   = read_ask | {1'b0, (read_above & 8'h80) != '0, 1'b0, (read_above & 8'h40) != '0};
+          view_ends[index]  = read_inside & 4'b0011;
+        end
+        DownLower: begin
+          view_above[index] = (read_above & ~DownNext) | ((read_above & DownCur) << 2);
+          view_ask[index]   = read_ask | 4'b1010;
+          view_ends[index]  = read_inside & 4'b0011;
+        end
+        default:
+          view_ends[index] = restore_inside;
+      endcase
+      view_ends[index] = view_ends[index] & end_clear;
+
+      // ROUND START
+      // A round takes every reading and one check of each flip tap afresh, with the steps they
+      // call for.
+      if (round_start) begin
+        view_seen[index] = '0;
+        view_spec[index] = '0;
+        view_ask[index]  = round_ask;
+      end
+    end
+
+  // FLIP TAPS AFTER THIS CLOCK
+  logic [5:0] flip_next [2], flip_below [2], flip_above [2], flip_higher [2];
+  logic       flip_up [2], flip_down [2];
+
+  assign flip_next[0] = flip0_next;
+  assign flip_next[1] = flip1_next;
+  assign flip_up[0]   = move0 && moved_up;
+  assign flip_up[1]   = move1 && moved_up;
+  assign flip_down[0] = move0 && !moved_up;
+  assign flip_down[1] = move1 && !moved_up;
+
+  assign flip_below[0]  = flip_up[0] ? flip0_q : flip_down[0] ? flip0_less2_q : flip0_less_q;
+  assign flip_below[1]  = flip_up[1] ? flip1_q : flip_down[1] ? flip1_less2_q : flip1_less_q;
+  assign flip_above[0]  = flip_up[0] ? flip0_more2_q : flip_down[0] ? flip0_q : flip0_more_q;
+  assign flip_above[1]  = flip_up[1] ? flip1_more2_q : flip_down[1] ? flip1_q : flip1_more_q;
+  assign flip_higher[0] = flip_up[0] ? flip0_more3_q : flip_down[0] ? flip0_more_q : flip0_more2_q;
+  assign flip_higher[1] = flip_up[1] ? flip1_more3_q : flip_down[1] ? flip1_more_q : flip1_more2_q;
+
+  // STILL IN FLIGHT
+  // A moved flip tap drops the readings of its phase in flight, and one tap up it makes the
+  // readings taken one tap up valid. The flip-tap checks in flight move with it.
+  logic [7:0] phase_moved;
+  logic [7:0] node0_kept, node1_kept, spec0_kept, spec1_kept;
+  logic [3:0] vmid0_kept, vmid1_kept;
+  logic [7:0] pend_node [Outcomes];
+
+  function automatic logic [3:0] vmid_after(logic [3:0] mask, logic moved, logic phase, logic up);
+    logic [3:0] own;
+    own = phase ? 4'b1100 : 4'b0011;
+    if (!moved)
+      return mask;
+    if (up)
+      return (mask & ~own) | ((mask & own & 4'b0101) << 1);
+    return (mask & ~own) | ((mask & own & 4'b1010) >> 1);
+  endfunction
+
+  always_comb begin
+    phase_moved = moved_flip ? (moved_phase ? Phase1 : ~Phase1) : '0;
+    node0_kept  = (node0_q & ~phase_moved) | (moved_up ? spec0_q & phase_moved : '0);
+    node1_kept  = (node1_q & ~phase_moved) | (moved_up ? spec1_q & phase_moved : '0);
+    spec0_kept  = spec0_q & ~phase_moved;
+    spec1_kept  = spec1_q & ~phase_moved;
+    vmid0_kept  = vmid_after(vmid0_q, moved_flip, moved_phase, moved_up);
+    vmid1_kept  = vmid_after(vmid1_q, moved_flip, moved_phase, moved_up);
+    for (int index = 0; index < Outcomes; index++)
+      pend_node[index] = after_step(index, node0_kept | node1_kept, distance);
+  end
+
+  // NEXT COMPARISON
+  logic [IssueBits-1:0] picks [Outcomes];
+  logic [IssueBits-1:0] chosen;
+
+  always_comb begin
+    for (int index = 0; index < Outcomes; index++)
+      picks[index] = pick(view_code_ends[index], view_seen[index], view_above[index], view_ask[index],
+                          view_spec[index], view_ends[index], pend_node[index], vmid0_kept | vmid1_kept, pend_end,
+                          pu_under_q, pu_over_q, pd_under_q, pd_over_q, update_i, slot_q, lap_q, end_chop_q);
+    chosen = '0;
+    for (int index = 0; index < Outcomes; index++)
+      if (taken[index])
+        chosen = chosen | picks[index];
+  end
+
+  logic       chosen_urgent, chosen_waiting, chosen_spec, chosen_dir, chosen_next, chosen_lower, chosen_top;
+  logic       chosen_chop;
+  logic [2:0] chosen_kind;
+  logic [9:0] chosen_source;
+
+  assign {chosen_urgent, chosen_waiting, chosen_spec, chosen_dir, chosen_next, chosen_lower, chosen_top, chosen_kind,
+          chosen_chop, chosen_source} = chosen;
+
+  // LEVELS
+  // The levels of the next comparison follow from its kind and the codes and flip taps after
+  // this clock. An override written in the same clock moves the codes after the comparison is
+  // chosen, and the comparison is then checked against the written codes as any in flight.
+  logic [5:0] chosen_tap;
+  logic [1:0] chosen_sel;
+  logic       chosen_en;
+  logic [3:0] chosen_rpu, chosen_rpd, next_pu, next_pd, next_pu_up, next_pd_up;
+
+  always_comb begin
+    next_pu    = '0;
+    next_pd    = '0;
+    next_pu_up = '0;
+    next_pd_up = '0;
+    for (int index = 0; index < Outcomes; index++)
+      if (taken[index]) begin
+        next_pu    = next_pu | view_pu[index];
+        next_pd    = next_pd | view_pd[index];
+        next_pu_up = next_pu_up | view_pu_up[index];
+        next_pd_up = next_pd_up | view_pd_up[index];
+      end
+    chosen_tap = '0;
+    for (int index = 0; index < 2; index++)
+      chosen_tap = chosen_tap | (chosen_source[4 * index] ? flip_next[index] : '0)
+                   | (chosen_source[4 * index + 1] ? flip_below[index] : '0)
+                   | (chosen_source[4 * index + 2] ? flip_above[index] : '0)
+                   | (chosen_source[4 * index + 3] ? flip_higher[index] : '0);
+    chosen_tap = chosen_tap | ((chosen_source & 10'h100) != '0 ? TopTap : '0);
+    chosen_sel = chosen_kind == KindVmid ? SelVmid : chosen_dir ? SelZqd : SelZq;
+    chosen_en  = chosen_kind != KindVmid;
+    chosen_rpu = (chosen_kind == KindNode && !chosen_dir && chosen_next) ? next_pu_up : next_pu;
+    chosen_rpd = (chosen_kind == KindNode && chosen_dir && chosen_next) ? next_pd_up : next_pd;
+  end
+
   // NEXT STATE
   logic [5:0] tap_m;
   logic [1:0] sel_m;
@@ -266,17 +802,12 @@ module zq_cal (
   logic [3:0] rpu_m, rpd_m;
   logic [2:0] kind_m;
 
-  logic       result_above;
   logic       pair_first, pair_second, above, higher;
   logic [3:0] found;
   logic [5:0] new_low0, new_high0, new_low1, new_high1;
   logic [5:0] tap;
   logic       second;
-  logic [1:0] want_pu, want_pd;
-  logic       moved_flip, moved_phase, moved_up;
-  logic       stepped_pu;
-  logic       fast_issue;                  // Fast mode may issue this clock
-  logic       split;
+  logic       issuing, round_out;
 
   always_comb begin
     mode_d       = mode_q;
@@ -302,6 +833,12 @@ module zq_cal (
     pd_d         = pd_q;
     good_pu_d    = good_pu_q;
     good_pd_d    = good_pd_q;
+    pu_under_d   = pu_under_q;
+    pu_over_d    = pu_over_q;
+    pd_under_d   = pd_under_q;
+    pd_over_d    = pd_over_q;
+    pu_near_d    = pu_near_q;
+    pd_near_d    = pd_near_q;
     error_d      = error_q;
     done_d       = 1'b0;
     seen_d       = seen_q;
@@ -311,7 +848,6 @@ module zq_cal (
     ask_d        = ask_q;
     spec_d       = spec_q;
     round_d      = round_q;
-    result_above = dec_q;
     pair_first   = 1'b0;
     pair_second  = 1'b0;
     above        = 1'b0;
@@ -323,14 +859,8 @@ module zq_cal (
     new_high1    = '0;
     tap          = '0;
     second       = 1'b0;
-    want_pu      = '0;
-    want_pd      = '0;
-    moved_flip   = 1'b0;
-    moved_phase  = 1'b0;
-    moved_up     = 1'b0;
-    stepped_pu   = 1'b0;
-    fast_issue   = 1'b0;
-    split        = 1'b0;
+    issuing      = 1'b0;
+    round_out    = 1'b0;
 
     if (full_i) begin
       // FULL SEARCH START
@@ -357,7 +887,7 @@ module zq_cal (
         kind_m = KindSearch;
         beat_d = beat_q + 2'd1;
         if (mode_q == Offset) begin
-          tap    = second ? middle(low1_q, high1_q) : middle(low0_q, high0_q);
+          tap    = second ? mid1_q : mid0_q;
           tap_m  = (tap > TopTap) ? TopTap : tap;
           sel_m  = SelVmid;
           en_m   = 1'b0;
@@ -390,15 +920,15 @@ module zq_cal (
           new_high1 = high1_q;
           if (low0_q != high0_q) begin
             if (pair_first)
-              new_low0 = middle(low0_q, high0_q) + 6'd1;
+              new_low0 = mid0_q + 6'd1;
             else
-              new_high0 = middle(low0_q, high0_q);
+              new_high0 = mid0_q;
           end
           if (low1_q != high1_q) begin
             if (pair_second)
-              new_low1 = middle(low1_q, high1_q) + 6'd1;
+              new_low1 = mid1_q + 6'd1;
             else
-              new_high1 = middle(low1_q, high1_q);
+              new_high1 = mid1_q;
           end
           low0_d  = new_low0;
           low1_d  = new_low1;
@@ -448,14 +978,20 @@ module zq_cal (
             end else begin
               // The search's last comparisons put both nodes within a tap of VDDQ/2, well inside
               // the end taps, so the first fast step of each direction needs no end check.
-              pu_d      = found_pu_q;
-              pd_d      = found;
-              good_pu_d = found_pu_q;
-              good_pd_d = found;
-              done_d    = 1'b1;
-              mode_d    = Idle;
-              seen_d    = '0;
-              inside_d  = '1;
+              pu_d       = found_pu_q;
+              pd_d       = found;
+              good_pu_d  = found_pu_q;
+              good_pd_d  = found;
+              pu_under_d = 1'b0;
+              pu_over_d  = 1'b0;
+              pd_under_d = 1'b0;
+              pd_over_d  = 1'b0;
+              pu_near_d  = 1'b0;
+              pd_near_d  = 1'b0;
+              done_d     = 1'b1;
+              mode_d     = Idle;
+              seen_d     = '0;
+              inside_d   = '1;
             end
           end
         end
@@ -471,136 +1007,53 @@ module zq_cal (
       if ((round_i || update_i) && !error_q)
         mode_d = Fast;
     end else begin
-      // FLIP-TAP TRACKING
-      // A flip tap moves one tap when vmid reads above it, or below the tap under it.
-      if (got_vmid) begin
-        moved_phase = got_vmid_phase;
-        moved_up    = !got_vmid_lower;
-        moved_flip  = got_vmid_lower ? !result_above : result_above;
-        if (!moved_flip)
-          ask_d = ask_q & ~(4'd1 << got_vmid_index);
-        else begin
-          ask_d  = ask_q & (moved_phase ? 4'b0011 : 4'b1100);
-          seen_d = seen_q & (moved_phase ? ~Phase1 : Phase1);
-          if (moved_phase)
-            flip1_d = moved_up ? flip1_q + 6'd1 : flip1_q - 6'd1;
-          else
-            flip0_d = moved_up ? flip0_q + 6'd1 : flip0_q - 6'd1;
+      // FAST UPDATE
+      flip0_d    = flip0_next;
+      flip1_d    = flip1_next;
+      error_d    = read_error;
+      beyond_d   = read_beyond;
+      pu_d       = '0;
+      pd_d       = '0;
+      seen_d     = '0;
+      above_d    = '0;
+      ask_d      = '0;
+      spec_d     = '0;
+      inside_d   = '0;
+      pu_under_d = 1'b0;
+      pu_over_d  = 1'b0;
+      pd_under_d = 1'b0;
+      pd_over_d  = 1'b0;
+      pu_near_d  = 1'b0;
+      pd_near_d  = 1'b0;
+      for (int index = 0; index < Outcomes; index++)
+        if (taken[index]) begin
+          pu_d       = pu_d | view_pu[index];
+          pd_d       = pd_d | view_pd[index];
+          seen_d     = seen_d | view_seen[index];
+          above_d    = above_d | view_above[index];
+          ask_d      = ask_d | view_ask[index];
+          spec_d     = spec_d | view_spec[index];
+          inside_d   = inside_d | view_ends[index];
+          pu_under_d = pu_under_d | view_pu_under[index];
+          pu_over_d  = pu_over_d | view_pu_over[index];
+          pd_under_d = pd_under_d | view_pd_under[index];
+          pd_over_d  = pd_over_d | view_pd_over[index];
+          pu_near_d  = pu_near_d | view_pu_near[index];
+          pd_near_d  = pd_near_d | view_pd_near[index];
         end
+      if (settled) begin
+        good_pu_d  = pu_q;
+        good_pd_d  = pd_q;
+        pu_under_d = 1'b0;
+        pu_over_d  = 1'b0;
+        pd_under_d = 1'b0;
+        pd_over_d  = 1'b0;
+        pu_near_d  = 1'b0;
+        pd_near_d  = 1'b0;
       end
-
-      // READINGS
-      // A reading that changes the outcome of a both-phase rule to one phase above and one below
-      // may come from a flip tap that the supply has moved under the phase above, so that flip
-      // tap is checked at once.
-      if (got_node) begin
-        seen_d  = seen_q | bit_at(got_index);
-        above_d = result_above ? above_q | bit_at(got_index) : above_q & ~bit_at(got_index);
-        split   = got_pair_rule && (seen_q & bit_at(got_index)) != '0
-                  && ((above_q & bit_at(got_index)) != '0) != result_above
-                  && (seen_q & bit_at(got_index ^ 3'd1)) != '0
-                  && ((above_q & bit_at(got_index ^ 3'd1)) != '0) != result_above;
-        if (split) begin
-          ask_d  = ask_d | (result_above ? 4'd1 << {got_phase, 1'b0} : 4'd1 << {!got_phase, 1'b0});
-          spec_d = {1'b1, 2'(got_index >> 1), result_above ? got_phase : !got_phase};
-        end
-      end
-
-      // OPEN OR SHORTED REFERENCE
-      // An end tap read outside in both phases means that the node has left the bridge's range:
-      // the codes return to the last settled pair and freeze.
-      if (got_end) begin
-        if (got_top ? result_above : !result_above) begin
-          beyond_d = beyond_q | (4'd1 << {got_dir, got_phase});
-          if ((beyond_d & (got_dir ? 4'b1100 : 4'b0011)) == (got_dir ? 4'b1100 : 4'b0011)) begin
-            error_d = 1'b1;
-            pu_d    = good_pu_q;
-            pd_d    = good_pd_q;
-            seen_d  = '0;
-          end
-        end else begin
-          beyond_d = beyond_q & ~(4'd1 << {got_dir, got_phase});
-          inside_d = inside_q | (4'd1 << {got_dir, got_top});
-        end
-      end
-
-      // FLIP TAP MOVED
-      // Steps since the codes last read settled may rest on readings against the old tap, so the
-      // codes return to the last settled pair and every reading is taken again. A flip tap at an
-      // end of the bridge leaves no room for the moved reference and stops the update.
-      if (moved_flip && !error_d) begin
-        if ((moved_phase ? flip1_d : flip0_d) == 6'd0 || (moved_phase ? flip1_d : flip0_d) >= TopTap) begin
-          error_d = 1'b1;
-          pu_d    = good_pu_q;
-          pd_d    = good_pd_q;
-          seen_d  = '0;
-        end else if (pu_q != good_pu_q || pd_q != good_pd_q) begin
-          pu_d     = good_pu_q;
-          pd_d     = good_pd_q;
-          seen_d   = '0;
-          inside_d = '0;
-        end
-      end
-
-      // FAST STEP
-      want_pu = wants(1'b0, seen_d, above_d, pu_q);
-      want_pd = wants(1'b1, seen_d, above_d, pd_q);
-      if (!error_d && pu_d == pu_q && pd_d == pd_q) begin
-        if (may_step(1'b0, want_pu, pu_q, good_pu_q, inside_d)) begin
-          // PULL-UP STEP
-          // The pull-down's replica hangs from the pull-up code, and a pull-up step moves the
-          // pull-down's node about as far as a pull-down step does, so the pull-down takes the
-          // same step when its end tap allows, and its readings then check the result.
-          stepped_pu = 1'b1;
-          pu_d = (want_pu == Raise) ? pu_q + 4'd1 : pu_q - 4'd1;
-          seen_d   = (want_pu == Raise) ? (seen_d & ~(UpCur | UpNext)) | ((seen_d & UpNext) >> 2)
-                                : (seen_d & ~(UpCur | UpNext)) | ((seen_d & UpCur) << 2);
-          above_d  = (want_pu == Raise) ? (above_d & ~UpCur) | ((above_d & UpNext) >> 2)
-                                : (above_d & ~UpNext) | ((above_d & UpCur) << 2);
-          inside_d = inside_d & 4'b1100;
-          if (((want_pu == Raise) ? pd_q != TopCode : pd_q != 4'd0)
-              && may_step(1'b1, want_pu, pd_q, good_pd_q, inside_d)) begin
-            pd_d     = (want_pu == Raise) ? pd_q + 4'd1 : pd_q - 4'd1;
-            inside_d = inside_d & 4'b0011;
-          end
-          // a step that rests on a reading against a moved flip tap is undone when the tap is
-          // checked: a rise checks both phases one tap below, a fall the phases that read above
-          ask_d = ask_d | ((want_pu == Raise) ? 4'b1010
-                                      : {1'b0, (above_d & 8'h08) != '0, 1'b0, (above_d & 8'h04) != '0});
-        end else if (may_step(1'b1, want_pd, pd_q, good_pd_q, inside_d)) begin
-          // PULL-DOWN STEP
-          pd_d = (want_pd == Raise) ? pd_q + 4'd1 : pd_q - 4'd1;
-          seen_d   = (want_pd == Raise) ? (seen_d & ~(DownCur | DownNext)) | ((seen_d & DownNext) >> 2)
-                                : (seen_d & ~(DownCur | DownNext)) | ((seen_d & DownCur) << 2);
-          above_d  = (want_pd == Raise) ? (above_d & ~DownCur) | ((above_d & DownNext) >> 2)
-                                : (above_d & ~DownNext) | ((above_d & DownCur) << 2);
-          inside_d = inside_d & 4'b0011;
-          ask_d = ask_d | ((want_pd == Lower) ? 4'b1010
-                                      : {1'b0, (above_d & 8'h20) != '0, 1'b0, (above_d & 8'h10) != '0});
-        end
-      end
-      if (stepped_pu)
-        seen_d = seen_d & (UpCur | UpNext);
-
-      // SETTLED CODES
-      // Settled readings put both nodes within a tap of VDDQ/2, well inside the end taps, so the
-      // next step of either direction needs no end check. A step after that one does.
-      if (!error_d && pu_d == pu_q && pd_d == pd_q && !moved_flip
-          && complete(1'b0, seen_d, pu_q) && complete(1'b1, seen_d, pd_q)
-          && wants(1'b0, seen_d, above_d, pu_q) == '0 && wants(1'b1, seen_d, above_d, pd_q) == '0) begin
-        good_pu_d = pu_q;
-        good_pd_d = pd_q;
-        inside_d  = '1;
-      end
-
-      // A step called for beyond an end code has its end taps read again each pass.
-      if (slot_q == 4'd0 && wants_out(1'b0, seen_q, above_q, pu_q)) inside_d = inside_d & 4'b1100;
-      if (slot_q == 4'd0 && wants_out(1'b1, seen_q, above_q, pd_q)) inside_d = inside_d & 4'b0011;
-
-      fast_issue = !error_d;
 
       // ROUND END
-      if (error_d && !error_q && round_q) begin
+      if (read_error && !error_q && round_q) begin
         round_d = 1'b0;
         done_d  = 1'b1;
       end
@@ -608,11 +1061,16 @@ module zq_cal (
       // FAST STOP
       if (!update_i && !in_flight && !round_d && !round_i)
         mode_d = Idle;
+
+      // A round is done once its last reading and flip-tap check are out: the steps that its last
+      // decisions call for, and a second step of a direction, which waits for an end tap, are left
+      // to the update that runs on in ACTIVE. An override write ends no round, since the update is
+      // stopped while override is set.
+      issuing   = !read_error && (update_i || ((round_d || round_start) && chosen_urgent));
+      round_out = (round_d || round_start) && !round_i && !ovr_we_i && !chosen_waiting;
     end
 
     // ROUND START
-    // A round takes every reading and one check of each flip tap afresh, with the steps they call
-    // for. A round under zq_error only reports done.
     if (round_i && !full_i && (mode_q == Idle || mode_q == Fast)) begin
       if (error_q)
         done_d = 1'b1;
@@ -620,150 +1078,29 @@ module zq_cal (
         round_d = 1'b1;
         seen_d  = '0;
         spec_d  = '0;
-        ask_d   = (lap_q & 2'b10) != '0 ? 4'b1010 : 4'b0101;
+        ask_d   = round_ask;
       end
     end
 
     // OVERRIDE
     if (ovr_we_i) begin
-      pu_d      = ovr_pu_i;
-      pd_d      = ovr_pd_i;
-      good_pu_d = ovr_pu_i;
-      good_pd_d = ovr_pd_i;
-      seen_d    = '0;
-      spec_d    = '0;
-      inside_d  = '0;
-    end
-  end
-
-  // FAST SCHEDULE
-  // A pass reads every code and phase once and makes one flip-tap check, which turns through both
-  // phases at the flip tap and one tap below over four passes. Flip-tap checks that a reading or a
-  // step asked for, the reading one tap up after a split, end taps that a step waits for, and
-  // readings that a step or a moved flip tap took away go first, and the pass resumes after them.
-  // The choice follows the state as this clock leaves it, so that an ask or a step is served by
-  // the next comparison.
-  logic [7:0] pend_node;
-  logic [3:0] pend_vmid;
-  logic [1:0] pend_end;
-  logic [1:0] next_want_pu, next_want_pd;
-  logic [7:0] missing;
-  logic       urgent;
-  logic [2:0] pick_kind;
-  logic       pick_dir, pick_next, pick_phase, pick_lower, pick_top, pick_spec;
-  logic       end_up, end_down;
-  logic [3:0] asked;
-
-  always_comb begin
-    pend_node = '0;
-    pend_vmid = '0;
-    pend_end  = '0;
-    if (node_live(kind_q, tap_q, sel_q, chop_q, rpu_q, rpd_q, pu_d, pd_d, flip0_d, flip1_d))
-      pend_node = pend_node | bit_at(node_index(sel_q, chop_q, rpu_q, rpd_q, pu_d, pd_d));
-    if (node_live(kind1_q, tap1_q, sel1_q, chop1_q, rpu1_q, rpd1_q, pu_d, pd_d, flip0_d, flip1_d))
-      pend_node = pend_node | bit_at(node_index(sel1_q, chop1_q, rpu1_q, rpd1_q, pu_d, pd_d));
-    if (vmid_live(kind_q, tap_q, chop_q, flip0_d, flip1_d))
-      pend_vmid = pend_vmid | 4'd1 << vmid_index(tap_q, chop_q, flip0_d, flip1_d);
-    if (vmid_live(kind1_q, tap1_q, chop1_q, flip0_d, flip1_d))
-      pend_vmid = pend_vmid | 4'd1 << vmid_index(tap1_q, chop1_q, flip0_d, flip1_d);
-    if (kind_q == KindEnd)
-      pend_end = pend_end | 2'd1 << (sel_q == SelZqd);
-    if (kind1_q == KindEnd)
-      pend_end = pend_end | 2'd1 << (sel1_q == SelZqd);
-
-    next_want_pu = wants(1'b0, seen_d, above_d, pu_d);
-    next_want_pd = wants(1'b1, seen_d, above_d, pd_d);
-    missing = ~seen_d & ~pend_node;
-    if (pu_d == TopCode) missing = missing & ~UpNext;
-    if (pd_d == TopCode) missing = missing & ~DownNext;
-    // A round leaves end taps, and with them a second step of a direction, to the update.
-    end_up   = update_i && (pend_end & 2'b01) == '0 && ((next_want_pu != '0 && !may_step(1'b0, next_want_pu, pu_d, good_pu_d, inside_d))
-               || (wants_out(1'b0, seen_d, above_d, pu_d) && (inside_d & 4'b0011) == '0));
-    end_down = update_i && (pend_end & 2'b10) == '0 && ((next_want_pd != '0 && !may_step(1'b1, next_want_pd, pd_d, good_pd_d, inside_d))
-               || (wants_out(1'b1, seen_d, above_d, pd_d) && (inside_d & 4'b1100) == '0));
-
-    urgent     = 1'b1;
-    pick_kind  = KindNode;
-    pick_dir   = 1'b0;
-    pick_next  = 1'b0;
-    pick_phase = 1'b0;
-    pick_lower = 1'b0;
-    pick_top   = 1'b0;
-    pick_spec  = 1'b0;
-    asked = ask_d & ~pend_vmid;
-    if (asked != '0) begin
-      // flip-tap checks asked for
-      pick_kind = KindVmid;
-      casez (asked)
-        4'b???1: pick_phase = 1'b0;
-        4'b??10: begin pick_phase = 1'b0; pick_lower = 1'b1; end
-        4'b?100: pick_phase = 1'b1;
-        default: begin pick_phase = 1'b1; pick_lower = 1'b1; end
-      endcase
-    end else if (spec_d >= 4'b1000) begin
-      // After a flip-tap check asked for by a split pair, the phase above is read again one tap
-      // up, where it will read if the check moves the flip tap; if the tap holds, the reading is
-      // stale and is dropped.
-      pick_spec  = 1'b1;
-      pick_dir   = (spec_d & 4'b0100) != '0;
-      pick_next  = (spec_d & 4'b0010) != '0;
-      pick_phase = (spec_d & 4'b0001) != '0;
-    end else if (end_up || end_down) begin
-      // end taps that a wanted step waits for
-      pick_kind  = KindEnd;
-      pick_dir   = !end_up;
-      pick_phase = (end_chop_q & (end_up ? 2'b01 : 2'b10)) != '0;
-      if (end_up)
-        pick_top = next_want_pu != '0 ? top_end(1'b0, next_want_pu) : pu_d == 4'd0;
-      else
-        pick_top = next_want_pd != '0 ? top_end(1'b1, next_want_pd) : pd_d == TopCode;
-    end else if (missing != '0) begin
-      // readings that a step or a moved flip tap took away, next codes first
-      casez (missing)
-        8'b????_?1??: pick_next = 1'b1;
-        8'b????_10??: begin pick_next = 1'b1; pick_phase = 1'b1; end
-        8'b????_00?1: ;
-        8'b????_0010: pick_phase = 1'b1;
-        8'b?1??_0000: begin pick_dir = 1'b1; pick_next = 1'b1; end
-        8'b10??_0000: begin pick_dir = 1'b1; pick_next = 1'b1; pick_phase = 1'b1; end
-        8'b00?1_0000: pick_dir = 1'b1;
-        default:      begin pick_dir = 1'b1; pick_phase = 1'b1; end
-      endcase
-    end else begin
-      // the pass
-      urgent = 1'b0;
-      case (slot_q)
-        4'd0: pick_phase = 1'b0;
-        4'd1: pick_phase = 1'b1;
-        4'd2: begin pick_next = 1'b1; end
-        4'd3: begin pick_next = 1'b1; pick_phase = 1'b1; end
-        4'd4: begin pick_kind = KindVmid; pick_phase = (lap_q & 2'b01) != '0; pick_lower = (lap_q & 2'b10) != '0; end
-        4'd5: pick_dir = 1'b1;
-        4'd6: begin pick_dir = 1'b1; pick_phase = 1'b1; end
-        4'd7: begin pick_dir = 1'b1; pick_next = 1'b1; end
-        default: begin pick_dir = 1'b1; pick_next = 1'b1; pick_phase = 1'b1; end
-      endcase
-      // at the end code there is no next code to read, and the slot checks a flip tap instead
-      if (pick_next && (pick_dir ? pd_d : pu_d) == TopCode) begin
-        pick_kind  = KindVmid;
-        pick_lower = (lap_q & 2'b10) != '0;
-      end
+      pu_d       = ovr_pu_i;
+      pd_d       = ovr_pd_i;
+      good_pu_d  = ovr_pu_i;
+      good_pd_d  = ovr_pd_i;
+      pu_under_d = 1'b0;
+      pu_over_d  = 1'b0;
+      pd_under_d = 1'b0;
+      pd_over_d  = 1'b0;
+      pu_near_d  = 1'b0;
+      pd_near_d  = 1'b0;
+      seen_d     = '0;
+      spec_d     = '0;
+      inside_d   = '0;
     end
   end
 
   // ISSUE
-  logic       issuing;
-  logic [5:0] pick_flip;
-
-  assign issuing   = mode_q == Fast && fast_issue && (update_i || (round_d && urgent));
-
-  // A round is done once its last reading and flip-tap check are out: the steps that its last
-  // decisions call for, and a second step of a direction, which waits for an end tap, are left to
-  // the update that runs on in ACTIVE.
-  logic round_out;
-  assign round_out = mode_q == Fast && round_d && !round_i && asked == '0 && spec_d < 4'b1000 && missing == '0;
-  assign pick_flip = pick_phase ? flip1_d : flip0_d;
-
   always_comb begin
     tap_d      = tap_m;
     sel_d      = sel_m;
@@ -784,23 +1121,16 @@ module zq_cal (
       rpd_d  = pd_d;
       kind_d = KindNone;
       if (issuing) begin
-        kind_d = pick_kind;
-        chop_d = pick_phase;
-        if (pick_kind == KindVmid)
-          tap_d = pick_lower ? pick_flip - 6'd1 : pick_flip;
-        else if (pick_kind == KindEnd) begin
-          tap_d      = pick_top ? TopTap : 6'd0;
-          sel_d      = pick_dir ? SelZqd : SelZq;
-          en_d       = 1'b1;
-          end_chop_d = end_chop_q ^ (2'd1 << pick_dir);
-        end else begin
-          tap_d = moved(pick_dir, pick_phase, flip0_d + 6'(pick_spec && !pick_phase), flip1_d + 6'(pick_spec && pick_phase));
-          sel_d = pick_dir ? SelZqd : SelZq;
-          en_d  = 1'b1;
-          rpu_d = pick_dir ? pu_d : pu_d + 4'(pick_next);
-          rpd_d = pick_dir ? pd_d + 4'(pick_next) : pd_d;
-        end
-        if (!urgent) begin
+        kind_d = chosen_kind;
+        tap_d  = chosen_tap;
+        sel_d  = chosen_sel;
+        chop_d = chosen_chop;
+        en_d   = chosen_en;
+        rpu_d  = chosen_rpu;
+        rpd_d  = chosen_rpd;
+        if (chosen_kind == KindEnd)
+          end_chop_d = end_chop_q ^ (2'd1 << chosen_dir);
+        if (!chosen_urgent) begin
           slot_d = (slot_q == PassSlots - 4'd1) ? 4'd0 : slot_q + 4'd1;
           if (slot_q == PassSlots - 4'd1)
             lap_d = lap_q + 2'd1;
@@ -809,106 +1139,251 @@ module zq_cal (
     end
   end
 
+  // READINGS IN FLIGHT NEXT CLOCK
+  // Outside the fast update nothing but search pairs is in flight. An override write moves the
+  // codes from the registered ones, and the comparisons in flight with them, by its distance.
+  logic [5:0] override_distance;
+
+  assign override_distance = {pu_q < ovr_pu_i, pu_q > ovr_pu_i, pu_q + 4'd1 == ovr_pu_i || pu_q == ovr_pu_i + 4'd1,
+                              pd_q < ovr_pd_i, pd_q > ovr_pd_i, pd_q + 4'd1 == ovr_pd_i || pd_q == ovr_pd_i + 4'd1};
+
+  always_comb begin
+    node0_d    = '0;
+    spec0_d    = '0;
+    vmid0_d    = '0;
+    end0_d     = 1'b0;
+    node1_d    = '0;
+    spec1_d    = '0;
+    end1_d     = 1'b0;
+    got_node_d = '0;
+    got_end_d  = 1'b0;
+    for (int index = 0; index < Outcomes; index++)
+      if (taken[index]) begin
+        node1_d    = node1_d | after_step(index, node0_kept, distance);
+        spec1_d    = spec1_d | after_step(index, spec0_kept, distance);
+        got_node_d = got_node_d | after_step(index, node1_kept, distance);
+        end1_d     = end1_d | (end0_q && end_kept(index, sel_q == SelZqd, distance));
+        got_end_d  = got_end_d | (end1_q && end_kept(index, sel1_q == SelZqd, distance));
+      end
+    vmid1_d    = vmid0_kept;
+    got_vmid_d = vmid1_kept;
+    if (issuing) begin
+      if (chosen_kind == KindVmid)
+        vmid0_d = 4'd1 << {chosen_chop, chosen_lower};
+      else if (chosen_kind == KindEnd)
+        end0_d = 1'b1;
+      else if (chosen_spec)
+        spec0_d = bit_at({chosen_dir, chosen_next, chosen_chop});
+      else
+        node0_d = bit_at({chosen_dir, chosen_next, chosen_chop});
+    end
+    if (ovr_we_i) begin
+      node0_d    = after_step(Restore, node0_d, override_distance);
+      spec0_d    = after_step(Restore, spec0_d, override_distance);
+      node1_d    = after_step(Restore, node0_kept, override_distance);
+      spec1_d    = after_step(Restore, spec0_kept, override_distance);
+      got_node_d = after_step(Restore, node1_kept, override_distance);
+      end0_d     = end0_d && end_kept(Restore, sel_d == SelZqd, override_distance);
+      end1_d     = end0_q && end_kept(Restore, sel_q == SelZqd, override_distance);
+      got_end_d  = end1_q && end_kept(Restore, sel1_q == SelZqd, override_distance);
+    end
+    if (!fast) begin
+      node0_d    = '0;
+      spec0_d    = '0;
+      vmid0_d    = '0;
+      end0_d     = 1'b0;
+      node1_d    = '0;
+      spec1_d    = '0;
+      vmid1_d    = '0;
+      end1_d     = 1'b0;
+      got_node_d = '0;
+      got_vmid_d = '0;
+      got_end_d  = 1'b0;
+    end
+  end
+
+  // FLIP TAPS NEAR
+  // Outside the fast update the taps around each flip tap follow it a clock late, which keeps the
+  // search's own adders out of their path; the fast update starts many clocks after a search.
+  logic [5:0] flip0_near, flip1_near;
+
+  assign flip0_near = fast ? flip0_next : flip0_q;
+  assign flip1_near = fast ? flip1_next : flip1_q;
+
   // REGISTERS
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      mode_q     <= Idle;
-      tap_q      <= MidTap;
-      sel_q      <= SelVmid;
-      chop_q     <= 1'b0;
-      en_q       <= 1'b0;
-      rpu_q      <= ResetCode;
-      rpd_q      <= ResetCode;
-      kind_q     <= KindNone;
-      tap1_q     <= '0;
-      sel1_q     <= '0;
-      chop1_q    <= 1'b0;
-      rpu1_q     <= '0;
-      rpd1_q     <= '0;
-      kind1_q    <= KindNone;
-      tap2_q     <= '0;
-      sel2_q     <= '0;
-      chop2_q    <= 1'b0;
-      rpu2_q     <= '0;
-      rpd2_q     <= '0;
-      kind2_q    <= KindNone;
-      dec_q      <= 1'b0;
-      beat_q     <= 2'd0;
-      first_q    <= 1'b0;
-      low0_q     <= '0;
-      low1_q     <= '0;
-      high0_q    <= '0;
-      high1_q    <= '0;
-      step_q     <= 3'd0;
-      trial_q    <= 4'd0;
-      found_pu_q <= ResetCode;
-      flip0_q    <= MidTap;
-      flip1_q    <= MidTap;
-      pu_q       <= ResetCode;
-      pd_q       <= ResetCode;
-      good_pu_q  <= ResetCode;
-      good_pd_q  <= ResetCode;
-      error_q    <= 1'b0;
-      done_q     <= 1'b0;
-      seen_q     <= '0;
-      above_q    <= '0;
-      inside_q   <= '0;
-      beyond_q   <= '0;
-      ask_q      <= '0;
-      spec_q     <= '0;
-      end_chop_q <= '0;
-      slot_q     <= 4'd0;
-      lap_q      <= 2'd0;
-      round_q    <= 1'b0;
+      mode_q        <= Idle;
+      tap_q         <= MidTap;
+      sel_q         <= SelVmid;
+      chop_q        <= 1'b0;
+      en_q          <= 1'b0;
+      rpu_q         <= ResetCode;
+      rpd_q         <= ResetCode;
+      kind_q        <= KindNone;
+      tap1_q        <= '0;
+      sel1_q        <= '0;
+      chop1_q       <= 1'b0;
+      kind1_q       <= KindNone;
+      chop2_q       <= 1'b0;
+      kind2_q       <= KindNone;
+      node0_q       <= '0;
+      node1_q       <= '0;
+      spec0_q       <= '0;
+      spec1_q       <= '0;
+      vmid0_q       <= '0;
+      vmid1_q       <= '0;
+      end0_q        <= 1'b0;
+      end1_q        <= 1'b0;
+      got_node_q    <= '0;
+      got_vmid_q    <= '0;
+      got_end_q     <= 1'b0;
+      got_dir_q     <= 1'b0;
+      got_top_q     <= 1'b0;
+      dec_q         <= 1'b0;
+      beat_q        <= 2'd0;
+      first_q       <= 1'b0;
+      low0_q        <= '0;
+      low1_q        <= '0;
+      high0_q       <= '0;
+      high1_q       <= '0;
+      mid0_q        <= '0;
+      mid1_q        <= '0;
+      step_q        <= 3'd0;
+      trial_q       <= 4'd0;
+      found_pu_q    <= ResetCode;
+      flip0_q       <= MidTap;
+      flip1_q       <= MidTap;
+      flip0_less2_q <= MidTap - 6'd2;
+      flip0_less_q  <= MidTap - 6'd1;
+      flip0_more_q  <= MidTap + 6'd1;
+      flip0_more2_q <= MidTap + 6'd2;
+      flip0_more3_q <= MidTap + 6'd3;
+      flip1_less2_q <= MidTap - 6'd2;
+      flip1_less_q  <= MidTap - 6'd1;
+      flip1_more_q  <= MidTap + 6'd1;
+      flip1_more2_q <= MidTap + 6'd2;
+      flip1_more3_q <= MidTap + 6'd3;
+      flip0_top_q    <= 1'b0;
+      flip0_bottom_q <= 1'b0;
+      flip1_top_q    <= 1'b0;
+      flip1_bottom_q <= 1'b0;
+      pu_q          <= ResetCode;
+      pd_q          <= ResetCode;
+      good_pu_q     <= ResetCode;
+      good_pd_q     <= ResetCode;
+      pu_under_q    <= 1'b0;
+      pu_over_q     <= 1'b0;
+      pd_under_q    <= 1'b0;
+      pd_over_q     <= 1'b0;
+      pu_near_q     <= 1'b0;
+      pd_near_q     <= 1'b0;
+      pu_top_q       <= 1'b0;
+      pu_under_top_q <= 1'b0;
+      pu_over_zero_q <= 1'b0;
+      pu_zero_q      <= 1'b0;
+      pd_top_q       <= 1'b0;
+      pd_under_top_q <= 1'b0;
+      pd_over_zero_q <= 1'b0;
+      pd_zero_q      <= 1'b0;
+      error_q       <= 1'b0;
+      done_q        <= 1'b0;
+      seen_q        <= '0;
+      above_q       <= '0;
+      inside_q      <= '0;
+      beyond_q      <= '0;
+      ask_q         <= '0;
+      spec_q        <= '0;
+      end_chop_q    <= '0;
+      slot_q        <= 4'd0;
+      lap_q         <= 2'd0;
+      round_q       <= 1'b0;
     end else begin
-      mode_q     <= mode_d;
-      tap_q      <= tap_d;
-      sel_q      <= sel_d;
-      chop_q     <= chop_d;
-      en_q       <= en_d;
-      rpu_q      <= rpu_d;
-      rpd_q      <= rpd_d;
-      kind_q     <= full_i ? KindNone : kind_d;
-      tap1_q     <= tap_q;
-      sel1_q     <= sel_q;
-      chop1_q    <= chop_q;
-      rpu1_q     <= rpu_q;
-      rpd1_q     <= rpd_q;
-      kind1_q    <= full_i ? KindNone : kind_q;
-      tap2_q     <= tap1_q;
-      sel2_q     <= sel1_q;
-      chop2_q    <= chop1_q;
-      rpu2_q     <= rpu1_q;
-      rpd2_q     <= rpd1_q;
-      kind2_q    <= full_i ? KindNone : kind1_q;
-      dec_q      <= dec_i;
-      beat_q     <= beat_d;
-      first_q    <= first_d;
-      low0_q     <= low0_d;
-      low1_q     <= low1_d;
-      high0_q    <= high0_d;
-      high1_q    <= high1_d;
-      step_q     <= step_d;
-      trial_q    <= trial_d;
-      found_pu_q <= found_pu_d;
-      flip0_q    <= flip0_d;
-      flip1_q    <= flip1_d;
-      pu_q       <= pu_d;
-      pd_q       <= pd_d;
-      good_pu_q  <= good_pu_d;
-      good_pd_q  <= good_pd_d;
-      error_q    <= error_d;
-      done_q     <= done_d || round_out;
-      seen_q     <= seen_d;
-      above_q    <= above_d;
-      inside_q   <= inside_d;
-      beyond_q   <= beyond_d;
-      ask_q      <= ask_d;
-      spec_q     <= (issuing && pick_spec) ? '0 : spec_d;
-      end_chop_q <= end_chop_d;
-      slot_q     <= slot_d;
-      lap_q      <= lap_d;
-      round_q    <= round_d && !round_out;
+      mode_q        <= mode_d;
+      tap_q         <= tap_d;
+      sel_q         <= sel_d;
+      chop_q        <= chop_d;
+      en_q          <= en_d;
+      rpu_q         <= rpu_d;
+      rpd_q         <= rpd_d;
+      kind_q        <= full_i ? KindNone : kind_d;
+      tap1_q        <= tap_q;
+      sel1_q        <= sel_q;
+      chop1_q       <= chop_q;
+      kind1_q       <= full_i ? KindNone : kind_q;
+      chop2_q       <= chop1_q;
+      kind2_q       <= full_i ? KindNone : kind1_q;
+      node0_q       <= node0_d;
+      node1_q       <= node1_d;
+      spec0_q       <= spec0_d;
+      spec1_q       <= spec1_d;
+      vmid0_q       <= vmid0_d;
+      vmid1_q       <= vmid1_d;
+      end0_q        <= end0_d;
+      end1_q        <= end1_d;
+      got_node_q    <= got_node_d;
+      got_vmid_q    <= got_vmid_d;
+      got_end_q     <= got_end_d;
+      got_dir_q     <= sel1_q == SelZqd;
+      got_top_q     <= tap1_q == TopTap;
+      dec_q         <= dec_i;
+      beat_q        <= beat_d;
+      first_q       <= first_d;
+      low0_q        <= low0_d;
+      low1_q        <= low1_d;
+      high0_q       <= high0_d;
+      high1_q       <= high1_d;
+      mid0_q        <= middle(low0_d, high0_d);
+      mid1_q        <= middle(low1_d, high1_d);
+      step_q        <= step_d;
+      trial_q       <= trial_d;
+      found_pu_q    <= found_pu_d;
+      flip0_q       <= flip0_d;
+      flip1_q       <= flip1_d;
+      flip0_less2_q <= flip0_near - 6'd2;
+      flip0_less_q  <= flip0_near - 6'd1;
+      flip0_more_q  <= flip0_near + 6'd1;
+      flip0_more2_q <= flip0_near + 6'd2;
+      flip0_more3_q <= flip0_near + 6'd3;
+      flip1_less2_q <= flip1_near - 6'd2;
+      flip1_less_q  <= flip1_near - 6'd1;
+      flip1_more_q  <= flip1_near + 6'd1;
+      flip1_more2_q <= flip1_near + 6'd2;
+      flip1_more3_q <= flip1_near + 6'd3;
+      flip0_top_q    <= flip0_near >= TopTap - 6'd1;
+      flip0_bottom_q <= flip0_near == 6'd1;
+      flip1_top_q    <= flip1_near >= TopTap - 6'd1;
+      flip1_bottom_q <= flip1_near == 6'd1;
+      pu_q          <= pu_d;
+      pd_q          <= pd_d;
+      good_pu_q     <= good_pu_d;
+      good_pd_q     <= good_pd_d;
+      pu_under_q    <= pu_under_d;
+      pu_over_q     <= pu_over_d;
+      pd_under_q    <= pd_under_d;
+      pd_over_q     <= pd_over_d;
+      pu_near_q     <= pu_near_d;
+      pd_near_q     <= pd_near_d;
+      pu_top_q       <= pu_d == TopCode;
+      pu_under_top_q <= pu_d == TopCode - 4'd1;
+      pu_over_zero_q <= pu_d == 4'd1;
+      pu_zero_q      <= pu_d == 4'd0;
+      pd_top_q       <= pd_d == TopCode;
+      pd_under_top_q <= pd_d == TopCode - 4'd1;
+      pd_over_zero_q <= pd_d == 4'd1;
+      pd_zero_q      <= pd_d == 4'd0;
+      error_q       <= error_d;
+      done_q        <= done_d || round_out;
+      seen_q        <= seen_d;
+      above_q       <= above_d;
+      inside_q      <= inside_d;
+      beyond_q      <= beyond_d;
+      ask_q         <= ask_d;
+      spec_q        <= (issuing && chosen_spec) ? '0 : spec_d;
+      end_chop_q    <= end_chop_d;
+      slot_q        <= slot_d;
+      lap_q         <= lap_d;
+      round_q       <= round_d && !round_out;
     end
   end
 

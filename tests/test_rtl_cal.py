@@ -32,10 +32,13 @@ def run_bench(bench, top, design, folder):
 
 
 def mutant(folder, design, old, new):
+    changes = [(old, new)] if isinstance(old, str) else old
     text = design.read_text()
-    assert old in text, f"mutation site {old!r} is gone from {design.name}"
+    for before, after in changes:
+        assert before in text, f"mutation site {before!r} is gone from {design.name}"
+        text = text.replace(before, after)
     path = Path(folder) / f"{design.stem}_mutant.sv"
-    path.write_text(text.replace(old, new))
+    path.write_text(text)
     return path
 
 
@@ -93,29 +96,35 @@ def test_zq_fault_moves_one_code_at_most(zq_run):
 
 ZQ_FAULTS = [
     # fast readings against the unmoved reference
-    ("    return shifted(phase ? flip1 : flip0, dir);", "    return phase ? flip1 : flip0;"),
+    ("default:  source[{phase, 2'(spec_pick ? (dir ? 0 : 3) : (dir ? 1 : 2))}] = 1'b1;",
+     "default:  source[{phase, 2'(spec_pick ? (dir ? 0 : 3) : 0)}] = 1'b1;"),
     # one chop phase enough to read below in the full search
     ("above       = pair_first || pair_second;", "above       = pair_first && pair_second;"),
     # a pull-up rise on one phase reading below
     ("raise = (seen & UpNext) == UpNext && (above & UpNext) == '0;", "raise = (seen & ~above & UpNext) != '0;"),
     # a pull-down fall on one phase reading below
     ("lower = (seen & DownCur) == DownCur && (above & DownCur) == '0;", "lower = (seen & ~above & DownCur) != '0;"),
-    # readings against an old flip tap kept
-    ("&& tap == moved(dir, chop, flip0, flip1) && (!dir || rpu == pu);", "&& (!dir || rpu == pu);"),
+    # readings in flight against an old flip tap kept
+    ("    phase_moved = moved_flip ? (moved_phase ? Phase1 : ~Phase1) : '0;", "    phase_moved = '0;"),
     # a flip tap tracked the wrong way
-    ("flip1_d = moved_up ? flip1_q + 6'd1 : flip1_q - 6'd1;", "flip1_d = moved_up ? flip1_q - 6'd1 : flip1_q + 6'd1;"),
+    ("  assign flip1_target = got_vmid_q[2] ? flip1_more_q : flip1_less_q;",
+     "  assign flip1_target = got_vmid_q[2] ? flip1_less_q : flip1_more_q;"),
     # pull-down readings at the old pull-up code kept after a pull-up step
-    ("        seen_d = seen_d & (UpCur | UpNext);\n", ""),
+    ("      UpRaise, UpRaiseFollowed: return (mask & UpNext) >> 2;\n"
+     "      UpLower, UpLowerFollowed: return (mask & UpCur) << 2;",
+     "      UpRaise, UpRaiseFollowed: return ((mask & UpNext) >> 2) | (mask & (DownCur | DownNext));\n"
+     "      UpLower, UpLowerFollowed: return ((mask & UpCur) << 2) | (mask & (DownCur | DownNext));"),
     # codes not restored on an open or shorted reference
-    ("            error_d = 1'b1;\n            pu_d    = good_pu_q;\n            pd_d    = good_pd_q;\n            seen_d  = '0;\n          end\n        end else begin",
-     "            error_d = 1'b1;\n            seen_d  = '0;\n          end\n        end else begin"),
+    ("            error_after = 1'b1;\n            restores    = 1'b1;\n          end\n        end else begin",
+     "            error_after = 1'b1;\n          end\n        end else begin"),
     # no end-tap check before a second step
     ("    return want != '0 && (homeward || (ends & (4'd1 << {dir, top_end(dir, want)})) != '0);",
      "    return want != '0;"),
     # flip tap 32 accepted
     ("new_low1 == 6'd0 || new_low1 >= TopTap", "new_low1 == 6'd0 || new_low1 > TopTap"),
     # a round that reads nothing afresh
-    ("        round_d = 1'b1;\n        seen_d  = '0;", "        round_d = 1'b1;"),
+    ([("        round_d = 1'b1;\n        seen_d  = '0;", "        round_d = 1'b1;"),
+      ("        view_seen[index] = '0;\n        view_spec[index] = '0;", "        view_spec[index] = '0;")], None),
 ]
 
 
