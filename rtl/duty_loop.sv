@@ -42,10 +42,16 @@ module duty_loop #(
   localparam logic signed [8:0] CodeLow  = -9'sd64;
   localparam logic signed [8:0] CodeHigh = 9'sd63;
 
-  typedef enum logic [1:0] {
+  typedef enum logic [3:0] {
     Idle,
     Settle,
-    Measure
+    Measure,
+    Compare,
+    Narrow,
+    Edge,
+    Close,
+    StageEnd,
+    Move
   } state_e;
 
   // STATE
@@ -54,7 +60,8 @@ module duty_loop #(
   logic                   upper_q, upper_d;        // searching the upper edge of the null band
   logic                   mirror_q, mirror_d;      // the mirror pattern is on the pad
   logic [SettleWidth-1:0] settle_q, settle_d;
-  logic                   sample_q, sample_d;      // the decision of the tap on vref is due
+  logic [1:0]             sample_q, sample_d;      // clocks since the tap went on vref
+  logic                   dec_q;
   logic [5:0]             tap_low_q, tap_low_d;
   logic [5:0]             tap_high_q, tap_high_d;
   logic [5:0]             tap_q, tap_d;
@@ -69,6 +76,12 @@ module duty_loop #(
   logic signed [8:0]      centre_q, centre_d;      // common code of phi1 and phi3 after stage 1
   logic [20:0]            code_q, code_d;          // phase codes {3, 2, 1}
   logic [20:0]            start_q, start_d;
+  logic [20:0]            base_q, base_d;          // codes the stage's search is built on
+  logic                   reads_up_q, reads_up_d;
+  logic                   positive_q, positive_d;  // the pattern reads above its mirror
+  logic signed [8:0]      value_q, value_d;        // code value of the reading
+  logic signed [8:0]      result_q, result_d;      // code of the stage, the middle of its band
+  logic                   no_flip_q, no_flip_d;
   logic                   chop_q, chop_d;
   logic                   error_q, error_d;
   logic                   done_q, done_d;
@@ -124,10 +137,9 @@ module duty_loop #(
   endfunction
 
   // NEXT STATE
-  logic                   above, reads_up, no_flip;
   logic [5:0]             new_tap_low, new_tap_high;
   logic signed [6:0]      difference;
-  logic signed [8:0]      value, result, new_low, new_high, stage_bottom, stage_top;
+  logic signed [8:0]      stage_bottom, stage_top;
   logic [20:0]            stage_codes;
 
   always_comb begin
@@ -151,23 +163,21 @@ module duty_loop #(
     centre_d       = centre_q;
     code_d         = code_q;
     start_d        = start_q;
+    base_d         = base_q;
+    reads_up_d     = reads_up_q;
+    positive_d     = positive_q;
+    value_d        = value_q;
+    result_d       = result_q;
+    no_flip_d      = no_flip_q;
     chop_d         = chop_q;
     error_d        = error_q;
     done_d         = 1'b0;
-    word_d         = word_q;
-    above          = dec_i;
-    reads_up       = 1'b0;
-    no_flip        = 1'b0;
     new_tap_low    = tap_low_q;
     new_tap_high   = tap_high_q;
     difference     = '0;
-    value          = '0;
-    result         = '0;
-    new_low        = low_q;
-    new_high       = high_q;
     stage_bottom   = CodeLow;
     stage_top      = CodeHigh;
-    stage_codes    = code_q;
+    stage_codes    = base_q;
 
     case (state_q)
       Idle: begin
@@ -180,6 +190,7 @@ module duty_loop #(
           mirror_d     = 1'b0;
           settle_d     = SettleWidth'(2 * SettleClocks - 1);
           start_d      = code_q;
+          base_d       = code_q;
           error_d      = 1'b0;
           chop_d       = (distance1 < distance0);
           bottom_d     = CodeLow;
@@ -198,22 +209,22 @@ module duty_loop #(
         else begin
           // the first tap goes on vref as the search starts
           state_d    = Measure;
-          sample_d   = 1'b0;
+          sample_d   = 2'd0;
           tap_low_d  = 6'd0;
           tap_high_d = NoFlip;
           tap_d      = middle(6'd0, NoFlip);
         end
       end
 
-      default: begin
+      Measure: begin
         // FLIP TAP OF THE AVERAGE
-        // The lowest tap at which the average reads below vref, 33 for none. The decision on a
-        // tap set on one edge is read two edges later.
-        if (!sample_q)
-          sample_d = 1'b1;
+        // The lowest tap at which the average reads below vref, 33 for none. A tap set on one
+        // edge is decided on the next, stored in dec_q on the one after and used on the third.
+        if (sample_q != 2'd2)
+          sample_d = sample_q + 2'd1;
         else begin
-          sample_d = 1'b0;
-          if (above)
+          sample_d = 2'd0;
+          if (dec_q)
             new_tap_low = tap_q + 6'd1;
           else
             new_tap_high = tap_q;
@@ -226,95 +237,123 @@ module duty_loop #(
             mirror_d       = 1'b1;
             state_d        = Settle;
             settle_d       = SettleWidth'(SettleClocks - 1);
-          end else if (new_tap_low == new_tap_high) begin
-            // READING
-            // The pattern against its mirror in whole taps. The code search finds the lower and
-            // then the upper edge of the band that reads zero, and the code is placed in its
-            // middle, the nearer side of the flip to within the bridge's resolution.
-            difference = 7'($signed({1'b0, pattern_flip_q}) - $signed({1'b0, new_tap_low}));
-            value      = halfway(low_q, high_q);
-            reads_up   = upper_q ? (difference > 7'sd0) : (difference >= 7'sd0);
-            if (reads_up)
-              new_high = value;
-            else
-              new_low = value + 9'sd1;
-            if (!upper_q) begin
-              if (difference > 7'sd0)
-                upper_high_d = smaller(upper_high_q, value);
-              else
-                upper_low_d = larger(upper_low_q, value + 9'sd1);
-            end
-            low_d    = new_low;
-            high_d   = new_high;
-            mirror_d = 1'b0;
-
-            // The lower edge's search has already bounded the upper edge. A reading that is not
-            // monotonic in the code could cross the bounds, so the interval is clipped.
-            if (new_low == new_high && !upper_q) begin
-              lower_edge_d = new_low;
-              upper_d      = 1'b1;
-              low_d        = smaller(larger(new_low, upper_low_d), upper_high_d);
-              high_d       = upper_high_d;
-              no_flip      = (new_low == top_q + 9'sd1);
-            end
-
-            if (!no_flip && low_d == high_d) begin
-              // STAGE END
-              result  = (lower_edge_d + low_d - 9'sd1) >>> 1;
-              no_flip = (low_d == bottom_q) || (lower_edge_d == bottom_q && low_d == top_q + 9'sd1);
-              stage_codes = codes_at(stage_q, result, code_q, centre_q);
-              stage_d     = stage_q + 2'd1;
-              upper_d     = 1'b0;
-              // codes 1 and 3 must both stay in range as they move apart
-              if (stage_q == 2'd1) begin
-                centre_d     = result;
-                stage_bottom = larger(result - 9'sd63, -9'sd64 - result);
-                stage_top    = smaller(result + 9'sd64, 9'sd63 - result);
-              end else begin
-                centre_d     = centre_q;
-                stage_bottom = CodeLow;
-                stage_top    = CodeHigh;
-              end
-              bottom_d     = stage_bottom;
-              top_d        = stage_top;
-              low_d        = stage_bottom;
-              high_d       = stage_top + 9'sd1;
-              upper_low_d  = stage_bottom;
-              upper_high_d = stage_top + 9'sd1;
-              if (stage_q == 2'd2) begin
-                code_d  = stage_codes;
-                stage_d = 2'd0;
-                state_d = Idle;
-                done_d  = 1'b1;
-              end else begin
-                code_d   = codes_at(stage_d, halfway(stage_bottom, stage_top + 9'sd1), stage_codes, centre_d);
-                state_d  = Settle;
-                settle_d = SettleWidth'(SettleClocks - 1);
-              end
-            end else if (!no_flip) begin
-              code_d   = codes_at(stage_q, halfway(low_d, high_d), code_q, centre_q);
-              state_d  = Settle;
-              settle_d = SettleWidth'(SettleClocks - 1);
-            end
-
-            if (no_flip) begin
-              // END CODE WITH NO FLIP
-              code_d  = start_q;
-              error_d = 1'b1;
-              done_d  = 1'b1;
-              state_d = Idle;
-            end
-          end
+          end else if (new_tap_low == new_tap_high)
+            state_d = Compare;
         end
       end
+
+      // READING
+      // The pattern against its mirror in whole taps. The code search finds the lower and then
+      // the upper edge of the band that reads zero, and the code is placed in its middle, the
+      // nearer side of the flip to within the bridge's resolution. The reading takes one step a
+      // clock, because the whole chain does not fit in a word clock at the slow corner and the
+      // loop has time to spare.
+      Compare: begin
+        difference = 7'($signed({1'b0, pattern_flip_q}) - $signed({1'b0, tap_low_q}));
+        positive_d = difference > 7'sd0;
+        reads_up_d = upper_q ? (difference > 7'sd0) : (difference >= 7'sd0);
+        value_d    = halfway(low_q, high_q);
+        state_d    = Narrow;
+      end
+
+      Narrow: begin
+        if (reads_up_q)
+          high_d = value_q;
+        else
+          low_d = value_q + 9'sd1;
+        if (!upper_q) begin
+          if (positive_q)
+            upper_high_d = smaller(upper_high_q, value_q);
+          else
+            upper_low_d = larger(upper_low_q, value_q + 9'sd1);
+        end
+        state_d = Edge;
+      end
+
+      // The lower edge's search has already bounded the upper edge. A reading that is not
+      // monotonic in the code could cross the bounds, so the interval is clipped.
+      Edge: begin
+        no_flip_d = 1'b0;
+        if (low_q == high_q && !upper_q) begin
+          lower_edge_d = low_q;
+          upper_d      = 1'b1;
+          low_d        = smaller(larger(low_q, upper_low_q), upper_high_q);
+          high_d       = upper_high_q;
+          no_flip_d    = (low_q == top_q + 9'sd1);
+        end
+        state_d = Close;
+      end
+
+      Close: begin
+        result_d = (lower_edge_q + low_q - 9'sd1) >>> 1;
+        if (no_flip_q)
+          state_d = StageEnd;
+        else if (low_q == high_q) begin
+          no_flip_d = (low_q == bottom_q) || (lower_edge_q == bottom_q && low_q == top_q + 9'sd1);
+          state_d   = StageEnd;
+        end else
+          state_d = Move;
+      end
+
+      StageEnd: begin
+        if (no_flip_q) begin
+          // END CODE WITH NO FLIP
+          code_d  = start_q;
+          error_d = 1'b1;
+          done_d  = 1'b1;
+          state_d = Idle;
+        end else begin
+          // STAGE END
+          stage_codes = codes_at(stage_q, result_q, base_q, centre_q);
+          stage_d     = stage_q + 2'd1;
+          upper_d     = 1'b0;
+          // codes 1 and 3 must both stay in range as they move apart
+          if (stage_q == 2'd1) begin
+            centre_d     = result_q;
+            stage_bottom = larger(result_q - 9'sd63, -9'sd64 - result_q);
+            stage_top    = smaller(result_q + 9'sd64, 9'sd63 - result_q);
+          end
+          bottom_d     = stage_bottom;
+          top_d        = stage_top;
+          low_d        = stage_bottom;
+          high_d       = stage_top + 9'sd1;
+          upper_low_d  = stage_bottom;
+          upper_high_d = stage_top + 9'sd1;
+          base_d       = stage_codes;
+          if (stage_q == 2'd2) begin
+            code_d  = stage_codes;
+            stage_d = 2'd0;
+            state_d = Idle;
+            done_d  = 1'b1;
+          end else
+            state_d = Move;
+        end
+      end
+
+      // The next code and the pattern go out together, and the detector settles on both.
+      Move: begin
+        code_d   = codes_at(stage_q, halfway(low_q, high_q), base_q, centre_q);
+        mirror_d = 1'b0;
+        state_d  = Settle;
+        settle_d = SettleWidth'(SettleClocks - 1);
+      end
+
+      default: state_d = Idle;
     endcase
 
-    word_d = (state_d == Idle) ? Clock : pattern(stage_d, mirror_d);
+    // The pad keeps its pattern while the reading is worked out.
+    if (state_d == Idle)
+      word_d = Clock;
+    else if (state_d == Settle)
+      word_d = pattern(stage_d, mirror_d);
+    else
+      word_d = word_q;
 
     // OVERRIDE
     if (ovr_we_i) begin
       code_d  = {ovr_code3_i, ovr_code2_i, ovr_code1_i};
       start_d = {ovr_code3_i, ovr_code2_i, ovr_code1_i};
+      base_d  = {ovr_code3_i, ovr_code2_i, ovr_code1_i};
     end
   end
 
@@ -326,7 +365,8 @@ module duty_loop #(
       upper_q        <= 1'b0;
       mirror_q       <= 1'b0;
       settle_q       <= '0;
-      sample_q       <= 1'b0;
+      sample_q       <= 2'd0;
+      dec_q          <= 1'b0;
       tap_low_q      <= 6'd0;
       tap_high_q     <= NoFlip;
       tap_q          <= 6'd16;
@@ -341,6 +381,12 @@ module duty_loop #(
       centre_q       <= '0;
       code_q         <= '0;
       start_q        <= '0;
+      base_q         <= '0;
+      reads_up_q     <= 1'b0;
+      positive_q     <= 1'b0;
+      value_q        <= '0;
+      result_q       <= '0;
+      no_flip_q      <= 1'b0;
       chop_q         <= 1'b0;
       error_q        <= 1'b0;
       done_q         <= 1'b0;
@@ -352,6 +398,7 @@ module duty_loop #(
       mirror_q       <= mirror_d;
       settle_q       <= settle_d;
       sample_q       <= sample_d;
+      dec_q          <= dec_i;
       tap_low_q      <= tap_low_d;
       tap_high_q     <= tap_high_d;
       tap_q          <= tap_d;
@@ -366,6 +413,12 @@ module duty_loop #(
       centre_q       <= centre_d;
       code_q         <= code_d;
       start_q        <= start_d;
+      base_q         <= base_d;
+      reads_up_q     <= reads_up_d;
+      positive_q     <= positive_d;
+      value_q        <= value_d;
+      result_q       <= result_d;
+      no_flip_q      <= no_flip_d;
       chop_q         <= chop_d;
       error_q        <= error_d;
       done_q         <= done_d;

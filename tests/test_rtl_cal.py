@@ -145,12 +145,12 @@ DUTY_FAULTS = [
     # the two patterns of a reading in opposite chop phases
     ("assign chop_o        = chop_q;", "assign chop_o        = chop_q ^ mirror_q;"),
     # starting codes not restored
-    ("code_d  = start_q;\n              error_d = 1'b1;", "error_d = 1'b1;"),
+    ("code_d  = start_q;\n          error_d = 1'b1;", "error_d = 1'b1;"),
     # mirror pattern read before the detector settles
     ("mirror_d       = 1'b1;\n            state_d        = Settle;\n            settle_d       = SettleWidth'(SettleClocks - 1);",
      "mirror_d       = 1'b1;\n            state_d        = Settle;\n            settle_d       = SettleWidth'(8);"),
     # code left on the lower edge of the band that reads zero
-    ("result  = (lower_edge_d + low_d - 9'sd1) >>> 1;", "result  = lower_edge_d;"),
+    ("result_d = (lower_edge_q + low_q - 9'sd1) >>> 1;", "result_d = lower_edge_q;"),
 ]
 
 

@@ -96,7 +96,10 @@ choose that phase (the one whose vmid flip tap lies nearer tap 16).
   together on 10101010 against 01010101 and apart on 00011110 against 01111000 (patterns by
   window, window 0 first). Each reading nulls the difference between a pattern and its mirror
   through the detector average. An end code with no flip raises duty_error and restores the
-  codes held at the start.
+  codes held at the start. duty_loop stores cmp_dec in a flop of its own and decides from that
+  copy a clock later, and it works a reading out one registered step a clock over five clocks,
+  because the whole chain does not fit in a word clock at the slow corner. The new code and
+  pattern go out together after the last step.
 - read_train finds, at the current rate, the gate position and word alignment on short bursts of
   the fixed words 0x2D and 0xB1 compared bit for bit, then sweeps the strobe delay with PRBS7
   bursts and places the code one UI below the centre of the first whole window. An empty or
@@ -182,11 +185,11 @@ that testbench and no read data), with the default DutySettleClocks of 192:
 | Step | Word clocks | Ends with |
 |---|---|---|
 | `ZQ_FULL` | 65 | codes 6 and 6 |
-| `DUTY` | 5905 | duty_error (the average never moves) |
+| `DUTY` | 6143 | duty_error (the average never moves) |
 | `READ_TRAIN`, each rate | 1057 | read_error (no data) |
 | `WAKE` from IDLE | 14 | one round |
 
-A duty run that converges takes longer, up to 15965 clocks in duty_loop_tb (Icarus, RTL, 22
+A duty run that converges takes longer, up to 16560 clocks in duty_loop_tb (Icarus, RTL, 22
 cases). A training on a live DRAM takes one burst of a few words and 32 reply clocks per gate
 position and per delay code, about 14000 clocks for eight whole gate sweeps and all 128 delay
 codes (read_train's defaults), before any retries of the word alignment. DutyTimeout and TrainTimeout (65536) leave room for both. WakeTimeout (24) is set above the
