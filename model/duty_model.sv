@@ -140,6 +140,31 @@ module duty_model (
     return worst_cycle_pct(8'b01010101);
   endfunction
 
+  // Largest delay step of tx_dcc between neighbouring codes, either edge, on the dcc table's lines
+  function automatic real largest_step_ps();
+    real largest, step;
+    int low;
+    if (!read_q) read_tables();
+    largest = 0.0;
+    low = CodeLow;
+    for (int code = CodeLow + 1; code <= CodeHigh; code++)
+      if (dcc_held_q[code - CodeLow]) begin
+        for (int rising = 0; rising < 2; rising++) begin
+          step = (dcc_ps(code, rising[0]) - dcc_ps(low, rising[0])) / real'(code - low);
+          if (step < 0.0) step = -step;
+          if (step > largest) largest = step;
+        end
+        low = code;
+      end
+    return largest;
+  endfunction
+
+  // Timing error of a phase against phi0 that the loop leaves, the mean of its rising and falling
+  // edges, because the training patterns read each phase's centre
+  function automatic real residual_ps(int phase);
+    return (phase_ps(phase, 1'b1) + phase_ps(phase, 1'b0)) / 2.0;
+  endfunction
+
   // DETECTOR
   // The target is computed again only when the pattern, a code, a skew or the supply has changed,
   // because a duty per clock edge is slow in vvp. The inputs read at an edge are those of the

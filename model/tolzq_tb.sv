@@ -637,6 +637,8 @@ module tolzq_tb;
     int unsigned read_full, write_full, read_half, write_half;
     power_up();
     print_power_up();
+    check_phase_residuals(1'b1);
+    check_codes_off_reset(1'b1);
     wait_clocks(20);
     find_write_latency();
     $display("write_latency_clocks = %0d", write_latency);
@@ -893,6 +895,58 @@ module tolzq_tb;
     $display("dqs_duty_pct = %0.3f", duty);
     check(duty >= 50.0 - DutyLimitPct && duty <= 50.0 + DutyLimitPct,
           $sformatf("worst DQS cycle %0.2f%% outside 50 +- %0.0f%%", duty, DutyLimitPct));
+    check_phase_residuals(1'b0);
+    check_codes_off_reset(1'b0);
+
+    // RETENTION
+    save_codes();
+    idle_and_wake();
+    compare_codes("idle and wake");
+    change_rate(1'b1);
+    compare_codes("rate change to half");
+    idle_and_wake();
+    compare_codes("idle and wake at half rate");
+    change_rate(1'b0);
+    compare_codes("rate change to full");
+    $display("code_changes = %0d", code_changes);
+    check(code_changes == 0, $sformatf("%0d trained code registers changed across idle, wake and rate change",
+                                       code_changes));
+    check(full_calibrations_after == 0, "a wake or rate change started a full calibration");
+  endtask
+
+  // PHASE RESIDUALS
+  // Each stage places its code in the middle of the band that reads zero, within one code of the
+  // null, so phi2 ends within one tx_dcc step, phi1 + phi3 - phi2 and phi3 - phi1 within two, and
+  // phi1 and phi3 within (1 + 2 + 2) / 2 steps. The pattern and its mirror are read in one chop
+  // phase, so the detector's offset and the comparator's cancel.
+  localparam real ResidualSteps = 2.5;
+
+  task automatic check_phase_residuals(input bit print);
+    real residual, limit;
+    limit = ResidualSteps * u_model.u_duty.largest_step_ps();
+    if (print) $display("residual_limit_ps = %0.3f", limit);
+    for (int phase = 1; phase <= 3; phase++) begin
+      residual = u_model.u_duty.residual_ps(phase);
+      if (print)
+        $display("residual_phase%0d_ps = %0.3f", phase, residual);
+      check(residual <= limit && residual >= -limit,
+            $sformatf("phi%0d is left %0.2f ps from phi0, beyond %0.2f ps", phase, residual, limit));
+    end
+  endtask
+
+  // A code at its reset value would pass the retention checks even if idle cleared it. Every
+  // skewed phase and both ZQ codes must have moved; the wake scenario skews all three phases.
+  task automatic check_codes_off_reset(input bit every_phase);
+    real skew;
+    logic [6:0] code;
+    check(pu_code != ResetCode && pd_code != ResetCode,
+          $sformatf("ZQ codes %0d/%0d, a reset value, so their retention is not tested", pu_code, pd_code));
+    for (int phase = 1; phase <= 3; phase++) begin
+      skew = (phase == 1) ? skew1_ps : (phase == 2) ? skew2_ps : skew3_ps;
+      code = (phase == 1) ? phase_code1 : (phase == 2) ? phase_code2 : phase_code3;
+      if (every_phase || skew != 0.0)
+        check(code != 7'd0, $sformatf("phase_code%0d is 0, its reset value, so its retention is not tested", phase));
+    end
   endtask
 
   // CASE: RESET DURING TRAINING

@@ -20,6 +20,7 @@ import comparator
 import dcc
 import delay_line
 import driver_impedance
+import duty_conditions
 import logic_model
 import model_parameters
 import zq
@@ -30,6 +31,7 @@ ZQ_STEP_V = (0.70, 0.665)  # the fast update's supply step
 WAKE_FIGURES = ("wake_clocks_full", "wake_clocks_half", "wake_read_clocks_full", "wake_write_clocks_full",
                 "wake_read_clocks_half", "wake_write_clocks_half", "code_changes", "wake_full_calibrations",
                 "wake_read_trainings")
+RESIDUALS = ("residual_limit_ps", "residual_phase1_ps", "residual_phase2_ps", "residual_phase3_ps")
 MODEL_CODES = ("pu_code", "pd_code", "phase_code1", "phase_code2", "phase_code3", "delay_code_full",
                "gate_full", "align_full", "delay_code_half", "gate_half", "align_half", "zq_error",
                "duty_error", "read_error", "timeout")
@@ -170,10 +172,11 @@ def dcc_sweep(folder):
     return delays
 
 
-def logic_on_model(folder, binary, vdd, parameters):
+def logic_on_model(folder, binary, parameters):
     """The logic on the model with this corner's figures: a power-up at the stepped supply for the
     settled ZQ codes, the fast update after the step, and wake at both rates with every trained
-    code compared across idle, wake and rate change."""
+    code compared across idle, wake and rate change, under the retention conditions of
+    scripts/duty_conditions.py."""
     model = folder / "model"
     settled, failed = logic_model.run(binary, "power_up", parameters, model / "power_up_stepped.log",
                                       expected=("pu_code", "pd_code"), plusargs={"vdd": ZQ_STEP_V[1]})
@@ -184,8 +187,10 @@ def logic_on_model(folder, binary, vdd, parameters):
                                              "settled_pd": int(settled["pd_code"])})
     failed += more
     wake, more = logic_model.run(binary, "wake", parameters, model / "wake.log",
-                                 expected=WAKE_FIGURES + MODEL_CODES + ("power_up_clocks",), plusargs={"vdd": vdd})
+                                 expected=WAKE_FIGURES + MODEL_CODES + ("power_up_clocks",) + RESIDUALS,
+                                 plusargs=duty_conditions.wake_plusargs())
     failed += more
+    print(f"wake_check_failures = {len(more)}")
     for text in failed:
         print(f"model check failed: {text}")
 
@@ -197,6 +202,8 @@ def logic_on_model(folder, binary, vdd, parameters):
     print(f"zq_one_step_clocks = {update['zq_one_step_clocks']:.0f}")
     for name in WAKE_FIGURES:
         print(f"{name} = {wake[name]:.0f}")
+    for name in RESIDUALS:
+        print(f"wake_{name} = {wake[name]:.3f}")
     for name in MODEL_CODES:
         print(f"model_{name} = {wake[name]:.0f}")
     print(f"model_power_up_clocks = {wake['power_up_clocks']:.0f}")
@@ -225,4 +232,4 @@ def run(folder, vdd):
     binary = logic_model.compile_model(folder / "model")
     logic = zq_calibration(folder, binary, path, vdd)
     zq_transistor_check(folder, vdd, dvt_pos, dvt_neg, logic)
-    logic_on_model(folder, binary, vdd, path)
+    logic_on_model(folder, binary, path)

@@ -14,6 +14,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import duty_conditions
 import logic_model
 import model_parameters
 from run_folder import ROOT, BenchError
@@ -176,7 +177,8 @@ def cases(folder, values, base):
     ]
     for phase in (1, 2, 3):
         for skew in (15, -15):
-            found.append((f"skew{phase}_{'plus' if skew > 0 else 'minus'}15", base, {f"skew{phase}_ps": skew}))
+            found.append((f"skew{phase}_{'plus' if skew > 0 else 'minus'}15", base,
+                          duty_conditions.skew_case_plusargs(phase, skew)))
     for offset in (45, -45):
         sign = "plus" if offset > 0 else "minus"
         found.append((f"offset_{sign}45", midway, {"offset_mv": offset}))
