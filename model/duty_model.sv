@@ -8,7 +8,8 @@
 //   t_fall(i) = i * T + x_(i mod 4)^r, ps        pad fall at the start of UI i, from phi_i's rise
 //   t_rise(i) = i * T + x_((i+2) mod 4)^f, ps    pad rise at the start of UI i, from phi_(i+2)'s fall
 //   D     = 100 * sum(t_fall - t_rise over each high pulse) / (8 * T), %   word repeated
-//   A     = v / 2 + g * (D - 50) / 1000, V        g the detector gain, mV per %
+//   P     = 100 * n * p / (8 * T), %              n high pulses, p the writer's pulse offset, ps
+//   A     = v / 2 + g * (D + P - 50) / 1000, V    g the detector gain, mV per %
 //   dv/dt = (A - v_avg) / tau                     tau the detector time constant, ns
 //
 // The average moves only while det_en_i is high and stuck_i is low; otherwise the detector's
@@ -44,6 +45,7 @@ module duty_model (
   bit  dcc_held_q[128];
   real gain_mv_per_pct_q;
   real tau_ns_q;
+  real pulse_offset_ps_q;
   bit  read_q = 1'b0;
 
   function automatic void read_tables();
@@ -60,6 +62,7 @@ module duty_model (
                code_name("dcc", index + CodeLow, "rise_ps"));
     gain_mv_per_pct_q = get("detector_gain_mv_per_pct");
     tau_ns_q = get("detector_time_constant_ns");
+    pulse_offset_ps_q = get("dqs_pulse_offset_ps");
     if (!(gain_mv_per_pct_q > 0.0) || !(tau_ns_q > 0.0))
       $fatal(1, "detector gain %g mV per %% and time constant %g ns must be positive",
              gain_mv_per_pct_q, tau_ns_q);
@@ -115,6 +118,17 @@ module duty_model (
         high_ps += edge_ps(fall, 1'b0) - edge_ps(rise, 1'b1);
       end
     return 100.0 * high_ps / (8.0 * unit_ps());
+  endfunction
+
+  // The detector averages the pad's voltage, and a high pulse on the open line carries more than its
+  // width between crossings, because the pad's rising and falling edges differ in shape. The writer's
+  // pulse offset is that excess as a width, measured on 1010 at code 0.
+  function automatic real pulse_pct(logic [7:0] word);
+    int count;
+    count = 0;
+    for (int rise = 0; rise < 8; rise++)
+      if (word[rise] && !word[(rise + 7) % 8]) count++;
+    return 100.0 * count * pulse_offset_ps_q / (8.0 * unit_ps());
   endfunction
 
   // Every cycle of a word from one rise to the next; the duty farthest from 50% is returned.
@@ -188,7 +202,7 @@ module duty_model (
       if (!read_q) read_tables();
       if (key !== key_q || skew1_ps_i != skew1_q || skew2_ps_i != skew2_q || skew3_ps_i != skew3_q
           || vdd_i != vdd_q) begin
-        target_v = vdd_i / 2.0 + gain_mv_per_pct_q * (duty_pct(dqs_word_i) - 50.0) / 1000.0;
+        target_v = vdd_i / 2.0 + gain_mv_per_pct_q * (duty_pct(dqs_word_i) + pulse_pct(dqs_word_i) - 50.0) / 1000.0;
         key_q = key;
         skew1_q = skew1_ps_i;
         skew2_q = skew2_ps_i;

@@ -522,6 +522,8 @@ module tolzq_tb;
     $display("zq_error = %0d", u_logic.zq_error);
     $display("duty_error = %0d", u_logic.duty_error);
     $display("dqs_duty_pct = %0.3f", u_model.u_duty.dqs_duty_pct());
+    $display("duty_chop = %0d", u_logic.u_duty_loop.chop_q);
+    check_phase_residuals(1'b1);
   endtask
 
   // SCENARIO: FAST ZQ UPDATE AFTER A SUPPLY STEP

@@ -38,7 +38,7 @@ MODEL_CODES = ("pu_code", "pd_code", "phase_code1", "phase_code2", "phase_code3"
 DECKS = ["benches/leg_dc.sp", "benches/driver_impedance.sp", "benches/delay_line.sp",
          "benches/comparator_offset.sp", "benches/driver_dc.sp", "benches/zq_check.sp", "benches/dcc.sp",
          "benches/duty_detector.sp", "benches/channel_pulse_write.sp", "benches/channel_pulse_read.sp",
-         "benches/slicer_timing.sp", "benches/bridge_taps.sp"]
+         "benches/slicer_timing.sp", "benches/bridge_taps.sp", "benches/dqs.sp"]
 
 
 def driver_transition(folder, vdd, trim_pu, trim_pd):
@@ -223,7 +223,9 @@ def run(folder, vdd):
     for rate, delays in strobe_delay_line(folder).items():
         model_parameters.strobe_delay(delays, rate, parameters)
     model_parameters.phase_trim(dcc_sweep(folder), parameters)
-    model_parameters.detector(bench_dqs.detector(folder, vdd), parameters)
+    gain = bench_dqs.detector(folder, vdd)
+    model_parameters.detector(gain, parameters)
+    parameters.add("dqs_pulse_offset_ps", bench_dqs.writer_pulse_offset(folder, vdd, gain, (trim_pu, trim_pd)))
     model_parameters.detector_time_constant(folder, parameters)
     channel_parameters.characterise(folder, runs, siemens, vdd, parameters)
     bench_read.slicer_aperture(folder, parameters)

@@ -1,23 +1,20 @@
 """DQS duty at the pad at the phase codes that the duty loop finds on the model, with each phase
-skewed alone by +15 ps and -15 ps.
+skewed alone by +15 ps and -15 ps and the comparator at +45 mV and at -45 mV of offset, and the
+duty detector, bridge and comparator on transistors against the model's decisions.
 
-The bench characterises at its corner every block that the model's power-up up to the duty loop
-uses: the unit leg, the bridge taps and the comparator's residual offset for the ZQ search
-(scripts/calibration.py), the detector's gain and time constant (benches/duty_detector.sp) and
-tx_dcc's delay at one code (benches/dcc.sp). The driver codes are those of the logic's ZQ search
-on the model. The pad edges come from a transistor run of the writer at phase code 0 (every case
-on 1010, and 1010 and 0101 with no skew). tolzq_logic then runs its ZQ search and duty loop on the
-model in Icarus for each case with that skew (scripts/logic_model.py). The phase codes it ends on
-are run on transistors, and the duty comes from that run, cycle by cycle at VDDQ/2 on the pad.
+The driver codes of each offset sign are those of the logic's ZQ search on the model at that
+offset, and the duty loop runs on the model at the same offset. The codes it ends on are run on
+transistors, and duty_pct is the worst cycle of either sign at VDDQ/2 on the pad.
+scripts/duty_decision.py then runs the writer into the detector, bridge and comparator at the
+trained codes of a case with every phase skewed and compares the comparator's decisions with the
+model's.
 
 The codes of scripts/duty_search.py's search on the same characterisation are printed beside them
 (TOLZQ_DUTY_PATTERNS=plan gives that search the plan's training patterns).
-
-Prints duty in %, times in ps, gain in mV per %, ripple in mV, settling and time constant in ns,
-CPU in s, codes as signed integers.
 """
 import os
 import resource
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 
 import numpy as np
@@ -25,11 +22,14 @@ import numpy as np
 import calibration
 import dcc
 import duty
+import duty_conditions
+import duty_decision
 import duty_detector
 import duty_search
 import logic_model
 import measure
 import model_parameters
+import zq
 from netlist_check import check_transistors
 from ngspice_run import ngspice
 from run_folder import BenchError, standin_names
@@ -38,7 +38,8 @@ from stimulus import START, SUPPLY_RAMP, TIME_STEP, UI, driver_controls, pwl, st
 BLOCKS = ["tx_dcc", "tx_phase_buffer", "tx_mux4", "tx_predriver", "tx_leg", "pad_esd", "duty_detector",
           "comparator", "zq_bridge"]
 DECKS = ["benches/dqs.sp", "benches/duty_detector.sp", "benches/dcc.sp", "benches/leg_dc.sp",
-         "benches/bridge_taps.sp", "benches/comparator_offset.sp"]
+         "benches/bridge_taps.sp", "benches/comparator_offset.sp", "benches/duty_decision.sp"]
+OFFSETS_MV = zq.OFFSETS_MV  # the comparator's 3-sigma offset of either sign at chop 0
 PHASE_PERIOD = 4 * UI
 SKEW = 15e-12
 CODE_BITS = 7
@@ -47,6 +48,7 @@ TRIM_CODE = 39           # tx_dcc code run on its own, about 18 ps at tt
 SETTLE_TOLERANCE = 0.5e-3  # V, detector settling
 LOGIC_SCENARIO = "duty"  # power-up from reset to the end of the duty loop
 LOGIC_CLOCKS = 60000  # word clocks a power-up on the model may take
+LOGIC_WORKERS = 3
 
 # SEGMENT TIMING
 # Every segment is measured over its last phase period and the rise that closes its last cycle.
@@ -60,10 +62,14 @@ TAIL = 1.5 * UI          # window runs on past its period to the closing rise
 RUN_TAIL = 400e-12       # simulated after the last boundary, for a phase-to-pad delay up to 450 ps
 FIRST = 2.0              # phase periods: the line charges from the supply ramp, 0.5 ns before
 PATTERN = 2.5            # after a change of pattern, whose odd cycle reflects for longer
+PLAIN = PATTERN + 1      # plain 1010, whose last two periods give the writer's pulse offset
 CASE = 2.5               # after one phase moves by the skew
 CORRECTED = 2.5          # after a change of codes that moves no phase by more than SMALL_CHANGE
 MOVED = 2.5              # after every phase moves together, as between corrected cases with phi0 early and late
 SMALL_CHANGE = 3e-12
+
+PULSE_DRIFT = 0.3e-3     # V, the pad's mean over the pulse offset's window and the phase period before
+PULSE_GUESS = 250e-12    # phase-to-pad delay taken for the pulse offset's window in the short run
 
 # Largest drift of the pad over a measured period. A rise that is still 1 ps from its settled time
 # moves a cycle's duty by 0.4% at most.
@@ -275,29 +281,30 @@ def search_run():
     tx_dcc delays the latch clocks by about 100 ps, so a new pattern would reach the window that
     closes the last cycle before it; 0101 comes first, where no cycle is measured.
     """
-    segments = [Segment("0101", FIRST), Segment("1010", PATTERN)]
+    segments = [Segment("0101", FIRST), Segment("1010", PLAIN)]
     segments += [Segment("1010", CASE, phase, sign * SKEW) for phase, sign in CASES]
     return Run("dqs_search", segments, SEARCH_LEAD)
 
 
-def final_run(found, delays):
-    """Every case at its codes on 1010, the cases that move every phase at the ends, so that only
-    the first and last change of case moves the whole strobe."""
-    timings = {case: np.array(duty_search.timing(case, codes, delays, SKEW * 1e12))
-               for case, codes in found.items()}
-    order = sorted(CASES, key=lambda case: float(np.mean(timings[case])))
+def final_run(found, delays, name="dqs_final"):
+    """Every case at its codes on 1010, found as {key: (case, codes)}, the cases that move every phase
+    at the ends, so that only the first and last change of case moves the whole strobe; returns the
+    run and the keys in its order."""
+    timings = {key: np.array(duty_search.timing(case, codes, delays, SKEW * 1e12))
+               for key, (case, codes) in found.items()}
+    order = sorted(found, key=lambda key: float(np.mean(timings[key])))
     segments, previous = [], None
-    for case in order:
+    for key in order:
         if previous is None:
             periods = FIRST
-        elif np.max(np.abs(timings[case] - timings[previous])) > SMALL_CHANGE * 1e12:
+        elif np.max(np.abs(timings[key] - timings[previous])) > SMALL_CHANGE * 1e12:
             periods = MOVED
         else:
             periods = CORRECTED
-        phase, sign = case
-        segments.append(Segment("1010", periods, phase, sign * SKEW, found[case]))
-        previous = case
-    return Run("dqs_final", segments, FINAL_LEAD), order
+        (phase, sign), codes = found[key]
+        segments.append(Segment("1010", periods, phase, sign * SKEW, codes))
+        previous = key
+    return Run(name, segments, FINAL_LEAD), order
 
 
 def phase_to_pad(wave, vdd, run):
@@ -331,7 +338,8 @@ def phase_to_pad(wave, vdd, run):
 
 def pad_response(folder, vdd, trims):
     """The pad's response to each phase's timing from one writer run at code 0 (duty_search.Response),
-    the worst cycle of every case, the phase-to-pad delay (s), CPU (s) and time simulated (ns)."""
+    the worst cycle of every case, the phase-to-pad delay (s), CPU (s), time simulated (ns), and the
+    trace with the measured period of plain 1010."""
     run = search_run()
     wave, cpu = run_writer(folder, vdd, run, trims)
     delay = phase_to_pad(wave, vdd, run)
@@ -348,7 +356,46 @@ def pad_response(folder, vdd, trims):
     print(f"phase_to_pad_ps = {delay * 1e12:.2f}")
     print(f"search_drift_ps = {max(drifts) * 1e12:.3f}")
     response = duty_search.Response(plain, inverse, cases, SKEW * 1e12)
-    return response, delay, uncorrected, cpu, run.stop() * 1e9
+    return response, delay, uncorrected, cpu, run.stop() * 1e9, wave, periods[1]
+
+
+def window_mean(wave, window):
+    """Mean of the pad (V) over a window, the trace drawn straight between its points."""
+    time, values = np.asarray(wave["time"], float), np.asarray(wave["v(dqs)"], float)
+    start, stop = window
+    if not (time[0] <= start < stop <= time[-1]):
+        raise BenchError(f"the window {start * 1e9:.3f} to {stop * 1e9:.3f} ns lies outside the trace")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    levels = np.concatenate(([np.interp(start, time, values)], values[inside], [np.interp(stop, time, values)]))
+    return float(np.trapezoid(levels, points) / (stop - start))
+
+
+def pulse_offset(wave, vdd, gain, window):
+    """The writer's pulse offset (ps): the pad's mean over whole phase periods of 1010 at code 0
+    above VDDQ/2, as the width that each high pulse adds through the detector's gain. The phase
+    period before the window must give the same mean within PULSE_DRIFT, or the pad has not settled."""
+    start, stop = window
+    periods = (stop - start) / PHASE_PERIOD
+    if abs(periods - round(periods)) > 1e-6 or round(periods) < 1:
+        raise BenchError(f"a window of {(stop - start) * 1e12:.1f} ps holds no whole number of phase periods")
+    mean = window_mean(wave, window)
+    before = window_mean(wave, (start - PHASE_PERIOD, stop - PHASE_PERIOD))
+    if abs(mean - before) > PULSE_DRIFT:
+        raise BenchError(f"the pad's mean moves {abs(mean - before) * 1e3:.3f} mV from one phase period to the next")
+    percent = (mean - vdd / 2) * 1e3 / gain
+    return percent / 100 * 2 * UI * 1e12
+
+
+def writer_pulse_offset(folder, vdd, gain, trims):
+    """The writer's pulse offset (ps) from a short run of 0101 and 1010 at code 0, for a bench that
+    runs no other writer transient."""
+    run = Run("dqs_pulse", [Segment("0101", FIRST), Segment("1010", PLAIN)], SEARCH_LEAD)
+    wave, _ = run_writer(folder, vdd, run, trims)
+    end = run.bounds()[-1] + PULSE_GUESS
+    found = pulse_offset(wave, vdd, gain, (end - PHASE_PERIOD, end))
+    print(f"dqs_pulse_offset_ps = {found:.3f}")
+    return found
 
 
 # DUTY LOOP ON THE MODEL
@@ -363,39 +410,42 @@ def case_skews(case):
     return {other: skew if other == phase else 0.0 for other in (1, 2, 3)}
 
 
-def duty_parameters(folder, path, gain, delays, zq_figures):
+def duty_parameters(folder, path, gain, delays, zq_figures, pulse_offset_ps):
     """The parameter file of the duty loop's runs: this bench's ZQ figures, dcc line, detector gain
-    and time constant."""
+    and time constant, and the writer's pulse offset."""
     parameters = model_parameters.Parameters()
     for name, value in zq_figures.values.items():
         parameters.add(name, value)
     delays.table(parameters)
     model_parameters.detector(gain, parameters)
     model_parameters.detector_time_constant(folder, parameters)
+    parameters.add("dqs_pulse_offset_ps", pulse_offset_ps)
     parameters.write(path, os.environ.get("SIGNOFF_CORNER", "unknown"), "the dqs bench")
 
 
-def logic_codes(folder, vdd, parameters):
-    """The phase codes that tolzq_logic's duty loop ends on in a power-up on the model, for every
-    case: ({case: codes}, count of cases that ended with duty_error, {case: (pu, pd)})."""
-    # vvp runs inside the log's folder, so the binary's path must not be relative
-    work = (folder / "logic").resolve()
-    binary = logic_model.compile_model(work)
+def logic_codes(binary, work, vdd, parameters, offset_mv, sign):
+    """The phase codes that tolzq_logic's duty loop ends on in a power-up on the model with the
+    comparator offset given, for every case: ({case: codes}, count of cases that ended with
+    duty_error, {case: (pu, pd)})."""
     wanted = ("phase_code1", "phase_code2", "phase_code3", "duty_error", "pu_code", "pd_code")
-    found, errors, failed, trims = {}, 0, 0, {}
-    for case in CASES:
-        name = case_name(*case)
-        plusargs = {"vdd": f"{vdd:.4f}"}
+
+    def one(case):
+        plusargs = {"vdd": f"{vdd:.4f}", "offset_mv": f"{offset_mv:g}"}
         plusargs |= {f"skew{phase}_ps": f"{skew:.3f}" for phase, skew in case_skews(case).items()}
-        figures, failures = logic_model.run(binary, LOGIC_SCENARIO, parameters, work / f"{name}.log", wanted,
-                                            plusargs, LOGIC_CLOCKS)
+        return logic_model.run(binary, LOGIC_SCENARIO, parameters, work / f"{case_name(*case)}_{sign}.log", wanted,
+                               plusargs, LOGIC_CLOCKS)
+
+    with ThreadPoolExecutor(LOGIC_WORKERS) as pool:
+        results = dict(zip(CASES, pool.map(one, CASES)))
+    found, errors, failed, trims = {}, 0, 0, {}
+    for case, (figures, failures) in results.items():
         found[case] = tuple(int(figures[f"phase_code{phase}"]) for phase in (1, 2, 3))
         trims[case] = (int(figures["pu_code"]), int(figures["pd_code"]))
         for failure in failures:
-            print(f"logic on the model, {name}: {failure}")
+            print(f"logic on the model, {case_name(*case)} {sign}: {failure}")
         errors += int(figures["duty_error"])
         failed += len(failures)
-    print(f"logic_failures = {failed}")
+    print(f"logic_failures_{sign} = {failed}")
     return found, errors, trims
 
 
@@ -420,49 +470,116 @@ def search_codes(response, delays, gain, plan):
     print(f"search_errors = {errors}")
 
 
+def zq_trims(folder, vdd):
+    """The logic's ZQ search on the model at each offset sign: ({sign: (pu, pd)}, the ZQ figures)."""
+    figures = model_parameters.Parameters()
+    calibration.zq_characterisation(folder, figures)
+    path = folder / "zq_model_parameters.txt"
+    figures.write(path, os.environ.get("SIGNOFF_CORNER", "unknown"), "the ZQ figures of this bench")
+    binary = logic_model.compile_model(folder / "zq_logic")
+    found = {}
+    for sign, offset_mv in OFFSETS_MV.items():
+        codes = zq.logic_search(binary, path, folder, vdd, offset_mv, f"zq_logic_{sign}")
+        if codes["zq_error"]:
+            raise BenchError(f"the logic's ZQ search on the model ended with zq_error at {offset_mv:g} mV")
+        found[sign] = (codes["pu_code"], codes["pd_code"])
+        print(f"trim_pu_code_{sign} = {codes['pu_code']}")
+        print(f"trim_pd_code_{sign} = {codes['pd_code']}")
+    return found, figures
+
+
+def final_runs(folder, vdd, found, trims, delays, delay):
+    """The writer at every sign's codes for every case, one run for each pair of driver codes and
+    each distinct set of phase codes once: ({(sign, case): worst cycle}, [drift s], CPU s, ns)."""
+    worst, drifts, cpu, simulated = {}, [], 0.0, 0.0
+    for pair in sorted(set(trims.values())):
+        signs = [sign for sign in OFFSETS_MV if trims[sign] == pair]
+        keys = {(case, found[sign][case]) for sign in signs for case in CASES}
+        run, order = final_run({key: key for key in keys}, delays, f"dqs_final_{'_'.join(signs)}")
+        wave, used = run_writer(folder, vdd, run, pair)
+        cpu += used
+        simulated += run.stop() * 1e9
+        cycles = {}
+        for key, window in zip(order, run.windows(delay)):
+            cycles[key], drift = worst_cycle(wave, vdd, window)
+            drifts.append(drift)
+        for sign in signs:
+            for case in CASES:
+                worst[(sign, case)] = cycles[(case, found[sign][case])]
+    return worst, drifts, cpu, simulated
+
+
+def decision_comparison(folder, vdd, binary, parameters, figures, delay):
+    """The detector deck's decisions against the model's, with the comparator as drawn (no
+    mismatch, so the model's offset at chop 0 is its residual) and every phase skewed."""
+    residual = figures.values["comparator_residual_mv"]
+    skews = duty_conditions.WAKE_SKEWS_PS
+    plusargs = {"vdd": f"{vdd:.4f}", "offset_mv": f"{residual:g}"}
+    plusargs |= {f"skew{phase}_ps": f"{skew:g}" for phase, skew in skews.items()}
+    wanted = ("phase_code1", "phase_code2", "phase_code3", "duty_error", "pu_code", "pd_code", "duty_chop")
+    found, failures = logic_model.run(binary, LOGIC_SCENARIO, parameters, folder / "logic" / "decision.log", wanted,
+                                      plusargs, LOGIC_CLOCKS)
+    if failures or found["duty_error"]:
+        raise BenchError(f"the duty loop on the model failed for the decision deck: {failures or 'duty_error'}")
+    trained = tuple(int(found[f"phase_code{phase}"]) for phase in (1, 2, 3))
+    trims = (int(found["pu_code"]), int(found["pd_code"]))
+    for phase, code in zip((1, 2, 3), trained):
+        print(f"decision_trained_phase_code{phase} = {code}")
+    return duty_decision.compare(folder, vdd, os.environ.get("SIGNOFF_CORNER", "unknown"), parameters, residual,
+                                 trims, trained, skews, int(found["duty_chop"]), delay)
+
+
 def run(folder, vdd):
     check_transistors(folder, BLOCKS, DECKS)
     if standin_names():
         raise BenchError("the duty codes need transistor blocks; unset TOLZQ_STANDIN")
-    *trims, zq_figures = calibration.logic_trims(folder, vdd)
+    trims, zq_figures = zq_trims(folder, vdd)
     gain = detector(folder, vdd)
     plan = duty_search.PLANS[patterns()]
 
     # CODE 0, EVERY CASE
-    response, delay, uncorrected, cpu, simulated = pad_response(folder, vdd, trims)
+    first = next(iter(OFFSETS_MV))
+    response, delay, uncorrected, cpu, simulated, wave, plain = pad_response(folder, vdd, trims[first])
     print(f"duty_uncorrected_pct = {duty.worst(list(uncorrected.values())).duty:.3f}")
+    offset_ps = pulse_offset(wave, vdd, gain, plain)
+    print(f"dqs_pulse_offset_ps = {offset_ps:.3f}")
 
-    # DUTY LOOP ON THE MODEL
+    # DUTY LOOP ON THE MODEL AT EACH OFFSET
     delays = TrimDelays(folder)
     print(f"dcc_cpu_s = {delays.cpu:.1f}")
     parameters = folder / "model_parameters_duty.txt"
-    duty_parameters(folder, parameters, gain, delays, zq_figures)
+    duty_parameters(folder, parameters, gain, delays, zq_figures, offset_ps)
+    work = (folder / "logic").resolve()
+    binary = logic_model.compile_model(work)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    found, errors, searched = logic_codes(folder, vdd, parameters)
+    found, errors = {}, 0
+    for sign, offset_mv in OFFSETS_MV.items():
+        found[sign], failed, searched = logic_codes(binary, work, vdd, parameters, offset_mv, sign)
+        errors += failed
+        # The driver runs at the codes of the ZQ search alone, and each power-up must find them again
+        if moved := [case for case, pair in searched.items() if pair != trims[sign]]:
+            raise BenchError(f"the power-up of {case_name(*moved[0])} at {offset_mv:g} mV found driver codes "
+                             f"{searched[moved[0]]}, not {trims[sign]}")
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    # The driver ran at the codes of the ZQ search alone, and each power-up must find them again
-    if moved := [case for case, pair in searched.items() if pair != tuple(trims)]:
-        raise BenchError(f"the power-up of {case_name(*moved[0])} found driver codes {searched[moved[0]]}, "
-                         f"not {tuple(trims)}")
     print(f"duty_errors = {errors}")
     print(f"logic_cpu_s = {(after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime):.1f}")
     search_codes(response, delays, gain, plan)
 
-    # FOUND CODES, EVERY CASE
-    final, order = final_run(found, delays)
-    wave, final_cpu = run_writer(folder, vdd, final, trims)
-    worst, drifts = [], []
-    for case, window in zip(order, final.windows(delay)):
-        cycle, drift = worst_cycle(wave, vdd, window)
-        worst.append(cycle)
-        drifts.append(drift)
-        name = case_name(*case)
+    # FOUND CODES, EVERY CASE AND OFFSET
+    worst, drifts, final_cpu, final_ns = final_runs(folder, vdd, found, trims, delays, delay)
+    for (sign, case), cycle in sorted(worst.items()):
+        name = f"{case_name(*case)}_{sign}"
         print(f"duty_pct_{name} = {cycle.duty:.3f}")
-        for phase, code in zip((1, 2, 3), found[case]):
+        for phase, code in zip((1, 2, 3), found[sign][case]):
             print(f"phase_code{phase}_{name} = {code}")
+    for sign in OFFSETS_MV:
+        print(f"duty_pct_{sign} = {duty.worst([cycle for key, cycle in worst.items() if key[0] == sign]).duty:.3f}")
     print(f"final_drift_ps = {max(drifts) * 1e12:.3f}")
-    print(f"duty_pct = {duty.worst(worst).duty:.3f}")
-    print(f"dqs_cycles = {4 * len(CASES)}")
-    simulated += final.stop() * 1e9
+    print(f"duty_pct = {duty.worst(list(worst.values())).duty:.3f}")
+    print(f"dqs_cycles = {2 * len(worst)}")
+    simulated += final_ns
     print(f"writer_cpu_s = {cpu + final_cpu:.1f}")
     print(f"writer_cpu_s_per_ns = {(cpu + final_cpu) / simulated:.2f}")
+
+    # DETECTOR, COMPARATOR AND BRIDGE ON TRANSISTORS AGAINST THE MODEL
+    decision_comparison(folder, vdd, binary, parameters, zq_figures, delay)

@@ -114,11 +114,12 @@ def zq_figures():
 def test_duty_parameters_hold_the_bench_own_figures(tmp_path):
     detector_record(tmp_path, 17e-9)
     path = tmp_path / "duty.txt"
-    bench_dqs.duty_parameters(tmp_path, path, 7.01, trim_delays(18.0, 17.0), zq_figures())
+    bench_dqs.duty_parameters(tmp_path, path, 7.01, trim_delays(18.0, 17.0), zq_figures(), 1.9)
     values = model_parameters.read(path)
     assert values["rref_ohm"] == 242.4 and values["comparator_residual_mv"] == 2.2
     assert values["bridge_vmid_ratio"] == 0.5
     assert values["detector_gain_mv_per_pct"] == 7.01
+    assert values["dqs_pulse_offset_ps"] == 1.9
     assert values["detector_time_constant_ns"] == pytest.approx(17.0, rel=1e-3)
     # the bench's straight line through code 0 and code 39, at both end codes
     assert values["dcc_code0_rise_ps"] == 0.0
@@ -130,7 +131,7 @@ def test_duty_parameters_hold_the_bench_own_figures(tmp_path):
 
 def test_duty_parameters_need_the_detector_record(tmp_path):
     with pytest.raises(MeasureError):
-        bench_dqs.duty_parameters(tmp_path, tmp_path / "duty.txt", 7.01, trim_delays(18.0, 17.0), zq_figures())
+        bench_dqs.duty_parameters(tmp_path, tmp_path / "duty.txt", 7.01, trim_delays(18.0, 17.0), zq_figures(), 1.9)
 
 
 def test_duty_parameters_refuse_a_figure_given_twice(tmp_path):
@@ -138,4 +139,45 @@ def test_duty_parameters_refuse_a_figure_given_twice(tmp_path):
     figures = zq_figures()
     figures.add("detector_gain_mv_per_pct", 7.5)
     with pytest.raises(BenchError):
-        bench_dqs.duty_parameters(tmp_path, tmp_path / "duty.txt", 7.01, trim_delays(18.0, 17.0), figures)
+        bench_dqs.duty_parameters(tmp_path, tmp_path / "duty.txt", 7.01, trim_delays(18.0, 17.0), figures, 1.9)
+
+
+# WRITER'S PULSE OFFSET
+def toggle(width_extra, drift=0.0, stop=3e-9):
+    """1010 from 0 to VDD with 10 ps edges, each high pulse wider by width_extra (s), the whole
+    trace rising by drift (V/s)."""
+    points, moment = [], 0.0
+    while moment < stop:
+        rise, fall = moment, moment + UI + width_extra
+        points += [(rise, 0.0), (rise + 10e-12, VDD), (fall, VDD), (fall + 10e-12, 0.0)]
+        moment += 2 * UI
+    time, values = np.array(points).T
+    return {"time": time, "v(dqs)": values + drift * time}
+
+
+def test_pulse_offset_known_answer_both_signs():
+    window = (1.5e-9, 2e-9)
+    assert bench_dqs.pulse_offset(toggle(2e-12), VDD, 7.0, window) == pytest.approx(2.0, abs=1e-3)
+    assert bench_dqs.pulse_offset(toggle(-2e-12), VDD, 7.0, window) == pytest.approx(-2.0, abs=1e-3)
+    # a detector gain twice as steep reads the same mean as half the width
+    assert bench_dqs.pulse_offset(toggle(2e-12), VDD, 14.0, window) == pytest.approx(1.0, abs=1e-3)
+
+
+def test_pulse_offset_refuses_a_moving_pad():
+    with pytest.raises(BenchError, match="moves"):
+        bench_dqs.pulse_offset(toggle(0.0, drift=1e6), VDD, 7.0, (1.5e-9, 2e-9))
+
+
+def test_pulse_offset_refuses_part_of_a_period():
+    with pytest.raises(BenchError, match="whole number"):
+        bench_dqs.pulse_offset(toggle(0.0), VDD, 7.0, (1.5e-9, 1.75e-9))
+
+
+def test_window_mean_refuses_a_window_off_the_trace():
+    with pytest.raises(BenchError, match="outside"):
+        bench_dqs.window_mean(toggle(0.0, stop=1e-9), (0.8e-9, 1.3e-9))
+
+
+def test_pulse_offset_needs_the_period_before():
+    with pytest.raises(BenchError, match="outside"):
+        bench_dqs.pulse_offset(toggle(0.0), VDD, 7.0, (0.2e-9, 0.7e-9))

@@ -1,0 +1,338 @@
+import resource
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, replace
+
+import logic_model
+from ngspice_run import ngspice, printed
+from run_folder import ROOT, BenchError
+from stimulus import START, SUPPLY_RAMP, TIME_STEP, UI, WORD_PERIOD, driver_controls, phase_codes, pwl, static
+
+DECK = "root/benches/duty_decision.sp"
+PROBE_TOP = "duty_probe_tb"
+PROBE_FILES = [ROOT / "model" / name for name in ("parameters.sv", "duty_model.sv", "zq_model.sv", "duty_probe_tb.sv")]
+
+# TRAINING PATTERNS
+# duty_loop's words by stage (bit i leaves in UI i): the pattern, then its mirror. Each stage moves
+# its own codes: phase_code2 alone, then phase_code1 and phase_code3 together and apart.
+STAGES = (("phase2", 0b0011_1100, 0b0000_1111), ("together", 0b0101_0101, 0b1010_1010),
+          ("apart", 0b0111_1000, 0b0001_1110))
+STEPS = (-1, 0, 1)  # from the trained value
+
+# TIMING OF THE LOGIC
+# The logic changes tap and chop a kit flop's clock-to-q after the falling edge of clk_word and
+# reads dec on the next falling edge. Clock-to-q of DFFHQNx1 from the kit's LVT NLDM Liberty at
+# 20 ps of clock transition and 2.88 fF, the mean of the rising and falling output.
+CLOCK_TO_Q_PS = {"tt": 50.0, "ss": 71.0, "ff": 37.0}
+EDGE = 15e-12
+LOGIC_HIGH, LOGIC_LOW = 0.8, 0.2
+
+# Bit i of a word is sent in mux window i mod 4, as the duty model and benches/dqs.sp take it, so
+# each word leaves the pad one phase-to-pad delay after its clock edge.
+# Nibble bit k must hold while its latch closes at the fall of phi_k. It changes 2 UI earlier, at
+# the rise of phi_k at the source plus the phase lines' delay (tx_dcc and the buffers, 145 to 216 ps
+# over the corners), which leaves at least 90 ps either way.
+LINE_DELAY = 180e-12
+
+# DETECTOR START
+# The line charges from the supply ramp with the detector off. The detector is switched on in the
+# middle of a run of equal bits at the pad, where its input ripple crosses its mean, so that a
+# detector started at its settled level stays on its periodic orbit.
+DETECTOR_EARLIEST = START + 1.25 * WORD_PERIOD
+SETTLED_MV = 0.2          # largest distance of the average from its settled level at a decision
+RUNS = 3                  # runs a point may take to start within that distance
+WORKERS = 3
+
+
+@dataclass(frozen=True)
+class Point:
+    """One pattern on the pad at one set of phase codes, and the taps decided against it."""
+    name: str
+    word: int
+    codes: tuple
+    skews: dict       # ps of phi1..phi3 against phi0 at the source
+    chop: int
+    taps: tuple = ()
+    level: float = 0.0  # V, the detector's starting level
+    stage: int = 0
+    step: int = 0       # from the stage's trained value
+
+
+def pattern(word):
+    """A word of duty_loop as bits by UI, UI 0 first."""
+    if not 0 < word < 255:
+        raise ValueError(f"{word} is no training word")
+    return "".join(str(word >> bit & 1) for bit in range(8))
+
+
+# PLAN
+def stage_values(trained):
+    """The value each stage's search ends on, from the trained codes (phase_code1..3)."""
+    first, second, third = trained
+    if (first + third) % 2:
+        raise BenchError(f"codes {trained}: phase_code1 and phase_code3 do not sit symmetrically about a centre")
+    return second, (first + third) // 2, (third - first) // 2
+
+
+def stage_codes(stage, value, trained):
+    """Phase codes while the stage reads at one value; a power-up starts from codes 0."""
+    _, second, _ = trained
+    centre = stage_values(trained)[1]
+    if stage == 0:
+        return (0, value, 0)
+    if stage == 1:
+        return (value, second, value)
+    return (centre - value, second, centre + value)
+
+
+def plan(trained, skews, chop):
+    """Each stage's pattern and mirror at its trained value and one step either side, named
+    <stage>_<value>_<pattern or mirror> with m for a minus sign."""
+    found = []
+    for stage, (title, word, mirror) in enumerate(STAGES):
+        trained_value = stage_values(trained)[stage]
+        for step in STEPS:
+            value = trained_value + step
+            codes = stage_codes(stage, value, trained)
+            if not all(-64 <= code <= 63 for code in codes):
+                raise BenchError(f"{title}: codes {codes} leave the code range")
+            label = f"m{-value}" if value < 0 else f"{value}"
+            for kind, shown in (("pattern", word), ("mirror", mirror)):
+                found.append(Point(f"{title}_{label}_{kind}", shown, codes, dict(skews), chop, stage=stage, step=step))
+    return found
+
+
+# MODEL
+def model_points(folder, parameters, vdd, offset_mv, points):
+    """{name: (average V, flip tap)} of the model's detector and comparator at every point."""
+    work = (folder / "probe").resolve()
+    binary = logic_model.compile_model(work, PROBE_FILES, top=PROBE_TOP)
+    rows = [f"{point.name} {point.word} {' '.join(str(code) for code in point.codes)} "
+            f"{' '.join(f'{point.skews.get(phase, 0.0):g}' for phase in (1, 2, 3))} {point.chop}" for point in points]
+    (work / "points.txt").write_text("\n".join(rows) + "\n")
+    expected = [f"{point.name}_{figure}" for point in points for figure in ("avg_mv", "flip_tap", "decision_changes")]
+    figures, failures = logic_model.run(binary, "probe", parameters, work / "probe.log", expected,
+                                        {"points": work / "points.txt", "vdd": f"{vdd:.4f}", "offset_mv": f"{offset_mv:g}"})
+    if failures or figures.get("points") != len(points):
+        raise BenchError(f"the model's probe did not read every point; see {work / 'probe.log'}")
+    found = {}
+    for point in points:
+        flip = int(figures[f"{point.name}_flip_tap"])
+        if figures[f"{point.name}_decision_changes"] > 1:
+            raise BenchError(f"{point.name}: the model's decisions are not monotonic in the tap")
+        found[point.name] = (figures[f"{point.name}_avg_mv"] * 1e-3, flip)
+    return found
+
+
+def model_decision(flip, tap):
+    """The model reads the average above vref at every tap below its flip tap."""
+    return int(tap < flip)
+
+
+def flip_taps(flip):
+    """The taps on either side of the flip, the two decisions that place the average in its tap."""
+    low = min(max(flip, 1), 32)
+    return (low - 1, low)
+
+
+# DECK
+def run_middles(bits):
+    """Positions (UI from UI 0) of the middles of every run of equal bits in a periodic pattern."""
+    length = len(bits)
+    starts = [index for index in range(length) if bits[index] != bits[index - 1]]
+    if not starts:
+        raise ValueError(f"pattern {bits} has no edge")
+    ends = starts[1:] + [starts[0] + length]
+    return sorted(((start + end) / 2) % length for start, end in zip(starts, ends))
+
+
+def layout(bits, pad_offset, slots):
+    """(detector on, rising edges of the decision slots): the detector starts in the middle of a run
+    at the pad, at least a quarter clock before the first decision, and as early as the line allows."""
+    for first in (START + count * WORD_PERIOD for count in range(1, 8)):
+        for middle in run_middles(bits):
+            on = START + pad_offset + middle * UI
+            on += -(-(DETECTOR_EARLIEST - on) // WORD_PERIOD) * WORD_PERIOD
+            if on <= first - WORD_PERIOD / 4:
+                return on, [first + slot * WORD_PERIOD for slot in range(slots)]
+    raise BenchError(f"no start for the detector on pattern {bits}")
+
+
+def nibble_edges(bits, stop):
+    """[(time, bit)] of d0..d3; nibble bit k carries source window n, n = k + 2 mod 4."""
+    lines = []
+    for bit in range(4):
+        edges, window = [], bit + 2
+        while START + (window - 2) * UI + LINE_DELAY < stop:
+            edges.append((max(START + (window - 2) * UI + LINE_DELAY, 0.0), int(bits[window % 8])))
+            window += 4
+        lines.append(edges)
+    return lines
+
+
+def level_lines(name, edges, vdd):
+    """A logic level behind 1 kohm and 1 fF of wire, at the first edge's value from the start."""
+    state = edges[0][1]
+    points = [(0.0, 0.0), (SUPPLY_RAMP, state * vdd)]
+    for moment, bit in edges[1:]:
+        if bit != state:
+            points += [(moment, state * vdd), (moment + EDGE, bit * vdd)]
+            state = bit
+    body = " ".join(f"{moment:.6g} {value:.6g}" for moment, value in points)
+    return [f"V{name}_level {name}_level 0 PWL({body})", f"R{name}_source {name}_level {name} 1k",
+            f"C{name}_wire {name} 0 1f"]
+
+
+def phase_sources(vdd, skews, stop):
+    lines = []
+    period = 4 * UI
+    for phase in range(4):
+        first = START + phase * UI + skews.get(phase, 0.0) * 1e-12
+        count = int((stop - first) / (period / 2)) + 4
+        edges = [(first + n * period / 2, (n + 1) % 2) for n in range(-4, count)]
+        initial = vdd * (((0.0 - first) % period) < period / 2)
+        lines.append(pwl(f"Vph{phase}_src", f"ph{phase}_src", [edge for edge in edges if edge[0] > 0], vdd, initial))
+    return lines
+
+
+def stimulus(vdd, point, trims, corner, pad_offset):
+    """The sources of benches/duty_decision.sp, with (stop, edges) of the run."""
+    if corner not in CLOCK_TO_Q_PS:
+        raise BenchError(f"no kit flop clock-to-q for corner {corner!r}")
+    if not point.taps or any(not 0 <= tap <= 32 for tap in point.taps) or point.chop not in (0, 1):
+        raise BenchError(f"{point.name}: taps {point.taps} and chop {point.chop} are no comparison")
+    bits = pattern(point.word)
+    on, edges = layout(bits, pad_offset, len(point.taps))
+    stop = edges[-1] + WORD_PERIOD / 2 + 20e-12
+    delay = CLOCK_TO_Q_PS[corner] * 1e-12
+    lines = [f".param tstop={stop:.6g} tstep={TIME_STEP:.6g} ic_level={point.level:.6g}",
+             f".csparam slots={len(edges)}", f".csparam first_edge={edges[0]:.6g}",
+             f".csparam slot_time={WORD_PERIOD:.6g}", f".csparam read_delay={WORD_PERIOD / 2:.6g}"]
+    lines += phase_sources(vdd, point.skews, stop)
+    clock = [(START + n * WORD_PERIOD / 2, (n + 1) % 2) for n in range(int((stop - START) / (WORD_PERIOD / 2)) + 2)]
+    lines.append(pwl("Vclk_word_src", "clk_word_src", clock, vdd, 0.0))
+    lines += driver_controls(vdd, *trims, enable=1)
+    lines += phase_codes(vdd, point.codes)
+    for bit, nibble in enumerate(nibble_edges(bits, stop)):
+        lines += level_lines(f"d{bit}", nibble, vdd)
+    lines += level_lines("detector_en", [(0.0, 0), (on - EDGE / 2, 1)], vdd)
+    lines += static("sel0", 1, vdd) + static("sel1", 1, vdd) + static("chop", point.chop, vdd)
+    for bit in range(6):
+        levels = [(0.0, point.taps[0] >> bit & 1)]
+        levels += [(edge - WORD_PERIOD / 2 + delay, tap >> bit & 1) for edge, tap in zip(edges[1:], point.taps[1:])]
+        lines += level_lines(f"s{bit}", levels, vdd)
+    return "\n".join(lines) + "\n", stop, edges
+
+
+@dataclass
+class Run:
+    decisions: list     # 1 where dec read the average above vref
+    averages: list      # V, mean of avg over the clock centred on each decision
+    settled: float      # V, the detector's settled level from the last clock
+    simulated: float    # s
+
+
+def run_deck(folder, vdd, point, trims, corner, pad_offset):
+    """One transient of the point in its own folder."""
+    folder.mkdir(parents=True, exist_ok=True)
+    for name in ("header.spice", "cells.spice", "standins.spice", "root"):
+        link = folder / name
+        if not link.is_symlink():
+            link.symlink_to((folder.parent.parent / name).resolve())
+    text, stop, _ = stimulus(vdd, point, trims, corner, pad_offset)
+    (folder / "duty_decision_stimulus.spice").write_text(text)
+    log = ngspice(folder, DECK, "duty_decision.log")
+    decisions, averages = [], []
+    for slot in range(len(point.taps)):
+        level = printed(log, f"dec_{slot}")
+        if LOGIC_LOW * vdd < level < LOGIC_HIGH * vdd:
+            raise BenchError(f"{point.name}: dec is {level:.3f} V at the read of slot {slot}, undecided; see {folder}")
+        decisions.append(int(level >= LOGIC_HIGH * vdd))
+        averages.append(printed(log, f"avg_mean_{slot}"))
+    # With no current into the ladder the mean of its input after the pass gate equals the level
+    # of its capacitors, so the input's mean over the last clock is taken as the settled level.
+    settled = printed(log, f"tap_mean_{len(point.taps) - 1}")
+    return Run(decisions, averages, settled, stop)
+
+
+def settle(folder, vdd, point, trims, corner, pad_offset):
+    """Runs of one point, each starting where the one before found the settled level, until the
+    average sits within SETTLED_MV of it at every decision: ([runs], the accepted run)."""
+    runs = []
+    level = point.level
+    for attempt in range(RUNS):
+        current = run_deck(folder / f"{point.name}_{attempt}", vdd, replace(point, level=level), trims, corner,
+                           pad_offset)
+        runs.append(current)
+        distance = max(abs(current.settled - average) for average in current.averages)
+        if distance <= SETTLED_MV * 1e-3:
+            return runs, current
+        level += current.settled - sum(current.averages) / len(current.averages)
+    raise BenchError(f"{point.name}: the detector was still {distance * 1e3:.3f} mV from its settled level "
+                     f"after {RUNS} runs; see {folder}")
+
+
+# COMPARISON
+def choose(candidates, model):
+    """Every point, decided at the two taps around the model's flip tap there."""
+    return [replace(point, taps=flip_taps(model[point.name][1])) for point in candidates]
+
+
+def measure_pattern(folder, vdd, points, trims, corner, pad_offset, model):
+    """The points of one pattern in turn, the trained value first: {name: ([runs], accepted run)}.
+    The first starts at the model's average, the others at the level the trained value settled on
+    plus the model's change between them."""
+    found, base = {}, None
+    for point in sorted(points, key=lambda point: abs(point.step)):
+        guess = model[point.name][0]
+        if base is not None:
+            guess = base[1] + model[point.name][0] - model[base[0]][0]
+        runs, accepted = settle(folder, vdd, replace(point, level=guess), trims, corner, pad_offset)
+        found[point.name] = (runs, accepted)
+        if base is None:
+            base = (point.name, accepted.settled)
+    return found
+
+
+def compare(folder, vdd, corner, parameters, offset_mv, trims, trained, skews, chop, pad_offset):
+    """The deck's decisions against the model's at the chosen points; prints them and returns the
+    number of mismatches."""
+    work = folder / "duty_decision"
+    work.mkdir(exist_ok=True)
+    candidates = plan(trained, skews, chop)
+    model = model_points(work, parameters, vdd, offset_mv, candidates)
+    chosen = choose(candidates, model)
+    groups = {}
+    for point in chosen:
+        groups.setdefault((point.stage, point.word), []).append(point)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with ThreadPoolExecutor(WORKERS) as pool:
+        results = list(pool.map(lambda points: measure_pattern(work, vdd, points, trims, corner, pad_offset, model),
+                                groups.values()))
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    measured = {name: result for group in results for name, result in group.items()}
+
+    compared = mismatches = runs = 0
+    simulated = 0.0
+    for point in chosen:
+        tried, accepted = measured[point.name]
+        runs += len(tried)
+        simulated += sum(run.simulated for run in tried)
+        for tap, decision in zip(point.taps, accepted.decisions):
+            compared += 1
+            expected = model_decision(model[point.name][1], tap)
+            if decision != expected:
+                mismatches += 1
+                print(f"duty decision mismatch: {point.name} at tap {tap}: transistors read "
+                      f"{'above' if decision else 'below'}, the model {'above' if expected else 'below'}")
+        print(f"decision_{point.name}_step = {point.step}")
+        print(f"decision_{point.name}_model_flip_tap = {model[point.name][1]}")
+        print(f"decision_{point.name}_model_avg_mv = {model[point.name][0] * 1e3:.3f}")
+        print(f"decision_{point.name}_settled_mv = {accepted.settled * 1e3:.3f}")
+        print(f"decision_{point.name}_runs = {len(tried)}")
+    print(f"duty_decisions_compared = {compared}")
+    print(f"duty_decision_mismatches = {mismatches}")
+    print(f"duty_decision_points = {len(chosen)}")
+    print(f"duty_decision_runs = {runs}")
+    print(f"duty_decision_bits = {round(simulated / UI)}")
+    print(f"duty_decision_cpu_s = {(after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime):.1f}")
+    return mismatches
