@@ -82,8 +82,10 @@ while slot < slots
   let to = from + slot_time
   meas tran tap_mean avg v(xdetector.tap) from=$&from to=$&to
   meas tran avg_mean avg v(avg) from=$&from to=$&to
+  meas tran pad_mean avg v(dqs) from=$&from to=$&to
   echo "tap_mean_$&slot = $&tap_mean"
   echo "avg_mean_$&slot = $&avg_mean"
+  echo "pad_mean_$&slot = $&pad_mean"
   let slot = slot + 1
 end
 quit 0

@@ -37,7 +37,7 @@ LINE_DELAY = 180e-12
 # The line charges from the supply ramp with the detector off. The detector is switched on in the
 # middle of a run of equal bits at the pad, where its input ripple crosses its mean, so that a
 # detector started at its settled level stays on its periodic orbit.
-DETECTOR_EARLIEST = START + 1.25 * WORD_PERIOD
+DETECTOR_EARLIEST = START + 2 * WORD_PERIOD
 SETTLED_MV = 0.2          # largest distance of the average from its settled level at a decision
 RUNS = 3                  # runs a point may take to start within that distance
 WORKERS = 3
@@ -229,6 +229,8 @@ class Run:
     averages: list      # V, mean of avg over the clock centred on each decision
     settled: float      # V, the detector's settled level from the last clock
     simulated: float    # s
+    pad_drift: float = 0.0  # V, change of the pad's mean from the first decision's clock to the last
+    start: float = 0.0      # V, the level the capacitors started at
 
 
 def run_deck(folder, vdd, point, trims, corner, pad_offset):
@@ -251,7 +253,8 @@ def run_deck(folder, vdd, point, trims, corner, pad_offset):
     # With no current into the ladder the mean of its input after the pass gate equals the level
     # of its capacitors, so the input's mean over the last clock is taken as the settled level.
     settled = printed(log, f"tap_mean_{len(point.taps) - 1}")
-    return Run(decisions, averages, settled, stop)
+    drift = printed(log, f"pad_mean_{len(point.taps) - 1}") - printed(log, "pad_mean_0")
+    return Run(decisions, averages, settled, stop, drift, point.level)
 
 
 def settle(folder, vdd, point, trims, corner, pad_offset):
@@ -279,8 +282,9 @@ def choose(candidates, model):
 
 def measure_pattern(folder, vdd, points, trims, corner, pad_offset, model):
     """The points of one pattern in turn, the trained value first: {name: ([runs], accepted run)}.
-    The first starts at the model's average, the others at the level the trained value settled on
-    plus the model's change between them."""
+    The first starts at the model's average. The others start where the trained value's accepted
+    run started, moved by the model's change between them, because switching the detector on kicks
+    its level the same way for one pattern."""
     found, base = {}, None
     for point in sorted(points, key=lambda point: abs(point.step)):
         guess = model[point.name][0]
@@ -289,7 +293,7 @@ def measure_pattern(folder, vdd, points, trims, corner, pad_offset, model):
         runs, accepted = settle(folder, vdd, replace(point, level=guess), trims, corner, pad_offset)
         found[point.name] = (runs, accepted)
         if base is None:
-            base = (point.name, accepted.settled)
+            base = (point.name, accepted.start)
     return found
 
 
@@ -312,11 +316,12 @@ def compare(folder, vdd, corner, parameters, offset_mv, trims, trained, skews, c
     measured = {name: result for group in results for name, result in group.items()}
 
     compared = mismatches = runs = 0
-    simulated = 0.0
+    simulated = drift = 0.0
     for point in chosen:
         tried, accepted = measured[point.name]
         runs += len(tried)
         simulated += sum(run.simulated for run in tried)
+        drift = max(drift, abs(accepted.pad_drift))
         for tap, decision in zip(point.taps, accepted.decisions):
             compared += 1
             expected = model_decision(model[point.name][1], tap)
@@ -333,6 +338,7 @@ def compare(folder, vdd, corner, parameters, offset_mv, trims, trained, skews, c
     print(f"duty_decision_mismatches = {mismatches}")
     print(f"duty_decision_points = {len(chosen)}")
     print(f"duty_decision_runs = {runs}")
+    print(f"duty_decision_pad_drift_mv = {drift * 1e3:.3f}")
     print(f"duty_decision_bits = {round(simulated / UI)}")
     print(f"duty_decision_cpu_s = {(after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime):.1f}")
     return mismatches

@@ -100,8 +100,10 @@ def test_measure_pattern_starts_the_neighbours_from_the_trained_level(tmp_path, 
 
     def fake(folder, vdd, point, trims, corner, pad_offset):
         levels.append((point.name, point.level))
-        return [Run([1, 0], [point.level], 0.3512 if point.step == 0 else point.level, 4e-9)], \
-            Run([1, 0], [point.level], 0.3512 if point.step == 0 else point.level, 4e-9)
+        # the trained value is accepted on a second run started 1.2 mV higher
+        start = point.level + 0.0012 if point.step == 0 else point.level
+        run = Run([1, 0], [point.level], point.level, 4e-9, 0.0, start)
+        return [run, run], run
 
     monkeypatch.setattr(duty_decision, "settle", fake)
     duty_decision.measure_pattern(tmp_path, 0.7, list(reversed(points)), (6, 6), "tt", 0.0, model)
@@ -173,7 +175,8 @@ def test_stimulus_refuses_what_it_cannot_time():
 def deck_log(decisions, averages, last_tap):
     lines = []
     for slot, (dec, average) in enumerate(zip(decisions, averages)):
-        lines += [f"dec_{slot} = {dec}", f"avg_mean_{slot} = {average}", f"tap_mean_{slot} = {last_tap}"]
+        lines += [f"dec_{slot} = {dec}", f"avg_mean_{slot} = {average}", f"tap_mean_{slot} = {last_tap}",
+                  f"pad_mean_{slot} = {0.3511 + 0.0002 * slot}"]
     return "\n".join(lines) + "\n"
 
 
@@ -191,6 +194,8 @@ def test_run_deck_reads_decisions_and_levels(folder, monkeypatch):
     assert run.decisions == [1, 0]
     assert run.averages == [0.3511, 0.3512]
     assert run.settled == 0.3514
+    assert run.pad_drift == pytest.approx(0.0002)
+    assert run.start == 0.351
 
 
 def test_run_deck_refuses_an_undecided_read(folder, monkeypatch):

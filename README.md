@@ -95,7 +95,11 @@ comparator offset signs, the impedance farther from 48 ohm. The ZQ codes, the DQ
 and the read strobe code and gate come from the logic running on the model at the bench's corner,
 from figures the same bench measured there (the read bench's power-up takes the ZQ and duty
 figures of a tt blocks run, signoff/pending). The DQS duty is measured over four cycles in each of
-the eight cases, one phase skewed alone by +15 or -15 ps. At tt the supply step moves no ZQ code,
+the eight cases, one phase skewed alone by +15 or -15 ps, at the codes that the logic finds with
++45 mV and with -45 mV of comparator offset. The wake rows are taken at 0.665 V with +45 mV of
+offset and every phase skewed, so that each trained code sits away from its reset value. The dqs
+bench also runs the DQS writer into the duty detector, bridge and comparator on transistors and
+compares their decisions with the model's. At tt the supply step moves no ZQ code,
 so the update row reads 0 there. The flow rows of the specification wait for the logic's
 OpenROAD flow; each is in signoff/pending with its reason.
 
