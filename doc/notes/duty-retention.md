@@ -56,3 +56,14 @@ model/:
 The unit test also runs the unpatched tree and needs it to pass the same checks.
 
 ## Results
+
+Model runs on the block figures of the same bench's corner.
+
+| Run | Codes before idle (pu/pd, phase 1/2/3) | Wake full / half rate | Code changes | Residual phi1 / phi2 / phi3 | Bound | Failed checks |
+|---|---|---|---|---|---|---|
+| blocks at tt, wake scenario | 7/7, -21/33/-11 | 23 / 23 word clocks | 0 | +0.33 / +0.04 / -0.08 ps | 1.22 ps | 0 |
+
+The logic bench (tests/cases/model_parameters_tt.txt, 19 cases) made 161 checks with no failure.
+Its six skew cases ended with a worst DQS cycle of 49.80 to 50.18% and every phase inside the
+bound. The wake scenario was not run at ss and ff in this work, because the blocks bench costs
+about 1200 CPU-s a corner.
