@@ -360,7 +360,6 @@ def pad_response(folder, vdd, trims):
 
 
 def window_mean(wave, window):
-    """Mean of the pad (V) over a window, the trace drawn straight between its points."""
     time, values = np.asarray(wave["time"], float), np.asarray(wave["v(dqs)"], float)
     start, stop = window
     if not (time[0] <= start < stop <= time[-1]):
@@ -371,10 +370,10 @@ def window_mean(wave, window):
     return float(np.trapezoid(levels, points) / (stop - start))
 
 
+# The pad's mean over whole phase periods of plain 1010 above VDDQ/2, as the width that each high
+# pulse adds through the detector's gain. The period before must give the same mean, or the pad has
+# not settled.
 def pulse_offset(wave, vdd, gain, window):
-    """The writer's pulse offset (ps): the pad's mean over whole phase periods of 1010 at code 0
-    above VDDQ/2, as the width that each high pulse adds through the detector's gain. The phase
-    period before the window must give the same mean within PULSE_DRIFT, or the pad has not settled."""
     start, stop = window
     periods = (stop - start) / PHASE_PERIOD
     if abs(periods - round(periods)) > 1e-6 or round(periods) < 1:
@@ -387,9 +386,8 @@ def pulse_offset(wave, vdd, gain, window):
     return percent / 100 * 2 * UI * 1e12
 
 
+# For a bench that runs no other writer transient
 def writer_pulse_offset(folder, vdd, gain, trims):
-    """The writer's pulse offset (ps) from a short run of 0101 and 1010 at code 0, for a bench that
-    runs no other writer transient."""
     run = Run("dqs_pulse", [Segment("0101", FIRST), Segment("1010", PLAIN)], SEARCH_LEAD)
     wave, _ = run_writer(folder, vdd, run, trims)
     end = run.bounds()[-1] + PULSE_GUESS
@@ -471,7 +469,6 @@ def search_codes(response, delays, gain, plan):
 
 
 def zq_trims(folder, vdd):
-    """The logic's ZQ search on the model at each offset sign: ({sign: (pu, pd)}, the ZQ figures)."""
     figures = model_parameters.Parameters()
     calibration.zq_characterisation(folder, figures)
     path = folder / "zq_model_parameters.txt"
@@ -488,9 +485,8 @@ def zq_trims(folder, vdd):
     return found, figures
 
 
+# One writer run for each pair of driver codes, each distinct set of phase codes once
 def final_runs(folder, vdd, found, trims, delays, delay):
-    """The writer at every sign's codes for every case, one run for each pair of driver codes and
-    each distinct set of phase codes once: ({(sign, case): worst cycle}, [drift s], CPU s, ns)."""
     worst, drifts, cpu, simulated = {}, [], 0.0, 0.0
     for pair in sorted(set(trims.values())):
         signs = [sign for sign in OFFSETS_MV if trims[sign] == pair]
@@ -509,9 +505,8 @@ def final_runs(folder, vdd, found, trims, delays, delay):
     return worst, drifts, cpu, simulated
 
 
+# The comparator as drawn has no mismatch, so the model's offset at chop 0 is its residual
 def decision_comparison(folder, vdd, binary, parameters, figures, delay):
-    """The detector deck's decisions against the model's, with the comparator as drawn (no
-    mismatch, so the model's offset at chop 0 is its residual) and every phase skewed."""
     residual = figures.values["comparator_residual_mv"]
     skews = duty_conditions.WAKE_SKEWS_PS
     plusargs = {"vdd": f"{vdd:.4f}", "offset_mv": f"{residual:g}"}

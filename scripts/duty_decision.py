@@ -27,10 +27,10 @@ EDGE = 15e-12
 LOGIC_HIGH, LOGIC_LOW = 0.8, 0.2
 
 # Bit i of a word is sent in mux window i mod 4, as the duty model and benches/dqs.sp take it, so
-# each word leaves the pad one phase-to-pad delay after its clock edge.
-# Nibble bit k must hold while its latch closes at the fall of phi_k. It changes 2 UI earlier, at
-# the rise of phi_k at the source plus the phase lines' delay (tx_dcc and the buffers, 145 to 216 ps
-# over the corners), which leaves at least 90 ps either way.
+# each word leaves the pad one phase-to-pad delay after its clock edge. Nibble bit k must hold
+# while its latch closes at the fall of phi_k. It changes 2 UI earlier, at the rise of phi_k at the
+# source plus the phase lines' delay (tx_dcc and the buffers, 145 to 216 ps over the corners),
+# which leaves at least 90 ps either way.
 LINE_DELAY = 180e-12
 
 # DETECTOR START
@@ -45,7 +45,6 @@ WORKERS = 3
 
 @dataclass(frozen=True)
 class Point:
-    """One pattern on the pad at one set of phase codes, and the taps decided against it."""
     name: str
     word: int
     codes: tuple
@@ -58,7 +57,6 @@ class Point:
 
 
 def pattern(word):
-    """A word of duty_loop as bits by UI, UI 0 first."""
     if not 0 < word < 255:
         raise ValueError(f"{word} is no training word")
     return "".join(str(word >> bit & 1) for bit in range(8))
@@ -66,15 +64,14 @@ def pattern(word):
 
 # PLAN
 def stage_values(trained):
-    """The value each stage's search ends on, from the trained codes (phase_code1..3)."""
     first, second, third = trained
     if (first + third) % 2:
         raise BenchError(f"codes {trained}: phase_code1 and phase_code3 do not sit symmetrically about a centre")
     return second, (first + third) // 2, (third - first) // 2
 
 
+# A power-up starts the loop from codes 0
 def stage_codes(stage, value, trained):
-    """Phase codes while the stage reads at one value; a power-up starts from codes 0."""
     _, second, _ = trained
     centre = stage_values(trained)[1]
     if stage == 0:
@@ -84,9 +81,8 @@ def stage_codes(stage, value, trained):
     return (centre - value, second, centre + value)
 
 
+# Points are named <stage>_<value>_<pattern or mirror>, m for a minus sign
 def plan(trained, skews, chop):
-    """Each stage's pattern and mirror at its trained value and one step either side, named
-    <stage>_<value>_<pattern or mirror> with m for a minus sign."""
     found = []
     for stage, (title, word, mirror) in enumerate(STAGES):
         trained_value = stage_values(trained)[stage]
@@ -103,7 +99,6 @@ def plan(trained, skews, chop):
 
 # MODEL
 def model_points(folder, parameters, vdd, offset_mv, points):
-    """{name: (average V, flip tap)} of the model's detector and comparator at every point."""
     work = (folder / "probe").resolve()
     binary = logic_model.compile_model(work, PROBE_FILES, top=PROBE_TOP)
     rows = [f"{point.name} {point.word} {' '.join(str(code) for code in point.codes)} "
@@ -124,19 +119,17 @@ def model_points(folder, parameters, vdd, offset_mv, points):
 
 
 def model_decision(flip, tap):
-    """The model reads the average above vref at every tap below its flip tap."""
     return int(tap < flip)
 
 
+# The two decisions that place the average in its tap
 def flip_taps(flip):
-    """The taps on either side of the flip, the two decisions that place the average in its tap."""
     low = min(max(flip, 1), 32)
     return (low - 1, low)
 
 
 # DECK
 def run_middles(bits):
-    """Positions (UI from UI 0) of the middles of every run of equal bits in a periodic pattern."""
     length = len(bits)
     starts = [index for index in range(length) if bits[index] != bits[index - 1]]
     if not starts:
@@ -145,9 +138,9 @@ def run_middles(bits):
     return sorted(((start + end) / 2) % length for start, end in zip(starts, ends))
 
 
+# The detector starts in the middle of a run at the pad, a quarter clock or more before the
+# first decision
 def layout(bits, pad_offset, slots):
-    """(detector on, rising edges of the decision slots): the detector starts in the middle of a run
-    at the pad, at least a quarter clock before the first decision, and as early as the line allows."""
     for first in (START + count * WORD_PERIOD for count in range(1, 8)):
         for middle in run_middles(bits):
             on = START + pad_offset + middle * UI
@@ -157,8 +150,8 @@ def layout(bits, pad_offset, slots):
     raise BenchError(f"no start for the detector on pattern {bits}")
 
 
+# Nibble bit k carries source window n, n = k + 2 mod 4
 def nibble_edges(bits, stop):
-    """[(time, bit)] of d0..d3; nibble bit k carries source window n, n = k + 2 mod 4."""
     lines = []
     for bit in range(4):
         edges, window = [], bit + 2
@@ -170,7 +163,6 @@ def nibble_edges(bits, stop):
 
 
 def level_lines(name, edges, vdd):
-    """A logic level behind 1 kohm and 1 fF of wire, at the first edge's value from the start."""
     state = edges[0][1]
     points = [(0.0, 0.0), (SUPPLY_RAMP, state * vdd)]
     for moment, bit in edges[1:]:
@@ -195,7 +187,6 @@ def phase_sources(vdd, skews, stop):
 
 
 def stimulus(vdd, point, trims, corner, pad_offset):
-    """The sources of benches/duty_decision.sp, with (stop, edges) of the run."""
     if corner not in CLOCK_TO_Q_PS:
         raise BenchError(f"no kit flop clock-to-q for corner {corner!r}")
     if not point.taps or any(not 0 <= tap <= 32 for tap in point.taps) or point.chop not in (0, 1):
@@ -234,7 +225,6 @@ class Run:
 
 
 def run_deck(folder, vdd, point, trims, corner, pad_offset):
-    """One transient of the point in its own folder."""
     folder.mkdir(parents=True, exist_ok=True)
     for name in ("header.spice", "cells.spice", "standins.spice", "root"):
         link = folder / name
@@ -257,9 +247,9 @@ def run_deck(folder, vdd, point, trims, corner, pad_offset):
     return Run(decisions, averages, settled, stop, drift, point.level)
 
 
+# A point runs again from the level found until its average lies within SETTLED_MV of it at
+# every decision
 def settle(folder, vdd, point, trims, corner, pad_offset):
-    """Runs of one point, each starting where the one before found the settled level, until the
-    average sits within SETTLED_MV of it at every decision: ([runs], the accepted run)."""
     runs = []
     level = point.level
     for attempt in range(RUNS):
@@ -276,15 +266,13 @@ def settle(folder, vdd, point, trims, corner, pad_offset):
 
 # COMPARISON
 def choose(candidates, model):
-    """Every point, decided at the two taps around the model's flip tap there."""
     return [replace(point, taps=flip_taps(model[point.name][1])) for point in candidates]
 
 
+# The trained value of a pattern goes first, from the model's average. The others start where its
+# accepted run started, moved by the model's change, because switching the detector on kicks its
+# level the same way for one pattern.
 def measure_pattern(folder, vdd, points, trims, corner, pad_offset, model):
-    """The points of one pattern in turn, the trained value first: {name: ([runs], accepted run)}.
-    The first starts at the model's average. The others start where the trained value's accepted
-    run started, moved by the model's change between them, because switching the detector on kicks
-    its level the same way for one pattern."""
     found, base = {}, None
     for point in sorted(points, key=lambda point: abs(point.step)):
         guess = model[point.name][0]
@@ -298,8 +286,6 @@ def measure_pattern(folder, vdd, points, trims, corner, pad_offset, model):
 
 
 def compare(folder, vdd, corner, parameters, offset_mv, trims, trained, skews, chop, pad_offset):
-    """The deck's decisions against the model's at the chosen points; prints them and returns the
-    number of mismatches."""
     work = folder / "duty_decision"
     work.mkdir(exist_ok=True)
     candidates = plan(trained, skews, chop)

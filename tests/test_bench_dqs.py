@@ -144,8 +144,6 @@ def test_duty_parameters_refuse_a_figure_given_twice(tmp_path):
 
 # WRITER'S PULSE OFFSET
 def toggle(width_extra, drift=0.0, stop=3e-9):
-    """1010 from 0 to VDD with 10 ps edges, each high pulse wider by width_extra (s), the whole
-    trace rising by drift (V/s)."""
     points, moment = [], 0.0
     while moment < stop:
         rise, fall = moment, moment + UI + width_extra

@@ -213,8 +213,6 @@ def test_run_deck_refuses_a_missing_figure(folder, monkeypatch):
 
 
 def scripted_runs(monkeypatch, settled):
-    """run_deck replaced by a detector that settles at `settled` and shows the start level at both
-    decisions; returns the starting levels it was given."""
     levels = []
 
     def fake(folder, vdd, point, trims, corner, pad_offset):
@@ -283,7 +281,6 @@ def test_compare_counts_mismatches_in_both_directions(tmp_path, monkeypatch, cap
 
 # MODEL PROBE
 def block_figures(folder, pulse_offset_ps):
-    """The block figures at tt with the writer's pulse offset set to the value given."""
     lines = [line for line in PARAMETERS.read_text().split("\n") if not line.startswith("dqs_pulse_offset_ps")]
     path = folder / f"parameters_{pulse_offset_ps:g}.txt"
     path.write_text("\n".join(lines + [f"dqs_pulse_offset_ps = {pulse_offset_ps}"]) + "\n")

@@ -16,7 +16,6 @@ WAKE_FIGURES = ("code_changes", "residual_limit_ps", "residual_phase1_ps", "resi
 
 
 def tree(folder, patch=None):
-    """A copy of rtl/ and model/, with the patch applied when one is given."""
     for part in ("rtl", "model"):
         shutil.copytree(ROOT / part, folder / part)
     if patch is not None:
