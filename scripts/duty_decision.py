@@ -248,7 +248,8 @@ def run_deck(folder, vdd, point, trims, corner, pad_offset):
 
 
 # A point runs again from the level found until its average lies within SETTLED_MV of it at
-# every decision
+# every decision. A point that never gets there is returned with no accepted run, and counts as
+# unsettled rather than compared.
 def settle(folder, vdd, point, trims, corner, pad_offset):
     runs = []
     level = point.level
@@ -260,8 +261,9 @@ def settle(folder, vdd, point, trims, corner, pad_offset):
         if distance <= SETTLED_MV * 1e-3:
             return runs, current
         level += current.settled - sum(current.averages) / len(current.averages)
-    raise BenchError(f"{point.name}: the detector was still {distance * 1e3:.3f} mV from its settled level "
-                     f"after {RUNS} runs; see {folder}")
+    print(f"duty decision point {point.name}: the detector was still {distance * 1e3:.3f} mV from its settled "
+          f"level after {RUNS} runs")
+    return runs, None
 
 
 # COMPARISON
@@ -280,7 +282,7 @@ def measure_pattern(folder, vdd, points, trims, corner, pad_offset, model):
             guess = base[1] + model[point.name][0] - model[base[0]][0]
         runs, accepted = settle(folder, vdd, replace(point, level=guess), trims, corner, pad_offset)
         found[point.name] = (runs, accepted)
-        if base is None:
+        if base is None and accepted is not None:
             base = (point.name, accepted.start)
     return found
 
@@ -301,12 +303,16 @@ def compare(folder, vdd, corner, parameters, offset_mv, trims, trained, skews, c
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     measured = {name: result for group in results for name, result in group.items()}
 
-    compared = mismatches = runs = 0
+    compared = mismatches = runs = unsettled = 0
     simulated = drift = 0.0
     for point in chosen:
         tried, accepted = measured[point.name]
         runs += len(tried)
         simulated += sum(run.simulated for run in tried)
+        print(f"decision_{point.name}_runs = {len(tried)}")
+        if accepted is None:
+            unsettled += 1
+            continue
         drift = max(drift, abs(accepted.pad_drift))
         for tap, decision in zip(point.taps, accepted.decisions):
             compared += 1
@@ -319,8 +325,8 @@ def compare(folder, vdd, corner, parameters, offset_mv, trims, trained, skews, c
         print(f"decision_{point.name}_model_flip_tap = {model[point.name][1]}")
         print(f"decision_{point.name}_model_avg_mv = {model[point.name][0] * 1e3:.3f}")
         print(f"decision_{point.name}_settled_mv = {accepted.settled * 1e3:.3f}")
-        print(f"decision_{point.name}_runs = {len(tried)}")
     print(f"duty_decisions_compared = {compared}")
+    print(f"duty_decision_unsettled_points = {unsettled}")
     print(f"duty_decision_mismatches = {mismatches}")
     print(f"duty_decision_points = {len(chosen)}")
     print(f"duty_decision_runs = {runs}")

@@ -243,13 +243,32 @@ def test_settle_starts_again_from_the_level_found(tmp_path, monkeypatch):
     assert len(runs) == 2 and levels[1] == pytest.approx(0.3498)
 
 
-def test_settle_fails_when_the_detector_never_settles(tmp_path, monkeypatch):
+def test_settle_gives_up_when_the_detector_never_settles(tmp_path, monkeypatch, capsys):
     def wandering(folder, vdd, point, trims, corner, pad_offset):
         return Run([1, 0], [point.level, point.level], point.level + 0.002, 4e-9)
 
     monkeypatch.setattr(duty_decision, "run_deck", wandering)
-    with pytest.raises(BenchError, match="settled level"):
-        duty_decision.settle(tmp_path, 0.7, Point("p", 60, (0, 0, 0), {}, 0, (15, 16), 0.351), (6, 6), "tt", 0.0)
+    runs, accepted = duty_decision.settle(tmp_path, 0.7, Point("p", 60, (0, 0, 0), {}, 0, (15, 16), 0.351), (6, 6),
+                                          "tt", 0.0)
+    assert accepted is None and len(runs) == duty_decision.RUNS
+    assert "still 2.000 mV" in capsys.readouterr().out
+
+
+def test_compare_counts_an_unsettled_point_and_compares_the_rest(tmp_path, monkeypatch, capsys):
+    def model(folder, parameters, vdd, offset_mv, points):
+        return {point.name: (0.350, 16) for point in points}
+
+    def deck(folder, vdd, point, trims, corner, pad_offset):
+        drift = 0.002 if point.name == "apart_1_mirror" else 0.0
+        return Run([1, 0], [point.level, point.level], point.level + drift, 4e-9)
+
+    monkeypatch.setattr(duty_decision, "model_points", model)
+    monkeypatch.setattr(duty_decision, "run_deck", deck)
+    duty_decision.compare(tmp_path, 0.7, "tt", PARAMETERS, 2.0, (6, 6), (0, -33, 0), SKEWS, 0, 5e-12)
+    printed = capsys.readouterr().out
+    assert "duty_decision_unsettled_points = 1" in printed
+    assert "duty_decisions_compared = 34" in printed
+    assert "duty_decision_mismatches = 0" in printed
 
 
 def test_compare_counts_mismatches_in_both_directions(tmp_path, monkeypatch, capsys):

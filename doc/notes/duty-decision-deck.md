@@ -29,7 +29,8 @@ Each run measures the mean of the detector's input after its pass gate over the 
 With no current into the ladder that mean equals the level of its capacitors, so it is the level
 the detector settles to. A run counts only if the mean of avg over the word clock around every
 decision lies within 0.2 mV (5% of a bridge tap) of that level. Otherwise the point is run again
-from the level found, at most three runs. The first run of a pattern starts at the model's
+from the level found, at most three runs. A point that never gets there is not compared and is
+counted in duty_decision_unsettled_points (project row, at most 0). The first run of a pattern starts at the model's
 average, and the codes either side of it start at the level the trained code settled on plus the
 model's change between them. The starting level is a guess, and what is compared comes only from
 runs shown to sit within 0.2 mV of their own settled level.
