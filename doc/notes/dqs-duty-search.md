@@ -126,3 +126,20 @@ The writer costs 11.1 to 12.2 CPU-s per ns simulated (tt 11.4). Without tx_dcc i
 
 The case with pull-up and pull-down one code apart (DR11, DR29) was not run, as the bench is
 already over its budget.
+
+## Both comparator offsets
+
+The bench now runs the logic's ZQ search and duty loop on the model with the comparator at +45 mV
+and at -45 mV of offset, each sign at its own driver codes, and runs every case's phase codes of
+both signs on the writer. duty_pct is the worst cycle of either sign. A set of phase codes that
+both signs share is run once. The plain 1010 segment of the search run is two phase periods longer,
+so that the writer's pulse offset can be taken from it once the line has settled.
+
+| Corner | pu/pd at +45 mV | pu/pd at -45 mV | duty_pct at +45 mV | duty_pct at -45 mV | Worst case |
+|---|---|---|---|---|---|
+| tt | 6/6 | 6/6 | 51.333 | 51.333 | phi0 +15 ps, both signs |
+| ss | 12/11 | 11/10 | 49.031 | 49.116 | phi0 -15 ps, +45 mV |
+
+At tt both signs found the same phase codes in every case, so one writer run served both. At ss
+the phase codes differ by at most one code between the signs (bench dqs, schematic writer at the
+model's codes, `signoff sim signoff/tolzq.toml dqs --corner <corner>`).

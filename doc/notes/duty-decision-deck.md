@@ -82,6 +82,7 @@ Bench dqs, `signoff sim signoff/tolzq.toml dqs --corner <corner>`, schematic aga
 | Corner | Trained codes | Compared | Mismatches | Transistors less model | Runs for 18 points | Bits | Deck CPU | Bench CPU |
 |---|---|---|---|---|---|---|---|---|
 | tt | -22, 33, -12 | 36 | 1 | -0.12 to +0.61 mV | 34 | 1365 | 3621 s | 4039 s |
+| ss | -21, 30, -11 | 36 | 2 | -1.44 to +0.62 mV | 29 | 1165 | 2728 s | 3292 s |
 
 At tt the one mismatch is 10101010's mirror at the trained code (phase_code1 and phase_code3 at
 -17) at tap 17, where the model's average lies 0.06 mV below the comparator's threshold and the
@@ -89,6 +90,17 @@ transistors' 0.5 mV above it. The four-window pulses agree with the model within
 and 10101010 and its mirror lie 0.33 to 0.61 mV above it. Every decision with more than 0.1 mV of
 margin on the model agrees. The pad's mean moved at most 0.12 mV between the two decisions of a
 run.
+
+At ss both mismatches are 10101010 (the pattern of the together stage), at tap 14 one code below
+the trained value and at tap 15 one code above it, where the model's average lies 1.34 and 0.19 mV
+above the threshold and the transistors' 0.09 and 0.90 mV below it. At ss 10101010 and its mirror
+lie 0.37 to 1.44 mV below the model and the four-window pulses 0.19 to 0.62 mV above it. The
+pulse offset (-0.659 ps at ss) is taken on 1010 at code 0 with no skew, and at the trained codes the
+pad of 1010 sits lower still, so the model's level term does not follow the codes. A mismatch
+moves that pattern's flip tap by one, so the reading of its stage at that code moves by one too:
+at tt the together stage reads -1 or less at its trained code on transistors and 0 on the model. The ss
+run predates the row on unsettled points and printed no such count, and every one of its points
+settled.
 
 The tt run started the codes either side of the trained one at the level the trained code
 settled on. Starting them where the trained code's accepted run started, as the bench now does,
