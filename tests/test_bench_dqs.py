@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 import bench_dqs
+import duty
 import model_parameters
 from measure import MeasureError
 from run_folder import BenchError
@@ -179,3 +180,57 @@ def test_window_mean_refuses_a_window_off_the_trace():
 def test_pulse_offset_needs_the_period_before():
     with pytest.raises(BenchError, match="outside"):
         bench_dqs.pulse_offset(toggle(0.0), VDD, 7.0, (0.2e-9, 0.7e-9))
+
+
+# FINAL RUNS AT BOTH OFFSETS
+# run_writer and worst_cycle replaced: each segment's duty is 50% plus its phase_code2 in tenths,
+# so a run's cycles tell which codes went into it
+def fake_final(monkeypatch):
+    runs = []
+
+    def writer(folder, vdd, run, trims):
+        runs.append((run.name, trims, [segment.codes for segment in run.segments]))
+        return {"segments": run.segments}, 10.0
+
+    def cycle(wave, vdd, window):
+        index = cycle.windows.index(window)
+        return duty.Cycle(0.0, 0.0, 250e-12, 50.0 + wave["segments"][index].codes[1] / 10), 0.0
+
+    def windows(self, delay):
+        found = [(moment, moment + 1e-9) for moment in self.bounds()[1:]]
+        cycle.windows = found
+        return found
+
+    monkeypatch.setattr(bench_dqs, "run_writer", writer)
+    monkeypatch.setattr(bench_dqs, "worst_cycle", cycle)
+    monkeypatch.setattr(bench_dqs.Run, "windows", windows)
+    return runs
+
+
+def codes_by_case(second):
+    return {case: (0, second + index, 0) for index, case in enumerate(bench_dqs.CASES)}
+
+
+def test_final_runs_share_a_run_where_the_driver_codes_agree(tmp_path, monkeypatch):
+    runs = fake_final(monkeypatch)
+    found = {"pos": codes_by_case(10), "neg": codes_by_case(10)}
+    found["neg"][(2, 1)] = (0, 30, 0)
+    worst, drifts, cpu, simulated = bench_dqs.final_runs(tmp_path, VDD, found, {"pos": (6, 6), "neg": (6, 6)},
+                                                         trim_delays(18.0, 17.0), 250e-12)
+    assert len(runs) == 1 and runs[0][1] == (6, 6)
+    # the eight cases of +45 mV and the one case where -45 mV found other codes
+    assert len(runs[0][2]) == 9
+    assert worst[("neg", (2, 1))].duty == pytest.approx(53.0)
+    assert worst[("pos", (2, 1))].duty == pytest.approx(50.0 + (10 + bench_dqs.CASES.index((2, 1))) / 10)
+
+
+def test_final_runs_split_by_driver_codes_in_either_order(tmp_path, monkeypatch):
+    for trims in ({"pos": (12, 11), "neg": (11, 10)}, {"pos": (11, 10), "neg": (12, 11)}):
+        runs = fake_final(monkeypatch)
+        found = {"pos": codes_by_case(10), "neg": codes_by_case(20)}
+        worst, _, cpu, _ = bench_dqs.final_runs(tmp_path, VDD, found, trims, trim_delays(18.0, 17.0), 250e-12)
+        assert sorted((name, pair) for name, pair, _ in runs) == [("dqs_final_neg", trims["neg"]),
+                                                                   ("dqs_final_pos", trims["pos"])]
+        assert cpu == 20.0
+        assert worst[("pos", (0, 1))].duty == pytest.approx(51.0)
+        assert worst[("neg", (0, 1))].duty == pytest.approx(52.0)
