@@ -139,7 +139,8 @@ so that the writer's pulse offset can be taken from it once the line has settled
 |---|---|---|---|---|---|
 | tt | 6/6 | 6/6 | 51.333 | 51.333 | phi0 +15 ps, both signs |
 | ss | 12/11 | 11/10 | 49.031 | 49.116 | phi0 -15 ps, +45 mV |
+| ff | 2/2 | 2/2 | 51.639 | 51.639 | phi0 +15 ps, both signs |
 
-At tt both signs found the same phase codes in every case, so one writer run served both. At ss
+At tt and ff both signs found the same driver codes, and at tt the same phase codes in every case, so one writer run served both. At ss
 the phase codes differ by at most one code between the signs (bench dqs, schematic writer at the
 model's codes, `signoff sim signoff/tolzq.toml dqs --corner <corner>`).
