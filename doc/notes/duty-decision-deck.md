@@ -83,6 +83,7 @@ Bench dqs, `signoff sim signoff/tolzq.toml dqs --corner <corner>`, schematic aga
 |---|---|---|---|---|---|---|---|---|
 | tt | -22, 33, -12 | 36 | 1 | -0.12 to +0.61 mV | 34 | 1365 | 3621 s | 4039 s |
 | ss | -21, 30, -11 | 36 | 2 | -1.44 to +0.62 mV | 29 | 1165 | 2728 s | 3292 s |
+| ff | -22, 33, -12 | 36 | 11 | +0.66 to +2.17 mV | 34 | 1365 | 3588 s | 4198 s |
 
 At tt the one mismatch is 10101010's mirror at the trained code (phase_code1 and phase_code3 at
 -17) at tap 17, where the model's average lies 0.06 mV below the comparator's threshold and the
@@ -101,6 +102,13 @@ moves that pattern's flip tap by one, so the reading of its stage at that code m
 at tt the together stage reads -1 or less at its trained code on transistors and 0 on the model. The ss
 run predates the row on unsettled points and printed no such count, and every one of its points
 settled.
+
+At ff every point sits above the model, the four-window pulses by 1.6 to 2.2 mV and 10101010 and
+its mirror by 0.7 to 1.8 mV, and all 11 mismatches read above where the model reads below, 9 of
+them at tap 16. The detector's own offset at 50% on its bench is 2.18 mV at ff (1.38 mV at tt), so
+at ff the detector adds a level of its own that the pulse offset, taken on the pad, leaves out.
+The pad's mean moved up to 0.54 mV between the two decisions of a run at ff, against 0.12 mV at tt,
+and 5 of the 18 points took three runs.
 
 The tt run started the codes either side of the trained one at the level the trained code
 settled on. Starting them where the trained code's accepted run started, as the bench now does,
