@@ -99,9 +99,9 @@ lie 0.37 to 1.44 mV below the model and the four-window pulses 0.19 to 0.62 mV a
 pulse offset (-0.659 ps at ss) is taken on 1010 at code 0 with no skew, and at the trained codes the
 pad of 1010 sits lower still, so the model's level term does not follow the codes. A mismatch
 moves that pattern's flip tap by one, so the reading of its stage at that code moves by one too:
-at tt the together stage reads -1 or less at its trained code on transistors and 0 on the model. The ss
-run predates the row on unsettled points and printed no such count, and every one of its points
-settled.
+at tt the together stage reads -1 or less at its trained code on transistors and 0 on the model. The tt and
+ss runs predate the row on unsettled points and printed no such count, and every one of their
+points settled.
 
 At ff every point sits above the model, the four-window pulses by 1.6 to 2.2 mV and 10101010 and
 its mirror by 0.7 to 1.8 mV, and all 11 mismatches read above where the model reads below, 9 of
