@@ -18,6 +18,7 @@ import comparator
 import dcc
 import delay_line
 import driver_impedance
+import duty_conditions
 import logic_model
 import model_parameters
 import parameter_drift
@@ -28,6 +29,7 @@ from run_folder import ROOT
 WAKE_FIGURES = ("wake_clocks_full", "wake_clocks_half", "wake_read_clocks_full", "wake_write_clocks_full",
                 "wake_read_clocks_half", "wake_write_clocks_half", "code_changes", "wake_full_calibrations",
                 "wake_read_trainings")
+RESIDUALS = ("residual_limit_ps", "residual_phase1_ps", "residual_phase2_ps", "residual_phase3_ps")
 MODEL_CODES = ("pu_code", "pd_code", "phase_code1", "phase_code2", "phase_code3", "delay_code_full",
                "gate_full", "align_full", "delay_code_half", "gate_half", "align_half", "zq_error",
                "duty_error", "read_error", "timeout")
@@ -35,7 +37,7 @@ COMMITTED_PARAMETERS = ROOT / "tests" / "cases" / "model_parameters_tt.txt"
 DECKS = ["benches/leg_dc.sp", "benches/driver_impedance.sp", "benches/delay_line.sp",
          "benches/comparator_offset.sp", "benches/replica_dc.sp", "benches/dcc.sp",
          "benches/duty_detector.sp", "benches/channel_pulse_write.sp", "benches/channel_pulse_read.sp",
-         "benches/slicer_timing.sp", "benches/bridge_taps.sp", "benches/bridge_settle.sp"]
+         "benches/slicer_timing.sp", "benches/bridge_taps.sp", "benches/bridge_settle.sp", "benches/dqs.sp"]
 
 
 def driver_transition(folder, vdd, trim_pu, trim_pd):
@@ -132,16 +134,21 @@ def dcc_sweep(folder):
     return delays
 
 
-def logic_on_model(folder, binary, vdd, parameters):
+def logic_on_model(folder, binary, parameters):
     """The logic on the model with this corner's figures: wake at both rates with every trained code
-    compared across idle, wake and rate change."""
+    compared across idle, wake and rate change, under the retention conditions of
+    scripts/duty_conditions.py."""
     wake, failed = logic_model.run(binary, "wake", parameters, folder / "model" / "wake.log",
-                                   expected=WAKE_FIGURES + MODEL_CODES + ("power_up_clocks",), plusargs={"vdd": vdd})
+                                   expected=WAKE_FIGURES + MODEL_CODES + ("power_up_clocks",) + RESIDUALS,
+                                   plusargs=duty_conditions.wake_plusargs())
+    print(f"wake_check_failures = {len(failed)}")
     for text in failed:
         print(f"model check failed: {text}")
 
     for name in WAKE_FIGURES:
         print(f"{name} = {wake[name]:.0f}")
+    for name in RESIDUALS:
+        print(f"wake_{name} = {wake[name]:.3f}")
     for name in MODEL_CODES:
         print(f"model_{name} = {wake[name]:.0f}")
     print(f"model_power_up_clocks = {wake['power_up_clocks']:.0f}")
@@ -163,7 +170,9 @@ def run(folder, vdd):
     for rate, delays in strobe_delay_line(folder).items():
         model_parameters.strobe_delay(delays, rate, parameters)
     model_parameters.phase_trim(dcc_sweep(folder), parameters)
-    model_parameters.detector(bench_dqs.detector(folder, vdd), parameters)
+    gain = bench_dqs.detector(folder, vdd)
+    model_parameters.detector(gain, parameters)
+    parameters.add("dqs_pulse_offset_ps", bench_dqs.writer_pulse_offset(folder, vdd, gain, (trim_pu, trim_pd)))
     model_parameters.detector_time_constant(folder, parameters)
     channel_parameters.characterise(folder, runs, siemens, vdd, parameters)
     bench_read.slicer_aperture(folder, parameters)
@@ -173,4 +182,4 @@ def run(folder, vdd):
     if os.environ.get("SIGNOFF_CORNER") == "tt":
         committed_drift(path)
     binary = logic_model.compile_model(folder / "model")
-    logic_on_model(folder, binary, vdd, path)
+    logic_on_model(folder, binary, path)
