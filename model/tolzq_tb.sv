@@ -246,9 +246,9 @@ module tolzq_tb;
                 rd_delay, rep_pu_code, rep_pd_code, bridge_tap, idle);
 
   // COMPARATOR TRACE
-  // The levels on the comparator's pins at each deciding edge, and the decision as the logic
-  // takes it at the next falling edge. The pins change only on falling edges, so they are read
-  // at the rising edge before any of them moves.
+  // The levels on the comparator's pins at each deciding edge, the decision as the logic takes it
+  // at the next falling edge and the model's margin behind it in uV. The pins change only on
+  // falling edges, so they are read at the rising edge before any of them moves.
   bit          comparator_tracing = 1'b0;
   int unsigned comparator_lines   = 0;
 
@@ -266,8 +266,8 @@ module tolzq_tb;
       down   = rep_pd_code;
       @(negedge clk);
       #1 if (trace_fd != 0)
-        $fdisplay(trace_fd, "%0d %0d %0d %0d %0d %0d %0d %0d", comparator_lines, tap, sel, chop, enable, up, down,
-                  u_logic.cmp_dec);
+        $fdisplay(trace_fd, "%0d %0d %0d %0d %0d %0d %0d %0d %0d", comparator_lines, tap, sel, chop, enable, up, down,
+                  u_logic.cmp_dec, $rtoi($floor(u_model.u_zq.margin_mv_q * 1e3 + 0.5)));
       comparator_lines++;
     end
 
@@ -797,7 +797,7 @@ module tolzq_tb;
       trace_fd = $fopen(trace_path, "w");
       if (trace_fd == 0) $fatal(1, "cannot write the trace %s", trace_path);
       if (scenario == "zq_sequence")
-        $fdisplay(trace_fd, "clock tap sel chop rep_en rep_pu rep_pd dec");
+        $fdisplay(trace_fd, "clock tap sel chop rep_en rep_pu rep_pd dec margin_uv");
       else
         $fdisplay(trace_fd, "clock state rate_half pu_code pd_code phase_code1 phase_code2 phase_code3 rd_delay rep_pu_code rep_pd_code bridge_tap idle");
     end

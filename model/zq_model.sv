@@ -1,23 +1,4 @@
 // ZQ replica, bridge taps and comparator of the slice.
-//
-//   G_pu(c, v), G_pd(c, v)  unit-leg conductance at trim code c and supply v, S (leg table)
-//   R_ref                   reference resistor on zq, ohm (rref_ohm)
-//   v_zq  = v * G_pu(c_pu) * R_ref / (1 + G_pu(c_pu) * R_ref), V     leg A against R_ref
-//   v_zqd = v * G_pu(c_pu) / (G_pu(c_pu) + G_pd(c_pd)), V             leg B against leg C
-//   v_mid = v * m, V                                                   m = bridge_vmid_ratio
-//   v_ref = v * r(min(k, 32)), V                                       r(k) = bridge_tap<k>_ratio
-//   V_os  = V_r + s * (V_os0 - V_r), mV, s = +1 at chop 0 and -1 at chop 1
-//   q     = ((v_in - v_ref) * 1e3 > V_os) xor chop, latched at each rising clk_i
-//   dec   = q xor chop, with chop as it is now
-//
-// V_os0 (offset_mv_i) is the flip point at chop 0, the input less vref at which dec turns to 1, as
-// scripts/comparator.py measures it; a positive offset needs the input higher to read above. V_r
-// (comparator_residual_mv) is the part that chop does not reverse, the flip point of a comparator
-// with no mismatch. The latch holds the decision of the last rising edge, and the output gates
-// pass q or its inverse by the present chop level, as in circuits/comparator.sp, so dec means
-// "input above vref" only while chop keeps the level it had at the deciding edge. The tap ratios
-// are the bridge's own, measured on transistors (benches/bridge_taps.sp), so a ladder that strays
-// from VDDQ*(1/2 + (k-16)/175) moves the codes here as on the replica.
 `timescale 1ps/1fs
 
 module zq_model (
@@ -46,6 +27,7 @@ module zq_model (
   real pu_siemens_q[3][16];
   real pd_siemens_q[3][16];
   real rref_ohm_q;
+  real series_ohm_q;
   real residual_mv_q;
   real tap_ratio_q[33];
   real vmid_ratio_q;
@@ -58,6 +40,7 @@ module zq_model (
         pd_siemens_q[supply][code] = leg_at_supply("pd", supply, code);
       end
     rref_ohm_q = get("rref_ohm");
+    series_ohm_q = get("replica_series_ohm");
     legs_read_q = 1'b1;
   endfunction
 
@@ -70,12 +53,12 @@ module zq_model (
   endfunction
 
   // REPLICA NODES
+  // Leg A reaches the pin through the replica's series resistor, so the node is read across R_ref
+  // alone: v * R_ref / (R_ref + R_s + 1 / G_pu).
   function automatic real v_zq(real vdd);
-    real g;
     if (!rep_en_i || zq_fault_i == FaultShorted) return 0.0;
     if (zq_fault_i == FaultOpen) return vdd;
-    g = g_pu(rep_pu_code_i, vdd);
-    return vdd * g * rref_ohm_q / (1.0 + g * rref_ohm_q);
+    return vdd * rref_ohm_q / (rref_ohm_q + series_ohm_q + 1.0 / g_pu(rep_pu_code_i, vdd));
   endfunction
 
   function automatic real v_zqd(real vdd);
@@ -87,19 +70,77 @@ module zq_model (
   endfunction
 
   // BRIDGE
+  // At a deciding edge vref still holds bridge_settle_share of the step from its level at the edge
+  // before, vref = new + share * (old - new), as benches/bridge_settle.sp measures it at the
+  // logic's timing. The share is a ratio of the change, so the state is kept as a ratio to VDDQ.
+  real settle_share_q;
+  real vref_ratio_q;
+  bit  vref_known_q = 1'b0;
+
+  function automatic real tap_ratio(int tap);
+    return tap_ratio_q[(tap > 32) ? 32 : tap];
+  endfunction
+
   function automatic real v_tap(int tap, real vdd);
-    return vdd * tap_ratio_q[(tap > 32) ? 32 : tap];
+    return vdd * tap_ratio(tap);
   endfunction
 
   function automatic real v_mid(real vdd);
     return vdd * vmid_ratio_q;
   endfunction
 
+  function automatic real settle_ratio(int tap);
+    real ratio;
+    ratio = tap_ratio(tap);
+    if (vref_known_q) ratio = ratio + settle_share_q * (vref_ratio_q - ratio);
+    vref_ratio_q = ratio;
+    vref_known_q = 1'b1;
+    return ratio;
+  endfunction
+
   // COMPARATOR
-  function automatic real flip_mv(bit chop);
-    real sign;
-    sign = chop ? -1.0 : 1.0;
-    return residual_mv_q + sign * (offset_mv_i - residual_mv_q);
+  // The flip moves with the bridge tap, and chop reverses the mismatch with slightly more gain
+  // than a mirror about the residual. For an offset of one sign the model takes that sign's flips,
+  // measured at one delvtrand in both phases at tap 16 and at the tap where each phase flips, as
+  // straight lines in the tap, and scales their departure from the mirror at tap 16 with the
+  // offset. The lines are exact at the measured offset and vanish at zero offset, so only a run
+  // with an offset reads them, and it stops if the file lacks them.
+  real pair_offset_mv_q[2];   // 0 for a positive offset, 1 for a negative one
+  real pair_chop1_mv_q[2];
+  real pair_slope_mv_q[2][2]; // mV a tap, by side and chop
+  bit  pair_read_q[2] = '{1'b0, 1'b0};
+
+  function automatic void read_pair(int side);
+    string name;
+    real tap, at_tap, at_middle;
+    name = (side == 0) ? "pos" : "neg";
+    pair_offset_mv_q[side] = get({"comparator_flip_chop0_", name, "_mv"});
+    pair_chop1_mv_q[side] = get({"comparator_flip_chop1_", name, "_mv"});
+    if ((side == 0) != (pair_offset_mv_q[side] > 0.0) || pair_offset_mv_q[side] == 0.0)
+      $fatal(1, "comparator_flip_chop0_%s_mv = %f has the wrong sign", name, pair_offset_mv_q[side]);
+    for (int chop = 0; chop < 2; chop++) begin
+      tap = get($sformatf("comparator_flip_tap_chop%0d_%s_code", chop, name));
+      at_tap = get($sformatf("comparator_flip_at_tap_chop%0d_%s_mv", chop, name));
+      at_middle = chop ? pair_chop1_mv_q[side] : pair_offset_mv_q[side];
+      if (tap == 16.0 || tap < 0.0 || tap > 32.0)
+        $fatal(1, "comparator_flip_tap_chop%0d_%s_code = %f is no second tap", chop, name, tap);
+      pair_slope_mv_q[side][chop] = (at_tap - at_middle) / (tap - 16.0);
+    end
+    pair_read_q[side] = 1'b1;
+  endfunction
+
+  function automatic real flip_mv(bit chop, int tap);
+    int side;
+    real mirror, scale, excess;
+    mirror = 2.0 * residual_mv_q - offset_mv_i;
+    if (offset_mv_i == 0.0) return chop ? mirror : 0.0;
+    side = (offset_mv_i > 0.0) ? 0 : 1;
+    if (!pair_read_q[side]) read_pair(side);
+    scale = offset_mv_i / pair_offset_mv_q[side];
+    excess = pair_slope_mv_q[side][chop] * (((tap > 32) ? 32 : tap) - 16);
+    if (!chop) return offset_mv_i + scale * excess;
+    excess += pair_chop1_mv_q[side] - (2.0 * residual_mv_q - pair_offset_mv_q[side]);
+    return mirror + scale * excess;
   endfunction
 
   // LEVEL TIMING
@@ -133,15 +174,17 @@ module zq_model (
   // Controls that are not yet known (before the logic's reset) give a low decision. Icarus 13
   // gets $isunknown of a concatenation wrong (1 for known bits), so the XOR reduction is tested.
   logic latch_q = 1'b0;
+  real  margin_mv_q = 0.0;  // input less flip at the last decision, in the input's sense
 
   initial begin
     residual_mv_q = get("comparator_residual_mv");
     for (int k = 0; k < 33; k++) tap_ratio_q[k] = get($sformatf("bridge_tap%0d_ratio", k));
     vmid_ratio_q = get("bridge_vmid_ratio");
+    settle_share_q = get("bridge_settle_share");
   end
 
   always @(posedge clk_i) begin
-    real v_in;
+    real v_in, v_ref;
     last_rise_ps = $realtime;
     if (check_i === 1'b1 && $realtime - last_change_ps < SettlePs)
       timing_error($sformatf("a level changed %0.0f ps before the deciding edge", $realtime - last_change_ps));
@@ -155,7 +198,9 @@ module zq_model (
         2'd2: v_in = v_zqd(vdd_i);
         default: v_in = avg_i;
       endcase
-      latch_q <= ((v_in - v_tap(tap_i, vdd_i)) * 1e3 > flip_mv(chop_i)) ^ chop_i;
+      v_ref = vdd_i * settle_ratio(tap_i);
+      margin_mv_q = (v_in - v_ref) * 1e3 - flip_mv(chop_i, tap_i);
+      latch_q <= (margin_mv_q > 0.0) ^ chop_i;
     end
   end
 

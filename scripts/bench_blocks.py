@@ -15,6 +15,7 @@ import bench_zq
 import calibration
 import channel_parameters
 import comparator
+import comparator_flip
 import dcc
 import delay_line
 import driver_impedance
@@ -23,7 +24,7 @@ import model_parameters
 import parameter_drift
 from netlist_check import IP_BLOCKS, check_transistors
 from ngspice_run import ngspice
-from run_folder import ROOT
+from run_folder import ROOT, BenchError
 
 WAKE_FIGURES = ("wake_clocks_full", "wake_clocks_half", "wake_read_clocks_full", "wake_write_clocks_full",
                 "wake_read_clocks_half", "wake_write_clocks_half", "code_changes", "wake_full_calibrations",
@@ -31,11 +32,13 @@ WAKE_FIGURES = ("wake_clocks_full", "wake_clocks_half", "wake_read_clocks_full",
 MODEL_CODES = ("pu_code", "pd_code", "phase_code1", "phase_code2", "phase_code3", "delay_code_full",
                "gate_full", "align_full", "delay_code_half", "gate_half", "align_half", "zq_error",
                "duty_error", "read_error", "timeout")
+COMPARATOR_TARGETS_MV = {"pos": comparator.TARGET_MV, "neg": -comparator.TARGET_MV}
 COMMITTED_PARAMETERS = ROOT / "tests" / "cases" / "model_parameters_tt.txt"
 DECKS = ["benches/leg_dc.sp", "benches/driver_impedance.sp", "benches/delay_line.sp",
          "benches/comparator_offset.sp", "benches/replica_dc.sp", "benches/dcc.sp",
          "benches/duty_detector.sp", "benches/channel_pulse_write.sp", "benches/channel_pulse_read.sp",
-         "benches/slicer_timing.sp", "benches/bridge_taps.sp", "benches/bridge_settle.sp"]
+         "benches/slicer_timing.sp", "benches/bridge_taps.sp", "benches/bridge_settle.sp",
+         "benches/comparator_flip.sp"]
 
 
 def driver_transition(folder, vdd, trim_pu, trim_pd):
@@ -96,15 +99,39 @@ def strobe_delay_line(folder):
 
 
 def comparator_offsets(folder):
-    """Ratio of offset to delvtrand at chop 0, and the delvtrand (V) for +45 mV and -45 mV of offset,
-    each checked by a run; returns dvt_pos, dvt_neg and the probe runs."""
-    ratio, dvt_pos, dvt_neg, offset_pos, offset_neg, probes = comparator.targets(folder)
+    """Ratio of offset to delvtrand at chop 0 and the delvtrand (V) for +45 mV and -45 mV of offset,
+    from the line through two probe runs; returns {sign: dvt} and the probe runs. The flips at
+    those two are measured by comparator_pairs."""
+    step = comparator.PROBE_DVT
+    probes = {dvt: comparator.flip(folder, dvt, 0) for dvt in (step, -step)}
+    ratio, zero_mv = comparator.line((-step, probes[-step]), (step, probes[step]))
+    dvts = {sign: comparator.dvt_for(target, ratio, zero_mv) for sign, target in COMPARATOR_TARGETS_MV.items()}
     print(f"comparator_offset_per_dvt = {ratio:.4f}")
-    print(f"comparator_dvt_pos = {dvt_pos:.6f}")
-    print(f"comparator_dvt_neg = {dvt_neg:.6f}")
-    print(f"comparator_offset_pos_mv = {offset_pos:.3f}")
-    print(f"comparator_offset_neg_mv = {offset_neg:.3f}")
-    return dvt_pos, dvt_neg, probes
+    for sign, dvt in dvts.items():
+        print(f"comparator_dvt_{sign} = {dvt:.6f}")
+    return dvts, probes
+
+
+def comparator_pairs(folder, dvts, vdd, parameters, workers=2):
+    """Both chop phases' flips (mV) at each sign's delvtrand, at tap 16 and at the tap where each
+    phase flips, written for the model; comparator_residual_mv must be in first."""
+    if "comparator_residual_mv" not in parameters.values:
+        raise BenchError("the flips are judged against comparator_residual_mv, which is not measured yet")
+    signs = {sign: (dvt, COMPARATOR_TARGETS_MV[sign]) for sign, dvt in dvts.items()}
+    found = comparator_flip.pairs(folder, signs, parameters.values["comparator_residual_mv"], vdd, workers)
+    beyond = model_parameters.comparator_chop1({sign: pair["chop1_mv"] for sign, pair in found.items()}, parameters)
+    for sign, pair in found.items():
+        parameters.add(f"comparator_flip_chop0_{sign}_mv", pair["chop0_mv"])
+        for chop in (0, 1):
+            parameters.add(f"comparator_flip_tap_chop{chop}_{sign}_code", pair[f"tap_chop{chop}"])
+            parameters.add(f"comparator_flip_at_tap_chop{chop}_{sign}_mv", pair[f"at_tap_chop{chop}_mv"])
+        print(f"comparator_offset_{sign}_mv = {pair['chop0_mv']:.3f}")
+        print(f"comparator_flip_chop1_{sign}_mv = {pair['chop1_mv']:.3f}")
+        print(f"comparator_chop1_beyond_mirror_{sign}_mv = {beyond[sign]:.3f}")
+        for chop in (0, 1):
+            print(f"comparator_flip_tap_chop{chop}_{sign} = {pair[f'tap_chop{chop}']}")
+            print(f"comparator_flip_at_tap_chop{chop}_{sign}_mv = {pair[f'at_tap_chop{chop}_mv']:.3f}")
+    return found
 
 
 def dcc_sweep(folder):
@@ -158,8 +185,9 @@ def run(folder, vdd):
     model_parameters.reference(folder, parameters)
     bridge_taps(folder, vdd, parameters)
     model_parameters.bridge_settling(folder, vdd, bench_zq.flop_timing(), parameters)
-    _, _, probes = comparator_offsets(folder)
+    dvts, probes = comparator_offsets(folder)
     model_parameters.comparator_residual(probes, parameters)
+    comparator_pairs(folder, dvts, vdd, parameters)
     for rate, delays in strobe_delay_line(folder).items():
         model_parameters.strobe_delay(delays, rate, parameters)
     model_parameters.phase_trim(dcc_sweep(folder), parameters)

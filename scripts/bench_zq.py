@@ -3,18 +3,19 @@ import resource
 from concurrent.futures import ThreadPoolExecutor
 
 import bench_blocks
-import comparator
 import liberty
 import logic_model
 import model_parameters
 import zq
 from netlist_check import check_transistors
+from run_folder import BenchError
 
 CELLS = ["tx_leg", "pad_esd", "comparator", "zq_bridge"]
 DECKS = ["benches/leg_dc.sp", "benches/replica_dc.sp", "benches/bridge_taps.sp", "benches/bridge_settle.sp",
-         "benches/comparator_offset.sp", "benches/driver_dc.sp", "benches/zq_check.sp"]
+         "benches/comparator_offset.sp", "benches/comparator_flip.sp", "benches/driver_dc.sp", "benches/zq_check.sp"]
 UPDATE_SUPPLIES = (0.70, 0.665)  # the fast update's supply step
 WORKERS = 3
+OFFSET_TOLERANCE_MV = 1.0  # a measured offset this far from its target is a failed line fit
 
 # Flop timing is looked up at the word clock's 15 ps edge (12 ps from 10% to 90%), at 2.88 fF on a
 # level (a table point, the comparator's and bridge's control gates with their wire) and at a
@@ -44,23 +45,33 @@ def characterise(folder, vdd, flop):
         taps.extend(bench_blocks.bridge_taps(folder, vdd, parameters))
         model_parameters.bridge_settling(folder, vdd, flop, parameters)
 
-    def offsets():
-        dvt_pos, dvt_neg, probes = bench_blocks.comparator_offsets(folder)
-        return dvt_pos, dvt_neg, probes, comparator.chop1_flips(folder, {"pos": dvt_pos, "neg": dvt_neg})
-
-    with ThreadPoolExecutor(2) as pool:
+    # The comparator's figures are kept apart until the legs are in, so the file keeps its order
+    comparison = model_parameters.Parameters()
+    with ThreadPoolExecutor(1) as pool:
         first = pool.submit(legs_and_bridge)
-        comparison = pool.submit(offsets)
+        dvts, probes = bench_blocks.comparator_offsets(folder)
+        model_parameters.comparator_residual(probes, comparison)
+        found = bench_blocks.comparator_pairs(folder, dvts, vdd, comparison)
         first.result()
-        dvt_pos, dvt_neg, probes, chop1 = comparison.result()
-    model_parameters.comparator_residual(probes, parameters)
-    beyond = model_parameters.comparator_chop1(chop1, parameters)
-    for sign in ("pos", "neg"):
-        print(f"comparator_flip_chop1_{sign}_mv = {chop1[sign]:.3f}")
-        print(f"comparator_chop1_beyond_mirror_{sign}_mv = {beyond[sign]:.3f}")
+    for name, value in comparison.values.items():
+        parameters.add(name, value)
     path = folder / "model_parameters.txt"
     parameters.write(path, os.environ.get("SIGNOFF_CORNER", "unknown"), "the zq bench")
-    return path, {"pos": dvt_pos, "neg": dvt_neg}, taps
+    return path, dvts, taps, model_offsets({sign: pair["chop0_mv"] for sign, pair in found.items()})
+
+
+# The model runs of each sign take the chop-0 flip measured at that sign's delvtrand and tap 16,
+# the one the replay drives, so that they give the measured flips exactly.
+def model_offsets(measured):
+    offsets = {}
+    for sign, target in zq.OFFSETS_MV.items():
+        if sign not in measured:
+            offsets[sign] = target
+            continue
+        if not abs(measured[sign] - target) < OFFSET_TOLERANCE_MV:
+            raise BenchError(f"the chop-0 flip at the delvtrand for {target:+g} mV is {measured[sign]:.3f} mV")
+        offsets[sign] = measured[sign]
+    return offsets
 
 
 def flop_timing():
@@ -75,12 +86,12 @@ def flop_timing():
 
 # SEARCH ON THE MODEL
 
-def searches(binary, path, folder, vdd):
+def searches(binary, path, folder, vdd, offsets):
     signs = {}
-    for sign, offset_mv in zq.OFFSETS_MV.items():
+    for sign, offset_mv in offsets.items():
         found = zq.sequence(binary, path, folder, vdd, offset_mv, f"zq_sequence_{sign}", traced=sign in zq.ROW_SIGNS)
         signs[sign] = found | {"offset_mv": offset_mv}
-        print(f"zq_offset_mv_{sign} = {offset_mv:g}")
+        print(f"zq_offset_mv_{sign} = {offset_mv:.3f}")
         print(f"zq_error_{sign} = {found['zq_error']}")
         print(f"zq_pu_code_{sign} = {found['pu_code']}")
         print(f"zq_pd_code_{sign} = {found['pd_code']}")
@@ -128,9 +139,9 @@ def report_replays(signs, dvts, jobs, taps, vdd):
 
 # FAST UPDATE ON THE MODEL
 
-def updates(binary, path, folder):
+def updates(binary, path, folder, offsets):
     worst, one_step, failed = 0.0, 0.0, []
-    for sign, offset_mv in zq.OFFSETS_MV.items():
+    for sign, offset_mv in offsets.items():
         settled = zq.sequence(binary, path, folder, UPDATE_SUPPLIES[1], offset_mv, f"zq_settled_{sign}")
         if settled["zq_error"]:
             failed.append(f"{sign}: the search at {UPDATE_SUPPLIES[1]} V ended with zq_error")
@@ -153,13 +164,13 @@ def updates(binary, path, folder):
 def run(folder, vdd):
     check_transistors(folder, CELLS, DECKS)
     flop = flop_timing()
-    path, dvts, taps = characterise(folder, vdd, flop)
+    path, dvts, taps, offsets = characterise(folder, vdd, flop)
     print(f"zq_characterisation_cpu_s = {cpu_seconds():.1f}")
     binary = logic_model.compile_model(folder / "model")
-    signs = searches(binary, path, folder, vdd)
+    signs = searches(binary, path, folder, vdd, offsets)
     with ThreadPoolExecutor(WORKERS) as pool:
         jobs = replays(folder, vdd, signs, dvts, flop, pool)
         driven = pool.submit(zq.drivers, folder, {sign: signs[sign] for sign in zq.ROW_SIGNS}, 1)
         impedance(driven.result())
-        updates(binary, path, folder)
+        updates(binary, path, folder, offsets)
         report_replays(signs, dvts, jobs, taps, vdd)

@@ -9,11 +9,12 @@ import math
 import os
 import re
 
+import bench_zq
 import logic_model
 import model_parameters
 import zq
 from ngspice_run import ngspice, printed
-from run_folder import ROOT, BenchError
+from run_folder import ROOT, BenchError, supply
 
 UNIT_LEG_OHM = 240.0
 CODES = 128
@@ -27,12 +28,14 @@ SWEEP_PARAMETERS = ".param sweep_start=0.5n\n.param ui={125p*(1+rate_half)}\n.pa
 def zq_characterisation(folder, parameters):
     """The figures that the logic's ZQ search reads from the model, measured at the corner: the unit
     leg at every code and the three supplies (benches/leg_dc.sp), the replica's series resistance
-    (benches/replica_dc.sp), rref from the header, the bridge taps (benches/bridge_taps.sp) and the
-    comparator's residual offset from a run at dvt = 0."""
+    (benches/replica_dc.sp), rref from the header, the bridge taps (benches/bridge_taps.sp) and their
+    settling at the logic's timing (benches/bridge_settle.sp), and the comparator's residual offset
+    from a run at dvt = 0."""
     model_parameters.leg_conductance(folder, parameters)
     model_parameters.replica_series(folder, parameters)
     model_parameters.reference(folder, parameters)
     model_parameters.bridge(folder, parameters)
+    model_parameters.bridge_settling(folder, supply(), bench_zq.flop_timing(), parameters)
     model_parameters.comparator_residual_at_zero(folder, parameters)
 
 

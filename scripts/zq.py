@@ -26,9 +26,10 @@ SEQUENCE_SCENARIO = "zq_sequence"
 SEQUENCE_FIGURES = LOGIC_CODES + ("sequence_clocks",)
 UPDATE_SCENARIO = "zq_update"
 UPDATE_FIGURES = ("zq_update_phases", "zq_update_clocks", "zq_one_step_clocks")
-TRACE_COLUMNS = ("clock", "tap", "sel", "chop", "rep_en", "rep_pu", "rep_pd", "dec")
+TRACE_COLUMNS = ("clock", "tap", "sel", "chop", "rep_en", "rep_pu", "rep_pd", "dec", "margin_uv")
 TRACE_LIMITS = {"tap": 64, "sel": 4, "chop": 2, "rep_en": 2, "rep_pu": CODES, "rep_pd": CODES, "dec": 2}
 NODES = ("zq", "zqd", "vref", "vmid", "inp", "ga", "gb")
+SEL_NODES = ("vmid", "zq", "zqd", "inp")  # the node that each sel puts on inp
 PHASE_FIGURE = re.compile(r"zq_update_clocks_phase(\d+)")
 
 
@@ -41,6 +42,7 @@ class Clock(NamedTuple):
     rep_pu: int
     rep_pd: int
     dec: int
+    margin_uv: int = 0  # the model's input less its flip, in the input's sense
 
 
 # TRACE OF THE LOGIC
@@ -59,6 +61,8 @@ def read_trace(text, clocks):
             raise BenchError(f"trace line {number} holds a field that is no integer: {' '.join(fields)}") from None
         if bad := [name for name, limit in TRACE_LIMITS.items() if not 0 <= getattr(row, name) < limit]:
             raise BenchError(f"trace line {number}: {bad[0]} = {getattr(row, bad[0])} is out of range")
+        if row.margin_uv and (row.margin_uv > 0) != (row.dec == 1):
+            raise BenchError(f"trace line {number}: a margin of {row.margin_uv} uV against decision {row.dec}")
         if rows and row.clock != rows[-1].clock + 1:
             raise BenchError(f"trace line {number} is clock {row.clock} after clock {rows[-1].clock}")
         rows.append(row)
@@ -187,9 +191,12 @@ def mismatches(rows, decisions, nodes, taps, vdd):
         jump = row.tap - rows[index - 1].tap if index else 0
         found = nodes[index]
         sensed = (found["ga"] - found["gb"]) * (1 if row.chop == 0 else -1) * 1e3
+        node = SEL_NODES[row.sel]
         lines.append(f"clock {row.clock}: tap {row.tap} ({jump:+d}), sel {row.sel}, chop {row.chop}, codes "
                      f"{row.rep_pu}/{row.rep_pd}, model {row.dec}, transistor {'x' if decision is None else decision}, "
-                     f"input {sensed:.2f} mV at the edge, vref {deviations[index]:+.2f} mV from its settled tap")
+                     f"{node} {found[node] * 1e3:.3f} mV, vref {found['vref'] * 1e3:.3f} mV, "
+                     f"model margin {row.margin_uv / 1e3:+.3f} mV, input {sensed:.2f} mV at the edge, "
+                     f"vref {deviations[index]:+.2f} mV from its settled tap")
     return lines
 
 

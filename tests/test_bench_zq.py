@@ -3,6 +3,10 @@ import re
 import pytest
 
 import bench_zq
+import model_parameters
+from run_folder import BenchError
+
+OFFSETS = {"pos": 45.0, "zero": 0.0, "neg": -45.0}
 
 
 def figures(text):
@@ -29,7 +33,7 @@ def stand_ins(monkeypatch, by_offset, settled_error=0, failures=()):
 def test_updates_print_the_worst_offset_either_way(monkeypatch, capsys, order):
     by_offset = {order[0]: ([9, 15, 11], 16), order[1]: ([3, 4, 5], 12), order[2]: ([7, 8, 14], 14)}
     calls = stand_ins(monkeypatch, by_offset)
-    bench_zq.updates("tb.vvp", "p.txt", "folder")
+    bench_zq.updates("tb.vvp", "p.txt", "folder", OFFSETS)
     found = figures(capsys.readouterr().out)
     assert (found["zq_update_clocks"], found["zq_one_step_clocks"], found["zq_update_failures"]) == (15, 16, 0)
     assert found["zq_update_clocks_zero"] == 5
@@ -40,7 +44,69 @@ def test_updates_print_the_worst_offset_either_way(monkeypatch, capsys, order):
 def test_failed_checks_and_a_settling_error_are_counted(monkeypatch, capsys):
     by_offset = {offset: ([5, 6], 16) for offset in (45.0, 0.0, -45.0)}
     stand_ins(monkeypatch, by_offset, settled_error=1, failures=["zq_update: phase 3 ended at 10/8"])
-    bench_zq.updates("tb.vvp", "p.txt", "folder")
+    bench_zq.updates("tb.vvp", "p.txt", "folder", OFFSETS)
     text = capsys.readouterr().out
     assert figures(text)["zq_update_failures"] == 6
     assert "model check failed: neg: zq_update: phase 3 ended at 10/8" in text
+
+
+def test_updates_run_at_the_measured_offsets(monkeypatch, capsys):
+    measured = {"pos": 44.969, "zero": 0.0, "neg": -45.031}
+    calls = stand_ins(monkeypatch, {offset: ([5], 12) for offset in measured.values()})
+    bench_zq.updates("tb.vvp", "p.txt", "folder", measured)
+    assert ("sequence", 0.665, 44.969) in calls and ("update", (0.70, 0.665), -45.031, 9) in calls
+
+
+# MEASURED OFFSETS
+def test_model_offsets_are_the_measured_chop0_flips():
+    assert bench_zq.model_offsets({"pos": 44.969, "neg": -45.031}) == {"pos": 44.969, "zero": 0.0, "neg": -45.031}
+
+
+@pytest.mark.parametrize("measured", [{"pos": 43.9, "neg": -45.0}, {"pos": 45.0, "neg": 45.0},
+                                      {"pos": -45.0, "neg": 45.0}, {"pos": 45.0, "neg": -46.2}])
+def test_a_measured_offset_far_from_its_target_fails(measured):
+    with pytest.raises(BenchError, match="chop-0 flip"):
+        bench_zq.model_offsets(measured)
+
+
+# COMPARATOR PAIRS
+FLIPS = {("pos", 0, 16): 44.97, ("pos", 1, 16): -42.45, ("pos", 0, 5): 44.56, ("pos", 1, 27): -41.47,
+         ("neg", 0, 16): -45.03, ("neg", 1, 16): 48.62, ("neg", 0, 28): -44.31, ("neg", 1, 4): 48.25}
+
+
+def stand_in_flips(monkeypatch):
+    calls = []
+
+    def flip(folder, dvt, chop, tap, guess_mv):
+        sign = "pos" if dvt < 0 else "neg"
+        calls.append((sign, chop, tap, guess_mv))
+        return FLIPS[(sign, chop, tap)]
+    monkeypatch.setattr(bench_zq.bench_blocks.comparator_flip, "flip", flip)
+    return calls
+
+
+def test_comparator_pairs_write_both_flips_of_each_sign(monkeypatch, capsys):
+    calls = stand_in_flips(monkeypatch)
+    parameters = model_parameters.Parameters()
+    parameters.add("comparator_residual_mv", 1.5)
+    bench_zq.bench_blocks.comparator_pairs("folder", {"pos": -0.043, "neg": 0.046}, 0.70, parameters)
+    values = parameters.values
+    assert (values["comparator_flip_chop0_pos_mv"], values["comparator_flip_chop1_pos_mv"]) == (44.97, -42.45)
+    assert (values["comparator_flip_chop0_neg_mv"], values["comparator_flip_chop1_neg_mv"]) == (-45.03, 48.62)
+    assert [values[f"comparator_flip_tap_chop{chop}_{sign}_code"] for sign in ("pos", "neg") for chop in (0, 1)] == [5, 27, 28, 4]
+    assert values["comparator_flip_at_tap_chop1_pos_mv"] == -41.47
+    assert values["comparator_flip_at_tap_chop0_neg_mv"] == -44.31
+    # the chop-0 runs are guessed at the targets, the chop-1 runs at their mirror about 1.5 mV
+    assert ("pos", 0, 5, 45.0) in calls and ("neg", 1, 4, 48.0) in calls and len(calls) == 8
+    found = figures(capsys.readouterr().out)
+    # beyond the mirror about 1.5 mV of the +-45 mV targets: -42 and +48 mV
+    assert found["comparator_chop1_beyond_mirror_pos_mv"] == pytest.approx(0.45, abs=1e-3)
+    assert found["comparator_chop1_beyond_mirror_neg_mv"] == pytest.approx(0.62, abs=1e-3)
+    assert found["comparator_offset_pos_mv"] == 44.97
+
+
+def test_comparator_pairs_need_the_residual(monkeypatch):
+    stand_in_flips(monkeypatch)
+    with pytest.raises(BenchError, match="residual"):
+        bench_zq.bench_blocks.comparator_pairs("folder", {"pos": -0.043, "neg": 0.046}, 0.70,
+                                               model_parameters.Parameters())

@@ -92,21 +92,64 @@ def test_parameters_unreadable_or_absent_file_stops(binaries, tmp_path):
 
 
 # ZQ MODEL
-def zq_node_mv(code, vdd=VDD, scale=1.0):
-    """Leg A against 240 ohm with the case file's G = (1 + (code - 6) / 20) / 240 S."""
-    ratio = (1 + (code - 6) / 20) * scale
-    return 1e3 * vdd * ratio / (1 + ratio)
+SERIES_OHM = 7.5
+RESIDUAL_MV = 2.0
+# The case file's flips by offset sign: chop 0 and chop 1 at tap 16, then mV a tap of each phase
+PAIRS = {1: (45.0, -42.0, 0.05, 0.1), -1: (-45.0, 49.5, 0.05, 0.04)}
+
+
+def zq_node_mv(code, vdd=VDD, scale=1.0, series=SERIES_OHM):
+    """Leg A and the series resistor against 240 ohm, G = (1 + (code - 6) / 20) / 240 S in the case file."""
+    leg_ohm = 240 / ((1 + (code - 6) / 20) * scale)
+    return 1e3 * vdd * 240 / (240 + series + leg_ohm)
+
+
+def flip_mv(offset, chop, tap=16):
+    mirror = 2 * RESIDUAL_MV - offset
+    if offset == 0:
+        return mirror if chop else 0.0
+    chop0, chop1, slope0, slope1 = PAIRS[1 if offset > 0 else -1]
+    scale = offset / chop0
+    if chop == 0:
+        return offset + scale * slope0 * (tap - 16)
+    return mirror + scale * (chop1 - (2 * RESIDUAL_MV - chop0) + slope1 * (tap - 16))
+
+
+def case_file(tmp_path, drop=(), extra=None):
+    """The ZQ case file less the names in drop, with the lines of extra in place of their names."""
+    extra = extra or {}
+    lines = [line for line in (CASES / "model_cal_zq.txt").read_text().split("\n")
+             if line.split(" = ")[0] not in (*drop, *extra)]
+    lines += [f"{name} = {value}" for name, value in extra.items()]
+    path = tmp_path / "zq_case.txt"
+    path.write_text("\n".join(lines) + "\n")
+    return path
 
 
 def test_zq_nodes_from_the_leg_table(binaries):
     figures = passed(binaries["zq"], f"+parameters={CASES / 'model_cal_zq.txt'}")
-    assert figures["zq_code6_mv"] == pytest.approx(350.0, abs=1e-6)
+    # leg A at 240 ohm and 7.5 ohm in series against the 240 ohm reference
+    assert figures["zq_code6_mv"] == pytest.approx(700 * 240 / 487.5, abs=1e-4)
     for code in range(16):
         assert figures[f"zq_code{code}_mv"] == pytest.approx(zq_node_mv(code), abs=1e-3)
-        assert figures[f"zq_code{code}_above"] == (code >= 6)
+        # code 6 reads below tap 16 (350 mV) because of the series resistor, code 7 above
+        assert figures[f"zq_code{code}_above"] == (code >= 7)
     assert figures["zq_code6_665mv_mv"] == pytest.approx(zq_node_mv(6, 0.665, 0.98), abs=1e-3)
     assert figures["zqd_pu6_pd6_mv"] == pytest.approx(350.0, abs=1e-6)
     assert figures["zqd_pu6_pd8_mv"] == pytest.approx(1e3 * VDD / 2.1, abs=1e-3)
+
+
+@pytest.mark.parametrize("series", [15.0, -7.5, 0.0])
+def test_zq_series_resistor_comes_from_the_file(binaries, tmp_path, series):
+    figures = passed(binaries["zq"], f"+parameters={case_file(tmp_path, extra={'replica_series_ohm': series})}")
+    for code in (0, 6, 15):
+        assert figures[f"zq_code{code}_mv"] == pytest.approx(zq_node_mv(code, series=series), abs=1e-3)
+    assert figures["zq_code6_mv"] != pytest.approx(zq_node_mv(6), abs=0.5)
+
+
+def test_zq_without_the_series_resistor_stops(binaries, tmp_path):
+    output = stopped(binaries["zq"], f"+parameters={case_file(tmp_path, drop=('replica_series_ohm',))}")
+    assert "replica_series_ohm is missing" in output
 
 
 def test_zq_bridge_taps(binaries):
@@ -123,7 +166,7 @@ def bridge_file(tmp_path, bottom_units, drop=None):
     total = bottom_units + 32 + 71.5
     ratios = {f"bridge_tap{k}_ratio": (bottom_units + k) / total for k in range(33)}
     ratios["bridge_vmid_ratio"] = ratios["bridge_tap16_ratio"]
-    kept = [line for line in (CASES / "model_cal_zq.txt").read_text().split("\n") if not line.startswith("bridge_")]
+    kept = [line for line in (CASES / "model_cal_zq.txt").read_text().split("\n") if not line.startswith(("bridge_tap", "bridge_vmid"))]
     kept += [f"{name} = {value:.12g}" for name, value in ratios.items() if name != drop]
     path = tmp_path / "bridge.txt"
     path.write_text("\n".join(kept) + "\n")
@@ -144,17 +187,17 @@ def test_zq_missing_bridge_figure_stops(binaries, tmp_path, name):
     assert f"{name} is missing" in output
 
 
-def flip_tap(flip_mv):
-    """Lowest tap at which vmid reads below vref for a flip point of flip_mv at 0.70 V (4 mV taps)."""
-    return math.ceil(16 - flip_mv / 4)
+def flip_tap(offset, chop):
+    """Lowest tap at which vmid reads below vref at 0.70 V (4 mV taps)."""
+    return min(tap for tap in range(33) if (16 - tap) * 4 <= flip_mv(offset, chop, tap))
 
 
-# Flip point at chop 0 is the offset, at chop 1 twice the 2 mV residual less the offset
+# Flip point at chop 0 is about the offset, at chop 1 about twice the 2 mV residual less the offset
 @pytest.mark.parametrize("offset, taps", [(45, (5, 27)), (-45, (28, 4)), (10, (14, 18))])
 def test_zq_flip_taps_follow_the_offset_sign(binaries, offset, taps):
     figures = passed(binaries["zq"], f"+parameters={CASES / 'model_cal_zq.txt'}", f"+offset_mv={offset}")
     assert (figures["flip_tap_chop0"], figures["flip_tap_chop1"]) == taps
-    assert taps == (flip_tap(offset), flip_tap(2 * 2 - offset))
+    assert taps == (flip_tap(offset, 0), flip_tap(offset, 1))
     # avg of 400 mV is 2 mV above tap 28: read above only when the flip point lies below 2 mV
     assert figures["avg_400mv_tap28_above"] == (offset < 2)
 
@@ -204,6 +247,91 @@ def test_zq_open_and_shorted(binaries, fault, above):
 def test_zq_missing_residual_stops(binaries):
     output = stopped(binaries["zq"], f"+parameters={CASES / 'model_cal_no_residual.txt'}")
     assert "comparator_residual_mv is missing" in output
+
+
+# At +45 mV the chop-1 flip is -42 mV at tap 16, 1 mV beyond the mirror, and -40.9 mV at tap 27;
+# the chop-0 flip is 44.45 mV at tap 5. At -45 mV chop 1 is 49.5 mV at tap 16, 0.5 mV beyond it.
+KNOWN_FLIPS = {45: {(0, 16): 45.0, (1, 16): -42.0, (0, 5): 44.45, (1, 5): -43.1, (0, 27): 45.55, (1, 27): -40.9},
+               -45: {(0, 16): -45.0, (1, 16): 49.5, (0, 5): -45.55, (1, 5): 49.06, (0, 27): -44.45, (1, 27): 49.94},
+               22.5: {(0, 16): 22.5, (1, 16): -19.0, (0, 5): 22.225, (1, 5): -19.55, (0, 27): 22.775, (1, 27): -18.45},
+               0: {(0, 16): 0.0, (1, 16): 4.0, (0, 5): 0.0, (1, 5): 4.0, (0, 27): 0.0, (1, 27): 4.0}}
+
+
+@pytest.mark.parametrize("offset", sorted(KNOWN_FLIPS))
+def test_zq_flips_known_answer(binaries, offset):
+    _, figures = probe_with(binaries["zq"], CASES / "model_cal_zq.txt", "flips", offset)
+    for (chop, tap), expected in KNOWN_FLIPS[offset].items():
+        assert expected == pytest.approx(flip_mv(offset, chop, tap), abs=1e-9)
+        assert figures[f"flip_mv_chop{chop}_tap{tap}"] == pytest.approx(expected, abs=1e-6)
+        # the decisions turn there, to the search's microvolt
+        assert figures[f"flip_point_chop{chop}_tap{tap}_mv"] == pytest.approx(expected, abs=2e-3)
+
+
+def test_zq_flips_at_a_measured_offset(binaries, tmp_path):
+    # flips measured at 44.8 mV: the model run at 44.8 mV gives them exactly
+    path = case_file(tmp_path, extra={"comparator_flip_chop0_pos_mv": 44.8, "comparator_flip_chop1_pos_mv": -42.3,
+                                      "comparator_flip_at_tap_chop1_pos_mv": -41.2})
+    _, figures = probe_with(binaries["zq"], path, "flips", 44.8)
+    assert figures["flip_mv_chop0_tap16"] == pytest.approx(44.8, abs=1e-6)
+    assert figures["flip_mv_chop1_tap16"] == pytest.approx(-42.3, abs=1e-6)
+    assert figures["flip_mv_chop1_tap27"] == pytest.approx(-41.2, abs=1e-6)
+    assert figures["flip_point_chop1_tap27_mv"] == pytest.approx(-41.2, abs=2e-3)
+
+
+SIGN_FIGURES = ("comparator_flip_chop0_{}_mv", "comparator_flip_chop1_{}_mv", "comparator_flip_tap_chop0_{}_code",
+                "comparator_flip_at_tap_chop0_{}_mv", "comparator_flip_tap_chop1_{}_code",
+                "comparator_flip_at_tap_chop1_{}_mv")
+
+
+@pytest.mark.parametrize("offset, name", [(45, "comparator_flip_chop0_pos_mv"), (-45, "comparator_flip_chop1_neg_mv"),
+                                          (0.5, "comparator_flip_at_tap_chop1_pos_mv"),
+                                          (-45, "comparator_flip_tap_chop0_neg_code")])
+def test_zq_offset_without_a_figure_of_its_sign_stops(binaries, tmp_path, offset, name):
+    output = stopped(binaries["zq"], f"+parameters={case_file(tmp_path, drop=(name,))}", f"+offset_mv={offset}")
+    assert f"{name} is missing" in output
+
+
+def test_zq_zero_offset_needs_no_sign_figure(binaries, tmp_path):
+    path = case_file(tmp_path, drop=tuple(name.format(side) for name in SIGN_FIGURES for side in ("pos", "neg")))
+    assert passed(binaries["zq"], f"+parameters={path}")["timing_errors"] == 0
+    _, figures = probe_with(binaries["zq"], path, "flips", 0)
+    assert figures["flip_mv_chop1_tap27"] == pytest.approx(2 * RESIDUAL_MV, abs=1e-9)
+
+
+def test_zq_other_sign_needs_only_its_own_figures(binaries, tmp_path):
+    path = case_file(tmp_path, drop=tuple(name.format("neg") for name in SIGN_FIGURES))
+    _, figures = probe_with(binaries["zq"], path, "flips", 45)
+    assert figures["flip_mv_chop1_tap16"] == pytest.approx(-42.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("extra, message", [({"comparator_flip_chop0_neg_mv": 45}, "wrong sign"),
+                                            ({"comparator_flip_tap_chop1_neg_code": 16}, "no second tap")])
+def test_zq_bad_sign_figures_stop(binaries, tmp_path, extra, message):
+    assert message in stopped(binaries["zq"], f"+parameters={case_file(tmp_path, extra=extra)}", "+offset_mv=-45")
+
+
+def probe_with(binary, path, name, offset=0):
+    code, output, figures = run(binary, f"+parameters={path}", f"+probe={name}", f"+offset_mv={offset}")
+    assert code == 0 and figures.get("errors") == 0 and "FATAL" not in output, output
+    return output, figures
+
+
+# Tap 0 held, then tap 32 (128 mV higher at 0.70 V) with avg 20 mV below it: vref keeps the share
+# of the step at the first edge and its square at the second.
+@pytest.mark.parametrize("share, above", [(0.25, (1, 0)), (-0.25, (0, 0)), (0.0, (0, 0))])
+def test_zq_bridge_settling_known_answer(binaries, tmp_path, share, above):
+    _, figures = probe_with(binaries["zq"], case_file(tmp_path, extra={"bridge_settle_share": share}), "settle")
+    top, bottom = figures["settle_tap32_mv"], figures["settle_tap0_mv"]
+    assert top - bottom == pytest.approx(128.0, abs=1e-3)
+    assert figures["settle_held_vref_mv"] == pytest.approx(bottom, abs=1e-4)
+    assert figures["settle_first_vref_mv"] == pytest.approx(top - share * 128.0, abs=1e-3)
+    assert figures["settle_second_vref_mv"] == pytest.approx(top - share ** 2 * 128.0, abs=1e-3)
+    assert (figures["settle_first_above"], figures["settle_second_above"]) == above
+
+
+def test_zq_without_the_settling_share_stops(binaries, tmp_path):
+    output = stopped(binaries["zq"], f"+parameters={case_file(tmp_path, drop=('bridge_settle_share',))}")
+    assert "bridge_settle_share is missing" in output
 
 
 # DUTY MODEL

@@ -10,7 +10,7 @@ from run_folder import BenchError
 
 ROOT = Path(__file__).resolve().parent.parent
 VDD = 0.7
-HEADER = "clock tap sel chop rep_en rep_pu rep_pd dec"
+HEADER = "clock tap sel chop rep_en rep_pu rep_pd dec margin_uv"
 FLOP = {"clock_to_q_ps": 50.0, "level_edge_ps": 40.0, "setup_ps": 10.0}
 TIMING = {"period": 1e-9, "clock_delay": 50e-12, "clock_edge": 10e-12, "level_delay": 605e-12,
           "level_edge": 40e-12, "read_delay": 545e-12}
@@ -23,22 +23,27 @@ def trace(*lines):
 # TRACE
 
 def test_trace_known_answer():
-    rows = zq.read_trace(trace("7 16 0 0 0 6 6 1", "8 27 1 1 1 9 4 0"), 2)
-    assert rows[0] == zq.Clock(7, 16, 0, 0, 0, 6, 6, 1)
+    rows = zq.read_trace(trace("7 16 0 0 0 6 6 1 150", "8 27 1 1 1 9 4 0 -230"), 2)
+    assert rows[0] == zq.Clock(7, 16, 0, 0, 0, 6, 6, 1, 150)
     assert (rows[1].tap, rows[1].sel, rows[1].chop, rows[1].rep_pu, rows[1].rep_pd, rows[1].dec) == (27, 1, 1, 9, 4, 0)
+    assert rows[1].margin_uv == -230
+    # a margin that rounds to 0 uV agrees with either decision
+    assert [row.dec for row in zq.read_trace(trace("0 16 0 0 0 6 6 1 0", "1 16 0 0 0 6 6 0 0"), 2)] == [1, 0]
 
 
 @pytest.mark.parametrize("text", [
-    trace("7 16 0 0 0 6 6 1"),                                   # shorter than the run
-    trace("7 16 0 0 0 6 6 1", "8 16 0 0 0 6 6 1", "9 16 0 0 0 6 6 1"),  # longer
-    trace("7 16 0 0 0 6 6 1", "8 16 0 0 0 6 6"),                 # a missing column
-    trace("7 16 0 0 0 6 6 1", "8 16 0 0 0 6 6 x"),               # an unknown decision
-    trace("7 16 0 0 0 6 6 1", "8 16.5 0 0 0 6 6 1"),             # not an integer
-    trace("7 16 0 0 0 6 6 1", "9 16 0 0 0 6 6 1"),               # a clock left out
-    trace("7 16 0 0 0 6 6 1", "8 64 0 0 0 6 6 1"),               # no such tap
-    trace("7 16 0 0 0 6 6 1", "8 16 0 2 0 6 6 1"),               # no such chop level
-    trace("7 16 0 0 0 6 6 1", "8 16 0 0 0 16 6 1"),              # no such code
-    HEADER.replace("chop", "chp") + "\n7 16 0 0 0 6 6 1\n8 16 0 0 0 6 6 1\n",
+    trace("7 16 0 0 0 6 6 1 150"),                                                # shorter than the run
+    trace("7 16 0 0 0 6 6 1 150", "8 16 0 0 0 6 6 1 150", "9 16 0 0 0 6 6 1 150"),  # longer
+    trace("7 16 0 0 0 6 6 1 150", "8 16 0 0 0 6 6 1"),                            # a missing column
+    trace("7 16 0 0 0 6 6 1 150", "8 16 0 0 0 6 6 x -150"),                       # an unknown decision
+    trace("7 16 0 0 0 6 6 1 150", "8 16.5 0 0 0 6 6 1 150"),                      # not an integer
+    trace("7 16 0 0 0 6 6 1 150", "8 16 0 0 0 6 6 1 -1.5"),                       # a margin not in whole uV
+    trace("7 16 0 0 0 6 6 1 150", "9 16 0 0 0 6 6 1 150"),                        # a clock left out
+    trace("7 16 0 0 0 6 6 1 150", "8 64 0 0 0 6 6 1 150"),                        # no such tap
+    trace("7 16 0 0 0 6 6 1 150", "8 16 0 2 0 6 6 1 150"),                        # no such chop level
+    trace("7 16 0 0 0 6 6 1 150", "8 16 0 0 0 16 6 1 150"),                       # no such code
+    trace("7 16 0 0 0 6 6 1 150", "8 16 0 0 0 6 6 1 -230"),                       # a margin against the decision
+    HEADER.replace("chop", "chp") + "\n7 16 0 0 0 6 6 1 230\n8 16 0 0 0 6 6 1 -150\n",
     "",
 ])
 def test_short_garbled_or_foreign_trace_fails(text):
@@ -115,7 +120,7 @@ def test_missing_or_garbled_decisions_fail(text):
 
 
 def test_compare_counts_every_differing_clock():
-    rows = zq.read_trace(trace("5 16 0 0 0 6 6 1", "6 16 0 0 0 6 6 0", "7 16 0 0 0 6 6 1", "8 16 0 0 0 6 6 0"), 4)
+    rows = zq.read_trace(trace("5 16 0 0 0 6 6 1 150", "6 16 0 0 0 6 6 0 -230", "7 16 0 0 0 6 6 1 150", "8 16 0 0 0 6 6 0 -230"), 4)
     assert zq.compare(rows, [1, 0, 1, 0]) == (0, -1)
     assert zq.compare(rows, [1, 1, 0, 0]) == (2, 6)
     assert zq.compare(rows, [1, 0, 1, None]) == (1, 8)
@@ -124,7 +129,7 @@ def test_compare_counts_every_differing_clock():
 
 
 def test_settling_against_the_settled_taps():
-    rows = zq.read_trace(trace("0 5 1 0 1 6 6 0", "1 27 1 1 1 6 6 0", "2 40 1 1 1 6 6 0"), 3)
+    rows = zq.read_trace(trace("0 5 1 0 1 6 6 0 -230", "1 27 1 1 1 6 6 0 -230", "2 40 1 1 1 6 6 0 -230"), 3)
     taps = [0.4 + 0.005 * tap for tap in range(zq.TAPS)]
     nodes = [{"vref": 0.7 * 0.425 + 0.0017}, {"vref": 0.7 * 0.535 - 0.0029}, {"vref": 0.7 * 0.56}]
     assert zq.settling(rows, nodes, taps, VDD) == pytest.approx([1.7, -2.9, 0.0])
@@ -135,15 +140,25 @@ def test_settling_against_the_settled_taps():
 
 
 def test_mismatch_lines_give_the_input_in_the_input_sense():
-    rows = zq.read_trace(trace("0 5 1 0 1 6 6 0", "1 27 1 1 1 6 6 0", "2 27 1 1 1 6 6 1"), 3)
+    rows = zq.read_trace(trace("0 5 1 0 1 6 6 0 -230", "1 27 1 1 1 6 6 0 -1360", "2 27 1 1 1 6 6 1 150"), 3)
     taps = [0.4 + 0.005 * tap for tap in range(zq.TAPS)]
-    nodes = [{"vref": 0.2975, "ga": 0.33, "gb": 0.2975}, {"vref": 0.3716, "ga": 0.3716, "gb": 0.33},
-             {"vref": 0.3745, "ga": 0.3745, "gb": 0.33}]
+    nodes = [{"zq": 0.33, "vref": 0.2975, "ga": 0.33, "gb": 0.2975}, {"zq": 0.33, "vref": 0.3716, "ga": 0.3716, "gb": 0.33},
+             {"zq": 0.33, "vref": 0.3745, "ga": 0.3745, "gb": 0.33}]
     lines = zq.mismatches(rows, [0, 1, 1], nodes, taps, VDD)
     assert len(lines) == 1
     # chop 1 puts vref on ga, so the input is gb - ga
-    assert lines[0].startswith("clock 1: tap 27 (+22), sel 1, chop 1, codes 6/6, model 0, transistor 1, input -41.60 mV")
+    assert lines[0].startswith("clock 1: tap 27 (+22), sel 1, chop 1, codes 6/6, model 0, transistor 1, "
+                               "zq 330.000 mV, vref 371.600 mV, model margin -1.360 mV, input -41.60 mV")
     assert lines[0].endswith("vref -2.90 mV from its settled tap")
+
+
+def test_mismatch_lines_name_the_selected_node():
+    rows = zq.read_trace(trace("0 16 0 0 0 6 6 0 -20", "1 5 2 1 1 6 6 1 40"), 2)
+    taps = [0.4 + 0.005 * tap for tap in range(zq.TAPS)]
+    nodes = [{"vmid": 0.35, "vref": 0.48, "ga": 0.35, "gb": 0.48}, {"zqd": 0.3301, "vref": 0.2875, "ga": 0.2875, "gb": 0.3301}]
+    lines = zq.mismatches(rows, [1, 0], nodes, taps, VDD)
+    assert "vmid 350.000 mV, vref 480.000 mV, model margin -0.020 mV" in lines[0]
+    assert "zqd 330.100 mV, vref 287.500 mV, model margin +0.040 mV" in lines[1]
 
 
 # REPLAY RUNS
@@ -165,19 +180,19 @@ GOOD_LOG = "".join(f"dec_0 = 0.7\n{node}_0 = 0.35\n" for node in zq.NODES)
 def test_replay_writes_levels_and_reads_each_clock(tmp_path, monkeypatch):
     calls = []
     monkeypatch.setattr(zq, "ngspice", fake_ngspice([GOOD_LOG], calls))
-    rows = zq.read_trace(trace("3 16 0 1 0 6 6 1"), 1)
+    rows = zq.read_trace(trace("3 16 0 1 0 6 6 1 150"), 1)
     decisions, nodes, retries = zq.replay(tmp_path, "zq_replay_pos", rows, -0.042, VDD, FLOP)
     assert (decisions, retries) == ([1], 0)
     assert nodes == [{node: 0.35 for node in zq.NODES}]
     assert ".param dvt=-0.042 clocks=1 read_delay=4.975e-10 largest=1e-11" in calls[0][1]
-    assert (tmp_path / "zq_replay_pos.csv").read_text().split("\n")[1].startswith("3,16,0,1,0,6,6,1,1,0.35")
+    assert (tmp_path / "zq_replay_pos.csv").read_text().split("\n")[1].startswith("3,16,0,1,0,6,6,1,150,1,0.35")
 
 
 def test_failed_source_stepping_is_run_again_with_the_whole_chain(tmp_path, monkeypatch):
     calls = []
     failed = "Warning: source stepping failed\nError: The operating point could not be simulated successfully.\n"
     monkeypatch.setattr(zq, "ngspice", fake_ngspice([failed, GOOD_LOG], calls))
-    rows = zq.read_trace(trace("0 16 0 0 0 6 6 1"), 1)
+    rows = zq.read_trace(trace("0 16 0 0 0 6 6 1 150"), 1)
     assert zq.replay(tmp_path, "zq_replay_pos", rows, 0.045, VDD, FLOP)[::2] == ([1], 1)
     assert zq.FAST_OPERATING_POINT in calls[0][1]
     assert zq.FAST_OPERATING_POINT not in calls[1][1] and ".options klu\n" in calls[1][1]
@@ -188,7 +203,7 @@ def test_a_stopped_run_is_made_again_with_a_finer_step(tmp_path, monkeypatch):
     stopped = "doAnalyses: TRAN:  Timestep too small; time = 1.31e-08, timestep = 1.25e-23: trouble with node \"clk\"\n" \
               "tran simulation(s) aborted\nError: measure dec_now find(AT) : out of interval\n"
     monkeypatch.setattr(zq, "ngspice", fake_ngspice([stopped, GOOD_LOG], calls))
-    rows = zq.read_trace(trace("0 16 0 0 0 6 6 1"), 1)
+    rows = zq.read_trace(trace("0 16 0 0 0 6 6 1 150"), 1)
     assert zq.replay(tmp_path, "zq_replay_neg", rows, 0.045, VDD, FLOP)[::2] == ([1], 1)
     assert "largest=1e-11" in calls[0][1] and "largest=5e-12" in calls[1][1]
     assert calls[1][0] == "zq_replay_neg_fine.sp"
@@ -199,7 +214,7 @@ def test_a_run_stopped_at_the_finer_step_fails(tmp_path, monkeypatch):
     stopped = "doAnalyses: TRAN:  Timestep too small; time = 1.31e-08\nError: out of interval\n"
     monkeypatch.setattr(zq, "ngspice", fake_ngspice([stopped, stopped, GOOD_LOG], calls))
     with pytest.raises(BenchError):
-        zq.replay(tmp_path, "zq_replay_neg", zq.read_trace(trace("0 16 0 0 0 6 6 1"), 1), 0.045, VDD, FLOP)
+        zq.replay(tmp_path, "zq_replay_neg", zq.read_trace(trace("0 16 0 0 0 6 6 1 150"), 1), 0.045, VDD, FLOP)
     assert len(calls) == 2
 
 
@@ -208,7 +223,7 @@ def test_other_failures_are_not_run_again(tmp_path, monkeypatch):
     monkeypatch.setattr(zq, "ngspice", fake_ngspice(["Error: measure dec_now find(AT) : out of interval\n", GOOD_LOG],
                                                     calls))
     with pytest.raises(BenchError):
-        zq.replay(tmp_path, "zq_replay_pos", zq.read_trace(trace("0 16 0 0 0 6 6 1"), 1), 0.045, VDD, FLOP)
+        zq.replay(tmp_path, "zq_replay_pos", zq.read_trace(trace("0 16 0 0 0 6 6 1 150"), 1), 0.045, VDD, FLOP)
     assert len(calls) == 1
 
 
@@ -388,7 +403,7 @@ def test_logic_search_failed_check_or_no_code_fails(monkeypatch, tmp_path, codes
 
 
 def test_sequence_reads_its_trace(monkeypatch, tmp_path):
-    run, calls = model_run({45.0: (7, 6, 0)}, trace_text=trace("3 16 0 0 0 6 6 1", "4 5 1 0 1 8 6 0"))
+    run, calls = model_run({45.0: (7, 6, 0)}, trace_text=trace("3 16 0 0 0 6 6 1 150", "4 5 1 0 1 8 6 0 -230"))
     monkeypatch.setattr(zq.logic_model, "run", run)
     found = zq.sequence("tb.vvp", "p.txt", tmp_path, 0.7, 45.0, "zq_sequence_pos", traced=True)
     assert (found["pu_code"], found["pd_code"], found["sequence_clocks"]) == (7, 6, 2)
@@ -404,7 +419,7 @@ def test_sequence_without_a_trace_fails(monkeypatch, tmp_path):
 
 
 def test_sequence_with_a_short_trace_fails(monkeypatch, tmp_path):
-    monkeypatch.setattr(zq.logic_model, "run", model_run({45.0: (7, 6, 0)}, trace_text=trace("3 16 0 0 0 6 6 1"),
+    monkeypatch.setattr(zq.logic_model, "run", model_run({45.0: (7, 6, 0)}, trace_text=trace("3 16 0 0 0 6 6 1 150"),
                                                          clocks=2)[0])
     with pytest.raises(BenchError):
         zq.sequence("tb.vvp", "p.txt", tmp_path, 0.7, 45.0, "zq_sequence_pos", traced=True)

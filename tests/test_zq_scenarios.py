@@ -10,7 +10,7 @@ from run_folder import BenchError
 ROOT = Path(__file__).resolve().parents[1]
 TT = ROOT / "tests" / "cases" / "model_parameters_tt.txt"
 SUPPLIES = (0.665, 0.700, 0.735)
-TRACE_HEADER = "clock tap sel chop rep_en rep_pu rep_pd dec"
+TRACE_HEADER = "clock tap sel chop rep_en rep_pu rep_pd dec margin_uv"
 
 
 @pytest.fixture(scope="module")
@@ -25,20 +25,36 @@ def leg(values, side, code, vdd):
     return table[low] + (table[low + 1] - table[low]) * (vdd - SUPPLIES[low]) / (SUPPLIES[low + 1] - SUPPLIES[low])
 
 
-def reads_above(values, vdd, offset_mv, tap, sel, chop, enable, pu, pd):
+def chop1_flip_mv(values, offset_mv):
+    residual = values["comparator_residual_mv"]
+    if offset_mv == 0:
+        return 2 * residual
+    side = "pos" if offset_mv > 0 else "neg"
+    chop0, chop1 = values[f"comparator_flip_chop0_{side}_mv"], values[f"comparator_flip_chop1_{side}_mv"]
+    return 2 * residual - offset_mv + offset_mv / chop0 * (chop1 - (2 * residual - chop0))
+
+
+def reads_above(values, vdd, offset_mv, vref_ratio, sel, chop, enable, pu, pd):
     if sel == 0:
         node = vdd * values["bridge_vmid_ratio"]
     elif not enable:
         node = 0.0
     elif sel == 1:
-        conductance = leg(values, "pu", pu, vdd) * values["rref_ohm"]
-        node = vdd * conductance / (1 + conductance)
+        node = vdd * values["rref_ohm"] / (values["rref_ohm"] + values["replica_series_ohm"] + 1 / leg(values, "pu", pu, vdd))
     else:
         up, down = leg(values, "pu", pu, vdd), leg(values, "pd", pd, vdd)
         node = vdd * up / (up + down)
-    residual = values["comparator_residual_mv"]
-    flip = residual + (-1 if chop else 1) * (offset_mv - residual)
-    return (node - vdd * values[f"bridge_tap{min(tap, 32)}_ratio"]) * 1e3 > flip
+    flip = chop1_flip_mv(values, offset_mv) if chop else offset_mv
+    return (node - vdd * vref_ratio) * 1e3 > flip
+
+
+# vref keeps bridge_settle_share of each change at the next edge
+def vref_ratios(values, taps):
+    share, ratios = values["bridge_settle_share"], []
+    for tap in taps:
+        settled = values[f"bridge_tap{min(tap, 32)}_ratio"]
+        ratios.append(settled + share * (ratios[-1] - settled) if ratios else settled)
+    return ratios
 
 
 def read_trace(path):
@@ -64,7 +80,8 @@ def test_sequence_trace_replays_on_the_comparator(model, tmp_path, offset, flips
     assert [row[0] for row in rows] == list(range(len(rows)))
     values = model_parameters.read(TT)
     # every decision the logic took is the one the comparator makes on the levels at that edge
-    decided = [int(reads_above(values, 0.70, offset, *row[1:7])) for row in rows]
+    ratios = vref_ratios(values, [row[1] for row in rows])
+    decided = [int(reads_above(values, 0.70, offset, ratio, *row[2:7])) for ratio, row in zip(ratios, rows)]
     assert decided == [row[7] for row in rows]
     # the search opens on vmid against tap 16, and the round reads both codes of both directions
     assert rows[0][1:5] == [16, 0, 0, 0]

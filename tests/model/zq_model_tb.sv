@@ -20,7 +20,6 @@ module zq_model_tb;
   logic       dec;
 
   int errors = 0;
-  int offset_arg;
   string probe;
 
   zq_model dut (.clk_i(clk), .vdd_i(vdd), .offset_mv_i(offset_mv), .zq_fault_i(fault),
@@ -104,15 +103,61 @@ module zq_model_tb;
     #1 $display("unchecked_errors = %0d", dut.timing_errors);
   endtask
 
+  task automatic probe_settle;
+    // Tap 0 held for twelve edges, then tap 32 for two, with avg 20 mV below tap 32 at chop 0
+    logic above;
+    avg = dut.v_tap(32, vdd) - 0.020;
+    for (int k = 0; k < 6; k++) compare(2'd3, 0, 1'b0, above);
+    $display("settle_held_vref_mv = %.6f", 1e3 * vdd * dut.vref_ratio_q);
+    compare(2'd3, 32, 1'b0, above);
+    $display("settle_first_vref_mv = %.6f", 1e3 * vdd * dut.vref_ratio_q);
+    $display("settle_first_above = %0d", above);
+    @(posedge clk);
+    @(negedge clk);
+    $display("settle_second_vref_mv = %.6f", 1e3 * vdd * dut.vref_ratio_q);
+    $display("settle_second_above = %0d", dec);
+    $display("settle_tap32_mv = %.6f", 1e3 * dut.v_tap(32, vdd));
+    $display("settle_tap0_mv = %.6f", 1e3 * dut.v_tap(0, vdd));
+  endtask
+
+  // The avg input below which a phase reads below a tap, found by halving to a microvolt
+  task automatic flip_point(input logic phase, input int at_tap, output real found_mv);
+    real low, high, middle;
+    logic above;
+    low = -80.0;
+    high = 80.0;
+    while (high - low > 1e-3) begin
+      middle = (low + high) / 2.0;
+      avg = dut.v_tap(at_tap, vdd) + middle * 1e-3;
+      compare(2'd3, at_tap, phase, above);
+      if (above) high = middle;
+      else low = middle;
+    end
+    found_mv = (low + high) / 2.0;
+  endtask
+
+  task automatic probe_flips;
+    real found;
+    int taps[3] = '{16, 5, 27};
+    foreach (taps[k])
+      for (int phase = 0; phase < 2; phase++) begin
+        flip_point(phase, taps[k], found);
+        $display("flip_point_chop%0d_tap%0d_mv = %.6f", phase, taps[k], found);
+        $display("flip_mv_chop%0d_tap%0d = %.6f", phase, taps[k], dut.flip_mv(phase, taps[k]));
+      end
+  endtask
+
   initial begin
     int found;
     logic above;
-    if ($value$plusargs("offset_mv=%d", offset_arg)) offset_mv = offset_arg;
+    if ($value$plusargs("offset_mv=%f", offset_mv)) ;
     if ($value$plusargs("fault=%d", fault)) ;
     if ($value$plusargs("probe=%s", probe)) begin
       if (probe == "old_timing") probe_old_timing();
       else if (probe == "late_level") probe_late_level();
       else if (probe == "unchecked") probe_unchecked();
+      else if (probe == "settle") probe_settle();
+      else if (probe == "flips") probe_flips();
       else $fatal(1, "unknown probe %s", probe);
       $display("errors = %0d", errors);
       $finish;

@@ -1,0 +1,77 @@
+import math
+from concurrent.futures import ThreadPoolExecutor
+
+import comparator
+from ngspice_run import ngspice, printed
+from run_folder import ROOT, BenchError
+
+DECK = "comparator_flip.sp"
+TAPS = 33
+MIDDLE_TAP = 16
+TAP_STEPS = 175  # the ideal ladder puts tap k at VDDQ * (1/2 + (k - 16) / 175)
+WINDOW_MV = 6.0  # each side of the guess; the tap and chop terms stay within about 3 mV
+DECISIONS = 11  # 12 mV halved eleven times, 6 uV
+STEP_LIMIT_MV = 0.05  # the last two levels of a bisection must lie this close
+
+
+# DECK
+
+def deck_text(dvt, chop, tap, guess_mv, window_mv=WINDOW_MV, decisions=DECISIONS):
+    if chop not in (0, 1) or tap not in range(TAPS) or not all(map(math.isfinite, (dvt, guess_mv))):
+        raise BenchError(f"dvt = {dvt}, chop = {chop}, tap = {tap}, guess {guess_mv} mV is not a run of {DECK}")
+    if not window_mv > 0 or decisions < 4:
+        raise BenchError(f"a window of {window_mv} mV and {decisions} decisions resolve no flip")
+    text = (ROOT / "benches" / DECK).read_text().rstrip()
+    if not text.endswith(".end"):
+        raise BenchError(f"{DECK} does not end with .end")
+    bits = " ".join(f"tap_s{bit}={tap >> bit & 1}" for bit in range(6))
+    return (text[:-len(".end")] + f".param dvt={dvt:.7g} chop={chop} guess_mv={guess_mv:.6g} "
+            f"window_mv={window_mv:g} decisions={decisions}\n.param {bits}\n.end\n")
+
+
+def flip_from_log(text):
+    value = comparator.flip_from_log(text)
+    step = printed(text, "flip_step_mv")
+    if not 0 < step < STEP_LIMIT_MV:
+        raise BenchError(f"the bisection ended {step} mV wide")
+    return value
+
+
+def flip(folder, dvt, chop, tap, guess_mv):
+    name = f"comparator_flip_{'m' if dvt < 0 else 'p'}{abs(dvt) * 1e6:.0f}uv_chop{chop}_tap{tap}"
+    (folder / f"{name}.sp").write_text(deck_text(dvt, chop, tap, guess_mv))
+    return flip_from_log(ngspice(folder, f"{name}.sp", f"{name}.log"))
+
+
+# The tap at which a phase that flips at flip_mv first reads vmid below vref
+def flip_tap(flip_mv, vdd):
+    step_mv = vdd * 1e3 / TAP_STEPS
+    tap = math.ceil(MIDDLE_TAP - flip_mv / step_mv - 1e-9)
+    if tap not in range(1, TAPS - 1) or tap == MIDDLE_TAP:
+        raise BenchError(f"a flip at {flip_mv:.3f} mV falls on tap {tap}, which gives no second tap for the model")
+    return tap
+
+
+# PAIRS
+# Both chop phases at one sign's delvtrand, at tap 16 and at the tap where each phase flips, as the
+# ZQ search reads them. The chop-0 guess is that sign's offset, the chop-1 guess its mirror.
+
+def pairs(folder, signs, residual_mv, vdd, workers=2):
+    runs = {}
+    for sign, (dvt, offset_mv) in signs.items():
+        for chop, guess in ((0, offset_mv), (1, 2 * residual_mv - offset_mv)):
+            for tap in (MIDDLE_TAP, flip_tap(guess, vdd)):
+                runs[(sign, chop, tap)] = (dvt, chop, tap, guess)
+    with ThreadPoolExecutor(workers) as pool:
+        found = dict(zip(runs, pool.map(lambda run: flip(folder, *run), runs.values())))
+    result = {}
+    for sign in signs:
+        pair = {}
+        for chop in (0, 1):
+            taps = sorted(tap for (each, phase, tap) in found if each == sign and phase == chop)
+            far = [tap for tap in taps if tap != MIDDLE_TAP]
+            pair[f"chop{chop}_mv"] = found[(sign, chop, MIDDLE_TAP)]
+            pair[f"tap_chop{chop}"] = far[0]
+            pair[f"at_tap_chop{chop}_mv"] = found[(sign, chop, far[0])]
+        result[sign] = pair
+    return result
