@@ -1,4 +1,4 @@
-tolzq comparator flip point at a bridge tap: zq bisected around a guess
+tolzq comparator flip point at a bridge tap on vmid, zq or zqd: the input bisected around a guess
 .include header.spice
 .include cells.spice
 
@@ -9,7 +9,7 @@ tolzq comparator flip point at a bridge tap: zq bisected around a guess
 Vsupply vdd 0 {vdd}
 
 * STATIC CONTROLS
-* Bridge code from the appended tap bits, sel1 sel0 = 01 (zq on inp)
+* Bridge code from the appended tap bits, sel from the path (0 vmid, 1 zq, 2 zqd)
 Vs0_level s0_level 0 {tap_s0*vdd}
 Rs0 s0_level s0 1k
 Vs1_level s1_level 0 {tap_s1*vdd}
@@ -22,9 +22,9 @@ Vs4_level s4_level 0 {tap_s4*vdd}
 Rs4 s4_level s4 1k
 Vs5_level s5_level 0 {tap_s5*vdd}
 Rs5 s5_level s5 1k
-Vsel0_level sel0_level 0 {vdd}
+Vsel0_level sel0_level 0 {(path==1)*vdd}
 Rsel0 sel0_level sel0 1k
-Vsel1_level sel1_level 0 0
+Vsel1_level sel1_level 0 {(path==2)*vdd}
 Rsel1 sel1_level sel1 1k
 Vchop_level chop_level 0 {chop*vdd}
 Rchop chop_level chop 1k
@@ -34,12 +34,16 @@ Vclock clock_source 0 pulse(0 {vdd} {settle} 15p 15p {period/2-15p} {period})
 Rclock clock_source clk 100
 
 * SENSED NODES
-* zq through 120 ohm onto the pad, as the replica and the reference hold it
+* zq through 120 ohm onto the pad, as the replica and the reference hold it, and zqd through
+* 120 ohm as legs B and C hold it. vmid is the bridge's own; it is moved by a current through
+* 1 Mohm, which changes its source impedance by about 1%.
 Vzq zq_source 0 pwl(0 {vdd/2} 1 {vdd/2})
 Rzq zq_source zq 120
 Xpad zq vdd 0 pad_esd
-Vzqd zqd_source 0 {vdd/2}
+Vzqd zqd_source 0 pwl(0 {vdd/2} 1 {vdd/2})
 Rzqd zqd_source zqd 120
+Vinject inject_source 0 pwl(0 {vdd/2} 1 {vdd/2})
+Rinject inject_source vmid 1meg
 Vavg avg_source 0 {vdd/2}
 Ravg avg_source avg 50k
 Cavg avg 0 1p
@@ -56,6 +60,7 @@ Vperiod period_value 0 {period}
 Vguess guess_value 0 {guess_mv}
 Vwindow window_value 0 {window_mv}
 Vdecisions decisions_value 0 {decisions}
+Vpath path_value 0 {path}
 
 * SOLVER
 * A 5 ps cap, as in comparator_offset.sp
@@ -70,36 +75,38 @@ let period = @vperiod[dc]
 let guess = @vguess[dc] / 1000
 let window = @vwindow[dc] / 1000
 let decisions = @vdecisions[dc]
-let limit = settle + (decisions + 3) * period
-save v(dec) v(zq) v(vref)
+let path = @vpath[dc]
+let first = 1
+if path eq 0
+  let first = 2
+end
+let limit = settle + (decisions + first + 2) * period
+save v(dec) v(vmid) v(zq) v(zqd) v(vref)
 
 * BISECTION
-* The first edge only finds vref, and the source moves to the guess after it. Each later decision
-* halves the window, the source moving 400 ps after the edge, and the input is read as
-* v(zq) - v(vref) at each edge.
+* The first edge finds vref and the node. On vmid the injection then steps by 1 V for one clock,
+* which gives the node's gain, because the bridge's output resistance moves with the corner. The
+* source then moves to the guess, and each decision halves the window, the source moving 400 ps
+* after the edge. The input is read as the node less vref at each edge.
 let low = -1
 let high = 1
 let level = 0
 let level_old = half
 let centre = half
+let gain = 1
+let node_first = 0
+let vref_first = 0
 let input_low = 0
 let input_high = 0
 let seen_low = 0
 let seen_high = 0
 let edge = 0
-while edge <= decisions
+while edge < decisions + first
   let edge_at = settle + edge * period
   let read_at = edge_at + 400p
   stop when time > $&read_at
   if edge eq 0
     tran 5p $&limit 0 5p
-    let centre = -1
-    meas tran centre find v(vref) at=$&settle
-    if centre < 0
-      echo "error: no vref at the first clock edge"
-      quit 1
-    end
-    let centre = centre + guess
   else
     resume
   end
@@ -109,29 +116,64 @@ while edge <= decisions
     echo "error: the run stopped before decision $&edge was read"
     quit 1
   end
-  if edge > 0
-    let zq_edge = -1
-    let vref_edge = -1
-    meas tran zq_edge find v(zq) at=$&edge_at
-    meas tran vref_edge find v(vref) at=$&edge_at
-    if zq_edge < 0 | vref_edge < 0
-      echo "error: no input at decision $&edge"
-      quit 1
+  let node_edge = -1
+  let vref_edge = -1
+  if path eq 0
+    meas tran node_edge find v(vmid) at=$&edge_at
+  end
+  if path eq 1
+    meas tran node_edge find v(zq) at=$&edge_at
+  end
+  if path eq 2
+    meas tran node_edge find v(zqd) at=$&edge_at
+  end
+  meas tran vref_edge find v(vref) at=$&edge_at
+  if node_edge < 0 | vref_edge < 0
+    echo "error: no input at edge $&edge"
+    quit 1
+  end
+  let level_now = half
+  if edge eq 0
+    let node_first = node_edge
+    let vref_first = vref_edge
+    if path eq 0
+      let level_now = half + 1
     end
+  end
+  if edge eq first - 1
+    if path eq 0
+      let gain = node_edge - node_first
+      if gain < 0.001
+        echo "error: the injection moves vmid by $&gain of its step"
+        quit 1
+      end
+    end
+    let centre = half + (guess - node_first + vref_first) / gain
+    let level_now = centre
+  end
+  if edge >= first
     if v(dec)[length(time) - 1] > half
       let high = level
-      let input_high = zq_edge - vref_edge
+      let input_high = node_edge - vref_edge
       let seen_high = 1
     else
       let low = level
-      let input_low = zq_edge - vref_edge
+      let input_low = node_edge - vref_edge
       let seen_low = 1
     end
     let level = (low + high) / 2
+    let level_now = centre + level * window / gain
   end
-  let level_now = centre + level * window
   let move_end = now + 100p
-  alter @vzq[pwl] = [ 0 $&level_old $&now $&level_old $&move_end $&level_now ]
+  if path eq 0
+    alter @vinject[pwl] = [ 0 $&level_old $&now $&level_old $&move_end $&level_now ]
+  end
+  if path eq 1
+    alter @vzq[pwl] = [ 0 $&level_old $&now $&level_old $&move_end $&level_now ]
+  end
+  if path eq 2
+    alter @vzqd[pwl] = [ 0 $&level_old $&now $&level_old $&move_end $&level_now ]
+  end
   let level_old = level_now
   let edge = edge + 1
 end

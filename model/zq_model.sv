@@ -99,16 +99,21 @@ module zq_model (
   endfunction
 
   // COMPARATOR
-  // The flip moves with the bridge tap, and chop reverses the mismatch with slightly more gain
-  // than a mirror about the residual. For an offset of one sign the model takes that sign's flips,
-  // measured at one delvtrand in both phases at tap 16 and at the tap where each phase flips, as
-  // straight lines in the tap, and scales their departure from the mirror at tap 16 with the
-  // offset. The lines are exact at the measured offset and vanish at zero offset, so only a run
-  // with an offset reads them, and it stops if the file lacks them.
+  // The flip moves with the bridge tap and the input path, and chop reverses the mismatch with
+  // slightly more gain than a mirror about the residual. For an offset of one sign the model takes
+  // that sign's flips on zq, measured at one delvtrand in both phases at tap 16 and at the tap where
+  // each phase flips, as straight lines in the tap, and scales their departure from the mirror at
+  // tap 16 with the offset. vmid reads through its own path, which the model adds as the measured
+  // difference from zq, taken linearly in the offset from its value with no mismatch to its value
+  // at that sign's flip tap. Everything is exact at the measured offsets. A run with no offset reads
+  // only the figures with no mismatch, and any run stops if the file lacks a figure it reads.
   real pair_offset_mv_q[2];   // 0 for a positive offset, 1 for a negative one
   real pair_chop1_mv_q[2];
   real pair_slope_mv_q[2][2]; // mV a tap, by side and chop
+  real pair_vmid_mv_q[2][2];  // vmid less zq at the flip tap, by side and chop
+  real zero_vmid_mv_q[2];     // vmid less zq with no mismatch, by chop
   bit  pair_read_q[2] = '{1'b0, 1'b0};
+  bit  zero_read_q = 1'b0;
 
   function automatic void read_pair(int side);
     string name;
@@ -125,22 +130,36 @@ module zq_model (
       if (tap == 16.0 || tap < 0.0 || tap > 32.0)
         $fatal(1, "comparator_flip_tap_chop%0d_%s_code = %f is no second tap", chop, name, tap);
       pair_slope_mv_q[side][chop] = (at_tap - at_middle) / (tap - 16.0);
+      pair_vmid_mv_q[side][chop] = get($sformatf("comparator_vmid_flip_chop%0d_%s_mv", chop, name)) - at_tap;
     end
     pair_read_q[side] = 1'b1;
   endfunction
 
-  function automatic real flip_mv(bit chop, int tap);
+  function automatic void read_zero();
+    for (int chop = 0; chop < 2; chop++)
+      zero_vmid_mv_q[chop] = get($sformatf("comparator_vmid_flip_chop%0d_zero_mv", chop))
+                             - get($sformatf("comparator_flip_chop%0d_zero_mv", chop));
+    zero_read_q = 1'b1;
+  endfunction
+
+  function automatic real flip_mv(bit chop, int tap, bit on_vmid);
     int side;
-    real mirror, scale, excess;
+    real mirror, scale, excess, path;
     mirror = 2.0 * residual_mv_q - offset_mv_i;
-    if (offset_mv_i == 0.0) return chop ? mirror : 0.0;
+    path = 0.0;
+    if (on_vmid) begin
+      if (!zero_read_q) read_zero();
+      path = zero_vmid_mv_q[chop];
+    end
+    if (offset_mv_i == 0.0) return (chop ? mirror : 0.0) + path;
     side = (offset_mv_i > 0.0) ? 0 : 1;
     if (!pair_read_q[side]) read_pair(side);
     scale = offset_mv_i / pair_offset_mv_q[side];
+    if (on_vmid) path += scale * (pair_vmid_mv_q[side][chop] - zero_vmid_mv_q[chop]);
     excess = pair_slope_mv_q[side][chop] * (((tap > 32) ? 32 : tap) - 16);
-    if (!chop) return offset_mv_i + scale * excess;
+    if (!chop) return offset_mv_i + scale * excess + path;
     excess += pair_chop1_mv_q[side] - (2.0 * residual_mv_q - pair_offset_mv_q[side]);
-    return mirror + scale * excess;
+    return mirror + scale * excess + path;
   endfunction
 
   // LEVEL TIMING
@@ -199,7 +218,7 @@ module zq_model (
         default: v_in = avg_i;
       endcase
       v_ref = vdd_i * settle_ratio(tap_i);
-      margin_mv_q = (v_in - v_ref) * 1e3 - flip_mv(chop_i, tap_i);
+      margin_mv_q = (v_in - v_ref) * 1e3 - flip_mv(chop_i, tap_i, sel_i == 2'd0);
       latch_q <= (margin_mv_q > 0.0) ^ chop_i;
     end
   end

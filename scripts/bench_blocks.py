@@ -113,25 +113,45 @@ def comparator_offsets(folder):
 
 
 def comparator_pairs(folder, dvts, vdd, parameters, workers=2):
-    """Both chop phases' flips (mV) at each sign's delvtrand, at tap 16 and at the tap where each
-    phase flips, written for the model; comparator_residual_mv must be in first."""
-    if "comparator_residual_mv" not in parameters.values:
-        raise BenchError("the flips are judged against comparator_residual_mv, which is not measured yet")
+    """Both chop phases' flips (mV) at each sign's delvtrand, on zq at tap 16 and at the tap where
+    each phase flips and on vmid at that tap, written for the model; comparator_residual_mv must be
+    in first."""
+    residual = residual_of(parameters)
     signs = {sign: (dvt, COMPARATOR_TARGETS_MV[sign]) for sign, dvt in dvts.items()}
-    found = comparator_flip.pairs(folder, signs, parameters.values["comparator_residual_mv"], vdd, workers)
+    found = comparator_flip.pairs(folder, signs, residual, vdd, workers)
     beyond = model_parameters.comparator_chop1({sign: pair["chop1_mv"] for sign, pair in found.items()}, parameters)
     for sign, pair in found.items():
         parameters.add(f"comparator_flip_chop0_{sign}_mv", pair["chop0_mv"])
         for chop in (0, 1):
             parameters.add(f"comparator_flip_tap_chop{chop}_{sign}_code", pair[f"tap_chop{chop}"])
             parameters.add(f"comparator_flip_at_tap_chop{chop}_{sign}_mv", pair[f"at_tap_chop{chop}_mv"])
+            parameters.add(f"comparator_vmid_flip_chop{chop}_{sign}_mv", pair[f"vmid_chop{chop}_mv"])
         print(f"comparator_offset_{sign}_mv = {pair['chop0_mv']:.3f}")
         print(f"comparator_flip_chop1_{sign}_mv = {pair['chop1_mv']:.3f}")
         print(f"comparator_chop1_beyond_mirror_{sign}_mv = {beyond[sign]:.3f}")
         for chop in (0, 1):
             print(f"comparator_flip_tap_chop{chop}_{sign} = {pair[f'tap_chop{chop}']}")
             print(f"comparator_flip_at_tap_chop{chop}_{sign}_mv = {pair[f'at_tap_chop{chop}_mv']:.3f}")
+            print(f"comparator_vmid_flip_chop{chop}_{sign}_mv = {pair[f'vmid_chop{chop}_mv']:.3f}")
     return found
+
+
+def comparator_zero(folder, parameters, workers=2):
+    """Both chop phases' flips (mV) with no mismatch at tap 16, on zq and on vmid, written for the
+    model; comparator_residual_mv must be in first."""
+    found = comparator_flip.zero(folder, residual_of(parameters), workers)
+    for path in ("zq", "vmid"):
+        for chop in (0, 1):
+            name = f"comparator_{'vmid_' if path == 'vmid' else ''}flip_chop{chop}_zero_mv"
+            parameters.add(name, found[f"{path}_chop{chop}_mv"])
+            print(f"{name} = {found[f'{path}_chop{chop}_mv']:.3f}")
+    return found
+
+
+def residual_of(parameters):
+    if "comparator_residual_mv" not in parameters.values:
+        raise BenchError("the flips are judged against comparator_residual_mv, which is not measured yet")
+    return parameters.values["comparator_residual_mv"]
 
 
 def dcc_sweep(folder):
@@ -188,6 +208,7 @@ def run(folder, vdd):
     dvts, probes = comparator_offsets(folder)
     model_parameters.comparator_residual(probes, parameters)
     comparator_pairs(folder, dvts, vdd, parameters)
+    comparator_zero(folder, parameters)
     for rate, delays in strobe_delay_line(folder).items():
         model_parameters.strobe_delay(delays, rate, parameters)
     model_parameters.phase_trim(dcc_sweep(folder), parameters)

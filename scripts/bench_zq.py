@@ -52,6 +52,7 @@ def characterise(folder, vdd, flop):
         dvts, probes = bench_blocks.comparator_offsets(folder)
         model_parameters.comparator_residual(probes, comparison)
         found = bench_blocks.comparator_pairs(folder, dvts, vdd, comparison)
+        bench_blocks.comparator_zero(folder, comparison)
         first.result()
     for name, value in comparison.values.items():
         parameters.add(name, value)

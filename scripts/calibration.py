@@ -9,6 +9,7 @@ import math
 import os
 import re
 
+import bench_blocks
 import bench_zq
 import logic_model
 import model_parameters
@@ -29,14 +30,15 @@ def zq_characterisation(folder, parameters):
     """The figures that the logic's ZQ search reads from the model, measured at the corner: the unit
     leg at every code and the three supplies (benches/leg_dc.sp), the replica's series resistance
     (benches/replica_dc.sp), rref from the header, the bridge taps (benches/bridge_taps.sp) and their
-    settling at the logic's timing (benches/bridge_settle.sp), and the comparator's residual offset
-    from a run at dvt = 0."""
+    settling at the logic's timing (benches/bridge_settle.sp), the comparator's residual offset from
+    a run at dvt = 0 and its flips on zq and vmid with no mismatch (benches/comparator_flip.sp)."""
     model_parameters.leg_conductance(folder, parameters)
     model_parameters.replica_series(folder, parameters)
     model_parameters.reference(folder, parameters)
     model_parameters.bridge(folder, parameters)
     model_parameters.bridge_settling(folder, supply(), bench_zq.flop_timing(), parameters)
     model_parameters.comparator_residual_at_zero(folder, parameters)
+    bench_blocks.comparator_zero(folder, parameters)
 
 
 def logic_trims(folder, vdd, offset_mv=0.0):

@@ -9,16 +9,18 @@ DECK = "comparator_flip.sp"
 TAPS = 33
 MIDDLE_TAP = 16
 TAP_STEPS = 175  # the ideal ladder puts tap k at VDDQ * (1/2 + (k - 16) / 175)
-WINDOW_MV = 6.0  # each side of the guess; the tap and chop terms stay within about 3 mV
+WINDOW_MV = 6.0  # each side of the guess; the tap, chop and path terms stay within about 3 mV
 DECISIONS = 11  # 12 mV halved eleven times, 6 uV
 STEP_LIMIT_MV = 0.05  # the last two levels of a bisection must lie this close
+PATHS = {"vmid": 0, "zq": 1, "zqd": 2}  # the deck's path, which is also the comparator's sel
 
 
 # DECK
 
-def deck_text(dvt, chop, tap, guess_mv, window_mv=WINDOW_MV, decisions=DECISIONS):
-    if chop not in (0, 1) or tap not in range(TAPS) or not all(map(math.isfinite, (dvt, guess_mv))):
-        raise BenchError(f"dvt = {dvt}, chop = {chop}, tap = {tap}, guess {guess_mv} mV is not a run of {DECK}")
+def deck_text(dvt, chop, tap, guess_mv, path="zq", window_mv=WINDOW_MV, decisions=DECISIONS):
+    if chop not in (0, 1) or tap not in range(TAPS) or not all(map(math.isfinite, (dvt, guess_mv))) \
+            or path not in PATHS:
+        raise BenchError(f"dvt = {dvt}, chop = {chop}, tap = {tap}, guess {guess_mv} mV on {path} is not a run of {DECK}")
     if not window_mv > 0 or decisions < 4:
         raise BenchError(f"a window of {window_mv} mV and {decisions} decisions resolve no flip")
     text = (ROOT / "benches" / DECK).read_text().rstrip()
@@ -26,7 +28,7 @@ def deck_text(dvt, chop, tap, guess_mv, window_mv=WINDOW_MV, decisions=DECISIONS
         raise BenchError(f"{DECK} does not end with .end")
     bits = " ".join(f"tap_s{bit}={tap >> bit & 1}" for bit in range(6))
     return (text[:-len(".end")] + f".param dvt={dvt:.7g} chop={chop} guess_mv={guess_mv:.6g} "
-            f"window_mv={window_mv:g} decisions={decisions}\n.param {bits}\n.end\n")
+            f"window_mv={window_mv:g} decisions={decisions} path={PATHS[path]}\n.param {bits}\n.end\n")
 
 
 def flip_from_log(text):
@@ -37,9 +39,9 @@ def flip_from_log(text):
     return value
 
 
-def flip(folder, dvt, chop, tap, guess_mv):
-    name = f"comparator_flip_{'m' if dvt < 0 else 'p'}{abs(dvt) * 1e6:.0f}uv_chop{chop}_tap{tap}"
-    (folder / f"{name}.sp").write_text(deck_text(dvt, chop, tap, guess_mv))
+def flip(folder, dvt, chop, tap, guess_mv, path="zq"):
+    name = f"comparator_flip_{path}_{'m' if dvt < 0 else 'p'}{abs(dvt) * 1e6:.0f}uv_chop{chop}_tap{tap}"
+    (folder / f"{name}.sp").write_text(deck_text(dvt, chop, tap, guess_mv, path))
     return flip_from_log(ngspice(folder, f"{name}.sp", f"{name}.log"))
 
 
@@ -53,25 +55,40 @@ def flip_tap(flip_mv, vdd):
 
 
 # PAIRS
-# Both chop phases at one sign's delvtrand, at tap 16 and at the tap where each phase flips, as the
-# ZQ search reads them. The chop-0 guess is that sign's offset, the chop-1 guess its mirror.
+# Both chop phases at one sign's delvtrand: on zq at tap 16 and at the tap where each phase flips,
+# and on vmid at that tap, as the ZQ search reads them. The chop-0 guess is that sign's offset, the
+# chop-1 guess its mirror.
 
 def pairs(folder, signs, residual_mv, vdd, workers=2):
     runs = {}
     for sign, (dvt, offset_mv) in signs.items():
         for chop, guess in ((0, offset_mv), (1, 2 * residual_mv - offset_mv)):
-            for tap in (MIDDLE_TAP, flip_tap(guess, vdd)):
-                runs[(sign, chop, tap)] = (dvt, chop, tap, guess)
-    with ThreadPoolExecutor(workers) as pool:
-        found = dict(zip(runs, pool.map(lambda run: flip(folder, *run), runs.values())))
+            tap = flip_tap(guess, vdd)
+            runs[(sign, chop, "zq", MIDDLE_TAP)] = (dvt, chop, MIDDLE_TAP, guess, "zq")
+            runs[(sign, chop, "zq", tap)] = (dvt, chop, tap, guess, "zq")
+            runs[(sign, chop, "vmid", tap)] = (dvt, chop, tap, guess, "vmid")
+    found = run_all(folder, runs, workers)
     result = {}
     for sign in signs:
         pair = {}
         for chop in (0, 1):
-            taps = sorted(tap for (each, phase, tap) in found if each == sign and phase == chop)
-            far = [tap for tap in taps if tap != MIDDLE_TAP]
-            pair[f"chop{chop}_mv"] = found[(sign, chop, MIDDLE_TAP)]
-            pair[f"tap_chop{chop}"] = far[0]
-            pair[f"at_tap_chop{chop}_mv"] = found[(sign, chop, far[0])]
+            tap = next(tap for (each, phase, path, tap) in found
+                       if (each, phase, path) == (sign, chop, "vmid"))
+            pair[f"chop{chop}_mv"] = found[(sign, chop, "zq", MIDDLE_TAP)]
+            pair[f"tap_chop{chop}"] = tap
+            pair[f"at_tap_chop{chop}_mv"] = found[(sign, chop, "zq", tap)]
+            pair[f"vmid_chop{chop}_mv"] = found[(sign, chop, "vmid", tap)]
         result[sign] = pair
     return result
+
+
+# Both chop phases with no mismatch at tap 16, on zq and on vmid
+def zero(folder, residual_mv, workers=2):
+    runs = {(path, chop): (0.0, chop, MIDDLE_TAP, residual_mv, path) for path in ("zq", "vmid") for chop in (0, 1)}
+    found = run_all(folder, runs, workers)
+    return {f"{path}_chop{chop}_mv": value for (path, chop), value in found.items()}
+
+
+def run_all(folder, runs, workers):
+    with ThreadPoolExecutor(workers) as pool:
+        return dict(zip(runs, pool.map(lambda run: flip(folder, *run), runs.values())))

@@ -12,10 +12,12 @@ TAPS = 33
 LOGIC_HIGH = 0.8  # of vdd, a decision read between the two counts as undecided
 LOGIC_LOW = 0.2
 FAST_OPERATING_POINT = ".options klu noopiter gminsteps=0"
-# A 10 ps cap gives the decisions and nodes of a 5 ps cap within 2 uV at under half the CPU. With 15
-# or 20 ps the run stops at a clock edge with a time step too small, and 10 ps has done so once at
-# ff, so such a run is made again with 5 ps.
-LARGEST_STEPS = (10e-12, 5e-12)
+# The replay integrates with Gear and a 5 ps cap, as the comparator's flip bench does. Trapezoidal
+# steps of 10 ps left the nodes within 2 uV but moved the StrongARM's threshold by up to 0.3 mV (ff,
+# zqd at tap 5), enough to turn decisions that the model takes with 0.4 mV of margin. A run that
+# stops at a clock edge with a time step too small is made again with 2.5 ps.
+LARGEST_STEPS = (5e-12, 2.5e-12)
+SOLVER = ".options method=gear"
 TOO_SMALL = re.compile(r"(?i)timestep too small")
 DRIVER_FIGURES = ("pu_ohm", "pu_lin_pct", "pu_ohm_tap_on", "pd_ohm", "pd_lin_pct", "pd_ohm_tap_on")
 OFFSETS_MV = {"pos": 45.0, "zero": 0.0, "neg": -45.0}  # the comparator's offset at chop 0
@@ -145,7 +147,7 @@ def replay(folder, name, rows, dvt, vdd, flop):
     retries = 0
     run, largest = name, LARGEST_STEPS[0]
     while True:
-        tail = [f".param dvt={dvt:.6g} clocks={len(rows)} read_delay={timing['read_delay']:.6g} "
+        tail = [SOLVER, f".param dvt={dvt:.6g} clocks={len(rows)} read_delay={timing['read_delay']:.6g} "
                 f"largest={largest:.6g}", *sources, ".end"]
         try:
             log = simulate(folder, run, text, tail)

@@ -70,17 +70,21 @@ def test_a_measured_offset_far_from_its_target_fails(measured):
 
 
 # COMPARATOR PAIRS
-FLIPS = {("pos", 0, 16): 44.97, ("pos", 1, 16): -42.45, ("pos", 0, 5): 44.56, ("pos", 1, 27): -41.47,
-         ("neg", 0, 16): -45.03, ("neg", 1, 16): 48.62, ("neg", 0, 28): -44.31, ("neg", 1, 4): 48.25}
+FLIPS = {("pos", 0, 16, "zq"): 44.97, ("pos", 1, 16, "zq"): -42.45, ("pos", 0, 5, "zq"): 44.56,
+         ("pos", 1, 27, "zq"): -41.47, ("neg", 0, 16, "zq"): -45.03, ("neg", 1, 16, "zq"): 48.62,
+         ("neg", 0, 28, "zq"): -44.31, ("neg", 1, 4, "zq"): 48.25, ("pos", 0, 5, "vmid"): 45.61,
+         ("pos", 1, 27, "vmid"): -40.81, ("neg", 0, 28, "vmid"): -43.82, ("neg", 1, 4, "vmid"): 48.97,
+         ("zero", 0, 16, "zq"): 1.48, ("zero", 1, 16, "zq"): 1.49, ("zero", 0, 16, "vmid"): 2.23,
+         ("zero", 1, 16, "vmid"): 2.21}
 
 
 def stand_in_flips(monkeypatch):
     calls = []
 
-    def flip(folder, dvt, chop, tap, guess_mv):
-        sign = "pos" if dvt < 0 else "neg"
-        calls.append((sign, chop, tap, guess_mv))
-        return FLIPS[(sign, chop, tap)]
+    def flip(folder, dvt, chop, tap, guess_mv, path):
+        sign = "pos" if dvt < 0 else "neg" if dvt > 0 else "zero"
+        calls.append((sign, chop, tap, guess_mv, path))
+        return FLIPS[(sign, chop, tap, path)]
     monkeypatch.setattr(bench_zq.bench_blocks.comparator_flip, "flip", flip)
     return calls
 
@@ -96,8 +100,9 @@ def test_comparator_pairs_write_both_flips_of_each_sign(monkeypatch, capsys):
     assert [values[f"comparator_flip_tap_chop{chop}_{sign}_code"] for sign in ("pos", "neg") for chop in (0, 1)] == [5, 27, 28, 4]
     assert values["comparator_flip_at_tap_chop1_pos_mv"] == -41.47
     assert values["comparator_flip_at_tap_chop0_neg_mv"] == -44.31
+    assert (values["comparator_vmid_flip_chop0_pos_mv"], values["comparator_vmid_flip_chop1_neg_mv"]) == (45.61, 48.97)
     # the chop-0 runs are guessed at the targets, the chop-1 runs at their mirror about 1.5 mV
-    assert ("pos", 0, 5, 45.0) in calls and ("neg", 1, 4, 48.0) in calls and len(calls) == 8
+    assert ("pos", 0, 5, 45.0, "zq") in calls and ("neg", 1, 4, 48.0, "vmid") in calls and len(calls) == 12
     found = figures(capsys.readouterr().out)
     # beyond the mirror about 1.5 mV of the +-45 mV targets: -42 and +48 mV
     assert found["comparator_chop1_beyond_mirror_pos_mv"] == pytest.approx(0.45, abs=1e-3)
@@ -110,3 +115,15 @@ def test_comparator_pairs_need_the_residual(monkeypatch):
     with pytest.raises(BenchError, match="residual"):
         bench_zq.bench_blocks.comparator_pairs("folder", {"pos": -0.043, "neg": 0.046}, 0.70,
                                                model_parameters.Parameters())
+
+
+def test_comparator_zero_writes_both_paths(monkeypatch, capsys):
+    calls = stand_in_flips(monkeypatch)
+    parameters = model_parameters.Parameters()
+    parameters.add("comparator_residual_mv", 1.5)
+    bench_zq.bench_blocks.comparator_zero("folder", parameters)
+    values = parameters.values
+    assert (values["comparator_flip_chop0_zero_mv"], values["comparator_flip_chop1_zero_mv"]) == (1.48, 1.49)
+    assert (values["comparator_vmid_flip_chop0_zero_mv"], values["comparator_vmid_flip_chop1_zero_mv"]) == (2.23, 2.21)
+    assert {call[:3] for call in calls} == {("zero", 0, 16), ("zero", 1, 16)} and len(calls) == 4
+    assert figures(capsys.readouterr().out)["comparator_vmid_flip_chop1_zero_mv"] == 2.21

@@ -8,14 +8,16 @@ from run_folder import BenchError
 
 def test_deck_sets_the_tap_bits_and_the_search():
     text = comparator_flip.deck_text(-0.0430485, 1, 27, -42.6)
-    assert text.endswith(".param dvt=-0.0430485 chop=1 guess_mv=-42.6 window_mv=6 decisions=11\n"
+    assert text.endswith(".param dvt=-0.0430485 chop=1 guess_mv=-42.6 window_mv=6 decisions=11 path=1\n"
                          ".param tap_s0=1 tap_s1=1 tap_s2=0 tap_s3=1 tap_s4=1 tap_s5=0\n.end\n")
     assert text.count("\n.end\n") == 1
     assert ".param tap_s0=0 tap_s1=0 tap_s2=1 tap_s3=0 tap_s4=0 tap_s5=0" in comparator_flip.deck_text(0.0, 0, 4, 1.5)
+    assert "decisions=11 path=0\n" in comparator_flip.deck_text(0.0, 0, 4, 1.5, "vmid")
+    assert "decisions=11 path=2\n" in comparator_flip.deck_text(0.0, 0, 4, 1.5, "zqd")
 
 
 @pytest.mark.parametrize("arguments", [(0.0, 2, 16, 1.0), (0.0, 0, 33, 1.0), (0.0, 0, -1, 1.0),
-                                       (math.nan, 0, 16, 1.0), (0.0, 0, 16, math.inf)])
+                                       (math.nan, 0, 16, 1.0), (0.0, 0, 16, math.inf), (0.0, 0, 16, 1.0, "avg")])
 def test_deck_refuses_a_run_that_is_no_flip(arguments):
     with pytest.raises(BenchError):
         comparator_flip.deck_text(*arguments)
@@ -55,11 +57,25 @@ def test_flip_tap_at_the_middle_or_the_ends_fails(flip_mv):
 
 
 def test_pairs_run_both_phases_at_both_taps_of_each_sign(monkeypatch):
-    found = {(-0.043, 0, 16): 44.9, (-0.043, 0, 5): 44.5, (-0.043, 1, 16): -42.4, (-0.043, 1, 27): -41.5,
-             (0.046, 0, 16): -45.1, (0.046, 0, 28): -44.3, (0.046, 1, 16): 48.6, (0.046, 1, 4): 48.3}
-    monkeypatch.setattr(comparator_flip, "flip", lambda folder, dvt, chop, tap, guess: found[(dvt, chop, tap)])
+    found = {(-0.043, 0, 16, "zq"): 44.9, (-0.043, 0, 5, "zq"): 44.5, (-0.043, 1, 16, "zq"): -42.4,
+             (-0.043, 1, 27, "zq"): -41.5, (0.046, 0, 16, "zq"): -45.1, (0.046, 0, 28, "zq"): -44.3,
+             (0.046, 1, 16, "zq"): 48.6, (0.046, 1, 4, "zq"): 48.3, (-0.043, 0, 5, "vmid"): 45.4,
+             (-0.043, 1, 27, "vmid"): -40.8, (0.046, 0, 28, "vmid"): -43.8, (0.046, 1, 4, "vmid"): 49.0}
+    monkeypatch.setattr(comparator_flip, "flip", lambda folder, dvt, chop, tap, guess, path: found[(dvt, chop, tap, path)])
     pairs = comparator_flip.pairs("folder", {"pos": (-0.043, 45.0), "neg": (0.046, -45.0)}, 1.5, 0.70)
-    assert pairs["pos"] == {"chop0_mv": 44.9, "tap_chop0": 5, "at_tap_chop0_mv": 44.5,
-                            "chop1_mv": -42.4, "tap_chop1": 27, "at_tap_chop1_mv": -41.5}
-    assert pairs["neg"] == {"chop0_mv": -45.1, "tap_chop0": 28, "at_tap_chop0_mv": -44.3,
-                            "chop1_mv": 48.6, "tap_chop1": 4, "at_tap_chop1_mv": 48.3}
+    assert pairs["pos"] == {"chop0_mv": 44.9, "tap_chop0": 5, "at_tap_chop0_mv": 44.5, "vmid_chop0_mv": 45.4,
+                            "chop1_mv": -42.4, "tap_chop1": 27, "at_tap_chop1_mv": -41.5, "vmid_chop1_mv": -40.8}
+    assert pairs["neg"] == {"chop0_mv": -45.1, "tap_chop0": 28, "at_tap_chop0_mv": -44.3, "vmid_chop0_mv": -43.8,
+                            "chop1_mv": 48.6, "tap_chop1": 4, "at_tap_chop1_mv": 48.3, "vmid_chop1_mv": 49.0}
+
+
+def test_zero_runs_both_phases_on_both_paths_with_no_mismatch(monkeypatch):
+    calls = []
+
+    def flip(folder, dvt, chop, tap, guess, path):
+        calls.append((dvt, tap, guess))
+        return {("zq", 0): 1.48, ("zq", 1): 1.49, ("vmid", 0): 2.23, ("vmid", 1): 2.21}[(path, chop)]
+    monkeypatch.setattr(comparator_flip, "flip", flip)
+    assert comparator_flip.zero("folder", 1.5) == {"zq_chop0_mv": 1.48, "zq_chop1_mv": 1.49,
+                                                   "vmid_chop0_mv": 2.23, "vmid_chop1_mv": 2.21}
+    assert set(calls) == {(0.0, 16, 1.5)}

@@ -96,6 +96,8 @@ SERIES_OHM = 7.5
 RESIDUAL_MV = 2.0
 # The case file's flips by offset sign: chop 0 and chop 1 at tap 16, then mV a tap of each phase
 PAIRS = {1: (45.0, -42.0, 0.05, 0.1), -1: (-45.0, 49.5, 0.05, 0.04)}
+# vmid less zq by chop: with no mismatch, and at each sign's flip taps
+VMID = {0: (0.7, 0.5), 1: (1.0, 0.7), -1: (0.5, 0.8)}
 
 
 def zq_node_mv(code, vdd=VDD, scale=1.0, series=SERIES_OHM):
@@ -104,15 +106,19 @@ def zq_node_mv(code, vdd=VDD, scale=1.0, series=SERIES_OHM):
     return 1e3 * vdd * 240 / (240 + series + leg_ohm)
 
 
-def flip_mv(offset, chop, tap=16):
+def flip_mv(offset, chop, tap=16, vmid=False):
     mirror = 2 * RESIDUAL_MV - offset
+    path = VMID[0][chop] if vmid else 0.0
     if offset == 0:
-        return mirror if chop else 0.0
-    chop0, chop1, slope0, slope1 = PAIRS[1 if offset > 0 else -1]
+        return (mirror if chop else 0.0) + path
+    side = 1 if offset > 0 else -1
+    chop0, chop1, slope0, slope1 = PAIRS[side]
     scale = offset / chop0
+    if vmid:
+        path += scale * (VMID[side][chop] - VMID[0][chop])
     if chop == 0:
-        return offset + scale * slope0 * (tap - 16)
-    return mirror + scale * (chop1 - (2 * RESIDUAL_MV - chop0) + slope1 * (tap - 16))
+        return offset + scale * slope0 * (tap - 16) + path
+    return mirror + scale * (chop1 - (2 * RESIDUAL_MV - chop0) + slope1 * (tap - 16)) + path
 
 
 def case_file(tmp_path, drop=(), extra=None):
@@ -189,11 +195,11 @@ def test_zq_missing_bridge_figure_stops(binaries, tmp_path, name):
 
 def flip_tap(offset, chop):
     """Lowest tap at which vmid reads below vref at 0.70 V (4 mV taps)."""
-    return min(tap for tap in range(33) if (16 - tap) * 4 <= flip_mv(offset, chop, tap))
+    return min(tap for tap in range(33) if (16 - tap) * 4 <= flip_mv(offset, chop, tap, vmid=True))
 
 
 # Flip point at chop 0 is about the offset, at chop 1 about twice the 2 mV residual less the offset
-@pytest.mark.parametrize("offset, taps", [(45, (5, 27)), (-45, (28, 4)), (10, (14, 18))])
+@pytest.mark.parametrize("offset, taps", [(45, (5, 27)), (-45, (27, 4)), (10, (14, 18)), (0, (16, 15))])
 def test_zq_flip_taps_follow_the_offset_sign(binaries, offset, taps):
     figures = passed(binaries["zq"], f"+parameters={CASES / 'model_cal_zq.txt'}", f"+offset_mv={offset}")
     assert (figures["flip_tap_chop0"], figures["flip_tap_chop1"]) == taps
@@ -265,6 +271,20 @@ def test_zq_flips_known_answer(binaries, offset):
         assert figures[f"flip_mv_chop{chop}_tap{tap}"] == pytest.approx(expected, abs=1e-6)
         # the decisions turn there, to the search's microvolt
         assert figures[f"flip_point_chop{chop}_tap{tap}_mv"] == pytest.approx(expected, abs=2e-3)
+        assert figures[f"vmid_flip_mv_chop{chop}_tap{tap}"] == pytest.approx(flip_mv(offset, chop, tap, vmid=True),
+                                                                             abs=1e-6)
+
+
+# vmid at the measured offsets and flip taps is the measured vmid flip; with no offset it is the
+# flip with no mismatch moved by vmid's own path
+@pytest.mark.parametrize("offset, chop, tap, expected", [(45, 0, 5, 45.45), (45, 1, 27, -40.2), (-45, 0, 28, -43.9),
+                                                        (-45, 1, 4, 49.82), (0, 0, 16, 0.7), (0, 1, 16, 4.5),
+                                                        (22.5, 0, 16, 23.35), (-9, 1, 5, 13.572)])
+def test_zq_vmid_flips_known_answer(binaries, offset, chop, tap, expected):
+    assert flip_mv(offset, chop, tap, vmid=True) == pytest.approx(expected, abs=1e-9)
+    if tap in (16, 5, 27):
+        _, figures = probe_with(binaries["zq"], CASES / "model_cal_zq.txt", "flips", offset)
+        assert figures[f"vmid_flip_mv_chop{chop}_tap{tap}"] == pytest.approx(expected, abs=1e-6)
 
 
 def test_zq_flips_at_a_measured_offset(binaries, tmp_path):
@@ -280,12 +300,18 @@ def test_zq_flips_at_a_measured_offset(binaries, tmp_path):
 
 SIGN_FIGURES = ("comparator_flip_chop0_{}_mv", "comparator_flip_chop1_{}_mv", "comparator_flip_tap_chop0_{}_code",
                 "comparator_flip_at_tap_chop0_{}_mv", "comparator_flip_tap_chop1_{}_code",
-                "comparator_flip_at_tap_chop1_{}_mv")
+                "comparator_flip_at_tap_chop1_{}_mv", "comparator_vmid_flip_chop0_{}_mv",
+                "comparator_vmid_flip_chop1_{}_mv")
+ZERO_FIGURES = ("comparator_flip_chop0_zero_mv", "comparator_flip_chop1_zero_mv", "comparator_vmid_flip_chop0_zero_mv",
+                "comparator_vmid_flip_chop1_zero_mv")
 
 
 @pytest.mark.parametrize("offset, name", [(45, "comparator_flip_chop0_pos_mv"), (-45, "comparator_flip_chop1_neg_mv"),
                                           (0.5, "comparator_flip_at_tap_chop1_pos_mv"),
-                                          (-45, "comparator_flip_tap_chop0_neg_code")])
+                                          (-45, "comparator_flip_tap_chop0_neg_code"),
+                                          (45, "comparator_vmid_flip_chop1_pos_mv"),
+                                          (0, "comparator_vmid_flip_chop0_zero_mv"),
+                                          (-45, "comparator_flip_chop1_zero_mv")])
 def test_zq_offset_without_a_figure_of_its_sign_stops(binaries, tmp_path, offset, name):
     output = stopped(binaries["zq"], f"+parameters={case_file(tmp_path, drop=(name,))}", f"+offset_mv={offset}")
     assert f"{name} is missing" in output

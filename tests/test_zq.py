@@ -184,7 +184,7 @@ def test_replay_writes_levels_and_reads_each_clock(tmp_path, monkeypatch):
     decisions, nodes, retries = zq.replay(tmp_path, "zq_replay_pos", rows, -0.042, VDD, FLOP)
     assert (decisions, retries) == ([1], 0)
     assert nodes == [{node: 0.35 for node in zq.NODES}]
-    assert ".param dvt=-0.042 clocks=1 read_delay=4.975e-10 largest=1e-11" in calls[0][1]
+    assert ".options method=gear\n.param dvt=-0.042 clocks=1 read_delay=4.975e-10 largest=5e-12" in calls[0][1]
     assert (tmp_path / "zq_replay_pos.csv").read_text().split("\n")[1].startswith("3,16,0,1,0,6,6,1,150,1,0.35")
 
 
@@ -205,7 +205,7 @@ def test_a_stopped_run_is_made_again_with_a_finer_step(tmp_path, monkeypatch):
     monkeypatch.setattr(zq, "ngspice", fake_ngspice([stopped, GOOD_LOG], calls))
     rows = zq.read_trace(trace("0 16 0 0 0 6 6 1 150"), 1)
     assert zq.replay(tmp_path, "zq_replay_neg", rows, 0.045, VDD, FLOP)[::2] == ([1], 1)
-    assert "largest=1e-11" in calls[0][1] and "largest=5e-12" in calls[1][1]
+    assert "largest=5e-12" in calls[0][1] and "largest=2.5e-12" in calls[1][1]
     assert calls[1][0] == "zq_replay_neg_fine.sp"
 
 

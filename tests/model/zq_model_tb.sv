@@ -143,7 +143,8 @@ module zq_model_tb;
       for (int phase = 0; phase < 2; phase++) begin
         flip_point(phase, taps[k], found);
         $display("flip_point_chop%0d_tap%0d_mv = %.6f", phase, taps[k], found);
-        $display("flip_mv_chop%0d_tap%0d = %.6f", phase, taps[k], dut.flip_mv(phase, taps[k]));
+        $display("flip_mv_chop%0d_tap%0d = %.6f", phase, taps[k], dut.flip_mv(phase, taps[k], 1'b0));
+        $display("vmid_flip_mv_chop%0d_tap%0d = %.6f", phase, taps[k], dut.flip_mv(phase, taps[k], 1'b1));
       end
   endtask
 
