@@ -61,9 +61,10 @@ Vguess guess_value 0 {guess_mv}
 Vwindow window_value 0 {window_mv}
 Vdecisions decisions_value 0 {decisions}
 Vpath path_value 0 {path}
+Vlargest largest_value 0 {largest}
 
 * SOLVER
-* A 5 ps cap, as in comparator_offset.sp
+* Gear and a 5 ps cap, as in comparator_offset.sp; a run that stops is made again with 2.5 ps
 .option method=gear
 
 .control
@@ -76,6 +77,7 @@ let guess = @vguess[dc] / 1000
 let window = @vwindow[dc] / 1000
 let decisions = @vdecisions[dc]
 let path = @vpath[dc]
+let largest = @vlargest[dc]
 let first = 1
 if path eq 0
   let first = 2
@@ -106,7 +108,7 @@ while edge < decisions + first
   let read_at = edge_at + 400p
   stop when time > $&read_at
   if edge eq 0
-    tran 5p $&limit 0 5p
+    tran 5p $&limit 0 $&largest
   else
     resume
   end

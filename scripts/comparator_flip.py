@@ -1,4 +1,5 @@
 import math
+import re
 from concurrent.futures import ThreadPoolExecutor
 
 import comparator
@@ -13,11 +14,17 @@ WINDOW_MV = 6.0  # each side of the guess; the tap, chop and path terms stay wit
 DECISIONS = 11  # 12 mV halved eleven times, 6 uV
 STEP_LIMIT_MV = 0.05  # the last two levels of a bisection must lie this close
 PATHS = {"vmid": 0, "zq": 1, "zqd": 2}  # the deck's path, which is also the comparator's sel
+# The StrongARM's gate current can stop a run in its regeneration with a time step too small at the
+# 5 ps cap (doc/notes/comparator-offset-bench.md); such a run is made again with 2.5 ps, which moves
+# a flip by about 10 uV.
+LARGEST_STEPS = (5e-12, 2.5e-12)
+TOO_SMALL = re.compile(r"(?i)timestep too small")
 
 
 # DECK
 
-def deck_text(dvt, chop, tap, guess_mv, path="zq", window_mv=WINDOW_MV, decisions=DECISIONS):
+def deck_text(dvt, chop, tap, guess_mv, path="zq", largest=LARGEST_STEPS[0], window_mv=WINDOW_MV,
+              decisions=DECISIONS):
     if chop not in (0, 1) or tap not in range(TAPS) or not all(map(math.isfinite, (dvt, guess_mv))) \
             or path not in PATHS:
         raise BenchError(f"dvt = {dvt}, chop = {chop}, tap = {tap}, guess {guess_mv} mV on {path} is not a run of {DECK}")
@@ -28,7 +35,8 @@ def deck_text(dvt, chop, tap, guess_mv, path="zq", window_mv=WINDOW_MV, decision
         raise BenchError(f"{DECK} does not end with .end")
     bits = " ".join(f"tap_s{bit}={tap >> bit & 1}" for bit in range(6))
     return (text[:-len(".end")] + f".param dvt={dvt:.7g} chop={chop} guess_mv={guess_mv:.6g} "
-            f"window_mv={window_mv:g} decisions={decisions} path={PATHS[path]}\n.param {bits}\n.end\n")
+            f"window_mv={window_mv:g} decisions={decisions} path={PATHS[path]} largest={largest:.6g}\n"
+            f".param {bits}\n.end\n")
 
 
 def flip_from_log(text):
@@ -40,9 +48,16 @@ def flip_from_log(text):
 
 
 def flip(folder, dvt, chop, tap, guess_mv, path="zq"):
-    name = f"comparator_flip_{path}_{'m' if dvt < 0 else 'p'}{abs(dvt) * 1e6:.0f}uv_chop{chop}_tap{tap}"
-    (folder / f"{name}.sp").write_text(deck_text(dvt, chop, tap, guess_mv, path))
-    return flip_from_log(ngspice(folder, f"{name}.sp", f"{name}.log"))
+    base = f"comparator_flip_{path}_{'m' if dvt < 0 else 'p'}{abs(dvt) * 1e6:.0f}uv_chop{chop}_tap{tap}"
+    for largest in LARGEST_STEPS:
+        name = base if largest == LARGEST_STEPS[0] else f"{base}_fine"
+        (folder / f"{name}.sp").write_text(deck_text(dvt, chop, tap, guess_mv, path, largest))
+        try:
+            return flip_from_log(ngspice(folder, f"{name}.sp", f"{name}.log"))
+        except BenchError:
+            log = folder / f"{name}.log"
+            if largest == LARGEST_STEPS[-1] or not log.is_file() or not TOO_SMALL.search(log.read_text(errors="replace")):
+                raise
 
 
 # The tap at which a phase that flips at flip_mv first reads vmid below vref

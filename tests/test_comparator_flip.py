@@ -8,12 +8,12 @@ from run_folder import BenchError
 
 def test_deck_sets_the_tap_bits_and_the_search():
     text = comparator_flip.deck_text(-0.0430485, 1, 27, -42.6)
-    assert text.endswith(".param dvt=-0.0430485 chop=1 guess_mv=-42.6 window_mv=6 decisions=11 path=1\n"
+    assert text.endswith(".param dvt=-0.0430485 chop=1 guess_mv=-42.6 window_mv=6 decisions=11 path=1 largest=5e-12\n"
                          ".param tap_s0=1 tap_s1=1 tap_s2=0 tap_s3=1 tap_s4=1 tap_s5=0\n.end\n")
     assert text.count("\n.end\n") == 1
     assert ".param tap_s0=0 tap_s1=0 tap_s2=1 tap_s3=0 tap_s4=0 tap_s5=0" in comparator_flip.deck_text(0.0, 0, 4, 1.5)
-    assert "decisions=11 path=0\n" in comparator_flip.deck_text(0.0, 0, 4, 1.5, "vmid")
-    assert "decisions=11 path=2\n" in comparator_flip.deck_text(0.0, 0, 4, 1.5, "zqd")
+    assert "decisions=11 path=0 largest=5e-12\n" in comparator_flip.deck_text(0.0, 0, 4, 1.5, "vmid")
+    assert "decisions=11 path=2 largest=5e-12\n" in comparator_flip.deck_text(0.0, 0, 4, 1.5, "zqd")
 
 
 @pytest.mark.parametrize("arguments", [(0.0, 2, 16, 1.0), (0.0, 0, 33, 1.0), (0.0, 0, -1, 1.0),
@@ -79,3 +79,35 @@ def test_zero_runs_both_phases_on_both_paths_with_no_mismatch(monkeypatch):
     assert comparator_flip.zero("folder", 1.5) == {"zq_chop0_mv": 1.48, "zq_chop1_mv": 1.49,
                                                    "vmid_chop0_mv": 2.23, "vmid_chop1_mv": 2.21}
     assert set(calls) == {(0.0, 16, 1.5)}
+
+
+def fake_ngspice(logs, calls):
+    def run(folder, deck, log, arguments=()):
+        text = logs.pop(0)
+        calls.append((deck, (folder / deck).read_text()))
+        (folder / log).write_text(text)
+        if "rror" in text or "too small" in text:
+            raise BenchError(f"{deck}: ngspice failed")
+        return text
+    return run
+
+
+STOPPED = "doAnalyses: TRAN:  Timestep too small; time = 8.5e-09\n"
+GOOD = "flip_mv = 48.32\nflip_step_mv = 0.006\n"
+
+
+def test_a_stopped_flip_is_made_again_with_a_finer_step(tmp_path, monkeypatch):
+    calls = []
+    monkeypatch.setattr(comparator_flip, "ngspice", fake_ngspice([STOPPED, GOOD], calls))
+    assert comparator_flip.flip(tmp_path, 0.046, 1, 5, 48.3, "vmid") == pytest.approx(48.32)
+    assert "largest=5e-12" in calls[0][1] and "largest=2.5e-12" in calls[1][1]
+    assert calls[1][0] == "comparator_flip_vmid_p46000uv_chop1_tap5_fine.sp"
+
+
+@pytest.mark.parametrize("logs", [[STOPPED, STOPPED], ["error: the flip lies outside the window around the guess\n"]])
+def test_a_flip_stopped_twice_or_failed_otherwise_fails(tmp_path, monkeypatch, logs):
+    calls = []
+    monkeypatch.setattr(comparator_flip, "ngspice", fake_ngspice(list(logs), calls))
+    with pytest.raises(BenchError):
+        comparator_flip.flip(tmp_path, 0.046, 1, 5, 48.3)
+    assert len(calls) == len(logs)
