@@ -99,14 +99,11 @@ module zq_model (
   endfunction
 
   // COMPARATOR
-  // The flip moves with the bridge tap and the input path, and chop reverses the mismatch with
-  // slightly more gain than a mirror about the residual. For an offset of one sign the model takes
-  // that sign's flips on zq, measured at one delvtrand in both phases at tap 16 and at the tap where
-  // each phase flips, as straight lines in the tap, and scales their departure from the mirror at
-  // tap 16 with the offset. vmid reads through its own path, which the model adds as the measured
-  // difference from zq, taken linearly in the offset from its value with no mismatch to its value
-  // at that sign's flip tap. Everything is exact at the measured offsets. A run with no offset reads
-  // only the figures with no mismatch, and any run stops if the file lacks a figure it reads.
+  // The flip moves with the tap and the input path, and chop turns the mismatch with slightly more
+  // gain than a mirror about the residual. Each sign's measured zq flips are lines in the tap whose
+  // departure from the mirror scales with the offset, and vmid adds its measured difference from
+  // zq, linear in the offset from its value with no mismatch. A run at 0 mV reads only the figures
+  // with no mismatch, and any run stops on a figure that its file lacks.
   real pair_offset_mv_q[2];   // 0 for a positive offset, 1 for a negative one
   real pair_chop1_mv_q[2];
   real pair_slope_mv_q[2][2]; // mV a tap, by side and chop

@@ -7,13 +7,15 @@ the impedance, linearity and fast-update rows, so that a fault aimed at them rer
 Its cells are tx_leg, pad_esd, comparator and zq_bridge. At its corner it:
 
 - measures the unit leg at every code at 0.665, 0.70 and 0.735 V (benches/leg_dc.sp), the replica's
-  series resistance (benches/replica_dc.sp), the bridge taps (benches/bridge_taps.sp), the bridge's
-  settling at the logic's timing (benches/bridge_settle.sp), the comparator's offset line at chop 0
-  with the delvtrand for +45 and -45 mV and the chop-1 flip at each of those (scripts/comparator.py),
-  and writes them to the run folder's model_parameters.txt;
-- runs scenario `zq_sequence` of the logic on the model at +45, 0 and -45 mV of offset, which
-  gives the codes, flip taps and zq_error of each and, at both 45 mV signs, a trace of the levels on
-  the comparator's pins clock by clock;
+  series resistance (benches/replica_dc.sp), the bridge taps (benches/bridge_taps.sp) and the
+  bridge's settling at the logic's timing (benches/bridge_settle.sp);
+- finds the delvtrand for +45 and -45 mV of offset from two probe runs of
+  benches/comparator_offset.sp, and measures the comparator's flips at each of them and with no
+  mismatch on benches/comparator_flip.sp (section "The model's comparator");
+- writes all of these to the run folder's model_parameters.txt;
+- runs scenario `zq_sequence` of the logic on the model at each sign's measured offset and at
+  0 mV, which gives the codes, flip taps and zq_error of each and, at both 45 mV signs, a trace of
+  the levels on the comparator's pins and the model's margin clock by clock;
 - measures tx_driver with five legs on the bit at each sign's codes (benches/driver_dc.sp), which
   gives the locked rows and the tap-on rows;
 - replays each trace on the transistor replica, pad_esd, reference, bridge and comparator
@@ -33,27 +35,28 @@ delays are a little longer at ss and shorter at ff than at our corners.
 | ss | 75.3 | 60.2 | 11.7 |
 | ff | 37.9 | 28.8 | 6.5 |
 
-The replay caps the step at 10 ps. A 10 ps cap gave the 150 decisions and nodes of a 5 ps run
-within 2 uV at tt, and 15 or 20 ps stopped at a clock edge with a time step too small. One of the
-six replays so far (ff, -45 mV) stopped the same way with 10 ps, so such a run is made again with a
-5 ps cap. The StrongARM's gate current is the likely cause, as in the comparator's offset bench.
+The replay integrates with Gear and caps the step at 5 ps, as the flip bench does, and a run that
+stops with a time step too small is made again at 2.5 ps. It used trapezoidal steps of 10 ps
+before. Those left the nodes within 2 uV of a 5 ps run, but they moved the StrongARM's threshold.
+On the flip bench at ff (zqd, chop 1, tap 5, the delvtrand for -45 mV, schematic, scratch runs)
+the flip was 48.101 mV with trapezoidal steps of 10 ps, 48.393 mV at 5 ps and 48.370 mV at
+2.5 ps, and 48.323, 48.329 and 48.358 mV with Gear at 5, 2.5 and 1 ps. The four clocks at ff on
+zqd that the 10 ps replay read below with 0.42 mV of model margin read above with Gear at 5 ps. A
+replay now takes about 170 CPU-s.
 
 ## ZQ target
 
 With the tap leg on against the bit, the driver's incremental impedance at VDDQ/2 is 3 to 7% above
 its large-signal impedance there, the most at ss. At the codes of the logic's search the tap-on
 figure was 52.05 / 52.92 ohm at ss, outside 48 ohm +-10% (DR42). We moved the search's target 3%
-strong in the replica. Leg A now reaches the zq pin through a 7.5 ohm resistor of the legs' own
+strong in the replica. Leg A reaches the zq pin through a 7.5 ohm resistor of the legs' own
 material, so the search ends with leg A and its series resistor at the reference, and the leg
 itself, like the five driver legs, about 3% below it. Leg B is the plain leg at the found code, so
 the pull-down is matched to the same stronger pull-up.
 
-The model's replica does not know the resistor. We measure the replica's pull-up path at every
-code with zq forced at VDDQ/2 and subtract the unit leg of the leg table at the same supply, and
-write the mean as replica_series_ohm. The model must use it on leg A, as
-v_zq = v * R_ref / (R_ref + R_s + 1 / G_pu). The change to model/zq_model.sv is three lines, and
-it is the model's owner's to make. Until it is in, the model's search still aims at the old
-target.
+We measure the replica's pull-up path at every code with zq forced at VDDQ/2, subtract the unit
+leg of the leg table at the same supply and write the mean as replica_series_ohm. The model's
+replica takes v_zq = v * R_ref / (R_ref + R_s + 1 / G_pu).
 
 | Corner | replica_series_ohm | Spread over the codes |
 |---|---|---|
@@ -64,19 +67,16 @@ target.
 The figure lies below 7.5 times rspread because leg A then sits at a slightly lower voltage, where
 its own resistance is lower.
 
-## Bridge settling and chop 1
-
-These figures come from the zq bench on this tree with the two-level bridge (`signoff sim
-signoff/tolzq.toml zq --corner C`, schematic). The design of the bridge and its settling runs are
-in the note "zq_bridge settling at the logic's timing".
+## Bridge settling
 
 The settling bench drives the bridge codes and chop as the replay does, with the comparator clocked
 on the word clock as the load and zq at VDDQ/2. Each code is held for three clocks, and the last
 edge of a hold is taken as settled. We print the error of vref at the first deciding edge after
 each change, and write the largest share of a change still left there as bridge_settle_share. The
-share is positive while vref has not reached the new tap, so the model would take
-vref = new + share * (old - new). At every corner it is negative and below 0.02% of the change,
-which is the kickback of the previous decision rather than settling.
+model takes vref = new + share * (old - new) at every deciding edge, with old the model's vref at
+the edge before. The share is negative at every corner and below 0.02% of the change, which is the
+kickback of the previous decision rather than settling. The design of the bridge and its settling
+runs are in the note "zq_bridge settling at the logic's timing".
 
 | Corner | 3 to 29, chop 0 to 1 | 29 to 3, chop 1 to 0 | 3 to 32 | 32 to 0 | 0 to 32 | bridge_settle_share |
 |---|---|---|---|---|---|---|
@@ -84,116 +84,132 @@ which is the kickback of the previous decision rather than settling.
 | ss | +0.013 mV | -0.010 mV | +0.008 mV | -0.014 mV | +0.007 mV | -1.3e-4 |
 | ff | +0.003 mV | -0.004 mV | +0.002 mV | -0.006 mV | +0.002 mV | -4.5e-5 |
 
-The chop-1 flip is measured at the delvtrand that gives +45 and -45 mV at chop 0, two more runs of
-benches/comparator_offset.sp a corner, and written as comparator_flip_chop1_pos_mv and
-comparator_flip_chop1_neg_mv. The model's mirror is 2 V_r - V_os0 with V_os0 = +-45 mV. The bench
-resolves a flip to 0.4 mV, so each figure carries up to 0.2 mV of that.
+## The model's comparator
 
-| Corner | comparator_residual_mv | Chop-1 flip, +45 / -45 mV | Model's mirror | Beyond the mirror |
-|---|---|---|---|---|
-| tt | 1.569 | -42.631 / +48.569 mV | -41.862 / +48.138 mV | 0.77 / 0.43 mV |
-| ss | 1.554 | -42.646 / +48.554 mV | -41.892 / +48.108 mV | 0.75 / 0.45 mV |
-| ff | 1.577 | -42.223 / +48.578 mV | -41.846 / +48.155 mV | 0.38 / 0.42 mV |
+The model's offset is the comparator's flip at chop 0 on zq at tap 16, the input less vref at
+which dec turns to 1. The transistor flip moves with three things that a single offset and its
+mirror about the residual (2 V_r - V_os0) leave out:
 
-The residual fell from 2.24 to 2.54 mV with the six-level tree to about 1.57 mV, because the
-kickback into vref now drains through two switches. Every chop-1 flip still lies farther from the
-residual than the mirror.
+- Chop reverses the mismatch with slightly more gain than the mirror. At tap 16 the chop-1 flip
+  lies 0.37 to 0.61 mV beyond it.
+- The flip moves with the bridge tap, 0.03 to 0.09 mV a tap, which is 0.3 to 1.0 mV at the taps
+  where a 45 mV offset puts the flips.
+- vmid reaches the comparator through its own path from a source of about 10 kohm (ss), and flips
+  0.5 to 1.2 mV above zq at the same tap. zqd flips within 0.04 mV of zq (scratch runs of the flip
+  bench at ss and ff).
 
-This tree's logic testbench has no `zq_sequence` scenario yet, so each run stops after the
-characterisation with "unknown scenario zq_sequence", and the impedance, linearity, replay and
-fast-update rows give no value. The replay's vref error at a deciding edge is therefore not yet
-measured with the new bridge. The characterisation took 129.9, 76.6 and 125.3 CPU-s at tt, ss and
-ff (zq_characterisation_cpu_s, with other work on the machine), against 35 to 43 CPU-s before. Six
-comparator runs instead of four account for part of it, and a comparator run now costs about 35%
-more because the bridge holds 140 transistors instead of 96 (10.2 against 7.6 CPU-s for the same
-run at tt, one after the other).
+benches/comparator_flip.sp finds a flip by bisection, eleven decisions in a window of +-6 mV
+around a guess, so the last two levels lie 6 uV apart. zq and zqd are moved through their 120 ohm
+sources. vmid is moved by a current through 1 Mohm, which changes its source impedance by about 1%,
+and the first clock measures how far the current moves it. The older ramp of
+benches/comparator_offset.sp resolves 0.4 mV, and it now gives only the two probe runs from which
+the delvtrand for +45 and -45 mV is taken. The zq bench and the blocks bench measure at each of
+those, on zq at tap 16 and at the tap where each chop phase flips, and on vmid at that tap, and
+with no mismatch on zq and vmid at tap 16.
+
+For an offset of one sign the model draws each phase's zq flip as a straight line in the tap
+through the sign's two measured points, and scales the departure from the mirror at tap 16 with
+the offset. vmid adds its measured difference from zq, taken linearly in the offset from its value
+with no mismatch to its value at the sign's flip tap. zqd and avg take the zq flip. The model is
+therefore exact on zq and vmid at the measured offsets and flip taps. A run at 0 mV reads only the
+figures with no mismatch, so the lane and dqs benches, whose search runs at 0 mV, measure those
+four flips as well. Any run stops if its file lacks a figure that it reads.
+
+| Schematic, zq bench | tt | ss | ff |
+|---|---|---|---|
+| Flip at chop 0, +45 mV delvtrand, tap 16 / flip tap | 45.036 / 44.561 mV (tap 5) | 45.182 / 44.698 mV (tap 5) | 44.984 / 44.600 mV (tap 6) |
+| Flip at chop 1, +45 mV delvtrand, tap 16 / flip tap | -42.453 / -41.470 mV (tap 27) | -42.436 / -41.556 mV (tap 28) | -42.213 / -41.302 mV (tap 26) |
+| Flip at chop 0, -45 mV delvtrand, tap 16 / flip tap | -45.133 / -44.384 mV (tap 28) | -45.176 / -44.571 mV (tap 28) | -44.874 / -44.162 mV (tap 27) |
+| Flip at chop 1, -45 mV delvtrand, tap 16 / flip tap | 48.666 / 48.309 mV (tap 4) | 48.718 / 48.364 mV (tap 4) | 48.561 / 48.283 mV (tap 5) |
+| vmid at the flip taps, +45 mV, chop 0 / 1 | 45.705 / -40.588 mV | 45.650 / -40.839 mV | 45.798 / -40.324 mV |
+| vmid at the flip taps, -45 mV, chop 0 / 1 | -43.770 / 49.219 mV | -44.060 / 49.093 mV | -43.532 / 49.246 mV |
+| No mismatch, tap 16, zq / vmid (both phases) | 1.424 / 2.318 mV | 1.490 / 2.234 mV | 1.504 / 2.474 mV |
 
 ## Results
 
-These runs used the six-level bridge and the logic with the comparator port on the falling edge and
-its testbench scenarios `zq_sequence` and `zq_update`, with the replica term added to the model, on
-a copy of the tree. They have not been repeated with the two-level bridge. The driver is the
-schematic, the codes are the model's. Each trace holds 93 clocks (the full search and
-one round of the fast update).
+These runs are the zq bench on this branch (`signoff sim signoff/tolzq.toml zq --corner C`, at
+55bcf74 for tt and ss and f3c1054 for ff, which differ only in the flip bench's retry), one corner
+at a time with other work on the machine. The driver and the replay are the schematic, the codes,
+flip taps and the fast update are the model's. Each trace holds 93 clocks (the full search and one
+round of the fast update).
 
 | Corner | Codes +45 / 0 / -45 mV | Pull-up / pull-down ohm | Linearity pu / pd | Tap-on pu / pd ohm | zq_error |
 |---|---|---|---|---|---|
 | tt | 7/7, 7/7, 7/7 | 45.88 / 45.86 | 2.44 / 3.93% | 47.53 / 47.98 | 0 / 0 |
-| ss | 13/12, 12/11, 12/11 | 45.61 / 45.97 | 4.27 / 5.98% | 50.20 / 50.98 | 0 / 0 |
+| ss | 12/11, 12/11, 13/12 | 45.61 / 45.97 | 4.27 / 5.98% | 50.20 / 50.98 | 0 / 0 |
 | ff | 3/3, 3/3, 3/3 | 45.73 / 46.36 | 1.49 / 2.72% | 46.90 / 47.70 | 0 / 0 |
 
-The rows take the sign farther from 48 ohm. At ss that is 13/12 for the large-signal rows and 12/11
-for the tap-on rows. Every impedance row holds at every corner with at least 1.8 ohm to spare.
+The rows take the sign farther from 48 ohm, which is -45 mV (13/12) at ss. Every impedance and
+tap-on row holds at every corner with at least 1.8 ohm to spare.
 
-| Corner | Fast update, worst phase +45 / 0 / -45 mV | One step from an override | Replay mismatches +45 / -45 mV | Largest vref error at a deciding edge | bench_cpu_s |
-|---|---|---|---|---|---|
-| tt | 0 / 0 / 0 | 19 | 0 / 0 | 0.76 / 0.70 mV | 166.0 |
-| ss | 13 / 11 / 16 | 19 | 3 / 7 | 2.92 / 3.12 mV | 157.0 |
-| ff | 0 / 0 / 0 | 19 | 2 / 4 | 0.20 / 0.20 mV | 228.7 (one replay made again at 5 ps) |
+| Corner | Fast update, worst phase +45 / 0 / -45 mV | One step from an override | Replay mismatches +45 / -45 mV | bench_cpu_s (characterisation) |
+|---|---|---|---|---|
+| tt | 0 / 0 / 0 | 19 | 0 / 0 | 599.4 (285.4) |
+| ss | 0 / 28 / 13 | 19 | 1 / 0 | 689.7 (316.5) |
+| ff | 0 / 0 / 0 | 19 | 0 / 1 | 580.3 (272.0) |
 
-The fast update is taken over the 36 phases of the update's schedule. The supply step moves no
-code at tt and ff, so the row is met there without a step. At ss the worst phase takes 16 word
-clocks at -45 mV, exactly the limit. The characterisation took 35 to 43 CPU-s of each figure, and
-ff goes over the 3 minutes aimed at because one replay is made twice.
+The fast update is taken over the 36 phases of the update's schedule. At tt and ff the supply step
+moves no code. At ss and 0 mV the worst phase takes 28 word clocks, over the limit of 16, and the
+cause is in the logic (section "Fast update at ss and 0 mV"). The comparator runs take about half
+of the characterisation, and the bench is over the 3 minutes aimed at at every corner, mostly
+because a replay with Gear at 5 ps costs about 170 CPU-s.
 
 ## Why the replay differed from the model
 
-The figures in this section were taken with the six-level bridge. Every differing clock is one where the model's input lies within 1.4 mV of its threshold. Two terms
-that the model lacks move the transistor's threshold by more than that.
+Every mismatch below was found with the model's margin at the differing clock, the input less the
+model's flip in mV, which the trace now carries (column margin_uv), and the node and vref that the
+replay prints there. The first figure is the state before this work, the model without the three
+terms (tt, zq bench, schematic replay).
 
-- Chop reverses the offset with about 2% more gain than the model's mirror. In the comparator's own
-  bench the chop-1 flip at the delvtrand for 45 mV is 0.7 to 0.95 mV farther from the residual than
-  the model's 2 V_r - V_os0 (-41.33 against -40.53 mV at ss for +45 mV, +50.93 against +50.07 mV at
-  ff and +50.43 against +49.48 mV at tt for -45 mV).
-- The bridge has not settled at the deciding edge after a large tap change. The flip taps of the two
-  chop phases are 20 to 26 taps apart at 45 mV of offset, and the logic alternates the phases. At ss
-  the levels move 45 to 105 ps after the falling edge, which leaves about 400 ps, and vref settles
-  with a time constant of about 125 ps. vref is then 2.1 to 3.1 mV from its settled tap at the first
-  edge after such a change (0.6 to 0.7 mV at tt, at most 0.2 mV at ff).
+| Step | tt | ss | ff | Where the differing clocks were |
+|---|---|---|---|---|
+| Model without the three terms | 19 | not run | not run | every one a pull-up search clock on zq at codes 7/6, the model's node 7.5 ohm too high |
+| Replica series, chop-1 flip at tap 16, settling share | 4 | not run | not run | +45 mV, zq at tap 27, chop 1, model margin +1.06 mV |
+| Flips as lines in the tap | 0 | 1 | 8 | ss: vmid at tap 4, +0.96 mV; ff: zq at tap 5, +0.02 mV, and zqd at tap 5, +0.42 mV |
+| vmid's own path, replay with Gear at 5 ps | 0 | 1 | 1 | ss: vmid at tap 4, +0.004 mV; ff: zq at tap 5, +0.027 mV |
 
-At ss five of the ten differing clocks are chop-1 clocks, all of which the chop-1 term turns the
-transistor's way. The other five are chop-0 clocks with 0.08 to 1.37 mV of model margin, the first
-edges after a 12- to 26-tap change, with vref 1.75 to 3.12 mV low. At ff, where vref is settled,
-the chop-1 term accounts for the four clocks at -45 mV. The two at +45 mV (model margins of 0.04 and
-0.49 mV) follow neither term. The flip point also moves with the common mode and the input path,
-and the offset bench holds vref at tap 16.
+The ff runs of the third step replayed with trapezoidal steps of 10 ps. The four zqd clocks there
+came from that, and read the model's way with Gear at 5 ps (section "Design").
 
-The chop-0 readings at ss read "above" where the model reads "below", which steers the pull-up
-search towards a weaker code. The replay does not close the loop, so it does not show where the
-transistor search would end. Had it ended a code weaker at -45 mV (11/10), the pull-down's tap-on
-figure would be 52.92 ohm, outside the band. So the bridge's settling should be fixed in the design
-before the model is made to copy it.
+The two clocks left lie within 0.03 mV of the model's threshold, and no term of the model can
+place them.
 
-On a short run at ss, halving the ladder's resistors or doubling the fins of every pass device in
-the tap tree changed the error at the edge by less than 0.3 mV, and four times the fins made it
-0.8 mV worse. With the comparator taken off vref it fell from 2.9 to 1.7 mV. The tree's own
-resistance and junction capacitance set the time constant.
+- ss, +45 mV, clock 10. vmid against tap 4 at chop 0, the first edge after a 21-tap step. The
+  input is 45.622 mV. The model takes vmid's flip at tap 4 from the measured one at tap 5 with zq's
+  slope, 0.044 mV a tap, and puts it 4 uV below the input. vmid's own slope is about 0.011 mV a
+  tap, and its flip at tap 4 is 45.640 mV (flip bench at ss, scratch run), so the transistor reads
+  below.
+- ff, -45 mV, clock 41. zq against tap 5 at chop 1, the first edge after chop turned and the tap
+  stepped 22 taps. The model's margin is +0.027 mV, and the transistor reads below. The same levels
+  held for three more clocks read above, so the comparator's threshold at the first edge after
+  chop turns lies at least 0.03 mV above its settled one.
 
-The bridge now reaches vref through two switches and settles within 0.02 mV at every corner
-(section "Bridge settling and chop 1"). The chop-1 term stays, and the zq bench writes the chop-1
-flips for the model to read. bridge_settle_share is written as well, although it is now small
-enough to leave out.
+Both are as small as the move of the flip itself between Gear at 5 ps and at 1 ps (0.035 mV on the
+flip bench at ff). A slope for vmid of its own would take two more comparator runs a corner and
+would turn the ss clock. The ff clock follows the comparator's history, which a threshold for each
+level on its pins cannot carry. The replay does not close the loop, so it does not show where a
+transistor search would end after such a clock.
+
+## Fast update at ss and 0 mV
+
+At ss and 0 mV the model's search at 0.70 V ends on 12/12, and a search at 0.665 V on 12/11. The
+pull-down's reading at code 12 against tap 15 at chop 0 lies 0.106 mV above the threshold, and
+both chop phases flip at tap 16 (model, ss figures, scratch run of the scenario with a trace).
+After the supply step the update takes the pull-down to 11, with up to three code steps in a
+phase (zq_update_code_steps = 3), and its worst phase takes 28 word clocks. Before
+vmid had its own path in the model, the chop-0 threshold at 0 mV lay exactly on tap 16, where vmid
+sits, and the readings against that tap followed the bridge's settling share from the tap before.
+The update then stepped 7/7 to 8/8 and back about every 50 clocks at tt, and took 113 word clocks
+at tt and 121 at ss and ff. The 28 clocks are the logic's, on a model that follows the transistors,
+and the fast update's timing is for the logic to meet.
 
 ## Bridge fault
 
 The planted bridge fault (the bottom end section of the ladder at 61.5 units) is judged on this
-bench. The ladder is the same in the two-level bridge, and the patch still applies, but it has not
-been run on it because the model lacks `zq_sequence` here. Note that the margin below was under
-0.1 ohm, and the comparator's residual has since moved by about 0.5 mV. On the same copy with the
-fault applied and the six-level bridge, the logic's search ended on pull-up code 4 at tt
-and 9 at ss at every offset, and the driver measured 52.88 and 52.89 ohm there, so pullup_impedance
-fails at both corners by less than 0.1 ohm. The zq bench took 315.7 CPU-s at tt and 159.2 CPU-s at
-ss with the fault.
+bench. It has not yet been run on this branch.
 
 ## Blocks bench
 
 The blocks bench no longer prints the ZQ search, the transistor search or the fast update. It still
 measures the leg table, the replica's series resistance, the bridge taps, the bridge's settling and
-the comparator's offset line for the model's power-up in its wake run. At tt it took 966.6 CPU-s
-with the six-level bridge (`signoff sim signoff/tolzq.toml blocks --corner tt`, every row met).
-
-With the two-level bridge it took 1094.1 CPU-s at tt, with other work on the machine. Its figures
-differ from the committed tt file only in comparator_residual_mv (2.242 to 1.569 mV), the taps in
-the sixth digit and the new bridge_settle_share, so we committed that run's file as
-tests/cases/model_parameters_tt.txt. The logic bench met both its rows on it (0 failures in 119
-checks, `signoff sim signoff/tolzq.toml logic`, model).
+the comparator's flips for the model's power-up in its wake run.
