@@ -113,9 +113,6 @@ def comparator_offsets(folder):
 
 
 def comparator_pairs(folder, dvts, vdd, parameters, workers=2):
-    """Both chop phases' flips (mV) at each sign's delvtrand, on zq at tap 16 and at the tap where
-    each phase flips and on vmid at that tap, written for the model; comparator_residual_mv must be
-    in first."""
     residual = residual_of(parameters)
     signs = {sign: (dvt, COMPARATOR_TARGETS_MV[sign]) for sign, dvt in dvts.items()}
     found = comparator_flip.pairs(folder, signs, residual, vdd, workers)
@@ -137,8 +134,6 @@ def comparator_pairs(folder, dvts, vdd, parameters, workers=2):
 
 
 def comparator_zero(folder, parameters, workers=2):
-    """Both chop phases' flips (mV) with no mismatch at tap 16, on zq and on vmid, written for the
-    model; comparator_residual_mv must be in first."""
     found = comparator_flip.zero(folder, residual_of(parameters), workers)
     for path in ("zq", "vmid"):
         for chop in (0, 1):
@@ -150,7 +145,7 @@ def comparator_zero(folder, parameters, workers=2):
 
 def residual_of(parameters):
     if "comparator_residual_mv" not in parameters.values:
-        raise BenchError("the flips are judged against comparator_residual_mv, which is not measured yet")
+        raise BenchError("the flips are guessed from comparator_residual_mv, which is not measured yet")
     return parameters.values["comparator_residual_mv"]
 
 

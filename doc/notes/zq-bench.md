@@ -123,7 +123,7 @@ four flips as well. Any run stops if its file lacks a figure that it reads.
 | Flip at chop 1, -45 mV delvtrand, tap 16 / flip tap | 48.666 / 48.309 mV (tap 4) | 48.718 / 48.364 mV (tap 4) | 48.561 / 48.283 mV (tap 5) |
 | vmid at the flip taps, +45 mV, chop 0 / 1 | 45.705 / -40.588 mV | 45.650 / -40.839 mV | 45.798 / -40.324 mV |
 | vmid at the flip taps, -45 mV, chop 0 / 1 | -43.770 / 49.219 mV | -44.060 / 49.093 mV | -43.532 / 49.246 mV |
-| No mismatch, tap 16, zq / vmid (both phases) | 1.424 / 2.318 mV | 1.490 / 2.234 mV | 1.504 / 2.474 mV |
+| No mismatch, tap 16, zq / vmid (both phases) | 1.424 / 2.318 mV | 1.490 (1.496 at chop 1) / 2.234 mV | 1.504 / 2.474 mV |
 
 ## Results
 
@@ -150,7 +150,7 @@ tap-on row holds at every corner with at least 1.8 ohm to spare.
 
 The fast update is taken over the 36 phases of the update's schedule. At tt and ff the supply step
 moves no code. At ss and 0 mV the worst phase takes 28 word clocks, over the limit of 16, and the
-cause is in the logic (section "Fast update at ss and 0 mV"). The comparator runs take about half
+cause is in the logic (section "Fast update at ss and 0 mV"). The eighteen comparator runs take most
 of the characterisation, and the bench is over the 3 minutes aimed at at every corner, mostly
 because a replay with Gear at 5 ps costs about 170 CPU-s.
 
@@ -163,7 +163,7 @@ terms (tt, zq bench, schematic replay).
 
 | Step | tt | ss | ff | Where the differing clocks were |
 |---|---|---|---|---|
-| Model without the three terms | 19 | not run | not run | every one a pull-up search clock on zq at codes 7/6, the model's node 7.5 ohm too high |
+| Model without the three terms | 19 | not run | not run | every one a pull-up search clock on zq at codes 7/6, the model's node high without leg A's 7.5 ohm |
 | Replica series, chop-1 flip at tap 16, settling share | 4 | not run | not run | +45 mV, zq at tap 27, chop 1, model margin +1.06 mV |
 | Flips as lines in the tap | 0 | 1 | 8 | ss: vmid at tap 4, +0.96 mV; ff: zq at tap 5, +0.02 mV, and zqd at tap 5, +0.42 mV |
 | vmid's own path, replay with Gear at 5 ps | 0 | 1 | 1 | ss: vmid at tap 4, +0.004 mV; ff: zq at tap 5, +0.027 mV |
@@ -203,13 +203,44 @@ The update then stepped 7/7 to 8/8 and back about every 50 clocks at tt, and too
 at tt and 121 at ss and ff. The 28 clocks are the logic's, on a model that follows the transistors,
 and the fast update's timing is for the logic to meet.
 
+A supply step from 0.735 to 0.70 V, which moves both codes one step at tt and 0 mV, takes up to 32
+word clocks with four code steps in the worst phase (model, committed tt figures, the scenario
+tests). The zq bench's row does not run that step, and the scenario tests list it as a miss.
+
 ## Bridge fault
 
 The planted bridge fault (the bottom end section of the ladder at 61.5 units) is judged on this
-bench. It has not yet been run on this branch.
+bench. We ran it on a scratch copy of the tree at f9af545 with the patch applied
+(`signoff sim signoff/tolzq.toml zq --corner C`, schematic driver at the model's codes). The
+logic's search ended on pull-up code 4 at tt and 9 at ss at every offset, and pullup_impedance
+fails at both corners by less than 0.1 ohm. ff was not run.
+
+| Corner | Pull-up code | pullup_impedance | pullup_impedance_tap_on | Replay mismatches | bench_cpu_s |
+|---|---|---|---|---|---|
+| tt | 4 | 52.882 ohm | 53.635 ohm | 5 | 625.8 |
+| ss | 9 | 52.887 ohm | 54.425 ohm | 11 | 678.8 |
+
+With the fault every tap lies about 30 mV lower, and the replay differs from the model at clocks
+with up to 1 mV of model margin, 13 of the 16 on zqd. We did not look further, because the rows
+catch the fault.
 
 ## Blocks bench
 
 The blocks bench no longer prints the ZQ search, the transistor search or the fast update. It still
 measures the leg table, the replica's series resistance, the bridge taps, the bridge's settling and
-the comparator's flips for the model's power-up in its wake run.
+the comparator's flips for the model's power-up in its wake run. With the twenty comparator
+figures it took 1286.8 CPU-s at tt (`signoff sim signoff/tolzq.toml blocks --corner tt` at
+f3c1054, with other work on the machine), against 1094.1 before. Every row was met except
+model_parameters_names, which counted the twenty new names, and model_parameters_drift was 0% on
+the rest. We committed that run's file as tests/cases/model_parameters_tt.txt. The logic bench met
+both its rows on it (0 failures in 133 checks of 21 cases, `signoff sim signoff/tolzq.toml logic`,
+model, 271.5 CPU-s).
+
+## Lane and dqs benches
+
+The lane and dqs benches take their codes from the logic's search on the model at 0 mV with ZQ
+figures of their own. Those now hold the bridge's settling and the four flips with no mismatch as
+well, because the model reads them, which adds five short runs to each bench. The dqs bench at tt
+(`signoff sim signoff/tolzq.toml dqs --corner tt` at f9af545) found codes 7/7, where 6/6 was found
+without the replica's series resistance in the model, and met dqs_duty at 51.312% in 483.3 CPU-s.
+The lane bench has not been run with these changes.
