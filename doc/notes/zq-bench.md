@@ -241,6 +241,6 @@ model, 271.5 CPU-s).
 The lane and dqs benches take their codes from the logic's search on the model at 0 mV with ZQ
 figures of their own. Those now hold the bridge's settling and the four flips with no mismatch as
 well, because the model reads them, which adds five short runs to each bench. The dqs bench at tt
-(`signoff sim signoff/tolzq.toml dqs --corner tt` at f9af545) found codes 7/7, where 6/6 was found
+(`signoff sim signoff/tolzq.toml dqs --corner tt` at 85b918d) found codes 7/7, where 6/6 was found
 without the replica's series resistance in the model, and met dqs_duty at 51.312% in 483.3 CPU-s.
 The lane bench has not been run with these changes.
