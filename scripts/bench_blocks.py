@@ -15,6 +15,7 @@ import bench_zq
 import calibration
 import channel_parameters
 import comparator
+import comparator_flip
 import dcc
 import delay_line
 import driver_impedance
@@ -24,7 +25,7 @@ import model_parameters
 import parameter_drift
 from netlist_check import IP_BLOCKS, check_transistors
 from ngspice_run import ngspice
-from run_folder import ROOT
+from run_folder import ROOT, BenchError
 
 WAKE_FIGURES = ("wake_clocks_full", "wake_clocks_half", "wake_read_clocks_full", "wake_write_clocks_full",
                 "wake_read_clocks_half", "wake_write_clocks_half", "code_changes", "wake_full_calibrations",
@@ -33,11 +34,13 @@ RESIDUALS = ("residual_limit_ps", "residual_phase1_ps", "residual_phase2_ps", "r
 MODEL_CODES = ("pu_code", "pd_code", "phase_code1", "phase_code2", "phase_code3", "delay_code_full",
                "gate_full", "align_full", "delay_code_half", "gate_half", "align_half", "zq_error",
                "duty_error", "read_error", "timeout")
+COMPARATOR_TARGETS_MV = {"pos": comparator.TARGET_MV, "neg": -comparator.TARGET_MV}
 COMMITTED_PARAMETERS = ROOT / "tests" / "cases" / "model_parameters_tt.txt"
 DECKS = ["benches/leg_dc.sp", "benches/driver_impedance.sp", "benches/delay_line.sp",
          "benches/comparator_offset.sp", "benches/replica_dc.sp", "benches/dcc.sp",
          "benches/duty_detector.sp", "benches/channel_pulse_write.sp", "benches/channel_pulse_read.sp",
-         "benches/slicer_timing.sp", "benches/bridge_taps.sp", "benches/bridge_settle.sp", "benches/dqs.sp"]
+         "benches/slicer_timing.sp", "benches/bridge_taps.sp", "benches/bridge_settle.sp", "benches/dqs.sp",
+         "benches/comparator_flip.sp"]
 
 
 def driver_transition(folder, vdd, trim_pu, trim_pd):
@@ -98,15 +101,54 @@ def strobe_delay_line(folder):
 
 
 def comparator_offsets(folder):
-    """Ratio of offset to delvtrand at chop 0, and the delvtrand (V) for +45 mV and -45 mV of offset,
-    each checked by a run; returns dvt_pos, dvt_neg and the probe runs."""
-    ratio, dvt_pos, dvt_neg, offset_pos, offset_neg, probes = comparator.targets(folder)
+    """Ratio of offset to delvtrand at chop 0 and the delvtrand (V) for +45 mV and -45 mV of offset,
+    from the line through two probe runs; returns {sign: dvt} and the probe runs. The flips at
+    those two are measured by comparator_pairs."""
+    step = comparator.PROBE_DVT
+    probes = {dvt: comparator.flip(folder, dvt, 0) for dvt in (step, -step)}
+    ratio, zero_mv = comparator.line((-step, probes[-step]), (step, probes[step]))
+    dvts = {sign: comparator.dvt_for(target, ratio, zero_mv) for sign, target in COMPARATOR_TARGETS_MV.items()}
     print(f"comparator_offset_per_dvt = {ratio:.4f}")
-    print(f"comparator_dvt_pos = {dvt_pos:.6f}")
-    print(f"comparator_dvt_neg = {dvt_neg:.6f}")
-    print(f"comparator_offset_pos_mv = {offset_pos:.3f}")
-    print(f"comparator_offset_neg_mv = {offset_neg:.3f}")
-    return dvt_pos, dvt_neg, probes
+    for sign, dvt in dvts.items():
+        print(f"comparator_dvt_{sign} = {dvt:.6f}")
+    return dvts, probes
+
+
+def comparator_pairs(folder, dvts, vdd, parameters, workers=2):
+    residual = residual_of(parameters)
+    signs = {sign: (dvt, COMPARATOR_TARGETS_MV[sign]) for sign, dvt in dvts.items()}
+    found = comparator_flip.pairs(folder, signs, residual, vdd, workers)
+    beyond = model_parameters.comparator_chop1({sign: pair["chop1_mv"] for sign, pair in found.items()}, parameters)
+    for sign, pair in found.items():
+        parameters.add(f"comparator_flip_chop0_{sign}_mv", pair["chop0_mv"])
+        for chop in (0, 1):
+            parameters.add(f"comparator_flip_tap_chop{chop}_{sign}_code", pair[f"tap_chop{chop}"])
+            parameters.add(f"comparator_flip_at_tap_chop{chop}_{sign}_mv", pair[f"at_tap_chop{chop}_mv"])
+            parameters.add(f"comparator_vmid_flip_chop{chop}_{sign}_mv", pair[f"vmid_chop{chop}_mv"])
+        print(f"comparator_offset_{sign}_mv = {pair['chop0_mv']:.3f}")
+        print(f"comparator_flip_chop1_{sign}_mv = {pair['chop1_mv']:.3f}")
+        print(f"comparator_chop1_beyond_mirror_{sign}_mv = {beyond[sign]:.3f}")
+        for chop in (0, 1):
+            print(f"comparator_flip_tap_chop{chop}_{sign} = {pair[f'tap_chop{chop}']}")
+            print(f"comparator_flip_at_tap_chop{chop}_{sign}_mv = {pair[f'at_tap_chop{chop}_mv']:.3f}")
+            print(f"comparator_vmid_flip_chop{chop}_{sign}_mv = {pair[f'vmid_chop{chop}_mv']:.3f}")
+    return found
+
+
+def comparator_zero(folder, parameters, workers=2):
+    found = comparator_flip.zero(folder, residual_of(parameters), workers)
+    for path in ("zq", "vmid"):
+        for chop in (0, 1):
+            name = f"comparator_{'vmid_' if path == 'vmid' else ''}flip_chop{chop}_zero_mv"
+            parameters.add(name, found[f"{path}_chop{chop}_mv"])
+            print(f"{name} = {found[f'{path}_chop{chop}_mv']:.3f}")
+    return found
+
+
+def residual_of(parameters):
+    if "comparator_residual_mv" not in parameters.values:
+        raise BenchError("the flips are guessed from comparator_residual_mv, which is not measured yet")
+    return parameters.values["comparator_residual_mv"]
 
 
 def dcc_sweep(folder):
@@ -165,8 +207,10 @@ def run(folder, vdd):
     model_parameters.reference(folder, parameters)
     bridge_taps(folder, vdd, parameters)
     model_parameters.bridge_settling(folder, vdd, bench_zq.flop_timing(), parameters)
-    _, _, probes = comparator_offsets(folder)
+    dvts, probes = comparator_offsets(folder)
     model_parameters.comparator_residual(probes, parameters)
+    comparator_pairs(folder, dvts, vdd, parameters)
+    comparator_zero(folder, parameters)
     for rate, delays in strobe_delay_line(folder).items():
         model_parameters.strobe_delay(delays, rate, parameters)
     model_parameters.phase_trim(dcc_sweep(folder), parameters)
