@@ -21,7 +21,17 @@ from run_folder import BenchError  # noqa: E402
 TAP_SHARE = 0.2             # de-emphasis on, one leg of five
 SLICER_OFFSET_MV = 45.0     # 3 sigma, either sign
 WRITE_JITTER_BUDGET_PS = 55.0
-WAKE_CLOCKS = {"gate_and_predriver_enable": 2, "zq_check": 2, "pipeline": 4, "fifo": 4}
+# Word clocks from the edge after which idle_i is low, in the order the wake takes them
+WAKE_TO_ACTIVE = {"sequencer_entry": 1,       # state WAKE on the next edge
+                  "round_request": 1,         # round_i pulse
+                  "zq_round": 12,             # 10 comparisons, the last one's decision 2 clocks later
+                  "active": 1,                # done_o to state ACTIVE
+                  "status_seen": 1}           # the controller samples status on the next edge
+WAKE_READ = {"controller_request": 1,         # rd_en_i sampled by the logic
+             "dram_read_latency": 2,          # model/dram.sv ReadLatency
+             "burst_word": 1,                 # the word's eight UI on the pins
+             "fifo_synchroniser": 2,          # read_fifo's two-flop write pointer into clk_word
+             "word_assembly": 2}              # deser4to8 pairs two nibbles, then its valid register
 WAKE_CLOCKS_BUDGET = 32
 
 
@@ -59,6 +69,10 @@ def half_largest_step(by_code, what):
     codes = sorted(by_code)
     steps = [abs(by_code[b] - by_code[a]) / (b - a) for a, b in zip(codes, codes[1:])]
     return max(steps) / 2
+
+
+def wake_read_clocks():
+    return sum(WAKE_TO_ACTIVE.values()) + sum(WAKE_READ.values())
 
 
 def budget(values, tap_share=TAP_SHARE):
@@ -103,8 +117,9 @@ def budget(values, tap_share=TAP_SHARE):
               Line("read_window_after_strobe_step", read.width_ui * ui - 2 * strobe, "ps")]
 
     # WAKE
-    lines += [Line(f"wake_{name}", count, "clocks") for name, count in WAKE_CLOCKS.items()]
-    lines += [Line("wake_total", sum(WAKE_CLOCKS.values()), "clocks"),
+    lines += [Line(f"wake_{name}", count, "clocks") for name, count in {**WAKE_TO_ACTIVE, **WAKE_READ}.items()]
+    lines += [Line("wake_to_active", sum(WAKE_TO_ACTIVE.values()), "clocks"),
+              Line("wake_total", wake_read_clocks(), "clocks"),
               Line("wake_budget", WAKE_CLOCKS_BUDGET, "clocks")]
     return lines
 

@@ -6,6 +6,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 import budget  # noqa: E402
+import duty_conditions  # noqa: E402
+import logic_model  # noqa: E402
 from run_folder import BenchError  # noqa: E402
 
 STEP = 5
@@ -60,7 +62,8 @@ def test_known_budget_without_tap_or_crosstalk():
     assert found["read_margin"] == pytest.approx(225)
     assert found["read_window"] == pytest.approx(204.41 - 95.59, abs=1.0)
     assert found["strobe_residual"] == pytest.approx(1.25)
-    assert found["wake_total"] == 12
+    assert found["wake_to_active"] == 16
+    assert found["wake_total"] == 24
 
 
 def test_aggressors_close_the_eye_from_the_right_side():
@@ -99,3 +102,14 @@ def test_command_fails_on_a_garbled_file(tmp_path, capsys):
     assert budget.main([str(path)]) == 1
     assert "not 'name = value'" in capsys.readouterr().err
     assert budget.main([str(tmp_path / "absent.txt")]) == 1
+
+
+def test_wake_agrees_with_the_model(tmp_path):
+    binary = logic_model.compile_model(tmp_path)
+    parameters = Path(__file__).resolve().parent / "cases" / "model_parameters_tt.txt"
+    figures, failed = logic_model.run(binary, "wake", parameters, tmp_path / "wake.log",
+                                      expected=("wake_read_clocks_full", "wake_read_clocks_half"),
+                                      plusargs=duty_conditions.wake_plusargs())
+    assert failed == []
+    assert figures["wake_read_clocks_full"] == budget.wake_read_clocks()
+    assert figures["wake_read_clocks_half"] == budget.wake_read_clocks()
