@@ -5,8 +5,10 @@ The plan was reviewed before design work by reviewers who had no part in it and 
 requirements and the plan. They worked concrete cases through it by hand and reported the faults
 that they could show. A second reading of the plan added DR13 to DR17. The first transistor lanes
 were then reviewed (DR18 to DR25), and the plan's changes that followed were read once more
-(DR26 to DR30). DR31 and DR32 were found by the benches of the calibration blocks, and their
-fixes have not been read by a reviewer yet. Each fix below is in the design or, where the part is not built yet, in the part's
+(DR26 to DR30). DR31 and DR32 were found by the benches of the calibration blocks. DR33 to DR46
+came from a review of the calibration loops against their circuits, with the logic's own timing,
+and of the logic's timing before placement. The fixes of DR31 to DR46 have not been read by a
+reviewer yet. Each fix below is in the design or, where the part is not built yet, in the part's
 description and on the pending list (signoff/pending). "Planned" marks a test or run that does not
 exist yet.
 
@@ -307,6 +309,116 @@ exist yet.
        line, not from the source. Not made yet (signoff/pending).
      - lane at tt, ss and ff with tx_dcc at code 0 (0 errors); no run yet with a trimmed code
        at its end in the lane.
-The CPU budget (15 to 20 minutes of CI on 8 cores), the write latency estimate (about 2.35 ns)
-and the wake estimate (about 12 word clocks) were recomputed by the reviewers and not taken as
-faults. The wire-load study costs about an hour of CPU, so it runs outside CI.
+   * - DR33
+     - zq_cal changed tap, sel and chop on the rising edge on which the comparator decides and read
+       dec a clock later, after the next comparison's levels were out. Every read after a chop
+       change came out inverted at tt, so a power-up would end in zq_error. The model hid it.
+     - high
+     - cmp_port moves the levels on the falling edge and captures dec on the falling edge before
+       they move again. zq_model takes the levels and dec with the same timing and reports an error
+       when a level moves less than 400 ps before or 300 ps after the deciding edge.
+     - zq bench at tt, ss and ff: the logic's comparator trace from an Icarus run (flip taps, both
+       searches, a fast-update round, 93 clocks a sign) replayed on the replica, bridge and
+       comparator (row zq_sequence_mismatches): 0 differing clocks at tt, 1 at ss and 1 at ff,
+       each within 0.03 mV of its threshold (schematic). The ss and ff rows stay in
+       signoff/pending.
+   * - DR34
+     - ser8to4 is clocked from the phi0 source while the mux phases pass tx_dcc and the buffers, so
+       the phi1 and phi3 retime latches close 10 to 85 ps after the edge that relaunches their
+       input.
+     - high
+     - clk_ser and clk_word's sampling in ser8to4 from the trimmed, buffered phi0 line (DR32).
+     - Planned: a lane figure for the smallest time from each retime latch closing to the next
+       change of its input, at every corner and at both ends of the trained phase codes, with a
+       project row of at least 60 ps. The part is not built (signoff/pending).
+   * - DR35
+     - duty_loop and read_train had single-cycle paths of 1.5 to 2.2 word periods after
+       synthesis: -1234 ps at the slow corner on duty_loop, -510 ps on read_train's window centre.
+     - high
+     - duty_loop registers the decision and works each reading out over five clocks; read_train
+       judges a window over four clocks; read_fifo writes through a one-hot select; zq_cal's
+       fast-update pick is registered (doc/logic.md, Timing before placement).
+     - make sta (the kit's synthesis and OpenSTA, 5% derate, ideal clocks) at the slow and fast
+       corners. The flow rows wait for the OpenROAD flow.
+   * - DR36
+     - rx_deser2's outputs drive only a wire in the benches, while read_fifo loads each bit with 32
+       flop inputs; at ss with that load, 30 of 64 bits are wrong.
+     - high
+     - Buffer rx_deser2's outputs and load the benches with the FIFO's input.
+     - Planned: deser_burst and the read bench at three corners with the FIFO load, setup and hold
+       of r against clk_rd as project rows. make sta gives -37.40 ps (slow) and -4.04 ps (fast) on
+       read_fifo's rd_nibble input with the input delay of the present rx_deser2.
+   * - DR37
+     - The DQS gate's position in UI has no circuit: the model and the read bench apply rd_gate_ui
+       as an ideal delay.
+     - high
+     - A gate retimer on the quarter-rate phases between the logic and rx_dqs_buffer.
+     - Planned: the read bench at three corners with the retimer and a planted gate one UI late.
+   * - DR38
+     - The fast ZQ update had no margin and ran at 0 mV only. With the flip taps measured once, at
+       -45 mV on the ss figures the update never settled.
+     - high
+     - Every pass of the fast update rechecks both flip taps, and a step waits for both codes'
+       readings to agree.
+     - zq bench at tt, ss and ff: supply step from 0.70 to 0.665 V at all 36 phases and at +45, 0
+       and -45 mV, the worst printed (row zq_fast_update).
+   * - DR39
+     - An open or shorted reference after a good calibration walked the live codes to an end
+       before zq_error froze them.
+     - medium
+     - The end tap on the side the node leans to is read before each step, so a step is taken only
+       with the node inside the bridge's range.
+     - Logic bench, cases zq_open_after and zq_short_after: the largest distance from the last good
+       code during the watch is at most one code.
+   * - DR40
+     - The retention check could not fail for the phase codes, nor for the ZQ codes at tt, because
+       they ended at their reset values.
+     - medium
+     - Wake and skew cases at 0.665 V and +45 mV with the phases skewed, every code checked away
+       from reset before idle, and each phase's residual checked after the loop.
+     - blocks bench (row wake_checks); tests/test_duty_mutants.py: duty_loop held in reset in IDLE
+       and a loop that stops phi2 early both fail.
+   * - DR41
+     - The read window and margin are sampled at the clock crossings, not at the slicers' sampling
+       instants, and with two of the four offset sign combinations.
+     - medium
+     - Sample at the crossing plus the slicer's aperture centre, all four combinations.
+     - Planned: project rows on the read window and its smaller side at three corners.
+   * - DR42
+     - With the tap on, the driver's incremental impedance at ss was 52.05 and 52.92 ohm, and
+       nothing judged it.
+     - medium
+     - The ZQ target is 3% strong (zq_replica), and the tap-on figures are judged.
+     - zq bench, rows pullup_impedance_tap_on and pulldown_impedance_tap_on: 47.53 and 47.98 ohm
+       at tt, 50.20 and 50.98 at ss, 46.90 and 47.70 at ff (schematic).
+   * - DR43
+     - No transistor run put the real duty detector into the real comparator, and the dqs bench
+       used the ZQ codes of 0 mV.
+     - medium
+     - A decision deck with the DQS writer, duty_detector, bridge and comparator; the dqs bench at
+       the ZQ codes found at +45 and -45 mV.
+     - duty_decision bench at three corners against the model's decisions (row
+       duty_decision_mismatches); dqs bench at both offsets.
+   * - DR44
+     - The read slicer's aperture is 14.0 ps at ss against a 10 ps budget; only tt was quoted.
+     - low
+     - State the ss figure; resize or record why it holds.
+     - Planned: slicer_timing at ss.
+   * - DR45
+     - The bridge fault reran the whole blocks bench at three corners for one impedance row.
+     - medium
+     - The zq bench carries the impedance, linearity and ZQ rows, and the fault is aimed at it.
+     - The bridge fault on the zq bench at tt, ss and ff (CI log).
+   * - DR46
+     - The logic bench runs on a committed tt parameter file that nothing compared with what the
+       blocks bench writes, and the budget's wake was a constant 12 clocks.
+     - low
+     - The blocks bench at tt prints its drift from the committed file; the budget's wake is built
+       from the sequencer, zq_cal's round and the read pipeline.
+     - Rows model_parameters_drift and model_parameters_names (blocks at tt);
+       tests/test_budget.py runs the wake on the model at tt and compares it with the budget's
+       24 clocks.
+
+The CPU budget (15 to 20 minutes of CI on 8 cores) and the write latency estimate (about 2.35 ns)
+were recomputed by the reviewers and not taken as faults. The wake estimate of about 12 word
+clocks was taken the same way at first and is wrong (DR46). The wire-load study costs about an hour of CPU, so it runs outside CI.
