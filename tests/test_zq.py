@@ -43,7 +43,7 @@ def test_trace_known_answer():
     trace("7 16 0 0 0 6 6 1 150", "8 16 0 2 0 6 6 1 150"),                        # no such chop level
     trace("7 16 0 0 0 6 6 1 150", "8 16 0 0 0 16 6 1 150"),                       # no such code
     trace("7 16 0 0 0 6 6 1 150", "8 16 0 0 0 6 6 1 -230"),                       # a margin against the decision
-    HEADER.replace("chop", "chp") + "\n7 16 0 0 0 6 6 1 230\n8 16 0 0 0 6 6 1 -150\n",
+    "\n".join([HEADER.replace("chop", "chp"), "7 16 0 0 0 6 6 1 230", "8 16 0 0 0 6 6 1 -150"]) + "\n",
     "",
 ])
 def test_short_garbled_or_foreign_trace_fails(text):
