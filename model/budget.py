@@ -1,10 +1,3 @@
-"""Timing and voltage budget of the write and read paths from a model parameter file.
-
-Times are printed in ps, levels in mV, eye widths in UI and clock counts in word clocks. The write
-and read eyes are the worst cases of the stored pulse responses by peak-distortion analysis
-(scripts/peak_distortion.py); the supply is the pulse's area over one UI, since the channel passes
-DC whole into the DRAM's and the pad's capacitance.
-"""
 import argparse
 import re
 import sys
@@ -86,6 +79,8 @@ def budget(values, tap_share=TAP_SHARE):
     step = need("pulse_write_step_ps")
     victim = pulse(values, "pulse_write", "pulse_write")
     aggressors = [pulse(values, f"pulse_write_aggressor_{name}", "pulse_write") for name in ("a", "b")]
+    # The supply is taken as the pulse's area over one UI, because the channel passes DC whole into
+    # the DRAM's and the pad's capacitance.
     supply = float(victim.sum() * step / ui)
     delay = need("pulse_write_pad_delay_ps")
 
@@ -125,7 +120,7 @@ def budget(values, tap_share=TAP_SHARE):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser = argparse.ArgumentParser(description="timing and voltage budget of the write and read paths from a model parameter file")
     parser.add_argument("parameters", type=Path, help="model parameter file (model_parameters.txt)")
     parser.add_argument("--tap-share", type=float, default=TAP_SHARE, help="de-emphasis share, 0 with the tap off")
     args = parser.parse_args(argv)

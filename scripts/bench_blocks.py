@@ -1,12 +1,3 @@
-"""Block characterisation at the corner: trim codes, the driver's output impedance against time,
-the bridge taps, the comparator's offset against delvtrand, the read strobe delay by code at both
-rates, the phase trim by code and the duty detector's gain. The figures that the model reads are
-written to model_parameters.txt in the run folder, and the logic then runs on the model with them:
-power-up and wake at both rates with the trained codes compared. The ZQ rows are the zq bench's.
-
-Prints codes, bridge taps, ratios to the supply, ohm, %, ps, mV, mV per mV, delvtrand in volts,
-word clocks and CPU seconds.
-"""
 import os
 
 import bench_dqs

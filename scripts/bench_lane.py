@@ -1,16 +1,3 @@
-"""The write lane: PRBS7 from wr_word through ser8to4, mux, driver and channel to the DRAM input.
-
-The driver codes are those of tolzq_logic's ZQ search on the model with the ZQ figures measured
-here (scripts/calibration.py). The phase codes stay at 0. The duty model has no phase skew but the
-one a bench sets, and with none set the duty loop ends at code 0 on every phase (the blocks bench's
-wake run on the model at tt), so a duty run here would cost its figures and tell nothing.
-
-Prints the bit errors, the far-end eye (mV, UI), the mean crossing offsets at the DRAM input (ps),
-the energy of the DQ path (pJ/bit) and the write latency (ns). Beside the transistor eye it prints
-the real-number model's eye for the same bits, their difference (%), the worst-case eye of the
-model's pulse response by peak-distortion analysis (mV, UI) and the driver's Thevenin source
-(ohm, ps) behind both.
-"""
 import json
 import os
 import subprocess
@@ -184,6 +171,8 @@ def run(folder, vdd):
     words, first, sent = lane_words()
     stop = START + (first + len(sent) // 8 - 1) * WORD_PERIOD + LATENCY_ALLOWANCE
     lines = [f".param tstop={stop:.6g} tstep={TIME_STEP:.6g}"] + clocks(vdd, stop) + driver_controls(vdd, *trims, enable=1)
+    # Phase codes stay at 0 without a duty run. The duty model has no skew unless a bench sets one, and
+    # with none the duty loop ends at code 0 on every phase (the blocks bench's wake run at tt).
     lines += phase_codes(vdd)
 
     # WORDS AND RESET

@@ -1,12 +1,3 @@
-"""The logic bench: the RTL closed around the real-number model with the block figures of
-tests/cases/model_parameters_tt.txt, in cases that each check themselves, and the Icarus reset test
-of tolzq_logic.
-
-Prints a line 'failure: case: what' for each failed check, then failures, checks and the reset
-test's unknown_outputs and reset_checks as counts, the duty of each skew case in %, the largest
-distance in codes from the last good codes before zq_error in the open and shorted reference cases,
-and CPU seconds. The exit code is non-zero when the model or the reset test cannot be built or run.
-"""
 import argparse
 import os
 import resource

@@ -1,12 +1,3 @@
-"""The read lane: PRBS7 and fixed words from the DRAM model through the channel to rx_deser2, with
-the strobe delay code and the DQS gate that the logic's read training finds on the model.
-
-The bench first characterises what the read model needs at its corner (the read pulse responses,
-the strobe delay through the channel at every 8th code, the slicer's aperture), runs the logic's
-power-up on the model with those figures, and then runs the transistor read with the trained code
-and gate. Prints the bit errors counted at r[3:0] on clk_rd, the codes, delays (ps), the timing
-window (UI, ps) and voltage margin (mV) of the DQ pad at the slicers' clock edges.
-"""
 import os
 
 import numpy as np

@@ -1,10 +1,3 @@
-"""Trim codes for the transistor benches, and the strobe delay by code through the channel that
-the read model takes.
-
-A bench's driver codes are those that tolzq_logic's full ZQ search finds on the real-number model
-with the ZQ figures that the bench measures itself at its corner. Delays are in ps as the decks
-print them, times in s, impedances in ohm, offsets in mV.
-"""
 import math
 import os
 import re

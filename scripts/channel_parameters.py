@@ -1,12 +1,3 @@
-"""Channel pulse responses and the driver's Thevenin source, added to the model's parameter file.
-
-The write pulse is the DRAM input's response to a one-UI pulse from 0 to vdd of a Thevenin source
-that stands for the driver (benches/channel_pulse_write.sp), with one response more for each
-aggressor. The read pulses are the controller pads' responses to a one-UI pulse of the DRAM's
-40 ohm source with 30 ps edges (benches/channel_pulse_read.sp). Responses are stored in mV on a
-grid in ps that starts at the middle of the pulse's rising edge. Waveforms are in s, V and A;
-impedances in ohm, conductances in S.
-"""
 import math
 from dataclasses import dataclass
 

@@ -1,12 +1,3 @@
-"""Comparator offset against delvtrand, from runs of benches/comparator_offset.sp.
-
-dvt is the delvtrand of the comparator's input device in volts, as the deck takes it. Offsets are
-input-referred flip points in mV against vref; the ratio is in mV of offset per mV of dvt.
-
-Run alone (python scripts/comparator.py --header H --out DIR) it prints the ratio at both chop
-phases, the dvt that gives +45.0 mV and -45.0 mV at chop 0 with a check run of each, and the
-offsets at both chop phases for those two values.
-"""
 import argparse
 import math
 import os

@@ -1,10 +1,3 @@
-"""Phase trim by code: runs of benches/dcc.sp and the figures taken from them.
-
-Codes are signed, -64 to 63. Skews are in ps: the edge of ph<k> at the mux phase inputs less
-phi0's edge a phase earlier, less k quarter periods (125 ps each), for the rising and the
-falling edge. Each run also gives the 20-80% edge of the swept phase into tx_phase_buffer and
-the phi0 line's delay from ph_in0 to ph0, in ps.
-"""
 import math
 import os
 from concurrent.futures import ThreadPoolExecutor
@@ -35,6 +28,8 @@ def code_ranges():
     return boundary_ranges()
 
 
+# A skew is the edge of ph<k> at the mux phase inputs less phi0's edge, less k quarter periods of
+# 125 ps, in ps for the rising and the falling edge.
 def run_codes(folder, phase, first, last):
     """One run of dcc.sp: ({code: (rise, fall)} of the swept phase, {other phase: (rise, fall)} of
     the two phases held at code 0, taken in the slot of code 0 if the run holds it, else in the

@@ -1,7 +1,3 @@
-"""Strobe delay line by code: sweeps of benches/delay_line.sp and the figures taken from them.
-
-Delays are in ps, pad to the even slicer's clock, for the rising and the falling strobe edge.
-"""
 import math
 import os
 from concurrent.futures import ThreadPoolExecutor
@@ -34,6 +30,7 @@ def code_ranges():
     return boundary_ranges()
 
 
+# Delays are in ps from the pad to the even slicer's clock, for the rising and the falling strobe edge.
 def run_codes(folder, deck, name, first, last, rate_half):
     """{code: (rise, fall)} for codes first to last from one run of a strobe deck of benches/
     (delay_line.sp or delay_sweep.sp), which takes first_code, last_code and rate_half as .param

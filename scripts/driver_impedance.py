@@ -1,8 +1,3 @@
-"""Driver output impedance against time from the two forced-pad runs of benches/driver_impedance.sp.
-
-Inputs are ngspice wrdata files in SI units (s, V, A). Impedance is in ohm and conductance in S;
-times are kept in seconds and printed in ps.
-"""
 import argparse
 import math
 import sys
@@ -186,7 +181,7 @@ def conductance_runs(low_path, high_path, vdd):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser = argparse.ArgumentParser(description="driver output impedance against time from the two forced-pad runs")
     parser.add_argument("low", type=Path, help="wrdata of the run with the pad at vdd/2 - 10 mV")
     parser.add_argument("high", type=Path, help="wrdata of the run with the pad at vdd/2 + 10 mV")
     parser.add_argument("--vdd", type=float, required=True, help="supply of the runs, V")

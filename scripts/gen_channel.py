@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Write benches/channel.sp, the coupled RLGC ladders of the 25 mm link (ohm, H, F, m).
-"""
 import argparse
 import pathlib
 
@@ -201,7 +199,7 @@ def netlist(line):
 
 
 def main():
-    parser = argparse.ArgumentParser()
+    parser = argparse.ArgumentParser(description="write benches/channel.sp, the coupled RLGC ladders of the 25 mm link")
     parser.add_argument("--output", type=pathlib.Path, default=ROOT / "benches" / "channel.sp")
     args = parser.parse_args()
 

@@ -1,9 +1,3 @@
-"""Runs the logic of rtl/ on the real-number model of model/ in Icarus and reads its figures.
-
-The testbench model/tolzq_tb.sv prints figures as 'name = value' in the units their names carry
-(word clocks, codes, counts, %, mV) and a line 'FAIL: case: what' for each failed check. Supplies
-are given in volts, skews in ps and comparator offsets in mV.
-"""
 import re
 import subprocess
 from pathlib import Path

@@ -1,7 +1,3 @@
-"""Waveform measurements of the lane benches: crossings, eyes, sampled windows and energy.
-
-Times are in seconds, levels in volts, currents in amperes, energy in pJ per bit.
-"""
 import math
 from dataclasses import dataclass
 

@@ -1,9 +1,3 @@
-"""The block figures that the real-number model reads, as the blocks bench measures them at its corner.
-
-The file is model_parameters.txt in the bench's run folder, one 'name = value' a line. Every name
-ends in its unit (ohm, siemens, ps, ns, mv, pct, code or count), and lines starting with '#' are
-comments.
-"""
 import math
 import re
 

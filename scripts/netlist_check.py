@@ -1,4 +1,3 @@
-"""Refuses a run whose IP blocks are not transistors from $SIGNOFF_NETLIST."""
 import re
 import sys
 

@@ -1,4 +1,3 @@
-"""Runs an ngspice deck in the run folder and reads the values that it prints."""
 import re
 import subprocess
 

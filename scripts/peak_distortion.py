@@ -1,16 +1,3 @@
-"""Worst-case eye of a pulse response by peak-distortion analysis.
-
-Pulse responses are in mV for a one-UI pulse of the full source swing, on a grid of step_ps from
-the middle of the pulse's rising edge; times are in ps, levels in mV.
-
-For a sampling instant tau after a bit's own pulse start, the cursors are c_m = h(tau + m * UI).
-With de-emphasis of share a the source level is u_k = a + (1 - a) * b_k - a * b_(k-1), so the bit's pulse is (1 - a) h(t) - a h(t - UI) on top of
-the level a * sum_m h(tau + m * UI). Every other bit and every aggressor bit takes its worst value:
-    worst one  = level + c_0 + sum_(m != 0) min(c_m, 0) + sum min(x_m, 0)
-    worst zero = level + sum_(m != 0) max(c_m, 0) + sum max(x_m, 0)
-The worst eye height is the largest worst one less worst zero over tau, and the worst eye width
-the longest run of tau where the worst one is above vref and the worst zero below it.
-"""
 from dataclasses import dataclass
 
 import numpy as np
@@ -43,6 +30,12 @@ def response(pulse_mv, step_ps):
     return at, float(grid[-1])
 
 
+# For a sampling instant tau after a bit's own pulse start, the cursors are c_m = h(tau + m * UI).
+# With de-emphasis share a the source level is u_k = a + (1 - a) * b_k - a * b_(k-1), so the bit's
+# pulse is (1 - a) h(t) - a h(t - UI) on top of the level a * sum_m h(tau + m * UI). Every other
+# bit and every aggressor bit takes its worst value:
+#     worst one  = level + c_0 + sum_(m != 0) min(c_m, 0) + sum min(x_m, 0)
+#     worst zero = level + sum_(m != 0) max(c_m, 0) + sum max(x_m, 0)
 def worst_eye(pulse_mv, step_ps, ui_ps, vref_mv, tap_share=0.0, aggressors=(), aggressor_delay_ps=0.0,
               offset_mv=0.0, resolution_ps=0.5):
     """Worst-case eye of the victim's pulse with de-emphasis share tap_share and aggressor pulses

@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Run the channel's .ac deck and plot its loss and crosstalk, 50 ohm ports (dB against Hz).
-"""
 import argparse
 import pathlib
 import shutil
@@ -157,7 +155,7 @@ def decibels(value):
 # PLOT
 
 def main():
-    parser = argparse.ArgumentParser()
+    parser = argparse.ArgumentParser(description="the channel's loss and crosstalk from its .ac deck, 50 ohm ports")
     parser.add_argument("--folder", type=pathlib.Path, default=ROOT / "build" / "channel_plot")
     parser.add_argument("--output", type=pathlib.Path,
                         default=ROOT / "doc" / "plots" / "channel_loss.png")

@@ -1,4 +1,3 @@
-"""Plot the driver's output impedance against time (ohm against ps) from one blocks run folder."""
 import argparse
 import sys
 from pathlib import Path
@@ -15,7 +14,7 @@ import measure  # noqa: E402
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="the driver's output impedance against time, from one blocks run folder")
     parser.add_argument("run", type=Path, help="a blocks run folder holding driver_impedance_low.txt and _high.txt")
     parser.add_argument("output", type=Path)
     parser.add_argument("--vdd", type=float, required=True, help="supply of the run, V")

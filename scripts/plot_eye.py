@@ -1,4 +1,3 @@
-"""Plot the write eye at the DRAM input (mV against UI) from one lane run folder."""
 import argparse
 import json
 import sys

@@ -1,6 +1,3 @@
-"""Plot the trained codes against word clocks from power-up to the first wake, from one run of the
-logic on the model with tests/cases/model_parameters_tt.txt (codes are plain numbers, time in word
-clocks)."""
 import argparse
 import sys
 from pathlib import Path

@@ -1,4 +1,3 @@
-"""PRBS7 patterns and their packing into words, bit 0 first on the pin."""
 PERIOD = 127
 
 # NAMED SEEDS

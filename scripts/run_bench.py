@@ -1,8 +1,3 @@
-"""Runs one transistor bench at the corner that signoff sets, in its run folder.
-
-Figures are printed as 'name = value' in the units their names carry; the exit code is non-zero
-when a simulation or a measurement fails.
-"""
 import argparse
 import resource
 import sys

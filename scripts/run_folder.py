@@ -1,9 +1,3 @@
-"""The run folder that signoff sets up for a command bench: its header, netlist and stand-ins.
-
-A bench reads the corner from $SIGNOFF_HEADER (models, temperature, vdd and the corner params in
-volts, kelvin-free degrees C and SI units) and the blocks from $SIGNOFF_NETLIST, and runs ngspice
-inside $SIGNOFF_DIR, where the decks of benches/ are reached through the link root/.
-"""
 import os
 from pathlib import Path
 

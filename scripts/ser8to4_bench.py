@@ -1,4 +1,3 @@
-"""Stimulus and check of the ser8to4 transistor bench. Times in ps, levels in V."""
 import argparse
 import json
 import os

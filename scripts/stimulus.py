@@ -1,8 +1,3 @@
-"""Bench sources: clocks, data and register levels as PWL lines (seconds and volts).
-
-Every bench source reaches the IP through a resistor in the deck, so these are the open-circuit
-voltages behind that source resistance.
-"""
 UI = 125e-12
 WORD_PERIOD = 8 * UI
 START = 0.5e-9  # first clk_word rising edge, after the operating point settles
@@ -12,6 +7,8 @@ SUPPLY_RAMP = 100e-12  # every run starts from 0 V with the supplies ramping up
 LEGS_ON = 5  # 5 x 240 ohm = 48 ohm
 
 
+# Every source here reaches the IP through a resistor in the deck, so its levels are open-circuit
+# voltages behind that resistance.
 def pwl(name, node, edges, level, initial=0.0):
     """A PWL source stepping between 0 and level at the given (time, 0 or 1) edges, SOURCE_EDGE long."""
     points, state = [(0.0, initial)], initial

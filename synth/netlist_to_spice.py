@@ -1,4 +1,3 @@
-"""Write the synthesised ser8to4 (Yosys JSON) as a SPICE subcircuit of kit cells, with cwire on every local net."""
 import argparse
 import json
 import os
