@@ -143,6 +143,23 @@ so the cell was left as it was.
 | ff | 250p | 100p | 32 / 32, 32 / 32 | 34.7 / 32.7 ps | 26.1 / 34.1 ps | 214.3 / 206.3 ps | 352 / 363 ps | 1497 / 1486 ps | 590 / 588 ps | 157 / 201 s |
 | ff | 250p | 1.2n | 32 / 32, 32 / 32 | 34.7 / 32.7 ps | 26.1 / 34.1 ps | 214.3 / 206.3 ps | 352 / 363 ps | 397 / 386 ps | 1690 / 1688 ps | 139 / 173 s |
 
+## Figures at tt
+
+The tables above give tt only in part. The blocks bench at tt (benches/delay_line.sp, 44 codes a
+rate, schematic) gives these delays from the DQS pad through rx_dqs_buffer to out, rising /
+falling edge. The line is monotonic at both rates.
+
+| Figure | Full rate | Half rate |
+|---|---|---|
+| Code 0 | 38.3 / 38.6 ps | 43.5 / 44.4 ps |
+| Code 127 | 379.7 / 382.5 ps | 809.3 / 817.7 ps |
+| Largest step | 3.37 / 3.36 ps | 7.87 / 8.71 ps |
+
+rx_deser2 at tt (deser, ui=250p delay=1.2n) gives clk_rd 169 ps after the strobe edge with r0 to
+r3 set up 54 ps before it. The reset comes 481 ps after the last falling edge of dqs_d and is
+released 14 ps after the gate opens. These tt figures were recorded with commit 178c137, and the
+runs are not otherwise recorded.
+
 ## Cost
 
 rx_delay_line has 342 devices against 209, most of them static: the entry and through gates,

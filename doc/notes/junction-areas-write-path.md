@@ -27,5 +27,17 @@ although it shares one with its neighbour, which errs on the slow side. The kit'
 | Time outside 48 ohm ±10% at ss, rise and fall (blocks) | 3.4, 3.8 ps | 7.5, 4.6 ps |
 | Write latency at ss (lane) | 0.851 ns | 0.893 ns |
 
+With the areas, the blocks bench at tt gives this cell timing (schematic, recorded with commit
+7978ced). tx_predriver has legs=7.5 and drives seven unit legs and the half leg, and the leg
+figures are those of leg 0 of the five legs that are on.
+
+| Figure at tt | With areas |
+|---|---|
+| tx_predriver, in to gpu | 29 to 30 ps |
+| tx_predriver, in to gpd | 29 to 31 ps |
+| tx_predriver, gpu and gpd edges, 10-90% | 12 to 13 ps |
+| tx_leg, segment gate edges, 10-90% | 8 to 10 ps |
+| tx_leg, segment gates after gpu and gpd | 5 to 9 ps |
+
 No forced-pad run shows any time above 100 ohm either way. The read path's cells do not carry
 junction areas yet (signoff/pending).

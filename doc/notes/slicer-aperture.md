@@ -29,3 +29,5 @@ slicer_timing.sp at tt gives an aperture of 10.8 ps, clock to q of 24.9 ps (rise
 (fall) at 250 mV of input, and 0.72 fF on the input while it evaluates (schematic). The aperture
 is now just over the 10 ps of the read slicer budget, and stays open in signoff/pending. The
 +45 mV and -45 mV offsets take delvtrand of -0.04497 and +0.04503 (benches/slicer_offset.sp, tt).
+The same deck at tt put 0.26 fF on the input in precharge and gave clock to q of 25 to 38 ps
+(schematic, recorded with commit 0a592ae). The input levels behind that range were not recorded.

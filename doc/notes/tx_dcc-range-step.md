@@ -96,7 +96,9 @@ phi1 and phi3 sit within 0.005 ps of phi0 at code 0 (tt).
 
 The mux-facing edges are unchanged. At tt and code 0 the mux phase input of phi2 rises in 8.5 ps
 and falls in 7.6 ps (20-80%, benches/dcc.sp), against 8.6 and 7.9 ps behind the bench source
-alone (lane bench, tx_phase_buffer's header).
+alone (lane bench at tt before tx_dcc, schematic, recorded with commit 7978ced). In that run the
+buffer's delay was 24.7 ps from the start of the source's edge, ph1 followed ph0 by 125.3 ps and
+the high time was 250.8 ps.
 
 ## Cost
 
