@@ -1,13 +1,4 @@
-* comparator: chopped StrongARM with an SR latch for the ZQ and duty calibration
-* Pins: vmid, zq, zqd, avg (in, the four sensed nodes), vref (in, from zq_bridge), sel0, sel1 (in,
-* input select, static), chop (in, static during a check), clk (in, word clock), dec (out)
-* Function: sel1 sel0 = 00, 01, 10, 11 put vmid, zq, zqd, avg on inp; dec = inp > vref, taken on the
-* rising edge of clk and held until the next one. chop high swaps the inputs ahead of the StrongARM
-* and inverts the decision, so the offset changes sign with chop. dvt is delvtrand on Npair_a.
-* At tt (schematic): offset -1.009 mV per mV of dvt at chop 0 and +1.026 at chop 1, +2.04 mV at
-* dvt = 0 in both phases with zq from 120 ohm, resolved to 0.4 mV (scripts/comparator.py on
-* benches/comparator_offset.sp); kickback peaks of 6.9 mV on vref, 5.0 mV on vmid, 0.09 mV on zq
-* and 0.05 mV on avg, 0.15 mV left on vref at the next edge (benches/comparator_kickback.sp)
+* comparator: chopped StrongARM for the ZQ and duty calibration
 .subckt comparator vmid zq zqd avg vref sel0 sel1 chop clk dec vdd vss params: dvt=0
 * Junction areas of one fin's source or drain: 6.5 nm fin by 34 nm between gates
 .param fin_area=2.2e-16 fin_edge=81e-9

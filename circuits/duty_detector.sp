@@ -1,11 +1,4 @@
 * duty_detector: RC average of the DQS pad for the duty loop
-* Pins: pad (in, DQS pad), en (in, static, high connects the pad), avg (out, to the comparator's
-* avg input), vdd, vss
-* Function: avg = mean of the pad over many cycles, a two-pole RC ladder behind a transmission gate;
-* en low opens the gate and avg holds on its capacitors
-* At tt (benches/duty_detector.sp, schematic): gain 7.01 mV per % of duty and +1.4 mV at 50%,
-* ripple under 0.08 mV for 1010 at 4 GHz and 0.32 mV for 1100 at 2 GHz (bound for a rail-to-rail
-* square pad), within 0.5 mV 113 ns after en from a discharged average
 .subckt duty_detector pad en avg vdd vss
 * Junction areas of one fin's source or drain: 6.5 nm fin by 34 nm between gates
 .param fin_area=2.2e-16 fin_edge=81e-9

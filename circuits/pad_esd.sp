@@ -1,6 +1,4 @@
 * pad_esd: pad metal and ESD diodes of one DQ or DQS pin
-* Pins: pad (inout)
-* Function: 250 fF at tt, 175 fF to vss and 75 fF to vdd, scaled by cspread
 .subckt pad_esd pad vdd vss
 * The pad metal and the down diode face the substrate, the up diode sits in the vdd well.
 Cpad_vss pad vss {175e-15*cspread}

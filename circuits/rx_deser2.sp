@@ -1,14 +1,4 @@
-* rx_deser2: divide-by-two on the delayed strobe and 1:2 demux of the two slicer streams into nibbles
-* Pins: dqs_d, dqs_db (in, delayed strobe from rx_delay_line and its inverse), gate (in, DQS gate,
-* high while a burst is read), q_even, q_odd (in, rx_slicer outputs of the rising and falling
-* strobe edges), r0 to r3 (out, nibble, r0 first on the pin), clk_rd (out, one rising edge a nibble,
-* 2 GHz at full rate, r0 to r3 valid at it)
-* Function: r0 to r3 are registered from a self-timed copy of each nibble's last falling edge of
-* dqs_d. The divider is held in reset once the gate is shut and dqs_d has been low for the timer
-* delay, and released as soon as the gate opens.
-* At tt (schematic, benches/deser_burst.sp, ui=250p delay=1.2n): clk_rd 169 ps after the strobe
-* edge, r0 to r3 set up 54 ps before it, reset 481 ps after the last falling edge of dqs_d and
-* released 14 ps after the gate opens
+* rx_deser2: strobe divider and 1:2 demux of the slicer streams
 .subckt rx_deser2 dqs_d dqs_db gate q_even q_odd r0 r1 r2 r3 clk_rd vdd vss
 * Junction areas of one fin's source or drain: 6.5 nm fin by 34 nm between gates
 .param fin_area=2.2e-16 fin_edge=81e-9

@@ -1,9 +1,4 @@
 * rx_dqs_buffer: DQS pad receiver and strobe gate
-* Pins: pad (in, DQS pad), gate (in, high while a read burst's strobe is expected), out (out, to
-* rx_delay_line)
-* Function: out = pad AND gate, sliced at about vdd/2
-* At tt: pad to the delay line's out at code 0, through this buffer, 38.3 ps rising and 38.6 ps
-* falling at full rate (blocks bench, benches/delay_line.sp, schematic)
 .subckt rx_dqs_buffer pad gate out vdd vss
 * Junction areas of one fin's source or drain: 6.5 nm fin by 34 nm between gates
 .param fin_area=2.2e-16 fin_edge=81e-9

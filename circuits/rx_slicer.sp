@@ -1,9 +1,4 @@
 * rx_slicer: StrongARM comparator with an SR latch, one read bit a strobe edge
-* Pins: in (in, DQ pad), vref (in, from rx_vref), clk (in, delayed strobe), q, qb (out, held until
-* the next decision)
-* Function: q = in > vref on the rising edge of clk; dvt sets the input offset as delvtrand
-* At tt: aperture 10.8 ps, clock to q 25 to 38 ps, 0.26 fF on in in precharge and 0.72 fF while it
-* evaluates (benches/slicer_timing.sp, schematic)
 .subckt rx_slicer in vref clk q qb vdd vss params: dvt=0
 * Junction areas of one fin's source or drain: 6.5 nm fin by 34 nm between gates
 .param fin_area=2.2e-16 fin_edge=81e-9

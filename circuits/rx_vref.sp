@@ -1,7 +1,4 @@
 * rx_vref: VDDQ/2 reference for the read slicers
-* Pins: vref (out)
-* Function: equal 20 kohm divider from the supply, 0.5 pF split between the rails
-* At tt: 17.5 uA, 10 kohm source, kickback far under 1 mV
 .subckt rx_vref vref vdd vss
 
 * DIVIDER

@@ -1,14 +1,4 @@
-* tx_dcc: phase trim on the quarter-rate phase lines, one signed code for each of phi1 to phi3
-* Pins: ph_in0..ph_in3 (in, 2 GHz phases, 0/90/180/270 degrees), p1c0..p1c6, p2c0..p2c6 and
-* p3c0..p3c6 (in, static, phase_code1 to phase_code3, two's complement with c6 the sign),
-* ph0..ph3 (out, to ph_in0..ph_in3 of tx_phase_buffer)
-* Function: ph<k> follows ph_in<k> through a fixed delay plus about 0.45 ps a code; a positive
-* code delays phi<k> against phi0 and a negative one advances it, both edges alike. Code 0 is the
-* middle of the load range, which the phi0 line carries built in.
-* At tt (benches/dcc.sp, every code of phase 2, schematic): code 0 is 29.6 ps after code -64 and
-* 28.5 ps before code 63 on the shorter edge, steps of 0.42 to 0.52 ps, rising and falling edges
-* within 0.24 ps of each other, phi1 to phi3 within 0.35 ps of phi0 at code 0 (0.005 ps with the
-* muxes quiet), 146 ps from ph_in0 to ph0 and 5.7 to 6.7 ps edges (20-80%) into tx_phase_buffer
+* tx_dcc: phase trim of phi1 to phi3
 .subckt tx_dcc ph_in0 ph_in1 ph_in2 ph_in3 p1c0 p1c1 p1c2 p1c3 p1c4 p1c5 p1c6 p2c0 p2c1 p2c2 p2c3 p2c4 p2c5 p2c6 p3c0 p3c1 p3c2 p3c3 p3c4 p3c5 p3c6 ph0 ph1 ph2 ph3 vdd vss
 * Junction areas of one fin's source or drain: 6.5 nm fin by 34 nm between gates
 .param fin_area=2.2e-16 fin_edge=81e-9

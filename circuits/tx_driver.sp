@@ -1,11 +1,4 @@
-* tx_driver: the DQ and DQS output stage, eight 240 ohm unit legs and one 480 ohm leg on one pad
-* Pins: gpu, gpd (in, bit gates from tx_predriver), gpu_tap, gpd_tap (in, tap-leg gates from the
-* tap predriver), lpu0..lpu8 (in, pull-up leg enables), lpdb0..lpdb8 (in, pull-down leg enables,
-* active low), tpb0..tpb3 (in, pull-up trim, active low), tn0..tn3 (in, pull-down trim), pad (out)
-* Function: legs 0 to 3 and 5 to 8 follow the bit; leg 4 follows the tap gates, which carry the bit
-* when de-emphasis is off and the inverted previous bit when it is on (4 legs on the bit, 1 on the
-* tap: 48 ohm with a 0.2 tap)
-* At tt: 5 unit legs on give 48 ohm at VDDQ/2 (codes 6 and 6)
+* tx_driver: DQ and DQS output stage of nine legs
 .subckt tx_driver gpu gpd gpu_tap gpd_tap lpu0 lpu1 lpu2 lpu3 lpu4 lpu5 lpu6 lpu7 lpu8 lpdb0 lpdb1 lpdb2 lpdb3 lpdb4 lpdb5 lpdb6 lpdb7 lpdb8 tpb0 tpb1 tpb2 tpb3 tn0 tn1 tn2 tn3 pad vdd vss
 
 * BIT LEGS

@@ -1,14 +1,4 @@
 * tx_leg: one driver leg, 240 ohm each side at VDDQ/2 (480 ohm with half=1)
-* gpu      in   pull-up on while high, from tx_predriver
-* gpd      in   pull-down on while low, from tx_predriver
-* en_pu    in   pull-up of this leg enabled while high (static)
-* en_pd_b  in   pull-down of this leg enabled while low (static)
-* tpb0-3   in   pull-up trim code, active low, shared by all legs (static)
-* tn0-3    in   pull-down trim code, active high, shared by all legs (static)
-* pad      out  DQ or DQS pad
-* At tt: 240.0 ohm each side at code 6, 0.72 to 1.42 of that conductance over codes 0 to 15,
-* resistor share at least 67%. Segment gate edges 8 to 10 ps (10-90%), 5 to 9 ps after gpu and gpd
-* (blocks bench, leg 0 of five).
 .subckt tx_leg gpu gpd en_pu en_pd_b tpb0 tpb1 tpb2 tpb3 tn0 tn1 tn2 tn3 pad vdd vss params: half=0
 * Junction areas of one fin's source or drain: 6.5 nm fin by 34 nm between gates
 .param fin_area=2.2e-16 fin_edge=81e-9

@@ -1,9 +1,4 @@
 * tx_mux4: quarter-rate 4:1 serialiser, 8 Gb/s out of a 2 GHz nibble
-* Pins: d0..d3 (in, nibble from ser8to4), ph0..ph3 (in, quarter-rate phases from tx_phase_buffer),
-* out (out, to tx_predriver)
-* Function: nibble bit k is held by a latch open on ph<k> and leaves in window k+2, the window w
-* being ph<w> high and ph<w+1> low, so every retime has a quarter period of setup and of hold
-* At tt: pattern edge spread 1.9 ps peak to peak (benches/mux_prbs.sp), 1.31 fF on each phase input
 .subckt tx_mux4 d0 d1 d2 d3 ph0 ph1 ph2 ph3 out vdd vss
 * Junction areas of one fin's source or drain: 6.5 nm fin by 34 nm between gates
 .param fin_area=2.2e-16 fin_edge=81e-9

@@ -1,8 +1,4 @@
-* tx_phase_buffer: the four quarter-rate phases buffered onto the lines that every mux shares
-* Pins: ph_in0..ph_in3 (in, 2 GHz, 0/90/180/270 degrees), ph0..ph3 (out), vdd, vss
-* Function: ph<k> = ph_in<k>, one kit buffer a phase; the DQ, DQ tap and DQS muxes hang on ph0..ph3
-* At tt (lane bench, 15 ps source edges behind 100 ohm): 8.6 ps rise and 7.9 ps fall (20-80%),
-* 24.7 ps from the source's start, ph1 125.3 ps after ph0, 250.8 ps high time
+* tx_phase_buffer: buffers of the four quarter-rate phase lines
 .subckt tx_phase_buffer ph_in0 ph_in1 ph_in2 ph_in3 ph0 ph1 ph2 ph3 vdd vss
 
 * PHASE BUFFERS

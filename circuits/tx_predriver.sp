@@ -1,13 +1,4 @@
 * tx_predriver: gate drive for the driver legs, non-inverting on both outputs
-* in     in   bit from tx_mux4, 8 fins of load
-* en_pu  in   pull-up enabled while high (static); low holds gpu low
-* en_pd  in   pull-down enabled while high (static); low holds gpd high
-* gpu    out  pull-up on while high, to the gpu input of every leg
-* gpd    out  pull-down on while low, to the gpd input of every leg
-* legs   param unit legs on gpu and gpd, 8.5 for the eight unit legs and the half leg; scales the
-*              last two stages so that a second predriver can drive a single tap leg
-* At tt with legs=7.5, into seven unit legs and the half leg (blocks bench): in to gpu 29 to 30 ps
-* and in to gpd 29 to 31 ps, 12 to 13 ps edges (10-90%).
 .subckt tx_predriver in en_pu en_pd gpu gpd vdd vss params: legs=8.5
 * Junction areas of one fin's source or drain: 6.5 nm fin by 34 nm between gates
 .param fin_area=2.2e-16 fin_edge=81e-9
