@@ -53,8 +53,8 @@ because each leg's gates overlap by design (engineering note "Driver transition,
 | Pin | Direction | Function |
 |---|---|---|
 | in | in | bit from tx_mux4, 8 fins of load |
-| en_pu | in | static, pull-up enabled while high; low holds gpu low |
-| en_pd | in | static, pull-down enabled while high; low holds gpd high |
+| en_pu | in | static, pull-up enabled while high, and gpu is held low while it is low |
+| en_pd | in | static, pull-down enabled while high, and gpd is held high while it is low |
 | gpu | out | pull-up on while high, to the gpu input of every leg |
 | gpd | out | pull-down on while low, to the gpd input of every leg |
 | legs | parameter | unit legs on gpu and gpd, 8.5 by default for eight unit legs and the half leg |
@@ -142,7 +142,7 @@ StrongARM and the decision is inverted behind it, so the input offset changes si
 |---|---|---|
 | vmid, zq, zqd, avg | in | the four sensed nodes |
 | vref | in | selected tap, from zq_bridge |
-| sel0, sel1 | in | static, input select: sel1 sel0 = 00, 01, 10, 11 pick vmid, zq, zqd, avg |
+| sel0, sel1 | in | static, input select (sel1 sel0 = 00, 01, 10 and 11 pick vmid, zq, zqd and avg) |
 | chop | in | static during a check, swaps the inputs and inverts the decision while high |
 | clk | in | word clock, the decision is taken on its rising edge |
 | dec | out | selected input above vref, held until the next rising edge of clk |
