@@ -142,4 +142,4 @@ into build/venv).
 | scripts/ | the bench script (one file a concern and a bench), the measurements, generators, plots |
 | tests/ | unit tests, test cases, planted faults |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | the design review, the lane results, engineering notes and plots |
+| doc/ | the design review, the cells and their pins, the lane results, engineering notes and plots |
