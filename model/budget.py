@@ -1,10 +1,3 @@
-"""Timing and voltage budget of the write and read paths from a model parameter file.
-
-Times are printed in ps, levels in mV, eye widths in UI and clock counts in word clocks. The write
-and read eyes are the worst cases of the stored pulse responses by peak-distortion analysis
-(scripts/peak_distortion.py); the supply is the pulse's area over one UI, since the channel passes
-DC whole into the DRAM's and the pad's capacitance.
-"""
 import argparse
 import re
 import sys
@@ -21,7 +14,17 @@ from run_folder import BenchError  # noqa: E402
 TAP_SHARE = 0.2             # de-emphasis on, one leg of five
 SLICER_OFFSET_MV = 45.0     # 3 sigma, either sign
 WRITE_JITTER_BUDGET_PS = 55.0
-WAKE_CLOCKS = {"gate_and_predriver_enable": 2, "zq_check": 2, "pipeline": 4, "fifo": 4}
+# Word clocks from the edge after which idle_i is low, in the order the wake takes them
+WAKE_TO_ACTIVE = {"sequencer_entry": 1,       # state WAKE on the next edge
+                  "round_request": 1,         # round_i pulse
+                  "zq_round": 12,             # 10 comparisons, the last one's decision 2 clocks later
+                  "active": 1,                # done_o to state ACTIVE
+                  "status_seen": 1}           # the controller samples status on the next edge
+WAKE_READ = {"controller_request": 1,         # rd_en_i sampled by the logic
+             "dram_read_latency": 2,          # model/dram.sv ReadLatency
+             "burst_word": 1,                 # the word's eight UI on the pins
+             "fifo_synchroniser": 2,          # read_fifo's two-flop write pointer into clk_word
+             "word_assembly": 2}              # deser4to8 pairs two nibbles, then its valid register
 WAKE_CLOCKS_BUDGET = 32
 
 
@@ -61,6 +64,10 @@ def half_largest_step(by_code, what):
     return max(steps) / 2
 
 
+def wake_read_clocks():
+    return sum(WAKE_TO_ACTIVE.values()) + sum(WAKE_READ.values())
+
+
 def budget(values, tap_share=TAP_SHARE):
     """Budget lines from {name: value} of a parameter file."""
     def need(name):
@@ -72,6 +79,8 @@ def budget(values, tap_share=TAP_SHARE):
     step = need("pulse_write_step_ps")
     victim = pulse(values, "pulse_write", "pulse_write")
     aggressors = [pulse(values, f"pulse_write_aggressor_{name}", "pulse_write") for name in ("a", "b")]
+    # The supply is taken as the pulse's area over one UI, because the channel passes DC whole into
+    # the DRAM's and the pad's capacitance.
     supply = float(victim.sum() * step / ui)
     delay = need("pulse_write_pad_delay_ps")
 
@@ -103,14 +112,15 @@ def budget(values, tap_share=TAP_SHARE):
               Line("read_window_after_strobe_step", read.width_ui * ui - 2 * strobe, "ps")]
 
     # WAKE
-    lines += [Line(f"wake_{name}", count, "clocks") for name, count in WAKE_CLOCKS.items()]
-    lines += [Line("wake_total", sum(WAKE_CLOCKS.values()), "clocks"),
+    lines += [Line(f"wake_{name}", count, "clocks") for name, count in {**WAKE_TO_ACTIVE, **WAKE_READ}.items()]
+    lines += [Line("wake_to_active", sum(WAKE_TO_ACTIVE.values()), "clocks"),
+              Line("wake_total", wake_read_clocks(), "clocks"),
               Line("wake_budget", WAKE_CLOCKS_BUDGET, "clocks")]
     return lines
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser = argparse.ArgumentParser(description="timing and voltage budget of the write and read paths from a model parameter file")
     parser.add_argument("parameters", type=Path, help="model parameter file (model_parameters.txt)")
     parser.add_argument("--tap-share", type=float, default=TAP_SHARE, help="de-emphasis share, 0 with the tap off")
     args = parser.parse_args(argv)

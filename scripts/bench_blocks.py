@@ -1,12 +1,3 @@
-"""Block characterisation at the corner: trim codes, the driver's output impedance against time,
-the bridge taps, the comparator's offset against delvtrand, the read strobe delay by code at both
-rates, the phase trim by code and the duty detector's gain. The figures that the model reads are
-written to model_parameters.txt in the run folder, and the logic then runs on the model with them:
-power-up and wake at both rates with the trained codes compared. The ZQ rows are the zq bench's.
-
-Prints codes, bridge taps, ratios to the supply, ohm, %, ps, mV, mV per mV, delvtrand in volts,
-word clocks and CPU seconds.
-"""
 import os
 
 import bench_dqs
@@ -15,27 +6,32 @@ import bench_zq
 import calibration
 import channel_parameters
 import comparator
+import comparator_flip
 import dcc
 import delay_line
 import driver_impedance
+import duty_conditions
 import logic_model
 import model_parameters
 import parameter_drift
 from netlist_check import IP_BLOCKS, check_transistors
 from ngspice_run import ngspice
-from run_folder import ROOT
+from run_folder import ROOT, BenchError
 
 WAKE_FIGURES = ("wake_clocks_full", "wake_clocks_half", "wake_read_clocks_full", "wake_write_clocks_full",
                 "wake_read_clocks_half", "wake_write_clocks_half", "code_changes", "wake_full_calibrations",
                 "wake_read_trainings")
+RESIDUALS = ("residual_limit_ps", "residual_phase1_ps", "residual_phase2_ps", "residual_phase3_ps")
 MODEL_CODES = ("pu_code", "pd_code", "phase_code1", "phase_code2", "phase_code3", "delay_code_full",
                "gate_full", "align_full", "delay_code_half", "gate_half", "align_half", "zq_error",
                "duty_error", "read_error", "timeout")
+COMPARATOR_TARGETS_MV = {"pos": comparator.TARGET_MV, "neg": -comparator.TARGET_MV}
 COMMITTED_PARAMETERS = ROOT / "tests" / "cases" / "model_parameters_tt.txt"
 DECKS = ["benches/leg_dc.sp", "benches/driver_impedance.sp", "benches/delay_line.sp",
          "benches/comparator_offset.sp", "benches/replica_dc.sp", "benches/dcc.sp",
          "benches/duty_detector.sp", "benches/channel_pulse_write.sp", "benches/channel_pulse_read.sp",
-         "benches/slicer_timing.sp", "benches/bridge_taps.sp", "benches/bridge_settle.sp"]
+         "benches/slicer_timing.sp", "benches/bridge_taps.sp", "benches/bridge_settle.sp", "benches/dqs.sp",
+         "benches/comparator_flip.sp"]
 
 
 def driver_transition(folder, vdd, trim_pu, trim_pd):
@@ -96,15 +92,54 @@ def strobe_delay_line(folder):
 
 
 def comparator_offsets(folder):
-    """Ratio of offset to delvtrand at chop 0, and the delvtrand (V) for +45 mV and -45 mV of offset,
-    each checked by a run; returns dvt_pos, dvt_neg and the probe runs."""
-    ratio, dvt_pos, dvt_neg, offset_pos, offset_neg, probes = comparator.targets(folder)
+    """Ratio of offset to delvtrand at chop 0 and the delvtrand (V) for +45 mV and -45 mV of offset,
+    from the line through two probe runs; returns {sign: dvt} and the probe runs. The flips at
+    those two are measured by comparator_pairs."""
+    step = comparator.PROBE_DVT
+    probes = {dvt: comparator.flip(folder, dvt, 0) for dvt in (step, -step)}
+    ratio, zero_mv = comparator.line((-step, probes[-step]), (step, probes[step]))
+    dvts = {sign: comparator.dvt_for(target, ratio, zero_mv) for sign, target in COMPARATOR_TARGETS_MV.items()}
     print(f"comparator_offset_per_dvt = {ratio:.4f}")
-    print(f"comparator_dvt_pos = {dvt_pos:.6f}")
-    print(f"comparator_dvt_neg = {dvt_neg:.6f}")
-    print(f"comparator_offset_pos_mv = {offset_pos:.3f}")
-    print(f"comparator_offset_neg_mv = {offset_neg:.3f}")
-    return dvt_pos, dvt_neg, probes
+    for sign, dvt in dvts.items():
+        print(f"comparator_dvt_{sign} = {dvt:.6f}")
+    return dvts, probes
+
+
+def comparator_pairs(folder, dvts, vdd, parameters, workers=2):
+    residual = residual_of(parameters)
+    signs = {sign: (dvt, COMPARATOR_TARGETS_MV[sign]) for sign, dvt in dvts.items()}
+    found = comparator_flip.pairs(folder, signs, residual, vdd, workers)
+    beyond = model_parameters.comparator_chop1({sign: pair["chop1_mv"] for sign, pair in found.items()}, parameters)
+    for sign, pair in found.items():
+        parameters.add(f"comparator_flip_chop0_{sign}_mv", pair["chop0_mv"])
+        for chop in (0, 1):
+            parameters.add(f"comparator_flip_tap_chop{chop}_{sign}_code", pair[f"tap_chop{chop}"])
+            parameters.add(f"comparator_flip_at_tap_chop{chop}_{sign}_mv", pair[f"at_tap_chop{chop}_mv"])
+            parameters.add(f"comparator_vmid_flip_chop{chop}_{sign}_mv", pair[f"vmid_chop{chop}_mv"])
+        print(f"comparator_offset_{sign}_mv = {pair['chop0_mv']:.3f}")
+        print(f"comparator_flip_chop1_{sign}_mv = {pair['chop1_mv']:.3f}")
+        print(f"comparator_chop1_beyond_mirror_{sign}_mv = {beyond[sign]:.3f}")
+        for chop in (0, 1):
+            print(f"comparator_flip_tap_chop{chop}_{sign} = {pair[f'tap_chop{chop}']}")
+            print(f"comparator_flip_at_tap_chop{chop}_{sign}_mv = {pair[f'at_tap_chop{chop}_mv']:.3f}")
+            print(f"comparator_vmid_flip_chop{chop}_{sign}_mv = {pair[f'vmid_chop{chop}_mv']:.3f}")
+    return found
+
+
+def comparator_zero(folder, parameters, workers=2):
+    found = comparator_flip.zero(folder, residual_of(parameters), workers)
+    for path in ("zq", "vmid"):
+        for chop in (0, 1):
+            name = f"comparator_{'vmid_' if path == 'vmid' else ''}flip_chop{chop}_zero_mv"
+            parameters.add(name, found[f"{path}_chop{chop}_mv"])
+            print(f"{name} = {found[f'{path}_chop{chop}_mv']:.3f}")
+    return found
+
+
+def residual_of(parameters):
+    if "comparator_residual_mv" not in parameters.values:
+        raise BenchError("the flips are guessed from comparator_residual_mv, which is not measured yet")
+    return parameters.values["comparator_residual_mv"]
 
 
 def dcc_sweep(folder):
@@ -132,16 +167,21 @@ def dcc_sweep(folder):
     return delays
 
 
-def logic_on_model(folder, binary, vdd, parameters):
+def logic_on_model(folder, binary, parameters):
     """The logic on the model with this corner's figures: wake at both rates with every trained code
-    compared across idle, wake and rate change."""
+    compared across idle, wake and rate change, under the retention conditions of
+    scripts/duty_conditions.py."""
     wake, failed = logic_model.run(binary, "wake", parameters, folder / "model" / "wake.log",
-                                   expected=WAKE_FIGURES + MODEL_CODES + ("power_up_clocks",), plusargs={"vdd": vdd})
+                                   expected=WAKE_FIGURES + MODEL_CODES + ("power_up_clocks",) + RESIDUALS,
+                                   plusargs=duty_conditions.wake_plusargs())
+    print(f"wake_check_failures = {len(failed)}")
     for text in failed:
         print(f"model check failed: {text}")
 
     for name in WAKE_FIGURES:
         print(f"{name} = {wake[name]:.0f}")
+    for name in RESIDUALS:
+        print(f"wake_{name} = {wake[name]:.3f}")
     for name in MODEL_CODES:
         print(f"model_{name} = {wake[name]:.0f}")
     print(f"model_power_up_clocks = {wake['power_up_clocks']:.0f}")
@@ -158,12 +198,16 @@ def run(folder, vdd):
     model_parameters.reference(folder, parameters)
     bridge_taps(folder, vdd, parameters)
     model_parameters.bridge_settling(folder, vdd, bench_zq.flop_timing(), parameters)
-    _, _, probes = comparator_offsets(folder)
+    dvts, probes = comparator_offsets(folder)
     model_parameters.comparator_residual(probes, parameters)
+    comparator_pairs(folder, dvts, vdd, parameters)
+    comparator_zero(folder, parameters)
     for rate, delays in strobe_delay_line(folder).items():
         model_parameters.strobe_delay(delays, rate, parameters)
     model_parameters.phase_trim(dcc_sweep(folder), parameters)
-    model_parameters.detector(bench_dqs.detector(folder, vdd), parameters)
+    gain = bench_dqs.detector(folder, vdd)
+    model_parameters.detector(gain, parameters)
+    parameters.add("dqs_pulse_offset_ps", bench_dqs.writer_pulse_offset(folder, vdd, gain, (trim_pu, trim_pd)))
     model_parameters.detector_time_constant(folder, parameters)
     channel_parameters.characterise(folder, runs, siemens, vdd, parameters)
     bench_read.slicer_aperture(folder, parameters)
@@ -173,4 +217,4 @@ def run(folder, vdd):
     if os.environ.get("SIGNOFF_CORNER") == "tt":
         committed_drift(path)
     binary = logic_model.compile_model(folder / "model")
-    logic_on_model(folder, binary, vdd, path)
+    logic_on_model(folder, binary, path)

@@ -1,12 +1,3 @@
-"""The logic bench: the RTL closed around the real-number model with the block figures of
-tests/cases/model_parameters_tt.txt, in cases that each check themselves, and the Icarus reset test
-of tolzq_logic.
-
-Prints a line 'failure: case: what' for each failed check, then failures, checks and the reset
-test's unknown_outputs and reset_checks as counts, the duty of each skew case in %, the largest
-distance in codes from the last good codes before zq_error in the open and shorted reference cases,
-and CPU seconds. The exit code is non-zero when the model or the reset test cannot be built or run.
-"""
 import argparse
 import os
 import resource
@@ -15,6 +6,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import duty_conditions
 import logic_model
 import model_parameters
 from run_folder import ROOT, BenchError
@@ -178,7 +170,8 @@ def cases(folder, values, base):
     ]
     for phase in (1, 2, 3):
         for skew in (15, -15):
-            found.append((f"skew{phase}_{'plus' if skew > 0 else 'minus'}15", base, {f"skew{phase}_ps": skew}))
+            found.append((f"skew{phase}_{'plus' if skew > 0 else 'minus'}15", base,
+                          duty_conditions.skew_case_plusargs(phase, skew)))
     for offset in (45, -45):
         sign = "plus" if offset > 0 else "minus"
         found.append((f"offset_{sign}45", midway, {"offset_mv": offset}))

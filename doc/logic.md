@@ -110,7 +110,10 @@ acted on at edge k+3. Every other path is a full clock.
   together on 10101010 against 01010101 and apart on 00011110 against 01111000 (patterns by
   window, window 0 first). Each reading nulls the difference between a pattern and its mirror
   through the detector average. An end code with no flip raises duty_error and restores the
-  codes held at the start.
+  codes held at the start. duty_loop stores cmp_dec in a flop of its own and decides from that
+  copy a clock later, and it works a reading out one registered step a clock over five clocks,
+  because the whole chain does not fit in a word clock at the slow corner. The new code and
+  pattern go out together after the last step.
 - read_train finds, at the current rate, the gate position and word alignment on short bursts of
   the fixed words 0x2D and 0xB1 compared bit for bit, then sweeps the strobe delay with PRBS7
   bursts and places the code one UI below the centre of the first whole window. An empty or
@@ -318,11 +321,11 @@ that testbench and no read data), with the default DutySettleClocks of 192:
 | Step | Word clocks | Ends with |
 |---|---|---|
 | `ZQ_FULL` | 77 | codes 6 and 6 (the model at tt, zq scenario) |
-| `DUTY` | 5905 | duty_error (the average never moves) |
+| `DUTY` | 6143 | duty_error (the average never moves) |
 | `READ_TRAIN`, each rate | 1153 | read_error (no data) |
 | `WAKE` from IDLE | 15 | one round |
 
-A duty run that converges takes longer, up to 15965 clocks in duty_loop_tb (Icarus, RTL, 22
+A duty run that converges takes longer, up to 16560 clocks in duty_loop_tb (Icarus, RTL, 22
 cases). A training on a live DRAM takes one burst of a few words, 32 reply clocks and 4 clocks of
 judgement per gate position and per delay code, about 15000 clocks for eight whole gate sweeps and
 all 128 delay codes (read_train's defaults), before any retries of the word alignment. DutyTimeout and TrainTimeout (65536) leave room for both. WakeTimeout (24) is set above the
