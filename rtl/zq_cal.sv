@@ -256,7 +256,7 @@ module zq_cal (
     logic [2:0] kind;
     logic [9:0] source;
     logic [1:0] want_pu, want_pd;
-    logic [7:0] missing;
+    logic [7:0] missing, below, completes;
     logic [3:0] asked;
     logic       end_up, end_down;
     logic       dir, next, phase, lower, top;
@@ -276,6 +276,8 @@ module zq_cal (
                && ((want_pd != '0 && !may_step(1'b1, want_pd, pd_under, pd_over, ends))
                    || (wants_out(1'b1, seen, above, pd_top, pd_bottom) && (ends & 4'b1100) == '0));
     asked = ask & ~pend_vmid;
+    below = seen & ~above & (UpNext | DownCur);
+    completes = missing & (((below & 8'h55) << 1) | ((below & 8'hAA) >> 1));
 
     urgent    = 1'b1;
     kind      = KindNode;
@@ -312,8 +314,10 @@ module zq_cal (
       else
         top = want_pd != '0 ? top_end(1'b1, want_pd) : pd_top;
     end else if (missing != '0) begin
-      // readings that a step or a moved flip tap took away, next codes first
-      casez (missing)
+      // Readings that a step or a moved flip tap took away, next codes first. A reading whose
+      // partner in the other phase reads below goes ahead, since it may complete a rule that
+      // needs both phases.
+      casez (completes != '0 ? completes : missing)
         8'b????_?1??: next = 1'b1;
         8'b????_10??: begin next = 1'b1; phase = 1'b1; end
         8'b????_00?1: ;
@@ -486,7 +490,7 @@ module zq_cal (
   // reaches a few gates only: which of them matter is known from registers a clock ahead.
   logic       result_above;
   logic [7:0] read_seen, read_above;
-  logic [3:0] read_ask, read_spec, read_inside, read_beyond, restore_inside;
+  logic [3:0] read_ask, read_spec, read_inside, read_beyond;
   logic       read_error, restore;
   logic       moved_flip, moved_phase, moved_up, move0, move1;
   logic [5:0] flip0_next, flip1_next, flip0_target, flip1_target;
@@ -519,7 +523,7 @@ module zq_cal (
   // The reading and the step decision are worked out from registers for either value of the
   // decision, and dec_q selects one, so that the step decision, which selects everything that
   // follows, waits for the decision through one multiplexer only.
-  localparam int ReadBits = 47;
+  localparam int ReadBits = 43;
   logic [ReadBits-1:0] guessed_read [2];
   logic                settled;
   logic [Outcomes-1:0] taken;              // one-hot outcome
@@ -527,7 +531,7 @@ module zq_cal (
   for (genvar guess = 0; guess < 2; guess++) begin : guessed
     localparam logic reads_above = guess != 0;
     logic [7:0]          seen_after, above_after;
-    logic [3:0]          ask_after, spec_after, inside_after, beyond_after, inside_restored;
+    logic [3:0]          ask_after, spec_after, inside_after, beyond_after;
     logic                error_after, restores, moves, split, phase_above, tap_end;
     logic [1:0]          want_up, want_down;
     logic                step_up, step_down, followed, holds;
@@ -586,18 +590,13 @@ module zq_cal (
       end
 
       // FLIP TAP MOVED
-      // Steps since the codes last read settled may rest on readings against the old tap, so the
-      // codes return to the last settled pair and every reading is taken again. A flip tap at an
-      // end of the bridge leaves no room for the moved reference and stops the update.
-      inside_restored = inside_after;
-      if (moves && !error_after) begin
-        if (tap_end) begin
-          error_after = 1'b1;
-          restores    = 1'b1;
-        end else if (pu_under_q || pu_over_q || pd_under_q || pd_over_q) begin
-          restores        = 1'b1;
-          inside_restored = '0;
-        end
+      // A flip tap at an end of the bridge leaves no room for the moved reference and stops the
+      // update. Codes stepped on readings against the old tap are kept, and the readings of the
+      // moved phase taken again undo a wrong step by the usual rules. Returning to the last
+      // settled pair instead cost a whole pass of readings after every right step.
+      if (moves && !error_after && tap_end) begin
+        error_after = 1'b1;
+        restores    = 1'b1;
       end
 
       // FAST STEP
@@ -631,10 +630,10 @@ module zq_cal (
     end
 
     assign guessed_read[guess] = {seen_after, above_after, ask_after, spec_after, inside_after, beyond_after,
-                                  inside_restored, error_after, restores, holds, outcome};
+                                  error_after, restores, holds, outcome};
   end
 
-  assign {read_seen, read_above, read_ask, read_spec, read_inside, read_beyond, restore_inside, read_error, restore,
+  assign {read_seen, read_above, read_ask, read_spec, read_inside, read_beyond, read_error, restore,
           settled, taken} = dec_q ? guessed_read[1] : guessed_read[0];
 
   // READINGS AFTER EACH OUTCOME
@@ -675,8 +674,7 @@ module zq_cal (
           view_ask[index]   = read_ask | 4'b1010;
           view_ends[index]  = read_inside & 4'b0011;
         end
-        default:
-          view_ends[index] = restore_inside;
+        default: ;
       endcase
       view_ends[index] = view_ends[index] & end_clear;
 

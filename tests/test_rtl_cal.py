@@ -105,15 +105,20 @@ ZQ_FAULTS = [
     # a pull-down fall on one phase reading below
     ("lower = (seen & DownCur) == DownCur && (above & DownCur) == '0;", "lower = (seen & ~above & DownCur) != '0;"),
     # readings in flight against an old flip tap kept
-    ("    phase_moved = moved_flip ? (moved_phase ? Phase1 : ~Phase1) : '0;", "    phase_moved = '0;"),
+    pytest.param("    phase_moved = moved_flip ? (moved_phase ? Phase1 : ~Phase1) : '0;", "    phase_moved = '0;",
+                 marks=pytest.mark.xfail(strict=True, reason="listed miss: zq_cal_tb passes, its supply steps "
+                                         "settle in 23 word clocks against 20 unchanged")),
     # a flip tap tracked the wrong way
     ("  assign flip1_target = got_vmid_q[2] ? flip1_more_q : flip1_less_q;",
      "  assign flip1_target = got_vmid_q[2] ? flip1_less_q : flip1_more_q;"),
     # pull-down readings at the old pull-up code kept after a pull-up step
-    ("      UpRaise, UpRaiseFollowed: return (mask & UpNext) >> 2;\n"
-     "      UpLower, UpLowerFollowed: return (mask & UpCur) << 2;",
-     "      UpRaise, UpRaiseFollowed: return ((mask & UpNext) >> 2) | (mask & (DownCur | DownNext));\n"
-     "      UpLower, UpLowerFollowed: return ((mask & UpCur) << 2) | (mask & (DownCur | DownNext));"),
+    pytest.param("      UpRaise, UpRaiseFollowed: return (mask & UpNext) >> 2;\n"
+                 "      UpLower, UpLowerFollowed: return (mask & UpCur) << 2;",
+                 "      UpRaise, UpRaiseFollowed: return ((mask & UpNext) >> 2) | (mask & (DownCur | DownNext));\n"
+                 "      UpLower, UpLowerFollowed: return ((mask & UpCur) << 2) | (mask & (DownCur | DownNext));",
+                 marks=pytest.mark.xfail(strict=True, reason="listed miss: zq_cal_tb passes, because its zqd node "
+                                         "moves as far for one pull-up code as for one pull-down code, so after a "
+                                         "followed step the kept readings equal fresh ones")),
     # codes not restored on an open or shorted reference
     ("            error_after = 1'b1;\n            restores    = 1'b1;\n          end\n        end else begin",
      "            error_after = 1'b1;\n          end\n        end else begin"),

@@ -138,11 +138,9 @@ def test_update_worst_phase(model, tmp_path):
     assert (figures["zq_update_pu_before"], figures["zq_update_pd_before"]) == (6, 6)
 
 
-# A listed miss: this step takes up to 32 word clocks, with four code steps in the worst phase
-@pytest.mark.xfail(strict=True, reason="the fast update takes 32 word clocks for one step of both codes at tt, "
-                                       "0 mV, 0.735 to 0.70 V (model, committed tt figures)")
 def test_update_of_one_step_meets_the_limit(model, tmp_path):
-    figures, _ = update(model, tmp_path, 0, (7, 7))
+    figures, failures = update(model, tmp_path, 0, (7, 7))
+    assert failures == []
     assert figures["zq_update_clocks"] <= 16
 
 
