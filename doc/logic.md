@@ -167,7 +167,9 @@ the pass go, in this order:
 - flip-tap checks asked for by a reading or a step (below),
 - a reading one tap up that such a check may need,
 - an end-tap check that a wanted step waits for,
-- readings that a step or a moved flip tap dropped, next codes first.
+- readings that a step or a moved flip tap dropped, next codes first, except that a reading whose
+  partner in the other phase reads below goes ahead of the rest, since it may complete a rule
+  that needs both phases.
 
 The choice of each comparison follows the state as the clock leaves it, so a step, a moved flip
 tap or an ask is served by the next comparison.
@@ -186,9 +188,8 @@ a right one, so:
   up, that reading already matches it; if not, it is dropped.
 - After a step, the phases that made it are checked: both phases one tap below after a pull-up
   rise or a pull-down fall, the phases that read above at the flip tap otherwise.
-- A flip tap that moves while the codes differ from the last codes that read settled returns both
-  codes to those, because the steps since may rest on readings against the old tap, and every
-  reading is taken again.
+- Codes stepped on readings against a flip tap that has since moved are kept. The readings of the
+  moved phase are taken again, and they undo a wrong step by the usual rules.
 
 ### End taps and the error path
 
@@ -217,29 +218,31 @@ model at tt (zq_sequence, offset +45 mV), 17 in zq_cal_tb.
 
 The fast-update row takes the supply from 0.70 to 0.665 V at every phase of the schedule (36
 phases, the four passes of the flip-tap checks) and counts the word clocks until both codes equal
-those of a full search at 0.665 V with the same offset and stay there. Model figures, the RTL on
-the real-number model (tolzq_tb scenario zq_update), at tt from the committed block figures and at
-ss and ff from the block figures of `signoff sim signoff/tolzq.toml blocks --corner ss` and
-`--corner ff` on the tree at 54c400b:
+those of a full search at 0.665 V with the same offset and stay there. These are model figures,
+the RTL at 37013ee on the real-number model (tolzq_tb scenario zq_update, run on 2026-12-21), with the
+block figures of tests/cases/model_parameters_tt.txt at tt and those of the zq bench's runs at ss
+(55bcf74) and ff (f3c1054), at the offsets that those runs measured at the chop-0 flip (about
++45, 0 and -45 mV):
 
 | Corner, offset | Codes at 0.70 V | Codes at 0.665 V | Flip taps at 0.70 / 0.665 V | Worst phase (word clocks) |
 |---|---|---|---|---|
-| tt, +45 mV | 6 / 6 | 7 / 7 | 5, 27 / 5, 27 | 15 |
-| tt, 0 mV | 6 / 6 | 6 / 6 | 16, 15 / 16, 15 | 0 |
-| tt, -45 mV | 6 / 6 | 6 / 6 | 28, 4 / 28, 3 | 0 |
-| ss, +45 mV | 11 / 10 | 12 / 11 | 5, 27 / 5, 27 | 13 |
-| ss, 0 mV | 11 / 11 | 11 / 10 | 16, 15 / 16, 15 | 11 |
-| ss, -45 mV | 11 / 10 | 11 / 10 | 28, 4 / 28, 3 | 16 |
-| ff, +45 mV | 2 / 2 | 3 / 3 | 5, 26 / 5, 27 | 15 |
-| ff, 0 mV | 2 / 2 | 3 / 3 | 16, 15 / 16, 15 | 11 |
-| ff, -45 mV | 3 / 3 | 3 / 3 | 28, 4 / 28, 3 | 0 |
+| tt, +45 mV | 7 / 7 | 7 / 7 | 5, 27 / 4, 27 | 0 |
+| tt, 0 mV | 7 / 7 | 7 / 7 | 16, 15 / 16, 15 | 0 |
+| tt, -45 mV | 7 / 7 | 7 / 7 | 27, 4 / 28, 4 | 0 |
+| ss, +45 mV | 12 / 11 | 12 / 11 | 5, 27 / 5, 27 | 0 |
+| ss, 0 mV | 12 / 12 | 12 / 11 | 16, 16 / 16, 15 | 14 |
+| ss, -45 mV | 12 / 11 | 13 / 12 | 28, 4 / 28, 4 | 13 |
+| ff, +45 mV | 3 / 3 | 3 / 3 | 5, 27 / 4, 27 | 0 |
+| ff, 0 mV | 3 / 3 | 3 / 3 | 16, 15 / 16, 15 | 0 |
+| ff, -45 mV | 3 / 3 | 3 / 3 | 27, 4 / 28, 4 | 0 |
 
-The worst is 16 word clocks, the limit, with no margin, against the 12 aimed at. At ss and -45 mV
-a pull-up reading against the old chop-1 flip tap reads the next code below and both codes step up;
-the check one tap below then moves that flip tap and the codes return 16 clocks after the step in
-the worst phase. At ff and +45 mV the rise waits for the chop-1 flip tap to move up. Where a flip
-tap does not move, the worst phase is 11 to 15 clocks: up to nine clocks to the pass's next
-reading of the changed code, three to its decision, and the step.
+The worst is 14 word clocks, within the limit of 16 but above the 12 aimed at. At ss and 0 mV the
+chop-1 flip tap moves from 16 to 15 and the pull-down falls from 12 to 11, and in the worst phase
+the fall waits for the pass's check of that flip tap and then for the pull-down's reading against
+the moved tap. At ss and -45 mV both codes rise, which waits for the pass's next readings of the
+pull-up's next code in both phases. Where no code moves, the codes stay put in every phase. A
+step from 0.735 to 0.70 V at tt and 0 mV, which moves both codes from 6 to 7, takes 15 word clocks
+in its worst phase (tests/test_zq_scenarios.py).
 
 ## Read path
 
@@ -365,26 +368,30 @@ makes the reset's removal fail there.
 
 ### Results
 
-Run on 2026-12-21 at commit c710297, and again at ed0afc1 (comments only) with the same figures
-(synthesised netlist, 6578 cells, OpenSTA before placement):
+Run on 2026-12-21 at commit 37013ee (synthesised netlist, 8240 cells, OpenSTA before placement):
 
 | Corner | Setup slack | Failing setup endpoints | Hold slack | Failing hold endpoints |
 |---|---|---|---|---|
-| slow | -1366.07 ps | 231 | -11.67 ps | 629 |
-| fast | -273.63 ps | 218 | +12.64 ps | 0 |
+| slow | -37.39 ps | 120 | +8.63 ps | 0 |
+| fast | -4.26 ps | 120 | +12.72 ps | 0 |
 
-Paths still failing, the worst of each, and the part that must close them:
+Only the read FIFO's input still fails:
 
 | Check | Corner | Block | Endpoints | Slack | From, to | To be closed by |
 |---|---|---|---|---|---|---|
-| setup | slow | duty_loop | 104 | -1366.07 ps | u_duty_loop.low_q[1], u_duty_loop.high_q[7] | duty_loop |
-| setup | slow | read_fifo | 120 | -37.40 ps | rd_nibble_i[0], u_read_fifo.memory_q[0][0] | rx_deser2's setup (DR36) |
-| setup | slow | sequencer | 7 | -19.91 ps | u_sequencer.timer_q[0], u_sequencer.timer_q[11] | sequencer |
-| setup | fast | duty_loop | 98 | -273.63 ps | u_duty_loop.low_q[1], u_duty_loop.high_q[7] | duty_loop |
-| setup | fast | read_fifo | 120 | -4.04 ps | rd_nibble_i[3], u_read_fifo.memory_q[20][3] | rx_deser2's setup (DR36) |
-| removal | slow | every block with reset flops | 629 | -11.67 ps | rst_ni, the SETN pins of DFFASRHQNx1 (-0.89 ps on RESETN) | a reset synchroniser in tolzq_logic |
+| setup | slow | read_fifo | 120 | -37.39 ps | rd_nibble_i[0], u_read_fifo.memory_q[10][0] | rx_deser2's setup (DR36) |
+| setup | fast | read_fifo | 120 | -4.26 ps | rd_nibble_i[0], u_read_fifo.memory_q[31][0] | rx_deser2's setup (DR36) |
 
-The read path was changed for these runs (Timing of the read path). Its paths before and
+zq_cal's own paths have +239.91 ps of setup and +41.96 ps of hold at slow, and at least
++424.65 ps of setup and +23.70 ps of hold at fast. At commit 1d8b4e8 they had -1154.78 ps of setup
+at slow and -160.46 ps at fast (note "ZQ fast update and the comparator port", section Timing of
+the fast update). The reset synchroniser has been in tolzq_logic since 1d8b4e8 and rst_sync_n is
+timed as an ideal net before placement, so the reset's removal no longer fails.
+
+The earlier run at commit c710297 gave -1366.07 ps of setup at slow (duty_loop, 231 endpoints with
+read_fifo and the sequencer's timer) and a removal failure of -11.67 ps on every reset pin.
+
+The read path was changed for the run at c710297 (Timing of the read path). Its paths before and
 after, the worst of each at commit bdbed2f and at commit c710297:
 
 | Path | Slow, before | Slow, after | Fast, before | Fast, after |
@@ -402,13 +409,9 @@ every port too). So the FIFO needs r[3:0] at its port 70.1 ps before the clk_rd 
 slow and -4.0 ps at fast. A setup of r to clk_rd equal to the kit flop's setup is therefore not
 enough, and rx_deser2's rework must give the figures above at the FIFO's load.
 
-The duty loop's readings are to be registered over several clocks, as read_train's are now. The
-sequencer's timer path met at commit bdbed2f with the same sequencer.sv. Synthesis maps the flat
-design in one pass, so a change anywhere moves paths near a full period by tens of ps, and the
-margins of prbs7 and ser8to4 above move with it. The reset's removal is the single-figure
-pessimism above. A two-flop reset synchroniser in tolzq_logic, asserted by rst_ni and released on
-clk_word, removes the controller's timing from it, but it is not in the RTL yet. Its flop then
-drives every reset pin, so before placement that net must be timed as ideal, as rst_ni is now.
+Synthesis maps the flat design in one pass, so a change anywhere moves paths near a full period by
+tens of ps, and the margins of prbs7 and ser8to4 above move with it. The synchronised reset drives
+every reset pin, so before placement that net is timed as ideal, as rst_ni was before.
 read_train's own paths have +303.8 ps of setup at slow at commit fe4eb68 (Timing of read_train's
 judgement).
 
@@ -432,10 +435,16 @@ follow the timing above and nodes linear in the code. It runs the full search ag
 search over 175 settings of the nodes and the offset and holds the codes through 200 clocks of
 update after each. It steps each node and both nodes at every phase of two passes of the schedule,
 and the supply at three phases for 30 settings of offset and nodes, and it opens and shorts the
-reference. tests/test_rtl_cal.py checks its figures and that it fails on eleven planted faults in a
-copy of zq_cal (readings against the unmoved reference, one phase enough for a rise, a flip tap
-tracked the wrong way, pull-down readings kept over a pull-up step, no end tap before a second
-step, and others).
+reference. tests/test_rtl_cal.py checks its figures and that it fails on planted faults in a copy
+of zq_cal (readings against the unmoved reference, one phase enough for a rise, a flip tap tracked
+the wrong way, no end tap before a second step, and others). It catches nine of the eleven. Two are
+listed misses that the testbench passes:
+
+- readings in flight against an old flip tap kept, whose supply steps settle in 23 word clocks
+  against 20 unchanged,
+- pull-down readings at the old pull-up code kept after a pull-up step, because the testbench's
+  zqd node moves as far for one pull-up code as for one pull-down code, so after a followed step
+  the kept readings equal fresh ones.
 
 The logic bench (`signoff sim signoff/tolzq.toml logic`) runs the RTL on the model in 21 cases. Its
 ZQ cases open and short the reference at power-up and after a good calibration, where each code's
@@ -447,8 +456,8 @@ the chop-1 flip tap moves from 4 to 3).
 
 The planted logic fault is tests/faults/zq_single_check.patch. It makes the fast update step on a
 single reading: the pull-up rises, and the pull-down falls, when one chop phase reads below. The
-logic bench must fail with it. On a patched copy, the logic bench's straddle cases (+45 and -45 mV
-of comparator offset, tests/cases/model_parameters_tt.txt, Icarus on the RTL and the model) counted
-166 and 167 ZQ code changes, against none unpatched, and the supply-step case at +45 mV ended on
-7 / 6 against a full search's 7 / 7. tests/test_rtl_top.py checks that the patch still applies to
+logic bench must fail with it. On a patched copy of 37013ee the logic bench (tt, model) failed 3
+checks. Its midway cases at +45 and -45 mV and its straddle case at +45 mV counted 166, 164 and 164
+ZQ code changes, against none unpatched. The straddle case at -45 mV and the supply-step cases
+ended as unpatched. tests/test_rtl_top.py checks that the patch still applies to
 rtl/zq_cal.sv and that zq_cal's own testbench fails on the patched copy.

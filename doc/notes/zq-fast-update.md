@@ -68,24 +68,85 @@ Without the pull-down following a pull-up step, each pull-up step would wait for
 readings at the new code, three clocks and more, before the pull-down could step. With it, a drift
 of the pull-up alone costs the pull-down a step there and back: zq_cal_tb's worst such case takes
 22 word clocks, and its supply steps at offsets of 37 to 45 mV with the nodes placed across a code
-take up to 35, where a flip tap moves under a step already taken and the codes return and step
-again (RTL, the testbench's linear nodes).
+took up to 35 before attempt 5, where a flip tap moved under a step already taken and the codes
+returned and stepped again (RTL, the testbench's linear nodes).
 
 The wake after idle took 27 word clocks to the first good word (blocks bench's wake scenario on
 the model at tt) while a round waited for its last decisions; it now ends when its last comparison
 is out and leaves the steps they call for to the update in ACTIVE, 24. The same round had taken a
 second step of a direction through an end-tap reading; a round now leaves end taps to the update.
 
+## Timing of the fast update
+
+`make sta` at 1d8b4e8 gave zq_cal -1154.78 ps of setup at slow (78 failing endpoints, worst
+chop2_q to tap_o[5]) and -160.46 ps at fast. Attempt 2 picks each comparison from the state as the
+clock leaves it, so the decision, the step, the readings remapped by the step and the pick's
+priority chains formed one path of about two word periods at slow. We kept that behaviour and took
+the work off the decision's path:
+
+- The readings, asks, end flags and step outcome are worked out from registers for both values of
+  the decision, and dec_q selects one set through a multiplexer.
+- The codes, readings and next comparison after each outcome (hold, each kind of step, a return
+  to the settled codes) are worked out side by side, and the one-hot outcome selects them.
+- Each flip tap is kept in registers with the taps from two below to three above it, the codes
+  one from each end are flagged in registers, and so is each code's distance from its settled one.
+  The next tap is then a one-hot select with no adder behind the decision.
+
+At a456356, before the merge of the model with the replica's series resistance, the bridge's
+settling share and the chop-1 flips, zq_cal had +73.76 ps of setup at slow (rep_pd_code_o[3]) and
++39.12 ps of hold, and at fast at least +429.44 ps of setup and +23.70 ps of hold (`make sta`,
+synthesised netlist before placement). The fast update on that model gave the same worst phases as
+the zq_cal it replaced, tt 0 / 0 / 0, ss 0 / 28 / 13 and ff 0 / 0 / 0 word clocks at +45 / 0 /
+-45 mV (zq bench at 55bcf74, and the same model runs on the reworked RTL).
+
+## Attempts after the model's flips and settling
+
+These figures are model figures, the RTL on the real-number model (tolzq_tb scenario zq_update),
+worst of 36 phases of the step from 0.70 to 0.665 V. The block figures are
+tests/cases/model_parameters_tt.txt at tt and the model_parameters.txt of the zq bench's runs at
+ss (55bcf74) and ff (f3c1054), with the offsets that those runs measured at the chop-0 flip
+(+45.036 / -45.133 mV at tt, +45.182 / -45.176 mV at ss, +44.984 / -44.874 mV at ff).
+
+5. At ss and 0 mV the search ends on 12/12 at 0.70 V and on 12/11 at 0.665 V. After the step the
+   pull-down falls to 11 before the pass's check one tap below moves the chop-1 flip tap from 16 to
+   15, and the moved tap returned both codes to 12/12 (attempt 4). The pull-down fell again a pass
+   later, 28 word clocks after the step in the worst phase, so the return had undone a right step.
+   We dropped the return: codes stepped on readings against the old tap are kept, and the readings
+   of the moved phase, taken again, undo a wrong step by the usual rules. Worst 17 (ss, 0 mV). The
+   case of attempt 4 (ss, -45 mV) stayed at 13 on this model.
+6. A split also asking the other phase's check one tap below: the codes at ss and +45 mV stepped to
+   and fro, 65 word clocks. Dropped.
+7. After a moved flip tap the readings were taken again next codes first, so the one reading a
+   pull-down fall still needed (its current code in chop 1) came fourth. A missing reading whose
+   partner in the other phase reads below now goes first, since it may complete a rule that needs
+   both phases. Worst 14 (ss, 0 mV).
+
+After attempt 7 zq_cal has +239.91 ps of setup at slow (into spec1_q[5]) and +41.96 ps of hold,
+and at fast at least +424.65 ps of setup and +23.70 ps of hold (`make sta` on the committed RTL,
+synthesised netlist before placement). Dropping the return shortened the worst path as well.
+Synthesis merges zq_cal's dec_q with duty_loop's copy of the same flop, and the paths from it into
+duty_loop (+208.32 ps at slow, into dqs_word_o[4]) are duty_loop's. In zq_cal_tb the supply steps at offsets of 37 to 45 mV now take
+at most 20 word clocks instead of 35, with 25 detours of the pull-up instead of 36 (RTL, the
+testbench's linear nodes).
+
 ## Results
 
-| Corner | +45 mV | 0 mV | -45 mV |
-|---|---|---|---|
-| tt | 15 | 0 | 0 |
-| ss | 13 | 11 | 16 |
-| ff | 15 | 11 | 0 |
+| Corner | +45 mV | 0 mV | -45 mV | One step from an override |
+|---|---|---|---|---|
+| tt | 0 | 0 | 0 | 20 |
+| ss | 0 | 14 | 13 | 15 to 20 |
+| ff | 0 | 0 | 0 | 20 |
 
-Model, the RTL on the real-number model, worst of 36 phases (tolzq_tb scenario zq_update), block
-figures of tests/cases/model_parameters_tt.txt and of the ss and ff blocks runs on the tree at
-54c400b. The limit is 16 word clocks and is met with no margin; the 12 aimed at is not reached.
-The open and shorted reference after a good calibration move each code one step at most before
-zq_error (logic bench at tt, model). The logic bench gives 0 failures in 21 cases and 133 checks.
+Model figures as in the attempts above. The limit of 16 word clocks is met with two clocks to
+spare; the 12 aimed at is not reached at ss. A step that needs fresh readings of one code in both
+phases waits up to nine clocks for the pass to reach them, three for the decisions and one for the
+step. The step from 0.735 to 0.70 V at tt and 0 mV, which moves both codes from 6 to 7, takes 15
+word clocks in its worst phase (it took 32 before attempt 5).
+
+The zq bench at ss on 37013ee (`signoff sim signoff/tolzq.toml zq --corner ss`, block figures
+measured on the schematic in the same run, the update on the model) gives zq_fast_update = 14 word
+clocks (0 / 14 / 13 at +45 / 0 / -45 mV, one step from an override 15 / 20 / 20 clocks) with no
+update failures, and bench_cpu_s = 643.1. Its replay of the comparator sequence differs from the
+model at one clock at +45 mV (clock 10) and none at -45 mV, as before this change. The logic bench
+(`signoff sim signoff/tolzq.toml logic`, tt, model) gives 0 failures in 21 cases and 175 checks,
+and the open and shorted reference after a good calibration move each code one step at most.
