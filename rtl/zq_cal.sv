@@ -491,7 +491,7 @@ module zq_cal (
   logic       result_above;
   logic [7:0] read_seen, read_above;
   logic [3:0] read_ask, read_spec, read_inside, read_beyond;
-  logic       read_error, restore;
+  logic       read_error;
   logic       moved_flip, moved_phase, moved_up, move0, move1;
   logic [5:0] flip0_next, flip1_next, flip0_target, flip1_target;
   logic       got_seen, got_above, partner_seen, partner_above;
@@ -523,7 +523,7 @@ module zq_cal (
   // The reading and the step decision are worked out from registers for either value of the
   // decision, and dec_q selects one, so that the step decision, which selects everything that
   // follows, waits for the decision through one multiplexer only.
-  localparam int ReadBits = 43;
+  localparam int ReadBits = 42;
   logic [ReadBits-1:0] guessed_read [2];
   logic                settled;
   logic [Outcomes-1:0] taken;              // one-hot outcome
@@ -630,11 +630,11 @@ module zq_cal (
     end
 
     assign guessed_read[guess] = {seen_after, above_after, ask_after, spec_after, inside_after, beyond_after,
-                                  error_after, restores, holds, outcome};
+                                  error_after, holds, outcome};
   end
 
-  assign {read_seen, read_above, read_ask, read_spec, read_inside, read_beyond, read_error, restore,
-          settled, taken} = dec_q ? guessed_read[1] : guessed_read[0];
+  assign {read_seen, read_above, read_ask, read_spec, read_inside, read_beyond, read_error, settled,
+          taken} = dec_q ? guessed_read[1] : guessed_read[0];
 
   // READINGS AFTER EACH OUTCOME
   // A step keeps the readings of the code that becomes the current or next code and drops the

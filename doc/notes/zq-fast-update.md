@@ -97,7 +97,7 @@ settling share and the chop-1 flips, zq_cal had +73.76 ps of setup at slow (rep_
 +39.12 ps of hold, and at fast at least +429.44 ps of setup and +23.70 ps of hold (`make sta`,
 synthesised netlist before placement). The fast update on that model gave the same worst phases as
 the zq_cal it replaced, tt 0 / 0 / 0, ss 0 / 28 / 13 and ff 0 / 0 / 0 word clocks at +45 / 0 /
--45 mV (zq bench at 55bcf74, and the same model runs on the reworked RTL).
+-45 mV (the zq bench at 55bcf74 on the old zq_cal, and the model runs below on the reworked RTL).
 
 ## Attempts after the model's flips and settling
 
@@ -123,11 +123,12 @@ ss (55bcf74) and ff (f3c1054), with the offsets that those runs measured at the 
 
 After attempt 7 zq_cal has +239.91 ps of setup at slow (into spec1_q[5]) and +41.96 ps of hold,
 and at fast at least +424.65 ps of setup and +23.70 ps of hold (`make sta` on the committed RTL,
-synthesised netlist before placement). Dropping the return shortened the worst path as well.
-Synthesis merges zq_cal's dec_q with duty_loop's copy of the same flop, and the paths from it into
-duty_loop (+208.32 ps at slow, into dqs_word_o[4]) are duty_loop's. In zq_cal_tb the supply steps at offsets of 37 to 45 mV now take
-at most 20 word clocks instead of 35, with 25 detours of the pull-up instead of 36 (RTL, the
-testbench's linear nodes).
+synthesised netlist before placement). The return's logic is gone from the decision's path, and
+synthesis of the flat design moves paths by tens of ps with any change elsewhere. Synthesis merges
+zq_cal's dec_q with duty_loop's copy of the same flop, and the paths from it into duty_loop
+(+208.32 ps at slow, into dqs_word_o[4]) are duty_loop's. In zq_cal_tb the supply steps at offsets
+of 37 to 45 mV now take at most 20 word clocks instead of 35, with 25 detours of the pull-up
+instead of 36 (RTL, the testbench's linear nodes).
 
 ## Results
 
@@ -150,3 +151,11 @@ update failures, and bench_cpu_s = 643.1. Its replay of the comparator sequence 
 model at one clock at +45 mV (clock 10) and none at -45 mV, as before this change. The logic bench
 (`signoff sim signoff/tolzq.toml logic`, tt, model) gives 0 failures in 21 cases and 175 checks,
 and the open and shorted reference after a good calibration move each code one step at most.
+
+## Simulation cost
+
+Working out every outcome side by side makes zq_cal costly to simulate. zq_cal_tb takes 352 CPU-s
+in Icarus on the reworked zq_cal at a456356 against 129 s on the zq_cal before the rework (one run
+each, alone on a core). The run of zq_cal_tb in tests/test_rtl_top.py stops on a 300-s time-out and
+fails. That time-out is in seconds where the project's limits are counts, and the open item is
+kept in signoff/pending (zq_cal_tb_run_time).
