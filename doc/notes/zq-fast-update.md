@@ -156,6 +156,6 @@ and the open and shorted reference after a good calibration move each code one s
 
 Working out every outcome side by side makes zq_cal costly to simulate. zq_cal_tb takes 352 CPU-s
 in Icarus on the reworked zq_cal at a456356 against 129 s on the zq_cal before the rework (one run
-each, alone on a core). The run of zq_cal_tb in tests/test_rtl_top.py stops on a 300-s time-out and
+each, with two other simulations on the machine). The run of zq_cal_tb in tests/test_rtl_top.py stops on a 300-s time-out and
 fails. That time-out is in seconds where the project's limits are counts, and the open item is
 kept in signoff/pending (zq_cal_tb_run_time).
