@@ -207,6 +207,16 @@ A supply step from 0.735 to 0.70 V, which moves both codes one step at tt and 0 
 word clocks with four code steps in the worst phase (model, committed tt figures, the scenario
 tests). The zq bench's row does not run that step, and the scenario tests list it as a miss.
 
+The 28 clocks came from zq_cal's rule that a moved flip tap sends both codes back to the last
+settled pair: the pull-down's right step from 12 to 11 moved the chop-1 flip tap from 16 to 15,
+and the step was undone and taken again a pass later. zq_cal at 37013ee keeps the codes, reads the
+moved phase again and takes first a reading that may complete a rule of both phases
+(doc/notes/zq-fast-update.md, attempts 5 to 7). The zq bench at ss on that zq_cal gives 14 word
+clocks at 0 mV (`signoff sim signoff/tolzq.toml zq --corner ss`, bench_cpu_s 643.1, replay
+mismatches 1 at +45 mV as before), and the scenario tests give 0 / 14 / 13 at ss and 0 at tt and
+ff for +45 / 0 / -45 mV (model, the parameter files of the runs above). The step from 0.735 to
+0.70 V at tt takes 15 word clocks and is a plain test now.
+
 ## Bridge fault
 
 The planted bridge fault (the bottom end section of the ladder at 61.5 units) is judged on this
