@@ -212,7 +212,10 @@ each flip tap (at the flip tap or one below, turning from round to round) and is
 missing. It reports done when its last comparison is out; the steps that its last decisions call
 for, and a second step of a direction, which waits for an end tap, are left to the update that
 runs on in ACTIVE. A round takes 10 comparisons and done comes 15 word clocks after round_i in the
-model at tt (zq_sequence, offset +45 mV), 17 in zq_cal_tb.
+model at tt (zq_sequence, offset +45 mV), 17 in zq_cal_tb, and 12 in the wake scenario at tt
+under the blocks bench's wake conditions. model/budget.py builds the wake from that round: 16
+word clocks from idle_i low to status ACTIVE at the controller and 8 more to the first good read
+word, 24 in all, which tests/test_budget.py checks against the model.
 
 ### Supply step
 
