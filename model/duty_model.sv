@@ -1,11 +1,13 @@
 // DQS pad edges from the phase timing, and the duty detector's average of the pattern.
 //
 //   T       = 125 ps at full rate, 250 ps at half rate                 unit interval
+//   W(j)    = word bit (j - 2) mod 8                 the pattern by window j, as ser8to4 sends it
 //   d_r(c), d_f(c)   tx_dcc delay of a rising and a falling phase edge at code c, ps, linear
 //                    between the codes of the dcc table (dcc_code<c>_rise_ps, dcc_code<c>_fall_ps)
 //   x_k^r = s_k + d_r(c_k) - d_r(0),  x_k^f = s_k + d_f(c_k) - d_f(0), ps, k = 1..3; x_0 = 0
 //                    s_k the source skew of phi_k against phi0
 //   t_fall(i) = i * T + x_(i mod 4)^r, ps        pad fall at the start of UI i, from phi_i's rise
+//                    (UI i is window i mod 4, and the sums below run over the pulses of W)
 //   t_rise(i) = i * T + x_((i+2) mod 4)^f, ps    pad rise at the start of UI i, from phi_(i+2)'s fall
 //   D     = 100 * sum(t_fall - t_rise over each high pulse) / (8 * T), %   word repeated
 //   P     = 100 * n * p / (8 * T), %              n high pulses, p the writer's pulse offset, ps
@@ -97,6 +99,11 @@ module duty_model (
   endfunction
 
   // PAD EDGES
+  // ser8to4 sends word bit i in window i + 2, so the pattern by window is the word rotated two bits
+  function automatic logic [7:0] pin_windows(logic [7:0] word);
+    return {word[5:0], word[7:6]};
+  endfunction
+
   function automatic real unit_ps();
     return rate_half_i ? 250.0 : 125.0;
   endfunction
@@ -202,7 +209,8 @@ module duty_model (
       if (!read_q) read_tables();
       if (key !== key_q || skew1_ps_i != skew1_q || skew2_ps_i != skew2_q || skew3_ps_i != skew3_q
           || vdd_i != vdd_q) begin
-        target_v = vdd_i / 2.0 + gain_mv_per_pct_q * (duty_pct(dqs_word_i) + pulse_pct(dqs_word_i) - 50.0) / 1000.0;
+        target_v = vdd_i / 2.0 + gain_mv_per_pct_q * (duty_pct(pin_windows(dqs_word_i))
+                                                      + pulse_pct(pin_windows(dqs_word_i)) - 50.0) / 1000.0;
         key_q = key;
         skew1_q = skew1_ps_i;
         skew2_q = skew2_ps_i;

@@ -26,8 +26,8 @@ module duty_loop #(
 );
 
   // PATTERNS
-  // Bit i is sent in UI i. Each pair is a four-window pulse (or 1010) and the same pulse two
-  // windows on, and each reading rises with its step's code move.
+  // By pin window, window 0 in bit 0. Each pair is a four-window pulse (or 1010) and the same
+  // pulse two windows on, and each reading rises with its step's code move.
   localparam logic [7:0] Clock      = 8'b0101_0101;   // 10101010
   localparam logic [7:0] Centre2    = 8'b0011_1100;   // 00111100, phi2 against phi0
   localparam logic [7:0] Centre2Mir = 8'b0000_1111;   // 11110000
@@ -112,6 +112,13 @@ module duty_loop #(
       2'd1:    return mirror ? Sum13Mir : Sum13;
       default: return mirror ? Diff31Mir : Diff31;
     endcase
+  endfunction
+
+  // ser8to4 sends word bit i in window i + 2, so a pattern leaves as its word rotated two bits.
+  // Sent unrotated, every four-window pulse would land on its mirror and its reading would change
+  // sign. 1010 is the same either way.
+  function automatic logic [7:0] word_of(logic [7:0] windows);
+    return 8'(windows >> 2) | 8'(windows << 6);
   endfunction
 
   // Codes {3, 2, 1} at a value of the stage's search. Stage 1 puts codes 1 and 3 on one value,
@@ -343,9 +350,9 @@ module duty_loop #(
 
     // The pad keeps its pattern while the reading is worked out.
     if (state_d == Idle)
-      word_d = Clock;
+      word_d = word_of(Clock);
     else if (state_d == Settle)
-      word_d = pattern(stage_d, mirror_d);
+      word_d = word_of(pattern(stage_d, mirror_d));
     else
       word_d = word_q;
 
@@ -390,7 +397,7 @@ module duty_loop #(
       chop_q         <= 1'b0;
       error_q        <= 1'b0;
       done_q         <= 1'b0;
-      word_q         <= Clock;
+      word_q         <= word_of(Clock);
     end else begin
       state_q        <= state_d;
       stage_q        <= stage_d;

@@ -231,6 +231,16 @@ def test_duty_codes_through_the_dcc_table(binaries):
     assert figures["duty_00011110_code1_m32_pct"] == pytest.approx(100 * (500 + 13.05) / 1000, abs=1e-4)
 
 
+# ser8to4 sends word bit i in window i + 2: the word 0x0F leaves as 00111100 by window (bits 2 to 5,
+# 60), 0xC3 as 11110000 (15) and the idle toggle 0x55 as 10101010 (85)
+def test_duty_words_reach_the_windows_as_ser8to4_sends_them(binaries):
+    figures = passed(binaries["duty"], f"+parameters={CASES / 'model_cal_duty.txt'}")
+    assert figures["windows_of_word_0f"] == 0b0011_1100
+    assert figures["windows_of_word_c3"] == 0b0000_1111
+    assert figures["windows_of_word_55"] == 0b0101_0101
+
+
+# The word 0x0F is 00111100 on the pins, which reads phi2 15 ps late as 51.5%, and 0xC3 is its mirror
 def test_duty_detector_settles_and_holds(binaries):
     figures = passed(binaries["duty"], f"+parameters={CASES / 'model_cal_duty.txt'}")
     target = 350 + 7 * 1.5

@@ -9,6 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 ZQ_RTL = ROOT / "rtl" / "zq_cal.sv"
 DUTY_RTL = ROOT / "rtl" / "duty_loop.sv"
+SER_RTL = ROOT / "rtl" / "ser8to4.sv"  # the duty bench sends duty_loop's words through it
 ZQ_BENCH = ROOT / "tests" / "rtl" / "zq_cal_tb.sv"
 DUTY_BENCH = ROOT / "tests" / "rtl" / "duty_loop_tb.sv"
 FIGURE = re.compile(r"^(\w+) = (-?\d+(?:\.\d+)?)$", re.M)
@@ -19,7 +20,8 @@ def run_bench(bench, top, design, folder):
     """Compile and run an Icarus testbench; returns (passed, figures, output). A run passes only
     with PASS printed, errors = 0 and no ERROR line."""
     binary = Path(folder) / f"{top}.vvp"
-    compiled = subprocess.run(["iverilog", "-g2012", "-s", top, "-o", str(binary), str(bench), str(design)],
+    sources = [design, SER_RTL] if top == "duty_loop_tb" else [design]
+    compiled = subprocess.run(["iverilog", "-g2012", "-s", top, "-o", str(binary), str(bench), *map(str, sources)],
                               capture_output=True, text=True)
     if compiled.returncode != 0:
         return False, {}, compiled.stdout + compiled.stderr
@@ -132,6 +134,7 @@ def test_duty_bench_passes(duty_run):
     assert figures["unknowns"] == 0
     assert figures["cases"] == 22
     assert figures["worst_code_error"] <= 2
+    assert figures["pin_checks"] >= 100000
 
 
 # phi2 15 ps late and 0.47 ps a code: phase_code2 cancels it at -15 / 0.47 = -31.9, and phi1 and
@@ -158,6 +161,10 @@ DUTY_FAULTS = [
      "mirror_d       = 1'b1;\n            state_d        = Settle;\n            settle_d       = SettleWidth'(8);"),
     # code left on the lower edge of the band that reads zero
     ("result_d = (lower_edge_q + low_q - 9'sd1) >>> 1;", "result_d = lower_edge_q;"),
+    # patterns sent bit i in window i, so ser8to4 puts every four-window pulse on its mirror
+    ("return 8'(windows >> 2) | 8'(windows << 6);", "return windows;"),
+    # patterns rotated one bit, so each lands one window late and reads another phase
+    ("return 8'(windows >> 2) | 8'(windows << 6);", "return 8'(windows >> 1) | 8'(windows << 7);"),
 ]
 
 

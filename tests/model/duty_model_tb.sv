@@ -26,7 +26,8 @@ module duty_model_tb;
     repeat (count) @(posedge clk);
   endtask
 
-  // Patterns are written window 0 first, so the string 00011110 is 8'b01111000
+  // Patterns are written window 0 first, so the string 00011110 is 8'b01111000. The detector takes
+  // the logic's word, which ser8to4 sends two windows late: 8'b00001111 leaves as 00111100.
   initial begin
     // PHI2 15 PS LATE
     skew2 = 15.0;
@@ -53,8 +54,13 @@ module duty_model_tb;
     $display("duty_00011110_code1_m32_pct = %.4f", dut.duty_pct(8'b01111000));
     code1 = '0;
 
+    // WORD TO WINDOWS
+    $display("windows_of_word_0f = %0d", dut.pin_windows(8'b0000_1111));
+    $display("windows_of_word_c3 = %0d", dut.pin_windows(8'b1100_0011));
+    $display("windows_of_word_55 = %0d", dut.pin_windows(8'b0101_0101));
+
     // SETTLING
-    word = 8'b00111100;
+    word = 8'b00001111;
     skew2 = 15.0;
     @(posedge clk);
     det_en <= 1'b1;
@@ -66,7 +72,7 @@ module duty_model_tb;
 
     // STUCK DETECTOR AND DISABLED DETECTOR HOLD
     stuck <= 1'b1;
-    word <= 8'b00001111;
+    word <= 8'b11000011;
     clocks(200);
     $display("avg_stuck_mv = %.4f", 1e3 * avg);
     stuck <= 1'b0;

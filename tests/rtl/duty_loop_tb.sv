@@ -1,4 +1,4 @@
-// Self-checking testbench for duty_loop on a behavioural DQS writer, detector and comparator.
+// Self-checking testbench for duty_loop through ser8to4 on a behavioural DQS writer, detector and comparator.
 `timescale 1ps/1ps
 
 module duty_loop_tb;
@@ -18,6 +18,7 @@ module duty_loop_tb;
   localparam int  Tolerance        = 2;     // codes
 
   logic       clk = 1'b0;
+  logic       clk_ser = 1'b1;               // rises with clk
   logic       rst_n = 1'b0;
   logic       start = 1'b0;
   logic       ovr_we = 1'b0;
@@ -40,6 +41,35 @@ module duty_loop_tb;
   );
 
   always #(Period / 2) clk = ~clk;
+  always #(Period / 4) clk_ser = ~clk_ser;
+
+  // SERIALISER AND PIN WINDOWS
+  // tx_mux4 sends nibble bit k in window k + 2. d[1:0] leave in windows 2 and 3 of the phase
+  // period that starts at a clk_ser rise and d[3:2] in windows 0 and 1 of the next one. pins holds
+  // two phase periods, window 0 of the even one in bit 0.
+  logic [3:0] d, d_tap;
+  logic [7:0] pins = '0;
+  bit         odd_period = 1'b0;
+
+  ser8to4 u_ser (.clk_word(clk), .clk_ser, .rst_n, .deemph(1'b0), .word, .d, .d_tap);
+
+  always @(posedge clk_ser) begin
+    odd_period = !odd_period;
+    #(Period / 8);
+    pins[{odd_period, 2'd2}] = d[0];
+    pins[{odd_period, 2'd3}] = d[1];
+  end
+
+  always @(negedge clk_ser) begin
+    #(Period / 8);
+    pins[{!odd_period, 2'd0}] = d[2];
+    pins[{!odd_period, 2'd1}] = d[3];
+  end
+
+  // A pattern two phase periods on is the same pattern on the pins
+  function automatic bit on_pins(input logic [7:0] pattern);
+    return pins === pattern || pins === {pattern[3:0], pattern[7:4]};
+  endfunction
 
   int errors = 0;
   int cases = 0;
@@ -109,13 +139,32 @@ module duty_loop_tb;
   // holds its level.
   always @(posedge clk)
     if (det_en === 1'b1 && !stuck)
-      avg_mv = avg_mv + (VddMv / 2.0 + DetectorOffsetMv + GainMvPerPct * (duty_pct(word) - 50.0) - avg_mv)
+      avg_mv = avg_mv + (VddMv / 2.0 + DetectorOffsetMv + GainMvPerPct * (duty_pct(pins) - 50.0) - avg_mv)
                         * (1.0 - $exp(-Period / (TauNs * 1000.0)));
 
   // COMPARATOR
   function automatic real vref_mv(input int tap_index);
     return VddMv * (0.5 + (tap_index - 16) / 175.0);
   endfunction
+
+  // PATTERNS ON THE PINS
+  // By window, window 0 in bit 0. The pins are checked once the word has been out for two clocks.
+  logic [7:0] word_before = '0;
+  int         word_clocks = 0;
+  int         pin_checks = 0;
+
+  always @(posedge clk) begin
+    word_clocks = (word === word_before) ? word_clocks + 1 : 0;
+    word_before = word;
+    if (rst_n && word_clocks >= 2) begin
+      pin_checks++;
+      if (busy && !(on_pins(8'b0011_1100) || on_pins(8'b0000_1111) || on_pins(8'b0101_0101)
+                    || on_pins(8'b1010_1010) || on_pins(8'b0111_1000) || on_pins(8'b0001_1110)))
+        fail($sformatf("word %b puts %b on the pins, no training pattern", word, pins));
+      if (!busy && !on_pins(8'b0101_0101))
+        fail($sformatf("idle word %b puts %b on the pins, not 1010 from window 0", word, pins));
+    end
+  end
 
   always @(posedge clk) begin
     real flip;
@@ -130,9 +179,6 @@ module duty_loop_tb;
         fail($sformatf("tap %0d beyond the bridge", tap));
       if (!det_en)
         fail("detector off while busy");
-      if (word != 8'b0011_1100 && word != 8'b0000_1111 && word != 8'b0101_0101
-          && word != 8'b1010_1010 && word != 8'b0111_1000 && word != 8'b0001_1110)
-        fail($sformatf("word %b is no training pattern", word));
       comparisons++;
     end
     if (rst_n && !busy && (word !== 8'b0101_0101 || det_en !== 1'b0))
@@ -298,6 +344,7 @@ module duty_loop_tb;
     $display("worst_cycle_error_pct = %0.3f", worst_duty_error);
     $display("run_clocks_max = %0d", run_clocks_max);
     $display("comparisons = %0d", comparisons);
+    $display("pin_checks = %0d", pin_checks);
     $display("errors = %0d", errors);
     $display("unknowns = %0d", unknowns);
     if (errors == 0 && unknowns == 0)
