@@ -44,6 +44,9 @@ Rdq_d dq_d 0 1k
 Xchannel dqs dram_dqs channel1
 Xdram dram_dqs dram_write_load
 
+* The detector starts at ic_level, its pass-gate side too, and comes on once the line has charged,
+* so that it draws next to no current from the pad
+.ic v(avg)={ic_level} v(xdetector.mid)={ic_level} v(xdetector.tap)={ic_level}
 .options klu minbreak=1e-15
 .tran {tstep} {tstop} uic
 .control
@@ -51,6 +54,6 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run
-wrdata dqs.txt v(dqs) v(dram_dqs)
+wrdata dqs.txt v(dqs) v(dram_dqs) v(avg) v(xdetector.tap)
 .endc
 .end

@@ -57,13 +57,18 @@ Rzqd_down zqd 0 240
 Xcomparator vmid zq zqd avg vref sel0 sel1 chop clk dec vdd 0 comparator dvt=0
 Cdec dec 0 1f
 
-* The detector's two capacitors start at ic_level, with the detector off until the line has charged.
-.ic v(avg)={ic_level} v(xdetector.mid)={ic_level}
+* The detector's two capacitors and its pass-gate side start at ic_level, with the detector off
+* until the line has charged. The pass-gate side would otherwise charge from 0 V through the ladder
+* and take about 0.5 mV off the average.
+.ic v(avg)={ic_level} v(xdetector.mid)={ic_level} v(xdetector.tap)={ic_level}
 .options klu minbreak=1e-15
 .tran {tstep} {tstop} uic
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 run
+wrdata duty_decision_pad.txt v(dqs)
 let slot = 0
 while slot < slots
   let edge = first_edge + slot * slot_time

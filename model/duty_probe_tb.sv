@@ -87,6 +87,7 @@ module duty_probe_tb;
       chop  = chop_value[0];
       repeat (SettleClocks) @(posedge clk);
       $display("%s_avg_mv = %0.4f", name, avg * 1e3);
+      $display("%s_duty_pct = %0.5f", name, u_duty.duty_pct(u_duty.pin_windows(word)));
 
       // FLIP TAP
       // The lowest tap that reads the average below vref, 33 for none, and the number of places

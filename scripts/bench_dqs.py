@@ -1,13 +1,14 @@
 """DQS duty at the pad at the phase codes that the duty loop finds on the model, with each phase
-skewed alone by +15 ps and -15 ps and the comparator at +45 mV and at -45 mV of offset, and the
-duty detector, bridge and comparator on transistors against the model's decisions.
+skewed alone by +15 ps and -15 ps and the comparator at +45 mV and at -45 mV of offset (bench dqs),
+and the duty detector, bridge and comparator on transistors against the model's decisions (bench
+duty_decision).
 
 The driver codes of each offset sign are those of the logic's ZQ search on the model at that
 offset, and the duty loop runs on the model at the same offset. The codes it ends on are run on
 transistors, and duty_pct is the worst cycle of either sign at VDDQ/2 on the pad.
-scripts/duty_decision.py then runs the writer into the detector, bridge and comparator at the
-trained codes of a case with every phase skewed and compares the comparator's decisions with the
-model's.
+The duty_decision bench runs scripts/duty_decision.py: the writer into the detector, bridge and
+comparator at the trained codes of a case with every phase skewed, whose comparator decisions are
+compared with the model's.
 
 The codes of scripts/duty_search.py's search on the same characterisation are printed beside them
 (TOLZQ_DUTY_PATTERNS=plan gives that search the plan's training patterns).
@@ -39,7 +40,7 @@ BLOCKS = ["tx_dcc", "tx_phase_buffer", "tx_mux4", "tx_predriver", "tx_leg", "pad
           "comparator", "zq_bridge"]
 DECKS = ["benches/dqs.sp", "benches/duty_detector.sp", "benches/dcc.sp", "benches/leg_dc.sp",
          "benches/bridge_taps.sp", "benches/comparator_offset.sp", "benches/duty_decision.sp"]
-OFFSETS_MV = zq.OFFSETS_MV  # the comparator's 3-sigma offset of either sign at chop 0
+OFFSETS_MV = {sign: zq.OFFSETS_MV[sign] for sign in zq.ROW_SIGNS}  # the 3-sigma offset of either sign at chop 0
 PHASE_PERIOD = 4 * UI
 SKEW = 15e-12
 CODE_BITS = 7
@@ -90,11 +91,16 @@ def patterns():
 
 # WRITER STIMULUS
 
+# The logic's idle DQS word, 1010 by window with window 0 high, and its inverse
+TOGGLE = 0b0101_0101
+INVERSE = 0b1010_1010
+
+
 @dataclass(frozen=True)
 class Segment:
-    """A stretch of one writer run, whole half periods long: the pattern by window (window 0
-    first), a skew on one phase and the three phase codes."""
-    pattern: str
+    """A stretch of one writer run, whole half periods long: the logic's DQS word, a skew on one
+    phase and the three phase codes."""
+    word: int
     periods: float
     skew_phase: int = 0
     skew: float = 0.0
@@ -106,6 +112,8 @@ class Run:
     name: str
     segments: list
     lead: float
+    level: float = None      # V, the detector's starting level, VDDQ/2 if not given
+    on: float = None         # s, the detector is switched on, at the end of the first segment if not given
 
     def bounds(self):
         """Start of every segment and the end of the last (s)."""
@@ -124,11 +132,13 @@ class Run:
                 for end in self.bounds()[1:]]
 
 
-def nibble(pattern):
-    """Levels of d0..d3 for a pattern given by window; nibble bit k leaves in window k+2."""
-    if len(pattern) != 4 or set(pattern) - {"0", "1"}:
-        raise ValueError(f"a pattern is four bits by window, got {pattern!r}")
-    return [int(pattern[(bit + 2) % 4]) for bit in range(4)]
+# The writer holds the nibble as static levels, so both nibbles that ser8to4 makes of the word
+# must be the same
+def nibble(word):
+    first, second = duty_decision.nibbles(word)
+    if first != second:
+        raise ValueError(f"word {word:08b} makes the nibbles {first:04b} and {second:04b}, which static levels cannot hold")
+    return [first >> bit & 1 for bit in range(4)]
 
 
 def code_bits(code):
@@ -173,13 +183,17 @@ def stepped_level(name, values, times, vdd):
 def writer_stimulus(vdd, run, trims):
     """Stimulus of benches/dqs.sp for the run's segments, back to back in one transient."""
     limits = run.bounds()
-    lines = [f".param tstop={run.stop():.6g} tstep={TIME_STEP:.6g}"]
+    level = vdd / 2 if run.level is None else run.level
+    on = limits[1] if run.on is None else run.on
+    if not limits[0] < on < limits[-1]:
+        raise BenchError(f"{run.name}: the detector would come on at {on * 1e9:.3f} ns, outside the run")
+    lines = [f".param tstop={run.stop():.6g} tstep={TIME_STEP:.6g} ic_level={level:.6g}"]
     lines += phase_sources(vdd, run)
     lines += driver_controls(vdd, *trims, enable=1)
-    lines += static("detector_en", 1, vdd)
+    lines += stepped_level("detector_en", [0, 1], [0.0, on], vdd)
 
     # PATTERN AND CODES BY SEGMENT
-    levels = [nibble(segment.pattern) for segment in run.segments]
+    levels = [nibble(segment.word) for segment in run.segments]
     for bit in range(4):
         lines += stepped_level(f"d{bit}", [level[bit] for level in levels], limits, vdd)
     for phase in (1, 2, 3):
@@ -196,7 +210,7 @@ def run_writer(folder, vdd, run, trims):
     ngspice(folder, "root/benches/dqs.sp", f"{run.name}.log")
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     (folder / "dqs.txt").replace(folder / f"{run.name}.txt")
-    wave = measure.read_wrdata(folder / f"{run.name}.txt", ["v(dqs)"])
+    wave = measure.read_wrdata(folder / f"{run.name}.txt", ["v(dqs)", "v(avg)", "v(xdetector.tap)"])
     return wave, (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
 
 
@@ -281,8 +295,8 @@ def search_run():
     tx_dcc delays the latch clocks by about 100 ps, so a new pattern would reach the window that
     closes the last cycle before it; 0101 comes first, where no cycle is measured.
     """
-    segments = [Segment("0101", FIRST), Segment("1010", PLAIN)]
-    segments += [Segment("1010", CASE, phase, sign * SKEW) for phase, sign in CASES]
+    segments = [Segment(INVERSE, FIRST), Segment(TOGGLE, PLAIN)]
+    segments += [Segment(TOGGLE, CASE, phase, sign * SKEW) for phase, sign in CASES]
     return Run("dqs_search", segments, SEARCH_LEAD)
 
 
@@ -302,7 +316,7 @@ def final_run(found, delays, name="dqs_final"):
         else:
             periods = CORRECTED
         (phase, sign), codes = found[key]
-        segments.append(Segment("1010", periods, phase, sign * SKEW, codes))
+        segments.append(Segment(TOGGLE, periods, phase, sign * SKEW, codes))
         previous = key
     return Run(name, segments, FINAL_LEAD), order
 
@@ -359,8 +373,8 @@ def pad_response(folder, vdd, trims):
     return response, delay, uncorrected, cpu, run.stop() * 1e9, wave, periods[1]
 
 
-def window_mean(wave, window):
-    time, values = np.asarray(wave["time"], float), np.asarray(wave["v(dqs)"], float)
+def window_mean(wave, window, name="v(dqs)"):
+    time, values = np.asarray(wave["time"], float), np.asarray(wave[name], float)
     start, stop = window
     if not (time[0] <= start < stop <= time[-1]):
         raise BenchError(f"the window {start * 1e9:.3f} to {stop * 1e9:.3f} ns lies outside the trace")
@@ -370,30 +384,96 @@ def window_mean(wave, window):
     return float(np.trapezoid(levels, points) / (stop - start))
 
 
-# The pad's mean over whole phase periods of plain 1010 above VDDQ/2, as the width that each high
-# pulse adds through the detector's gain. The period before must give the same mean, or the pad has
-# not settled.
-def pulse_offset(wave, vdd, gain, window):
+# The mean of a trace over whole phase periods; the period before must give the same mean, or the
+# trace has not settled
+def settled_mean(wave, window, name="v(dqs)"):
     start, stop = window
     periods = (stop - start) / PHASE_PERIOD
     if abs(periods - round(periods)) > 1e-6 or round(periods) < 1:
         raise BenchError(f"a window of {(stop - start) * 1e12:.1f} ps holds no whole number of phase periods")
-    mean = window_mean(wave, window)
-    before = window_mean(wave, (start - PHASE_PERIOD, stop - PHASE_PERIOD))
+    mean = window_mean(wave, window, name)
+    before = window_mean(wave, (start - PHASE_PERIOD, stop - PHASE_PERIOD), name)
     if abs(mean - before) > PULSE_DRIFT:
-        raise BenchError(f"the pad's mean moves {abs(mean - before) * 1e3:.3f} mV from one phase period to the next")
-    percent = (mean - vdd / 2) * 1e3 / gain
+        raise BenchError(f"the mean of {name} moves {abs(mean - before) * 1e3:.3f} mV from one phase period to the next")
+    return mean
+
+
+# A level above VDDQ/2 on plain 1010 as the width that each of its four high pulses a word adds
+# through the detector's gain
+def pulse_width_ps(level, vdd, gain):
+    percent = (level - vdd / 2) * 1e3 / gain
     return percent / 100 * 2 * UI * 1e12
 
 
-# For a bench that runs no other writer transient
-def writer_pulse_offset(folder, vdd, gain, trims):
-    run = Run("dqs_pulse", [Segment("0101", FIRST), Segment("1010", PLAIN)], SEARCH_LEAD)
-    wave, _ = run_writer(folder, vdd, run, trims)
-    end = run.bounds()[-1] + PULSE_GUESS
-    found = pulse_offset(wave, vdd, gain, (end - PHASE_PERIOD, end))
+# The pad's mean over whole phase periods of plain 1010, as a pulse width
+def pulse_offset(wave, vdd, gain, window):
+    return pulse_width_ps(settled_mean(wave, window), vdd, gain)
+
+
+# DETECTOR LEVEL ON PLAIN 1010
+# The writer's pulse offset for the model is the detector's own settled level on 1010 at code 0, so
+# that it holds the detector's response to the real pad as well as the pad's shape. The level is
+# the mean of the detector's input after its pass gate, which equals the level of its capacitors
+# once no current flows into the ladder. The capacitors start at the pad's mean from an earlier run
+# and the detector comes on in the middle of a low bit once the line has charged. The input's mean
+# moves by about a tenth of the capacitors' distance from their level, so a run counts only if the
+# average lies within LEVEL_START of the input's mean; otherwise it runs again from the level found.
+LEVEL = 3.0               # phase periods of 1010 after FIRST
+LEVEL_START = 0.5e-3      # V
+LEVEL_RUNS = 2
+
+
+def level_run(delay, prior):
+    earliest = START + SEARCH_LEAD + FIRST * PHASE_PERIOD
+    low = [START + delay + (index + 0.5) * UI for index in range(1, 64, 2)]
+    on = next(moment for moment in low if moment >= earliest)
+    return Run("dqs_level", [Segment(TOGGLE, FIRST + LEVEL)], SEARCH_LEAD, prior, on - 10e-12)
+
+
+def detector_pulse_offset(folder, vdd, gain, trims, delay, prior):
+    level, cpu = prior, 0.0
+    for attempt in range(LEVEL_RUNS):
+        run = level_run(delay, level)
+        wave, used = run_writer(folder, vdd, run, trims)
+        cpu += used
+        end = run.bounds()[-1] + delay - RISE_MARGIN
+        window = (end - PHASE_PERIOD, end)
+        level = settled_mean(wave, window, "v(xdetector.tap)")
+        average = window_mean(wave, window, "v(avg)")
+        pad = window_mean(wave, window)
+        if abs(level - average) <= LEVEL_START:
+            break
+    else:
+        raise BenchError(f"the detector's average was still {abs(level - average) * 1e3:.3f} mV from its level "
+                         f"after {LEVEL_RUNS} runs")
+    print(f"dqs_level_mv = {level * 1e3:.3f}")
+    print(f"dqs_level_runs = {attempt + 1}")
+    print(f"dqs_level_cpu_s = {cpu:.1f}")
+    print(f"detector_own_offset_mv = {(level - pad) * 1e3:.3f}")
+    found = pulse_width_ps(level, vdd, gain)
     print(f"dqs_pulse_offset_ps = {found:.3f}")
     return found
+
+
+# The delay from a phase edge at the source to the pad modulo 2 UI, from the rises of plain 1010
+def delay_modulo(wave, vdd, window):
+    rises = measure.crossings(wave["time"], wave["v(dqs)"], vdd / 2, "rise")
+    found = rises[(rises >= window[0]) & (rises < window[1])]
+    if found.size != 2:
+        raise BenchError(f"{found.size} rises in a phase period of plain 1010, not 2")
+    span = 2 * UI
+    return float(np.angle(np.mean(np.exp(2j * np.pi * (found - START) / span))) / (2 * np.pi) * span) % span
+
+
+# For a bench that runs no other writer transient: a run of plain 1010 gives the pad's mean, on
+# which the detector then starts
+def writer_pulse_offset(folder, vdd, gain, trims):
+    run = Run("dqs_pulse", [Segment(INVERSE, FIRST), Segment(TOGGLE, PLAIN)], SEARCH_LEAD)
+    wave, _ = run_writer(folder, vdd, run, trims)
+    end = run.bounds()[-1] + PULSE_GUESS
+    window = (end - PHASE_PERIOD, end)
+    print(f"dqs_pad_pulse_offset_ps = {pulse_offset(wave, vdd, gain, window):.3f}")
+    return detector_pulse_offset(folder, vdd, gain, trims, delay_modulo(wave, vdd, window), window_mean(wave, window))
 
 
 # DUTY LOOP ON THE MODEL
@@ -506,7 +586,7 @@ def final_runs(folder, vdd, found, trims, delays, delay):
 
 
 # The comparator as drawn has no mismatch, so the model's offset at chop 0 is its residual
-def decision_comparison(folder, vdd, binary, parameters, figures, delay):
+def decision_comparison(folder, vdd, binary, parameters, figures, delay, writer_trims):
     residual = figures.values["comparator_residual_mv"]
     skews = duty_conditions.WAKE_SKEWS_PS
     plusargs = {"vdd": f"{vdd:.4f}", "offset_mv": f"{residual:g}"}
@@ -518,6 +598,8 @@ def decision_comparison(folder, vdd, binary, parameters, figures, delay):
         raise BenchError(f"the duty loop on the model failed for the decision deck: {failures or 'duty_error'}")
     trained = tuple(int(found[f"phase_code{phase}"]) for phase in (1, 2, 3))
     trims = (int(found["pu_code"]), int(found["pd_code"]))
+    if trims != writer_trims:
+        raise BenchError(f"the power-up found driver codes {trims}, and the writer's pulse offset was taken at {writer_trims}")
     for phase, code in zip((1, 2, 3), trained):
         print(f"decision_trained_phase_code{phase} = {code}")
     return duty_decision.compare(folder, vdd, os.environ.get("SIGNOFF_CORNER", "unknown"), parameters, residual,
@@ -536,8 +618,8 @@ def run(folder, vdd):
     first = next(iter(OFFSETS_MV))
     response, delay, uncorrected, cpu, simulated, wave, plain = pad_response(folder, vdd, trims[first])
     print(f"duty_uncorrected_pct = {duty.worst(list(uncorrected.values())).duty:.3f}")
-    offset_ps = pulse_offset(wave, vdd, gain, plain)
-    print(f"dqs_pulse_offset_ps = {offset_ps:.3f}")
+    print(f"dqs_pad_pulse_offset_ps = {pulse_offset(wave, vdd, gain, plain):.3f}")
+    offset_ps = detector_pulse_offset(folder, vdd, gain, trims[first], delay, window_mean(wave, plain))
 
     # DUTY LOOP ON THE MODEL AT EACH OFFSET
     delays = TrimDelays(folder)
@@ -576,5 +658,40 @@ def run(folder, vdd):
     print(f"writer_cpu_s = {cpu + final_cpu:.1f}")
     print(f"writer_cpu_s_per_ns = {(cpu + final_cpu) / simulated:.2f}")
 
-    # DETECTOR, COMPARATOR AND BRIDGE ON TRANSISTORS AGAINST THE MODEL
-    decision_comparison(folder, vdd, binary, parameters, zq_figures, delay)
+
+# DETECTOR, COMPARATOR AND BRIDGE ON TRANSISTORS AGAINST THE MODEL
+# A bench of its own, so that it runs beside the dqs bench. It measures what the model needs at the
+# corner again: the ZQ figures, the detector, tx_dcc at code 39 and the writer's pulse offset. The
+# writer runs at the driver codes of the logic's ZQ search at the comparator's residual offset.
+def delay_run():
+    segments = [Segment(INVERSE, FIRST), Segment(TOGGLE, PLAIN), Segment(TOGGLE, CASE, 0, SKEW)]
+    return Run("dqs_delay", segments, SEARCH_LEAD)
+
+
+def run_decisions(folder, vdd):
+    check_transistors(folder, BLOCKS, DECKS)
+    if standin_names():
+        raise BenchError("the duty decisions need transistor blocks; unset TOLZQ_STANDIN")
+    figures = model_parameters.Parameters()
+    calibration.zq_characterisation(folder, figures)
+    path = folder / "zq_model_parameters.txt"
+    figures.write(path, os.environ.get("SIGNOFF_CORNER", "unknown"), "the ZQ figures of this bench")
+    residual = figures.values["comparator_residual_mv"]
+    codes = zq.logic_search(logic_model.compile_model(folder / "zq_logic"), path, folder, vdd, residual, "zq_logic")
+    if codes["zq_error"]:
+        raise BenchError(f"the logic's ZQ search on the model ended with zq_error at {residual:g} mV")
+    trims = (codes["pu_code"], codes["pd_code"])
+    gain = detector(folder, vdd)
+
+    run = delay_run()
+    wave, cpu = run_writer(folder, vdd, run, trims)
+    delay = phase_to_pad(wave, vdd, run)
+    plain = run.windows(delay)[1]
+    print(f"dqs_pad_pulse_offset_ps = {pulse_offset(wave, vdd, gain, plain):.3f}")
+    print(f"delay_run_cpu_s = {cpu:.1f}")
+    offset_ps = detector_pulse_offset(folder, vdd, gain, trims, delay, window_mean(wave, plain))
+    delays = TrimDelays(folder)
+    parameters = folder / "model_parameters_duty.txt"
+    duty_parameters(folder, parameters, gain, delays, figures, offset_ps)
+    binary = logic_model.compile_model((folder / "logic").resolve())
+    decision_comparison(folder, vdd, binary, parameters, figures, delay, trims)

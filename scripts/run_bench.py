@@ -16,7 +16,7 @@ import measure
 from run_folder import BenchError, run_folder, supply
 
 BENCHES = {"blocks": bench_blocks.run, "lane": bench_lane.run, "read": bench_read.run, "dqs": bench_dqs.run,
-           "zq": bench_zq.run}
+           "duty_decision": bench_dqs.run_decisions, "zq": bench_zq.run}
 
 
 def main():

@@ -1,7 +1,11 @@
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 import bench_dqs
+import duty_decision
 import duty
 import model_parameters
 from measure import MeasureError
@@ -9,14 +13,31 @@ from run_folder import BenchError
 from stimulus import START, UI
 
 VDD = 0.7
+ROOT = Path(__file__).resolve().parents[1]
 
 
-def test_nibble_puts_bit_k_in_window_k_plus_2():
-    assert bench_dqs.nibble("1010") == [1, 0, 1, 0]
-    assert bench_dqs.nibble("1000") == [0, 0, 1, 0]
-    assert bench_dqs.nibble("0001") == [0, 1, 0, 0]
-    with pytest.raises(ValueError):
-        bench_dqs.nibble("10100")
+# ser8to4 sends word[3:0] and then word[7:4], and nibble bit k leaves in window k + 2
+def test_nibble_is_the_nibble_of_ser8to4():
+    assert bench_dqs.nibble(bench_dqs.TOGGLE) == [1, 0, 1, 0]
+    assert bench_dqs.nibble(bench_dqs.INVERSE) == [0, 1, 0, 1]
+    # window 0 high alone: word bits 2 and 6
+    assert bench_dqs.nibble(0b0100_0100) == [0, 0, 1, 0]
+    assert bench_dqs.nibble(0b0010_0010) == [0, 1, 0, 0]
+    for word in (0b0000_1111, 0b0101_0100):
+        with pytest.raises(ValueError):
+            bench_dqs.nibble(word)
+
+
+def test_toggle_is_the_idle_word_of_the_logic():
+    text = (ROOT / "rtl" / "tolzq_logic.sv").read_text()
+    found = re.search(r"localparam logic \[7:0\] DqsToggle = 8'b([01_]+);", text)
+    assert found and int(found.group(1).replace("_", ""), 2) == bench_dqs.TOGGLE
+    assert duty_decision.windows(bench_dqs.TOGGLE) == "10101010"
+    assert duty_decision.windows(bench_dqs.INVERSE) == "01010101"
+
+
+def test_offsets_are_the_row_signs():
+    assert bench_dqs.OFFSETS_MV == {"pos": 45.0, "neg": -45.0}
 
 
 def test_codes_are_twos_complement():
@@ -234,3 +255,107 @@ def test_final_runs_split_by_driver_codes_in_either_order(tmp_path, monkeypatch)
         assert cpu == 20.0
         assert worst[("pos", (0, 1))].duty == pytest.approx(51.0)
         assert worst[("neg", (0, 1))].duty == pytest.approx(52.0)
+
+
+# DETECTOR LEVEL ON PLAIN 1010
+def test_pulse_width_known_answer_both_signs():
+    # 7 mV above VDDQ/2 at 7 mV per % is 1%, a width of 1% of 2 UI on each of the four pulses
+    assert bench_dqs.pulse_width_ps(VDD / 2 + 7e-3, VDD, 7.0) == pytest.approx(2.5)
+    assert bench_dqs.pulse_width_ps(VDD / 2 - 7e-3, VDD, 7.0) == pytest.approx(-2.5)
+    assert bench_dqs.pulse_width_ps(VDD / 2 + 7e-3, VDD, 14.0) == pytest.approx(1.25)
+
+
+def test_level_run_switches_the_detector_on_in_a_low_bit_after_the_line_has_charged():
+    for delay in (40e-12, 180e-12, 330e-12):
+        run = bench_dqs.level_run(delay, 0.352)
+        assert run.level == 0.352 and [segment.word for segment in run.segments] == [bench_dqs.TOGGLE]
+        middle = run.on + 10e-12
+        position = (middle - START - delay) / UI
+        assert position % 1 == pytest.approx(0.5)
+        # window 0 of the toggle is high, so a low bit sits in an odd window
+        assert round(position - 0.5) % 2 == 1
+        assert middle >= START + bench_dqs.SEARCH_LEAD + bench_dqs.FIRST * bench_dqs.PHASE_PERIOD
+        assert middle < START + bench_dqs.SEARCH_LEAD + bench_dqs.FIRST * bench_dqs.PHASE_PERIOD + 2 * UI
+
+
+def test_writer_stimulus_starts_the_detector_at_its_level():
+    run = bench_dqs.level_run(180e-12, 0.3521)
+    text = bench_dqs.writer_stimulus(VDD, run, (6, 6))
+    assert "ic_level=0.3521" in text
+    line = next(line for line in text.split("\n") if line.startswith("Vdetector_en_level "))
+    values = [float(value) for value in re.search(r"PWL\((.*)\)", line).group(1).split()]
+    assert values[-4] == pytest.approx(run.on) and values[-3] == 0.0
+    assert values[-1] == pytest.approx(VDD)
+    # a run that gives no level starts the detector at VDDQ/2 at the end of its first segment
+    plain = bench_dqs.search_run()
+    assert f"ic_level={VDD / 2:.6g}" in bench_dqs.writer_stimulus(VDD, plain, (6, 6))
+    with pytest.raises(BenchError):
+        bench_dqs.writer_stimulus(VDD, bench_dqs.Run("late", plain.segments, plain.lead, 0.35, 1e-6), (6, 6))
+
+
+def level_wave(tap, average, pad=0.355, stop=4e-9):
+    time = np.arange(0.0, stop, 1e-12)
+    return {"time": time, "v(dqs)": np.full_like(time, pad), "v(avg)": np.full_like(time, average),
+            "v(xdetector.tap)": np.full_like(time, tap)}
+
+
+def scripted_levels(monkeypatch, results):
+    started = []
+
+    def writer(folder, vdd, run, trims):
+        started.append(run.level)
+        return level_wave(*results[len(started) - 1]), 20.0
+
+    monkeypatch.setattr(bench_dqs, "run_writer", writer)
+    return started
+
+
+def test_detector_pulse_offset_takes_the_detector_level(tmp_path, monkeypatch, capsys):
+    started = scripted_levels(monkeypatch, [(0.3570, 0.3568, 0.3575)])
+    found = bench_dqs.detector_pulse_offset(tmp_path, VDD, 7.0, (6, 6), 180e-12, 0.3566)
+    assert started == [0.3566]
+    # 7 mV above VDDQ/2 on the detector, not the 7.5 mV of the pad
+    assert found == pytest.approx(2.5)
+    printed = capsys.readouterr().out
+    assert "detector_own_offset_mv = -0.500" in printed and "dqs_level_runs = 1" in printed
+
+
+def test_detector_pulse_offset_runs_again_from_the_level_found(tmp_path, monkeypatch):
+    started = scripted_levels(monkeypatch, [(0.3570, 0.3550), (0.3571, 0.3569)])
+    found = bench_dqs.detector_pulse_offset(tmp_path, VDD, 7.0, (6, 6), 180e-12, 0.3550)
+    assert started == [0.3550, 0.3570]
+    assert found == pytest.approx(0.0071 / 7.0 * 1e3 / 100 * 2 * UI * 1e12)
+
+
+def test_detector_pulse_offset_fails_when_the_detector_never_gets_there(tmp_path, monkeypatch):
+    scripted_levels(monkeypatch, [(0.3570, 0.3550), (0.3590, 0.3570)])
+    with pytest.raises(BenchError, match="still"):
+        bench_dqs.detector_pulse_offset(tmp_path, VDD, 7.0, (6, 6), 180e-12, 0.3550)
+
+
+def test_detector_pulse_offset_needs_the_detector_trace(tmp_path, monkeypatch):
+    def writer(folder, vdd, run, trims):
+        wave = level_wave(0.357, 0.357)
+        del wave["v(xdetector.tap)"]
+        return wave, 20.0
+
+    monkeypatch.setattr(bench_dqs, "run_writer", writer)
+    with pytest.raises(KeyError):
+        bench_dqs.detector_pulse_offset(tmp_path, VDD, 7.0, (6, 6), 180e-12, 0.357)
+
+
+def test_settled_mean_refuses_a_moving_trace():
+    wave = toggle(0.0, drift=1e6)
+    wave["v(avg)"] = wave["v(dqs)"]
+    with pytest.raises(BenchError, match="v\\(avg\\) moves"):
+        bench_dqs.settled_mean(wave, (1.5e-9, 2e-9), "v(avg)")
+
+
+def test_delay_modulo_two_ui():
+    for delay in (30e-12, 180e-12, 330e-12):
+        run = bench_dqs.search_run()
+        wave = strobe(run, delay)
+        window = (START + 2e-9, START + 2e-9 + bench_dqs.PHASE_PERIOD)
+        assert bench_dqs.delay_modulo(wave, VDD, window) == pytest.approx(delay % (2 * UI), abs=0.2e-12)
+    with pytest.raises(BenchError):
+        bench_dqs.delay_modulo(wave, VDD, (START + 2e-9, START + 2e-9 + UI))
