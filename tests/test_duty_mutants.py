@@ -83,7 +83,7 @@ def test_early_phase2_search_leaves_phi2_off(tmp_path):
 
 def test_a_patch_that_no_longer_applies_fails(tmp_path):
     stale = tmp_path / "stale.patch"
-    stale.write_text((MUTANTS / "duty_reset_in_idle.patch").read_text().replace("-    .rst_ni,", "-    .rst_ni_gone,"))
+    stale.write_text((MUTANTS / "duty_reset_in_idle.patch").read_text().replace("-    .rst_ni        (rst_sync_n),", "-    .rst_ni        (rst_sync_gone),"))
     with pytest.raises(AssertionError, match="no longer applies"):
         tree(tmp_path / "copy", stale)
 
