@@ -20,6 +20,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
+import bench_blocks
 import calibration
 import dcc
 import duty
@@ -39,7 +40,8 @@ from stimulus import START, SUPPLY_RAMP, TIME_STEP, UI, driver_controls, pwl, st
 BLOCKS = ["tx_dcc", "tx_phase_buffer", "tx_mux4", "tx_predriver", "tx_leg", "pad_esd", "duty_detector",
           "comparator", "zq_bridge"]
 DECKS = ["benches/dqs.sp", "benches/duty_detector.sp", "benches/dcc.sp", "benches/leg_dc.sp",
-         "benches/bridge_taps.sp", "benches/comparator_offset.sp", "benches/duty_decision.sp"]
+         "benches/replica_dc.sp", "benches/bridge_taps.sp", "benches/bridge_settle.sp", "benches/comparator_offset.sp",
+         "benches/comparator_flip.sp", "benches/duty_decision.sp"]
 OFFSETS_MV = {sign: zq.OFFSETS_MV[sign] for sign in zq.ROW_SIGNS}  # the 3-sigma offset of either sign at chop 0
 PHASE_PERIOD = 4 * UI
 SKEW = 15e-12
@@ -548,11 +550,23 @@ def search_codes(response, delays, gain, plan):
     print(f"search_errors = {errors}")
 
 
-def zq_trims(folder, vdd):
+# ZQ FIGURES
+# The model's comparator at an offset other than 0 reads the flips measured at a mismatch of that
+# sign, so both signs' pairs are measured here as the zq bench measures them.
+def zq_figures(folder, vdd):
     figures = model_parameters.Parameters()
-    calibration.zq_characterisation(folder, figures)
+    with ThreadPoolExecutor(1) as pool:
+        offsets = pool.submit(bench_blocks.comparator_offsets, folder)
+        calibration.zq_characterisation(folder, figures)
+        dvts, _ = offsets.result()
+    bench_blocks.comparator_pairs(folder, dvts, vdd, figures)
     path = folder / "zq_model_parameters.txt"
     figures.write(path, os.environ.get("SIGNOFF_CORNER", "unknown"), "the ZQ figures of this bench")
+    return figures, path
+
+
+def zq_trims(folder, vdd):
+    figures, path = zq_figures(folder, vdd)
     binary = logic_model.compile_model(folder / "zq_logic")
     found = {}
     for sign, offset_mv in OFFSETS_MV.items():
@@ -585,11 +599,18 @@ def final_runs(folder, vdd, found, trims, delays, delay):
     return worst, drifts, cpu, simulated
 
 
-# The comparator as drawn has no mismatch, so the model's offset at chop 0 is its residual
+# The comparator as drawn has no mismatch. The model's offset is its flip at chop 0 and tap 16, as
+# the zq bench sets it for each sign, so here it is the flip measured with no mismatch.
+def no_mismatch(figures):
+    if "comparator_flip_chop0_zero_mv" not in figures.values:
+        raise BenchError("the comparator's flip with no mismatch is not measured")
+    return figures.values["comparator_flip_chop0_zero_mv"]
+
+
 def decision_comparison(folder, vdd, binary, parameters, figures, delay, writer_trims):
-    residual = figures.values["comparator_residual_mv"]
+    offset = no_mismatch(figures)
     skews = duty_conditions.WAKE_SKEWS_PS
-    plusargs = {"vdd": f"{vdd:.4f}", "offset_mv": f"{residual:g}"}
+    plusargs = {"vdd": f"{vdd:.4f}", "offset_mv": f"{offset:g}"}
     plusargs |= {f"skew{phase}_ps": f"{skew:g}" for phase, skew in skews.items()}
     wanted = ("phase_code1", "phase_code2", "phase_code3", "duty_error", "pu_code", "pd_code", "duty_chop")
     found, failures = logic_model.run(binary, LOGIC_SCENARIO, parameters, folder / "logic" / "decision.log", wanted,
@@ -602,7 +623,8 @@ def decision_comparison(folder, vdd, binary, parameters, figures, delay, writer_
         raise BenchError(f"the power-up found driver codes {trims}, and the writer's pulse offset was taken at {writer_trims}")
     for phase, code in zip((1, 2, 3), trained):
         print(f"decision_trained_phase_code{phase} = {code}")
-    return duty_decision.compare(folder, vdd, os.environ.get("SIGNOFF_CORNER", "unknown"), parameters, residual,
+    print(f"decision_offset_mv = {offset:.3f}")
+    return duty_decision.compare(folder, vdd, os.environ.get("SIGNOFF_CORNER", "unknown"), parameters, offset,
                                  trims, trained, skews, int(found["duty_chop"]), delay)
 
 
@@ -662,7 +684,7 @@ def run(folder, vdd):
 # DETECTOR, COMPARATOR AND BRIDGE ON TRANSISTORS AGAINST THE MODEL
 # A bench of its own, so that it runs beside the dqs bench. It measures what the model needs at the
 # corner again: the ZQ figures, the detector, tx_dcc at code 39 and the writer's pulse offset. The
-# writer runs at the driver codes of the logic's ZQ search at the comparator's residual offset.
+# writer runs at the driver codes of the logic's ZQ search with the comparator's flip at no mismatch.
 def delay_run():
     segments = [Segment(INVERSE, FIRST), Segment(TOGGLE, PLAIN), Segment(TOGGLE, CASE, 0, SKEW)]
     return Run("dqs_delay", segments, SEARCH_LEAD)
@@ -672,14 +694,11 @@ def run_decisions(folder, vdd):
     check_transistors(folder, BLOCKS, DECKS)
     if standin_names():
         raise BenchError("the duty decisions need transistor blocks; unset TOLZQ_STANDIN")
-    figures = model_parameters.Parameters()
-    calibration.zq_characterisation(folder, figures)
-    path = folder / "zq_model_parameters.txt"
-    figures.write(path, os.environ.get("SIGNOFF_CORNER", "unknown"), "the ZQ figures of this bench")
-    residual = figures.values["comparator_residual_mv"]
-    codes = zq.logic_search(logic_model.compile_model(folder / "zq_logic"), path, folder, vdd, residual, "zq_logic")
+    figures, path = zq_figures(folder, vdd)
+    offset = no_mismatch(figures)
+    codes = zq.logic_search(logic_model.compile_model(folder / "zq_logic"), path, folder, vdd, offset, "zq_logic")
     if codes["zq_error"]:
-        raise BenchError(f"the logic's ZQ search on the model ended with zq_error at {residual:g} mV")
+        raise BenchError(f"the logic's ZQ search on the model ended with zq_error at {offset:g} mV")
     trims = (codes["pu_code"], codes["pd_code"])
     gain = detector(folder, vdd)
 

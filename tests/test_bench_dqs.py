@@ -133,6 +133,55 @@ def zq_figures():
     return figures
 
 
+def test_no_mismatch_is_the_flip_at_chop_0_with_no_mismatch():
+    figures = zq_figures()
+    figures.add("comparator_flip_chop0_zero_mv", 1.42)
+    figures.add("comparator_flip_chop1_zero_mv", 1.61)
+    assert bench_dqs.no_mismatch(figures) == 1.42
+    with pytest.raises(BenchError, match="not measured"):
+        bench_dqs.no_mismatch(zq_figures())
+
+
+# The pairs of both signs go into the file after the figures of the ZQ search
+def test_zq_figures_hold_both_pairs(tmp_path, monkeypatch):
+    calls = []
+
+    def characterisation(folder, figures):
+        calls.append("characterisation")
+        figures.add("comparator_residual_mv", 1.5)
+
+    def offsets(folder):
+        calls.append("offsets")
+        return {"pos": 0.04, "neg": -0.05}, {}
+
+    def pairs(folder, dvts, vdd, figures):
+        assert dvts == {"pos": 0.04, "neg": -0.05} and figures.values["comparator_residual_mv"] == 1.5
+        calls.append("pairs")
+        figures.add("comparator_flip_chop0_pos_mv", 45.1)
+        figures.add("comparator_flip_chop0_neg_mv", -44.9)
+
+    monkeypatch.setattr(bench_dqs.calibration, "zq_characterisation", characterisation)
+    monkeypatch.setattr(bench_dqs.bench_blocks, "comparator_offsets", offsets)
+    monkeypatch.setattr(bench_dqs.bench_blocks, "comparator_pairs", pairs)
+    figures, path = bench_dqs.zq_figures(tmp_path, VDD)
+    assert calls[-1] == "pairs" and sorted(calls) == ["characterisation", "offsets", "pairs"]
+    values = model_parameters.read(path)
+    assert values["comparator_flip_chop0_pos_mv"] == 45.1 and values["comparator_flip_chop0_neg_mv"] == -44.9
+    assert list(values)[0] == "comparator_residual_mv"
+
+
+def test_zq_figures_fail_when_a_pair_fails(tmp_path, monkeypatch):
+    def pairs(folder, dvts, vdd, figures):
+        raise BenchError("the flip lies outside the window around the guess")
+
+    monkeypatch.setattr(bench_dqs.calibration, "zq_characterisation", lambda folder, figures: None)
+    monkeypatch.setattr(bench_dqs.bench_blocks, "comparator_offsets", lambda folder: ({"pos": 0.04}, {}))
+    monkeypatch.setattr(bench_dqs.bench_blocks, "comparator_pairs", pairs)
+    with pytest.raises(BenchError, match="outside the window"):
+        bench_dqs.zq_figures(tmp_path, VDD)
+    assert not (tmp_path / "zq_model_parameters.txt").exists()
+
+
 def test_duty_parameters_hold_the_bench_own_figures(tmp_path):
     detector_record(tmp_path, 17e-9)
     path = tmp_path / "duty.txt"
