@@ -10,8 +10,9 @@ The duty_decision bench runs scripts/duty_decision.py: the writer into the detec
 comparator at the trained codes of a case with every phase skewed, whose comparator decisions are
 compared with the model's.
 
-The codes of scripts/duty_search.py's search on the same characterisation are printed beside them
-(TOLZQ_DUTY_PATTERNS=plan gives that search the plan's training patterns).
+With TOLZQ_DUTY_PATTERNS set (mux or plan) the code-0 run takes every skewed case, and the codes of
+scripts/duty_search.py's search with those patterns on the same characterisation are printed beside
+them.
 """
 import os
 import resource
@@ -84,8 +85,10 @@ def case_name(phase, sign):
 
 
 def patterns():
-    """The search's pattern plan: 'mux' (default) or 'plan' from TOLZQ_DUTY_PATTERNS."""
-    choice = os.environ.get("TOLZQ_DUTY_PATTERNS", "mux")
+    """The search's pattern plan from TOLZQ_DUTY_PATTERNS ('mux' or 'plan'), None for no search."""
+    choice = os.environ.get("TOLZQ_DUTY_PATTERNS")
+    if choice is None:
+        return None
     if choice not in duty_search.PLANS:
         raise BenchError(f"TOLZQ_DUTY_PATTERNS is {choice!r}, not one of {', '.join(duty_search.PLANS)}")
     return choice
@@ -634,12 +637,22 @@ def run(folder, vdd):
         raise BenchError("the duty codes need transistor blocks; unset TOLZQ_STANDIN")
     trims, zq_figures = zq_trims(folder, vdd)
     gain = detector(folder, vdd)
-    plan = duty_search.PLANS[patterns()]
+    choice = patterns()
 
-    # CODE 0, EVERY CASE
+    # CODE 0
+    # The skewed cases at code 0 feed only the printed search, so CI runs plain 1010 and phi0 late,
+    # which fix the phase-to-pad delay, about 120 CPU-s less.
     first = next(iter(OFFSETS_MV))
-    response, delay, uncorrected, cpu, simulated, wave, plain = pad_response(folder, vdd, trims[first])
-    print(f"duty_uncorrected_pct = {duty.worst(list(uncorrected.values())).duty:.3f}")
+    if choice is None:
+        short = delay_run()
+        wave, cpu = run_writer(folder, vdd, short, trims[first])
+        delay = phase_to_pad(wave, vdd, short)
+        plain = short.windows(delay)[1]
+        simulated = short.stop() * 1e9
+        print(f"phase_to_pad_ps = {delay * 1e12:.2f}")
+    else:
+        response, delay, uncorrected, cpu, simulated, wave, plain = pad_response(folder, vdd, trims[first])
+        print(f"duty_uncorrected_pct = {duty.worst(list(uncorrected.values())).duty:.3f}")
     print(f"dqs_pad_pulse_offset_ps = {pulse_offset(wave, vdd, gain, plain):.3f}")
     offset_ps = detector_pulse_offset(folder, vdd, gain, trims[first], delay, window_mean(wave, plain))
 
@@ -662,7 +675,8 @@ def run(folder, vdd):
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"duty_errors = {errors}")
     print(f"logic_cpu_s = {(after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime):.1f}")
-    search_codes(response, delays, gain, plan)
+    if choice is not None:
+        search_codes(response, delays, gain, duty_search.PLANS[choice])
 
     # FOUND CODES, EVERY CASE AND OFFSET
     worst, drifts, final_cpu, final_ns = final_runs(folder, vdd, found, trims, delays, delay)

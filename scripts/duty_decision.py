@@ -57,11 +57,9 @@ CLOCK_TO_Q_PS = {"tt": 50.0, "ss": 71.0, "ff": 37.0}
 EDGE = 15e-12
 LOGIC_HIGH, LOGIC_LOW = 0.8, 0.2
 
-# Bit i of a word is sent in mux window i mod 4, as the duty model and benches/dqs.sp take it, so
-# each word leaves the pad one phase-to-pad delay after its clock edge. Nibble bit k must hold
-# while its latch closes at the fall of phi_k. It changes 2 UI earlier, at the rise of phi_k at the
-# source plus the phase lines' delay (tx_dcc and the buffers, 145 to 216 ps over the corners),
-# which leaves at least 90 ps either way.
+# Nibble bit k must hold while its latch closes at the fall of phi_k. It changes 2 UI earlier, at
+# the rise of phi_k at the source plus the phase lines' delay (tx_dcc and the buffers, 145 to 216
+# ps over the corners), which leaves at least 90 ps either way.
 LINE_DELAY = 180e-12
 
 # DETECTOR START

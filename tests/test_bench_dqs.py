@@ -40,6 +40,16 @@ def test_offsets_are_the_row_signs():
     assert bench_dqs.OFFSETS_MV == {"pos": 45.0, "neg": -45.0}
 
 
+def test_search_patterns_only_when_asked(monkeypatch):
+    monkeypatch.delenv("TOLZQ_DUTY_PATTERNS", raising=False)
+    assert bench_dqs.patterns() is None
+    monkeypatch.setenv("TOLZQ_DUTY_PATTERNS", "plan")
+    assert bench_dqs.patterns() == "plan"
+    monkeypatch.setenv("TOLZQ_DUTY_PATTERNS", "plans")
+    with pytest.raises(BenchError, match="not one of"):
+        bench_dqs.patterns()
+
+
 def test_codes_are_twos_complement():
     assert bench_dqs.code_bits(5) == [1, 0, 1, 0, 0, 0, 0]
     assert bench_dqs.code_bits(-1) == [1] * 7
