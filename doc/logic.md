@@ -266,7 +266,8 @@ nibbles of the first have passed the FIFO, which takes 3 clocks from a write to 
 
 tx_word_o is wr_word_i registered on clk_word in ACTIVE when wr_valid_i is high, and 0 otherwise.
 tx_dqs_word_o is 1010 by window (8'b01010101, window 0 high), and the duty loop's pattern while
-the duty loop is busy. tx_en_o, from a flip-flop, is high in DUTY, so that DQS reaches the
+the duty loop is busy. ser8to4 sends word bit i in window i + 2, so duty_loop sends each pattern
+rotated by two bits, and 1010 is its own rotation. tx_en_o, from a flip-flop, is high in DUTY, so that DQS reaches the
 detector, and in ACTIVE outside reads. Everywhere else, WAKE included, the driver is in high
 impedance. A read turns the driver off at edge n and back on one clock after rd_gate_o falls,
 because the slice holds the gate open for up to 7 UI more. With n as above, a read of k words

@@ -144,3 +144,27 @@ so that the writer's pulse offset can be taken from it once the line has settled
 At tt and ff both signs found the same driver codes, and at tt the same phase codes in every case, so one writer run served both. At ss
 the phase codes differ by at most one code between the signs (bench dqs, schematic writer at the
 model's codes, `signoff sim signoff/tolzq.toml dqs --corner <corner>`).
+
+## Comparator pairs and the shorter code-0 run
+
+The model's comparator now reads, at any offset other than 0, the flips measured at a mismatch of
+that sign on zq and vmid at two taps and both chop phases. The bench's ZQ figures therefore take
+those pairs as the zq bench does (two probe runs and twelve flips), besides the bridge's settling
+and the four flips with no mismatch. A search at +45 mV on a file without them stops on the first
+missing figure.
+
+To make up part of that cost, the code-0 run takes only 0101, plain 1010 and 1010 with phi0 late,
+which fix the phase-to-pad delay and the writer's pulse offset. The skewed cases at code 0 fed only
+duty_uncorrected_pct and the printed search codes, and TOLZQ_DUTY_PATTERNS (mux or plan) brings
+them back for a design run.
+
+| Corner | Commit | pu/pd at +45 / -45 mV | duty_pct | Writer CPU | Bench CPU | Wall |
+|---|---|---|---|---|---|---|
+| tt | 7210833 | 7/7, 7/7 | 51.326 | 354.7 s | 802.5 s | 10 min |
+| ss | ae829c3 | 12/11, 13/12 | 49.057 | 421.3 s | 827.8 s | 11 min |
+| ff | ae829c3 | 3/3, 3/3 | 51.660 | 198.6 s | 555.0 s | 7 min |
+
+The tt run predates the shorter code-0 run and still took every skewed case, about 120 CPU-s more.
+At ss the two signs find different driver codes, so two final runs are made, and the bench stays
+over the 600 CPU-s aimed at (bench dqs, schematic writer at the logic's codes on the model,
+`signoff sim signoff/tolzq.toml dqs --corner <corner>`, on a machine shared with other work).
