@@ -108,6 +108,16 @@ of high pulses, does not carry over to a word with one pulse at ff. A constant p
 still agree, because no point lies within 0.28 mV of a threshold. The pad's mean moved at most
 0.24 mV between the two decisions of a run (ff).
 
+## Model figures at tt
+
+Taking the pulse offset from the detector's settled level moved the blocks bench's
+dqs_pulse_offset_ps at tt from 1.884 to 1.972 ps (4.65%). Every other figure of that run matched
+the committed file exactly, and the wake scenario passed with residuals of -0.132, +0.038 and
+-0.538 ps (blocks bench, `signoff sim signoff/tolzq.toml blocks --corner tt` at ae829c3, schematic,
+1012.5 CPU-s). Its model_parameters.txt is now tests/cases/model_parameters_tt.txt, so the drift
+row reads 0 against it. The logic bench met both rows on it, 0 failures in 175 checks of 21 cases
+(`signoff sim signoff/tolzq.toml logic`, model, 256.3 CPU-s).
+
 ## What the model still lacks
 
 The comparator decides on avg at its clock edge, not on avg's mean. At tt the 00111100 pattern of
@@ -126,5 +136,5 @@ A run simulates about 5 ns. The first run of a pattern often needs a second, bec
 detector on kicks its level by 0.2 to 0.8 mV. Besides the deck the bench spends 70 to 100 CPU-s on
 the phase-to-pad run, 55 to 115 CPU-s on the detector's level on 1010, and about 330 CPU-s at tt on
 the ZQ figures (the comparator's 19 flip and offset runs most of it), the detector, tx_dcc and the
-model's runs. Inside the dqs bench the deck
-had made that bench 3300 to 4200 CPU-s a corner; on its own, it runs beside the dqs bench in CI.
+model's runs. Inside the dqs bench the deck had made that bench 3300 to 4200 CPU-s a corner. As a
+bench of its own it runs beside the dqs bench in CI, within its 40 minutes at every corner.
