@@ -15,7 +15,7 @@ run and printed beside them (search_phase_code*). At tt the logic's codes gave a
 
 | Run | Segments | Used for |
 |---|---|---|
-| dqs_search | 0101, 1010, then 1010 with each phase 15 ps late and early alone, all at code 0 | pad edges for the search, duty_uncorrected_pct |
+| dqs_search | 0101, 1010, then 1010 with each phase 15 ps late and early alone, all at code 0 | pad edges for the search, duty_uncorrected_pct (only with TOLZQ_DUTY_PATTERNS set, see below) |
 | dqs_final | 1010 for every case at the codes found | duty_pct and the per-case rows |
 
 Segments run back to back. A case lasts 1.25 ns and is measured over its last phase period, two

@@ -3,7 +3,7 @@
 The DQS path on the slice is tolzq_logic's tx_dqs_word_o through its own ser8to4
 (flow/tolzq_digital.sv, u_ser_dqs) into the DQS tx_mux4. ser8to4 sends word[3:0] and then
 word[7:4], and tx_mux4 sends nibble bit k in window k + 2, so word bit i leaves in window
-(i + 2) mod 4 (DR4). duty_loop's training patterns are written by pin window, and each one is
+(i + 2) mod 8 of the word, on mux window (i + 2) mod 4 (DR4). duty_loop's training patterns are written by pin window, and each one is
 designed for the windows that time its edges:
 
 | Stage | Pattern by window | Mirror | Word sent |
