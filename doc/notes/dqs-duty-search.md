@@ -160,11 +160,11 @@ them back for a design run.
 
 | Corner | Commit | pu/pd at +45 / -45 mV | duty_pct | Writer CPU | Bench CPU | Wall |
 |---|---|---|---|---|---|---|
-| tt | 7210833 | 7/7, 7/7 | 51.326 | 354.7 s | 802.5 s | 10 min |
+| tt | ea87c4a | 7/7, 7/7 | 51.326 | 213.4 s | 523.6 s | 7 min |
 | ss | ae829c3 | 12/11, 13/12 | 49.057 | 421.3 s | 827.8 s | 11 min |
 | ff | ae829c3 | 3/3, 3/3 | 51.660 | 198.6 s | 555.0 s | 7 min |
 
-The tt run predates the shorter code-0 run and still took every skewed case, about 120 CPU-s more.
-At ss the two signs find different driver codes, so two final runs are made, and the bench stays
-over the 600 CPU-s aimed at (bench dqs, schematic writer at the logic's codes on the model,
+At tt the same bench with every skewed case at code 0 took 802.5 CPU-s (writer 354.7 s, at
+7210833). At ss the two signs find different driver codes, so two final runs are made, and the
+bench stays over the 600 CPU-s aimed at (bench dqs, schematic writer at the logic's codes on the model,
 `signoff sim signoff/tolzq.toml dqs --corner <corner>`, on a machine shared with other work).
