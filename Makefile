@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/tolzq.toml
 SER_NETLIST := build/ser8to4/ser8to4.sp
 
-.PHONY: all venv synth lane read blocks dqs logic sta unit test signoff pending crosstalk deemphasis-off delay-sweep dcc-sweep plots training-plot clean
+.PHONY: all venv synth lane read blocks zq dqs duty-decision logic sta unit test signoff pending crosstalk deemphasis-off delay-sweep dcc-sweep plots training-plot clean
 
 all: synth
 
@@ -35,8 +35,14 @@ read: synth
 blocks: synth
 	$(SIGNOFF) sim $(CONFIG) blocks --corner tt
 
+zq: synth
+	$(SIGNOFF) sim $(CONFIG) zq --corner tt
+
 dqs: synth
 	$(SIGNOFF) sim $(CONFIG) dqs --corner tt
+
+duty-decision: synth
+	$(SIGNOFF) sim $(CONFIG) duty_decision --corner tt
 
 # The logic around the real-number model, with the reset test (no corners)
 logic: $(VENV)/ready
