@@ -740,15 +740,17 @@ module zq_cal (
   logic [IssueBits-1:0] picks [Outcomes];
   logic [IssueBits-1:0] chosen;
 
+  // Each pick is gated by its outcome after it is worked out, so synthesis still builds the eight
+  // side by side, and Icarus, which skips the untaken side of the select, works out one.
   always_comb begin
     for (int index = 0; index < Outcomes; index++)
-      picks[index] = pick(view_code_ends[index], view_seen[index], view_above[index], view_ask[index],
+      picks[index] = !taken[index] ? '0
+                   : pick(view_code_ends[index], view_seen[index], view_above[index], view_ask[index],
                           view_spec[index], view_ends[index], pend_node[index], vmid0_kept | vmid1_kept, pend_end,
                           pu_under_q, pu_over_q, pd_under_q, pd_over_q, update_i, slot_q, lap_q, end_chop_q);
     chosen = '0;
     for (int index = 0; index < Outcomes; index++)
-      if (taken[index])
-        chosen = chosen | picks[index];
+      chosen = chosen | picks[index];
   end
 
   logic       chosen_urgent, chosen_waiting, chosen_spec, chosen_dir, chosen_next, chosen_lower, chosen_top;

@@ -46,11 +46,15 @@ module zq_cal_tb;
   int fast_comparisons = 0;
   int unknowns = 0;
 
+  int error_limit = 20;   // +error_limit=1 stops a mutant run at its first error
+
+  initial void'($value$plusargs("error_limit=%d", error_limit));
+
   // A run stops at the twentieth error, so that a broken design fails in seconds.
   task automatic fail(input string what);
     errors++;
     $display("ERROR at %0t ps: %s", $time, what);
-    if (errors >= 20) begin
+    if (errors >= error_limit) begin
       $display("errors = %0d", errors);
       $display("FAIL");
       $finish;
