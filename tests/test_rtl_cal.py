@@ -5,6 +5,7 @@ import subprocess
 from pathlib import Path
 
 import pytest
+from conftest import run_zq_bench
 
 ROOT = Path(__file__).resolve().parents[1]
 ZQ_RTL = ROOT / "rtl" / "zq_cal.sv"
@@ -15,20 +16,29 @@ FIGURE = re.compile(r"^(\w+) = (-?\d+(?:\.\d+)?)$", re.M)
 ERROR_LINE = re.compile(r"^\s*ERROR\b", re.M)
 
 
-def run_bench(bench, top, design, folder):
-    """Compile and run an Icarus testbench; returns (passed, figures, output). A run passes only
-    with PASS printed, errors = 0 and no ERROR line."""
+def judge(run):
+    """(passed, figures, output) of a compiled and run testbench. A run passes only with PASS
+    printed, errors = 0 and no ERROR line."""
+    output = run["output"]
+    if not run["compiled"]:
+        return False, {}, output
+    figures = {name: float(value) for name, value in FIGURE.findall(output)}
+    passed = (run["returncode"] == 0 and "PASS" in output.split() and "FAIL" not in output.split()
+              and figures.get("errors") == 0 and not ERROR_LINE.search(output))
+    return passed, figures, output
+
+
+def run_bench(bench, top, design, folder, arguments=()):
+    """Compile and run an Icarus testbench; returns (passed, figures, output)."""
+    if bench == ZQ_BENCH:
+        return judge(run_zq_bench(design, folder, arguments))
     binary = Path(folder) / f"{top}.vvp"
     compiled = subprocess.run(["iverilog", "-g2012", "-s", top, "-o", str(binary), str(bench), str(design)],
                               capture_output=True, text=True)
     if compiled.returncode != 0:
         return False, {}, compiled.stdout + compiled.stderr
-    ran = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True)
-    output = ran.stdout + ran.stderr
-    figures = {name: float(value) for name, value in FIGURE.findall(output)}
-    passed = (ran.returncode == 0 and "PASS" in output.split() and "FAIL" not in output.split()
-              and figures.get("errors") == 0 and not ERROR_LINE.search(output))
-    return passed, figures, output
+    ran = subprocess.run(["vvp", "-n", str(binary), *arguments], capture_output=True, text=True)
+    return judge({"compiled": True, "returncode": ran.returncode, "output": ran.stdout + ran.stderr})
 
 
 def mutant(folder, design, old, new):
@@ -43,8 +53,8 @@ def mutant(folder, design, old, new):
 
 
 @pytest.fixture(scope="module")
-def zq_run(tmp_path_factory):
-    return run_bench(ZQ_BENCH, "zq_cal_tb", ZQ_RTL, tmp_path_factory.mktemp("zq"))
+def zq_run(zq_clean_run):
+    return judge(zq_clean_run)
 
 
 @pytest.fixture(scope="module")
@@ -133,9 +143,11 @@ ZQ_FAULTS = [
 ]
 
 
+# A mutant run stops at its first error; the clean run goes on to the twentieth.
 @pytest.mark.parametrize("old, new", ZQ_FAULTS)
 def test_zq_bench_catches(tmp_path, old, new):
-    passed, figures, output = run_bench(ZQ_BENCH, "zq_cal_tb", mutant(tmp_path, ZQ_RTL, old, new), tmp_path)
+    passed, figures, output = run_bench(ZQ_BENCH, "zq_cal_tb", mutant(tmp_path, ZQ_RTL, old, new), tmp_path,
+                                        ["+error_limit=1"])
     assert not passed, output
 
 

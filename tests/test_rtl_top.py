@@ -45,7 +45,7 @@ def run_reset_bench(sources, folder):
                               capture_output=True, text=True)
     if compiled.returncode != 0:
         return False, {}, compiled.stdout + compiled.stderr
-    ran = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, timeout=300)
+    ran = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True)
     output = ran.stdout + ran.stderr
     figures = {name: int(value) for name, value in re.findall(r"^(\w+) = (\d+)$", output, re.M)}
     passed = (ran.returncode == 0 and "FATAL" not in output
@@ -53,7 +53,14 @@ def run_reset_bench(sources, folder):
     return passed, figures, output
 
 
-def run_unit_bench(bench, sources, folder, minimum_checks):
+def judge_unit(returncode, output, minimum_checks):
+    figures = {name: int(value) for name, value in re.findall(r"^(\w+) = (\d+)$", output, re.M)}
+    passed = (returncode == 0 and "PASS" in output.split() and "ERROR" not in output
+              and figures.get("errors") == 0 and figures.get("checks", 0) >= minimum_checks)
+    return passed, figures, output
+
+
+def run_unit_bench(bench, sources, folder, minimum_checks, arguments=()):
     """Compile and run a self-checking testbench; returns (passed, figures, output)."""
     binary = Path(folder) / f"{bench.stem}.vvp"
     if isinstance(sources, Path):
@@ -62,12 +69,8 @@ def run_unit_bench(bench, sources, folder, minimum_checks):
                               capture_output=True, text=True)
     if compiled.returncode != 0:
         return False, {}, compiled.stdout + compiled.stderr
-    ran = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, timeout=300)
-    output = ran.stdout + ran.stderr
-    figures = {name: int(value) for name, value in re.findall(r"^(\w+) = (\d+)$", output, re.M)}
-    passed = (ran.returncode == 0 and "PASS" in output.split() and "ERROR" not in output
-              and figures.get("errors") == 0 and figures.get("checks", 0) >= minimum_checks)
-    return passed, figures, output
+    ran = subprocess.run(["vvp", "-n", str(binary), *arguments], capture_output=True, text=True)
+    return judge_unit(ran.returncode, ran.stdout + ran.stderr, minimum_checks)
 
 
 def synthesise(sources, folder):
@@ -82,7 +85,7 @@ def synthesise(sources, folder):
         "select -assert-none t:$dlatch t:$adlatch t:$dlatchsr t:$_DLATCH_* t:$_DLATCHSR_*",
         "stat",
     ]) + "\n")
-    ran = subprocess.run(["yosys", "-s", str(script)], capture_output=True, text=True, timeout=600,
+    ran = subprocess.run(["yosys", "-s", str(script)], capture_output=True, text=True,
                          cwd=folder, env=os.environ | {"TMPDIR": "/tmp"})
     log = ran.stdout + ran.stderr
     passed = ran.returncode == 0 and "ERROR" not in log and "Latch inferred" not in log
@@ -234,11 +237,12 @@ def test_zq_fault_is_marked_and_applies(tmp_path):
     assert (patched / "zq_cal.sv").read_text() != (RTL / "zq_cal.sv").read_text()
 
 
-def test_zq_fault_fails_the_zq_bench(tmp_path):
-    clean, figures, output = run_unit_bench(ZQ_BENCH, RTL / "zq_cal.sv", tmp_path, 0)
+def test_zq_fault_fails_the_zq_bench(tmp_path, zq_clean_run):
+    assert zq_clean_run["compiled"], zq_clean_run["output"]
+    clean, figures, output = judge_unit(zq_clean_run["returncode"], zq_clean_run["output"], 0)
     assert clean, output
     patched = patched_copy(tmp_path, ZQ_FAULT)
-    passed, figures, output = run_unit_bench(ZQ_BENCH, patched / "zq_cal.sv", tmp_path, 0)
+    passed, figures, output = run_unit_bench(ZQ_BENCH, patched / "zq_cal.sv", tmp_path, 0, ["+error_limit=1"])
     assert not passed, output
     assert "fast update moved" in output
 
