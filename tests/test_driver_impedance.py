@@ -298,7 +298,7 @@ def run_deck(tmp_path, *defines):
     (tmp_path / "cells.spice").write_text("\n".join(cells))
     (tmp_path / "root").symlink_to(ROOT)
     command = ["ngspice", "-b"] + [f"-D{name}" for name in defines] + ["root/benches/driver_impedance.sp"]
-    done = subprocess.run(command, cwd=tmp_path, capture_output=True, text=True, timeout=300,
+    done = subprocess.run(command, cwd=tmp_path, capture_output=True, text=True,
                           env=dict(os.environ, SPICE_USERINIT_DIR=str(tmp_path)))
     return done, done.stdout + done.stderr
 

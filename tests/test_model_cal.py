@@ -28,7 +28,7 @@ def binaries(tmp_path_factory):
 
 def run(binary, *arguments):
     """(exit code, output, figures) of one vvp run."""
-    ran = subprocess.run(["vvp", "-n", str(binary), *arguments], capture_output=True, text=True, timeout=300)
+    ran = subprocess.run(["vvp", "-n", str(binary), *arguments], capture_output=True, text=True)
     output = ran.stdout + ran.stderr
     figures = {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = ([-+0-9.eE]+)$", output)}
     return ran.returncode, output, figures

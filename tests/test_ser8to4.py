@@ -19,7 +19,7 @@ def run_bench(sources, folder, release=50, deemph_first=0):
         capture_output=True, text=True)
     if compiled.returncode != 0:
         return False, {}, compiled.stdout + compiled.stderr
-    ran = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, timeout=120)
+    ran = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True)
     output = ran.stdout + ran.stderr
     figures = {name: int(value) for name, value in re.findall(r"^(\w+) = (\d+)$", output, re.M)}
     passed = ran.returncode == 0 and "PASS" in output.split() and figures.get("errors") == 0

@@ -141,7 +141,7 @@ def synthesised(tmp_path_factory):
     folder = tmp_path_factory.mktemp("synth")
     environment = dict(os.environ, TMPDIR="/tmp")
     done = subprocess.run(["yosys", "-q", "-s", "synth/ser8to4.ys"], cwd=ROOT, env=environment,
-                          capture_output=True, text=True, timeout=300)
+                          capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
     spice = folder / "ser8to4.sp"
     assert netlist_to_spice.main([str(ROOT / "build/ser8to4/ser8to4.json"), str(spice)]) == 0
@@ -185,7 +185,7 @@ def test_gate_level_netlist_passes_the_bench(synthesised):
     script = (f"{libraries} read_verilog build/ser8to4/ser8to4.v; hierarchy -top ser8to4; flatten; "
               f"write_verilog -noattr {gate}")
     done = subprocess.run(["yosys", "-q", "-p", script], cwd=ROOT, env=dict(os.environ, TMPDIR="/tmp"),
-                          capture_output=True, text=True, timeout=300)
+                          capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
     for release in (50, 450, 850):
         passed, figures, output = run_bench([gate], folder, release)

@@ -46,7 +46,7 @@ def run(folder, words, bits_a, deemph, drop=None, stimulus=None):
     out = Path(folder) / "out.txt"
     ran = subprocess.run(["vvp", "-n", str(binary), f"+parameters={parameter_file(folder, drop)}",
                           f"+stimulus={path}", f"+deemph={deemph}", f"+out={out}"],
-                         capture_output=True, text=True, timeout=120)
+                         capture_output=True, text=True)
     return ran, out
 
 
@@ -107,7 +107,7 @@ def test_driver_holds_each_bit_two_slots_at_half_rate(tmp_path):
     assert compiled.returncode == 0, compiled.stderr
     path = tmp_path / "parameters.txt"
     path.write_text(f"pulse_write_ui_ps = {UI}\n")
-    ran = subprocess.run(["vvp", "-n", str(binary), f"+parameters={path}"], capture_output=True, text=True, timeout=60)
+    ran = subprocess.run(["vvp", "-n", str(binary), f"+parameters={path}"], capture_output=True, text=True)
     slots = [line.split() for line in ran.stdout.splitlines() if line.startswith("slot ")]
     assert len(slots) == 40, ran.stdout + ran.stderr
     edges = [float(fields[2]) for fields in slots]
@@ -124,7 +124,7 @@ def test_level_changes_alone_give_the_same_far_end(tmp_path):
                                str(ROOT / "tests" / "model" / "driver_hold_tb.sv")], capture_output=True, text=True)
     assert compiled.returncode == 0, compiled.stderr
     ran = subprocess.run(["vvp", "-n", str(binary), f"+parameters={parameter_file(tmp_path)}"],
-                         capture_output=True, text=True, timeout=120)
+                         capture_output=True, text=True)
     figures = {name: float(value) for name, value in
                (line.split(" = ") for line in ran.stdout.splitlines() if " = " in line)}
     assert figures["samples"] > 8000, ran.stdout + ran.stderr

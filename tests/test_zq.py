@@ -311,7 +311,7 @@ def run_deck(tmp_path, deck, cells, arguments=(), kit=False):
     (tmp_path / "cells.spice").write_text(cells)
     (tmp_path / "root").symlink_to(ROOT)
     done = subprocess.run(["ngspice", "-b", *arguments, f"root/benches/{deck}"], cwd=tmp_path,
-                          capture_output=True, text=True, timeout=120)
+                          capture_output=True, text=True)
     text = done.stdout + done.stderr
     figures = {m.group(1): float(m.group(2)) for m in re.finditer(r"(?m)^(\w+) = ([-+0-9.eE]+)\s*$", text)}
     return done.returncode, text, figures

@@ -21,13 +21,16 @@ module driver_tb;
   );
 
   // CLOCK AND WORDS
+  // A driver that stops announcing slots ends the run here, short of 40 slots.
   initial begin
     #1000;
-    forever begin
+    repeat (200) begin
       clk = 1'b1;
       #1000 clk = 1'b0;
       #1000;
     end
+    $display("FAIL: %0d slots in 200 clocks", slots);
+    $finish;
   end
 
   initial begin
