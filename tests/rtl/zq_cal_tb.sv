@@ -638,6 +638,24 @@ module zq_cal_tb;
       fail($sformatf("flip tap %0d at chop 1 gave error %b", flip_tap1, error));
     residual_mv = 1.0;
 
+    round_case();
+
+    // override
+    reset();
+    @(negedge clk);
+    ovr_pu = 4'd11;
+    ovr_pd = 4'd3;
+    ovr_we = 1'b1;
+    @(negedge clk);
+    ovr_we = 1'b0;
+    if (pu_code !== 4'd11 || pd_code !== 4'd3)
+      fail($sformatf("override gave %0d %0d", pu_code, pd_code));
+
+    fault_case(FaultOpen, 1'b0);
+    fault_case(FaultShort, 1'b0);
+    fault_case(FaultOpen, 1'b1);
+    fault_case(FaultShort, 1'b1);
+
     // fast update after one code step of a node, at every phase of the update's schedule
     reset();
     begin
@@ -647,6 +665,20 @@ module zq_cal_tb;
       worst_both = 0;
       worst_band = 0;
       worst_supply = 0;
+      // a 5% supply step moves the flip taps of a large offset, and the codes with them
+      for (int sign = 0; sign < 6; sign++)
+        for (int position = 0; position < 5; position++) begin
+          offset_mv = (sign == 0) ? 45.0 : (sign == 1) ? -45.0 : (sign == 2) ? 41.0 : (sign == 3) ? -41.0
+                      : (sign == 4) ? 37.0 : -37.0;
+          pu_cross = 6.05 + 0.22 * position;
+          pd_cross = 7.95 - 0.22 * position;
+          full_search("supply step: search", clocks);
+          for (int delay = 0; delay < 9; delay += 4) begin
+            step_case(0.0, 0.0, 665.0, delay, "supply down", worst_supply);
+            step_case(0.4, 0.4, 665.0, delay, "supply down, nodes low", worst_supply);
+            step_case(-0.4, -0.4, 665.0, delay, "supply down, nodes high", worst_supply);
+          end
+        end
       for (int sign = 0; sign < 2; sign++) begin
         offset_mv = sign ? -45.0 : 45.0;
         pu_cross = 6.4;
@@ -675,20 +707,6 @@ module zq_cal_tb;
             step_case(-1.0, -1.0, 700.0, delay, "band both", worst_band);
           end
         end
-      // a 5% supply step moves the flip taps of a large offset, and the codes with them
-      for (int sign = 0; sign < 6; sign++)
-        for (int position = 0; position < 5; position++) begin
-          offset_mv = (sign == 0) ? 45.0 : (sign == 1) ? -45.0 : (sign == 2) ? 41.0 : (sign == 3) ? -41.0
-                      : (sign == 4) ? 37.0 : -37.0;
-          pu_cross = 6.05 + 0.22 * position;
-          pd_cross = 7.95 - 0.22 * position;
-          full_search("supply step: search", clocks);
-          for (int delay = 0; delay < 9; delay += 4) begin
-            step_case(0.0, 0.0, 665.0, delay, "supply down", worst_supply);
-            step_case(0.4, 0.4, 665.0, delay, "supply down, nodes low", worst_supply);
-            step_case(-0.4, -0.4, 665.0, delay, "supply down, nodes high", worst_supply);
-          end
-        end
       $display("update_band_clocks_max = %0d", worst_band);
       $display("update_pu_clocks_max = %0d", worst_pu);
       $display("update_pd_clocks_max = %0d", worst_pd);
@@ -697,24 +715,6 @@ module zq_cal_tb;
       $display("update_clocks_min = %0d", step_clocks_min);
       $display("pull_up_detours = %0d", detours);
     end
-
-    round_case();
-
-    // override
-    reset();
-    @(negedge clk);
-    ovr_pu = 4'd11;
-    ovr_pd = 4'd3;
-    ovr_we = 1'b1;
-    @(negedge clk);
-    ovr_we = 1'b0;
-    if (pu_code !== 4'd11 || pd_code !== 4'd3)
-      fail($sformatf("override gave %0d %0d", pu_code, pd_code));
-
-    fault_case(FaultOpen, 1'b0);
-    fault_case(FaultShort, 1'b0);
-    fault_case(FaultOpen, 1'b1);
-    fault_case(FaultShort, 1'b1);
 
     $display("cases = %0d", cases);
     $display("comparisons = %0d", comparisons);
