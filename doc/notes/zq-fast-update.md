@@ -154,8 +154,47 @@ and the open and shorted reference after a good calibration move each code one s
 
 ## Simulation cost
 
-Working out every outcome side by side makes zq_cal costly to simulate. zq_cal_tb takes 352 CPU-s
+Working out every outcome side by side makes zq_cal costly to simulate. zq_cal_tb took 352 CPU-s
 in Icarus on the reworked zq_cal at a456356 against 129 s on the zq_cal before the rework (one run
-each, with two other simulations on the machine). The run of zq_cal_tb in tests/test_rtl_top.py stops on a 300-s time-out and
-fails. That time-out is in seconds where the project's limits are counts, and the open item is
-kept in signoff/pending (zq_cal_tb_run_time).
+each, with two other simulations on the machine), and the run of it in tests/test_rtl_top.py
+stopped on a 300-s time-out.
+
+Counting the runs of each always_comb block over a shortened case list showed no block running
+more than about three times a clock. The cost is in the work per run. Icarus pays for every call
+and every variable access, and the block that picks the next comparison called pick() for all
+eight outcomes on every run. Each pick is now gated by its outcome after it is worked out, so
+synthesis still builds the eight side by side and the decision still only selects among them,
+while Icarus, which skips the untaken side of a select, works out one. We tried folding the step
+rules into fewer calls and remapping all outcomes in one call, and neither gave a saving that
+stood out from the spread between runs on the shared machine, so neither was kept.
+
+The testbench now takes +error_limit=1 on mutant runs, which then stop at their first error, and
+the round, override and open or shorted reference cases run before the step cases, and the supply
+steps first among those, so that the mutants they catch stop early. The moved cases each start from
+reset, and the reordered run prints the same figures as the old order.
+
+| Run (zq_cal_tb, Icarus, RTL) | Before | After |
+|---|---|---|
+| Clean run | 279.6 | 165.0 and 190.6 |
+| Mutant caught latest before (no end-tap check, caught in the round case) | 210.5 | 26.0 |
+| Flip tap tracked the wrong way (caught in the supply steps) | 135.2 | 35.6 |
+| Listed misses, each run to its end | as the clean run | as the clean run |
+
+Figures are CPU-s, one run each (two for the clean run after) with other engineers' simulations
+on the machine, which moves a figure by up to a third. The clean run before is 1fe2be2, and the
+mutant runs before are the gated zq_cal with the old case order and +error_limit=1. Every clean run prints the same figures. After the
+change zq_cal has +262.12 ps of setup at slow (into spec1_q[6]) and +44.81 ps of hold (+28.06 ps
+on the reset's removal), and at fast +454.33 ps of setup and +23.70 ps of hold (+18.68 ps on the
+removal), from `make sta` with its endpoints in zq_cal selected, on the synthesised netlist before
+placement. The fast update at ss and 0 mV on the model with the ss block figures of the zq bench
+still takes 14 word clocks (one step from an override 20, no update failures), and the logic bench
+gives 0 failures in 21 cases and 175 checks (tt, model).
+
+The clean run stays above the 150 CPU-s aimed at, and the open item stays in signoff/pending
+(zq_cal_tb_run_time). A further step would feed the remapped readings of each outcome into its
+gated pick rather than into an array worked out for all eight.
+
+The unit tests run the clean zq_cal_tb once for tests/test_rtl_cal.py and tests/test_rtl_top.py
+together, through a session fixture that xdist workers share under a file lock, and no test
+passes a time-out in seconds to a subprocess. Every testbench they run stops by a count of
+clocks, cases or errors.
