@@ -338,7 +338,7 @@ exist yet.
      - duty_loop registers the decision and works each reading out over five clocks; read_train
        judges a window over four clocks; read_fifo writes through a one-hot select; zq_cal's
        fast-update pick is registered (doc/logic.md, Timing before placement).
-     - make sta (the kit's synthesis and OpenSTA, 5% derate, ideal clocks) at 7f10eb8: every path
+     - make sta (the kit's synthesis and OpenSTA, 5% derate, ideal clocks) at ded530f: every path
        of the calibration loops and read_train meets at the slow and fast corners (zq_cal +262.12
        ps of setup at slow), hold is positive everywhere, and only read_fifo's rd_nibble input
        fails (-37.40 ps slow, -4.20 ps fast), which waits for DR36. The flow rows wait for the
