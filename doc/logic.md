@@ -372,25 +372,27 @@ makes the reset's removal fail there.
 
 ### Results
 
-Run on 2026-12-21 at commit 37013ee (synthesised netlist, 8240 cells, OpenSTA before placement):
+Run on 2026-12-21 at commit ded530f (synthesised netlist, OpenSTA before placement):
 
 | Corner | Setup slack | Failing setup endpoints | Hold slack | Failing hold endpoints |
 |---|---|---|---|---|
-| slow | -37.39 ps | 120 | +8.63 ps | 0 |
-| fast | -4.26 ps | 120 | +12.72 ps | 0 |
+| slow | -37.40 ps | 120 | +8.63 ps | 0 |
+| fast | -4.20 ps | 120 | +12.72 ps | 0 |
 
 Only the read FIFO's input still fails:
 
 | Check | Corner | Block | Endpoints | Slack | From, to | To be closed by |
 |---|---|---|---|---|---|---|
-| setup | slow | read_fifo | 120 | -37.39 ps | rd_nibble_i[0], u_read_fifo.memory_q[10][0] | rx_deser2's setup (DR36) |
-| setup | fast | read_fifo | 120 | -4.26 ps | rd_nibble_i[0], u_read_fifo.memory_q[31][0] | rx_deser2's setup (DR36) |
+| setup | slow | read_fifo | 120 | -37.40 ps | rd_nibble_i[0], u_read_fifo.memory_q[10][0] | rx_deser2's setup (DR36) |
+| setup | fast | read_fifo | 120 | -4.20 ps | rd_nibble_i[0], u_read_fifo.memory_q[7][0] | rx_deser2's setup (DR36) |
 
-zq_cal's own paths have +239.91 ps of setup and +41.96 ps of hold at slow, and at least
-+424.65 ps of setup and +23.70 ps of hold at fast. At commit 1d8b4e8 they had -1154.78 ps of setup
-at slow and -160.46 ps at fast (note "ZQ fast update and the comparator port", section Timing of
-the fast update). The reset synchroniser has been in tolzq_logic since 1d8b4e8 and rst_sync_n is
-timed as an ideal net before placement, so the reset's removal no longer fails.
+zq_cal's own paths have +262.12 ps of setup and +44.81 ps of hold at slow, and +454.33 ps of
+setup and +23.70 ps of hold at fast (a query of zq_cal's endpoints on the same netlist). At commit
+1d8b4e8 they had -1154.78 ps of setup at slow and -160.46 ps at fast (note "ZQ fast update and the
+comparator port", section Timing of the fast update). The thinnest path that meets is
+deser4to8's word into read_train's PRBS error count, +2.68 ps at slow. The reset synchroniser has
+been in tolzq_logic since 1d8b4e8 and rst_sync_n is timed as an ideal net before placement, so
+the reset's removal no longer fails.
 
 The earlier run at commit c710297 gave -1366.07 ps of setup at slow (duty_loop, 231 endpoints with
 read_fifo and the sequencer's timer) and a removal failure of -11.67 ps on every reset pin.
