@@ -51,7 +51,9 @@ The transistor figures come from the schematic (ngspice, the kit's device models
 on every FinFET, cwire on every local net) in the benches of `signoff run signoff/tolzq.toml`;
 doc/lane.md has the benches and more figures. The model figures come from the real-number model
 running the logic at the same corner, on the block figures that the same bench measured there.
-All figures are from one CI run (`bash .ci/run` on a clean clone of a2160a0).
+The write lane's rows are from the CI run of a2160a0 (`bash .ci/run` on a clean clone), and every
+other row from the CI run of 7f10eb8, in which the lane at tt and ss and the blocks bench at ss ran
+past their time-outs (signoff/pending, bench_cpu); the blocks bench's ss column is from a2160a0.
 
 | Row | Bench | Source | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|---|
@@ -62,15 +64,20 @@ All figures are from one CI run (`bash .ci/run` on a clean clone of a2160a0).
 | Model against transistors, far-end eye height | lane | model and schematic | 20% | 0.11% | 4.07% | 0.70% | met |
 | Energy, DQ path (stretch) | lane | schematic | 1.2 pJ/bit at tt | 0.282 pJ/bit | 0.249 | 0.315 | met |
 | Write latency, word to pad (stretch) | lane | schematic | 3 ns | 1.004 ns | 1.078 ns | 0.959 ns | met |
-| Pull-up impedance at the logic's codes, ±45 mV comparator offset | blocks | model codes, schematic driver | 48 ohm ±10% | 48.00 ohm | 48.98 ohm | 48.34 ohm | met |
-| Pull-down impedance at the logic's codes, ±45 mV comparator offset | blocks | model codes, schematic driver | 48 ohm ±10% | 47.99 ohm | 49.56 ohm | 49.01 ohm | met |
-| Pull-up / pull-down linearity, 0.2 to 0.8 VDDQ | blocks | schematic | 25% | 2.40 / 3.90% | 4.24 / 5.95% | 1.46 / 2.69% | met |
-| DQS duty at the pad, worst cycle after the logic's correction of a ±15 ps phase skew | dqs | model codes, schematic writer | 50 ±3% | 51.33% | 48.96% | 51.68% | met |
-| Fast ZQ update after a supply step from 0.70 to 0.665 V | blocks | model | 16 word clocks | 0 | 15 | 13 | met |
-| Wake to the first error-free word, 8 / 4 Gb/s | blocks | model | 32 word clocks | 23 / 23 | 23 / 23 | 23 / 23 | met |
+| Pull-up impedance at the logic's codes, +45, 0 and -45 mV comparator offset | zq | model codes, schematic driver | 48 ohm ±10% | 45.88 ohm | 45.61 ohm | 45.73 ohm | met |
+| Pull-down impedance at the logic's codes, +45, 0 and -45 mV comparator offset | zq | model codes, schematic driver | 48 ohm ±10% | 45.86 ohm | 45.97 ohm | 46.36 ohm | met |
+| Pull-up / pull-down incremental impedance with the tap on (project rows) | zq | model codes, schematic driver | 48 ohm ±10% | 47.53 / 47.98 ohm | 50.20 / 50.98 ohm | 46.90 / 47.70 ohm | met |
+| Pull-up / pull-down linearity, 0.2 to 0.8 VDDQ | zq | schematic | 25% | 2.44 / 3.93% | 4.27 / 5.98% | 1.49 / 2.72% | met |
+| Fast ZQ update after a supply step from 0.70 to 0.665 V, worst of 36 phases and three offsets | zq | model | 16 word clocks | 0 | 14 | 0 | met |
+| The logic's comparator sequence replayed on the replica, bridge and comparator: clocks that differ from the model (project row) | zq | schematic and model | 0 | 0 | 1 | 1 | open |
+| zq_error at +45 / -45 mV (project rows) | zq | model | 0 | 0 / 0 | 0 / 0 | 0 / 0 | met |
+| DQS duty at the pad, worst cycle after the logic's correction of a ±15 ps phase skew, ZQ codes of +45 and -45 mV | dqs | model codes, schematic writer | 50 ±3% | 51.33% | 49.06% | 51.66% | met |
+| Duty decisions of the DQS writer, detector, bridge and comparator that differ from the model's (project row) | duty_decision | schematic and model | 0 of 12 | 0 | 0 | 0 | met |
+| Wake to the first error-free word, 8 / 4 Gb/s | blocks | model | 32 word clocks | 24 / 24 | 23 / 23 (a2160a0) | 24 / 24 | met |
 | Trained codes changed by idle, wake or rate change | blocks | model | 0 | 0 | 0 | 0 | met |
 | Full ZQ calibrations started by a wake or rate change | blocks | model | 0 | 0 | 0 | 0 | met |
-| Logic bench failures (19 cases, 119 checks) / outputs unknown after reset | logic | model | 0 / 0 | 0 / 0 | | | met |
+| Drift of the block figures from the committed tt file (project row) | blocks | schematic | 0.1% | 0.0000% | | | met |
+| Logic bench failures (21 cases, 175 checks) / outputs unknown after reset | logic | model | 0 / 0 | 0 / 0 | | | met |
 | Strobe delay reach, full / half rate (project rows) | blocks | schematic | ≥ 245 / ≥ 495 ps | 341.4 / 765.8 ps | 482.0 / 1193.4 ps | 252.1 / 507.5 ps | met |
 | Largest strobe delay step, full / half rate (project rows) | blocks | schematic | ≤ 6 / ≤ 12 ps | 3.37 / 8.71 ps | 5.48 / 11.46 ps | 5.54 / 9.53 ps | met |
 
@@ -82,16 +89,17 @@ All figures are from one CI run (`bash .ci/run` on a clean clone of a2160a0).
 | Driver time outside 48 ohm ±10%, rise / fall (codes nearest a 240 ohm leg) | blocks | schematic | 3.1 / 3.3 ps | 7.8 / 4.5 ps | 3.0 / 4.9 ps |
 | Read window at the slicer clocks, beyond ±45 mV offsets | read | schematic | 0.682 UI | 0.657 UI | 0.700 UI |
 | Read voltage margin beyond ±45 mV offsets | read | schematic | 125.8 mV | 109.4 mV | 140.4 mV |
+| Setup slack before placement, slow / fast (make sta, 5% derate, ideal clocks, at ded530f) | sta | kit synthesis and OpenSTA | -37.40 ps / -4.20 ps, only read_fifo's rd_nibble input (signoff/pending) | | |
 | Read strobe code and gate position trained by the logic | read | model | 9, 8 UI | 2, 7 UI | 18, 8 UI |
-| ZQ codes of the logic on the model (pull-up / pull-down), 0 mV | blocks | model | 6 / 6 | 11 / 10 | 2 / 2 |
-| ZQ codes of the transistor replica search, +45 mV | blocks | schematic | 6 / 6 | 12 / 11 | 2 / 2 |
-| One fast ZQ step from an override | blocks | model | 16 word clocks | 16 | 16 |
+| ZQ codes of the logic on the model (pull-up / pull-down), +45 / 0 / -45 mV | zq | model | 7/7, 7/7, 7/7 | 12/11, 12/11, 13/12 | 3/3, 3/3, 3/3 |
+| One fast ZQ step from an override | zq | model | 20 word clocks | 20 | 20 |
 | Phase trim range early / late, largest step | blocks | schematic | 29.6 / 28.5 ps, 0.49 ps | 32.2 / 31.0 ps, 0.51 ps | 29.2 / 28.4 ps, 0.48 ps |
 | DQS duty, worst cycle before correction | dqs | schematic | 59.03% | 41.19% | 59.21% |
 
 The bit counts prove no error rate: the simulation has no noise, and 160 bits are 160 bits. The
-model's eyes are estimates with no noise or jitter in them. The impedance rows take, of the two
-comparator offset signs, the impedance farther from 48 ohm. The ZQ codes, the DQS phase codes
+model's eyes are estimates with no noise or jitter in them. The impedance rows take, of the three
+comparator offsets, the impedance farther from 48 ohm. The ZQ target is 3% strong, so that the
+run-state impedance with the tap on also fits the band. The ZQ codes, the DQS phase codes
 and the read strobe code and gate come from the logic running on the model at the bench's corner,
 from figures the same bench measured there (the read bench's power-up takes the ZQ and duty
 figures of a tt blocks run, signoff/pending). The DQS duty is measured over four cycles in each of
@@ -99,8 +107,8 @@ the eight cases, one phase skewed alone by +15 or -15 ps, at the codes that the 
 +45 mV and with -45 mV of comparator offset. The wake rows are taken at 0.665 V with +45 mV of
 offset and every phase skewed, so that each trained code sits away from its reset value. The dqs
 bench also runs the DQS writer into the duty detector, bridge and comparator on transistors and
-compares their decisions with the model's. At tt the supply step moves no ZQ code,
-so the update row reads 0 there. The flow rows of the specification wait for the logic's
+compares their decisions with the model's (duty_decision bench). At tt and ff the supply step
+moves no ZQ code, so the update row reads 0 there. The flow rows of the specification wait for the logic's
 OpenROAD flow; each is in signoff/pending with its reason.
 
 ## Running it
@@ -117,9 +125,13 @@ On a fresh machine these two commands do all the set-up:
 | `make lane` | builds the Python environment and the ser8to4 netlist, then runs the main job: the write lane at the typical corner |
 | `make test` | the same set-up, the unit tests, then `signoff run signoff/tolzq.toml` over every corner, the logic bench and the three planted faults |
 
-`make read`, `make blocks` and `make dqs` run the read lane, the block characterisation (with
-the logic on the model and the impedance rows) and the DQS duty bench at tt, and `make logic` runs
-the logic bench (the self-checking cases around the model and the Icarus reset test). `make
+`make read`, `make blocks`, `make zq`, `make dqs` and `make duty-decision` run the read lane,
+the block characterisation (with the logic's wake on the model), the ZQ bench (legs, bridge,
+comparator, the logic's search and fast update on the model, the replay of its comparator sequence
+on transistors and the impedance rows), the DQS duty bench and the duty decision deck at tt, and
+`make logic` runs the logic bench (the self-checking cases around the model and the Icarus reset
+test). `make sta` runs the kit's stock synthesis of the logic and times it with OpenSTA at the slow
+and fast corners before placement (doc/logic.md, Timing before placement). `make
 training-plot` draws doc/plots/training.png from one model run at tt. `make
 crosstalk` runs the write lane at ss with the aggressors bit-aligned and offset by UI/4 and UI/2,
 and `make deemphasis-off` runs it at ss with the tap off (results in doc/lane.md). `make
@@ -127,8 +139,8 @@ delay-sweep` runs the blocks bench with every code of the strobe delay line at b
 `make dcc-sweep` with every code of the phase trim.
 `bash .ci/run` is what CI runs.
 
-Tools used where they lie: ngspice 45, Yosys with read_slang, Icarus Verilog 13, the ASAP7 kit under
-$PDK_ROOT and Python 3 with numpy, matplotlib, pytest and pytest-xdist (installed by the Makefile
+Tools used where they lie: ngspice 45, Yosys with read_slang, Icarus Verilog 13, OpenSTA and
+OpenROAD-flow-scripts under $FLOW_HOME, the ASAP7 kit under $PDK_ROOT and Python 3 with numpy, matplotlib, pytest and pytest-xdist (installed by the Makefile
 into build/venv).
 
 ## Layout
