@@ -364,7 +364,9 @@ exist yet.
      - Every pass of the fast update rechecks both flip taps, and a step waits for both codes'
        readings to agree.
      - zq bench at tt, ss and ff: supply step from 0.70 to 0.665 V at all 36 phases and at +45, 0
-       and -45 mV, the worst printed (row zq_fast_update).
+       and -45 mV, the worst printed (row zq_fast_update): 0, 14 and 0 word clocks in the CI run
+       of 7f10eb8 (model, from the bench's block figures). The 12 clocks aimed at are not reached
+       at ss (doc/notes/zq-fast-update.md, attempts 5 to 7).
    * - DR39
      - An open or shorted reference after a good calibration walked the live codes to an end
        before zq_error froze them.
@@ -401,7 +403,9 @@ exist yet.
      - A decision deck with the DQS writer, duty_detector, bridge and comparator; the dqs bench at
        the ZQ codes found at +45 and -45 mV.
      - duty_decision bench at three corners against the model's decisions (row
-       duty_decision_mismatches); dqs bench at both offsets.
+       duty_decision_mismatches): 0 of 12 at tt, ss and ff in the CI run of 7f10eb8, with the
+       model's average 0.019 mV (tt) and 0.065 mV (ss) from its threshold at the closest point;
+       dqs bench at both offsets, worst cycle 51.33%, 49.06% and 51.66% (schematic writer).
    * - DR44
      - The read slicer's aperture is 14.0 ps at ss against a 10 ps budget; only tt was quoted.
      - low
