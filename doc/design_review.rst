@@ -403,8 +403,9 @@ exist yet.
      - A decision deck with the DQS writer, duty_detector, bridge and comparator; the dqs bench at
        the ZQ codes found at +45 and -45 mV.
      - duty_decision bench at three corners against the model's decisions (row
-       duty_decision_mismatches): 0 of 12 at tt, ss and ff in the CI run of 7f10eb8, with the
-       model's average 0.019 mV (tt) and 0.065 mV (ss) from its threshold at the closest point;
+       duty_decision_mismatches): 0 of 12 at tt, ss and ff in the CI run of 7f10eb8; in the
+       bench's runs at ae829c3 the model's average lay 0.019 mV (tt) and 0.065 mV (ss) from its
+       threshold at the closest point;
        dqs bench at both offsets, worst cycle 51.33%, 49.06% and 51.66% (schematic writer).
    * - DR44
      - The read slicer's aperture is 14.0 ps at ss against a 10 ps budget; only tt was quoted.
