@@ -1,19 +1,3 @@
-"""DQS duty at the pad at the phase codes that the duty loop finds on the model, with each phase
-skewed alone by +15 ps and -15 ps and the comparator at +45 mV and at -45 mV of offset (bench dqs),
-and the duty detector, bridge and comparator on transistors against the model's decisions (bench
-duty_decision).
-
-The driver codes of each offset sign are those of the logic's ZQ search on the model at that
-offset, and the duty loop runs on the model at the same offset. The codes it ends on are run on
-transistors, and duty_pct is the worst cycle of either sign at VDDQ/2 on the pad.
-The duty_decision bench runs scripts/duty_decision.py: the writer into the detector, bridge and
-comparator at the trained codes of a case with every phase skewed, whose comparator decisions are
-compared with the model's.
-
-With TOLZQ_DUTY_PATTERNS set (mux or plan) the code-0 run takes every skewed case, and the codes of
-scripts/duty_search.py's search with those patterns on the same characterisation are printed beside
-them.
-"""
 import os
 import resource
 from concurrent.futures import ThreadPoolExecutor

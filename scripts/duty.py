@@ -1,8 +1,3 @@
-"""Per-cycle duty of a strobe waveform: each cycle runs from a rising crossing of the level to the
-next, and its high time ends at the falling crossing between them.
-
-Times are in seconds, levels in volts, duty in percent.
-"""
 from dataclasses import dataclass
 
 import numpy as np

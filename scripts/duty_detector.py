@@ -1,9 +1,3 @@
-"""Duty detector figures from benches/duty_detector.sp: gain of the average against duty, ripple
-bound for a square pad and settling time.
-
-The deck's files hold volts, amperes, hertz and seconds; gain comes out in mV per % of duty, the
-offset and ripple in mV and the settling time in ns.
-"""
 import math
 
 import numpy as np

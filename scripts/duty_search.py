@@ -1,19 +1,3 @@
-"""Duty search on the phase codes, standing in for the duty_loop logic.
-
-Readings come from pad crossing times at VDDQ/2, not from the detector. The pad edges of the DQS
-writer are taken from transistor runs at code 0: 1010 and 0101, which between them hold a rising
-and a falling edge at each of the four window boundaries, and 1010 again with each phase 15 ps
-early and late (Response). A code moves its phase by tx_dcc's delay change at that code, and the
-pad edges follow that phase's timing as the skewed runs show. A pattern's average is its high
-time over its period, and a reading is the difference of two patterns' averages in mV through
-the detector gain. The comparator decides the sign of a reading to within half a bridge tap
-either way, and the search keeps the worst of the codes it could end on over that band.
-
-Not simulated: the detector's settling and ripple, the comparator and its decisions, and 0101
-with a skew or any pattern at a code other than 0.
-
-Times are in ps, readings in mV, duty in %, codes are signed integers.
-"""
 from dataclasses import dataclass
 
 import numpy as np
