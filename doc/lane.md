@@ -148,18 +148,22 @@ without junction areas, so the eyes are those of that driver, not of the lane ab
 
 ## Simulation cost
 
-CPU time of one ngspice thread as the bench prints it (bench_cpu_s, Icarus included), from one CI
-run (`bash .ci/run` on a clean clone of a2160a0 with an empty HOME, nothing else running).
+CPU time of one ngspice thread as the bench prints it (bench_cpu_s, Icarus included), from the CI
+run of 7f10eb8 (`bash .ci/run` on a clean clone with an empty HOME, nothing else running). That
+run stopped the lane at tt and ss and the blocks bench at ss at their 20-minute time-outs, so the
+lane's figures and the blocks bench's ss figure are from the run of a2160a0.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| lane (legs, bridge, comparator, ZQ on the model, forced pad, pulses, lane_edge, lane, model eye) | 948 s | 882 s | 1001 s |
-| read (read pulses, delay spread through the channel, slicer timing, training on the model, read) | 780 s | 749 s | 797 s |
-| blocks (legs, bridge, driver impedance, comparator, ZQ cross-check, delay line, phase trim, detector, pulses, logic on the model) | 913 s | 1036 s | 948 s |
-| dqs (legs, bridge, comparator, detector, dcc, writer at code 0, duty loop on the model, writer at the found codes) | 371 s | 364 s | 387 s |
-| logic (19 cases on the model and the reset test, no corners) | 132 s | | |
+| lane (legs, bridge, comparator, ZQ on the model, forced pad, pulses, lane_edge, lane, model eye), a2160a0 | 948 s | 882 s | 1001 s |
+| read (read pulses, delay spread through the channel, slicer timing, training on the model, read) | 852.5 s | 835.7 s | 884.3 s |
+| blocks (legs, driver impedance, comparator, delay line, phase trim, detector, pulses, logic on the model) | 1278.3 s | 1036 s (a2160a0) | 1247.9 s |
+| zq (legs by code and supply, bridge, comparator offset and flips, the logic's search and fast update on the model, replay, driver at its codes) | 712.2 s | 731.1 s | 657.6 s |
+| dqs (legs, bridge, comparator, detector, dcc, writer at code 0, duty loop on the model, writer at the found codes) | 612.4 s | 753.9 s | 691.7 s |
+| duty_decision (DQS writer, detector, bridge and comparator at the trained codes against the model) | 1281.7 s | 1182.1 s | 1691.4 s |
+| logic (21 cases on the model and the reset test, no corners) | 254.5 s | | |
 
-`signoff run` runs the benches (1454 s on 8 cores) and then the three planted faults in parallel
-(1261 s): the lane at tt, the logic bench, and the blocks bench at three corners. With the unit
-tests (115 s on 8 workers) the whole run took 2848 s, over the 30 minutes that CI aims at. Every
-transistor bench is over its share of CPU a corner (signoff/pending, bench_cpu).
+The unit tests took 691 s on 8 workers, `signoff run`'s benches 2565 s and the three planted
+faults 1043 s, 4330 s in all, well over the 30 minutes that CI aims at. With six benches running
+at once the machine's load was about 10, and the lane and the blocks bench ran past 20 minutes of
+wall time, so their time-outs are now 40 minutes (signoff/pending, bench_cpu).
