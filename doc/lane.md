@@ -167,3 +167,6 @@ The unit tests took 691 s on 8 workers, `signoff run`'s benches 2565 s and the t
 faults 1043 s, 4330 s in all, well over the 30 minutes that CI aims at. With six benches running
 at once the machine's load was about 10, and the lane and the blocks bench ran past 20 minutes of
 wall time, so their time-outs are now 40 minutes (signoff/pending, bench_cpu).
+Alone on the machine, `signoff sim signoff/tolzq.toml lane --corner tt` on 366fa9b took 1059.9
+CPU-s and 17 minutes of wall time, with every lane row met at tt (eye 343.22 mV and 0.8154 UI,
+0 errors in 160 bits, schematic).
