@@ -166,7 +166,8 @@ lane's figures and the blocks bench's ss figure are from the run of a2160a0.
 The unit tests took 691 s on 8 workers, `signoff run`'s benches 2565 s and the three planted
 faults 1043 s, 4330 s in all, well over the 30 minutes that CI aims at. With six benches running
 at once the machine's load was about 10, and the lane and the blocks bench ran past 20 minutes of
-wall time, so their time-outs are now 40 minutes (signoff/pending, bench_cpu).
+wall time, so their time-outs are now 40 minutes for the lane and 60 for blocks (signoff/pending, bench_cpu).
 Alone on the machine, `signoff sim signoff/tolzq.toml lane --corner tt` on 366fa9b took 1059.9
 CPU-s and 17 minutes of wall time, with every lane row met at tt (eye 343.22 mV and 0.8154 UI,
-0 errors in 160 bits, schematic).
+0 errors in 160 bits, schematic). The blocks bench at ss took 1928.4 CPU-s and 23 minutes the same way, with
+every row of its corner met.
