@@ -51,9 +51,11 @@ The transistor figures come from the schematic (ngspice, the kit's device models
 on every FinFET, cwire on every local net) in the benches of `signoff run signoff/tolzq.toml`;
 doc/lane.md has the benches and more figures. The model figures come from the real-number model
 running the logic at the same corner, on the block figures that the same bench measured there.
-The write lane's rows are from the CI run of a2160a0 (`bash .ci/run` on a clean clone), and every
-other row from the CI run of 7f10eb8, in which the lane at tt and ss and the blocks bench at ss ran
-past their time-outs (signoff/pending, bench_cpu); the blocks bench's ss column is from a2160a0.
+The rows of the zq, dqs, duty_decision, read and logic benches, and the blocks bench's tt and ff
+columns, are from the CI run of 7f10eb8 (`bash .ci/run` on a clean clone), in which the lane at tt
+and ss and the blocks bench at ss ran past their time-outs (signoff/pending, bench_cpu). The write
+lane's rows, the blocks bench's ss column and the DQS duty before correction are from the CI run of
+a2160a0. The blocks bench's tt and ff strobe and phase-trim figures were the same in both runs.
 
 | Row | Bench | Source | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|---|
