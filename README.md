@@ -106,7 +106,10 @@ and the read strobe code and gate come from the logic running on the model at th
 from figures the same bench measured there (the read bench's power-up takes the ZQ and duty
 figures of a tt blocks run, signoff/pending). The DQS duty is measured over four cycles in each of
 the eight cases, one phase skewed alone by +15 or -15 ps, at the codes that the logic finds with
-+45 mV and with -45 mV of comparator offset. The wake rows are taken at 0.665 V with +45 mV of
++45 mV and with -45 mV of comparator offset; the row holds for bench phases of 50% duty with one
+phase skewed, since the loop corrects skew between phases and not a duty error common to every
+pulse (doc/logic.md, The loops). The read bench drives the DQS gate from a bench source placed
+from the trained gate position, because the gate retimer is not built. The wake rows are taken at 0.665 V with +45 mV of
 offset and every phase skewed, so that each trained code sits away from its reset value. The dqs
 bench also runs the DQS writer into the duty detector, bridge and comparator on transistors and
 compares their decisions with the model's (duty_decision bench). At tt and ff the supply step

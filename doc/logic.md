@@ -109,7 +109,10 @@ acted on at edge k+3. Every other path is a full clock.
 - duty_loop sets phase_code2 on 00111100 against 11110000, then moves phase_code1 and phase_code3
   together on 10101010 against 01010101 and apart on 00011110 against 01111000 (patterns by
   window, window 0 first). Each reading nulls the difference between a pattern and its mirror
-  through the detector average. An end code with no flip raises duty_error and restores the
+  through the detector average, so the loop corrects skew between the phases. A duty error common
+  to every pulse (a phase whose high time is not half its period, or the writer's own mismatch of
+  rising and falling edges) reads the same in a pattern and its mirror, and reaches the pad
+  uncorrected. An end code with no flip raises duty_error and restores the
   codes held at the start. duty_loop stores cmp_dec in a flop of its own and decides from that
   copy a clock later, and it works a reading out one registered step a clock over five clocks,
   because the whole chain does not fit in a word clock at the slow corner. The new code and
@@ -255,7 +258,9 @@ gate[2:0] UI) places rd_gate:
 
 - rd_gate_o rises just after clk_word edge n + 1 + gate[4:3], where n is the first edge that
   samples the window high, and it stays high for one word longer than the window.
-- The slice moves both edges of rd_gate_o later by rd_gate_ui_o = gate[2:0] UI.
+- rd_gate_ui_o = gate[2:0] is meant for a gate retimer on the quarter-rate phases, which is not
+  built: nothing in the slice moves rd_gate_o by it. The read bench places the gate from it with a
+  bench source.
 
 The extra word keeps the gate open over the last DQS edges when the gate has been placed early in
 the preamble. Nibbles from rx_deser2 are written into read_fifo on clk_rd and paired by deser4to8
