@@ -14,7 +14,10 @@ CELLS = ["tx_leg", "pad_esd", "comparator", "zq_bridge"]
 DECKS = ["benches/leg_dc.sp", "benches/replica_dc.sp", "benches/bridge_taps.sp", "benches/bridge_settle.sp",
          "benches/comparator_offset.sp", "benches/comparator_flip.sp", "benches/driver_dc.sp", "benches/zq_check.sp"]
 UPDATE_SUPPLIES = (0.70, 0.665)  # the fast update's supply step
-WORKERS = 3
+# Which flip tap the supply step moves, and whether a code moves with it, depends on the offset, so
+# the update also runs at every odd millivolt of a 3-sigma offset of either sign.
+UPDATE_GRID_MV = tuple(float(mv) for mv in range(-45, 46, 2))
+WORKERS = 4
 OFFSET_TOLERANCE_MV = 1.0  # a measured offset this far from its target is a failed line fit
 
 # Flop timing is looked up at the word clock's 15 ps edge (12 ps from 10% to 90%), at 2.88 fF on a
@@ -140,23 +143,48 @@ def report_replays(signs, dvts, jobs, taps, vdd):
 
 # FAST UPDATE ON THE MODEL
 
-def updates(binary, path, folder, offsets):
-    worst, one_step, failed = 0.0, 0.0, []
-    for sign, offset_mv in offsets.items():
-        settled = zq.sequence(binary, path, folder, UPDATE_SUPPLIES[1], offset_mv, f"zq_settled_{sign}")
-        if settled["zq_error"]:
-            failed.append(f"{sign}: the search at {UPDATE_SUPPLIES[1]} V ended with zq_error")
-        figures, failures = zq.update(binary, path, folder, offset_mv, settled, f"zq_update_{sign}", UPDATE_SUPPLIES)
-        failed += [f"{sign}: {text}" for text in failures]
+def grid_name(offset_mv):
+    return f"{'m' if offset_mv < 0 else 'p'}{abs(offset_mv):g}".replace(".", "_")
+
+
+def update_at(binary, path, folder, offset_mv, name):
+    failed = []
+    settled = zq.sequence(binary, path, folder, UPDATE_SUPPLIES[1], offset_mv, f"zq_settled_{name}")
+    if settled["zq_error"]:
+        failed.append(f"{name}: the search at {UPDATE_SUPPLIES[1]} V ended with zq_error")
+    figures, failures = zq.update(binary, path, folder, offset_mv, settled, f"zq_update_{name}", UPDATE_SUPPLIES)
+    return settled, figures, failed + [f"{name}: {text}" for text in failures]
+
+
+def updates(binary, path, folder, offsets, pool):
+    jobs = {sign: pool.submit(update_at, binary, path, folder, offset_mv, sign) for sign, offset_mv in offsets.items()}
+    grid = {offset_mv: pool.submit(update_at, binary, path, folder, offset_mv, f"grid_{grid_name(offset_mv)}")
+            for offset_mv in UPDATE_GRID_MV}
+    worst, worst_offset, one_step, failed = 0.0, None, 0.0, []
+    for sign, job in jobs.items():
+        settled, figures, failures = job.result()
+        failed += failures
         print(f"zq_update_settled_pu_code_{sign} = {settled['pu_code']}")
         print(f"zq_update_settled_pd_code_{sign} = {settled['pd_code']}")
         for phase, clocks in enumerate(figures["phases"]):
             print(f"zq_update_clocks_phase{phase}_{sign} = {clocks:.0f}")
         print(f"zq_update_clocks_{sign} = {figures['worst']:.0f}")
         print(f"zq_one_step_clocks_{sign} = {figures['one_step']:.0f}")
-        worst, one_step = max(worst, figures["worst"]), max(one_step, figures["one_step"])
+        one_step = max(one_step, figures["one_step"])
+        if worst_offset is None or figures["worst"] > worst:
+            worst, worst_offset = figures["worst"], offsets[sign]
+    for offset_mv, job in grid.items():
+        settled, figures, failures = job.result()
+        failed += failures
+        name = grid_name(offset_mv)
+        print(f"zq_update_settled_pu_code_{name} = {settled['pu_code']}")
+        print(f"zq_update_settled_pd_code_{name} = {settled['pd_code']}")
+        print(f"zq_update_clocks_{name} = {figures['worst']:.0f}")
+        if figures["worst"] > worst:
+            worst, worst_offset = figures["worst"], offset_mv
     for text in failed:
         print(f"model check failed: {text}")
+    print(f"zq_update_worst_offset_mv = {worst_offset:.3f}")
     print(f"zq_update_clocks = {worst:.0f}")
     print(f"zq_one_step_clocks = {one_step:.0f}")
     print(f"zq_update_failures = {len(failed)}")
@@ -173,5 +201,5 @@ def run(folder, vdd):
         jobs = replays(folder, vdd, signs, dvts, flop, pool)
         driven = pool.submit(zq.drivers, folder, {sign: signs[sign] for sign in zq.ROW_SIGNS}, 1)
         impedance(driven.result())
-        updates(binary, path, folder, offsets)
+        updates(binary, path, folder, offsets, pool)
         report_replays(signs, dvts, jobs, taps, vdd)

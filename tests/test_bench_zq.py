@@ -1,4 +1,5 @@
 import re
+from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
@@ -13,7 +14,7 @@ def figures(text):
     return {m.group(1): float(m.group(2)) for m in re.finditer(r"(?m)^(\w+) = ([-+0-9.eE]+)$", text)}
 
 
-def stand_ins(monkeypatch, by_offset, settled_error=0, failures=()):
+def stand_ins(monkeypatch, by_offset, settled_error=0, failures=(), grid=(([5], 12))):
     calls = []
 
     def sequence(binary, path, folder, vdd, offset_mv, name, traced=False):
@@ -22,38 +23,64 @@ def stand_ins(monkeypatch, by_offset, settled_error=0, failures=()):
 
     def update(binary, path, folder, offset_mv, settled, name, supplies):
         calls.append(("update", supplies, offset_mv, settled["pu_code"]))
-        phases, one_step = by_offset[offset_mv]
+        phases, one_step = by_offset.get(offset_mv, grid)
         return {"phases": phases, "worst": max(phases), "one_step": one_step}, list(failures)
     monkeypatch.setattr(bench_zq.zq, "sequence", sequence)
     monkeypatch.setattr(bench_zq.zq, "update", update)
     return calls
 
 
+def run_updates(offsets):
+    with ThreadPoolExecutor(2) as pool:
+        bench_zq.updates("tb.vvp", "p.txt", "folder", offsets, pool)
+
+
 @pytest.mark.parametrize("order", [(45.0, 0.0, -45.0), (-45.0, 0.0, 45.0)])
 def test_updates_print_the_worst_offset_either_way(monkeypatch, capsys, order):
     by_offset = {order[0]: ([9, 15, 11], 16), order[1]: ([3, 4, 5], 12), order[2]: ([7, 8, 14], 14)}
     calls = stand_ins(monkeypatch, by_offset)
-    bench_zq.updates("tb.vvp", "p.txt", "folder", OFFSETS)
+    run_updates(dict(zip(OFFSETS, order)))
     found = figures(capsys.readouterr().out)
     assert (found["zq_update_clocks"], found["zq_one_step_clocks"], found["zq_update_failures"]) == (15, 16, 0)
-    assert found["zq_update_clocks_zero"] == 5
+    assert found["zq_update_clocks_zero"] == 5 and found["zq_update_worst_offset_mv"] == order[0]
     # the settled codes come from a search at the stepped supply
     assert ("sequence", 0.665, 45.0) in calls and ("update", (0.70, 0.665), -45.0, 9) in calls
+
+
+@pytest.mark.parametrize("slow", [-41.0, 25.0])
+def test_a_slow_offset_of_the_grid_sets_the_worst(monkeypatch, capsys, slow):
+    by_offset = {45.0: ([9, 11], 12), 0.0: ([14, 3], 12), -45.0: ([13, 2], 12), slow: ([45, 8], 20), -slow: ([17, 2], 12)}
+    calls = stand_ins(monkeypatch, by_offset)
+    run_updates(OFFSETS)
+    found = figures(capsys.readouterr().out)
+    assert (found["zq_update_clocks"], found["zq_update_worst_offset_mv"], found["zq_one_step_clocks"]) == (45, slow, 12)
+    assert found[f"zq_update_clocks_{bench_zq.grid_name(slow)}"] == 45
+    assert found[f"zq_update_clocks_{bench_zq.grid_name(-slow)}"] == 17
+    # every odd millivolt from -45 to +45 besides the three measured offsets, each searched at 0.665 V
+    ran = sorted(call[2] for call in calls if call[0] == "update")
+    assert ran == sorted([45.0, 0.0, -45.0] + [float(mv) for mv in range(-45, 46, 2)])
+    assert sum(call[:2] == ("sequence", 0.665) for call in calls) == len(ran)
+
+
+def test_grid_names():
+    assert [bench_zq.grid_name(mv) for mv in (-45.0, 3.0, -0.5)] == ["m45", "p3", "m0_5"]
 
 
 def test_failed_checks_and_a_settling_error_are_counted(monkeypatch, capsys):
     by_offset = {offset: ([5, 6], 16) for offset in (45.0, 0.0, -45.0)}
     stand_ins(monkeypatch, by_offset, settled_error=1, failures=["zq_update: phase 3 ended at 10/8"])
-    bench_zq.updates("tb.vvp", "p.txt", "folder", OFFSETS)
+    run_updates(OFFSETS)
     text = capsys.readouterr().out
-    assert figures(text)["zq_update_failures"] == 6
+    runs = 3 + len(bench_zq.UPDATE_GRID_MV)
+    assert figures(text)["zq_update_failures"] == 2 * runs
     assert "model check failed: neg: zq_update: phase 3 ended at 10/8" in text
+    assert "model check failed: grid_m41: zq_update: phase 3 ended at 10/8" in text
 
 
 def test_updates_run_at_the_measured_offsets(monkeypatch, capsys):
     measured = {"pos": 44.969, "zero": 0.0, "neg": -45.031}
     calls = stand_ins(monkeypatch, {offset: ([5], 12) for offset in measured.values()})
-    bench_zq.updates("tb.vvp", "p.txt", "folder", measured)
+    run_updates(measured)
     assert ("sequence", 0.665, 44.969) in calls and ("update", (0.70, 0.665), -45.031, 9) in calls
 
 
