@@ -606,7 +606,7 @@ module tolzq_tb;
   // phase K the supply steps from vdd to vdd_step just after the rising edge K clocks after the
   // schedule's start, clock 0, and returns once the codes have settled. zq_update_clocks_phaseK
   // is the first clock from which both codes stay at the settled codes.
-  localparam int UpdatePeriod = 36;
+  localparam int UpdatePeriod = 42;
   localparam int UpdateWatch  = 120;            // word clocks watched after a step
   localparam int ReturnWatch  = 300;            // word clocks for the codes to come back
 
@@ -617,7 +617,7 @@ module tolzq_tb;
 
   task automatic run_zq_update;
     int unsigned last_off, worst;
-    int steps, most_steps, back;
+    int steps, most_steps, back, returned, worst_return;
     logic [3:0] pu_before, pd_before, pu_last, pd_last;
     if (settled_pu < 0 || settled_pd < 0)
       $fatal(1, "zq_update needs +settled_pu and +settled_pd from a search at the stepped supply");
@@ -628,6 +628,7 @@ module tolzq_tb;
     pd_before = pd_code;
     worst = 0;
     most_steps = 0;
+    worst_return = 0;
     for (int phase = 0; phase < UpdatePeriod; phase++) begin
       sync_update();
       wait_clocks(phase);
@@ -655,11 +656,14 @@ module tolzq_tb;
       // back to the first supply
       vdd = vdd_v;
       back = 0;
+      returned = 0;
       for (int n = 0; n < ReturnWatch && back < 100; n++) begin
         @(posedge clk);
         #1;
         back = (pu_code == pu_before && pd_code == pd_before) ? back + 1 : 0;
+        if (back == 1) returned = n + 1;
       end
+      if (back >= 100 && returned > worst_return) worst_return = returned;
       check(back >= 100, $sformatf("phase %0d: the codes did not return to %0d/%0d", phase, pu_before, pd_before));
     end
     $display("zq_update_pu_before = %0d", pu_before);
@@ -671,6 +675,7 @@ module tolzq_tb;
     $display("zq_update_code_steps = %0d", most_steps);
     $display("zq_update_phases = %0d", UpdatePeriod);
     $display("zq_update_clocks = %0d", worst);
+    $display("zq_update_return_clocks = %0d", worst_return);
     one_step_recovery();
   endtask
 

@@ -32,7 +32,6 @@ module zq_cal (
   localparam logic [1:0] SelVmid   = 2'd0;
   localparam logic [1:0] SelZq     = 2'd1;
   localparam logic [1:0] SelZqd    = 2'd2;
-  localparam logic [3:0] PassSlots = 4'd9;
 
   // MODES
   localparam logic [2:0] Idle       = 3'd0;
@@ -69,7 +68,7 @@ module zq_cal (
   localparam int         DownLower       = 6;
   localparam int         Restore         = 7;
 
-  localparam int         IssueBits       = 21;
+  localparam int         IssueBits       = 20;
 
   // STATE
   logic [2:0] mode_q, mode_d;
@@ -84,11 +83,10 @@ module zq_cal (
   logic [2:0] kind_q, kind_d, kind1_q, kind2_q;
   logic       dec_q;
 
-  // What each comparison in flight reads, if it is still valid: a one-hot reading, a reading one
-  // tap up, a flip-tap check or an end reading at the present codes. Stage 0 was issued at the last
-  // edge and the got stage is read with dec_q.
+  // What each comparison in flight reads, if it is still valid: a one-hot reading, a flip-tap
+  // check or an end reading at the present codes. Stage 0 was issued at the last edge and the got
+  // stage is read with dec_q.
   logic [7:0] node0_q, node0_d, node1_q, node1_d, got_node_q, got_node_d;
-  logic [7:0] spec0_q, spec0_d, spec1_q, spec1_d;
   logic [3:0] vmid0_q, vmid0_d, vmid1_q, vmid1_d, got_vmid_q, got_vmid_d;
   logic       end0_q, end0_d, end1_q, end1_d, got_end_q, got_end_d;
   logic       got_dir_q, got_top_q;
@@ -104,9 +102,9 @@ module zq_cal (
   logic [3:0] found_pu_q, found_pu_d;
 
   logic [5:0] flip0_q, flip0_d, flip1_q, flip1_d;
-  // each flip tap from two below to three above, so that no adder follows a decision
-  logic [5:0] flip0_less2_q, flip0_less_q, flip0_more_q, flip0_more2_q, flip0_more3_q;
-  logic [5:0] flip1_less2_q, flip1_less_q, flip1_more_q, flip1_more2_q, flip1_more3_q;
+  // each flip tap from two below to two above, so that no adder follows a decision
+  logic [5:0] flip0_less2_q, flip0_less_q, flip0_more_q, flip0_more2_q;
+  logic [5:0] flip1_less2_q, flip1_less_q, flip1_more_q, flip1_more2_q;
   logic       flip0_top_q, flip0_bottom_q, flip1_top_q, flip1_bottom_q;   // one move from an end of the bridge
   logic [3:0] pu_q, pu_d, pd_q, pd_d;      // driver codes
   logic [3:0] good_pu_q, good_pu_d, good_pd_q, good_pd_d;   // the last codes that read settled
@@ -125,11 +123,11 @@ module zq_cal (
   logic [3:0] inside_q, inside_d;          // {direction, top end}: end tap reads inside, a step may go
   logic [3:0] beyond_q, beyond_d;          // {direction, phase}: latest end reading outside
   logic [3:0] ask_q, ask_d;                // {phase, lower}: flip-tap checks asked for
-  logic [3:0] spec_q, spec_d;              // {wanted, direction, next code, phase}: a reading one tap up
   logic [1:0] end_chop_q, end_chop_d;
   logic [3:0] slot_q, slot_d;
-  logic [1:0] lap_q, lap_d;                // pass count: the pass's flip-tap check, phase and tap
+  logic [1:0] lap_q, lap_d;                // pass count: the passes that check a flip tap's other side
   logic       round_q, round_d;
+  logic       lean_q, lean_next;            // the last flip-tap move was down
 
   // HELPERS
   function automatic logic [5:0] shifted(logic [5:0] tap, logic down);
@@ -240,23 +238,51 @@ module zq_cal (
     endcase
   endfunction
 
+  // PASS
+  // A supply fall moves a flip tap at or below the middle tap down and one above it up, so each
+  // pass checks that side of both flip taps, and one pass in two checks the other side of one of
+  // them. Each node is read in chop 0 and then chop 1, as the full search reads it, so that the
+  // bridge settles into a reading from the tap it settles from in the search.
+  localparam logic [3:0] LastSlot = 4'd11;
+
+  function automatic logic present(logic [3:0] slot, logic [1:0] lap);
+    return !(slot == 4'd7 && lap != 2'd3) && !(slot == 4'd9 && lap != 2'd1);
+  endfunction
+
+  // {kind, direction, next code, phase, one tap below}
+  function automatic logic [6:0] pass_entry(logic [3:0] slot, logic [1:0] falls_low);
+    case (slot)
+      4'd0:    return {KindNode, 1'b1, 1'b1, 1'b0, 1'b0};
+      4'd1:    return {KindNode, 1'b1, 1'b1, 1'b1, 1'b0};
+      4'd2:    return {KindNode, 1'b0, 1'b0, 1'b0, 1'b0};
+      4'd3:    return {KindNode, 1'b0, 1'b0, 1'b1, 1'b0};
+      4'd4:    return {KindNode, 1'b1, 1'b0, 1'b0, 1'b0};
+      4'd5:    return {KindNode, 1'b1, 1'b0, 1'b1, 1'b0};
+      4'd6:    return {KindVmid, 1'b0, 1'b0, 1'b0, falls_low[0]};
+      4'd7:    return {KindVmid, 1'b0, 1'b0, 1'b0, !falls_low[0]};
+      4'd8:    return {KindVmid, 1'b0, 1'b0, 1'b1, falls_low[1]};
+      4'd9:    return {KindVmid, 1'b0, 1'b0, 1'b1, !falls_low[1]};
+      4'd10:   return {KindNode, 1'b0, 1'b1, 1'b0, 1'b0};
+      default: return {KindNode, 1'b0, 1'b1, 1'b1, 1'b0};
+    endcase
+  endfunction
+
   // FAST SCHEDULE
-  // A pass reads every code and phase once and makes one flip-tap check, which turns through both
-  // phases at the flip tap and one tap below over four passes. Flip-tap checks that a reading or a
-  // step asked for, the reading one tap up after a split, end taps that a step waits for, and
-  // readings that a step or a moved flip tap took away go first, and the pass resumes after them.
+  // A pass reads every code and phase once and checks both flip taps. Flip-tap checks that a moved
+  // flip tap asked for, end taps that a step waits for, and readings that a step or a moved flip
+  // tap took away go first, and the pass resumes after them.
   // The choice follows the state as this clock leaves it, so that an ask or a step is served by
   // the next comparison.
   function automatic logic [IssueBits-1:0] pick(
-      logic [3:0] code_ends, logic [7:0] seen, logic [7:0] above, logic [3:0] ask, logic [3:0] spec,
+      logic [3:0] code_ends, logic [7:0] seen, logic [7:0] above, logic [3:0] ask,
       logic [3:0] ends, logic [7:0] pend, logic [3:0] pend_vmid, logic [1:0] pend_end, logic pu_under,
-      logic pu_over, logic pd_under, logic pd_over, logic update, logic [3:0] slot, logic [1:0] lap,
-      logic [1:0] end_chop);
-    logic       urgent, waiting, spec_pick;
+      logic pu_over, logic pd_under, logic pd_over, logic update, logic [3:0] slot, logic [1:0] falls_low,
+      logic [1:0] end_chop, logic lean_above);
+    logic       urgent, waiting;
     logic [2:0] kind;
     logic [9:0] source;
     logic [1:0] want_pu, want_pd;
-    logic [7:0] missing, below, completes;
+    logic [7:0] missing, below, completes, order;
     logic [3:0] asked;
     logic       end_up, end_down;
     logic       dir, next, phase, lower, top;
@@ -281,7 +307,6 @@ module zq_cal (
 
     urgent    = 1'b1;
     kind      = KindNode;
-    spec_pick = 1'b0;
     dir       = 1'b0;
     next      = 1'b0;
     phase     = 1'b0;
@@ -296,14 +321,6 @@ module zq_cal (
         4'b?100: phase = 1'b1;
         default: begin phase = 1'b1; lower = 1'b1; end
       endcase
-    end else if (spec >= 4'b1000) begin
-      // After a flip-tap check asked for by a split pair, the phase above is read again one tap
-      // up, where it will read if the check moves the flip tap; if the tap holds, the reading is
-      // stale and is dropped.
-      spec_pick = 1'b1;
-      dir       = (spec & 4'b0100) != '0;
-      next      = (spec & 4'b0010) != '0;
-      phase     = (spec & 4'b0001) != '0;
     end else if (end_up || end_down) begin
       // end taps that a wanted step waits for
       kind  = KindEnd;
@@ -314,10 +331,13 @@ module zq_cal (
       else
         top = want_pd != '0 ? top_end(1'b1, want_pd) : pd_top;
     end else if (missing != '0) begin
-      // Readings that a step or a moved flip tap took away, next codes first. A reading whose
-      // partner in the other phase reads below goes ahead, since it may complete a rule that
-      // needs both phases.
-      casez (completes != '0 ? completes : missing)
+      // Readings that a step or a moved flip tap took away. A reading whose partner in the other
+      // phase reads below goes ahead, since it may complete a rule that needs both phases. Then go
+      // the readings that the last flip-tap move turns: above after a move down, below after one up.
+      order = completes != '0 ? completes : missing;
+      if (completes == '0)
+        order = (order & (lean_above ? 8'hC3 : 8'h3C)) != '0 ? order & (lean_above ? 8'hC3 : 8'h3C) : order;
+      casez (order)
         8'b????_?1??: next = 1'b1;
         8'b????_10??: begin next = 1'b1; phase = 1'b1; end
         8'b????_00?1: ;
@@ -330,37 +350,30 @@ module zq_cal (
     end else begin
       // the pass
       urgent = 1'b0;
-      case (slot)
-        4'd0: phase = 1'b0;
-        4'd1: phase = 1'b1;
-        4'd2: begin next = 1'b1; end
-        4'd3: begin next = 1'b1; phase = 1'b1; end
-        4'd4: begin kind = KindVmid; phase = (lap & 2'b01) != '0; lower = (lap & 2'b10) != '0; end
-        4'd5: dir = 1'b1;
-        4'd6: begin dir = 1'b1; phase = 1'b1; end
-        4'd7: begin dir = 1'b1; next = 1'b1; end
-        default: begin dir = 1'b1; next = 1'b1; phase = 1'b1; end
-      endcase
+      {kind, dir, next, phase, lower} = pass_entry(slot, falls_low);
       // at the end code there is no next code to read, and the slot checks a flip tap instead
-      if (next && (dir ? pd_top : pu_top)) begin
+      if (kind == KindNode && next && (dir ? pd_top : pu_top)) begin
         kind  = KindVmid;
-        lower = (lap & 2'b10) != '0;
+        lower = !falls_low[phase];
       end
     end
-    waiting = asked != '0 || spec >= 4'b1000 || missing != '0;
+    waiting = asked != '0 || missing != '0;
 
-    // The tap, one-hot: each phase's flip tap, one below, one above and two above, then tap 32 and
-    // tap 0. A node is read against the moved reference, one tap towards the node of the next
+    // The tap, one-hot: each phase's flip tap, one below and one above, then tap 32 and tap 0. A node is read against the moved reference, one tap towards the node of the next
     // code up: above the flip tap for the pull-up, whose node rises with the code, below it for
     // the pull-down.
     source = '0;
     case (kind)
       KindVmid: source[{phase, 2'(lower ? 1 : 0)}] = 1'b1;
       KindEnd:  source[top ? 8 : 9] = 1'b1;
-      default:  source[{phase, 2'(spec_pick ? (dir ? 0 : 3) : (dir ? 1 : 2))}] = 1'b1;
+      default:  source[{phase, 2'(dir ? 1 : 2)}] = 1'b1;
     endcase
-    return {urgent, waiting, spec_pick, dir, next, lower, top, kind, phase, source};
+    return {urgent, waiting, dir, next, lower, top, kind, phase, source};
   endfunction
+
+  // a supply fall moves a flip tap at or below the middle tap down, and one above it up
+  logic [1:0] falls_low;
+  assign falls_low = {flip1_q <= MidTap, flip0_q <= MidTap};
 
   logic in_flight;
   assign in_flight = kind_q != KindNone || kind1_q != KindNone || kind2_q != KindNone;
@@ -490,7 +503,7 @@ module zq_cal (
   // reaches a few gates only: which of them matter is known from registers a clock ahead.
   logic       result_above;
   logic [7:0] read_seen, read_above;
-  logic [3:0] read_ask, read_spec, read_inside, read_beyond;
+  logic [3:0] read_ask, read_inside, read_beyond;
   logic       read_error;
   logic       moved_flip, moved_phase, moved_up, move0, move1;
   logic [5:0] flip0_next, flip1_next, flip0_target, flip1_target;
@@ -512,6 +525,7 @@ module zq_cal (
   assign flip1_target = got_vmid_q[2] ? flip1_more_q : flip1_less_q;
   assign flip0_next   = move0 ? flip0_target : flip0_q;
   assign flip1_next   = move1 ? flip1_target : flip1_q;
+  assign lean_next    = moved_flip ? !moved_up : lean_q;
 
   // what the reading read before, and its partner in the other phase
   assign got_seen      = (got_node_q & seen_q) != '0;
@@ -523,7 +537,7 @@ module zq_cal (
   // The reading and the step decision are worked out from registers for either value of the
   // decision, and dec_q selects one, so that the step decision, which selects everything that
   // follows, waits for the decision through one multiplexer only.
-  localparam int ReadBits = 42;
+  localparam int ReadBits = 38;
   logic [ReadBits-1:0] guessed_read [2];
   logic                settled;
   logic [Outcomes-1:0] taken;              // one-hot outcome
@@ -531,8 +545,8 @@ module zq_cal (
   for (genvar guess = 0; guess < 2; guess++) begin : guessed
     localparam logic reads_above = guess != 0;
     logic [7:0]          seen_after, above_after;
-    logic [3:0]          ask_after, spec_after, inside_after, beyond_after;
-    logic                error_after, restores, moves, split, phase_above, tap_end;
+    logic [3:0]          ask_after, inside_after, beyond_after;
+    logic                error_after, restores, moves, recheck, tap_end;
     logic [1:0]          want_up, want_down;
     logic                step_up, step_down, followed, holds;
     logic [Outcomes-1:0] outcome;
@@ -541,7 +555,6 @@ module zq_cal (
       seen_after   = seen_q;
       above_after  = above_q;
       ask_after    = ask_q;
-      spec_after   = spec_q;
       inside_after = inside_q;
       beyond_after = beyond_q;
       error_after  = error_q;
@@ -555,23 +568,23 @@ module zq_cal (
           ask_after = ask_q & ~got_vmid_q;
         else begin
           ask_after  = ask_q & (moved_phase ? 4'b0011 : 4'b1100);
+          // A supply step moves the two phases' thresholds opposite ways, so a move asks for the
+          // other phase's check of the other side, unless its own phase had a check asked.
+          if ((ask_q & (moved_phase ? 4'b1100 : 4'b0011)) == '0)
+            ask_after = ask_after | 4'd1 << {!moved_phase, reads_above};
           seen_after = seen_q & (moved_phase ? ~Phase1 : Phase1);
         end
       end
 
       // READINGS
-      // A reading that changes the outcome of a both-phase rule to one phase above and one below
-      // may come from a flip tap that the supply has moved under the phase above, so that flip
-      // tap is checked at once.
-      split       = (got_node_q & 8'h3C) != '0 && got_seen && got_above != reads_above
-                    && partner_seen && partner_above != reads_above;
-      phase_above = ((got_node_q & Phase1) != '0) == reads_above;
+      // A new or changed reading below whose partner in the other phase reads above drops the
+      // partner, which may be a reading from before a supply step, so that it is read again at once.
       seen_after  = seen_after | got_node_q;
       above_after = reads_above ? above_q | got_node_q : above_q & ~got_node_q;
-      if (split) begin
-        ask_after  = ask_after | 4'd1 << {phase_above, 1'b0};
-        spec_after = {1'b1, (got_node_q & 8'hF0) != '0, (got_node_q & 8'hCC) != '0, phase_above};
-      end
+      recheck     = (got_node_q & 8'h3C) != '0 && (!got_seen || got_above != reads_above) && !reads_above
+                    && partner_seen && partner_above;
+      if (recheck)
+        seen_after = seen_after & ~partner;
 
       // OPEN OR SHORTED REFERENCE
       // An end tap read outside in both phases means that the node has left the bridge's range:
@@ -604,13 +617,16 @@ module zq_cal (
       want_down = wants(1'b1, seen_after, above_after, pd_top_q, pd_zero_q);
       step_up   = !error_after && !restores && may_step(1'b0, want_up, pu_under_q, pu_over_q, inside_after);
       step_down = !error_after && !restores && !step_up
+                  && complete(1'b0, seen_after, pu_top_q)
                   && may_step(1'b1, want_down, pd_under_q, pd_over_q, inside_after);
 
       // The pull-down's replica hangs from the pull-up code, and a pull-up step moves the
       // pull-down's node about as far as a pull-down step does, so the pull-down takes the same
       // step when its end tap allows, and its readings then check the result.
       followed = ((want_up == Raise) ? !pd_top_q : !pd_zero_q)
-                 && may_step(1'b1, want_up, pd_under_q, pd_over_q, inside_after & 4'b1100);
+                 && may_step(1'b1, want_up, pd_under_q, pd_over_q, inside_after & 4'b1100)
+                 && ((seen_after & 8'h50) == 8'h50 || (seen_after & 8'hA0) == 8'hA0)
+                 && want_down != {want_up[0], want_up[1]};
 
       // Settled readings put both nodes within a tap of VDDQ/2, well inside the end taps, so the
       // next step of either direction needs no end check. A step after that one does.
@@ -629,49 +645,42 @@ module zq_cal (
       outcome[Restore]         = restores;
     end
 
-    assign guessed_read[guess] = {seen_after, above_after, ask_after, spec_after, inside_after, beyond_after,
+    assign guessed_read[guess] = {seen_after, above_after, ask_after, inside_after, beyond_after,
                                   error_after, holds, outcome};
   end
 
-  assign {read_seen, read_above, read_ask, read_spec, read_inside, read_beyond, read_error, settled,
+  assign {read_seen, read_above, read_ask, read_inside, read_beyond, read_error, settled,
           taken} = dec_q ? guessed_read[1] : guessed_read[0];
 
   // READINGS AFTER EACH OUTCOME
   // A step keeps the readings of the code that becomes the current or next code and drops the
-  // others; a pull-up step drops every pull-down reading. A step that rests on a reading against
-  // a moved flip tap is undone when the tap is checked: a pull-up rise or a pull-down fall checks
-  // both phases one tap below, any other step the phases that read above.
+  // others; a pull-up step drops every pull-down reading.
   logic [7:0] view_seen [Outcomes], view_above [Outcomes];
-  logic [3:0] view_ask [Outcomes], view_spec [Outcomes], view_ends [Outcomes];
+  logic [3:0] view_ask [Outcomes], view_ends [Outcomes];
 
   always_comb
     for (int index = 0; index < Outcomes; index++) begin
       view_seen[index]  = index == Restore ? '0 : after_step(index, read_seen, distance);
       view_above[index] = read_above;
       view_ask[index]   = read_ask;
-      view_spec[index]  = read_spec;
       view_ends[index]  = read_inside;
       case (index)
         Hold:
           view_ends[index] = settled ? 4'b1111 : read_inside;
         UpRaise, UpRaiseFollowed: begin
           view_above[index] = (read_above & ~UpCur) | ((read_above & UpNext) >> 2);
-          view_ask[index]   = read_ask | 4'b1010;
           view_ends[index]  = read_inside & (index == UpRaise ? 4'b1100 : 4'b0000);
         end
         UpLower, UpLowerFollowed: begin
           view_above[index] = (read_above & ~UpNext) | ((read_above & UpCur) << 2);
-          view_ask[index]   = read_ask | {1'b0, (read_above & 8'h02) != '0, 1'b0, (read_above & 8'h01) != '0};
           view_ends[index]  = read_inside & (index == UpLower ? 4'b1100 : 4'b0000);
         end
         DownRaise: begin
           view_above[index] = (read_above & ~DownCur) | ((read_above & DownNext) >> 2);
-          view_ask[index]   = read_ask | {1'b0, (read_above & 8'h80) != '0, 1'b0, (read_above & 8'h40) != '0};
           view_ends[index]  = read_inside & 4'b0011;
         end
         DownLower: begin
           view_above[index] = (read_above & ~DownNext) | ((read_above & DownCur) << 2);
-          view_ask[index]   = read_ask | 4'b1010;
           view_ends[index]  = read_inside & 4'b0011;
         end
         default: ;
@@ -683,13 +692,12 @@ module zq_cal (
       // call for.
       if (round_start) begin
         view_seen[index] = '0;
-        view_spec[index] = '0;
         view_ask[index]  = round_ask;
       end
     end
 
   // FLIP TAPS AFTER THIS CLOCK
-  logic [5:0] flip_next [2], flip_below [2], flip_above [2], flip_higher [2];
+  logic [5:0] flip_next [2], flip_below [2], flip_above [2];
   logic       flip_up [2], flip_down [2];
 
   assign flip_next[0] = flip0_next;
@@ -703,14 +711,12 @@ module zq_cal (
   assign flip_below[1]  = flip_up[1] ? flip1_q : flip_down[1] ? flip1_less2_q : flip1_less_q;
   assign flip_above[0]  = flip_up[0] ? flip0_more2_q : flip_down[0] ? flip0_q : flip0_more_q;
   assign flip_above[1]  = flip_up[1] ? flip1_more2_q : flip_down[1] ? flip1_q : flip1_more_q;
-  assign flip_higher[0] = flip_up[0] ? flip0_more3_q : flip_down[0] ? flip0_more_q : flip0_more2_q;
-  assign flip_higher[1] = flip_up[1] ? flip1_more3_q : flip_down[1] ? flip1_more_q : flip1_more2_q;
 
   // STILL IN FLIGHT
-  // A moved flip tap drops the readings of its phase in flight, and one tap up it makes the
-  // readings taken one tap up valid. The flip-tap checks in flight move with it.
+  // A moved flip tap drops the readings of its phase in flight. The flip-tap checks in flight move
+  // with it.
   logic [7:0] phase_moved;
-  logic [7:0] node0_kept, node1_kept, spec0_kept, spec1_kept;
+  logic [7:0] node0_kept, node1_kept;
   logic [3:0] vmid0_kept, vmid1_kept;
   logic [7:0] pend_node [Outcomes];
 
@@ -726,10 +732,8 @@ module zq_cal (
 
   always_comb begin
     phase_moved = moved_flip ? (moved_phase ? Phase1 : ~Phase1) : '0;
-    node0_kept  = (node0_q & ~phase_moved) | (moved_up ? spec0_q & phase_moved : '0);
-    node1_kept  = (node1_q & ~phase_moved) | (moved_up ? spec1_q & phase_moved : '0);
-    spec0_kept  = spec0_q & ~phase_moved;
-    spec1_kept  = spec1_q & ~phase_moved;
+    node0_kept  = node0_q & ~phase_moved;
+    node1_kept  = node1_q & ~phase_moved;
     vmid0_kept  = vmid_after(vmid0_q, moved_flip, moved_phase, moved_up);
     vmid1_kept  = vmid_after(vmid1_q, moved_flip, moved_phase, moved_up);
     for (int index = 0; index < Outcomes; index++)
@@ -746,19 +750,19 @@ module zq_cal (
     for (int index = 0; index < Outcomes; index++)
       picks[index] = !taken[index] ? '0
                    : pick(view_code_ends[index], view_seen[index], view_above[index], view_ask[index],
-                          view_spec[index], view_ends[index], pend_node[index], vmid0_kept | vmid1_kept, pend_end,
-                          pu_under_q, pu_over_q, pd_under_q, pd_over_q, update_i, slot_q, lap_q, end_chop_q);
+                          view_ends[index], pend_node[index], vmid0_kept | vmid1_kept, pend_end,
+                          pu_under_q, pu_over_q, pd_under_q, pd_over_q, update_i, slot_q, falls_low, end_chop_q, lean_next);
     chosen = '0;
     for (int index = 0; index < Outcomes; index++)
       chosen = chosen | picks[index];
   end
 
-  logic       chosen_urgent, chosen_waiting, chosen_spec, chosen_dir, chosen_next, chosen_lower, chosen_top;
+  logic       chosen_urgent, chosen_waiting, chosen_dir, chosen_next, chosen_lower, chosen_top;
   logic       chosen_chop;
   logic [2:0] chosen_kind;
   logic [9:0] chosen_source;
 
-  assign {chosen_urgent, chosen_waiting, chosen_spec, chosen_dir, chosen_next, chosen_lower, chosen_top, chosen_kind,
+  assign {chosen_urgent, chosen_waiting, chosen_dir, chosen_next, chosen_lower, chosen_top, chosen_kind,
           chosen_chop, chosen_source} = chosen;
 
   // LEVELS
@@ -786,8 +790,7 @@ module zq_cal (
     for (int index = 0; index < 2; index++)
       chosen_tap = chosen_tap | (chosen_source[4 * index] ? flip_next[index] : '0)
                    | (chosen_source[4 * index + 1] ? flip_below[index] : '0)
-                   | (chosen_source[4 * index + 2] ? flip_above[index] : '0)
-                   | (chosen_source[4 * index + 3] ? flip_higher[index] : '0);
+                   | (chosen_source[4 * index + 2] ? flip_above[index] : '0);
     chosen_tap = chosen_tap | ((chosen_source & 10'h100) != '0 ? TopTap : '0);
     chosen_sel = chosen_kind == KindVmid ? SelVmid : chosen_dir ? SelZqd : SelZq;
     chosen_en  = chosen_kind != KindVmid;
@@ -846,7 +849,6 @@ module zq_cal (
     inside_d     = inside_q;
     beyond_d     = beyond_q;
     ask_d        = ask_q;
-    spec_d       = spec_q;
     round_d      = round_q;
     pair_first   = 1'b0;
     pair_second  = 1'b0;
@@ -875,7 +877,6 @@ module zq_cal (
       round_d  = 1'b0;
       seen_d   = '0;
       ask_d    = '0;
-      spec_d   = '0;
       beyond_d = '0;
     end else if (mode_q == Offset || mode_q == SearchUp || mode_q == SearchDown) begin
       // SEARCH ISSUE
@@ -1017,7 +1018,6 @@ module zq_cal (
       seen_d     = '0;
       above_d    = '0;
       ask_d      = '0;
-      spec_d     = '0;
       inside_d   = '0;
       pu_under_d = 1'b0;
       pu_over_d  = 1'b0;
@@ -1032,7 +1032,6 @@ module zq_cal (
           seen_d     = seen_d | view_seen[index];
           above_d    = above_d | view_above[index];
           ask_d      = ask_d | view_ask[index];
-          spec_d     = spec_d | view_spec[index];
           inside_d   = inside_d | view_ends[index];
           pu_under_d = pu_under_d | view_pu_under[index];
           pu_over_d  = pu_over_d | view_pu_over[index];
@@ -1077,7 +1076,6 @@ module zq_cal (
       else begin
         round_d = 1'b1;
         seen_d  = '0;
-        spec_d  = '0;
         ask_d   = round_ask;
       end
     end
@@ -1095,7 +1093,6 @@ module zq_cal (
       pu_near_d  = 1'b0;
       pd_near_d  = 1'b0;
       seen_d     = '0;
-      spec_d     = '0;
       inside_d   = '0;
     end
   end
@@ -1131,9 +1128,11 @@ module zq_cal (
         if (chosen_kind == KindEnd)
           end_chop_d = end_chop_q ^ (2'd1 << chosen_dir);
         if (!chosen_urgent) begin
-          slot_d = (slot_q == PassSlots - 4'd1) ? 4'd0 : slot_q + 4'd1;
-          if (slot_q == PassSlots - 4'd1)
+          slot_d = (slot_q == LastSlot) ? 4'd0 : slot_q + 4'd1;
+          if (slot_q == LastSlot)
             lap_d = lap_q + 2'd1;
+          if (!present(slot_d, lap_d))
+            slot_d = slot_d + 4'd1;
         end
       end
     end
@@ -1149,18 +1148,15 @@ module zq_cal (
 
   always_comb begin
     node0_d    = '0;
-    spec0_d    = '0;
     vmid0_d    = '0;
     end0_d     = 1'b0;
     node1_d    = '0;
-    spec1_d    = '0;
     end1_d     = 1'b0;
     got_node_d = '0;
     got_end_d  = 1'b0;
     for (int index = 0; index < Outcomes; index++)
       if (taken[index]) begin
         node1_d    = node1_d | after_step(index, node0_kept, distance);
-        spec1_d    = spec1_d | after_step(index, spec0_kept, distance);
         got_node_d = got_node_d | after_step(index, node1_kept, distance);
         end1_d     = end1_d | (end0_q && end_kept(index, sel_q == SelZqd, distance));
         got_end_d  = got_end_d | (end1_q && end_kept(index, sel1_q == SelZqd, distance));
@@ -1172,16 +1168,12 @@ module zq_cal (
         vmid0_d = 4'd1 << {chosen_chop, chosen_lower};
       else if (chosen_kind == KindEnd)
         end0_d = 1'b1;
-      else if (chosen_spec)
-        spec0_d = bit_at({chosen_dir, chosen_next, chosen_chop});
       else
         node0_d = bit_at({chosen_dir, chosen_next, chosen_chop});
     end
     if (ovr_we_i) begin
       node0_d    = after_step(Restore, node0_d, override_distance);
-      spec0_d    = after_step(Restore, spec0_d, override_distance);
       node1_d    = after_step(Restore, node0_kept, override_distance);
-      spec1_d    = after_step(Restore, spec0_kept, override_distance);
       got_node_d = after_step(Restore, node1_kept, override_distance);
       end0_d     = end0_d && end_kept(Restore, sel_d == SelZqd, override_distance);
       end1_d     = end0_q && end_kept(Restore, sel_q == SelZqd, override_distance);
@@ -1189,11 +1181,9 @@ module zq_cal (
     end
     if (!fast) begin
       node0_d    = '0;
-      spec0_d    = '0;
       vmid0_d    = '0;
       end0_d     = 1'b0;
       node1_d    = '0;
-      spec1_d    = '0;
       vmid1_d    = '0;
       end1_d     = 1'b0;
       got_node_d = '0;
@@ -1229,8 +1219,6 @@ module zq_cal (
       kind2_q       <= KindNone;
       node0_q       <= '0;
       node1_q       <= '0;
-      spec0_q       <= '0;
-      spec1_q       <= '0;
       vmid0_q       <= '0;
       vmid1_q       <= '0;
       end0_q        <= 1'b0;
@@ -1258,12 +1246,10 @@ module zq_cal (
       flip0_less_q  <= MidTap - 6'd1;
       flip0_more_q  <= MidTap + 6'd1;
       flip0_more2_q <= MidTap + 6'd2;
-      flip0_more3_q <= MidTap + 6'd3;
       flip1_less2_q <= MidTap - 6'd2;
       flip1_less_q  <= MidTap - 6'd1;
       flip1_more_q  <= MidTap + 6'd1;
       flip1_more2_q <= MidTap + 6'd2;
-      flip1_more3_q <= MidTap + 6'd3;
       flip0_top_q    <= 1'b0;
       flip0_bottom_q <= 1'b0;
       flip1_top_q    <= 1'b0;
@@ -1293,11 +1279,11 @@ module zq_cal (
       inside_q      <= '0;
       beyond_q      <= '0;
       ask_q         <= '0;
-      spec_q        <= '0;
       end_chop_q    <= '0;
       slot_q        <= 4'd0;
       lap_q         <= 2'd0;
       round_q       <= 1'b0;
+      lean_q        <= 1'b0;
     end else begin
       mode_q        <= mode_d;
       tap_q         <= tap_d;
@@ -1315,8 +1301,6 @@ module zq_cal (
       kind2_q       <= full_i ? KindNone : kind1_q;
       node0_q       <= node0_d;
       node1_q       <= node1_d;
-      spec0_q       <= spec0_d;
-      spec1_q       <= spec1_d;
       vmid0_q       <= vmid0_d;
       vmid1_q       <= vmid1_d;
       end0_q        <= end0_d;
@@ -1344,12 +1328,10 @@ module zq_cal (
       flip0_less_q  <= flip0_near - 6'd1;
       flip0_more_q  <= flip0_near + 6'd1;
       flip0_more2_q <= flip0_near + 6'd2;
-      flip0_more3_q <= flip0_near + 6'd3;
       flip1_less2_q <= flip1_near - 6'd2;
       flip1_less_q  <= flip1_near - 6'd1;
       flip1_more_q  <= flip1_near + 6'd1;
       flip1_more2_q <= flip1_near + 6'd2;
-      flip1_more3_q <= flip1_near + 6'd3;
       flip0_top_q    <= flip0_near >= TopTap - 6'd1;
       flip0_bottom_q <= flip0_near == 6'd1;
       flip1_top_q    <= flip1_near >= TopTap - 6'd1;
@@ -1379,11 +1361,11 @@ module zq_cal (
       inside_q      <= inside_d;
       beyond_q      <= beyond_d;
       ask_q         <= ask_d;
-      spec_q        <= (issuing && chosen_spec) ? '0 : spec_d;
       end_chop_q    <= end_chop_d;
       slot_q        <= slot_d;
       lap_q         <= lap_d;
       round_q       <= round_d && !round_out;
+      lean_q        <= lean_next;
     end
   end
 

@@ -108,8 +108,7 @@ def test_zq_fault_moves_one_code_at_most(zq_run):
 
 ZQ_FAULTS = [
     # fast readings against the unmoved reference
-    ("default:  source[{phase, 2'(spec_pick ? (dir ? 0 : 3) : (dir ? 1 : 2))}] = 1'b1;",
-     "default:  source[{phase, 2'(spec_pick ? (dir ? 0 : 3) : 0)}] = 1'b1;"),
+    ("default:  source[{phase, 2'(dir ? 1 : 2)}] = 1'b1;", "default:  source[{phase, 2'(0)}] = 1'b1;"),
     # one chop phase enough to read below in the full search
     ("above       = pair_first || pair_second;", "above       = pair_first && pair_second;"),
     # a pull-up rise on one phase reading below
@@ -124,13 +123,10 @@ ZQ_FAULTS = [
     ("  assign flip1_target = got_vmid_q[2] ? flip1_more_q : flip1_less_q;",
      "  assign flip1_target = got_vmid_q[2] ? flip1_less_q : flip1_more_q;"),
     # pull-down readings at the old pull-up code kept after a pull-up step
-    pytest.param("      UpRaise, UpRaiseFollowed: return (mask & UpNext) >> 2;\n"
-                 "      UpLower, UpLowerFollowed: return (mask & UpCur) << 2;",
-                 "      UpRaise, UpRaiseFollowed: return ((mask & UpNext) >> 2) | (mask & (DownCur | DownNext));\n"
-                 "      UpLower, UpLowerFollowed: return ((mask & UpCur) << 2) | (mask & (DownCur | DownNext));",
-                 marks=pytest.mark.xfail(strict=True, reason="listed miss: zq_cal_tb passes, because its zqd node "
-                                         "moves as far for one pull-up code as for one pull-down code, so after a "
-                                         "followed step the kept readings equal fresh ones")),
+    ("      UpRaise, UpRaiseFollowed: return (mask & UpNext) >> 2;\n"
+     "      UpLower, UpLowerFollowed: return (mask & UpCur) << 2;",
+     "      UpRaise, UpRaiseFollowed: return ((mask & UpNext) >> 2) | (mask & (DownCur | DownNext));\n"
+     "      UpLower, UpLowerFollowed: return ((mask & UpCur) << 2) | (mask & (DownCur | DownNext));"),
     # codes not restored on an open or shorted reference
     ("            error_after = 1'b1;\n            restores    = 1'b1;\n          end\n        end else begin",
      "            error_after = 1'b1;\n          end\n        end else begin"),
@@ -141,7 +137,7 @@ ZQ_FAULTS = [
     ("new_low1 == 6'd0 || new_low1 >= TopTap", "new_low1 == 6'd0 || new_low1 > TopTap"),
     # a round that reads nothing afresh
     ([("        round_d = 1'b1;\n        seen_d  = '0;", "        round_d = 1'b1;"),
-      ("        view_seen[index] = '0;\n        view_spec[index] = '0;", "        view_spec[index] = '0;")], None),
+      ("        view_seen[index] = '0;\n        view_ask[index]  = round_ask;", "        view_ask[index]  = round_ask;")], None),
 ]
 
 

@@ -158,21 +158,42 @@ The pull-down's replica hangs from the pull-up code, and a pull-up step moves th
 about as far as a pull-down step does. A pull-up step therefore takes the pull-down one step the
 same way, every pull-down reading is dropped, and the pull-down's readings at the new codes check
 the result. A drift of both legs together, as a supply or temperature change makes, then settles
-in one step; a drift of the pull-up alone costs the pull-down a step there and back.
+in one step. The pull-down follows only when both its readings of at least one phase are in and
+its readings do not call for the opposite step, since a pull-down that wants to fall while the
+pull-up rises already sits where the pull-up step will leave it. A pull-down step of its own waits until the pull-up's
+readings are in, because its node moves with the pull-up code.
 
-The schedule is a pass of nine comparisons: the pull-up's current code in chop 0 and 1, its next
-code in chop 0 and 1, one flip-tap check, and the pull-down's four readings in the same order. The
-flip-tap check turns through chop 0 at the flip tap, chop 1 at the flip tap, chop 0 one tap below
-and chop 1 one tap below, so both flip taps are checked on both sides every four passes (36 word
-clocks). At the end code there is no next code, and that slot checks a flip tap instead. Ahead of
-the pass go, in this order:
+The schedule is a pass of ten comparisons:
 
-- flip-tap checks asked for by a reading or a step (below),
-- a reading one tap up that such a check may need,
+| Slot | Comparison |
+|---|---|
+| 0, 1 | pull-down's next code, chop 0 and 1 |
+| 2, 3 | pull-up's current code, chop 0 and 1 |
+| 4, 5 | pull-down's current code, chop 0 and 1 |
+| 6 | chop-0 flip tap, on the side a falling supply moves it |
+| 7 | chop-0 flip tap, the other side (fourth pass of four) |
+| 8 | chop-1 flip tap, on the side a falling supply moves it |
+| 9 | chop-1 flip tap, the other side (second pass of four) |
+| 10, 11 | pull-up's next code, chop 0 and 1 |
+
+Slots 7 and 9 come in one pass of four each, so the passes take 10, 11, 10 and 11 word clocks and
+the schedule repeats every 42. Each node is read in chop 0 and then in chop 1, as the full search
+reads it, so that the bridge settles into a reading from the same tap as in the search. Each
+pull-up reading comes after the pull-down readings that its follow rule looks at. At the end code
+there is no next code, and that slot checks the flip tap's other side instead. Ahead of the pass
+go, in this order:
+
+- flip-tap checks asked for by a moved flip tap (below),
 - an end-tap check that a wanted step waits for,
-- readings that a step or a moved flip tap dropped, next codes first, except that a reading whose
-  partner in the other phase reads below goes ahead of the rest, since it may complete a rule
-  that needs both phases.
+- readings that a step or a moved flip tap dropped. A reading whose partner in the other phase
+  reads below goes first, since it may complete a rule that needs both phases. Then, after a flip
+  tap moved down, the pull-up's current and the pull-down's next code, which a lower reference
+  turns above, and after a move up the pull-up's next and the pull-down's current code.
+
+A reading taken at new codes or taps, or one whose result changed, that reads below while its
+partner in the other phase reads above, drops that partner, which is then read again at once. After
+a supply step the partner may be a reading from before the step, and a rule that needs both phases
+would otherwise wait a pass for it.
 
 The choice of each comparison follows the state as the clock leaves it, so a step, a moved flip
 tap or an ask is served by the next comparison.
@@ -186,13 +207,20 @@ A moved flip tap drops every reading of its phase, and a flip tap that reaches 0
 zq_error. A reading against a flip tap that the supply has moved can make a wrong step or hold back
 a right one, so:
 
-- When a reading splits a both-phase rule (one phase above, one below), the phase above is checked
-  at its flip tap at once, and the same node is read one tap up in that phase. If the flip tap moves
-  up, that reading already matches it; if not, it is dropped.
-- After a step, the phases that made it are checked: both phases one tap below after a pull-up
-  rise or a pull-down fall, the phases that read above at the flip tap otherwise.
+- A falling supply moves a flip tap at or below the middle tap (16) down and one above it up, so
+  every pass checks that side of both flip taps. A rising supply moves them back, and the other
+  side of each is checked every fourth pass.
+- The two phases' thresholds move in opposite directions, so a flip tap that moves asks for the
+  check of the other phase's opposite side at once, unless that phase has a check asked already.
 - Codes stepped on readings against a flip tap that has since moved are kept. The readings of the
   moved phase are taken again, and they undo a wrong step by the usual rules.
+
+The bridge keeps a small share of the previous tap's level, so a check of a vmid that sits within
+that residual of a tap reads differently after a tap many taps away than after a neighbouring one.
+The check of the falling side follows a comparison of the other phase, many taps away, and the check
+of the other side follows it, one tap away. At -41 mV on the model at ss, vmid in chop 0 sits
+within 1 µV of tap 26, both flip taps 26 and 27 hold, and the update comes back from a supply step
+at 27 and codes 12/11 where it held 26 and 12/12 before (below).
 
 ### End taps and the error path
 
@@ -222,33 +250,40 @@ word, 24 in all, which tests/test_budget.py checks against the model.
 
 ### Supply step
 
-The fast-update row takes the supply from 0.70 to 0.665 V at every phase of the schedule (36
-phases, the four passes of the flip-tap checks) and counts the word clocks until both codes equal
-those of a full search at 0.665 V with the same offset and stay there. These are model figures,
-the RTL at 37013ee on the real-number model (tolzq_tb scenario zq_update, run on 2026-12-21), with the
-block figures of tests/cases/model_parameters_tt.txt at tt and those of the zq bench's runs at ss
-(55bcf74) and ff (f3c1054), at the offsets that those runs measured at the chop-0 flip (about
-+45, 0 and -45 mV):
+The fast-update row takes the supply from 0.70 to 0.665 V at every phase of the schedule (42
+phases) and counts the word clocks until both codes equal those of a full search at 0.665 V with
+the same offset and stay there. The supply then goes back to 0.70 V, and the codes must return to
+those held before the step and stay there for 100 clocks within 300. The zq bench runs it at its
+three measured offsets and at every odd millivolt from -45 to +45 mV.
 
-| Corner, offset | Codes at 0.70 V | Codes at 0.665 V | Flip taps at 0.70 / 0.665 V | Worst phase (word clocks) |
-|---|---|---|---|---|
-| tt, +45 mV | 7 / 7 | 7 / 7 | 5, 27 / 4, 27 | 0 |
-| tt, 0 mV | 7 / 7 | 7 / 7 | 16, 15 / 16, 15 | 0 |
-| tt, -45 mV | 7 / 7 | 7 / 7 | 27, 4 / 28, 4 | 0 |
-| ss, +45 mV | 12 / 11 | 12 / 11 | 5, 27 / 5, 27 | 0 |
-| ss, 0 mV | 12 / 12 | 12 / 11 | 16, 16 / 16, 15 | 14 |
-| ss, -45 mV | 12 / 11 | 13 / 12 | 28, 4 / 28, 4 | 13 |
-| ff, +45 mV | 3 / 3 | 3 / 3 | 5, 27 / 4, 27 | 0 |
-| ff, 0 mV | 3 / 3 | 3 / 3 | 16, 15 / 16, 15 | 0 |
-| ff, -45 mV | 3 / 3 | 3 / 3 | 27, 4 / 28, 4 | 0 |
+These are model figures, the zq bench block figures at ss from signoff sim zq at 62e404b, the RTL
+of this section on the real-number model (tolzq_tb scenario zq_update), at every whole millivolt
+from -45 to +45 mV:
 
-The worst is 14 word clocks, within the limit of 16 but above the 12 aimed at. At ss and 0 mV the
-chop-1 flip tap moves from 16 to 15 and the pull-down falls from 12 to 11, and in the worst phase
-the fall waits for the pass's check of that flip tap and then for the pull-down's reading against
-the moved tap. At ss and -45 mV both codes rise, which waits for the pass's next readings of the
-pull-up's next code in both phases. Where no code moves, the codes stay put in every phase. A
-step from 0.735 to 0.70 V at tt and 0 mV, which moves both codes from 6 to 7, takes 15 word clocks
-in its worst phase (tests/test_zq_scenarios.py).
+| Codes at 0.70 / 0.665 V | Offsets (mV) | Worst phase (word clocks) |
+|---|---|---|
+| 12/11 / 13/12 | 34 offsets from -37 to +41 | 13 |
+| 12/11 / 13/12 | -24 to -44 in steps of 4, -43, +35, +39, +43 | 20 to 25 |
+| 12/11 / 13/12 | -41, codes do not come back | 16 |
+| 12/11 / 12/11 | 19 offsets from -42 to +45 | 0 |
+| 12/11 / 12/11 | +27, +31 | 23 |
+| 12/12 / 12/11 | -16 to +19 | 12 to 16 |
+| 12/12 / 12/11 | -20, +23 | 23, 21 |
+| 12/12 / 13/12 | +12 to +32 in steps of 4 | 15 |
+| 12/12 / 13/12 | -45, +36, +40, +44 | 23 |
+| 12/11 / 12/12 | +26 | 18 |
+
+Back at 0.70 V the codes return within 65 word clocks at every offset but -41 mV.
+
+Twenty of the 91 offsets take more than 16 word clocks in their worst phase or fail, the worst 25
+at -43 mV, and at -41 mV the codes do not come back (Flip taps above). The limit of 16 is not met.
+A step that moves a flip tap waits up to a pass, 11 word clocks, for the check of that flip tap,
+three for its decision, one or two for the readings it dropped and four for the step, and a
+second flip tap that moves the other way adds its own check and readings. One step from an
+override takes 9 to 16 word clocks. The step from 0.735 to 0.70 V at tt and 0 mV, which moves both
+codes from 6 to 7, takes 16 word clocks in its worst phase (tests/test_zq_scenarios.py, block
+figures of tests/cases/model_parameters_tt.txt). The zq bench block figures at tt and ff were not
+run on this RTL.
 
 ## Read path
 

@@ -198,3 +198,60 @@ The unit tests run the clean zq_cal_tb once for tests/test_rtl_cal.py and tests/
 together, through a session fixture that xdist workers share under a file lock, and no test
 passes a time-out in seconds to a subprocess. Every testbench they run stops by a count of
 clocks, cases or errors.
+
+## Supply step at every offset
+
+The zq bench now runs the supply step at every odd millivolt of offset. On zq_cal at 62e404b, 32 of
+the 91 whole millivolts from -45 to +45 mV took more than 16 word clocks in their worst phase at ss,
+the worst 45 at +26 mV (model, the zq bench block figures at ss from signoff sim zq at 62e404b,
+tolzq_tb scenario zq_update). The supply step moves a flip tap by one in the same step that moves a
+code. The readings against the old flip tap hold the step back, and the pass checked one side of one
+flip tap, so each side came once in four passes (36 word clocks). At -41 mV the update did not come
+back after the step: vmid in chop 0 sits within 1 µV of tap 26, and a check of tap 26 read below
+after tap 6 and above after tap 25, so the flip tap toggled between 26 and 27 and the pull-down code
+with it.
+
+All figures below are model figures with the same block figures, worst phase in word clocks. The
+subset is +26, -41, +23, 0, +12, -20, +35, -45, +45, +1, -16 and +7 mV, and the plain step is the
+step of both codes with no flip tap move (+1 mV).
+
+1. Both sides of both flip taps in every pass, each check right after a reading of its own phase,
+   twelve comparisons grouped by phase: -41 mV comes back, subset worst 22 (+12 mV), plain step 16.
+   A pass of twelve leaves the check a step waits for up to 11 word clocks away, and about seven
+   more follow it.
+2. The side a falling supply moves each flip tap in every pass, the other side once in four passes
+   (10 and 11 comparisons): subset worst 22 (+12 mV), plain step 15.
+3. As 2, with the pull-down following a pull-up step only when its readings are all in and do not
+   call for the opposite step, no checks asked after a step or at a split, and a moved flip tap
+   asking for the other phase's opposite check: subset worst 21 (+23 mV), plain step 13.
+4. As 3, with a partner read again when a new reading splits a both-phase rule, the dropped readings
+   taken in the order that the move's direction favours, and pull-down steps waiting for the
+   pull-up's readings: subset worst 22 (+23 mV). The same rules on the symmetric pass of 1: 24 (+23
+   mV).
+5. As 4 with both falling-side checks together: subset worst 22, but on all 91 offsets 24 take more
+   than 16 or fail, and at +41 mV the codes stay at 12/11 against 13/12 of the search. A pull-up
+   reading 2 µV above its tap read above after a check of its own phase, where the search reads it
+   after the other phase.
+6. Each falling-side check twice a pass (12 and 13 comparisons): subset worst 23 (+12 mV), and at
+   +26 and -45 mV the codes did not come back.
+7. As 5 with each node read in chop 0 and then chop 1, as the search reads it, and both flip-tap
+   checks between the pull-down's current and the pull-up's next code. On all 91 offsets 20 take
+   more than 16 or fail, the worst 25 at -43 mV, the plain step 13, and the codes come back within
+   59 word clocks. At -41 mV the falling-side check of chop 0 at tap 26 follows a reading of chop 1
+   many taps away and reads below, the other side's check of tap 26 follows the check of tap 27 and
+   reads above, so both 26 and 27 hold, and the update comes back at 27 and 12/11 where it held 26
+   and 12/12.
+8. As 7 with the pull-down following when both its readings of one phase are in, rather than all
+   four. Attempt 7 had taken the step from 0.735 to 0.70 V at tt and 0 mV
+   (tests/test_zq_scenarios.py, block figures of tests/cases/model_parameters_tt.txt) from 15 to 22
+   word clocks, because a flip tap moved just before the pull-up step and had dropped the
+   pull-down's readings of that phase. With 8 it takes 16. At ss on all 91 offsets 20 take more than
+   16 or fail, the worst 25 at -43 mV, the plain step 13, the codes come back within 65 word clocks,
+   and -41 mV still fails its return.
+
+We keep 8. The limit of 16 word clocks is not met: the waiting for the check of a moved flip tap, up
+to a pass, and the readings after it take 18 to 25 word clocks at 19 offsets, and -41 mV fails its
+return. zq_cal_tb's supply steps at offsets of 37 to 45 mV take up to 31 word clocks (RTL, the
+testbench's linear nodes), within its bound of 40 but above the 20 before. A check and the readings
+it drops would have to come about twice as often without lengthening the pass, and the two checks of
+one tap would have to settle from the same tap.
