@@ -255,3 +255,7 @@ return. zq_cal_tb's supply steps at offsets of 37 to 45 mV take up to 31 word cl
 testbench's linear nodes), within its bound of 40 but above the 20 before. A check and the readings
 it drops would have to come about twice as often without lengthening the pass, and the two checks of
 one tap would have to settle from the same tap.
+
+With 8 zq_cal has +247.95 ps of setup at slow and +36.73 ps of hold, and at fast +454.33 ps of
+setup and +23.70 ps of hold (`make sta` with its endpoints in zq_cal selected, synthesised netlist
+before placement).
