@@ -7,9 +7,10 @@ that they could show. A second reading of the plan added DR13 to DR17. The first
 were then reviewed (DR18 to DR25), and the plan's changes that followed were read once more
 (DR26 to DR30). DR31 and DR32 were found by the benches of the calibration blocks. DR33 to DR46
 came from a review of the calibration loops against their circuits, with the logic's own timing,
-and of the logic's timing before placement. The fixes of DR31 to DR46 have not been read by a
-reviewer yet. Each fix below is in the design or, where the part is not built yet, in the part's
-description and on the pending list (signoff/pending). "Planned" marks a test or run that does not
+and of the logic's timing before placement. DR47 came from the fast update run over the whole
+offset range. The fixes of DR31 to DR47 have not been read by a reviewer yet. Each fix below is in
+the design or, where the part is not built yet, in the part's description and on the pending list
+(signoff/pending). "Planned" marks a test or run that does not
 exist yet.
 
 .. list-table::
@@ -426,6 +427,12 @@ exist yet.
      - Rows model_parameters_drift and model_parameters_names (blocks at tt);
        tests/test_budget.py runs the wake on the model at tt and compares it with the budget's
        24 clocks.
+   * - DR47
+     - At ss a supply step moving a flip tap with a code took 45 word clocks (+26 mV); at -41 mV
+       the codes never settled.
+     - high
+     - Each pass checks both flip taps on the side a falling supply moves them.
+     - zq bench at ss on 31e03d2, 49 offsets: 25 (was 38), unmet (signoff/pending).
 
 The CPU budget (15 to 20 minutes of CI on 8 cores) and the write latency estimate (about 2.35 ns)
 were recomputed by the reviewers and not taken as faults. The wake estimate of about 12 word

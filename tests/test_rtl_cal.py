@@ -101,6 +101,13 @@ def test_zq_update_speed(zq_run):
     assert figures["round_clocks"] <= 18
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss: zq_cal_tb's supply steps take up to 31 word clocks against "
+                                       "the 16 of the specification's fast update")
+def test_zq_update_supply_steps_within_16(zq_run):
+    passed, figures, output = zq_run
+    assert figures["update_supply_clocks_max"] <= 16
+
+
 def test_zq_fault_moves_one_code_at_most(zq_run):
     passed, figures, output = zq_run
     assert figures["fault_open_distance"] <= 1 and figures["fault_short_distance"] <= 1, output

@@ -56,6 +56,7 @@ columns, are from the CI run of 7f10eb8 (`bash .ci/run` on a clean clone), in wh
 and ss and the blocks bench at ss ran past their time-outs (signoff/pending, bench_cpu). The write
 lane's rows, the blocks bench's ss column and the DQS duty before correction are from the CI run of
 a2160a0. The blocks bench's tt and ff strobe and phase-trim figures were the same in both runs.
+The fast ZQ update row is from `signoff sim signoff/tolzq.toml zq` at each corner on 31e03d2.
 
 | Row | Bench | Source | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|---|
@@ -70,7 +71,7 @@ a2160a0. The blocks bench's tt and ff strobe and phase-trim figures were the sam
 | Pull-down impedance at the logic's codes, +45, 0 and -45 mV comparator offset | zq | model codes, schematic driver | 48 ohm ±10% | 45.86 ohm | 45.97 ohm | 46.36 ohm | met |
 | Pull-up / pull-down incremental impedance with the tap on (project rows) | zq | model codes, schematic driver | 48 ohm ±10% | 47.53 / 47.98 ohm | 50.20 / 50.98 ohm | 46.90 / 47.70 ohm | met |
 | Pull-up / pull-down linearity, 0.2 to 0.8 VDDQ | zq | schematic | 25% | 2.44 / 3.93% | 4.27 / 5.98% | 1.49 / 2.72% | met |
-| Fast ZQ update after a supply step from 0.70 to 0.665 V, worst of 36 phases and three offsets | zq | model | 16 word clocks | 0 | 14 | 0 | met |
+| Fast ZQ update after a supply step from 0.70 to 0.665 V, worst of 42 phases and of the offsets from -45 to +45 mV | zq | model | 16 word clocks | 0 | 25 | 0 | missed |
 | The logic's comparator sequence replayed on the replica, bridge and comparator: clocks that differ from the model (project row) | zq | schematic and model | 0 | 0 | 1 | 1 | open |
 | zq_error at +45 / -45 mV (project rows) | zq | model | 0 | 0 / 0 | 0 / 0 | 0 / 0 | met |
 | DQS duty at the pad, worst cycle after the logic's correction of a ±15 ps phase skew, ZQ codes of +45 and -45 mV | dqs | model codes, schematic writer | 50 ±3% | 51.33% | 49.06% | 51.66% | met |
@@ -109,12 +110,16 @@ the eight cases, one phase skewed alone by +15 or -15 ps, at the codes that the 
 +45 mV and with -45 mV of comparator offset; the row holds for bench phases of 50% duty with one
 phase skewed, since the loop corrects skew between phases and not a duty error common to every
 pulse (doc/logic.md, The loops). The read bench drives the DQS gate from a bench source placed
-from the trained gate position, because the gate retimer is not built. The wake rows are taken at 0.665 V with +45 mV of
-offset and every phase skewed, so that each trained code sits away from its reset value. The dqs
+from the trained gate position, because the gate retimer is not built. The wake rows are taken
+at 0.665 V with +45 mV of offset and every phase skewed, so that each trained code sits away from its reset value. The dqs
 bench also runs the DQS writer into the duty detector, bridge and comparator on transistors and
-compares their decisions with the model's (duty_decision bench). At tt and ff the supply step
-moves no ZQ code, so the update row reads 0 there. The flow rows of the specification wait for the logic's
-OpenROAD flow; each is in signoff/pending with its reason.
+compares their decisions with the model's (duty_decision bench). The fast ZQ update runs at the
+three measured offsets and at every odd millivolt from -45 to +45 mV. At tt and ff the supply step
+moves no ZQ code at any of them, so the row reads 0 there. At ss a step that moves a flip tap
+together with a code takes up to 25 word clocks (-43 mV), and at -41 mV the codes do not come back
+once the supply returns (row zq_update_checks). Both stay open in signoff/pending. The flow rows
+of the specification wait for the logic's OpenROAD flow; each is in signoff/pending with its
+reason.
 
 ## Running it
 

@@ -158,7 +158,7 @@ lane's figures and the blocks bench's ss figure are from the run of a2160a0.
 | lane (legs, bridge, comparator, ZQ on the model, forced pad, pulses, lane_edge, lane, model eye), a2160a0 | 948 s | 882 s | 1001 s |
 | read (read pulses, delay spread through the channel, slicer timing, training on the model, read) | 852.5 s | 835.7 s | 884.3 s |
 | blocks (legs, driver impedance, comparator, delay line, phase trim, detector, pulses, logic on the model) | 1278.3 s | 1036 s (a2160a0) | 1247.9 s |
-| zq (legs by code and supply, bridge, comparator offset and flips, the logic's search and fast update on the model, replay, driver at its codes) | 712.2 s | 731.1 s | 657.6 s |
+| zq (legs by code and supply, bridge, comparator offset and flips, the logic's search, the fast update on the model at 49 offsets, replay, driver at its codes), 31e03d2 alone | 1305.7 s | 1331.2 s | 1350.7 s |
 | dqs (legs, bridge, comparator, detector, dcc, writer at code 0, duty loop on the model, writer at the found codes) | 612.4 s | 753.9 s | 691.7 s |
 | duty_decision (DQS writer, detector, bridge and comparator at the trained codes against the model) | 1281.7 s | 1182.1 s | 1691.4 s |
 | logic (21 cases on the model and the reset test, no corners) | 254.5 s | | |

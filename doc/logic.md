@@ -257,7 +257,7 @@ those held before the step and stay there for 100 clocks within 300. The zq benc
 three measured offsets and at every odd millivolt from -45 to +45 mV.
 
 These are model figures, the zq bench block figures at ss from signoff sim zq at 62e404b, the RTL
-of this section on the real-number model (tolzq_tb scenario zq_update), at every whole millivolt
+at 2082654 on the real-number model (tolzq_tb scenario zq_update), at every whole millivolt
 from -45 to +45 mV:
 
 | Codes at 0.70 / 0.665 V | Offsets (mV) | Worst phase (word clocks) |
@@ -282,8 +282,9 @@ three for its decision, one or two for the readings it dropped and four for the 
 second flip tap that moves the other way adds its own check and readings. One step from an
 override takes 9 to 16 word clocks. The step from 0.735 to 0.70 V at tt and 0 mV, which moves both
 codes from 6 to 7, takes 16 word clocks in its worst phase (tests/test_zq_scenarios.py, block
-figures of tests/cases/model_parameters_tt.txt). The zq bench block figures at tt and ff were not
-run on this RTL.
+figures of tests/cases/model_parameters_tt.txt). The zq bench itself on 31e03d2 (`signoff sim`,
+its own block figures, the three measured offsets and every odd millivolt) moves no code at tt
+and ff, and at ss gives 25 word clocks at -43 mV and 42 failed checks, all of them at -41 mV.
 
 ## Read path
 
@@ -426,8 +427,10 @@ Only the read FIFO's input still fails:
 | setup | slow | read_fifo | 120 | -37.40 ps | rd_nibble_i[0], u_read_fifo.memory_q[10][0] | rx_deser2's setup (DR36) |
 | setup | fast | read_fifo | 120 | -4.20 ps | rd_nibble_i[0], u_read_fifo.memory_q[7][0] | rx_deser2's setup (DR36) |
 
-zq_cal's own paths have +262.12 ps of setup and +44.81 ps of hold at slow, and +454.33 ps of
-setup and +23.70 ps of hold at fast (a query of zq_cal's endpoints on the same netlist). At commit
+zq_cal's own paths had +262.12 ps of setup and +44.81 ps of hold at slow, and +454.33 ps of
+setup and +23.70 ps of hold at fast (a query of zq_cal's endpoints on the same netlist). With the
+fast update of 2082654 they have +247.95 ps and +36.73 ps at slow and +454.33 ps and +23.70 ps at
+fast, and the read FIFO's input is the only failure (-37.40 ps at slow, -4.23 ps at fast). At commit
 1d8b4e8 they had -1154.78 ps of setup at slow and -160.46 ps at fast (note "ZQ fast update and the
 comparator port", section Timing of the fast update). The thinnest path that meets is
 deser4to8's word into read_train's PRBS error count, +2.68 ps at slow. The reset synchroniser has
