@@ -249,6 +249,15 @@ step of both codes with no flip tap move (+1 mV).
    16 or fail, the worst 25 at -43 mV, the plain step 13, the codes come back within 65 word clocks,
    and -41 mV still fails its return.
 
+A second line of attempts kept a pass of ten with each flip tap checked on its outward side right
+after a pull-down reading of its phase, a changed reading asking for both outward checks, and a
+check more than one tap from the comparison before it primed by a dropped comparison at its own
+tap. The priming let -41 mV come to rest (15 word clocks), and the whole millivolts gave a worst of
+25 with 23 offsets above 16. The zq bench at ss then ran it at the measured +45.182 mV, where the
+codes stayed at 12/12 against 12/11 of the search in every phase (121 word clocks, 72 failed
+checks), and `make sta` moved two ser8to4 paths from +26.74 ps to -10.65 ps at slow. It was not
+kept.
+
 We keep 8. The limit of 16 word clocks is not met: the waiting for the check of a moved flip tap, up
 to a pass, and the readings after it take 18 to 25 word clocks at 19 offsets, and -41 mV fails its
 return. zq_cal_tb's supply steps at offsets of 37 to 45 mV take up to 31 word clocks (RTL, the
