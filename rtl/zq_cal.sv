@@ -359,9 +359,10 @@ module zq_cal (
     end
     waiting = asked != '0 || missing != '0;
 
-    // The tap, one-hot: each phase's flip tap, one below and one above, then tap 32 and tap 0. A node is read against the moved reference, one tap towards the node of the next
-    // code up: above the flip tap for the pull-up, whose node rises with the code, below it for
-    // the pull-down.
+    // The tap, one-hot: each phase's flip tap, one below and one above, then tap 32 and tap 0. A
+    // node is read against the moved reference, one tap towards the node of the next code up:
+    // above the flip tap for the pull-up, whose node rises with the code, below it for the
+    // pull-down.
     source = '0;
     case (kind)
       KindVmid: source[{phase, 2'(lower ? 1 : 0)}] = 1'b1;
