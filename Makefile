@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/tolzq.toml
 SER_NETLIST := build/ser8to4/ser8to4.sp
 
-.PHONY: all venv synth lane read blocks zq dqs duty-decision logic sta unit test signoff pending crosstalk deemphasis-off delay-sweep dcc-sweep plots training-plot clean
+.PHONY: all venv synth lane read blocks zq dqs duty-decision logic sta unit test signoff pending crosstalk deemphasis-off delay-sweep dcc-sweep crossed plots training-plot clean
 
 all: synth
 
@@ -93,6 +93,22 @@ dcc-sweep: $(addprefix dcc-sweep-,tt ss ff)
 dcc-sweep-%: synth
 	mkdir -p build/dcc_sweep
 	-TOLZQ_DCC_SWEEP=full $(SIGNOFF) sim $(CONFIG) blocks --corner $* --out build/dcc_sweep/$* > build/dcc_sweep/$*.out 2>&1
+
+# Crossed corners: slow and cold, fast and hot at low supply, passives against transistors
+CROSSINGS := ss_cold ff_hot_low ff_passives_high ss_passives_low
+CROSSED_BENCHES := blocks zq lane read dqs
+crossing_ss_cold := --corner ss --at temp=0
+crossing_ff_hot_low := --corner ff --at temp=100 --at vdd=0.665
+crossing_ff_passives_high := --corner ff --at rspread=1.15 --at cspread=1.15 --at rref=242.4
+crossing_ss_passives_low := --corner ss --at rspread=0.85 --at cspread=0.85 --at rref=237.6
+
+crossed: $(foreach crossing,$(CROSSINGS),$(addprefix crossed-$(crossing).,$(CROSSED_BENCHES)))
+	@grep -h "^[a-z_]* [a-z]" $(foreach crossing,$(CROSSINGS),$(foreach bench,$(CROSSED_BENCHES),build/crossed/$(crossing).$(bench).out))
+
+crossed-%: synth
+	mkdir -p build/crossed
+	-$(SIGNOFF) sim $(CONFIG) $(word 2,$(subst ., ,$*)) $(crossing_$(word 1,$(subst ., ,$*))) \
+	  --out build/crossed/$* > build/crossed/$*.out 2>&1
 
 # The lane run exits non-zero while a row of the lane is unmet, and the plot is wanted all the same
 plots: synth
