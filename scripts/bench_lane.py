@@ -20,6 +20,7 @@ ZQ_OFFSET_MV = 0.0  # the comparator of a nominal lane
 CHANNEL_DELAY = 170e-12  # bench channel, 25 mm
 PRBS_WORDS = 19
 LATENCY_ALLOWANCE = 3.3e-9  # from the last word's clk_word edge to its last bit at the DRAM input
+RETRY_TIME_STEP = 2e-12
 WORD_LAUNCH = 60e-12  # the controller launches each word this long after its clk_word edge
 DEEMPHASIS = 1  # the de-emphasis register bit that the datasheet gives for the lane
 TAP_SHARE = 0.2  # one leg of five on the tap
@@ -157,6 +158,23 @@ def worst_case(pulses, pad_delay, on, offset, vdd):
 
 # LANE
 
+def simulate(folder, lines, stop):
+    """Run lane.sp on the stimulus lines and return the largest time step that carried it."""
+    (folder / "stimulus.spice").write_text("\n".join(lines) + "\n")
+    try:
+        ngspice(folder, "root/benches/lane.sp", "lane.log")
+        return TIME_STEP
+    except BenchError as error:
+        # Gear at 3 ps stopped with "timestep too small" at ff transistors with passives +15%, and
+        # 2 ps carried the same deck through (doc/notes/lane-ff-timestep.md). Only that stop retries.
+        if "timestep too small" not in str(error).lower():
+            raise
+    lines = [f".param tstop={stop:.6g} tstep={RETRY_TIME_STEP:.6g}"] + lines[1:]
+    (folder / "stimulus.spice").write_text("\n".join(lines) + "\n")
+    ngspice(folder, "root/benches/lane.sp", "lane_retry.log")
+    return RETRY_TIME_STEP
+
+
 def run(folder, vdd):
     check_transistors(folder, BLOCKS + ZQ_BLOCKS, ["benches/lane.sp", "benches/lane_edge.sp",
                                                    "benches/driver_impedance.sp", "benches/channel_pulse_write.sp",
@@ -189,9 +207,9 @@ def run(folder, vdd):
     times = [START + delay + offset + k * UI for k in range(count)]
     for name, seed in (("a", prbs.AGGRESSOR_A_SEED), ("b", prbs.AGGRESSOR_B_SEED)):
         lines.append(ramp_pwl(f"Vagg_{name}", f"agg_{name}_src", times, prbs.prbs7(count, seed), vdd, edge))
-    (folder / "stimulus.spice").write_text("\n".join(lines) + "\n")
 
-    ngspice(folder, "root/benches/lane.sp", "lane.log")
+    step = simulate(folder, lines, stop)
+    print(f"lane_time_step_ps = {step * 1e12:.1f}")
     wave = measure.read_wrdata(folder / "lane.txt", ["v(dq)", "v(dram_dq)", "i(vdq)"])
     time = wave["time"]
     vref = vdd / 2

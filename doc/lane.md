@@ -24,7 +24,7 @@ with each phase skewed (doc/notes/dqs-duty-search.md).
 | Channel | channel3 (three coupled 25 mm lines), the DRAM input open with 0.5 pF on every line |
 | Aggressors | PRBS7 from AGGRESSOR_A_SEED and AGGRESSOR_B_SEED through 48 ohm, bit-aligned with the victim at the pad, with the victim's incident edge |
 | Codes | trim codes from benches/leg_dc.sp at the corner, nearest 240 ohm per unit leg |
-| Simulation | `.tran 3p stop uic` with the supplies ramped from 0 V in 100 ps, KLU, `minbreak=1e-15`, Gear integration (doc/notes/lane-ff-timestep.md) |
+| Simulation | `.tran 3p stop uic` with the supplies ramped from 0 V in 100 ps, KLU, `minbreak=1e-15`, Gear integration, rerun at 2 ps only after a "timestep too small" stop (doc/notes/lane-ff-timestep.md) |
 
 Before the lane, benches/lane_edge.sp (phase buffers, muxes, predrivers, driver and channel, no
 serialiser) gives the delay from the phase grid to the pad and the 20-80% time of the incident
