@@ -92,7 +92,7 @@ real-number model at the bench's corner.
 | Driver time outside 48 ohm ±10%, rise / fall (same codes) | blocks | 3.1 / 3.3 ps | 7.8 / 4.5 ps | 3.0 / 4.9 ps |
 | Strobe delay at code 0, full / half rate | blocks | 38.6 / 44.4 ps | 51.2 / 58.8 ps | 30.6 / 34.8 ps |
 | Strobe reach, full / half rate | blocks | 341.4 / 765.8 ps | 482.0 / 1193.4 ps | 252.1 / 507.5 ps |
-| Largest strobe step, full / half rate | blocks | 3.37 / 8.71 ps | 5.48 / 11.46 ps | 5.54 / 9.53 ps |
+| Largest strobe step, full / half rate | blocks | 3.56 / 6.70 ps | 5.77 / 11.40 ps | 4.86 / 7.29 ps |
 | Read errors / bits | read | 0 / 168 | 0 / 168 | 0 / 168 |
 | Read delay code and gate position, trained by the logic on the model | read | 9, 8 UI | 2, 7 UI | 18, 8 UI |
 | Strobe delay at code 0 through the channel | read | 44.5 ps | 59.6 ps | 35.0 ps |
@@ -100,7 +100,10 @@ real-number model at the bench's corner.
 | Read margin beyond ±45 mV | read | 125.8 mV | 109.4 mV | 140.4 mV |
 
 The strobe figures of the blocks bench come from 44 codes a rate, the first and last cells and
-both codes of every change of tap (`make delay-sweep` runs every code). The step is the largest
+both codes of every change of tap (`make delay-sweep` runs every code). The largest strobe step
+was taken again after the CI run, with the same 44 codes of benches/delay_line.sp at commit
+79456e9 (doc/notes/rx_delay_line-first-tap.md). There code 0 moved by at most 0.1 ps and the
+reach by at most 1.3 ps against the rows above. The step is the largest
 change either way, so at half rate it is also the line's largest step back. A run of 160 or 168
 bits shows that these bits were right in a simulation with no noise; it says nothing of a bit
 error rate.
