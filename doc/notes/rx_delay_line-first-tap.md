@@ -111,6 +111,14 @@ logic trained code 2 and a gate of 7 UI on the model, as before. Against the CI 
 doc/lane.md, the read window is 0.657 UI (39.7 / 42.4 ps, was 39.3 / 42.8 ps), the margin
 110.1 mV (was 109.4 mV) and code 0 through the channel 59.6 ps, unchanged.
 
+The blocks bench at tt (`signoff sim signoff/tolzq.toml blocks --corner tt`, commit 79456e9,
+schematic) met every row but model_parameters_drift, at 0.30% from strobe_full_code7_fall_ps.
+Only the 176 strobe figures differed from the committed tt file, so
+tests/cases/model_parameters_tt.txt is now that run's file.
+
+The logic bench on the new file (`signoff sim signoff/tolzq.toml logic`, commit 0e1a9c8) ran its
+21 cases and the reset test with no failure.
+
 ## Open points
 
 - The margins are thin. The largest fine step at ss is 5.77 ps at full rate and 11.40 ps at half
