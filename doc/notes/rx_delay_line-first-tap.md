@@ -127,7 +127,8 @@ The logic bench on the new file (`signoff sim signoff/tolzq.toml logic`, commit 
 - The line now steps back at ss, by up to 2.32 ps at full rate, and by 3.55 ps at ss with 0 C.
   No row bounds a step back.
 - At full rate the step from tap 0 to tap 1 still follows the corner differently from the other
-  changes of tap, 0.65 ps above them at ff and 2 ps below them at ss, as the first cause has it.
+  changes of tap, as the first cause has it. It is 0.65 ps above them at ff, with or without
+  100 C, and the deepest step back at ss (-2.32 ps).
 - A lasting fix is fine loads whose capacitance follows the cells, such as gate capacitance of
   the kit's FinFETs in place of part of each capacitor. The read training would then see the same
   ratio of cell to fine step at every corner.
