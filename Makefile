@@ -103,7 +103,7 @@ crossing_ff_passives_high := --corner ff --at rspread=1.15 --at cspread=1.15 --a
 crossing_ss_passives_low := --corner ss --at rspread=0.85 --at cspread=0.85 --at rref=237.6
 
 crossed: $(foreach crossing,$(CROSSINGS),$(addprefix crossed-$(crossing).,$(CROSSED_BENCHES)))
-	@grep -h "^[a-z_]* [a-z]" $(foreach crossing,$(CROSSINGS),$(foreach bench,$(CROSSED_BENCHES),build/crossed/$(crossing).$(bench).out))
+	@grep -h "^row" $(foreach crossing,$(CROSSINGS),$(foreach bench,$(CROSSED_BENCHES),build/crossed/$(crossing).$(bench).out))
 
 crossed-%: synth
 	mkdir -p build/crossed

@@ -57,6 +57,8 @@ and ss and the blocks bench at ss ran past their time-outs (signoff/pending, ben
 lane's rows, the blocks bench's ss column and the DQS duty before correction are from the CI run of
 a2160a0. The blocks bench's tt and ff strobe and phase-trim figures were the same in both runs.
 The fast ZQ update row is from `signoff sim signoff/tolzq.toml zq` at each corner on 31e03d2.
+The strobe step row is from the blocks bench's 44 codes of benches/delay_line.sp at each corner
+on 79456e9 (doc/notes/rx_delay_line-first-tap.md).
 
 | Row | Bench | Source | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|---|
@@ -82,7 +84,7 @@ The fast ZQ update row is from `signoff sim signoff/tolzq.toml zq` at each corne
 | Drift of the block figures from the committed tt file (project row) | blocks | schematic | 0.1% | 0.0000% | | | met |
 | Logic bench failures (21 cases, 175 checks) / outputs unknown after reset | logic | model | 0 / 0 | 0 / 0 | | | met |
 | Strobe delay reach, full / half rate (project rows) | blocks | schematic | ≥ 245 / ≥ 495 ps | 341.4 / 765.8 ps | 482.0 / 1193.4 ps | 252.1 / 507.5 ps | met |
-| Largest strobe delay step, full / half rate (project rows) | blocks | schematic | ≤ 6 / ≤ 12 ps | 3.37 / 8.71 ps | 5.48 / 11.46 ps | 5.54 / 9.53 ps | met |
+| Largest strobe delay step, full / half rate (project rows) | blocks | schematic | ≤ 6 / ≤ 12 ps | 3.56 / 6.70 ps | 5.77 / 11.40 ps | 4.86 / 7.29 ps | met |
 
 | Figure (printed, no limit of the specification) | Bench | Source | tt | ss | ff |
 |---|---|---|---|---|---|
@@ -146,7 +148,9 @@ training-plot` draws doc/plots/training.png from one model run at tt. `make
 crosstalk` runs the write lane at ss with the aggressors bit-aligned and offset by UI/4 and UI/2,
 and `make deemphasis-off` runs it at ss with the tap off (results in doc/lane.md). `make
 delay-sweep` runs the blocks bench with every code of the strobe delay line at both rates, and
-`make dcc-sweep` with every code of the phase trim.
+`make dcc-sweep` with every code of the phase trim. `make crossed` runs the blocks, zq, lane, read
+and dqs benches at the four crossings of process, supply, temperature and passives that the
+locked corners leave out (results in doc/corners.md).
 `bash .ci/run` is what CI runs.
 
 Tools used where they lie: ngspice 45, Yosys with read_slang, Icarus Verilog 13, OpenSTA and
@@ -164,4 +168,4 @@ into build/venv).
 | scripts/ | the bench script (one file a concern and a bench), the measurements, generators, plots |
 | tests/ | unit tests, test cases, planted faults |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | the design review, the cells and their pins, the lane results, engineering notes and plots |
+| doc/ | the design review, the cells and their pins, the lane results, the crossed corners, engineering notes and plots |
