@@ -57,8 +57,7 @@ and ss and the blocks bench at ss ran past their time-outs (signoff/pending, ben
 lane's rows, the blocks bench's ss column and the DQS duty before correction are from the CI run of
 a2160a0. The blocks bench's tt and ff strobe and phase-trim figures were the same in both runs.
 The fast ZQ update row is from `signoff sim signoff/tolzq.toml zq` at each corner on 31e03d2.
-The strobe step row is from the blocks bench's 44 codes of benches/delay_line.sp at each corner
-on 79456e9 (doc/notes/rx_delay_line-first-tap.md).
+The strobe step row is from the CI run of 0a23643 (doc/notes/rx_delay_line-first-tap.md).
 
 | Row | Bench | Source | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|---|
