@@ -2,8 +2,8 @@
 
 The three locked corners pair slow transistors with a hot die, a low supply and high resistors and
 capacitors, and fast transistors with a cold die, a high supply and low passives. The
-specification's ranges also allow the other pairings, so we ran every transistor bench once at
-four crossings, outside CI. The locked corners are unchanged.
+specification's ranges also allow the other pairings, so we ran five of the transistor benches
+once at four crossings, outside CI. The locked corners are unchanged.
 
 | Crossing | Transistors | Supply | Temperature | R and C | rref |
 |---|---|---|---|---|---|
@@ -53,13 +53,15 @@ bench in which that stop printed the miss and went on; the copy was not committe
 
 - **Lane at ff_passives_high.** ngspice stopped 9.33 ns into the lane with "timestep too small"
   (Gear, 3 ps). The same deck ran to its end at a 2 ps step, and the lane script now reruns a
-  stopped lane at 2 ps (doc/notes/lane-ff-timestep.md). Rerun with the retry on f3783ca, the lane there meets every row.
+  stopped lane at 2 ps (doc/notes/lane-ff-timestep.md). Rerun with the retry on f3783ca, the lane
+  there meets every row.
 - **Driver impedance at ss_passives_low.** With the resistors 15% low, the pull-down's incremental
   impedance with the tap on is 53.03 ohm at the logic's codes, and after a falling edge at the
   codes nearest a 240 ohm unit leg it settles at 53.7 ohm. The calibrated impedance is 45.29 ohm
   there and linearity is 10.5%, so the leg is far less linear than at the locked corners. The
   FinFETs carry a larger share of each segment when the resistors are low, and the ZQ loop trims
-  the large-signal impedance at VDDQ/2, not the incremental one. The lane still carries its bits
+  the large-signal impedance at VDDQ/2, not the incremental one. We read this cause from the
+  figures above and have not separated it in a run of its own. The lane still carries its bits
   with a 339.6 mV eye. The mend is a larger resistor share in the segments, which changes every
   driver figure, and it is listed in signoff/pending (crossed_driver_impedance).
 - **Strobe step at ff_hot_low and ss_passives_low.** At ff_hot_low the change from tap 0 to tap 1
