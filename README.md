@@ -57,7 +57,7 @@ and ss and the blocks bench at ss ran past their time-outs (signoff/pending, ben
 lane's rows, the blocks bench's ss column and the DQS duty before correction are from the CI run of
 a2160a0. The blocks bench's tt and ff strobe and phase-trim figures were the same in both runs.
 The fast ZQ update row is from `signoff sim signoff/tolzq.toml zq` at each corner on 31e03d2.
-The strobe step row is from the CI run of 0a23643 (doc/notes/rx_delay_line-first-tap.md).
+The strobe reach and step rows are from the CI run of 0a23643 (doc/notes/rx_delay_line-first-tap.md).
 
 | Row | Bench | Source | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|---|
@@ -82,7 +82,7 @@ The strobe step row is from the CI run of 0a23643 (doc/notes/rx_delay_line-first
 | Full ZQ calibrations started by a wake or rate change | blocks | model | 0 | 0 | 0 | 0 | met |
 | Drift of the block figures from the committed tt file (project row) | blocks | schematic | 0.1% | 0.0000% | | | met |
 | Logic bench failures (21 cases, 175 checks) / outputs unknown after reset | logic | model | 0 / 0 | 0 / 0 | | | met |
-| Strobe delay reach, full / half rate (project rows) | blocks | schematic | ≥ 245 / ≥ 495 ps | 341.4 / 765.8 ps | 482.0 / 1193.4 ps | 252.1 / 507.5 ps | met |
+| Strobe delay reach, full / half rate (project rows) | blocks | schematic | ≥ 245 / ≥ 495 ps | 342.3 / 765.4 ps | 483.3 / 1192.3 ps | 252.7 / 507.4 ps | met |
 | Largest strobe delay step, full / half rate (project rows) | blocks | schematic | ≤ 6 / ≤ 12 ps | 3.56 / 6.70 ps | 5.77 / 11.40 ps | 4.86 / 7.29 ps | met |
 
 | Figure (printed, no limit of the specification) | Bench | Source | tt | ss | ff |

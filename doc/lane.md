@@ -90,8 +90,8 @@ real-number model at the bench's corner.
 | Write latency, word edge to pad | lane | 1.004 ns | 1.078 ns | 0.959 ns |
 | Driver time above 100 ohm, rise / fall (codes nearest a 240 ohm leg) | blocks | 0 / 0 ps | 0 / 0 ps | 0 / 0 ps |
 | Driver time outside 48 ohm ±10%, rise / fall (same codes) | blocks | 3.1 / 3.3 ps | 7.8 / 4.5 ps | 3.0 / 4.9 ps |
-| Strobe delay at code 0, full / half rate | blocks | 38.6 / 44.4 ps | 51.2 / 58.8 ps | 30.6 / 34.8 ps |
-| Strobe reach, full / half rate | blocks | 341.4 / 765.8 ps | 482.0 / 1193.4 ps | 252.1 / 507.5 ps |
+| Strobe delay at code 0, full / half rate | blocks | 38.6 / 44.5 ps | 51.3 / 58.9 ps | 30.6 / 34.9 ps |
+| Strobe reach, full / half rate | blocks | 342.3 / 765.4 ps | 483.3 / 1192.3 ps | 252.7 / 507.4 ps |
 | Largest strobe step, full / half rate | blocks | 3.56 / 6.70 ps | 5.77 / 11.40 ps | 4.86 / 7.29 ps |
 | Read errors / bits | read | 0 / 168 | 0 / 168 | 0 / 168 |
 | Read delay code and gate position, trained by the logic on the model | read | 9, 8 UI | 2, 7 UI | 18, 8 UI |
@@ -100,11 +100,9 @@ real-number model at the bench's corner.
 | Read margin beyond ±45 mV | read | 125.8 mV | 109.4 mV | 140.4 mV |
 
 The strobe figures of the blocks bench come from 44 codes a rate, the first and last cells and
-both codes of every change of tap (`make delay-sweep` runs every code). The largest strobe step
-was taken again after the CI run, with the same 44 codes of benches/delay_line.sp at commit
-79456e9 (doc/notes/rx_delay_line-first-tap.md). There code 0 moved by at most 0.1 ps and the
-reach by at most 1.3 ps against the rows above. The step is the largest
-change either way, so at half rate it is also the line's largest step back. A run of 160 or 168
+both codes of every change of tap (`make delay-sweep` runs every code). The three strobe rows are
+from the CI run of 0a23643, after the fine loads of rx_delay_line were resized
+(doc/notes/rx_delay_line-first-tap.md). The step is the largest change either way, so at half rate it is also the line's largest step back. A run of 160 or 168
 bits shows that these bits were right in a simulation with no noise; it says nothing of a bit
 error rate.
 
